@@ -1,0 +1,78 @@
+loop selection and delay curve, open loop
+.include header.spice
+.include stdcells.spice
+.include cells.spice
+
+.param period=3.333n duty=0.5 tedge=60p
+.param release={2*period+duty*period+0.3*(1-duty)*period}
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param rsweep=1e12
+
+* supplies
+vdd vdd 0 {vdd}
+
+* input clock through 50 ohm, 0.35 to 0.85 V each side
+vclkp clkp_src 0 pulse(0.35 0.85 0 {tedge/0.6} {tedge/0.6} {duty*period-tedge/0.6} {period})
+vclkn clkn_src 0 pulse(0.85 0.35 0 {tedge/0.6} {tedge/0.6} {duty*period-tedge/0.6} {period})
+rclkp clkp_src clkp 50
+rclkn clkn_src clkn 50
+
+* release in the low phase, trim code
+vireset ireset_src 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+rireset ireset_src ireset 200
+vt5 t5_src 0 {b5*vdd}
+vt4 t4_src 0 {b4*vdd}
+vt3 t3_src 0 {b3*vdd}
+vt2 t2_src 0 {b2*vdd}
+vt1 t1_src 0 {b1*vdd}
+vt0 t0_src 0 {b0*vdd}
+rt5 t5_src trim5 200
+rt4 t4_src trim4 200
+rt3 t3_src trim3 200
+rt2 t2_src trim2 200
+rt1 t1_src trim1 200
+rt0 t0_src trim0 200
+
+* the IP from the input to the selector; the pump is left out
+xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
+xline iclk iclkb linep linen vbp vbn vdd 0 vcdl
+xamp linep linen dclk vdd 0 swing_amplifier
+xampb linen linep dclkb vdd 0 swing_amplifier
+xmux dclk dclkb lsel fclk vdd 0 output_mux
+xdriver fclk dout vdd 0 output_driver
+xreplica dclk dclkb trim5 trim4 trim3 trim2 trim1 trim0 lclk lclkb vdd 0 replica_delay
+xselect ireset refclk lclk lclkb vbp vbn lsel en1 en2 vdd 0 loop_selector
+xfilter vbp ireset vdd 0 loop_filter
+
+* next stages as loads
+xpd1 en1 refclk lclk up1 dn1 vdd 0 phase_detector
+xpd2 en2 refclk lclkb up2 dn2 vdd 0 phase_detector
+xmonitor refclk lclk lclkb lsel inwin vdd 0 lock_monitor
+xsampler dout refclk early vdd 0 skew_sampler
+cdout dout 0 300f
+
+* estimated wire loads as in dll_core
+cw_iclk iclk 0 20f
+cw_iclkb iclkb 0 20f
+cw_refclk refclk 0 60f
+cw_linep linep 0 10f
+cw_linen linen 0 10f
+cw_dclk dclk 0 30f
+cw_dclkb dclkb 0 30f
+cw_fclk fclk 0 20f
+cw_lclk lclk 0 40f
+cw_lclkb lclkb 0 40f
+cw_vbp vbp 0 40f
+cw_vbn vbn 0 40f
+
+* curve runs drive VBP in steps through 1 kohm; selection runs leave it to the filter
+vsweep vbp_src 0 pwl(@SWEEP_PWL@)
+rsweep vbp_src vbp {rsweep}
+
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+@RUNS@
+.endc
+.end

@@ -1,0 +1,36 @@
+Porting note
+============
+
+The design follows "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibration Circuitry for Post-Package" (Choi, Moon and Wee), sections III and IV, moved to IHP SG13G2 sg13_lv devices at 1.2 V. Each change from that design is listed with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Reference design
+     - This design
+     - Reason
+   * - Antifuse trim cells with a negative program pump and an internal voltage generator (section IV)
+     - Fuse-shadow registers in the controller, loaded at start-up
+     - The kit models no antifuse and no negative pump.
+   * - Twelve delay cells
+     - Six symmetric-load cells
+     - The 1.2 V supply and the 300 to 600 MHz range need a shorter minimum delay; each cell tunes about 5:1 instead.
+   * - MOS filter capacitor
+     - cap_cmim from VBP to VDD
+     - A MIM capacitor is linear and does not leak, and returning it to VDD lets VBP follow a supply step so that the replica bias holds the cell current.
+   * - Loop chosen by the sign of the initial time difference
+     - Edge arbitration of LCLKB's first rise plus a guard δs against REFCLK's second rise
+     - A level sample picks the wrong loop at 47 to 53 % input duty, and the guard keeps a margin for drift after lock.
+   * - Replica delay of the clock buffer and output driver, trimmed by the voltage generator
+     - Replica of the REFCLK path, mux and scaled driver, trimmed by switched cap_cmim loads in short RC stages
+     - A switched-load trim is monotonic at every corner, and short stages settle within a 600 MHz half period.
+   * - No counterpart of the trim in the output path
+     - output_driver starts with a replica_trim fixed at code 32
+     - Code 32 must give zero nominal skew with ±150 ps around it.
+   * - Reset controller releases IRESET between a falling and the next rising clock edge
+     - The same release, plus a missing-clock detector and a minimum hold of running input cycles
+     - A stopped clock must restart with a preset VBP and a new selection.
+   * - 2.3 V supply, 42 to 400 MHz
+     - 1.2 V ±5 %, 300 to 600 MHz
+     - The range of a DDR-class PHY in this kit.

@@ -1,0 +1,179 @@
+# waveform measurements for the benches
+#
+# Waveforms come from ngspice's wrdata with wr_singlescale and wr_vecnames
+# set: a header line of names, then one row of numbers per time point.
+
+namespace eval measure {}
+
+# read a wrdata file into a dict of name -> list of values
+proc measure::read_wave {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds no data"
+    }
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[lindex $names 0] ne "time"} {
+        error "waveform file $path does not start with a time column"
+    }
+    foreach name $names {
+        dict set wave $name {}
+    }
+    set count [llength $names]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "waveform file $path, line $row: [llength $fields] fields for $count names"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "waveform file $path, line $row: '$value' is not a number"
+            }
+            dict lappend wave $name $value
+        }
+    }
+    return $wave
+}
+
+proc measure::column {wave name} {
+    set name [string tolower $name]
+    if {![dict exists $wave $name]} {
+        error "no waveform named $name"
+    }
+    return [dict get $wave $name]
+}
+
+# times at which a signal crosses a level, rising or falling, interpolated
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not $edge"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossings need matching time and value lists"
+    }
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v1 >= $level}]
+        set down [expr {$v0 > $level && $v1 <= $level}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# value of a signal at one time, interpolated
+proc measure::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 >= $time} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [lindex $values end]
+}
+
+# signed error of each reference edge against the nearest feedback edge:
+# positive when the feedback edge comes after the reference edge
+proc measure::phase_errors {reference feedback} {
+    if {[llength $feedback] == 0} {
+        error "no feedback edges"
+    }
+    set result {}
+    foreach ref $reference {
+        set best {}
+        foreach fb $feedback {
+            set error [expr {$fb - $ref}]
+            if {$best eq {} || abs($error) < abs($best)} {
+                set best $error
+            }
+        }
+        lappend result $best
+    }
+    return $result
+}
+
+# largest |error| over the last count reference edges
+proc measure::hold_error {reference feedback count} {
+    if {[llength $reference] < $count} {
+        error "only [llength $reference] reference edges, $count wanted"
+    }
+    set last [lrange $reference end-[expr {$count - 1}] end]
+    set worst 0.0
+    foreach error [phase_errors $last $feedback] {
+        if {abs($error) > $worst} {
+            set worst [expr {abs($error)}]
+        }
+    }
+    return $worst
+}
+
+# first reference edge after which every error stays within the tolerance;
+# returns -1 when the last error is still outside
+proc measure::settle_time {reference feedback tolerance} {
+    set errors [phase_errors $reference $feedback]
+    set settled -1
+    foreach ref $reference error $errors {
+        if {abs($error) > $tolerance} {
+            set settled -1
+        } elseif {$settled < 0} {
+            set settled $ref
+        }
+    }
+    return $settled
+}
+
+# rising edges of a signal between two times
+proc measure::count_edges {times values level start stop} {
+    set count 0
+    foreach t [crossings $times $values $level rise] {
+        if {$t >= $start && $t <= $stop} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# share of samples above a level between two times, weighted by time
+proc measure::high_fraction {times values level start stop} {
+    set high 0.0
+    set total 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        if {$b > $a} {
+            set total [expr {$total + $b - $a}]
+            if {($v0 + $v1) / 2.0 > $level} {
+                set high [expr {$high + $b - $a}]
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    if {$total <= 0} {
+        error "no samples between $start and $stop"
+    }
+    return [expr {$high / $total}]
+}

@@ -1,0 +1,172 @@
+# ngspice run folders for the benches
+#
+# A run folder holds .spiceinit, header.spice (models, temperature, vdd),
+# stdcells.spice (the kit's cells), cells.spice (the project's blocks) and
+# the deck. Under signoff the header and netlist come from SIGNOFF_HEADER and
+# SIGNOFF_NETLIST; by hand they are written here for the named corner.
+
+namespace eval spicerun {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    variable corners {
+        tt {process tt vdd 1.2  temp 25  rc typ}
+        ss {process ss vdd 1.14 temp 125 rc wcs}
+        ff {process ff vdd 1.26 temp -40 rc bcs}
+    }
+}
+
+proc spicerun::pdk {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "no ihp-sg13g2 kit under $::env(PDK_ROOT)"
+    }
+    return $kit
+}
+
+proc spicerun::corner {} {
+    if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
+        return $::env(SIGNOFF_CORNER)
+    }
+    if {[info exists ::env(CORNER)] && $::env(CORNER) ne ""} {
+        return $::env(CORNER)
+    }
+    return tt
+}
+
+proc spicerun::vdd {} {
+    variable corners
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        return $::env(SIGNOFF_VDD)
+    }
+    set name [corner]
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name"
+    }
+    return [dict get $corners $name vdd]
+}
+
+proc spicerun::header_text {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name"
+    }
+    set models [file join [pdk] libs.tech ngspice models]
+    dict with corners $name {}
+    set process [dict get $corners $name process]
+    set rc [dict get $corners $name rc]
+    set lines [list "* $name"]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
+    lappend lines ".lib $models/cornerRES.lib res_$rc"
+    lappend lines ".lib $models/cornerCAP.lib cap_$rc"
+    lappend lines ".lib $models/cornerHBT.lib hbt_$rc"
+    lappend lines ".lib $models/cornerDIO.lib dio_$process"
+    lappend lines ".temp [dict get $corners $name temp]"
+    lappend lines ".param vdd=[dict get $corners $name vdd]"
+    return [join $lines \n]\n
+}
+
+proc spicerun::write {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc spicerun::slurp {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc spicerun::project_cells {} {
+    variable root
+    set text ""
+    foreach path [lsort [glob -nocomplain [file join $root spice *.sp]]] {
+        if {[file tail $path] eq "dll_core.sp"} {
+            continue
+        }
+        append text [slurp $path] \n
+    }
+    if {$text eq ""} {
+        error "no blocks under spice/"
+    }
+    return $text
+}
+
+# make a run folder and return its path
+proc spicerun::prepare {bench} {
+    variable root
+    set name [corner]
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir [file join $::env(SIGNOFF_DIR) $bench]
+    } else {
+        set dir [file join $root run $bench $name]
+    }
+    file mkdir $dir
+
+    set kit [pdk]
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach lib {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend init "osdi [file join $kit libs.tech ngspice osdi $lib.osdi]"
+    }
+    write [file join $dir .spiceinit] [join $init \n]\n
+
+    if {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""} {
+        write [file join $dir header.spice] [slurp $::env(SIGNOFF_HEADER)]
+    } else {
+        write [file join $dir header.spice] [header_text $name]
+    }
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        write [file join $dir cells.spice] [slurp $::env(SIGNOFF_NETLIST)]
+    } else {
+        write [file join $dir cells.spice] [project_cells]
+    }
+    set std [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    write [file join $dir stdcells.spice] ".include $std\n"
+    write [file join $dir core.spice] ".include [file join $root spice dll_core.sp]\n"
+    return $dir
+}
+
+# run one deck in a run folder; the deck text may hold @NAME@ fields
+proc spicerun::run {dir deckname text {fields {}}} {
+    foreach {key value} $fields {
+        set text [string map [list @$key@ $value] $text]
+    }
+    if {[regexp {@[A-Z_]+@} $text field]} {
+        error "deck $deckname leaves $field unset"
+    }
+    write [file join $dir $deckname.sp] $text
+    set log [file join $dir $deckname.log]
+    set status [catch {
+        exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2>&1"
+    } message]
+    set out [slurp $log]
+    if {$status} {
+        error "ngspice failed on $deckname (see $log): $message"
+    }
+    # a measure that finds no crossing is left to the deck; any use of it fails below
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*error:?\s*measure} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error|fatal|could not find|no such vector|simulation interrupted|timestep too small} $line]} {
+            error "ngspice reported a fault in $deckname: $line"
+        }
+    }
+    return $out
+}
+
+# read "name = value" lines that a deck printed
+proc spicerun::values {out} {
+    set result {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> key value]} {
+            dict set result [string tolower $key] $value
+        }
+    }
+    return $result
+}

@@ -1,0 +1,56 @@
+.subckt replica_delay A AB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Y YB VDD VSS
+
+* mux copies
+* each copy sees the other clock on its idle input, as output_mux does with LSEL low
+xmux A AB VSS MUXED VDD VSS output_mux $ copy of the real mux, same select state
+xmuxb AB A VSS MUXEDB VDD VSS output_mux $ copy of the real mux, same select state
+
+* trims
+xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ the only code dependent part
+xtrimb MUXEDB TRIMMEDB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ matched to xtrim
+
+* driver copies at a quarter of the output stage
+* the first stage is full size so that the trim sees the load it has in output_driver, and an
+* idle three-quarter output stage restores the fanout of the first stage
+XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the driver first stage
+XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the driver first stage
+XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ quarter of the 16 um output device
+XM4 PAD DRIVE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ quarter of the 24 um output device
+XM5 IDLE DRIVE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12 $ rest of the output stage gate load
+XM6 IDLE DRIVE VDD VDD sg13_lv_pmos w=18u l=0.13u ng=12 $ rest of the output stage gate load
+XC1 PAD VSS cap_cmim w=7u l=7u $ 75 fF, a quarter of the 300 fF pad load
+XM7 DRIVEB TRIMMEDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ matched to XM1
+XM8 DRIVEB TRIMMEDB VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ matched to XM2
+XM9 PADB DRIVEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ matched to XM3
+XM10 PADB DRIVEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ matched to XM4
+XM11 IDLEB DRIVEB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12 $ matched to XM5
+XM12 IDLEB DRIVEB VDD VDD sg13_lv_pmos w=18u l=0.13u ng=12 $ matched to XM6
+XC2 PADB VSS cap_cmim w=7u l=7u $ matched to XC1
+
+* attenuators
+* the real receiver sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
+* same levels (0.42 of the swing plus 0.29 of VDD) from a 1.2 kohm source, which keeps the
+* receiver's input edge near 100 ps while the dividers draw 0.15 mA each
+XR1 PAD RXINP VSS rppd w=1u l=11u $ 2.9 kohm, series arm
+XR2 VDD RXINP VSS rppd w=1u l=15.6u $ 4.1 kohm, lifts the low level to 0.35 V
+XR3 RXINP VSS VSS rppd w=1u l=15.6u $ 4.1 kohm, sets the high level to 0.85 V
+XR4 PADB RXINN VSS rppd w=1u l=11u $ matched to XR1
+XR5 VDD RXINN VSS rppd w=1u l=15.6u $ matched to XR2
+XR6 RXINN VSS VSS rppd w=1u l=15.6u $ matched to XR3
+
+* receiver copy
+* one receiver serves both paths because the two pad copies form the same differential
+* pair that CLKP and CLKN give the real receiver
+xreceiver RXINP RXINN RXP RXN VDD VSS cml_receiver $ copy of the clock_buffer receiver
+XM13 VSS RXP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXP also drives
+XM14 VSS RXN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXN also drives
+
+* converter and gate copies
+xconverter RXP RXN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
+xgate GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ reset gate copy, held enabled
+xout Y GATED VDD VSS sg13g2_inv_4 $ same cell as the REFCLK driver
+xconverterb RXN RXP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
+xgateb GATEDB CONVERTEDB VDD VDD VSS sg13g2_nand2_2 $ matched to xgate
+xoutb YB GATEDB VDD VSS sg13g2_inv_4 $ matched to xout
+
+.ends replica_delay

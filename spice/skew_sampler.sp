@@ -1,0 +1,41 @@
+.subckt skew_sampler DOUT REFCLK EARLY VDD VSS
+
+* mid-supply reference for the receiver
+XR1 VDD MID VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
+XR2 MID VSS VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
+XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the wide receiver gate kicks the reference on every edge
+
+* attenuator to the CLKP levels
+* DOUT is brought down to 0.35 to 0.85 V so that the receiver copy switches with the same
+* overdrive as on CLKP and CLKN, which is 47 ps slower than a rail-to-rail input at tt
+XR3 DOUT ATTENUATED VSS rppd w=0.5u l=7.5u $ 4 kohm series, 0.42 gain with the pair below
+XR4 VDD ATTENUATED VSS rppd w=0.5u l=10.6u $ 5.7 kohm, lifts the low level to 0.35 V
+XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.85 V
+
+* copy of the reference path
+xreceiver ATTENUATED MID RXP RXN VDD VSS cml_receiver
+xconverter RXP RXN CONVERTED VDD VSS cmos_converter
+x1 GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ same gate as REFCLK, reset input tied inactive
+x2 SEEN GATED VDD VSS sg13g2_inv_4 $ same driver as REFCLK
+
+* copy of the reference fan-out
+x3 PD1 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ detector 1 input
+x4 PD2 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ detector 2 input
+x5 SELECT1 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
+x6 SELECT2 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
+x7 SELECT3 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
+x8 SELECT4 SELECT4B SEEN VDD VDD VDD VSS sg13g2_dfrbp_1 $ selector release flop clock
+x9 MONITOR1 SEEN VDD VDD VSS sg13g2_nand2_1 $ monitor reference select input
+XM1 VSS SEEN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ gate load of the sampler latch tail
+XM2 VDD SEEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2 $ gate load of the two sampler latch precharge devices
+cw_seen SEEN VSS 60f $ estimated wire, equal to the 300 um reference net
+
+* decision
+* the latch takes its data about 45 ps after the clock edge at tt, so the data pair is delayed
+* by two inverters to put the balance back near zero, and a mid-supply threshold is not used
+* because it leaves the reference side of the latch too weak
+x10 SEENB SEEN VDD VSS sg13g2_inv_1 $ complement for the latch, first matched stage
+x11 SEENLATE SEENB VDD VSS sg13g2_inv_1 $ second matched stage
+xlatch REFCLK SEENLATE SEENB EARLY VDD VSS sense_latch
+
+.ends skew_sampler

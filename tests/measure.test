@@ -1,0 +1,121 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+# square wave with given period, high time and delay, 1 ps samples around edges
+proc square {period high delay cycles} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set rise [expr {$delay + $k * $period}]
+        set fall [expr {$rise + $high}]
+        foreach {t v} [list [expr {$rise - 10e-12}] 0.0 [expr {$rise + 10e-12}] 1.2 \
+                [expr {$fall - 10e-12}] 1.2 [expr {$fall + 10e-12}] 0.0] {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    return [list $times $values]
+}
+
+proc near {a b {tolerance 1e-13}} {
+    expr {abs($a - $b) < $tolerance}
+}
+
+test crossing-rise-known {rising crossings of a known clock} -body {
+    lassign [square 2e-9 0.94e-9 0.5e-9 3] t v
+    set edges [measure::crossings $t $v 0.6 rise]
+    list [llength $edges] [near [lindex $edges 0] 0.5e-9] [near [lindex $edges 2] 4.5e-9]
+} -result {3 1 1}
+
+test crossing-fall-not-rise {falling edges sit one high time after the rising ones} -body {
+    lassign [square 2e-9 0.7e-9 0.5e-9 2] t v
+    set fall [lindex [measure::crossings $t $v 0.6 fall] 0]
+    near $fall 1.2e-9
+} -result 1
+
+test crossing-bad-edge {an unknown edge name fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 both
+} -returnCodes error -match glob -result {edge must be*}
+
+test phase-error-sign {a late feedback edge gives a positive error of the right size} -body {
+    set errors [measure::phase_errors {1e-9 3e-9} {1.037e-9 3.037e-9}]
+    list [near [lindex $errors 0] 37e-12] [near [lindex $errors 1] 37e-12]
+} -result {1 1}
+
+test phase-error-early {an early feedback edge gives a negative error} -body {
+    near [lindex [measure::phase_errors {1e-9} {0.975e-9}] 0] -25e-12
+} -result 1
+
+test hold-worst-first {the worst error is found when it comes first} -body {
+    near [measure::hold_error {1e-9 3e-9} {1.010e-9 2.975e-9} 2] 25e-12
+} -result 1
+
+test hold-worst-last {the worst error is found when it comes last} -body {
+    near [measure::hold_error {1e-9 3e-9} {0.975e-9 3.010e-9} 2] 25e-12
+} -result 1
+
+test hold-window {only the last edges count} -body {
+    near [measure::hold_error {1e-9 3e-9 5e-9} {1.3e-9 3.010e-9 5.004e-9} 2] 10e-12
+} -result 1
+
+test hold-too-few {fewer reference edges than asked fails} -body {
+    measure::hold_error {1e-9} {1e-9} 2
+} -returnCodes error -match glob -result {only 1 reference edges*}
+
+test hold-no-feedback {no feedback edge fails} -body {
+    measure::hold_error {1e-9 2e-9} {} 2
+} -returnCodes error -result {no feedback edges}
+
+test settle-known {settling is the first edge after which all errors stay small} -body {
+    set ref {1e-9 2e-9 3e-9 4e-9 5e-9}
+    set fb {1.2e-9 2.001e-9 3.05e-9 4.002e-9 5.001e-9}
+    near [measure::settle_time $ref $fb 30e-12] 4e-9
+} -result 1
+
+test settle-never {an error outside at the end gives -1} -body {
+    measure::settle_time {1e-9 2e-9} {1.001e-9 2.2e-9} 30e-12
+} -result -1
+
+test count-edges-window {edges are counted inside the window only} -body {
+    lassign [square 4e-9 2e-9 1e-9 5] t v
+    measure::count_edges $t $v 0.6 4e-9 14e-9
+} -result 3
+
+test high-fraction-duty {a 30 % clock is high 30 % of the time} -body {
+    lassign [square 2e-9 0.6e-9 0.5e-9 10] t v
+    expr {abs([measure::high_fraction $t $v 0.6 2.5e-9 16.5e-9] - 0.3) < 0.02}
+} -result 1
+
+test value-at-interpolates {value between samples is interpolated} -body {
+    near [measure::value_at {0 1e-9} {0 1.2} 0.25e-9] 0.3 1e-9
+} -result 1
+
+test read-ok {a well-formed file reads into named columns} -body {
+    set wave [measure::read_wave [file join $cases wave_ok.txt]]
+    list [llength [measure::column $wave time]] [lindex [measure::column $wave v(lclk)] 2]
+} -result {5 1.2}
+
+test read-missing {a missing file fails} -body {
+    measure::read_wave [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test read-garbled {a garbled number fails} -body {
+    measure::read_wave [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test read-short-line {a line with a missing field fails} -body {
+    measure::read_wave [file join $cases wave_missing_field.txt]
+} -returnCodes error -match glob -result {*2 fields for 3 names}
+
+test read-no-time {a file without a time column fails} -body {
+    measure::read_wave [file join $cases wave_no_time.txt]
+} -returnCodes error -match glob -result {*time column}
+
+test column-unknown {an unknown column fails} -body {
+    measure::column [measure::read_wave [file join $cases wave_ok.txt]] v(nothing)
+} -returnCodes error -result {no waveform named v(nothing)}
+
+cleanupTests
