@@ -4,6 +4,7 @@
 .include cells.spice
 
 .param period=1.876n offset=0 tenable=0.2n tstart=0.6n vbphold=0.6
+.param vstatic=0.6 vstep=0
 .param tedge=60p
 .options method=trap
 
@@ -47,8 +48,10 @@ rhold VBP hold 100k
 vhold hold 0 {vbphold}
 xbias VBP VBN vdd_drv 0 replica_bias
 
-* static pump currents, own supply
-vforce force 0 0.6
+* static pump currents and their settling, own supply
+* vforce is the line's VBP here. It steps by vstep at 2 ns, and the replica
+* bias carries the step to the pumps through VBN.
+vforce force 0 dc {vstatic} pwl(0 {vstatic} 2n {vstatic} 2.1n {vstatic+vstep})
 vqup force up_out 0
 vqdn force dn_out 0
 xbias_aux force vbn_aux vdd_aux 0 replica_bias
@@ -57,100 +60,144 @@ xup ON 0 0 0 up_out vbn_aux vdd_aux 0 charge_pump
 xdn 0 ON 0 0 dn_out vbn_aux vdd_aux 0 charge_pump
 
 .save v(ref) v(fb) v(en) v(up1) v(dn1) v(up2) v(dn2) v(vdd_dut) i(vq) i(vdut) i(vqup) i(vqdn)
+.save @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
 
 .control
 set noaskquit
 
-* static currents
+* static currents against VBP, with the cell current of the replica
 op
 let half = v(vdd_dut)/2
 set vhalf = "$&half"
 let supply = v(vdd_dut)
 set vsupply = "$&supply"
-let up_ua_060 = -i(vqup)*1e6
-let dn_ua_060 = i(vqdn)*1e6
-let mismatch_pct_060 = 200*(up_ua_060 - dn_ua_060)/(up_ua_060 + dn_ua_060)
-echo "up_ua_060 = $&up_ua_060"
-echo "dn_ua_060 = $&dn_ua_060"
-echo "mismatch_pct_060 = $&mismatch_pct_060"
-alter vforce dc = 0.35
-op
-let up_ua_035 = -i(vqup)*1e6
-let dn_ua_035 = i(vqdn)*1e6
-echo "up_ua_035 = $&up_ua_035"
-echo "dn_ua_035 = $&dn_ua_035"
-alter vforce dc = 0.8
-op
-let up_ua_080 = -i(vqup)*1e6
-let dn_ua_080 = i(vqdn)*1e6
-echo "up_ua_080 = $&up_ua_080"
-echo "dn_ua_080 = $&dn_ua_080"
-alter vforce dc = 0.6
-
-* net charge against offset, 533 MHz
-setplot const
-let points = 5
-let offsets = vector(5)
-let charges = vector(5)
-set slot = 0
-foreach shift -100p -25p 0 25p 100p
-  alterparam offset = $shift
+foreach level 035 045 060 070 080
+  let volts = $level/100
+  alterparam vstatic = $&volts
   reset
-  tran 10p 7.5n 0 10p
-  meas tran tref when v(ref)=$vhalf rise=3
-  meas tran tfb when v(fb)=$vhalf rise=3
-  let ta = tref - 0.938e-9
-  let tb = ta + 2*1.876e-9
-  meas tran qsum integ i(vq) from=$&ta to=$&tb
-  let const.offsets[$slot] = (tref - tfb)*1e12
-  let const.charges[$slot] = qsum*1e15/2
-  if $slot = 2
-    meas tran upwidth trig v(up1) val=$vhalf rise=3 targ v(up1) val=$vhalf fall=3
-    meas tran dnwidth trig v(dn1) val=$vhalf rise=3 targ v(dn1) val=$vhalf fall=3
-    let pulse_up_ps = upwidth*1e12
-    let pulse_dn_ps = dnwidth*1e12
-    echo "pulse_up_ps = $&pulse_up_ps"
-    echo "pulse_dn_ps = $&pulse_dn_ps"
-  end
-  let next = $slot + 1
-  set slot = "$&next"
+  op
+  let up_ua = -i(vqup)*1e6
+  let dn_ua = i(vqdn)*1e6
+  let icell_ua = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]*1e6
+  let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
+  let icp_ratio = (up_ua + dn_ua)/2/icell_ua
+  echo "up_ua_$level = $&up_ua"
+  echo "dn_ua_$level = $&dn_ua"
+  echo "icell_ua_$level = $&icell_ua"
+  echo "icp_ratio_$level = $&icp_ratio"
+  echo "mismatch_pct_$level = $&mismatch_pct"
 end
-setplot const
-let k = 0
-while k < points
-  let shown_offset = offsets[k]
-  let shown_charge = charges[k]
-  echo "offset $&shown_offset ps, net charge $&shown_charge fC per cycle"
-  let k = k + 1
-end
+alterparam vstatic = 0.6
 
-* zero crossing, first sign change from the most negative offset
-let found = 0
-let k = 0
-while k < points - 1
-  if found = 0
-    if charges[k]*charges[k+1] <= 0
-      if charges[k] ne charges[k+1]
-        let static_err_ps = offsets[k] - charges[k]*(offsets[k+1] - offsets[k])/(charges[k+1] - charges[k])
-        let gain_fc_per_ps = (charges[k+1] - charges[k])/(offsets[k+1] - offsets[k])
-        let found = 1
+* pump current settling after a 20 mV VBP step at the lock point
+* The clocks are slowed to one edge so that only the bias network moves.
+alterparam vstep = 0.02
+alterparam period = 1u
+reset
+tran 20p 30n 0 20p
+let iup = -i(vqup)
+let idn = i(vqdn)
+let icell = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
+meas tran up_final avg iup from=26n to=30n
+meas tran dn_final avg idn from=26n to=30n
+meas tran cell_final avg icell from=26n to=30n
+let up_error = abs(iup - up_final) - 0.01*abs(up_final)
+let dn_error = abs(idn - dn_final) - 0.01*abs(dn_final)
+let cell_error = abs(icell - cell_final) - 0.01*abs(cell_final)
+meas tran up_settled when up_error=0 cross=last
+meas tran dn_settled when dn_error=0 cross=last
+meas tran cell_settled when cell_error=0 cross=last
+if up_settled > 2n & dn_settled > 2n & cell_settled > 2n
+  let settle_ns = (max(up_settled, dn_settled) - 2n)*1e9
+  let settle_cell_ns = (cell_settled - 2n)*1e9
+  echo "settle_ns = $&settle_ns"
+  echo "settle_cell_ns = $&settle_cell_ns"
+else
+  echo "pump current did not leave and re-enter the 1 % band"
+end
+alterparam vstep = 0
+alterparam period = 1.876n
+
+* net charge against offset at three VBP levels, 533 MHz
+setplot const
+let worst_err = 0
+let errors_found = 0
+foreach level 045 060 070
+  let volts = $level/100
+  alterparam vbphold = $&volts
+  let offsets = vector(4)
+  let charges = vector(4)
+  set slot = 0
+  foreach shift -25p 0 25p 50p
+    alterparam offset = $shift
+    reset
+    tran 20p 5.5n 0 20p
+    meas tran tref when v(ref)=$vhalf rise=3
+    meas tran tfb when v(fb)=$vhalf rise=3
+    let ta = tref - 0.938e-9
+    let tb = ta + 1.876e-9
+    meas tran qsum integ i(vq) from=$&ta to=$&tb
+    let const.offsets[$slot] = (tref - tfb)*1e12
+    let const.charges[$slot] = qsum*1e15
+    if $slot = 1
+      if $level = 060
+        meas tran upwidth trig v(up1) val=$vhalf rise=2 targ v(up1) val=$vhalf fall=2
+        meas tran dnwidth trig v(dn1) val=$vhalf rise=2 targ v(dn1) val=$vhalf fall=2
+        let pulse_up_ps = upwidth*1e12
+        let pulse_dn_ps = dnwidth*1e12
+        echo "pulse_up_ps = $&pulse_up_ps"
+        echo "pulse_dn_ps = $&pulse_dn_ps"
       end
     end
+    let next = $slot + 1
+    set slot = "$&next"
   end
-  let k = k + 1
+  setplot const
+  let k = 0
+  while k < 4
+    let shown_offset = offsets[k]
+    let shown_charge = charges[k]
+    echo "vbp $&volts V, offset $&shown_offset ps, net charge $&shown_charge fC per cycle"
+    let k = k + 1
+  end
+
+  * zero crossing, first sign change from the most negative offset
+  let found = 0
+  let k = 0
+  while k < 3
+    if found = 0
+      if charges[k]*charges[k+1] <= 0
+        if charges[k] ne charges[k+1]
+          let level_err = offsets[k] - charges[k]*(offsets[k+1] - offsets[k])/(charges[k+1] - charges[k])
+          let level_gain = (charges[k+1] - charges[k])/(offsets[k+1] - offsets[k])
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 1
+    echo "static_err_ps_$level = $&level_err"
+    echo "gain_fc_per_ps_$level = $&level_gain"
+    if abs(level_err) > abs(worst_err)
+      let worst_err = level_err
+    end
+    let errors_found = errors_found + 1
+  else
+    echo "no zero crossing of the net charge at vbp $&volts V"
+  end
 end
-if found = 1
+if errors_found = 3
+  let static_err_ps = worst_err
   echo "static_err_ps = $&static_err_ps"
-  echo "gain_fc_per_ps = $&gain_fc_per_ps"
-else
-  echo "no zero crossing of the net charge between -100 and +100 ps"
 end
+alterparam vbphold = 0.6
 
 * arming: EN rises, then a REF edge, then FB 400 ps later
 alterparam offset = -400p
 alterparam tenable = 2.0n
 reset
-tran 10p 8n 0 10p
+tran 20p 8n 0 20p
 meas tran ten when v(en)=$vhalf rise=1
 meas tran up_before max v(up1) from=0 to=$&ten
 meas tran dn_before max v(dn1) from=0 to=$&ten
@@ -174,7 +221,7 @@ alterparam period = 1.6667n
 alterparam offset = 0
 alterparam tenable = 0.2n
 reset
-tran 10p 8n 0 10p
+tran 20p 7.5n 0 20p
 meas tran tp0 when v(ref)=$vhalf rise=3
 meas tran tp1 when v(ref)=$vhalf rise=5
 meas tran idut avg i(vdut) from=$&tp0 to=$&tp1

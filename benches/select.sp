@@ -4,7 +4,7 @@ loop selection and delay curve, open loop
 .include cells.spice
 
 .param period=3.333n duty=0.5 tedge=60p
-.param release={2*period+duty*period+0.3*(1-duty)*period}
+.param release={duty*period+0.3*(1-duty)*period}
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 .param rsweep=1e12
 

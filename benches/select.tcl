@@ -11,11 +11,11 @@ set duties {0.47 0.50 0.53}
 set codes {0 32 63}
 set curve_frequency 300e6
 set curve_levels {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85}
-set curve_dwell 15e-9
+set curve_dwell 10e-9
 set vbp_top 0.80
 
 proc release_time {period duty} {
-    expr {2 * $period + $duty * $period + 0.3 * (1 - $duty) * $period}
+    expr {$duty * $period + 0.3 * (1 - $duty) * $period}
 }
 
 proc bits {code} {
@@ -36,7 +36,7 @@ foreach frequency $frequencies {
     set period [expr {1.0 / $frequency}]
     foreach duty $duties {
         foreach code $codes {
-            set stop [expr {[release_time $period $duty] + 8 * $period}]
+            set stop [expr {[release_time $period $duty] + 4.5 * $period}]
             lappend runs "alterparam period=$period" "alterparam duty=$duty" "alterparam rsweep=1e12"
             foreach {name value} [bits $code] {
                 lappend runs "alterparam $name=$value"
@@ -48,7 +48,7 @@ foreach frequency $frequencies {
     }
 }
 set period [expr {1.0 / $curve_frequency}]
-set start [expr {[release_time $period 0.5] + 4 * $period}]
+set start [expr {[release_time $period 0.5] + 3 * $period}]
 set pwl [list 0 [lindex $curve_levels 0]]
 set t $start
 foreach level $curve_levels {
@@ -89,7 +89,7 @@ foreach case $cases {
 # delay curve at code 32
 set wave [measure::read_wave [file join $dir curve.wave]]
 set curve [selection::curve $wave $half [release_time $period 0.5] $start $curve_dwell $curve_levels]
-set dmax [selection::interpolate $curve $vbp_top]
+set dmax [selection::reach $curve $vbp_top]
 
 set reference {}
 foreach result $results {
@@ -136,3 +136,22 @@ puts [format "dmin_ns = %.4f" [expr {$dmin * 1e9}]]
 puts [format "dmax_ns = %.4f" [expr {$dmax * 1e9}]]
 puts [format "span = %.3f" [expr {$dmax / $dmin}]]
 puts [format "vbp0_v = %.4f" [dict get $reference vbp0]]
+
+# guard delay and arbiter offset from the selector's own bisection bench
+set guard_dir [spicerun::prepare select_guard]
+if {[catch {
+    spicerun::run $guard_dir loop_selector [spicerun::slurp [file join $here loop_selector.sp]]
+} out]} {
+    puts stderr $out
+    exit 1
+}
+set guard [spicerun::values $out]
+foreach name {delta_s_ps offset_ps en_ok} {
+    if {![dict exists $guard $name]} {
+        puts stderr "the selector bench printed no $name"
+        exit 1
+    }
+}
+puts "delta_s_ps = [dict get $guard delta_s_ps]"
+puts "offset_ps = [dict get $guard offset_ps]"
+puts "selector_en_ok = [dict get $guard en_ok]"

@@ -113,6 +113,57 @@ proc measure::phase_errors {reference feedback} {
     return $result
 }
 
+# signed error of each feedback edge against the reference edge that the loop
+# aims at: edges are counted from the release, and feedback edge k (from input
+# edge k) must land on reference edge k + offset. A lock one period off, a
+# harmonic, therefore reads as a whole period of error.
+proc measure::paired_errors {reference feedback offset} {
+    if {[llength $feedback] == 0} {
+        error "no feedback edges"
+    }
+    set result {}
+    set k 0
+    foreach fb $feedback {
+        set target [expr {$k + $offset}]
+        if {$target >= [llength $reference]} {
+            break
+        }
+        lappend result [expr {$fb - [lindex $reference $target]}]
+        incr k
+    }
+    return $result
+}
+
+# largest |value| over the last count entries of a list
+proc measure::worst_last {values count} {
+    if {[llength $values] < $count} {
+        error "only [llength $values] values, $count wanted"
+    }
+    set worst 0.0
+    foreach value [lrange $values end-[expr {$count - 1}] end] {
+        if {abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+    }
+    return $worst
+}
+
+# first index after which every value stays within the tolerance; -1 when the
+# last value is still outside
+proc measure::settle_index {values tolerance} {
+    set settled -1
+    set index 0
+    foreach value $values {
+        if {abs($value) > $tolerance} {
+            set settled -1
+        } elseif {$settled < 0} {
+            set settled $index
+        }
+        incr index
+    }
+    return $settled
+}
+
 # largest |error| over the last count reference edges
 proc measure::hold_error {reference feedback count} {
     if {[llength $reference] < $count} {

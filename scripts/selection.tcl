@@ -38,7 +38,8 @@ proc selection::case {wave half release} {
 }
 
 # total delay at the end of each VBP plateau; edges are paired by their count
-# from the release, so a delay longer than the period is read right
+# from the release, so a delay longer than the period is read right. The list
+# ends at the first plateau with no settled pair, where the line has stalled.
 proc selection::curve {wave half release start dwell levels} {
     set reference [edges_after $wave v(refclk) $half $release]
     set feedback [edges_after $wave v(lclk) $half $release]
@@ -56,12 +57,32 @@ proc selection::curve {wave half release start dwell levels} {
             }
         }
         if {$delay eq {}} {
-            error "no settled edge pair on the plateau at $level V"
+            break
         }
         lappend result $level $delay
         set plateau $stop
     }
+    if {[llength $result] == 0} {
+        error "no settled edge pair on the first plateau"
+    }
     return $result
+}
+
+# longest delay within the control window: at its top, or where the line stalls below it
+proc selection::reach {pairs top} {
+    set last {}
+    foreach {x y} $pairs {
+        if {$x <= $top} {
+            set last $y
+        }
+    }
+    if {[lindex $pairs end-1] >= $top} {
+        return [interpolate $pairs $top]
+    }
+    if {$last eq {}} {
+        error "no point of the curve lies within the window"
+    }
+    return $last
 }
 
 # linear interpolation in a flat list of x y pairs sorted by x

@@ -39,17 +39,17 @@ XR5 VDD RXINN VSS rppd w=1u l=15.6u $ matched to XR2
 XR6 RXINN VSS VSS rppd w=1u l=15.6u $ matched to XR3
 
 * receiver copy
-* one receiver serves both paths because the two pad copies form the same differential
-* pair that CLKP and CLKN give the real receiver
-xreceiver RXINP RXINN RXP RXN VDD VSS cml_receiver $ copy of the clock_buffer receiver
+* CLKP and CLKN carry the line's receiver beside the REFCLK converter, so one receiver
+* copy loads the two pad copies as the real pair is loaded
+xreceiver RXINP RXINN RXP RXN VDD VSS cml_receiver $ copy of the clock_buffer receiver, a load here
 XM13 VSS RXP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXP also drives
 XM14 VSS RXN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXN also drives
 
 * converter and gate copies
-xconverter RXP RXN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
+xconverter RXINP RXINN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
 xgate GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ reset gate copy, held enabled
 xout Y GATED VDD VSS sg13g2_inv_4 $ same cell as the REFCLK driver
-xconverterb RXN RXP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
+xconverterb RXINN RXINP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
 xgateb GATEDB CONVERTEDB VDD VDD VSS sg13g2_nand2_2 $ matched to xgate
 xoutb YB GATEDB VDD VSS sg13g2_inv_4 $ matched to xout
 

@@ -15,7 +15,7 @@ x8 T7 TRIM5 TRIM4 TRIM3 VDD VSS sg13g2_and3_1 $ static, minimum cell
 
 * stage 1
 * A drives the first resistor directly to save an inverter, since the mux ahead of the
-* trim has the same 2 um output inverter in the real path and in the replica
+* trim has the same output gate in the real path and in the replica
 XR1 A N1 VSS rppd w=0.5u l=7.5u $ 4 kohm, about 5 ps per 2 fF unit at ff
 XC11 N1 B1T1 cap_cmim w=1.14u l=2.28u $ two units of segment T1, 4 fF
 XS11 B1T1 T1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 0.4 um a unit keeps the off plate light

@@ -1,20 +1,20 @@
 .subckt skew_sampler DOUT REFCLK EARLY VDD VSS
 
-* mid-supply reference for the receiver
+* mid-supply reference for the converter
 XR1 VDD MID VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
 XR2 MID VSS VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
-XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the wide receiver gate kicks the reference on every edge
+XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the converter pair kicks the reference on every edge
 
 * attenuator to the CLKP levels
-* DOUT is brought down to 0.35 to 0.85 V so that the receiver copy switches with the same
-* overdrive as on CLKP and CLKN, which is 47 ps slower than a rail-to-rail input at tt
+* DOUT is brought down to 0.35 to 0.85 V so that the converter copy switches with the same
+* overdrive as on CLKP and CLKN
 XR3 DOUT ATTENUATED VSS rppd w=0.5u l=7.5u $ 4 kohm series, 0.42 gain with the pair below
 XR4 VDD ATTENUATED VSS rppd w=0.5u l=10.6u $ 5.7 kohm, lifts the low level to 0.35 V
 XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.85 V
 
 * copy of the reference path
-xreceiver ATTENUATED MID RXP RXN VDD VSS cml_receiver
-xconverter RXP RXN CONVERTED VDD VSS cmos_converter
+* no receiver copy loads the attenuator, because its gate behind the 1.7 kohm source slowed this path by 50 ps
+xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
 x1 GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ same gate as REFCLK, reset input tied inactive
 x2 SEEN GATED VDD VSS sg13g2_inv_4 $ same driver as REFCLK
 

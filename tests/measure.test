@@ -118,4 +118,34 @@ test column-unknown {an unknown column fails} -body {
     measure::column [measure::read_wave [file join $cases wave_ok.txt]] v(nothing)
 } -returnCodes error -result {no waveform named v(nothing)}
 
+test paired-known {feedback edge k is held against reference edge k + 1} -body {
+    set errors [measure::paired_errors {1e-9 3e-9 5e-9 7e-9} {2.98e-9 5.03e-9 7.0e-9} 1]
+    list [llength $errors] [near [lindex $errors 0] -20e-12] [near [lindex $errors 1] 30e-12]
+} -result {3 1 1}
+
+test paired-harmonic {a lock one period late reads as a whole period} -body {
+    set errors [measure::paired_errors {0 2e-9 4e-9 6e-9 8e-9} {4e-9 6e-9 8e-9} 1]
+    near [lindex $errors 0] 2e-9
+} -result 1
+
+test paired-none {no feedback edge fails} -body {
+    measure::paired_errors {1e-9 2e-9} {} 1
+} -returnCodes error -result {no feedback edges}
+
+test worst-last-both-orders {the worst of unequal values is found first or last} -body {
+    list [near [measure::worst_last {1.0 -3e-11 1e-11} 2] 3e-11] [near [measure::worst_last {1.0 1e-11 -3e-11} 2] 3e-11]
+} -result {1 1}
+
+test worst-last-too-few {fewer values than asked fails} -body {
+    measure::worst_last {1e-12} 2
+} -returnCodes error -match glob -result {only 1 values*}
+
+test settle-index-known {settling index is the first of the final run inside the tolerance} -body {
+    measure::settle_index {1e-10 1e-12 5e-11 2e-12 -3e-12} 30e-12
+} -result 3
+
+test settle-index-never {a last value outside gives -1} -body {
+    measure::settle_index {1e-12 1e-10} 30e-12
+} -result -1
+
 cleanupTests

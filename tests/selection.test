@@ -98,4 +98,29 @@ test case-no-edges {no edge after the release fails} -body {
     selection::case $wave 0.6 1e-9
 } -returnCodes error -match glob -result {no REFCLK or LCLK edge*}
 
+test curve-stall {the curve ends at the first plateau where the line has stopped} -body {
+    set wave [wave_from 40e-9 10e-12 {
+        v(refclk) {2e-9 3e-9 6e-9 7e-9 10e-9 11e-9 14e-9 15e-9 18e-9 19e-9 22e-9 23e-9 26e-9 27e-9 30e-9 31e-9}
+        v(lclk) {3e-9 4e-9 7e-9 8e-9 11e-9 12e-9}
+        v(lsel) {}
+        v(en1) {}
+        v(en2) {}
+        v(vbp) {}
+    }]
+    llength [selection::curve $wave 0.6 1e-9 4e-9 8e-9 {0.3 0.4 0.5}]
+} -result 2
+
+test curve-none {no settled pair at all fails} -body {
+    set wave [wave_from 20e-9 10e-12 {v(refclk) {2e-9 3e-9} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
+    selection::curve $wave 0.6 1e-9 4e-9 8e-9 {0.3}
+} -returnCodes error -match glob -result {no settled edge pair*}
+
+test reach-top {the reach is read at the top of the window} -body {
+    expr {abs([selection::reach {0.7 2e-9 0.8 3e-9 0.9 5e-9} 0.8] - 3e-9) < 1e-15}
+} -result 1
+
+test reach-stalled {a curve that stops below the top gives its last point} -body {
+    expr {abs([selection::reach {0.6 2e-9 0.7 2.5e-9} 0.8] - 2.5e-9) < 1e-15}
+} -result 1
+
 cleanupTests

@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were built, with its cause and the fix. Figures are from the schematic at the corner named.
+
+Line and filter
+---------------
+
+- The first delay_cell sizing gave 117 ps a cell at preset (tt). The loads went from 2 to 6 µm and the pair from 4u/0.75u to 6u/0.5u, keeping 3 µm² a device for matching.
+- The replica bias tracked VBP only down to 0.39 V, because VBN hit its ceiling with a small tail. A 48 µm tail and a narrow amplifier pair fixed it. The residue at VBP 0.30 V is 50 mV (tt) to 90 mV (ff).
+- An amplifier pair of 0.5u/1u in the replica bias left 7 mV of offset at mid range and was reverted.
+- The loop filter's VBP0 came out at 0.377 V. The lower divider leg was shortened to give 0.350 V at tt. With a 20 µm switch the preset took 27.2 ns at ss, so the switch was widened to 32 µm (24.1 ns).
+- The line stops switching above VBP of about 0.70 V at ss and 0.75 V at tt, because the loads enter weak inversion and the cell delay grows past about a third of the period. It is structural with six cells. A detector that sees no feedback edge pumps down, so the loop recovers, but the usable top of the curve is below the pump's 0.8 V ceiling. This is open.
+- The first vcdl bench ran past ten minutes because `tran 1p` sets a 1 ps maximum step. An explicit maximum step of 1/50 of the period fixed it.
+
+Input path and samplers
+-----------------------
+
+- A first CML-to-CMOS converter with an NMOS pair and a mirror load could not pull below about 0.7 V. The symmetric mirror topology replaced it.
+- REFCLK took 532 ps through a nor2b_2 into about 100 fF of fan-out. A nand2_2 followed by an inv_4 brought it to 319 ps at tt.
+- A sense latch compared against a fixed mid-supply reference decided far behind its clock, so INWIN stuck high. D and DB now come from the signal and its inverse.
+- The kit's mux2 changed its delay by 14 ps when the idle input toggled, which moved the lock window 20 ps off centre. The monitor now selects with NAND gates and passes the reference through a matched NAND copy.
+- The sense latch decided 65 ps after its clock while its pair drains discharged from precharge. Dropping that precharge brought it to 45 ps, and the samplers delay their data by two inverters to cancel the rest.
+- The skew sampler balanced beyond +120 ps because a rail-to-rail DOUT made the receiver copy 47 ps faster than the real receiver. An rppd attenuator now gives the copy the CLKP levels (+1.7 ps at tt).
+- At ss the first ICLK edge after the release comes 17 to 27 ps early against steady state, while the steering and pair nodes settle. This is open.
+
+Reset and divider
+-----------------
+
+- The missing-clock detector took 7.5 ns at tt with 90 µm resistors, because the sense inverter switches above mid supply. Shortening them to 71 µm gave 5.7 ns.
+- IRESET fell 373 ps after CKFREE through a flip-flop output and an inverter, leaving little of the low phase at ss. It is now driven straight from a dfrbp_2 QN (347 ps at tt, 482 ps at ss).
+- The detection time was first measured at the counter's full flag and read 0.5 ns high at ss. It is now measured at the internal clear.
+
+Selector
+--------
+
+- The arbiter's offset was -29 to -73 ps because the REFCLK race flip-flop saw the slow shared REFCLK edge while the late flip-flop had a fast local clock. Each race flip-flop now has its own matched buffer (offset under 5 ps).
+- The guard reached 204 ps at tt after the delay cell was resized and a second cell copy served as its load. nor2_2 input drivers and a half pair-gate load brought it to 115 ps.
+- Gating the guard copy through VBN dropped the line's VBN by 30 mV at reset, not recovered 13 ns later. The copy is now switched at its supply (4 mV dip).
+- The selector's input drivers and flip-flops kept toggling after the decision (144 µW at 600 MHz). Their inputs and clocks are now gated after the decision.
+- At ss the first REFCLK edge was missed because the flip-flops needed more than 200 ps of reset recovery, so a loop-1 case picked loop 2. The selector now counts REFCLK's first falling edge.
+
+Detector and pump
+-----------------
+
+- With the pump switches at the mirror sources, each switching edge kicked the mirror gate and the source node drained into VBP afterwards, giving 70 µA effective against 150 µA and about +36 ps of offset. The switches moved between mirror and cascode, with 0.5 pF on each bias gate.
+- A NOR, three inverters and a NAND in the detector's reset path gave 290 to 310 ps pulses. One o21ai a side brought them to 180 to 200 ps at tt.
+- Cascodes of 0.13 µm left 15 % UP/DN mismatch at VBP 0.6 V. At 0.25 µm it is about 4 %.
+- The pump's reference copied one finger of an earlier delay-cell tail. After the tail was resized to 48 µm it mirrored about Icell/30, its bias nodes slewed for over 100 ns after each move of VBP, and the first closed loop at tt crept from 0 to +25 ps over 200 ns and ended at 30.07 ps against the 30 ps row. The reference was redrawn from whole fingers of the present tail.
+
+Output path and replica
+-----------------------
+
+- The mux's two paths differed by up to 16 ps because one select inverter drove both enables. Both polarities now come from equal local inverters, and the PMOS stacks were widened from 3.6 to 4.6 µm for equal edges.
+- The swing amplifier took 300 to 330 ps with a 45 µA tail and 2 µm diodes. An 80 µA tail, small diodes and 2x output mirrors gave 226 ps at tt. Its fall edge was 25 ps slower than its rise, because the sink path has one more mirror node, and a 3:1 first inverter brought it to -8 ps.
+- DOUT duty read 50.8 % at tt because the trim and the buffer fall more slowly. The last driver PMOS went from 29 to 24 µm (50.2 to 50.4 %).
+- Whole 8-unit trim segments, one per RC node, with the LSBs on the last node, were not monotonic (code 7 to 8 gave -1.3 ps and 15 to 16 gave +25 ps), because each node's delay per unit depends on its neighbours' slopes. Every segment and TRIM2 are now spread over all nodes.
+- A 3-node trim gave span_up of 149.6 ps at ff and 600 MHz because its nodes did not settle within a half period. Four nodes with a 7.5 µm resistor and no input inverter fixed it.
+- Changing the trim code every period at 600 MHz changed it while an edge was inside the trim (step_min of -13 ps). The bench now holds each code for two periods at 600 MHz.
+- The replica at code 32 is 1.19 ns at tt, 1.57 ns at ss and 0.93 ns at ff, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. This is open and listed.
+
+Benches and tools
+-----------------
+
+- OSDI model cards written as `type(p=v ...)` lose their first parameter in this ngspice, so the model's d0 was ignored. The cards are written without parentheses.
+- REFCLK sampled back through an XSPICE adc_bridge gave up to one time step of jitter in the behavioural loop (10.9 ps hold error at 500 MHz). REFCLK now reaches the detectors as a digital edge.
+- In ngspice's control language `<` and `>` redirect output, `let` vectors are lost when a new analysis starts, and `$&vec[$&k]` fails inside alterparam. Benches compare with `lt` and `gt`, keep values in `set` variables, and copy indexed values to scalars first.
+- Any line that ngspice starts with "Error" stopped a bench, including a measure that finds no crossing by design. The bench runner now lets measure failures pass and fails on the use of a missing vector.
+- The closed loop on transistors ran at about 4.8 s of CPU per simulated ns with ngspice's default sparse solver. KLU gave identical edges about 30 % faster, so the transient benches use it.
