@@ -17,7 +17,7 @@ select:
 
 # behavioural loop
 behavioural:
-	$(TCLSH) model/run.tcl
+	$(TCLSH) model/run.tcl --freq 533e6
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -25,12 +25,15 @@ unit:
 signoff:
 	signoff run signoff/dll.toml
 
-# sign-off first, then the measurement tests; either failing fails the target
+# behavioural loop from source, the sign-off, then the measurement tests;
+# any of them failing fails the target
 test:
-	@status=0; signoff run signoff/dll.toml || status=1; \
+	@status=0; $(TCLSH) model/run.tcl --freq 533e6 || status=1; \
+	signoff run signoff/dll.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; exit $$status
 
 plots:
+	python3 -m pip install -q matplotlib
 	python3 scripts/plots.py
 
 clean:

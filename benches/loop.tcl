@@ -6,7 +6,7 @@ source [file join $here .. scripts spicerun.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set frequency 533e6
-set stop 400e-9
+set stop 320e-9
 set rstn_rise 16e-9
 set hold_cycles 50
 set reuse 0
@@ -118,7 +118,10 @@ puts "clk_edges_in_reset = $clk_edges"
 puts [format "inwin_high_pct = %.1f" [expr {$inwin * 100}]]
 puts [format "vbp_end_v = %.4f" $vbp_end]
 puts [format "delay_end_ns = %.4f" [expr {$delay_end * 1e9}]]
-puts [format "dout_skew_ps = %.1f" [expr {$skew_signed * 1e12}]]
+# skew against the pins means something only in a lock at the loop's target
+if {$hold <= 30e-12} {
+    puts [format "dout_skew_ps = %.1f" [expr {$skew_signed * 1e12}]]
+}
 if {[dict exists $values supply_avg]} {
     puts [format "supply_mw_533 = %.3f" [expr {-[dict get $values supply_avg] * $vdd * 1e3}]]
 }

@@ -6,7 +6,7 @@ loop selection and delay curve, open loop
 .param period=3.333n duty=0.5 tedge=60p
 .param release={duty*period+0.3*(1-duty)*period}
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
-.param rsweep=1e12
+.param rsweep=1e12 vbp_level=0.35
 
 * supplies
 vdd vdd 0 {vdd}
@@ -65,8 +65,9 @@ cw_lclkb lclkb 0 40f
 cw_vbp vbp 0 40f
 cw_vbn vbn 0 40f
 
-* curve runs drive VBP in steps through 1 kohm; selection runs leave it to the filter
-vsweep vbp_src 0 pwl(@SWEEP_PWL@)
+* curve runs hold VBP through 100 ohm from the operating point on, so the replica
+* bias starts settled; selection runs leave VBP to the filter
+vsweep vbp_src 0 {vbp_level}
 rsweep vbp_src vbp {rsweep}
 
 .options method=trap klu

@@ -11,7 +11,6 @@ set duties {0.47 0.50 0.53}
 set codes {0 32 63}
 set curve_frequency 300e6
 set curve_levels {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85}
-set curve_dwell 10e-9
 set vbp_top 0.80
 
 proc release_time {period duty} {
@@ -36,7 +35,7 @@ foreach frequency $frequencies {
     set period [expr {1.0 / $frequency}]
     foreach duty $duties {
         foreach code $codes {
-            set stop [expr {[release_time $period $duty] + 4.5 * $period}]
+            set stop [expr {[release_time $period $duty] + 4.5 * $period + 3e-9}]
             lappend runs "alterparam period=$period" "alterparam duty=$duty" "alterparam rsweep=1e12"
             foreach {name value} [bits $code] {
                 lappend runs "alterparam $name=$value"
@@ -47,25 +46,23 @@ foreach frequency $frequencies {
         }
     }
 }
+# one run a VBP level for the curve, code 32 and 50 % duty
 set period [expr {1.0 / $curve_frequency}]
-set start [expr {[release_time $period 0.5] + 3 * $period}]
-set pwl [list 0 [lindex $curve_levels 0]]
-set t $start
+set curve_stop [expr {[release_time $period 0.5] + 3 * $period + 5e-9}]
 foreach level $curve_levels {
-    lappend pwl $t $level [expr {$t + $curve_dwell - 0.2e-9}] $level
-    set t [expr {$t + $curve_dwell}]
+    lappend runs "alterparam period=$period" "alterparam duty=0.5" "alterparam rsweep=100" \
+        "alterparam vbp_level=$level"
+    foreach {name value} [bits 32] {
+        lappend runs "alterparam $name=$value"
+    }
+    lappend runs reset "tran [expr {$period / 50}] $curve_stop" \
+        "wrdata curve_[expr {round($level * 1000)}].wave $probes" "destroy all"
 }
-set curve_stop [expr {$t - 0.2e-9}]
-lappend runs "alterparam period=$period" "alterparam duty=0.5" "alterparam rsweep=100"
-foreach {name value} [bits 32] {
-    lappend runs "alterparam $name=$value"
-}
-lappend runs reset "tran [expr {$period / 50}] $curve_stop" "wrdata curve.wave $probes"
 
 set dir [spicerun::prepare select]
 set deck [spicerun::slurp [file join $here select.sp]]
 if {[catch {
-    spicerun::run $dir select $deck [list SWEEP_PWL [join $pwl " "] RUNS [join $runs \n]]
+    spicerun::run $dir select $deck [list RUNS [join $runs \n]]
 } out]} {
     puts stderr $out
     exit 1
@@ -86,9 +83,20 @@ foreach case $cases {
     lappend results $result
 }
 
-# delay curve at code 32
-set wave [measure::read_wave [file join $dir curve.wave]]
-set curve [selection::curve $wave $half [release_time $period 0.5] $start $curve_dwell $curve_levels]
+# delay curve at code 32, up to the first level where the line passes no edge
+set curve {}
+foreach level $curve_levels {
+    set wave [measure::read_wave [file join $dir curve_[expr {round($level * 1000)}].wave]]
+    set delay [dict get [selection::case $wave $half [release_time $period 0.5]] d0]
+    if {$delay eq {}} {
+        break
+    }
+    lappend curve $level $delay
+}
+if {[llength $curve] == 0} {
+    puts stderr "the line passed no edge at the lowest VBP"
+    exit 1
+}
 set dmax [selection::reach $curve $vbp_top]
 
 set reference {}
@@ -103,6 +111,10 @@ if {$reference eq {}} {
     exit 1
 }
 set dmin [dict get $reference d0]
+if {$dmin eq {}} {
+    puts stderr "the line passed no edge at code 32, 50 % and 300 MHz"
+    exit 1
+}
 
 foreach frequency $frequencies {
     set correct 1
@@ -110,13 +122,19 @@ foreach frequency $frequencies {
         if {[dict get $result frequency] != $frequency} {
             continue
         }
-        set reach [expr {$dmax + [dict get $result d0] - $dmin}]
+        set label [format "case_%d_%d_%d" [expr {int($frequency / 1e6)}] \
+            [expr {round([dict get $result duty] * 100)}] [dict get $result code]]
+        puts "${label}_loop = [dict get $result loop]"
+        set d0 [dict get $result d0]
+        if {$d0 eq {}} {
+            puts "${label}_stalled = 1"
+            set correct 0
+            continue
+        }
+        set reach [expr {$dmax + $d0 - $dmin}]
         set verdict [selection::judge [expr {1.0 / $frequency}] [dict get $result duty] \
-            [dict get $result loop] [dict get $result d0] $reach]
-        puts [format "case_%d_%d_%d_loop = %d" [expr {int($frequency / 1e6)}] \
-            [expr {round([dict get $result duty] * 100)}] [dict get $result code] [dict get $result loop]]
-        puts [format "case_%d_%d_%d_d0_ns = %.4f" [expr {int($frequency / 1e6)}] \
-            [expr {round([dict get $result duty] * 100)}] [dict get $result code] [expr {[dict get $result d0] * 1e9}]]
+            [dict get $result loop] $d0 $reach]
+        puts [format "%s_d0_ns = %.4f" $label [expr {$d0 * 1e9}]]
         if {!$verdict || ![dict get $result enable_ok]} {
             set correct 0
         }

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A clock that stops at ss leaves UP on, VBP runs to the top, and the loop relocks at 2T on restart.
      - reset_controller detects a missing clock and asserts IRESET, so a restart presets VBP and selects again.
-     - reset_controller bench with pauses around the threshold; the model's clock-stop case is not yet built
+     - reset bench rows at every corner; the model's clock-stop case is not yet built
    * - R9
      - moderate
      - DOUT returned through a receiver alone reads early against REFCLK, which passes receiver, converter, gate and fan-out, so calibration leaves DOUT about 90 ps late.
@@ -71,17 +71,17 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - The trim's mid-code delay had no counterpart in the real path, so a matched die at code 32 put DOUT about 256 ps early and calibration ran to code 0.
      - output_driver starts with a replica_trim fixed at code 32, so the trim's mid-code delay appears in both paths.
-     - select bench reports the replica; the DOUT-against-CLKP figure at code 32 is listed as pending
+     - row dout_skew of the loop bench, DOUT against the CLKP/CLKN crossing in lock at code 32, every corner
    * - S2
      - serious
      - One RC trim stage does not settle in a 600 MHz half period, so code 32 to 63 gives about +92 ps instead of +186 ps.
      - replica_trim is split into short RC stages, each followed by a buffer, and the trim bench runs with a continuous clock at 300 and 600 MHz.
-     - trim bench at 300 and 600 MHz, every corner
+     - rows trim_step, trim_monotonic, trim_cover_up and trim_cover_down of the trim bench, worst of 300 and 600 MHz with a running clock, every corner
    * - S3
      - serious
      - A clock pause just past the detector's threshold released IRESET before VBP had returned to its preset, so the wrong loop was chosen with no later recovery, and LOCKED stayed high during the reset.
      - Every IRESET lasts a minimum number of running input cycles before its release in a low phase. Clearing LOCKED asynchronously belongs to the controller.
-     - reset_controller bench with pauses around the threshold; the controller's part is listed as pending
+     - rows reset_hold, reset_detect_high, reset_detect_low and reset_false_trip of the reset bench (pauses of 3 to 20 ns stopping high and low), every corner; the controller's part is listed as pending
    * - S4
      - moderate
      - The register port had no clock or handshake for the host, so writes from a 300 MHz host clock were lost or corrupted against the divided CLK.

@@ -10,6 +10,7 @@ Line and filter
 - The replica bias tracked VBP only down to 0.39 V, because VBN hit its ceiling with a small tail. A 48 µm tail and a narrow amplifier pair fixed it. The residue at VBP 0.30 V is 50 mV (tt) to 90 mV (ff).
 - An amplifier pair of 0.5u/1u in the replica bias left 7 mV of offset at mid range and was reverted.
 - The loop filter's VBP0 came out at 0.377 V. The lower divider leg was shortened to give 0.350 V at tt. With a 20 µm switch the preset took 27.2 ns at ss, so the switch was widened to 32 µm (24.1 ns).
+- The replica bias slews VBN at only about 6 mV/ns, so after a fast move of VBP the cells run with the wrong tail current for tens of nanoseconds. An open-loop curve stepped 50 mV every 10 ns stalled the line between 0.40 and 0.60 V at tt and gave a curve that fell with VBP at ff. The select bench now holds each VBP level from the operating point on. The slew itself is open: the amplifier's current must rise, or VBN needs a buffer, before the loop can move VBP fast at every corner.
 - The line stops switching above VBP of about 0.70 V at ss and 0.75 V at tt, because the loads enter weak inversion and the cell delay grows past about a third of the period. It is structural with six cells. A detector that sees no feedback edge pumps down, so the loop recovers, but the usable top of the curve is below the pump's 0.8 V ceiling. This is open.
 - The first vcdl bench ran past ten minutes because `tran 1p` sets a 1 ps maximum step. An explicit maximum step of 1/50 of the period fixed it.
 
@@ -46,6 +47,8 @@ Detector and pump
 - With the pump switches at the mirror sources, each switching edge kicked the mirror gate and the source node drained into VBP afterwards, giving 70 µA effective against 150 µA and about +36 ps of offset. The switches moved between mirror and cascode, with 0.5 pF on each bias gate.
 - A NOR, three inverters and a NAND in the detector's reset path gave 290 to 310 ps pulses. One o21ai a side brought them to 180 to 200 ps at tt.
 - Cascodes of 0.13 µm left 15 % UP/DN mismatch at VBP 0.6 V. At 0.25 µm it is about 4 %.
+- With the pump's output at twice the cell current, the first closed loop at tt overshot within two reference cycles and locked at twice the period (a harmonic the loop bench reads as 1876 ps of error). The cell current at preset is about 800 µA, so the first UP pulses moved VBP by tens of millivolts a cycle while the replica bias lagged. The pump now runs at about 1.15 times the cell current, where the same deck locks at T in about 80 ns.
+- With the pump's output at half the cell current the loop settled too slowly to hold within 30 ps in the bench's 300 ns at tt (about 0.03 of the error a cycle).
 - The pump's reference copied one finger of an earlier delay-cell tail. After the tail was resized to 48 µm it mirrored about Icell/30, its bias nodes slewed for over 100 ns after each move of VBP, and the first closed loop at tt crept from 0 to +25 ps over 200 ns and ended at 30.07 ps against the 30 ps row. The reference was redrawn from whole fingers of the present tail.
 
 Output path and replica

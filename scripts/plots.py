@@ -38,7 +38,7 @@ def lock_transient():
     bottom.axhline(-30, color="gray", linewidth=0.8, linestyle="--")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylim(-200, 200)
+    bottom.set_ylim(-320, 120)
     bottom.grid(True, alpha=0.3)
     figure.suptitle("Lock from preset at 533 MHz, tt, transistor schematic (loop bench)", fontsize=9)
     figure.tight_layout()

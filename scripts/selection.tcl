@@ -22,8 +22,8 @@ proc selection::case {wave half release} {
     set time [measure::column $wave time]
     set reference [edges_after $wave v(refclk) $half $release]
     set feedback [edges_after $wave v(lclk) $half $release]
-    if {[llength $reference] < 1 || [llength $feedback] < 1} {
-        error "no REFCLK or LCLK edge after the release"
+    if {[llength $reference] < 1} {
+        error "no REFCLK edge after the release"
     }
     set end [lindex $time end]
     set loop [expr {[measure::value_at $time [measure::column $wave v(lsel)] $end] > $half ? 2 : 1}]
@@ -31,40 +31,14 @@ proc selection::case {wave half release} {
     set en2 [expr {[measure::value_at $time [measure::column $wave v(en2)] $end] > $half}]
     set enable_ok [expr {($loop == 1 && $en1 && !$en2) || ($loop == 2 && $en2 && !$en1)}]
     dict set result loop $loop
-    dict set result d0 [expr {[lindex $feedback 0] - [lindex $reference 0]}]
+    # a line that passes no edge has no preset delay, and the case counts as wrong
+    if {[llength $feedback] < 1} {
+        dict set result d0 {}
+    } else {
+        dict set result d0 [expr {[lindex $feedback 0] - [lindex $reference 0]}]
+    }
     dict set result enable_ok $enable_ok
     dict set result vbp0 [measure::value_at $time [measure::column $wave v(vbp)] $release]
-    return $result
-}
-
-# total delay at the end of each VBP plateau; edges are paired by their count
-# from the release, so a delay longer than the period is read right. The list
-# ends at the first plateau with no settled pair, where the line has stalled.
-proc selection::curve {wave half release start dwell levels} {
-    set reference [edges_after $wave v(refclk) $half $release]
-    set feedback [edges_after $wave v(lclk) $half $release]
-    set result {}
-    set plateau $start
-    foreach level $levels {
-        set stop [expr {$plateau + $dwell}]
-        set delay {}
-        foreach ref $reference fb $feedback {
-            if {$ref eq {} || $fb eq {}} {
-                break
-            }
-            if {$ref > $plateau + $dwell / 3.0 && $fb < $stop} {
-                set delay [expr {$fb - $ref}]
-            }
-        }
-        if {$delay eq {}} {
-            break
-        }
-        lappend result $level $delay
-        set plateau $stop
-    }
-    if {[llength $result] == 0} {
-        error "no settled edge pair on the first plateau"
-    }
     return $result
 }
 

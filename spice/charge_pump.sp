@@ -3,7 +3,7 @@
 * up reference
 * VBN sees only the two whole-finger copies of the cell tail below, so the
 * switch kicks of the output legs never reach the line.
-XM1 PGATE VBN VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
+XM1 PGATE VBN VSS VSS sg13_lv_nmos w=12u l=0.4u ng=2 $ two fingers of the cell tail, Icell/4
 XM2 PMID PGATE VDD VDD sg13_lv_pmos w=8u l=0.4u ng=2 $ one unit of the up mirror
 XM3 PSWITCH VSS PMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ on copy of one up switch unit
 XM4 PGATE PCAS PSWITCH VDD sg13_lv_pmos w=1u l=0.25u ng=1 $ one unit of the up cascode
@@ -21,7 +21,7 @@ XM11 NSWITCH VDD NMID VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ on copy of one down
 XM12 NMID NGATE VSS VSS sg13_lv_nmos w=3u l=0.4u ng=1 $ one unit of the down mirror
 
 * down cascode bias
-XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=8u l=0.4u ng=2 $ copy of the up reference, Icell/8
+XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=4u l=0.4u ng=1 $ half the up reference, Icell/8
 XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 0.2 V across mirror and switch
 
 * switch drive
@@ -35,12 +35,12 @@ XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
 * source nodes after each pulse sets most of the static error at low current.
 
 * up output, 4 units
-XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=32u l=0.4u ng=8 $ 4 units, Icp about Icell/2
+XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=32u l=0.4u ng=8 $ 4 units on a two-finger reference, Icp about 1.15 Icell
 XM16 UP_SWITCH UP_N UP_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
 XM17 VBP PCAS UP_SWITCH VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ 4 units, small source node
 
 * down output, 4 units
 XM18 VBP NCAS DN_SWITCH VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ 4 units, small source node
 XM19 DN_SWITCH DN_ON DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
-XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=12u l=0.4u ng=4 $ 4 units, Icp about Icell/2
+XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=12u l=0.4u ng=4 $ 4 units on a two-finger reference, Icp about 1.15 Icell
 .ends charge_pump

@@ -80,40 +80,15 @@ test case-wrong-enable {loop 1 with EN2 high is flagged} -body {
     dict get [selection::case $wave 0.6 4e-9] enable_ok
 } -result 0
 
-test curve-long-delay {a delay longer than the period is paired by count} -body {
-    set wave [wave_from 40e-9 10e-12 {
-        v(refclk) {2e-9 3e-9 6e-9 7e-9 10e-9 11e-9 14e-9 15e-9 18e-9 19e-9 22e-9 23e-9 26e-9 27e-9 30e-9 31e-9 34e-9 35e-9}
-        v(lclk) {7e-9 8e-9 11e-9 12e-9 15e-9 16e-9 19e-9 20e-9 23e-9 24e-9 27e-9 28e-9 31e-9 32e-9 35e-9 36e-9}
-        v(lsel) {}
-        v(en1) {}
-        v(en2) {}
-        v(vbp) {}
-    }]
-    set curve [selection::curve $wave 0.6 1e-9 4e-9 16e-9 {0.3 0.4}]
-    list [expr {abs([lindex $curve 1] - 5e-9) < 2e-11}] [expr {abs([lindex $curve 3] - 5e-9) < 2e-11}]
-} -result {1 1}
-
-test case-no-edges {no edge after the release fails} -body {
+test case-no-reference {no REFCLK edge after the release fails} -body {
     set wave [wave_from 5e-9 10e-12 {v(refclk) {} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
     selection::case $wave 0.6 1e-9
-} -returnCodes error -match glob -result {no REFCLK or LCLK edge*}
+} -returnCodes error -match glob -result {no REFCLK edge*}
 
-test curve-stall {the curve ends at the first plateau where the line has stopped} -body {
-    set wave [wave_from 40e-9 10e-12 {
-        v(refclk) {2e-9 3e-9 6e-9 7e-9 10e-9 11e-9 14e-9 15e-9 18e-9 19e-9 22e-9 23e-9 26e-9 27e-9 30e-9 31e-9}
-        v(lclk) {3e-9 4e-9 7e-9 8e-9 11e-9 12e-9}
-        v(lsel) {}
-        v(en1) {}
-        v(en2) {}
-        v(vbp) {}
-    }]
-    llength [selection::curve $wave 0.6 1e-9 4e-9 8e-9 {0.3 0.4 0.5}]
-} -result 2
-
-test curve-none {no settled pair at all fails} -body {
-    set wave [wave_from 20e-9 10e-12 {v(refclk) {2e-9 3e-9} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
-    selection::curve $wave 0.6 1e-9 4e-9 8e-9 {0.3}
-} -returnCodes error -match glob -result {no settled edge pair*}
+test case-stalled-line {a line that passes no edge leaves the preset delay empty} -body {
+    set wave [wave_from 10e-9 10e-12 {v(refclk) {2e-9 3e-9} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
+    dict get [selection::case $wave 0.6 1e-9] d0
+} -result {}
 
 test reach-top {the reach is read at the top of the window} -body {
     expr {abs([selection::reach {0.7 2e-9 0.8 3e-9 0.9 5e-9} 0.8] - 3e-9) < 1e-15}

@@ -19,7 +19,26 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-@RESULTS@
+All figures come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout, and none is from the behavioural model unless the row says so. The bench and corner are named in each row. doc/datasheet.rst has the block figures.
+
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Loop chosen at 533 MHz | loop 1 | | loop bench, tt, 260 ns run |
+| Lock from preset, largest phase error over the last 50 reference cycles | 22.9 ps | 30 ps (lock_tt) | loop bench, tt, 260 ns run |
+| Lock time from IRESET release to within 30 ps | 77 ns | | loop bench, tt, 260 ns run |
+| DOUT against the CLKP/CLKN crossing in lock, code 32 | -1.2 ps | | loop bench, tt, 260 ns run |
+| CLK edges while DLL_RSTN is low | 2 | at least 2 | loop bench, tt, 260 ns run |
+| INWIN high over the last 50 cycles | 100 % | | loop bench, tt, 260 ns run |
+| Supply power at 533 MHz in lock | 6.7 mW | 8 mW at 600 MHz | loop bench, tt, 260 ns run |
+| Minimum total delay at code 32 (dmin) | 1.62 ns tt, 2.40 ns ss, 1.25 ns ff | 1.667 ns | select bench |
+| Longest total delay before the line stalls (dmax) | 3.51 ns tt, 4.48 ns ss, 2.21 ns ff | 1.67 ns | select bench |
+| Span dmax/dmin | 2.16 tt, 1.87 ss, 1.77 ff | 2 | select bench |
+| Correct loop at 300 MHz, every duty and code | no at tt, yes at ss, yes at ff | yes | select bench |
+| Correct loop at 600 MHz, every duty and code | no at tt and ss, yes at ff | yes | select bench |
+| Guard δs and arbiter offset | 115 and 0.5 ps tt, 162 and 4.2 ps ss | | select bench |
+| Behavioural loop at 533 MHz (model, budget parameters) | loop 1, 2.8 ps, lock in 100 ns | | make behavioural |
+
+The loop locks at the typical corner. At ss the replica path makes the minimum delay longer than the 533 MHz period, so the loop locks at twice the period there, and the select bench shows the same shortfall at 600 MHz. The replica's fixed delay, the line's stall above VBP 0.75 V and the replica bias's slew are the open design items. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
