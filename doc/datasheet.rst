@@ -12,7 +12,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
    :header-rows: 1
    :widths: 60 20 20
 
-   * - Figure (loop bench, tt, run to 260 ns)
+   * - Figure (loop bench, tt, sign-off run to 320 ns)
      - Result
      - Limit
    * - loop chosen
@@ -22,7 +22,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 77 ns
      -
    * - largest phase error at the detector inputs, last 50 reference cycles
-     - 22.9 ps
+     - 14.5 ps
      - 30 ps
    * - static phase error at the end of the run
      - +13 ps
@@ -31,7 +31,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 0.589 V
      -
    * - DOUT against the CLKP/CLKN crossing, code 32
-     - -1.2 ps
+     - -1.1 ps
      -
    * - CLK rising edges while DLL_RSTN is low
      - 2
@@ -43,7 +43,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 6.7 mW
      -
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The sign-off run repeats this bench at every corner. At ss the minimum delay (2.40 ns) is longer than the 533 MHz period and the loop locks at twice the period, which the bench reports as unmet.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The sign-off run repeats this bench at every corner. At ss the minimum delay (2.40 ns) is longer than the 533 MHz period and the run ends with its feedback three periods from the target (5.7 ns of error). At ff VBP ends at 1.22 V, beyond the line's stall, with 592 ps of error. Both are unmet.
 
 The lock transient is plotted in lock_transient.png (VBP and the phase error at the detector inputs against time, tt).
 
@@ -93,7 +93,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 4.2
      - -1.2
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above the preset delay and at least 10 % below the longest delay at that code. At tt and 300 MHz loop 1 at code 32 needs 3.67 ns and the line stalls above VBP 0.75 V with 3.51 ns. At 600 MHz the preset delay at code 63 (1.81 ns at tt) is already longer than the period. The replica at code 32 (1.20 ns at tt, 1.57 ns at ss, 0.93 ns at ff) is the main excess over the budget.
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above the preset delay and at least 10 % below the longest delay at that code. At tt and 300 MHz loop 1 at code 32 needs 3.67 ns and the line stalls above VBP 0.75 V with 3.51 ns. At 600 MHz the preset delay at code 63 (1.81 ns at tt) is already longer than the period. The replica at code 32 (1.14 ns at tt, 1.49 ns at ss, 0.88 ns at ff in the trim bench) is the main excess over the budget.
 
 The curves are plotted in delay_curve.png.
 
@@ -206,21 +206,21 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 102
      - 145
      - 75
-   * - replica_delay (trim.sp)
+   * - replica_delay (trim.sp, sign-off run)
      - largest and smallest trim step, ps
-     - 9.6 and 6.1
-     - 13.4 and 7.5
-     - 7.8 and 4.7
+     - 10.9 and 3.7
+     - 13.0 and 7.2
+     - 7.8 and 4.6
    * -
      - trim range above and below code 32, ps
-     - 223 and 253
-     - 272 and 334
-     - 172 and 189
+     - 224 and 252
+     - 272 and 335
+     - 173 and 188
    * -
      - replica delay at code 32, ns
-     - 1.20
-     - 1.57
-     - 0.93
+     - 1.14
+     - 1.49
+     - 0.88
    * - lock_monitor (lock_monitor.sp)
      - window edges, loop 1, ps
      - -62 and +73
@@ -232,7 +232,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 15.1
      - -6.9
 
-The pdcp figures were taken with the pump's reference at one tail finger. The reference now has two fingers (Icp about 1.15 times the cell current), and the sign-off run gives the static error of the present pump. The clock_buffer, amplifier and mux were made faster after the replica and trim figures were taken, so those two rows of replica_delay are upper bounds.
+The pdcp rows were taken with the pump's reference at one tail finger. With the present two-finger reference (Icp about 1.15 times the cell current) the sign-off run gives a static error of 16.0 ps at tt, 22.0 ps at ss and 16.7 ps at ff, and 40 ps at 3σ over 20 mismatch samples at tt.
 
 Ports
 -----

@@ -23,7 +23,9 @@ Input path and samplers
 - The kit's mux2 changed its delay by 14 ps when the idle input toggled, which moved the lock window 20 ps off centre. The monitor now selects with NAND gates and passes the reference through a matched NAND copy.
 - The sense latch decided 65 ps after its clock while its pair drains discharged from precharge. Dropping that precharge brought it to 45 ps, and the samplers delay their data by two inverters to cancel the rest.
 - The skew sampler balanced beyond +120 ps because a rail-to-rail DOUT made the receiver copy 47 ps faster than the real receiver. An rppd attenuator now gives the copy the CLKP levels (+1.7 ps at tt).
-- At ss the first ICLK edge after the release comes 17 to 27 ps early against steady state, while the steering and pair nodes settle. This is open.
+- At ss the first ICLK edge after the release came 17 to 27 ps early against steady state, because IRESET opened the hold switch before the slow reset inverter had closed the steering device, which cut the tail for about 100 ps. The hold switch is now opened from the inverted reset through its own inverter, and the reset inverter is an inv_2 (under 1 ps at every corner).
+- The REFCLK path took 319 ps at tt. The converter's output inverter was dropped, so the mirrors drive OUT directly (-43 ps), and the converter takes CLKP/CLKN directly instead of the receiver's outputs (-30 ps). The path is 246 ps at tt and 326 ps at ss. An inv_8 in place of the inv_4 gained nothing, because the nand2_2 slowed by as much.
+- After the receiver left the REFCLK path, the skew sampler's receiver copy behind its attenuator slowed the converter copy's input edge and the balance moved to -50 ps. The copy was removed (balance 1.7 ps).
 
 Reset and divider
 -----------------
@@ -45,7 +47,8 @@ Detector and pump
 -----------------
 
 - With the pump switches at the mirror sources, each switching edge kicked the mirror gate and the source node drained into VBP afterwards, giving 70 µA effective against 150 µA and about +36 ps of offset. The switches moved between mirror and cascode, with 0.5 pF on each bias gate.
-- A NOR, three inverters and a NAND in the detector's reset path gave 290 to 310 ps pulses. One o21ai a side brought them to 180 to 200 ps at tt.
+- A NOR, three inverters and a NAND in the detector's reset path gave 290 to 310 ps pulses. One o21ai a side brought them to 180 to 200 ps at tt, and clear stacks on each ready node with a nand2 hold path to 94 ps.
+- The pump's static error moved from +26 ps at VBP 0.45 V to -34 ps at 0.7 V (tt), because charge left on the cascode source nodes and kicks on the mirror gates dominate at low current. Halving the cascode widths cut the spread to 16 ps, and the down-switch drive sizes centred it.
 - Cascodes of 0.13 µm left 15 % UP/DN mismatch at VBP 0.6 V. At 0.25 µm it is about 4 %.
 - With the pump's output at twice the cell current, the first closed loop at tt overshot within two reference cycles and locked at twice the period (a harmonic the loop bench reads as 1876 ps of error). The cell current at preset is about 800 µA, so the first UP pulses moved VBP by tens of millivolts a cycle while the replica bias lagged. The pump now runs at about 1.15 times the cell current, where the same deck locks at T in about 80 ns.
 - With the pump's output at half the cell current the loop settled too slowly to hold within 30 ps in the bench's 300 ns at tt (about 0.03 of the error a cycle).
@@ -55,12 +58,19 @@ Output path and replica
 -----------------------
 
 - The mux's two paths differed by up to 16 ps because one select inverter drove both enables. Both polarities now come from equal local inverters, and the PMOS stacks were widened from 3.6 to 4.6 µm for equal edges.
-- The swing amplifier took 300 to 330 ps with a 45 µA tail and 2 µm diodes. An 80 µA tail, small diodes and 2x output mirrors gave 226 ps at tt. Its fall edge was 25 ps slower than its rise, because the sink path has one more mirror node, and a 3:1 first inverter brought it to -8 ps.
+- The swing amplifier took 300 to 330 ps with a 45 µA tail and 2 µm diodes. An 80 µA tail, small diodes and 2x output mirrors gave 226 ps at tt. Driving one output inverter instead of two, with a 110 µA tail and 4x and 5.2x output mirrors, gave 158 ps. A wider input pair loaded the line and was 25 to 40 ps slower.
+- A transmission-gate mux took 40 ps but left the amplifier driving the trim's resistor, which cost 30 ps and put the amplifiers over their power budget. A NAND-NAND mux with split pull-down stacks takes 102 ps at tt. Its fall edge was 25 ps slower than its rise, because the sink path has one more mirror node, and a 3:1 first inverter brought it to -8 ps.
 - DOUT duty read 50.8 % at tt because the trim and the buffer fall more slowly. The last driver PMOS went from 29 to 24 µm (50.2 to 50.4 %).
 - Whole 8-unit trim segments, one per RC node, with the LSBs on the last node, were not monotonic (code 7 to 8 gave -1.3 ps and 15 to 16 gave +25 ps), because each node's delay per unit depends on its neighbours' slopes. Every segment and TRIM2 are now spread over all nodes.
 - A 3-node trim gave span_up of 149.6 ps at ff and 600 MHz because its nodes did not settle within a half period. Four nodes with a 7.5 µm resistor and no input inverter fixed it.
 - Changing the trim code every period at 600 MHz changed it while an edge was inside the trim (step_min of -13 ps). The bench now holds each code for two periods at 600 MHz.
-- The replica at code 32 is 1.19 ns at tt, 1.57 ns at ss and 0.93 ns at ff, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. This is open and listed.
+- The replica at code 32 is 1.14 ns at tt, 1.49 ns at ss and 0.88 ns at ff in the sign-off run of the trim bench, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. This is open and listed.
+
+Closed loop at the corners
+--------------------------
+
+- In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T exists there until the replica path is shorter. This is open.
+- In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The detector's answer to a stopped feedback clock has not been simulated on its own yet. This is open.
 
 Benches and tools
 -----------------
