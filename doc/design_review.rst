@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - Minimum pair devices give about 9 mV offset per cell and 57 ps of duty error at 3σ over six cells.
      - Pair devices of at least 3 µm² each in delay_cell, and the duty budget recomputed with the line as its largest term.
-     - ampmux bench from the receiver through all six cells; the 20-sample run is listed as pending
+     - ampmux bench through all six cells, both amplifiers, mux and driver, driven at ICLK by a CML source (the receiver is not yet in it); its 20-sample rows miss at 46.1 and 53.2 % and are listed as pending
    * - R7
      - serious
      - A kit flip-flop decides 56 to 188 ps before its clock, so a ±60 ps lock window built from clock edges sits beside the lock point.
