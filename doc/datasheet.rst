@@ -227,7 +227,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - -89 and +98
      - -45 and +58
    * - skew_sampler (skew_sampler.sp)
-     - balance point, ps
+     - balance point, ps (ss and ff taken before the receiver copy was removed)
      - 1.7
      - 15.1
      - -6.9

@@ -79,4 +79,6 @@ Benches and tools
 - REFCLK sampled back through an XSPICE adc_bridge gave up to one time step of jitter in the behavioural loop (10.9 ps hold error at 500 MHz). REFCLK now reaches the detectors as a digital edge.
 - In ngspice's control language `<` and `>` redirect output, `let` vectors are lost when a new analysis starts, and `$&vec[$&k]` fails inside alterparam. Benches compare with `lt` and `gt`, keep values in `set` variables, and copy indexed values to scalars first.
 - Any line that ngspice starts with "Error" stopped a bench, including a measure that finds no crossing by design. The bench runner now lets measure failures pass and fails on the use of a missing vector.
+- The loop bench first took each reference edge against the nearest feedback edge, which would read a lock at twice the period as a small error. Edges are now counted from the release and feedback edge k is held against reference edge k + 1, so a harmonic reads as a whole period.
+- The select bench's first 600 MHz runs at ss stopped 4.5 periods after the release, before the first LCLK edge of a 2.4 ns path, and the measurement failed. Each selection run now lasts 3 ns longer, and a case whose line passes no edge counts as wrong instead of stopping the bench.
 - The closed loop on transistors ran at about 4.8 s of CPU per simulated ns with ngspice's default sparse solver. KLU gave identical edges about 30 % faster, so the transient benches use it.
