@@ -8,10 +8,15 @@
 namespace eval spicerun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
+    # sign-off corners first, then the range crossings that are run by hand
     variable corners {
         tt {process tt vdd 1.2  temp 25  rc typ}
         ss {process ss vdd 1.14 temp 125 rc wcs}
         ff {process ff vdd 1.26 temp -40 rc bcs}
+        ss_cold {process ss vdd 1.14 temp -40 rc wcs}
+        ff_hot {process ff vdd 1.14 temp 125 rc bcs}
+        ff_rcslow {process ff vdd 1.26 temp -40 rc wcs}
+        ss_rcfast {process ss vdd 1.14 temp 125 rc bcs}
     }
 }
 
