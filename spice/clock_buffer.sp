@@ -18,7 +18,7 @@ XM5 HOLD HOLDON STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 m
 XM6 STEER BIAS VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=5 $ 6.25x mirror, 250 uA tail
 XM7 BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ diode for the 40 uA reference
 XR3 VDD BIAS VSS rppd w=0.5u l=30u $ 17 kohm, swing tracks the load resistors
-x1 RESETB IRESET VDD VSS sg13g2_inv_2 $ one steering switch, one gate input and the hold inverter
+x1 RESETB IRESET VDD VSS sg13g2_inv_2 $ one steering switch and the hold inverter
 
 * the hold switch opens from RESETB, after the pair switch has closed, to keep the tail current flowing.
 * driven from IRESET, both switches were off for about 100 ps at ss and the first ICLK edge came 33 ps early.
@@ -27,8 +27,16 @@ x5 HOLDON RESETB VDD VSS sg13g2_inv_1 $ delays the hold switch by one small gate
 * cmos clocks
 * the converter takes the pads directly, which keeps the receiver out of the REFCLK path
 xconverter CLKP CLKN CONVERTED VDD VSS cmos_converter
-x2 GATED CONVERTED RESETB VDD VSS sg13g2_nand2_2 $ holds REFCLK low during reset
-x3 REFCLK GATED VDD VSS sg13g2_inv_4 $ drives the 60 fF reference net and eight inputs
 x4 CKFREE CONVERTED VDD VSS sg13g2_buf_2 $ two flop clocks plus 20 fF
+
+* reference gate and trim counterpart
+* the mux copy and the first-stage copy give the fixed trim the drive, load and rising edge
+* that the replica trim has, so its delay at code 32 cancels against the replica's
+xgate CONVERTED VSS IRESET GATED VDD VSS output_mux $ passes the converter while IRESET is low, holds REFCLK low in reset
+xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ fixed at code 32
+XM8 FIRST TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the output_driver first stage
+XM9 FIRST TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the output_driver first stage
+XM10 REFCLK FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ fanout about 5 into the 60 fF net and eight inputs
+XM11 REFCLK FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ 1.7 ratio for equal edges
 
 .ends clock_buffer

@@ -10,8 +10,8 @@ xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ t
 xtrimb MUXEDB TRIMMEDB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ matched to xtrim
 
 * driver copies at a quarter of the output stage
-* the first stage is full size so that the trim sees the load it has in output_driver, and an
-* idle three-quarter output stage restores the fanout of the first stage
+* the first stage is full size, so the trim drives the same load as the fixed trim in the
+* REFCLK path, and an idle three-quarter output stage restores the fanout of the first stage
 XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the driver first stage
 XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the driver first stage
 XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ quarter of the 16 um output device
@@ -29,8 +29,8 @@ XC2 PADB VSS cap_cmim w=7u l=7u $ matched to XC1
 
 * attenuators
 * the real receiver sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
-* same levels (0.42 of the swing plus 0.29 of VDD) from a 1.2 kohm source, which keeps the
-* receiver's input edge near 100 ps while the dividers draw 0.15 mA each
+* same levels (0.42 of the swing plus 0.29 of VDD) from a 1.2 kohm source while the
+* dividers draw 0.15 mA each
 XR1 PAD RXINP VSS rppd w=1u l=11u $ 2.9 kohm, series arm
 XR2 VDD RXINP VSS rppd w=1u l=15.6u $ 4.1 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=1u l=15.6u $ 4.1 kohm, sets the high level to 0.85 V
@@ -38,19 +38,22 @@ XR4 PADB RXINN VSS rppd w=1u l=11u $ matched to XR1
 XR5 VDD RXINN VSS rppd w=1u l=15.6u $ matched to XR2
 XR6 RXINN VSS VSS rppd w=1u l=15.6u $ matched to XR3
 
-* receiver copy
-* CLKP and CLKN carry the line's receiver beside the REFCLK converter, so one receiver
-* copy loads the two pad copies as the real pair is loaded
-xreceiver RXINP RXINN RXP RXN VDD VSS cml_receiver $ copy of the clock_buffer receiver, a load here
-XM13 VSS RXP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXP also drives
-XM14 VSS RXN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ stands in for the line driver gate the real RXN also drives
-
-* converter and gate copies
+* reference path copies without the trim
+* no receiver copy loads the dividers, because its gates behind the 1.2 kohm source slowed
+* the converter edge by about 40 ps that the real pins, driven from 50 ohm, do not see
 xconverter RXINP RXINN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
-xgate GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ reset gate copy, held enabled
-xout Y GATED VDD VSS sg13g2_inv_4 $ same cell as the REFCLK driver
+xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
+xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
+XM13 FIRST GATED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the reference first stage
+XM14 FIRST GATED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the reference first stage
+XM15 Y FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
+XM16 Y FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
 xconverterb RXINN RXINP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
-xgateb GATEDB CONVERTEDB VDD VDD VSS sg13g2_nand2_2 $ matched to xgate
-xoutb YB GATEDB VDD VSS sg13g2_inv_4 $ matched to xout
+xfreeb FREEB CONVERTEDB VDD VSS sg13g2_buf_2 $ matched to xfree
+xgateb CONVERTEDB VSS VSS GATEDB VDD VSS output_mux $ matched to xgate
+XM17 FIRSTB GATEDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ matched to XM13
+XM18 FIRSTB GATEDB VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ matched to XM14
+XM19 YB FIRSTB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ matched to XM15
+XM20 YB FIRSTB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ matched to XM16
 
 .ends replica_delay

@@ -15,8 +15,13 @@ XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.
 * copy of the reference path
 * no receiver copy loads the attenuator, because its gate behind the 1.7 kohm source slowed this path by 50 ps
 xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
-x1 GATED CONVERTED VDD VDD VSS sg13g2_nand2_2 $ same gate as REFCLK, reset input tied inactive
-x2 SEEN GATED VDD VSS sg13g2_inv_4 $ same driver as REFCLK
+xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
+xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
+xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ copy of the fixed trim at code 32
+XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the reference first stage
+XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the reference first stage
+XM5 SEEN FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
+XM6 SEEN FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
 
 * copy of the reference fan-out
 x3 PD1 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ detector 1 input
