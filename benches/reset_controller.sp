@@ -10,6 +10,9 @@ reset controller release phase, missing-clock detection and hold
 .param per=1.6667n edge=60p duty0=0.53 trstn=9.37n
 .param first={floor(trstn/per)+27} short=4 long=21
 
+* vbp steps of the window run, parked beyond the end of the other runs
+.param vbpin=0.5 vbphigh=1.0 vbplow=0.15 tw1=1 tw2=2 tstep=1n tout=10n
+
 * each clock segment starts at the level of the pause before it and is stopped in the
 * opposite level, so the pauses alternate high and low
 .param td0=0.5n
@@ -59,6 +62,9 @@ reset controller release phase, missing-clock detection and hold
 .csparam ca8={a8}
 .csparam ca9={a9}
 .csparam cfinish={finish}
+.csparam ctw1={tw1}
+.csparam ctw2={tw2}
+.csparam ctout={tout}
 
 * clock segments
 vp0 p0 0 pulse(0 {vdd} {td0} {edge} {edge} {duty0*per-edge} {per} {first+2})
@@ -95,7 +101,13 @@ rrstn rstn_source RSTN 50
 
 * device under test on its own supply
 vdut vdut 0 {vdd}
-xdut RSTN CKFREE IRESET vdut 0 reset_controller
+xdut RSTN CKFREE VBP IRESET vdut 0 reset_controller
+
+* vbp, held inside the window except in the window run
+vvbp vbp_source 0 pwl(0 {vbpin} {tw1} {vbpin} {tw1+tstep} {vbphigh} {tw1+tout} {vbphigh}
++ {tw1+tout+tstep} {vbpin} {tw2} {vbpin} {tw2+tstep} {vbplow} {tw2+tout} {vbplow} {tw2+tout+tstep} {vbpin})
+rvbp vbp_source VBP 1k
+cw_vbp VBP 0 40f $ estimated wire, as in dll_core
 
 * CKFREE loads
 xdivider1 d1 CKFREE vdd 0 sg13g2_inv_1 $ same input as one divider flop clock pin
@@ -113,6 +125,17 @@ cw_ireset IRESET 0 40f $ estimated wire, as in dll_core
 
 .control
 let vmid = 0.5 * cvdd
+
+* window ends, dc sweep of vbp
+dc vvbp 0 1.2 1m
+meas dc vbp_floor when v(xdut.vbp_ok)=$&vmid rise=1
+meas dc vbp_ceiling when v(xdut.vbp_ok)=$&vmid fall=1
+let window_floor_v = vbp_floor
+let window_ceiling_v = vbp_ceiling
+echo window_floor_v = $&window_floor_v
+echo window_ceiling_v = $&window_ceiling_v
+set floor_level = $&vbp_floor
+set ceiling_level = $&vbp_ceiling
 
 * release after RSTN, 600 MHz, 53 % duty
 let tmax = cper / 50
@@ -233,6 +256,7 @@ let idle_peak_v_300 = idle_low_peak
 if idle_high_peak > idle_low_peak
   let idle_peak_v_300 = idle_high_peak
 end
+meas tran window_quiet min v(xdut.vbp_ok) from=$&t_from to=$&t_end
 let false_trip_300 = 0
 if late_reset > vmid
   let false_trip_300 = 1
@@ -240,6 +264,70 @@ end
 echo power_uw_300 = $&power_uw_300
 echo idle_peak_v_300 = $&idle_peak_v_300
 echo false_trip_300 = $&false_trip_300
+echo vbp_ok_min_v_300 = $&window_quiet
+
+* vbp above and then below the window on a running 600 MHz clock
+alterparam per=1.6667n
+alterparam duty0=0.53
+alterparam trstn=9.37n
+alterparam first=100
+alterparam tw1=50n
+alterparam tw2=110n
+reset
+let tmax = cper / 50
+let t_end = ctw2 + 60n
+tran 5p $&t_end 0 $&tmax
+let vmid = 0.5 * cvdd
+let held_min = 1000
+let margin_min = 1e6
+let detect_max = 0
+compose outside values $&ctw1 $&ctw2
+let k = 0
+foreach name high low
+  let t_step = outside[k]
+  let t_back = t_step + ctout
+  if k = 0
+    meas tran t_out when v(vbp)=$ceiling_level rise=1 td=$&t_step
+    meas tran t_in when v(vbp)=$ceiling_level fall=1 td=$&t_back
+  else
+    meas tran t_out when v(vbp)=$floor_level fall=1 td=$&t_step
+    meas tran t_in when v(vbp)=$floor_level rise=1 td=$&t_back
+  end
+  meas tran before find v(ireset) at=$&t_step
+  meas tran peak max v(ireset) from=$&t_step to=$&t_back
+  let asserted = 0
+  if (before < vmid) & (peak > vmid)
+    let asserted = 1
+    meas tran t_assert when v(ireset)=$&vmid rise=1 td=$&t_step
+    let detect = (t_assert - t_out) * 1e9
+    if detect > detect_max
+      let detect_max = detect
+    end
+    meas tran t_release when v(ireset)=$&vmid fall=1 td=$&t_in
+    let t_before = t_release - cper
+    meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
+    meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
+    let held = (t_release - t_in) / cper
+    let margin = (t_rise - t_release) * 1e12
+    if held < held_min
+      let held_min = held
+    end
+    if margin < margin_min
+      let margin_min = margin
+    end
+    if t_fall > t_release
+      let margin_min = -1
+    end
+    echo -n window_$name
+    echo _held_cycles = $&held
+  end
+  echo -n window_$name
+  echo _asserted = $&asserted
+  let k = k + 1
+end
+echo window_detect_max_ns = $&detect_max
+echo window_held_min_cycles = $&held_min
+echo window_release_margin_min_ps = $&margin_min
 .endc
 
 .end

@@ -3,7 +3,7 @@
 
 * input and reset
 xbuffer CLKP CLKN IRESET ICLK ICLKB REFCLK CKFREE VDD VSS clock_buffer
-xreset RSTN CKFREE IRESET VDD VSS reset_controller
+xreset RSTN CKFREE VBP IRESET VDD VSS reset_controller
 xdivider CKFREE RST_N CLK VDD VSS clock_divider
 
 * line and output

@@ -1,4 +1,4 @@
-.subckt reset_controller RSTN CKFREE IRESET VDD VSS
+.subckt reset_controller RSTN CKFREE VBP IRESET VDD VSS
 
 x_clock_inverter ckfree_b CKFREE VDD VSS sg13g2_inv_1 $ one discharge gate and two flop clocks
 
@@ -13,7 +13,35 @@ xc_high idle_high VSS cap_cmim w=11.5u l=11.5u $ matched to xc_low
 xm_high idle_high ckfree_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ matched to xm_low
 x_sense_low live_low idle_low VDD VSS sg13g2_inv_1 $ its threshold, about half of vdd, sets the detect time with the rc
 x_sense_high live_high idle_high VDD VSS sg13g2_inv_1 $ matched to x_sense_low
-x_clear clear_n RSTN live_low live_high VDD VSS sg13g2_and3_2 $ five reset pins and wire
+x_clear clear_n RSTN live_low live_high vbp_ok VDD VSS sg13g2_and4_2 $ five reset pins and wire
+
+* vbp window
+* vbp_ok is high while VBP lies between the floor and the ceiling, and a low vbp_ok clears the
+* hold counter like a missing clock, so IRESET stays asserted until VBP is back in the window
+x_window vbp_ok under_ceiling over_floor VDD VSS sg13g2_and2_1 $ one gate input
+
+* window bias
+* the string hangs from a pmos diode, so the floor is a fraction of vdd less one source-gate drop
+xm_bias pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ carries the 3 uA string current
+xr_top pbias floor_ref VSS rppd w=0.5u l=246u $ 128 kohm, with xr_bottom puts the floor 0.06 V below the preset at tt
+xr_bottom floor_ref VSS VSS rppd w=0.5u l=187u $ 97 kohm, matched strip of xr_top
+xm_nbias_load nbias pbias VDD VDD sg13_lv_pmos w=1u l=1u ng=1 $ half the string current
+xm_nbias nbias nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ reference for the ceiling sink
+
+* ceiling
+* the line stalls at a fixed current density in its loads (about 2 uA/um at every corner), so one
+* load finger with VBP on its gate against a fixed sink trips at a set distance below the stall
+xm_replica under_ceiling VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one finger of the cell load, same length
+xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 6 uA puts the ceiling 40 mV below the stall at tt
+
+* floor comparator
+xm_tail floor_tail pbias VDD VDD sg13_lv_pmos w=1u l=1u ng=1 $ half the string current
+xm_floor_vbp floor_out VBP floor_tail VDD sg13_lv_pmos w=2u l=1u ng=1 $ pmos pair for inputs near 0.3 V, long for offset
+xm_floor_ref floor_mirror floor_ref floor_tail VDD sg13_lv_pmos w=2u l=1u ng=1 $ matched to xm_floor_vbp
+xm_mirror_in floor_mirror floor_mirror VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ mirror load
+xm_mirror_out floor_out floor_mirror VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ matched to xm_mirror_in
+xm_gain over_floor floor_out VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ second stage, pulls down well against 1.5 uA
+xm_gain_load over_floor pbias VDD VDD sg13_lv_pmos w=1u l=1u ng=1 $ half the string current, restores a full high level
 
 * hold counter
 * sixteen counted edges after the clock returns give the loop filter preset 27 ns at 600 MHz
