@@ -1,9 +1,9 @@
-* pdcp: phase detector and charge pump, net charge against input offset
+* pdcp: phase detector and charge pump, net charge against input offset over the VBP window
 .include header.spice
 .include stdcells.spice
 .include cells.spice
 
-.param period=1.876n offset=0 tenable=0.2n tstart=0.6n vbphold=0.6
+.param period=1.876n offset=0 tenable=0.2n tstart=0.6n vbphold=0.6 fbperiod=1.876n
 .param vstatic=0.6 vstep=0
 .param tedge=60p
 .options method=trap
@@ -18,7 +18,7 @@ vaux vdd_aux 0 {vdd}
 vref ref_src 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {period/2-tedge} {period})
 rref ref_src ref_in 50
 x1 REF ref_in vdd_drv 0 sg13g2_inv_4 $ drives REFCLK and its wire
-vfb fb_src 0 pulse({vdd} 0 {tstart-offset} {tedge} {tedge} {period/2-tedge} {period})
+vfb fb_src 0 pulse({vdd} 0 {tstart-offset} {tedge} {tedge} {fbperiod/2-tedge} {fbperiod})
 rfb fb_src fb_in 50
 x2 FB fb_in vdd_drv 0 sg13g2_inv_2 $ drives LCLK and its wire
 vfbb fbb_src 0 pulse(0 {vdd} {tstart-offset} {tedge} {tedge} {period/2-tedge} {period})
@@ -44,6 +44,7 @@ xpump UP1 DN1 UP2 DN2 PUMP VBN vdd_dut 0 charge_pump
 * filter and hold, VBN follows VBP through the line's replica bias
 vq PUMP VBP 0
 xcf VBP vdd_dut cap_cmim w=81.6u l=81.6u
+cw_vbp VBP 0 40f
 rhold VBP hold 100k
 vhold hold 0 {vbphold}
 xbias VBP VBN vdd_drv 0 replica_bias
@@ -59,42 +60,76 @@ x6 ON vdd_aux 0 sg13g2_tiehi $ static UP or DN
 xup ON 0 0 0 up_out vbn_aux vdd_aux 0 charge_pump
 xdn 0 ON 0 0 dn_out vbn_aux vdd_aux 0 charge_pump
 
-.save v(ref) v(fb) v(en) v(up1) v(dn1) v(up2) v(dn2) v(vdd_dut) i(vq) i(vdut) i(vqup) i(vqdn)
+* floor current with a stale VBN
+* VBN is held at 0.2 V, where the cell tail copies carry almost nothing.
+vstale vbn_stale 0 0.2
+vqup_floor force up_floor 0
+vqdn_floor force dn_floor 0
+xup_floor ON 0 0 0 up_floor vbn_stale vdd_aux 0 charge_pump
+xdn_floor 0 ON 0 0 dn_floor vbn_stale vdd_aux 0 charge_pump
+xdn_pull 0 ON 0 0 PULL vbn_stale vdd_aux 0 charge_pump
+xcf_pull PULL vdd_aux cap_cmim w=81.6u l=81.6u
+.ic v(PULL)=1.0
+
+.save v(ref) v(fb) v(en) v(up1) v(dn1) v(up2) v(dn2) v(vdd_dut) v(pull) i(vq) i(vdut)
+.save i(vqup) i(vqdn) i(vqup_floor) i(vqdn_floor)
 .save @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
 
 .control
 set noaskquit
 
-* static currents against VBP, with the cell current of the replica
+* static currents over the window, with the cell current of the replica
 op
 let half = v(vdd_dut)/2
 set vhalf = "$&half"
 let supply = v(vdd_dut)
 set vsupply = "$&supply"
-foreach level 035 045 060 070 080
-  let volts = $level/100
+setplot const
+let vbp_floor = @VBP_FLOOR@
+let vbp_ceiling = @VBP_CEILING@
+let points = 7
+let levels = vector(points)
+let point = 0
+while point < points
+  let levels[point] = vbp_floor + point*(vbp_ceiling - vbp_floor)/(points - 1)
+  let point = point + 1
+end
+echo "vbp_floor = $&vbp_floor"
+echo "vbp_ceiling = $&vbp_ceiling"
+let point = 0
+while point < points
+  set index = "$&point"
+  let volts = levels[point]
   alterparam vstatic = $&volts
   reset
   op
   let up_ua = -i(vqup)*1e6
   let dn_ua = i(vqdn)*1e6
+  let up_floor_ua = -i(vqup_floor)*1e6
+  let dn_floor_ua = i(vqdn_floor)*1e6
   let icell_ua = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]*1e6
   let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
   let icp_ratio = (up_ua + dn_ua)/2/icell_ua
-  echo "up_ua_$level = $&up_ua"
-  echo "dn_ua_$level = $&dn_ua"
-  echo "icell_ua_$level = $&icell_ua"
-  echo "icp_ratio_$level = $&icp_ratio"
-  echo "mismatch_pct_$level = $&mismatch_pct"
+  echo "vbp_$index = $&const.volts"
+  echo "up_ua_$index = $&up_ua"
+  echo "dn_ua_$index = $&dn_ua"
+  echo "icell_ua_$index = $&icell_ua"
+  echo "icp_ratio_$index = $&icp_ratio"
+  echo "mismatch_pct_$index = $&mismatch_pct"
+  echo "up_floor_ua_$index = $&up_floor_ua"
+  echo "dn_floor_ua_$index = $&dn_floor_ua"
+  setplot const
+  let point = point + 1
 end
 alterparam vstatic = 0.6
 
-* pump current settling after a 20 mV VBP step at the lock point
+* pump settling after a 20 mV VBP step, and DN pulling VBP from 1.0 V
 * The clocks are slowed to one edge so that only the bias network moves.
 alterparam vstep = 0.02
 alterparam period = 1u
+alterparam fbperiod = 1u
 reset
-tran 20p 30n 0 20p
+tran 20p 60n 0 20p
 let iup = -i(vqup)
 let idn = i(vqdn)
 let icell = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
@@ -115,21 +150,42 @@ if up_settled > 2n & dn_settled > 2n & cell_settled > 2n
 else
   echo "pump current did not leave and re-enter the 1 % band"
 end
+meas tran pull_start find v(pull) at=10n
+meas tran pull_end find v(pull) at=60n
+let pull_mv = (pull_start - pull_end)*1e3
+let pull_ua = 10e-12*(pull_start - pull_end)/50e-9*1e6
+echo "pull_start_v = $&pull_start"
+echo "pull_mv = $&pull_mv"
+echo "pull_ua = $&pull_ua"
 alterparam vstep = 0
 alterparam period = 1.876n
+alterparam fbperiod = 1.876n
 
-* net charge against offset at three VBP levels, 533 MHz
+* net charge against offset over the window, 533 MHz
+* Two runs 40 ps apart give the slope, a third at the estimated zero gives
+* the crossing. Offsets are read at the detector inputs, after the drivers.
 setplot const
 let worst_err = 0
 let errors_found = 0
-foreach level 045 060 070
-  let volts = $level/100
+let probes = vector(3)
+let offsets = vector(3)
+let charges = vector(3)
+let point = 0
+while point < points
+  set index = "$&point"
+  let volts = levels[point]
   alterparam vbphold = $&volts
-  let offsets = vector(4)
-  let charges = vector(4)
-  set slot = 0
-  foreach shift -25p 0 25p 50p
-    alterparam offset = $shift
+  let probes[0] = -20e-12
+  let probes[1] = 20e-12
+  let slope = 0
+  let run = 0
+  while run < 3
+    if run = 2
+      let probes[2] = probes[0] - charges[0]/slope*1e-12
+    end
+    set slot = "$&run"
+    let shift = probes[run]
+    alterparam offset = $&shift
     reset
     tran 20p 5.5n 0 20p
     meas tran tref when v(ref)=$vhalf rise=3
@@ -139,58 +195,62 @@ foreach level 045 060 070
     meas tran qsum integ i(vq) from=$&ta to=$&tb
     let const.offsets[$slot] = (tref - tfb)*1e12
     let const.charges[$slot] = qsum*1e15
-    if $slot = 1
-      if $level = 060
-        meas tran upwidth trig v(up1) val=$vhalf rise=2 targ v(up1) val=$vhalf fall=2
-        meas tran dnwidth trig v(dn1) val=$vhalf rise=2 targ v(dn1) val=$vhalf fall=2
-        let pulse_up_ps = upwidth*1e12
-        let pulse_dn_ps = dnwidth*1e12
-        echo "pulse_up_ps = $&pulse_up_ps"
-        echo "pulse_dn_ps = $&pulse_dn_ps"
-      end
+    setplot const
+    if run = 1
+      let slope = (charges[1] - charges[0])/(offsets[1] - offsets[0])
     end
-    let next = $slot + 1
-    set slot = "$&next"
+    let run = run + 1
   end
-  setplot const
-  let k = 0
-  while k < 4
-    let shown_offset = offsets[k]
-    let shown_charge = charges[k]
-    echo "vbp $&volts V, offset $&shown_offset ps, net charge $&shown_charge fC per cycle"
-    let k = k + 1
-  end
-
-  * zero crossing, first sign change from the most negative offset
-  let found = 0
-  let k = 0
-  while k < 3
-    if found = 0
-      if charges[k]*charges[k+1] <= 0
-        if charges[k] ne charges[k+1]
-          let level_err = offsets[k] - charges[k]*(offsets[k+1] - offsets[k])/(charges[k+1] - charges[k])
-          let level_gain = (charges[k+1] - charges[k])/(offsets[k+1] - offsets[k])
-          let found = 1
-        end
-      end
-    end
-    let k = k + 1
-  end
-  if found = 1
-    echo "static_err_ps_$level = $&level_err"
-    echo "gain_fc_per_ps_$level = $&level_gain"
+  if slope > 0
+    let level_err = offsets[2] - charges[2]/slope
+    echo "static_err_ps_$index = $&level_err"
+    echo "gain_fc_per_ps_$index = $&slope"
     if abs(level_err) > abs(worst_err)
       let worst_err = level_err
     end
     let errors_found = errors_found + 1
   else
-    echo "no zero crossing of the net charge at vbp $&volts V"
+    echo "net charge does not rise with offset at vbp $&volts V"
   end
+  let point = point + 1
 end
-if errors_found = 3
+if errors_found = points
   let static_err_ps = worst_err
   echo "static_err_ps = $&static_err_ps"
 end
+alterparam vbphold = 0.6
+alterparam offset = 0
+
+* pulse widths at zero offset, middle of the window
+setplot const
+let volts = levels[3]
+alterparam vbphold = $&volts
+reset
+tran 20p 5.5n 0 20p
+meas tran upwidth trig v(up1) val=$vhalf rise=2 targ v(up1) val=$vhalf fall=2
+meas tran dnwidth trig v(dn1) val=$vhalf rise=2 targ v(dn1) val=$vhalf fall=2
+let pulse_up_ps = upwidth*1e12
+let pulse_dn_ps = dnwidth*1e12
+echo "pulse_up_ps = $&pulse_up_ps"
+echo "pulse_dn_ps = $&pulse_dn_ps"
+
+* stopped feedback: one FB edge arms the detector, then REF alone
+alterparam fbperiod = 1u
+reset
+tran 20p 9n 0 20p
+meas tran tstop_ref when v(ref)=$vhalf rise=4
+let tend = tstop_ref + 1.876e-9
+meas tran stopped_dn_min min v(dn1) from=$&tstop_ref to=$&tend
+meas tran stopped_up_max max v(up1) from=$&tstop_ref to=$&tend
+meas tran stopped_q integ i(vq) from=$&tstop_ref to=$&tend
+let stopped_fc = stopped_q*1e15
+echo "stopped_fc = $&stopped_fc"
+let stopped_dn = 0
+if stopped_dn_min > $vhalf & stopped_up_max < $vhalf/2 & stopped_fc < 0
+  let stopped_dn = 1
+end
+echo "stopped_dn = $&stopped_dn"
+alterparam fbperiod = 1.876n
 alterparam vbphold = 0.6
 
 * arming: EN rises, then a REF edge, then FB 400 ps later
@@ -218,6 +278,7 @@ echo "arm_ok = $&arm_ok"
 
 * power at 600 MHz near zero error
 alterparam period = 1.6667n
+alterparam fbperiod = 1.6667n
 alterparam offset = 0
 alterparam tenable = 0.2n
 reset

@@ -1,46 +1,69 @@
 .subckt charge_pump UP1 DN1 UP2 DN2 VBP VBN VDD VSS
 
+* floor reference
+* A fixed current is added to the VBN copies, so DN still pulls VBP down when
+* VBN is stale or VBP sits above the line's stall. It is 16 uA out of each leg
+* at tt with VBN at 0.2 V, and about half the pump current at the window's top.
+XR1 VDD FLOOR VSS rppd w=0.5u l=100u $ 57 kohm, about 13 uA in the floor diode
+XM30 FLOOR FLOOR VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ floor diode, long for matching with XM31 and XM32
+XM31 PGATE FLOOR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ an eighth of the floor diode into the up reference
+XM32 PCAS FLOOR VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ half of XM31, as XM5 is half of XM1
+
 * up reference
 * VBN sees only the two whole-finger copies of the cell tail below, so the
 * switch kicks of the output legs never reach the line.
 XM1 PGATE VBN VSS VSS sg13_lv_nmos w=12u l=0.4u ng=2 $ two fingers of the cell tail, Icell/4
-XM2 PMID PGATE VDD VDD sg13_lv_pmos w=8u l=0.4u ng=2 $ one unit of the up mirror
+XM2 PMID PGATE VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ one unit of the up mirror, long and wide for matching
 XM3 PSWITCH VSS PMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ on copy of one up switch unit
 XM4 PGATE PCAS PSWITCH VDD sg13_lv_pmos w=1u l=0.25u ng=1 $ one unit of the up cascode
 
 * up cascode bias
 XM5 PCAS VBN VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
-XM6 PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 $ weak diode leaves 0.1 to 0.2 V across mirror and switch
+XM6 PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 $ weak diode leaves 0.05 to 0.1 V across mirror and switch
 
 * down reference
-XM7 NMID_COPY PGATE VDD VDD sg13_lv_pmos w=8u l=0.4u ng=2 $ copy of the up reference
+XM7 NMID_COPY PGATE VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ copy of the up reference
 XM8 NSWITCH_COPY VSS NMID_COPY VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ copy of the up reference
 XM9 NGATE PCAS NSWITCH_COPY VDD sg13_lv_pmos w=1u l=0.25u ng=1 $ copy of the up reference
 XM10 NGATE NCAS NSWITCH VSS sg13_lv_nmos w=0.5u l=0.25u ng=1 $ one unit of the down cascode
 XM11 NSWITCH VDD NMID VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ on copy of one down switch unit
-XM12 NMID NGATE VSS VSS sg13_lv_nmos w=3u l=0.4u ng=1 $ one unit of the down mirror
+XM12 NMID NGATE VSS VSS sg13_lv_nmos w=6u l=0.8u ng=2 $ one unit of the down mirror, long and wide for matching
 
 * down cascode bias
-XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=4u l=0.4u ng=1 $ half the up reference, Icell/8
-XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 0.2 V across mirror and switch
+XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=8u l=0.8u ng=2 $ half the up reference, Icell/8
+XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 0.2 V across mirror and switch mid-window, a few mV at the top
 
 * switch drive
+* Each mirror always carries its current, into VBP during a pulse and into a
+* dump leg otherwise. The dump switch must open after the output switch
+* closes, because a mirror drain left floating for an inverter delay is
+* refilled from VBP. UP gets this order from x3, DN from x4.
 x1 UP_N UP1 UP2 VDD VSS sg13g2_nor2_1 $ drives the 8 um up switch
 x2 DN_N DN1 DN2 VDD VSS sg13g2_nor2_2 $ fast rise ends the down pulse early, trims the up/down balance
 XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ slow rise starts the down pulse late, trims the up/down balance
 XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
+x3 UP_OFF UP_N VDD VSS sg13g2_inv_1 $ up dump opens one gate after the up switch closes
+x4 DN_OFF DN_ON VDD VSS sg13g2_inv_1 $ down dump opens one gate after the down switch closes
 
-* The switches sit between mirror and cascode, so the mirror gates are never
-* switched. The cascodes are kept narrow because the charge left on their
-* source nodes after each pulse sets most of the static error at low current.
+* Icp over Icell at tt is 0.30 at VBP0, where the output cascodes run out of
+* headroom, 0.95 to 1.3 from 0.58 to 0.73 V, and 2.5 at 0.8 V, where the floor
+* carries most of it.
 
 * up output, 4 units
-XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=32u l=0.4u ng=8 $ 4 units on a two-finger reference, Icp about 1.15 Icell
+XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=64u l=0.8u ng=16 $ 4 units on a two-finger reference
 XM16 UP_SWITCH UP_N UP_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
-XM17 VBP PCAS UP_SWITCH VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ 4 units, small source node
+XM17 VBP PCAS UP_SWITCH VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ 4 units, narrow for a small source node
+
+* up dump
+XM23 UP_DUMP UP_OFF UP_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ same as XM16
+XM24 VSS PCAS UP_DUMP VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ same as XM17, holds the mirror drain where XM17 does
 
 * down output, 4 units
-XM18 VBP NCAS DN_SWITCH VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ 4 units, small source node
+XM18 VBP NCAS DN_SWITCH VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ 4 units, narrow for a small source node
 XM19 DN_SWITCH DN_ON DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
-XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=12u l=0.4u ng=4 $ 4 units on a two-finger reference, Icp about 1.15 Icell
+XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=22.8u l=0.8u ng=8 $ 4 units less 5 %, centres the up/down balance from 0.45 to 0.65 V
+
+* down dump
+XM25 DN_DUMP DN_OFF DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ same as XM19
+XM26 VDD NCAS DN_DUMP VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ same as XM18, holds the mirror drain where XM18 does
 .ends charge_pump
