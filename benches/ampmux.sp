@@ -1,27 +1,40 @@
-ampmux duty cycle through line, swing amplifiers, output mux and output driver at 600 MHz
+ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of each loop
 
 .include header.spice
 .include stdcells.spice
 .include cells.spice
 
-.param period=1.6667n vbpval=0.55 lsel=0
+.param period=1.6667n vbpval=0.5 lsel=0 preset=0
 .options method=trap
 
-* supplies, split so that each group reports its own power
+* supplies, split so that amplifiers and mux report their own power
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddm vddm 0 {vdd}
-vdds vdds 0 {vdd}
-vctl vbp 0 {vbpval}
-vsel lsel 0 {lsel*vdd}
 
-* iclk pair at cml levels through 50 ohm
-vclkp clkp 0 pulse({vdd-0.45} {vdd} 0 60p 60p {period/2-60p} {period})
-vclkn clkn 0 pulse({vdd} {vdd-0.45} 0 60p 60p {period/2-60p} {period})
-rclkp clkp iclk 50
-rclkn clkn iclkb 50
+* clock pins, 0.35 to 0.85 V each side through 50 ohm
+vclkp sourcep 0 pulse(0.35 0.85 200p 60p 60p {period/2-60p} {period})
+vclkn sourcen 0 pulse(0.85 0.35 200p 60p 60p {period/2-60p} {period})
+rclkp sourcep clkp 50
+rclkn sourcen clkn 50
+
+* receiver and line driver
+vireset ireset 0 0
+xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
 cw_iclk iclk 0 20f $ estimated wire to the first cell
 cw_iclkb iclkb 0 20f $ estimated wire to the first cell
+cw_refclk refclk 0 60f $ estimated reference net
+cw_ckfree ckfree 0 20f $ estimated wire to reset controller and divider
+
+* control voltage
+* VBP is held by the filter capacitor, fed through a high resistance that stands in for the
+* pump, so the cells kick VBP as they do in lock. The preset run reads VBP0 from the filter.
+vhold hold 0 {vbpval}
+rhold hold vbp {20k + preset*1g}
+vpreset filterreset 0 {preset*vdd}
+xfilter vbp filterreset vdd 0 loop_filter
+cw_vbp vbp 0 40f $ estimated shielded control line
+cw_vbn vbn 0 40f $ estimated shielded control line
 
 * line
 xline iclk iclkb linep linen vbp vbn vdd 0 vcdl
@@ -34,77 +47,196 @@ xampb linen linep dclkb vdda 0 swing_amplifier
 cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
-* replica inputs, a mux copy with its select tied stands in for each path
-xreplica dclk dclkb 0 lclk_stand vdds 0 output_mux
-xreplicab dclkb dclk vdds lclkb_stand vdds 0 output_mux
+* replica inputs, its two mux copies
+xreplica dclk dclkb 0 muxed vdd 0 output_mux
+xreplicab dclkb dclk 0 muxedb vdd 0 output_mux
 
 * mux and driver
+vsel lsel 0 {lsel*vdd}
 xmux dclk dclkb lsel fclk vddm 0 output_mux
 cw_fclk fclk 0 20f $ estimated wire to the driver
 xdriver fclk dout vddm 0 output_driver
 cpad dout 0 300f $ load off the IP
 
-* skew sampler on DOUT, reference from the same clock
-xref refclk clkn vdds 0 sg13g2_inv_1 $ stands in for the refclk gate
-xsampler dout refclk early vdds 0 skew_sampler
+* skew sampler input
+* the attenuator and converter copy load DOUT as the sampler does; its flops and latch, which
+* only see REFCLK and the converter, are left out to keep a search run short
+XR1 vdd mid 0 rppd w=0.5u l=40u $ as the sampler's mid reference
+XR2 mid 0 0 rppd w=0.5u l=40u $ as the sampler's mid reference
+XC1 mid 0 cap_cmim w=20u l=20u $ as the sampler's reference capacitor
+XR3 dout attenuated 0 rppd w=0.5u l=7.5u $ as the sampler's series arm
+XR4 vdd attenuated 0 rppd w=0.5u l=10.6u $ as the sampler's upper leg
+XR5 attenuated 0 0 rppd w=0.5u l=10.6u $ as the sampler's lower leg
+xconverter attenuated mid converted vdd 0 cmos_converter
+xgate gated converted vdd vdd 0 sg13g2_nand2_2 $ as the sampler's gate
 
 .control
+set period = 1.6667e-9
+set trimoffset = 150e-12
+
+* search state, kept in the constant plot across runs
+let vlow = 0
+let dlow = 0
+let vhigh = 0
+let dhigh = 0
+let vnow = 0
+let dnow = 0
+let alive = 0
+let steps = 0
+let chosen = 0
+let done = 0
+
+* VBP0 from the filter preset
+alterparam preset = 1
+reset
+op
+let vbpzero = v(vbp)
+set vbp0 = $&vbpzero
+echo "vbp0_v = $vbp0"
+alterparam preset = 0
+
 foreach sel 1 2
   if $sel = 1
     alterparam lsel = 0
-    set path = dclk
+    let target = $period + $trimoffset
   else
     alterparam lsel = 1
-    set path = dclkb
+    let target = $period/2 + $trimoffset
   end
-  reset
-  tran 5p 14n
-  if $sel = 1
-    let vdl = v(linep) - v(linen)
-  else
-    let vdl = v(linen) - v(linep)
+  set target = $&target
+
+  * bracket the target, stepping VBP up from VBP0
+  let vnow[0] = $vbp0
+  let vlow[0] = $vbp0
+  let vhigh[0] = 0
+  let steps[0] = 0
+  let chosen[0] = 1
+  let done[0] = 0
+  while done = 0
+    let vrun = vnow
+    alterparam vbpval = $&vrun
+    reset
+    tran 5p 9.5n 0 20p
+    let din = v(clkp) - v(clkn)
+
+    * pair the third input edge with the third DOUT rise, counted from the start
+    let tin = 0
+    let tout = 0
+    let tfrise = 0
+    let tffall = 0
+    let tfnext = 0
+    if $sel = 1
+      meas tran tin when din=0 rise=3
+    else
+      meas tran tin when din=0 fall=3
+    end
+    meas tran tout when v(dout)=0.6 rise=3
+    let alive[0] = 0
+    if (tin > 0) & (tout > tin)
+      let alive[0] = 1
+      let dnow[0] = tout - tin
+    end
+    let steps[0] = steps + 1
+
+    if steps = 1
+      * at VBP0 the line is at its minimum delay
+      if dnow > $target
+        let chosen[0] = 0
+        let done[0] = 1
+      end
+    end
+    if done = 0
+      if (alive = 1) & (abs(dnow - $target) < 5e-12)
+        let done[0] = 1
+      end
+    end
+    if steps >= 9
+      let done[0] = 1
+    end
+
+    if done = 0
+      if (alive = 1) & (dnow < $target)
+        let vlow[0] = vnow
+        let dlow[0] = dnow
+      else
+        let vhigh[0] = vnow
+        let dhigh[0] = dnow*alive
+      end
+      if vhigh = 0
+        let vnow[0] = vlow + 0.1
+      else
+        if dhigh > 0
+          let vnow[0] = vlow + (vhigh - vlow)*($target - dlow)/(dhigh - dlow)
+          let vnow[0] = max(vnow, vlow + 0.1*(vhigh - vlow))
+          let vnow[0] = min(vnow, vhigh - 0.1*(vhigh - vlow))
+        else
+          let vnow[0] = (vlow + vhigh)/2
+        end
+      end
+    end
   end
 
-  * duty over one cycle after settling
-  meas tran frise$sel when v(fclk)=0.6 rise=1 td=10n
-  meas tran ffall$sel when v(fclk)=0.6 fall=1 td=frise$sel
-  meas tran fnext$sel when v(fclk)=0.6 rise=1 td=ffall$sel
-  meas tran drise$sel when v(dout)=0.6 rise=1 td=10n
-  meas tran dfall$sel when v(dout)=0.6 fall=1 td=drise$sel
-  meas tran dnext$sel when v(dout)=0.6 rise=1 td=dfall$sel
-  let duty = 100*(ffall$sel - frise$sel)/(fnext$sel - frise$sel)
-  let dutyout = 100*(dfall$sel - drise$sel)/(dnext$sel - drise$sel)
+  if alive = 0
+    echo "no DOUT edge for loop $sel at VBP $&vnow"
+  end
+  if chosen = 0
+    echo "loop $sel cannot be chosen at 600 MHz, run at VBP0"
+  end
+  let chosenflag = chosen
+  let vbpused = vnow
+  let lockns = 1e9*dnow
+  let targetns = 1e9*$target
+  echo "loop{$sel}_chosen = $&chosenflag"
+  echo "vbp_loop{$sel}_v = $&vbpused"
+  echo "lock_delay_loop{$sel}_ns = $&lockns"
+  echo "target_loop{$sel}_ns = $&targetns"
+
+  * fclk duty over one cycle after settling
+  if $sel = 1
+    let vdl = v(linep) - v(linen)
+    set path = dclk
+  else
+    let vdl = v(linen) - v(linep)
+    set path = dclkb
+  end
+  meas tran frise when v(fclk)=0.6 rise=1 td=5.5n
+  meas tran ffall when v(fclk)=0.6 fall=1 td=frise
+  meas tran fnext when v(fclk)=0.6 rise=1 td=ffall
+  meas tran drise when v(dout)=0.6 rise=1 td=5.5n
+  meas tran dfall when v(dout)=0.6 fall=1 td=drise
+  meas tran dnext when v(dout)=0.6 rise=1 td=dfall
+  let duty = 100*(ffall - frise)/(fnext - frise)
+  let dutyout = 100*(dfall - drise)/(dnext - drise)
   echo "duty_loop{$sel}_pct = $&duty"
   echo "duty_dout_loop{$sel}_pct = $&dutyout"
 
-  * delays of the selected path on both edges
-  meas tran lrise$sel when vdl=0 rise=1 td=10n
-  meas tran lfall$sel when vdl=0 fall=1 td=lrise$sel
-  meas tran arise$sel when v($path)=0.6 rise=1 td=lrise$sel
-  meas tran afall$sel when v($path)=0.6 fall=1 td=lfall$sel
-  meas tran mrise$sel when v(fclk)=0.6 rise=1 td=arise$sel
-  meas tran mfall$sel when v(fclk)=0.6 fall=1 td=afall$sel
-  meas tran trise$sel when v(xdriver.trimmed)=0.6 rise=1 td=mrise$sel
-  meas tran tfall$sel when v(xdriver.trimmed)=0.6 fall=1 td=mfall$sel
-  meas tran orise$sel when v(dout)=0.6 rise=1 td=mrise$sel
-  meas tran ofall$sel when v(dout)=0.6 fall=1 td=mfall$sel
-  let amp = 0.5e12*((arise$sel - lrise$sel) + (afall$sel - lfall$sel))
-  let ampskew = 1e12*((arise$sel - lrise$sel) - (afall$sel - lfall$sel))
-  let mux = 0.5e12*((mrise$sel - arise$sel) + (mfall$sel - afall$sel))
-  let trim = 0.5e12*((trise$sel - mrise$sel) + (tfall$sel - mfall$sel))
-  let driver = 0.5e12*((orise$sel - mrise$sel) + (ofall$sel - mfall$sel))
+  * amplifier and mux delays on both edges
+  meas tran lrise when vdl=0 rise=1 td=5n
+  meas tran lfall when vdl=0 fall=1 td=lrise
+  meas tran arise when v($path)=0.6 rise=1 td=lrise
+  meas tran afall when v($path)=0.6 fall=1 td=lfall
+  meas tran mrise when v(fclk)=0.6 rise=1 td=arise
+  meas tran mfall when v(fclk)=0.6 fall=1 td=afall
+  meas tran orise when v(dout)=0.6 rise=1 td=mrise
+  meas tran ofall when v(dout)=0.6 fall=1 td=mfall
+  let amp = 0.5e12*((arise - lrise) + (afall - lfall))
+  let ampskew = 1e12*((arise - lrise) - (afall - lfall))
+  let mux = 0.5e12*((mrise - arise) + (mfall - afall))
+  let muxskew = 1e12*((mrise - arise) - (mfall - afall))
+  let driver = 0.5e12*((orise - mrise) + (ofall - mfall))
   echo "amp_delay_loop{$sel}_ps = $&amp"
   echo "amp_skew_loop{$sel}_ps = $&ampskew"
   echo "mux_delay_loop{$sel}_ps = $&mux"
-  echo "trim_delay_loop{$sel}_ps = $&trim"
+  echo "mux_skew_loop{$sel}_ps = $&muxskew"
   echo "driver_delay_loop{$sel}_ps = $&driver"
 
   * power over three whole periods
-  meas tran iamp$sel avg i(vdda) from=8n to=13.0001n
-  meas tran imux$sel avg i(vddm) from=8n to=13.0001n
-  meas tran vsup$sel avg v(vdd) from=8n to=13.0001n
-  let pamp = -1e3*iamp$sel*vsup$sel
-  let pmux = -1e3*imux$sel*vsup$sel
+  let from = 9.5n - 3*$period
+  meas tran iamp avg i(vdda) from=$&from to=9.5n
+  meas tran imux avg i(vddm) from=$&from to=9.5n
+  let supply = v(vdd)[0]
+  let pamp = -1e3*iamp*supply
+  let pmux = -1e3*imux*supply
   echo "amp_power_loop{$sel}_mw = $&pamp"
   echo "mux_driver_power_loop{$sel}_mw = $&pmux"
 end
