@@ -3,10 +3,10 @@ loop selection and delay curve, open loop
 .include stdcells.spice
 .include cells.spice
 
-.param period=3.333n duty=0.5 tedge=60p
+.param period=@PERIOD@ duty=@DUTY@ tedge=60p
 .param release={duty*period+0.3*(1-duty)*period}
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
-.param rsweep=1e12 vbp_level=0.35
+.param @BITS@
+.param hold=@HOLD@ vbp_level=@VBP_LEVEL@
 
 * supplies
 vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ rt2 t2_src trim2 200
 rt1 t1_src trim1 200
 rt0 t0_src trim0 200
 
-* the IP from the input to the selector; the pump is left out
+* the IP from the input to the selector, pump left out
 xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
 xline iclk iclkb linep linen vbp vbn vdd 0 vcdl
 xamp linep linen dclk vdd 0 swing_amplifier
@@ -42,7 +42,11 @@ xmux dclk dclkb lsel fclk vdd 0 output_mux
 xdriver fclk dout vdd 0 output_driver
 xreplica dclk dclkb trim5 trim4 trim3 trim2 trim1 trim0 lclk lclkb vdd 0 replica_delay
 xselect ireset refclk lclk lclkb vbp vbn lsel en1 en2 vdd 0 loop_selector
-xfilter vbp ireset vdd 0 loop_filter
+xfilter vbp @FILTER_RESET@ vdd 0 loop_filter
+
+* curve runs keep the preset off, so the held level is already on VBP at the first edge
+vpreset_off preset_off_src 0 0
+rpreset_off preset_off_src preset_off 200
 
 * next stages as loads
 xpd1 en1 refclk lclk up1 dn1 vdd 0 phase_detector
@@ -50,6 +54,12 @@ xpd2 en2 refclk lclkb up2 dn2 vdd 0 phase_detector
 xmonitor refclk lclk lclkb lsel inwin vdd 0 lock_monitor
 xsampler dout refclk early vdd 0 skew_sampler
 cdout dout 0 300f
+
+* window detector on VBP, its IRESET left to a wire load
+vrstn rstn_src 0 {vdd}
+rrstn rstn_src rstn 200
+xwindow rstn ckfree vbp window_ireset vdd 0 reset_controller
+cw_window_ireset window_ireset 0 60f
 
 * estimated wire loads as in dll_core
 cw_iclk iclk 0 20f
@@ -65,15 +75,15 @@ cw_lclkb lclkb 0 40f
 cw_vbp vbp 0 40f
 cw_vbn vbn 0 40f
 
-* curve runs hold VBP through 100 ohm from the operating point on, so the replica
-* bias starts settled; selection runs leave VBP to the filter
-vsweep vbp_src 0 {vbp_level}
-rsweep vbp_src vbp {rsweep}
+* VBP held through 100 ohm into the filter capacitor from the operating point on,
+* so the replica bias starts settled, or left to the filter with hold=1e12
+vhold vbp_src 0 {vbp_level}
+rhold vbp_src vbp {hold}
 
 .options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
-@RUNS@
+@CONTROL@
 .endc
 .end

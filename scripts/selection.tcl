@@ -17,8 +17,10 @@ proc selection::edges_after {wave name level time} {
     return $result
 }
 
-# loop chosen, preset delay and enables of one selection run
-proc selection::case {wave half release} {
+# loop chosen, preset delays and enables of one selection run. Loop 2 locks the LCLKB
+# edge that follows the first ICLK fall, so its preset delay (d0_loop2) is that edge
+# less the input's high time, which can differ from d0 by the skew of the two paths.
+proc selection::case {wave half release high} {
     set time [measure::column $wave time]
     set reference [edges_after $wave v(refclk) $half $release]
     set feedback [edges_after $wave v(lclk) $half $release]
@@ -32,10 +34,15 @@ proc selection::case {wave half release} {
     set enable_ok [expr {($loop == 1 && $en1 && !$en2) || ($loop == 2 && $en2 && !$en1)}]
     dict set result loop $loop
     # a line that passes no edge has no preset delay, and the case counts as wrong
-    if {[llength $feedback] < 1} {
-        dict set result d0 {}
-    } else {
-        dict set result d0 [expr {[lindex $feedback 0] - [lindex $reference 0]}]
+    dict set result d0 {}
+    dict set result d0_loop2 {}
+    if {[llength $feedback] >= 1} {
+        set first [lindex $reference 0]
+        dict set result d0 [expr {[lindex $feedback 0] - $first}]
+        set complement [edges_after $wave v(lclkb) $half [lindex $feedback 0]]
+        if {[llength $complement] >= 1} {
+            dict set result d0_loop2 [expr {[lindex $complement 0] - $first - $high}]
+        }
     }
     dict set result enable_ok $enable_ok
     dict set result vbp0 [measure::value_at $time [measure::column $wave v(vbp)] $release]
@@ -85,4 +92,173 @@ proc selection::judge {period duty loop d0 reach} {
         default {error "no loop $loop"}
     }
     expr {$target - $d0 >= $low_margin && $target * (1.0 + $high_margin) <= $reach}
+}
+
+# a DC sweep written by wrdata: the sweep variable first, then the vectors
+proc selection::read_sweep {path} {
+    if {![file readable $path]} {
+        error "no sweep file $path"
+    }
+    set f [open $path r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[llength $lines] < 3} {
+        error "sweep file $path holds no data"
+    }
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "sweep file $path has no header line"
+        }
+        dict set sweep $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "sweep file $path, line $row: [llength $fields] fields for [llength $names] names"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "sweep file $path, line $row: '$value' is not a number"
+            }
+            dict lappend sweep $name $value
+        }
+    }
+    return $sweep
+}
+
+# floor and ceiling of the VBP window from a rising sweep of VBP and the
+# detector's logic node, which must be low at both ends of the sweep
+proc selection::window {levels flags half} {
+    if {[llength $levels] != [llength $flags] || [llength $levels] < 2} {
+        error "the window needs matching VBP and flag lists"
+    }
+    set previous {}
+    foreach level $levels {
+        if {$previous ne {} && $level <= $previous} {
+            error "the VBP sweep does not rise at $level V"
+        }
+        set previous $level
+    }
+    if {[lindex $flags 0] > $half} {
+        error "the window is open at the bottom of the sweep"
+    }
+    if {[lindex $flags end] > $half} {
+        error "the window is open at the top of the sweep"
+    }
+    set floors [measure::crossings $levels $flags $half rise]
+    set ceilings [measure::crossings $levels $flags $half fall]
+    if {[llength $floors] == 0} {
+        error "the window never opens"
+    }
+    if {[llength $floors] > 1 || [llength $ceilings] > 1} {
+        error "the window opens more than once"
+    }
+    return [list [lindex $floors 0] [lindex $ceilings 0]]
+}
+
+# 1 when the delay rises strictly from each level to the next
+proc selection::monotonic {pairs} {
+    if {[llength $pairs] < 4 || [llength $pairs] % 2} {
+        error "a curve needs at least two level and delay pairs"
+    }
+    set previous {}
+    foreach {level delay} $pairs {
+        if {![string is double -strict $level] || ![string is double -strict $delay]} {
+            error "'$level $delay' is not a curve point"
+        }
+        if {$previous ne {}} {
+            lassign $previous last_level last_delay
+            if {$level <= $last_level} {
+                error "curve levels do not rise at $level V"
+            }
+            if {$delay <= $last_delay} {
+                return 0
+            }
+        }
+        set previous [list $level $delay]
+    }
+    return 1
+}
+
+# period at which the loop-2 edge pair meets its guard at 50 % duty, T/2 = d0 + guard,
+# with d0 + guard taken as a line through two periods, each given as {period lead}
+proc selection::boundary_period {first second} {
+    lassign $first period1 lead1
+    lassign $second period2 lead2
+    foreach value [list $period1 $lead1 $period2 $lead2] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "'$value' is not a period or delay"
+        }
+    }
+    if {$period1 == $period2} {
+        error "the boundary needs two different periods"
+    }
+    set slope [expr {($lead2 - $lead1) / ($period2 - $period1)}]
+    if {$slope >= 0.5} {
+        error "the preset delay grows too fast with the period for a boundary"
+    }
+    expr {2.0 * ($lead1 - $slope * $period1) / (1.0 - 2.0 * $slope)}
+}
+
+# the two neighbouring codes between which the preset delay passes a limit,
+# with the delay taken as linear between the measured codes
+proc selection::boundary_codes {pairs limit} {
+    set inverse {}
+    set previous {}
+    foreach {code delay} $pairs {
+        if {$previous ne {} && ($code <= [lindex $previous 0] || $delay <= [lindex $previous 1])} {
+            error "the preset delay does not rise with the code at code $code"
+        }
+        lappend inverse $delay $code
+        set previous [list $code $delay]
+    }
+    if {[llength $inverse] < 4} {
+        error "the boundary needs at least two codes"
+    }
+    if {$limit <= [lindex $inverse 0] || $limit >= [lindex $inverse end-1]} {
+        error "the limit lies outside the measured codes"
+    }
+    set lower [expr {int(floor([interpolate $inverse $limit] + 1e-6))}]
+    set lower [expr {min($lower, [lindex $pairs end-1] - 1)}]
+    return [list $lower [expr {$lower + 1}]]
+}
+
+# delay, VBP and VBN at the first LCLK rise of a curve run; the delay is empty when
+# the line stalls, that is when no rise comes within the limit or the next one is
+# not about a period later
+proc selection::curve_point {wave half release period limit} {
+    set time [measure::column $wave time]
+    set reference [edges_after $wave v(refclk) $half $release]
+    set feedback [edges_after $wave v(lclk) $half $release]
+    if {[llength $reference] < 1} {
+        error "no REFCLK edge after the release"
+    }
+    dict set result delay {}
+    if {[llength $feedback] < 2} {
+        return $result
+    }
+    set delay [expr {[lindex $feedback 0] - [lindex $reference 0]}]
+    set interval [expr {[lindex $feedback 1] - [lindex $feedback 0]}]
+    if {$delay > $limit || abs($interval - $period) > 0.2 * $period} {
+        return $result
+    }
+    set edge [lindex $feedback 0]
+    dict set result delay $delay
+    dict set result vbp [measure::value_at $time [measure::column $wave v(vbp)] $edge]
+    dict set result vbn [measure::value_at $time [measure::column $wave v(vbn)] $edge]
+    return $result
+}
+
+# longest delay at another code: the trim adds the same offset at every VBP, so the
+# curve taken at code 32 shifts by the code's preset delay less that of code 32
+proc selection::reach_at_code {dmax d0 d0_code32} {
+    foreach value [list $dmax $d0 $d0_code32] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a delay"
+        }
+    }
+    expr {$dmax + $d0 - $d0_code32}
 }

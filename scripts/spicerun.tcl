@@ -153,7 +153,12 @@ proc spicerun::run {dir deckname text {fields {}}} {
     if {$status} {
         error "ngspice failed on $deckname (see $log): $message"
     }
-    # a measure that finds no crossing is left to the deck; any use of it fails below
+    check_log $deckname $out
+    return $out
+}
+
+# a measure that finds no crossing is left to the deck; any use of it fails later
+proc spicerun::check_log {deckname out} {
     foreach line [split $out \n] {
         if {[regexp -nocase {^\s*error:?\s*measure} $line]} {
             continue
@@ -162,7 +167,117 @@ proc spicerun::run {dir deckname text {fields {}}} {
             error "ngspice reported a fault in $deckname: $line"
         }
     }
-    return $out
+}
+
+# a run folder of its own under dir, with the same models, cells and settings
+proc spicerun::subfolder {dir name} {
+    set path [file join $dir $name]
+    file mkdir $path
+    foreach file {.spiceinit header.spice stdcells.spice cells.spice core.spice} {
+        file copy -force [file join $dir $file] [file join $path $file]
+    }
+    return $path
+}
+
+proc spicerun::job_limit {} {
+    if {[info exists ::env(SPICE_JOBS)] && $::env(SPICE_JOBS) ne ""} {
+        set limit $::env(SPICE_JOBS)
+        if {![string is integer -strict $limit] || $limit < 1} {
+            error "SPICE_JOBS must be a positive integer, not '$limit'"
+        }
+        return $limit
+    }
+    return 4
+}
+
+# run decks as separate ngspice processes, at most limit at once; each job is
+# {dir deckname text fields} and gets its own folder. Returns the logs in job
+# order, or fails once the running processes have ended if any deck failed.
+proc spicerun::parallel {jobs {limit {}}} {
+    variable pending
+    variable running
+    variable outcome
+    if {$limit eq {}} {
+        set limit [job_limit]
+    }
+    set pending {}
+    set index 0
+    foreach job $jobs {
+        lassign $job dir deckname text fields
+        foreach {key value} $fields {
+            set text [string map [list @$key@ $value] $text]
+        }
+        if {[regexp {@[A-Z_]+@} $text field]} {
+            error "deck $deckname leaves $field unset"
+        }
+        write [file join $dir $deckname.sp] $text
+        lappend pending [list $index $dir $deckname]
+        incr index
+    }
+    set running 0
+    set outcome {}
+    set failures {}
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $limit && [llength $pending] > 0 && [llength $failures] == 0} {
+            set pending [lassign $pending next]
+            start_job {*}$next
+        }
+        if {$running == 0} {
+            break
+        }
+        vwait [namespace current]::running
+        dict for {index result} $outcome {
+            if {[lindex $result 0] ne "ok" && [lsearch -exact $failures $index] < 0} {
+                lappend failures $index
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        set messages {}
+        foreach index [lsort -integer $failures] {
+            lappend messages [lindex [dict get $outcome $index] 1]
+        }
+        error [join $messages \n]
+    }
+    set logs {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        if {![dict exists $outcome $index]} {
+            error "job $index never ran"
+        }
+        lappend logs [lindex [dict get $outcome $index] 1]
+    }
+    return $logs
+}
+
+proc spicerun::start_job {index dir deckname} {
+    variable running
+    set command "cd '$dir' && exec ngspice -b '$deckname.sp' > '$deckname.log' 2>&1"
+    set channel [open |[list sh -c $command] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::end_job $channel $index $dir $deckname]
+    incr running
+}
+
+proc spicerun::end_job {channel index dir deckname} {
+    variable running
+    variable outcome
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set log [file join $dir $deckname.log]
+    if {![file readable $log]} {
+        dict set outcome $index [list failed "ngspice left no log for $deckname in $dir"]
+    } elseif {$status} {
+        dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message"]
+    } elseif {[catch {check_log $deckname [slurp $log]} message]} {
+        dict set outcome $index [list failed "$message (see $log)"]
+    } else {
+        dict set outcome $index [list ok [slurp $log]]
+    }
+    incr running -1
 }
 
 # read "name = value" lines that a deck printed

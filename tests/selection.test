@@ -4,6 +4,12 @@ set scripts [file join [file dirname [info script]] .. scripts]
 source [file join $scripts measure.tcl]
 source [file join $scripts selection.tcl]
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
 # waveform dict from edge lists: each signal a clean 0/1.2 V step train
 proc wave_from {stop step signals} {
     set times {}
@@ -55,40 +61,43 @@ test interpolate-outside {a point beyond the curve fails} -body {
     selection::interpolate {0.3 1e-9 0.4 2e-9} 0.5
 } -returnCodes error -match glob -result {*outside the curve}
 
-test case-loop2 {a set LSEL with EN2 reads as loop 2 with the preset delay} -body {
+test case-loop2 {a set LSEL with EN2 reads as loop 2 with both preset delays} -body {
     set wave [wave_from 20e-9 10e-12 {
         v(refclk) {5e-9 6e-9 8e-9 9e-9}
         v(lclk) {6.2e-9 7.2e-9 9.2e-9 10.2e-9}
+        v(lclkb) {0 6.2e-9 7.1e-9 9.2e-9}
         v(lsel) {12e-9 {}}
         v(en1) {}
         v(en2) {14e-9 {}}
         v(vbp) {0 {}}
     }]
-    set result [selection::case $wave 0.6 4e-9]
-    list [dict get $result loop] [expr {abs([dict get $result d0] - 1.2e-9) < 2e-11}] [dict get $result enable_ok]
-} -result {2 1 1}
+    set result [selection::case $wave 0.6 4e-9 1e-9]
+    list [dict get $result loop] [near [dict get $result d0] 1.2e-9 2e-11] \
+        [near [dict get $result d0_loop2] 1.1e-9 2e-11] [dict get $result enable_ok]
+} -result {2 1 1 1}
 
 test case-wrong-enable {loop 1 with EN2 high is flagged} -body {
     set wave [wave_from 20e-9 10e-12 {
         v(refclk) {5e-9 6e-9}
         v(lclk) {6.1e-9 7.1e-9}
+        v(lclkb) {}
         v(lsel) {}
         v(en1) {}
         v(en2) {14e-9 {}}
         v(vbp) {}
     }]
-    dict get [selection::case $wave 0.6 4e-9] enable_ok
+    dict get [selection::case $wave 0.6 4e-9 1e-9] enable_ok
 } -result 0
 
 test case-no-reference {no REFCLK edge after the release fails} -body {
-    set wave [wave_from 5e-9 10e-12 {v(refclk) {} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
-    selection::case $wave 0.6 1e-9
+    set wave [wave_from 5e-9 10e-12 {v(refclk) {} v(lclk) {} v(lclkb) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
+    selection::case $wave 0.6 1e-9 1e-9
 } -returnCodes error -match glob -result {no REFCLK edge*}
 
 test case-stalled-line {a line that passes no edge leaves the preset delay empty} -body {
-    set wave [wave_from 10e-9 10e-12 {v(refclk) {2e-9 3e-9} v(lclk) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
-    dict get [selection::case $wave 0.6 1e-9] d0
-} -result {}
+    set wave [wave_from 10e-9 10e-12 {v(refclk) {2e-9 3e-9} v(lclk) {} v(lclkb) {} v(lsel) {} v(en1) {} v(en2) {} v(vbp) {}}]
+    list [dict get [selection::case $wave 0.6 1e-9 1e-9] d0] [dict get [selection::case $wave 0.6 1e-9 1e-9] d0_loop2]
+} -result {{} {}}
 
 test reach-top {the reach is read at the top of the window} -body {
     expr {abs([selection::reach {0.7 2e-9 0.8 3e-9 0.9 5e-9} 0.8] - 3e-9) < 1e-15}
@@ -97,5 +106,135 @@ test reach-top {the reach is read at the top of the window} -body {
 test reach-stalled {a curve that stops below the top gives its last point} -body {
     expr {abs([selection::reach {0.6 2e-9 0.7 2.5e-9} 0.8] - 2.5e-9) < 1e-15}
 } -result 1
+
+
+test case-both-enables {loop 1 with both enables high is flagged} -body {
+    set result [selection::case [measure::read_wave [file join $cases select_both_enables.txt]] 0.6 4e-9 1.5e-9]
+    list [dict get $result loop] [near [dict get $result d0] 1.2e-9 2e-11] [dict get $result enable_ok]
+} -result {1 1 0}
+
+test window-known {floor and ceiling from a sweep file} -body {
+    set sweep [selection::read_sweep [file join $cases window_sweep.txt]]
+    lassign [selection::window [measure::column $sweep v(vbp)] [measure::column $sweep v(xwindow.vbp_ok)] 0.6] \
+        floor ceiling
+    list [near $floor 0.275 1e-6] [near $ceiling 0.725 1e-6]
+} -result {1 1}
+
+test window-garbled {a sweep file with a bad number fails} -body {
+    selection::read_sweep [file join $cases window_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test window-missing-node {a sweep without the detector node fails} -body {
+    set sweep [selection::read_sweep [file join $cases window_sweep.txt]]
+    measure::column $sweep v(xwindow.vbp_missing)
+} -returnCodes error -match glob -result {no waveform named*}
+
+test window-missing-file {a missing sweep file fails} -body {
+    selection::read_sweep [file join $cases no_such_sweep.txt]
+} -returnCodes error -match glob -result {no sweep file*}
+
+test window-never-open {a detector that never opens fails} -body {
+    selection::window {0.1 0.2 0.3 0.4} {0 0 0 0} 0.6
+} -returnCodes error -result {the window never opens}
+
+test window-open-bottom {a window open at the start of the sweep has no floor} -body {
+    selection::window {0.1 0.2 0.3 0.4} {1.2 1.2 0 0} 0.6
+} -returnCodes error -match glob -result {*open at the bottom*}
+
+test window-open-top {a window open at the end of the sweep has no ceiling} -body {
+    selection::window {0.1 0.2 0.3 0.4} {0 0 1.2 1.2} 0.6
+} -returnCodes error -match glob -result {*open at the top*}
+
+test window-twice {a detector that opens twice fails} -body {
+    selection::window {0.1 0.2 0.3 0.4 0.5 0.6} {0 1.2 0 1.2 0 0} 0.6
+} -returnCodes error -result {the window opens more than once}
+
+test monotonic-rising {a rising curve passes} -body {
+    selection::monotonic {0.35 1.0e-9 0.40 1.2e-9 0.45 1.6e-9 0.50 2.5e-9}
+} -result 1
+
+test monotonic-dip {a dip fails wherever it lies} -body {
+    list [selection::monotonic {0.35 1.0e-9 0.40 0.9e-9 0.45 1.6e-9}] \
+        [selection::monotonic {0.35 1.0e-9 0.40 1.6e-9 0.45 1.5e-9}]
+} -result {0 0}
+
+test monotonic-flat {a flat step fails} -body {
+    selection::monotonic {0.35 1.0e-9 0.40 1.0e-9}
+} -result 0
+
+test monotonic-garbled {a curve with a bad point fails} -body {
+    selection::monotonic {0.35 1.0e-9 0.40 x}
+} -returnCodes error -match glob -result {*is not a curve point}
+
+test monotonic-short {a single point is no curve} -body {
+    selection::monotonic {0.35 1.0e-9}
+} -returnCodes error -match glob -result {a curve needs*}
+
+test boundary-flat {a fixed preset delay and guard give twice their sum} -body {
+    near [selection::boundary_period {3.333e-9 1.0e-9} {1.667e-9 1.0e-9}] 2.0e-9 1e-15
+} -result 1
+
+test boundary-slope {a lead that grows with the period, both orders} -body {
+    set first [list 3.333e-9 [expr {0.9e-9 + 0.05 * 3.333e-9}]]
+    set second [list 1.667e-9 [expr {0.9e-9 + 0.05 * 1.667e-9}]]
+    list [near [selection::boundary_period $first $second] 2.0e-9 1e-15] \
+        [near [selection::boundary_period $second $first] 2.0e-9 1e-15]
+} -result {1 1}
+
+test boundary-garbled {a period that is not a number fails} -body {
+    selection::boundary_period {abc 1e-9} {1.667e-9 1e-9}
+} -returnCodes error -match glob -result {*is not a period or delay}
+
+test boundary-no-crossing {a lead that grows as fast as the low time has no boundary} -body {
+    selection::boundary_period {3.333e-9 2.0e-9} {1.667e-9 1.0e-9}
+} -returnCodes error -match glob -result {*too fast*}
+
+test codes-known {the codes around the boundary on either side of code 32} -body {
+    list [selection::boundary_codes {0 0.8e-9 32 1.0e-9 63 1.2e-9} 0.9e-9] \
+        [selection::boundary_codes {0 0.8e-9 32 1.0e-9 63 1.2e-9} 1.1e-9]
+} -result {{16 17} {47 48}}
+
+test codes-outside {a limit beyond the trim range fails} -body {
+    selection::boundary_codes {0 0.8e-9 32 1.0e-9 63 1.2e-9} 1.3e-9
+} -returnCodes error -match glob -result {*outside the measured codes}
+
+test codes-falling {a preset delay that falls with the code fails} -body {
+    selection::boundary_codes {0 1.0e-9 32 0.8e-9 63 1.2e-9} 0.9e-9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test reach-code {the reach moves with the trim offset, up and down} -body {
+    list [near [selection::reach_at_code 3.0e-9 1.2e-9 1.0e-9] 3.2e-9 1e-15] \
+        [near [selection::reach_at_code 3.0e-9 0.8e-9 1.0e-9] 2.8e-9 1e-15]
+} -result {1 1}
+
+test reach-code-empty {a stalled code-32 case leaves no reach} -body {
+    selection::reach_at_code 3.0e-9 1.2e-9 {}
+} -returnCodes error -match glob -result {*is not a delay}
+
+test curve-point {delay and bias at the first rise of a line that keeps switching} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9 11e-9 12.5e-9}
+        v(lclk) {7.5e-9 9e-9 10.5e-9 12e-9}
+        v(vbp) {0 {}}
+        v(vbn) {}
+    }]
+    set point [selection::curve_point $wave 0.6 4e-9 3e-9 8e-9]
+    list [near [dict get $point delay] 2.5e-9 2e-11] [dict get $point vbp] [dict get $point vbn]
+} -result {1 1.2 0.0}
+
+test curve-point-swallowed {a line that passes its first rise and swallows the next has stalled} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9 11e-9 12.5e-9}
+        v(lclk) {7.5e-9 9e-9 13.5e-9 15e-9}
+        v(vbp) {}
+        v(vbn) {}
+    }]
+    dict get [selection::curve_point $wave 0.6 4e-9 3e-9 8e-9] delay
+} -result {}
+
+test curve-point-no-reference {a curve run without REFCLK fails} -body {
+    set wave [wave_from 10e-9 10e-12 {v(refclk) {} v(lclk) {5e-9 6e-9} v(vbp) {} v(vbn) {}}]
+    selection::curve_point $wave 0.6 1e-9 3e-9 8e-9
+} -returnCodes error -match glob -result {no REFCLK edge*}
 
 cleanupTests
