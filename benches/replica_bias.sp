@@ -53,8 +53,9 @@ let settle = 0
 let errormost = 0
 let linemost = 0
 let regulated = 0
+let broken = 0
 
-* regulation from 0.2 V to 1 V, error judged from VBP0 up
+* regulation from 0.2 V to 1 V, judged from VBP0 up to the first replica error over 25 mV
 dc vctl 0.2 1.0 0.025
 let low = v(linen)
 let replica = v(xline.xbias.replica)
@@ -74,10 +75,11 @@ while k < points
   echo "idd_ma_vbp$&vbpmv = $&ma"
   let error = abs(replicanow - vbpnow)
   let lineerror = abs(lownow - vbpnow)
-  if (vbpnow >= vbp0 - 0.001) & (regulated = 0)
+  if (vbpnow >= vbp0 - 0.001) & (broken = 0)
     if error > 0.025
-      let regulated = vbpnow
+      let broken = 1
     else
+      let regulated = vbpnow
       let errormost = max(errormost, error)
       let linemost = max(linemost, lineerror)
     end
@@ -88,7 +90,7 @@ let errormv = 1000*errormost
 let linemv = 1000*linemost
 echo "replica_offset_mv = $&errormv"
 echo "line_low_offset_mv = $&linemv"
-echo "regulated_below_v = $&regulated"
+echo "regulated_to_v = $&regulated"
 
 * 50 mV steps of VBP: up from VBP0, down to VBP0, up and down at 0.55 and 0.65 V
 let starts[0] = vbp0
@@ -159,13 +161,14 @@ echo "low_slew_least = $&slewleast"
 echo "vbn_slew_least = $&vbnleast"
 echo "settle_most_ns = $&settlemost"
 
-* start-up: supply ramped from zero in 10 ns with VBP at VBP0
+* start-up: supply ramped from zero in 10 ns with VBP at VBP0, settled within 5 mV of the final low level
 alterparam vbpval = $&vbp0
 alterparam vbpstep = 0
 alterparam vddstart = 0
 reset
 tran 10p 60n 0 20p
-let error = abs(v(linen) - v(vbp))
+meas tran lowfinal find v(linen) at=59.9n
+let error = abs(v(linen) - lowfinal)
 meas tran lastout when error=0.005 cross=last
 let startup = lastout*1e9 - 10
 echo "startup_ns = $&startup"

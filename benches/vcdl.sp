@@ -47,6 +47,8 @@ let dmin = 0
 let ratio = 0
 
 * curve at 300 MHz in 25 mV steps from VBP0 until the line stops passing edges
+* Each point averages two rising and two falling edges with 5 ps steps, because a
+* 30 ps cell at ff otherwise shows a few picoseconds of step noise.
 let points = 40
 let vbps = vector(points)*0
 let lines = vector(points)*0
@@ -63,7 +65,7 @@ while k < points
   let vbpmv = floor(1000*vbpnow + 0.5)
   alterparam vbpval = $&vbpnow
   reset
-  tran 5p 20n 0 20p
+  tran 2p 20n 0 5p
   let din = v(inp) - v(inn)
   let d1 = v(xline.p1) - v(xline.n1)
   let d2 = v(xline.p2) - v(xline.n2)
@@ -79,24 +81,32 @@ while k < points
 
   * a line under 100 mV of swing or amplifiers that no longer toggle count as stalled
   if (peak > 0.1) & (trough < -0.1) & (outpeak > 0.5) & (outtrough < -0.5)
-    meas tran tin when din=0 rise=2
-    meas tran t1 when d1=0 rise=1 td=$&tin
-    meas tran t2 when d2=0 rise=1 td=$&t1
-    meas tran t3 when d3=0 rise=1 td=$&t2
-    meas tran t4 when d4=0 rise=1 td=$&t3
-    meas tran t5 when d5=0 rise=1 td=$&t4
-    meas tran t6 when d6=0 rise=1 td=$&t5
-    meas tran tout when dout=0 rise=1 td=$&t6
-    meas tran fin when din=0 fall=2
-    meas tran f1 when d1=0 fall=1 td=$&fin
-    meas tran f2 when d2=0 fall=1 td=$&f1
-    meas tran f3 when d3=0 fall=1 td=$&f2
-    meas tran f4 when d4=0 fall=1 td=$&f3
-    meas tran f5 when d5=0 fall=1 td=$&f4
-    meas tran f6 when d6=0 fall=1 td=$&f5
-    meas tran fout when dout=0 fall=1 td=$&f6
-    let linens = 1e9*((t6 - tin) + (f6 - fin))/2
-    let withamp = 1e9*((tout - tin) + (fout - fin))/2
+    let total = 0
+    let totalamp = 0
+    let edge = 2
+    while edge < 4
+      meas tran tin when din=0 rise=$&edge
+      meas tran t1 when d1=0 rise=1 td=$&tin
+      meas tran t2 when d2=0 rise=1 td=$&t1
+      meas tran t3 when d3=0 rise=1 td=$&t2
+      meas tran t4 when d4=0 rise=1 td=$&t3
+      meas tran t5 when d5=0 rise=1 td=$&t4
+      meas tran t6 when d6=0 rise=1 td=$&t5
+      meas tran tout when dout=0 rise=1 td=$&t6
+      meas tran fin when din=0 fall=$&edge
+      meas tran f1 when d1=0 fall=1 td=$&fin
+      meas tran f2 when d2=0 fall=1 td=$&f1
+      meas tran f3 when d3=0 fall=1 td=$&f2
+      meas tran f4 when d4=0 fall=1 td=$&f3
+      meas tran f5 when d5=0 fall=1 td=$&f4
+      meas tran f6 when d6=0 fall=1 td=$&f5
+      meas tran fout when dout=0 fall=1 td=$&f6
+      let total = total + (t6 - tin) + (f6 - fin)
+      let totalamp = totalamp + (tout - tin) + (fout - fin)
+      let edge = edge + 1
+    end
+    let linens = 1e9*total/4
+    let withamp = 1e9*totalamp/4
     if k >= 0
       let lines[k] = linens
       let alive = k + 1

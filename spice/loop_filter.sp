@@ -13,5 +13,5 @@ XR2 REF FOOT VSS rppd w=2u l=2.85u $ 0.40 kohm bottom leg sets 0.36 V at tt, abo
 XM1 FOOT IRESET VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ 30 ohm footer, divider draws current only in reset
 
 * preset switch
-XM2 REF IRESET VBP VSS sg13_lv_nmos w=32u l=0.13u ng=8 $ 40 ohm at tt keeps 10 pF settling under 27 ns
+XM2 REF IRESET VBP VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ 32 ohm at tt keeps 10 pF settling under 27 ns at ss and -40 C
 .ends loop_filter
