@@ -36,7 +36,6 @@ proc fail {message} {
     exit 1
 }
 
-# jobs
 set dir [spicerun::prepare select]
 set deck [spicerun::slurp [file join $here select.sp]]
 
@@ -71,13 +70,6 @@ proc window_job {} {
     deck_job window [expr {1.0 / $::curve_frequency}] 0.5 32 1e12 0.35 ireset $control
 }
 
-proc run_jobs {jobs} {
-    if {[catch {spicerun::parallel $jobs} out]} {
-        fail $out
-    }
-    return $out
-}
-
 proc label {frequency duty code} {
     format "%d_%d_%d" [expr {round($frequency / 1e6)}] [expr {round($duty * 100)}] $code
 }
@@ -93,129 +85,203 @@ proc measure_case {name frequency duty code} {
     return $result
 }
 
-# first stage: window, guard bench and the cases at 300 and 600 MHz
-set jobs [list [window_job]]
-set guard_dir [spicerun::subfolder $dir guard]
-lappend jobs [list $guard_dir loop_selector [spicerun::slurp [file join $here loop_selector.sp]] {}]
-set cases {}
-foreach frequency $frequencies {
-    foreach duty $duties {
-        foreach code $codes {
-            set name case_[label $frequency $duty $code]
-            lappend jobs [selection_job $name $frequency $duty $code]
-            lappend cases [list $name $frequency $duty $code]
-        }
-    }
-}
-set logs [run_jobs $jobs]
-
-set window_values [spicerun::values [lindex $logs 0]]
-if {![dict exists $window_values vbp0]} {
-    fail "the window run printed no vbp0"
-}
-set vbp0 [dict get $window_values vbp0]
-if {[catch {
-    set sweep [selection::read_sweep [file join $dir window window.wave]]
-    lassign [selection::window [measure::column $sweep v(vbp)] [measure::column $sweep v(xwindow.vbp_ok)] $half] \
-        floor ceiling
-} out]} {
-    fail "window: $out"
-}
-if {$vbp0 >= $ceiling - $curve_step / 2} {
-    fail "VBP0 of $vbp0 V lies at or above the window's ceiling of $ceiling V"
-}
-
-set guard [spicerun::values [lindex $logs 1]]
-foreach name {delta_s_ps offset_ps en_ok guard_ps_300 guard_ps_600} {
-    if {![dict exists $guard $name]} {
-        fail "the selector bench printed no $name"
-    }
-}
-
-set results {}
-foreach case $cases {
-    lappend results [measure_case {*}$case]
-}
-
 proc find_case {frequency duty code} {
-    foreach result $::results {
+    dict for {name result} $::results {
         if {abs([dict get $result frequency] - $frequency) < 1e3 && [dict get $result duty] == $duty
                 && [dict get $result code] == $code} {
             return $result
         }
     }
-    error "no case at [label $frequency $duty $code]"
+    return {}
+}
+
+proc known {frequency duty code} {
+    expr {[find_case $frequency $duty $code] ne {}}
+}
+
+proc curve_name {level} {
+    format curve_%03d [expr {round($level * 1000)}]
+}
+
+# window ends and VBP0, then the curve from VBP0 to the ceiling
+proc window_done {log} {
+    global vbp0 floor ceiling levels
+    set values [spicerun::values $log]
+    if {![dict exists $values vbp0]} {
+        error "the window run printed no vbp0"
+    }
+    set vbp0 [dict get $values vbp0]
+    set sweep [selection::read_sweep [file join $::dir window window.wave]]
+    lassign [selection::window [measure::column $sweep v(vbp)] [measure::column $sweep v(xwindow.vbp_ok)] \
+        $::half] floor ceiling
+    if {$vbp0 >= $ceiling - $::curve_step / 2} {
+        error "VBP0 of $vbp0 V lies at or above the window's ceiling of $ceiling V"
+    }
+    set levels {}
+    for {set level $vbp0} {$level < $ceiling - $::curve_step / 2} {set level [expr {$level + $::curve_step}]} {
+        lappend levels $level
+    }
+    lappend levels $ceiling
+    set jobs {}
+    foreach level $levels {
+        lappend jobs [curve_job [curve_name $level] $level]
+    }
+    return $jobs
 }
 
 # boundary frequency from the loop-2 preset delay and the guard at code 32 and 50 %
-set leads {}
-foreach frequency $frequencies {
-    set d0 [dict get [find_case $frequency 0.50 32] d0_loop2]
-    if {$d0 eq {}} {
-        fail "the line passed no edge at [label $frequency 0.50 32]"
+proc boundary_jobs {} {
+    global guard boundary_frequency
+    set leads {}
+    foreach frequency $::frequencies {
+        set d0 [dict get [find_case $frequency 0.50 32] d0_loop2]
+        if {$d0 eq {}} {
+            error "the line passed no edge at [label $frequency 0.50 32]"
+        }
+        set guard_s [expr {[dict get $guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12}]
+        lappend leads [list [expr {1.0 / $frequency}] [expr {$d0 + $guard_s}]]
     }
-    set guard_s [expr {[dict get $guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12}]
-    lappend leads [list [expr {1.0 / $frequency}] [expr {$d0 + $guard_s}]]
+    set boundary_frequency [expr {1.0 / [selection::boundary_period {*}$leads]}]
+    set jobs {}
+    foreach duty $::duties {
+        foreach code $::codes {
+            set name boundary_[expr {round($duty * 100)}]_$code
+            lappend jobs [selection_job $name $boundary_frequency $duty $code]
+            dict set ::pending $name [list $boundary_frequency $duty $code]
+        }
+    }
+    return $jobs
 }
-if {[catch {selection::boundary_period {*}$leads} boundary_period]} {
-    fail "boundary frequency: $boundary_period"
-}
-set boundary_frequency [expr {1.0 / $boundary_period}]
 
-# codes on both sides of the loop boundary, where 50 % duty picks by code
-set code_frequency {}
+# the code boundary is bisected at 50 % duty between two measured codes that pick
+# different loops, at 600 or 300 MHz, or else at the boundary frequency
+proc bisection_start {} {
+    global bisection
+    set candidates [lreverse $::frequencies]
+    if {$::boundary_frequency ne {}} {
+        lappend candidates $::boundary_frequency
+    }
+    foreach frequency $candidates {
+        set picks {}
+        foreach code $::codes {
+            set result [find_case $frequency 0.50 $code]
+            if {$result eq {}} {
+                return {}
+            }
+            lappend picks $code [dict get $result loop]
+        }
+        foreach {low low_loop} [lrange $picks 0 end-2] {high high_loop} [lrange $picks 2 end] {
+            if {$low_loop != $high_loop} {
+                set bisection [list $frequency $low $low_loop $high]
+                return [bisection_step]
+            }
+        }
+    }
+    if {$::boundary_frequency ne {}} {
+        error "no frequency picks its loop by code at 50 % duty"
+    }
+    return {}
+}
+
+# bisection runs go ahead of the queue because each one waits for the last
+proc bisection_step {} {
+    global bisection code_pair
+    lassign $bisection frequency low low_loop high
+    if {$high - $low <= 1} {
+        set code_pair [list $frequency $low $high]
+        return {}
+    }
+    set middle [expr {($low + $high) / 2}]
+    set name code_[label $frequency 0.50 $middle]
+    dict set ::pending $name [list $frequency 0.50 $middle]
+    list [concat [selection_job $name $frequency 0.50 $middle] first]
+}
+
+proc bisection_next {result} {
+    global bisection
+    lassign $bisection frequency low low_loop high
+    if {[dict get $result loop] == $low_loop} {
+        set low [dict get $result code]
+    } else {
+        set high [dict get $result code]
+    }
+    set bisection [list $frequency $low $low_loop $high]
+    bisection_step
+}
+
+proc follow {deckname log} {
+    global guard bisection
+    if {$deckname eq "window"} {
+        return [window_done $log]
+    }
+    if {$deckname eq "loop_selector"} {
+        set guard [spicerun::values $log]
+        foreach name {delta_s_ps offset_ps en_ok guard_ps_300 guard_ps_600} {
+            if {![dict exists $guard $name]} {
+                error "the selector bench printed no $name"
+            }
+        }
+    }
+    set jobs {}
+    if {[dict exists $::pending $deckname]} {
+        set result [measure_case $deckname {*}[dict get $::pending $deckname]]
+        dict set ::results $deckname $result
+        if {[string match code_* $deckname]} {
+            set jobs [bisection_next $result]
+        }
+    }
+    if {$::boundary_frequency eq {} && $guard ne {}
+            && [known [lindex $::frequencies 0] 0.50 32] && [known [lindex $::frequencies 1] 0.50 32]} {
+        lappend jobs {*}[boundary_jobs]
+    }
+    if {$bisection eq {}} {
+        lappend jobs {*}[bisection_start]
+    }
+    return $jobs
+}
+
+# window and guard first, then the cases at 50 % that later runs depend on
+set results {}
+set pending {}
+set guard {}
+set boundary_frequency {}
+set bisection {}
 set code_pair {}
-foreach frequency [lreverse $frequencies] {
-    if {[dict get [find_case $frequency 0.50 0] loop] != [dict get [find_case $frequency 0.50 63] loop]} {
-        set pairs {}
-        foreach code $codes {
-            lappend pairs $code [dict get [find_case $frequency 0.50 $code] d0_loop2]
-        }
-        set period [expr {1.0 / $frequency}]
-        set lead [lindex $leads [lsearch $frequencies $frequency]]
-        set guard_s [expr {[lindex $lead 1] - [dict get [find_case $frequency 0.50 32] d0_loop2]}]
-        if {![catch {selection::boundary_codes $pairs [expr {$period / 2 - $guard_s}]} code_pair]} {
-            set code_frequency $frequency
-            break
-        }
-        puts stderr "no code boundary at [expr {round($frequency / 1e6)}] MHz: $code_pair"
-    }
-}
-if {$code_frequency eq {}} {
-    set code_frequency $boundary_frequency
-    set code_pair {31 33}
-}
-
-# second stage: the curve from VBP0 to the ceiling, boundary and code cases
-set levels {}
-for {set level $vbp0} {$level < $ceiling - $curve_step / 2} {set level [expr {$level + $curve_step}]} {
-    lappend levels $level
-}
-lappend levels $ceiling
-set jobs {}
-foreach level $levels {
-    lappend jobs [curve_job curve_[format %03d [expr {round($level * 1000)}]] $level]
-}
-set extra {}
-foreach duty $duties {
+set jobs [list [window_job]]
+lappend jobs [list [spicerun::subfolder $dir guard] loop_selector [spicerun::slurp [file join $here loop_selector.sp]] {}]
+set ordered {}
+foreach frequency $frequencies {
     foreach code $codes {
-        lappend extra [list boundary_[expr {round($duty * 100)}]_$code $boundary_frequency $duty $code]
+        lappend ordered [list $frequency 0.50 $code]
     }
 }
-foreach code $code_pair {
-    lappend extra [list code_[label $code_frequency 0.50 $code] $code_frequency 0.50 $code]
+foreach frequency $frequencies {
+    foreach duty $duties {
+        foreach code $codes {
+            if {$duty != 0.50} {
+                lappend ordered [list $frequency $duty $code]
+            }
+        }
+    }
 }
-foreach case $extra {
-    lappend jobs [selection_job {*}$case]
+foreach case $ordered {
+    set name case_[label {*}$case]
+    lappend jobs [selection_job $name {*}$case]
+    dict set pending $name $case
 }
-run_jobs $jobs
+if {[catch {spicerun::parallel $jobs {} follow} out]} {
+    fail $out
+}
+if {$code_pair eq {}} {
+    fail "the code boundary was not found"
+}
 
 # delay curve at code 32 and 50 %, each level from its first LCLK rise
 set curve {}
 set stall {}
 set curve_period [expr {1.0 / $curve_frequency}]
 foreach level $levels {
-    set name curve_[format %03d [expr {round($level * 1000)}]]
+    set name [curve_name $level]
     set wave [measure::read_wave [file join $dir $name $name.wave]]
     if {[catch {
         selection::curve_point $wave $half [release_time $curve_period 0.5] $curve_period $curve_limit
@@ -255,16 +321,12 @@ close $f
 # verdicts on the chosen loop's own edge pair. The curve was taken on LCLK at code 32,
 # so a case's reach moves by its preset delay less that of code 32 at the same
 # frequency and duty.
-foreach case $extra {
-    lappend results [measure_case {*}$case]
-}
 set verdicts {}
-foreach result $results {
-    set name [dict get $result name]
+dict for {name result} $results {
     set frequency [dict get $result frequency]
     set duty [dict get $result duty]
-    puts "${name}_loop = [dict get $result loop]"
     set loop [dict get $result loop]
+    puts "${name}_loop = $loop"
     set d0 [dict get $result [expr {$loop == 2 ? "d0_loop2" : "d0"}]]
     set partner [dict get [find_case $frequency $duty 32] d0]
     if {$d0 eq {} || $partner eq {}} {
@@ -279,26 +341,40 @@ foreach result $results {
     dict set verdicts $name $verdict
 }
 
-proc all_correct {pattern} {
+lassign $code_pair code_frequency code_low code_high
+set boundary_names [list [dict get [find_case $code_frequency 0.50 $code_low] name] \
+    [dict get [find_case $code_frequency 0.50 $code_high] name]]
+set correct_boundary 1
+foreach frequency $frequencies {
     set correct 1
-    dict for {name verdict} $::verdicts {
-        if {[string match $pattern $name] && !$verdict} {
+    dict for {name result} $results {
+        if {abs([dict get $result frequency] - $frequency) < 1e3 && ![dict get $verdicts $name]} {
             set correct 0
         }
     }
-    return $correct
+    puts "correct_[expr {round($frequency / 1e6)}] = $correct"
 }
-foreach frequency $frequencies {
-    set mhz [expr {round($frequency / 1e6)}]
-    puts "correct_$mhz = [expr {[all_correct case_${mhz}_*] && [all_correct code_${mhz}_*]}]"
+dict for {name verdict} $verdicts {
+    if {([string match boundary_* $name] || [string match code_* $name] || $name in $boundary_names)
+            && !$verdict} {
+        set correct_boundary 0
+    }
 }
-puts "correct_boundary = [expr {[all_correct boundary_*] && [all_correct code_*]}]"
+puts "correct_boundary = $correct_boundary"
 
 set dmin [dict get [find_case $curve_frequency 0.50 32] d0]
 puts [format "boundary_mhz = %.1f" [expr {$boundary_frequency / 1e6}]]
 puts [format "code_boundary_mhz = %.1f" [expr {$code_frequency / 1e6}]]
-puts "code_boundary_low = [lindex $code_pair 0]"
-puts "code_boundary_high = [lindex $code_pair 1]"
+puts "code_boundary_low = $code_low"
+puts "code_boundary_high = $code_high"
+
+# the guard in place lies between the low-time margins of the two boundary codes
+foreach side {low high} code [list $code_low $code_high] {
+    set d0 [dict get [find_case $code_frequency 0.50 $code] d0_loop2]
+    if {$d0 ne {}} {
+        puts [format "code_%s_margin_ps = %.1f" $side [expr {(0.5 / $code_frequency - $d0) * 1e12}]]
+    }
+}
 puts [format "window_floor_v = %.4f" $floor]
 puts [format "window_ceiling_v = %.4f" $ceiling]
 puts [format "vbp0_v = %.4f" $vbp0]

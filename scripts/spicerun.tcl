@@ -190,36 +190,32 @@ proc spicerun::job_limit {} {
     return 4
 }
 
-# run decks as separate ngspice processes, at most limit at once; each job is
-# {dir deckname text fields} and gets its own folder. Returns the logs in job
-# order, or fails once the running processes have ended if any deck failed.
-proc spicerun::parallel {jobs {limit {}}} {
-    variable pending
+# run decks as separate ngspice processes, at most limit at once. Each job is
+# {dir deckname text fields ?first?} with a folder of its own, and a job marked
+# first goes ahead of those waiting. After each deck has run, follow (if given)
+# is called with its deck name and log and returns further jobs. Returns the
+# logs in the order the jobs were given, or fails once the running processes
+# have ended if any deck or follow-up failed.
+proc spicerun::parallel {jobs {limit {}} {follow {}}} {
+    variable queue
     variable running
     variable outcome
+    variable count
     if {$limit eq {}} {
         set limit [job_limit]
     }
-    set pending {}
-    set index 0
-    foreach job $jobs {
-        lassign $job dir deckname text fields
-        foreach {key value} $fields {
-            set text [string map [list @$key@ $value] $text]
-        }
-        if {[regexp {@[A-Z_]+@} $text field]} {
-            error "deck $deckname leaves $field unset"
-        }
-        write [file join $dir $deckname.sp] $text
-        lappend pending [list $index $dir $deckname]
-        incr index
-    }
+    set queue {}
+    set count 0
     set running 0
     set outcome {}
+    foreach job $jobs {
+        enqueue $job
+    }
+    set handled {}
     set failures {}
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $limit && [llength $pending] > 0 && [llength $failures] == 0} {
-            set pending [lassign $pending next]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $limit && [llength $queue] > 0 && [llength $failures] == 0} {
+            set queue [lassign $queue next]
             start_job {*}$next
         }
         if {$running == 0} {
@@ -227,26 +223,54 @@ proc spicerun::parallel {jobs {limit {}}} {
         }
         vwait [namespace current]::running
         dict for {index result} $outcome {
-            if {[lindex $result 0] ne "ok" && [lsearch -exact $failures $index] < 0} {
-                lappend failures $index
+            if {[dict exists $handled $index]} {
+                continue
+            }
+            dict set handled $index 1
+            lassign $result status text deckname
+            if {$status ne "ok"} {
+                lappend failures $text
+                continue
+            }
+            if {$follow eq {} || [llength $failures] > 0} {
+                continue
+            }
+            if {[catch {{*}$follow $deckname $text} added]} {
+                lappend failures "$deckname: $added"
+                continue
+            }
+            foreach job $added {
+                enqueue $job
             }
         }
     }
     if {[llength $failures] > 0} {
-        set messages {}
-        foreach index [lsort -integer $failures] {
-            lappend messages [lindex [dict get $outcome $index] 1]
-        }
-        error [join $messages \n]
+        error [join $failures \n]
     }
     set logs {}
-    for {set index 0} {$index < [llength $jobs]} {incr index} {
-        if {![dict exists $outcome $index]} {
-            error "job $index never ran"
-        }
+    for {set index 0} {$index < $count} {incr index} {
         lappend logs [lindex [dict get $outcome $index] 1]
     }
     return $logs
+}
+
+proc spicerun::enqueue {job} {
+    variable queue
+    variable count
+    lassign $job dir deckname text fields first
+    foreach {key value} $fields {
+        set text [string map [list @$key@ $value] $text]
+    }
+    if {[regexp {@[A-Z_]+@} $text field]} {
+        error "deck $deckname leaves $field unset"
+    }
+    write [file join $dir $deckname.sp] $text
+    if {$first eq "first"} {
+        set queue [linsert $queue 0 [list $count $dir $deckname]]
+    } else {
+        lappend queue [list $count $dir $deckname]
+    }
+    incr count
 }
 
 proc spicerun::start_job {index dir deckname} {
@@ -269,13 +293,13 @@ proc spicerun::end_job {channel index dir deckname} {
     set status [catch {close $channel} message]
     set log [file join $dir $deckname.log]
     if {![file readable $log]} {
-        dict set outcome $index [list failed "ngspice left no log for $deckname in $dir"]
+        dict set outcome $index [list failed "ngspice left no log for $deckname in $dir" $deckname]
     } elseif {$status} {
-        dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message"]
+        dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message" $deckname]
     } elseif {[catch {check_log $deckname [slurp $log]} message]} {
-        dict set outcome $index [list failed "$message (see $log)"]
+        dict set outcome $index [list failed "$message (see $log)" $deckname]
     } else {
-        dict set outcome $index [list ok [slurp $log]]
+        dict set outcome $index [list ok [slurp $log] $deckname]
     }
     incr running -1
 }
