@@ -19,6 +19,9 @@ vclkp clkp 0 pulse({vdd-0.45} {vdd} 0 60p 60p {period/2-60p} {period})
 vclkn clkn 0 pulse({vdd} {vdd-0.45} 0 60p 60p {period/2-60p} {period})
 rclkp clkp inp 50
 rclkn clkn inn 50
+cwiclk inp 0 20f $ estimated wire, 100 um to the first cell
+cwiclkb inn 0 20f $ estimated wire, 100 um to the first cell
+cwvbn vbn 0 40f $ estimated shielded control line
 
 xline inp inn linep linen vbp vbn vdd 0 vcdl
 
@@ -45,6 +48,9 @@ let target = 1.1
 let vbplock = 0
 let dmin = 0
 let ratio = 0
+let vbpnow = 0
+let passing = 0
+let refine = 0
 
 * curve at 300 MHz in 25 mV steps from VBP0 until the line stops passing edges
 * Each point averages two rising and two falling edges with 5 ps steps, because a
@@ -155,7 +161,29 @@ if alive > 2
   echo "monotonic = $&rising"
   echo "least_step_ps = $&least_ps"
 end
-if stall > 0
+
+* stall narrowed to about 6 mV between the last passing point and the first stalled one
+if (stall > 0) & (alive > 0)
+  let passing = vbps[alive-1]
+  while refine < 2
+    let vbpnow = (passing + stall)/2
+    alterparam vbpval = $&vbpnow
+    reset
+    tran 2p 20n 0 5p
+    let d6 = v(linep) - v(linen)
+    let dout = v(dclk) - v(dclkb)
+    meas tran peak max d6 from=13.3n to=20n
+    meas tran trough min d6 from=13.3n to=20n
+    meas tran outpeak max dout from=13.3n to=20n
+    meas tran outtrough min dout from=13.3n to=20n
+    if (peak > 0.1) & (trough < -0.1) & (outpeak > 0.5) & (outtrough < -0.5)
+      let passing = vbpnow
+    else
+      let stall = vbpnow
+    end
+    let refine = refine + 1
+  end
+  echo "vbp_passing_v = $&passing"
   echo "vbp_stall_v = $&stall"
 end
 
