@@ -85,6 +85,7 @@ let alive = 0
 let steps = 0
 let chosen = 0
 let done = 0
+let seen = 0
 
 * VBP0 from the filter preset
 alterparam preset = 1
@@ -109,9 +110,12 @@ foreach sel 1 2
   let vnow[0] = $vbp0
   let vlow[0] = $vbp0
   let vhigh[0] = 0
+  let dlow[0] = 0
+  let dhigh[0] = 0
   let steps[0] = 0
   let chosen[0] = 1
   let done[0] = 0
+  let seen[0] = 0
   while done = 0
     let vrun = vnow
     alterparam vbpval = $&vrun
@@ -122,9 +126,7 @@ foreach sel 1 2
     * pair the third input edge with the third DOUT rise, counted from the start
     let tin = 0
     let tout = 0
-    let tfrise = 0
-    let tffall = 0
-    let tfnext = 0
+    let dnow[0] = 0
     if $sel = 1
       meas tran tin when din=0 rise=3
     else
@@ -138,8 +140,9 @@ foreach sel 1 2
     end
     let steps[0] = steps + 1
 
-    if steps = 1
-      * at VBP0 the line is at its minimum delay
+    * a dead line below the first edge is the bottom of the window, so step up past it
+    if (alive = 1) & (seen = 0)
+      let seen[0] = 1
       if dnow > $target
         let chosen[0] = 0
         let done[0] = 1
@@ -150,25 +153,40 @@ foreach sel 1 2
         let done[0] = 1
       end
     end
-    if steps >= 9
+    if steps >= 10
       let done[0] = 1
     end
 
     if done = 0
-      if (alive = 1) & (dnow < $target)
-        let vlow[0] = vnow
-        let dlow[0] = dnow
+      if alive = 1
+        if dnow < $target
+          let vlow[0] = vnow
+          let dlow[0] = dnow
+        else
+          let vhigh[0] = vnow
+          let dhigh[0] = dnow
+        end
       else
-        let vhigh[0] = vnow
-        let dhigh[0] = dnow*alive
+        if seen = 0
+          let vlow[0] = vnow
+        else
+          let vhigh[0] = vnow
+          let dhigh[0] = 0
+        end
       end
       if vhigh = 0
-        let vnow[0] = vlow + 0.1
+        let vnow[0] = vlow + 0.05 + 0.05*seen
       else
-        if dhigh > 0
+        if (dhigh > 0) & (dlow > 0)
           let vnow[0] = vlow + (vhigh - vlow)*($target - dlow)/(dhigh - dlow)
-          let vnow[0] = max(vnow, vlow + 0.1*(vhigh - vlow))
-          let vnow[0] = min(vnow, vhigh - 0.1*(vhigh - vlow))
+          let floor = vlow + 0.1*(vhigh - vlow)
+          let ceiling = vhigh - 0.1*(vhigh - vlow)
+          if vnow < floor
+            let vnow[0] = floor
+          end
+          if vnow > ceiling
+            let vnow[0] = ceiling
+          end
         else
           let vnow[0] = (vlow + vhigh)/2
         end
@@ -180,7 +198,7 @@ foreach sel 1 2
     echo "no DOUT edge for loop $sel at VBP $&vnow"
   end
   if chosen = 0
-    echo "loop $sel cannot be chosen at 600 MHz, run at VBP0"
+    echo "loop $sel cannot be chosen at 600 MHz, run at its minimum delay"
   end
   let chosenflag = chosen
   let vbpused = vnow
@@ -199,6 +217,8 @@ foreach sel 1 2
     let vdl = v(linen) - v(linep)
     set path = dclkb
   end
+  meas tran swing max vdl from=5.5n to=9.5n
+  echo "line_swing_loop{$sel}_v = $&swing"
   meas tran frise when v(fclk)=0.6 rise=1 td=5.5n
   meas tran ffall when v(fclk)=0.6 fall=1 td=frise
   meas tran fnext when v(fclk)=0.6 rise=1 td=ffall
