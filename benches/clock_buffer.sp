@@ -61,10 +61,12 @@ let tsteady = 7.9*per
 let iclkd = v(iclk)-v(iclkb)
 meas tran ref_first trig v(clkp) val=0.6 rise=5 targ v(refclk) val=$&half rise=1
 meas tran iclk_first trig v(clkp) val=0.6 rise=5 targ iclkd val=0 rise=1
-meas tran ref_steady trig v(clkp) val=0.6 rise=1 td=$&tsteady targ v(refclk) val=$&half rise=1 td=$&tsteady
+* the reference path is longer than half a period, so its edge is searched from the pin edge
+meas tran pin_steady when v(clkp)=0.6 rise=1 td=$&tsteady
+meas tran ref_steady trig v(clkp) val=0.6 rise=1 td=$&tsteady targ v(refclk) val=$&half rise=1 td=$&pin_steady
 meas tran iclk_steady trig v(clkp) val=0.6 rise=1 td=$&tsteady targ iclkd val=0 rise=1 td=$&tsteady
-meas tran ref_rise when v(refclk)=$&half rise=1 td=$&tsteady
-meas tran ref_high trig v(refclk) val=$&half rise=1 td=$&tsteady targ v(refclk) val=$&half fall=1 td=$&ref_rise
+meas tran ref_rise when v(refclk)=$&half rise=1 td=$&pin_steady
+meas tran ref_high trig v(refclk) val=$&half rise=1 td=$&pin_steady targ v(refclk) val=$&half fall=1 td=$&ref_rise
 let tend = tsteady+2*per
 meas tran iclk_max max v(iclk) from=$&tsteady to=$&tend
 meas tran iclk_min min v(iclk) from=$&tsteady to=$&tend
@@ -98,10 +100,11 @@ let tsteady = 7.9*per
 let iclkd = v(iclk)-v(iclkb)
 meas tran ref_first6 trig v(clkp) val=0.6 rise=5 targ v(refclk) val=$&half rise=1
 meas tran iclk_first6 trig v(clkp) val=0.6 rise=5 targ iclkd val=0 rise=1
-meas tran ref_steady6 trig v(clkp) val=0.6 rise=1 td=$&tsteady targ v(refclk) val=$&half rise=1 td=$&tsteady
+meas tran pin_steady6 when v(clkp)=0.6 rise=1 td=$&tsteady
+meas tran ref_steady6 trig v(clkp) val=0.6 rise=1 td=$&tsteady targ v(refclk) val=$&half rise=1 td=$&pin_steady6
 meas tran iclk_steady6 trig v(clkp) val=0.6 rise=1 td=$&tsteady targ iclkd val=0 rise=1 td=$&tsteady
-meas tran ref_rise6 when v(refclk)=$&half rise=1 td=$&tsteady
-meas tran ref_high6 trig v(refclk) val=$&half rise=1 td=$&tsteady targ v(refclk) val=$&half fall=1 td=$&ref_rise6
+meas tran ref_rise6 when v(refclk)=$&half rise=1 td=$&pin_steady6
+meas tran ref_high6 trig v(refclk) val=$&half rise=1 td=$&pin_steady6 targ v(refclk) val=$&half fall=1 td=$&ref_rise6
 let tend = tsteady+2*per
 meas tran iclk_max6 max v(iclk) from=$&tsteady to=$&tend
 meas tran iclk_min6 min v(iclk) from=$&tsteady to=$&tend

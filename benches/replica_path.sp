@@ -81,6 +81,8 @@ let release = 2.7*per
 let pins = v(clkp)-v(clkn)
 
 * edges are counted from the release, so every pair belongs to the same input cycle
+let iclk_pair = v(iclk)-v(iclkb)
+meas tran p_iclk trig pins val=0 rise=8 td=$&release targ iclk_pair val=0 rise=8 td=$&release
 meas tran p_refclk trig pins val=0 rise=8 td=$&release targ v(refclk) val=$&half rise=8 td=$&release
 meas tran p_replica trig v(dclk) val=$&half rise=8 td=$&release targ v(lclk) val=$&half rise=8 td=$&release
 meas tran p_out trig v(dclk) val=$&half rise=8 td=$&release targ v(dout) val=$&half rise=8 td=$&release
@@ -91,6 +93,7 @@ meas tran i_replica avg i(vreplica) from=$&t_start to=$&t_end
 meas tran i_driver avg i(vdriver) from=$&t_start to=$&t_end
 meas tran i_sampler avg i(vsampler) from=$&t_start to=$&t_end
 
+let iclk_ps = p_iclk*1e12
 let refclk_ps = p_refclk*1e12
 let replica_ps = p_replica*1e12
 let out_ps = p_out*1e12
@@ -100,6 +103,7 @@ let buffer_ma = -i_buffer*1e3
 let replica_ma = -i_replica*1e3
 let driver_ma = -i_driver*1e3
 let sampler_ma = -i_sampler*1e3
+print iclk_ps
 print refclk_ps
 print replica_ps
 print out_ps

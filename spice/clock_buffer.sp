@@ -4,8 +4,8 @@
 xreceiver CLKP CLKN RXP RXN VDD VSS cml_receiver
 
 * line driver loads
-XR1 VDD ICLK VSS rppd w=1u l=6.6u $ 1.8 kohm, 0.45 V swing at 250 uA
-XR2 VDD ICLKB VSS rppd w=1u l=6.6u $ 1.8 kohm, 0.45 V swing at 250 uA
+XR1 VDD ICLK VSS rppd w=1u l=4.4u $ 1.2 kohm, 0.45 V swing at 375 uA, about 25 ps faster into the first cell than 1.8 kohm
+XR2 VDD ICLKB VSS rppd w=1u l=4.4u $ matched to XR1
 
 * line driver pair and reset hold
 XM1 ICLKB RXP PAIR VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ switches fully on the receiver swing
@@ -15,7 +15,7 @@ XM4 PAIR RESETB STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 m
 XM5 HOLD HOLDON STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 mV drop
 
 * line driver tail and bias
-XM6 STEER BIAS VSS VSS sg13_lv_nmos w=12.5u l=0.5u ng=5 $ 6.25x mirror, 250 uA tail
+XM6 STEER BIAS VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=5 $ 9.4x mirror, 375 uA tail
 XM7 BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ diode for the 40 uA reference
 XR3 VDD BIAS VSS rppd w=0.5u l=30u $ 17 kohm, swing tracks the load resistors
 x1 RESETB IRESET VDD VSS sg13g2_inv_2 $ one steering switch and the hold inverter
