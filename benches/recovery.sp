@@ -8,7 +8,6 @@ recovery of the whole core from a VBP outside its window at 533 MHz
 .param vbpstart=1.0 vbnstart=0.35 stop=110n
 
 .csparam cperiod={period}
-.csparam cvbpstart={vbpstart}
 .csparam cstop={stop}
 
 vdd vdd 0 {vdd}
@@ -37,9 +36,16 @@ xdut clkp clkn rst_n rstn trim5 trim4 trim3 trim2 trim1 trim0
 cdout dout 0 300f
 
 * a running loop caught with VBP outside the window and VBN left where it was
-* the window nodes and IRESET start in their released state, so the run shows the detection itself
 .ic v(xdut.vbp)={vbpstart} v(xdut.vbn)={vbnstart}
+
+* reset controller started released
+* an operating point sees a stopped clock and would start in reset, so the clock detector,
+* the window and the full and release flops are set to their running state to show the window's own detection
+.ic v(xdut.xreset.idle_low)=0 v(xdut.xreset.idle_high)=0
 .ic v(xdut.xreset.under_ceiling)={vdd} v(xdut.xreset.over_floor)={vdd} v(xdut.xreset.vbp_ok)={vdd}
+.ic v(xdut.xreset.x_full.net5)={vdd} v(xdut.xreset.x_full.net2)=0
+.ic v(xdut.xreset.x_release1.net5)={vdd} v(xdut.xreset.x_release1.net2)=0
+.ic v(xdut.xreset.x_release2.net5)={vdd} v(xdut.xreset.x_release2.net2)=0
 .ic v(ireset)=0
 
 .options method=trap klu
@@ -47,9 +53,8 @@ cdout dout 0 300f
 .control
 set wr_singlescale
 set wr_vecnames
-let vmid = 0.5 * v(vdd)
 let runs = 0
-foreach start above below
+foreach case above below
   if runs = 1
     alterparam vbpstart=0.15
     reset
@@ -57,19 +62,21 @@ foreach start above below
   let tmax = cperiod / 50
   tran $&tmax $&cstop 0 $&tmax
   let vmid = 0.5 * v(vdd)[0]
-  wrdata recovery_$start.wave v(xdut.vbp) v(xdut.vbn) v(ireset) v(xdut.xreset.vbp_ok) v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(lsel) v(xdut.en1) v(xdut.en2) v(xdut.up1) v(xdut.dn1) v(xdut.up2) v(xdut.dn2)
+  wrdata recovery_$case v(xdut.vbp) v(xdut.vbn) v(ireset) v(xdut.xreset.vbp_ok) v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(lsel) v(xdut.en1) v(xdut.en2) v(xdut.up1) v(xdut.dn1) v(xdut.up2) v(xdut.dn2)
 
   * detection and release
   let t_assert = -1
   let t_release = -1
+  let t_again = cstop
   let vbp_release = -1
   let vbp_preset = -1
+  let again = 0
   meas tran ireset_peak max v(ireset)
   if ireset_peak > vmid
     meas tran t_up when v(ireset)=$&vmid rise=1
     let t_assert = t_up
-    meas tran ireset_end find v(ireset) at=$&cstop
-    if ireset_end < vmid
+    meas tran ireset_low min v(ireset) from=$&t_assert to=$&cstop
+    if ireset_low < vmid
       meas tran t_down when v(ireset)=$&vmid fall=1 td=$&t_assert
       let t_release = t_down
       let t_preset = t_release - cperiod
@@ -77,57 +84,71 @@ foreach start above below
       meas tran ref_at find v(xdut.xfilter.ref) at=$&t_preset
       let vbp_release = vbp_at
       let vbp_preset = ref_at
+      meas tran ireset_later max v(ireset) from=$&t_release to=$&cstop
+      if ireset_later > vmid
+        meas tran t_reassert when v(ireset)=$&vmid rise=1 td=$&t_release
+        let t_again = t_reassert
+        let again = 1
+      end
     end
   end
 
-  * edges at the detectors after the release
+  * edges at the detectors between the release and any later reset
   let ref_edges = 0
   let feedback_edges = 0
   let enabled = 0
   let loop = 0
+  let vbp_top = -1
   if t_release > 0
-    let after = time > t_release
+    let running = (time gt t_release) * (time lt t_again)
     let points = length(time)
-    let refhigh = v(xdut.refclk) > vmid
-    let lhigh = v(xdut.lclk) > vmid
-    let lbhigh = v(xdut.lclkb) > vmid
-    let rising_ref = refhigh[1,points-1] > refhigh[0,points-2]
-    let rising_l = lhigh[1,points-1] > lhigh[0,points-2]
-    let rising_lb = lbhigh[1,points-1] > lbhigh[0,points-2]
-    let window_after = after[1,points-1]
-    let ref_edges = sum(rising_ref * window_after)
-    meas tran en1_end find v(xdut.en1) at=$&cstop
-    meas tran en2_end find v(xdut.en2) at=$&cstop
-    meas tran lsel_end find v(lsel) at=$&cstop
+    let refhigh = v(xdut.refclk) gt vmid
+    let lhigh = v(xdut.lclk) gt vmid
+    let lbhigh = v(xdut.lclkb) gt vmid
+    let rising_ref = refhigh[1,points-1] gt refhigh[0,points-2]
+    let rising_l = lhigh[1,points-1] gt lhigh[0,points-2]
+    let rising_lb = lbhigh[1,points-1] gt lbhigh[0,points-2]
+    let window_running = running[1,points-1]
+    let counted = rising_ref * window_running
+    let ref_edges = mean(counted) * length(counted)
+    let t_check = t_again - cperiod
+    meas tran en1_run find v(xdut.en1) at=$&t_check
+    meas tran en2_run find v(xdut.en2) at=$&t_check
+    meas tran lsel_run find v(lsel) at=$&t_check
+    meas tran vbp_max max v(xdut.vbp) from=$&t_release to=$&t_again
+    let vbp_top = vbp_max
     let loop = 1
-    let feedback_edges = sum(rising_l * window_after)
-    if lsel_end > vmid
+    let counted = rising_l * window_running
+    if lsel_run > vmid
       let loop = 2
-      let feedback_edges = sum(rising_lb * window_after)
+      let counted = rising_lb * window_running
     end
-    if (en1_end > vmid) | (en2_end > vmid)
+    let feedback_edges = mean(counted) * length(counted)
+    if (en1_run > vmid) | (en2_run > vmid)
       let enabled = 1
     end
   end
   meas tran vbp_end find v(xdut.vbp) at=$&cstop
 
   let restarted = 0
-  if (t_release > 0) & (enabled = 1) & (ref_edges >= 10) & (feedback_edges >= 10)
+  if (t_release > 0) & (enabled = 1) & (ref_edges ge 10) & (feedback_edges ge 10)
     if abs(vbp_release - vbp_preset) < 0.02
       let restarted = 1
     end
   end
   let time_to_ireset_ns = t_assert * 1e9
   let release_ns = t_release * 1e9
-  echo ireset_ns_$start = $&time_to_ireset_ns
-  echo release_ns_$start = $&release_ns
-  echo vbp_release_v_$start = $&vbp_release
-  echo vbp_preset_v_$start = $&vbp_preset
-  echo loop_$start = $&loop
-  echo ref_edges_$start = $&ref_edges
-  echo feedback_edges_$start = $&feedback_edges
-  echo vbp_end_v_$start = $&vbp_end
-  echo restarted_$start = $&restarted
+  echo ireset_ns_$case = $&time_to_ireset_ns
+  echo release_ns_$case = $&release_ns
+  echo vbp_release_v_$case = $&vbp_release
+  echo vbp_preset_v_$case = $&vbp_preset
+  echo loop_$case = $&loop
+  echo ref_edges_$case = $&ref_edges
+  echo feedback_edges_$case = $&feedback_edges
+  echo vbp_max_v_$case = $&vbp_top
+  echo vbp_end_v_$case = $&vbp_end
+  echo reasserted_$case = $&again
+  echo restarted_$case = $&restarted
   let runs = runs + 1
 end
 .endc

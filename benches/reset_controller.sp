@@ -109,6 +109,22 @@ vvbp vbp_source 0 pwl(0 {vbpin} {tw1} {vbpin} {tw1+tstep} {vbphigh} {tw1+tout} {
 rvbp vbp_source VBP 1k
 cw_vbp VBP 0 40f $ estimated wire, as in dll_core
 
+* line copy at 300 MHz for the stall, idle unless linerun is 1
+.param linerun=0 vstall=0.5 lineper=3.3333n
+vline vline 0 {vdd}
+vstall stall_vbp 0 {vstall}
+vlinep stall_clkp 0 pulse({vdd-0.45} {vdd-0.45+0.45*linerun} 0 60p 60p {lineper/2-60p} {lineper})
+vlinen stall_clkn 0 pulse({vdd} {vdd-0.45*linerun} 0 60p 60p {lineper/2-60p} {lineper})
+rlinep stall_clkp stall_inp 50
+rlinen stall_clkn stall_inn 50
+xline stall_inp stall_inn stall_p stall_n stall_vbp stall_vbn vline 0 vcdl
+xamp stall_p stall_n stall_dclk vline 0 swing_amplifier
+xampb stall_n stall_p stall_dclkb vline 0 swing_amplifier
+cw_linep stall_p 0 10f $ estimated wire, as in dll_core
+cw_linen stall_n 0 10f $ estimated wire, as in dll_core
+cw_dclk stall_dclk 0 60f $ stand-in for mux and replica inputs with 150 um of wire
+cw_dclkb stall_dclkb 0 60f $ stand-in for mux and replica inputs with 150 um of wire
+
 * CKFREE loads
 xdivider1 d1 CKFREE vdd 0 sg13g2_inv_1 $ same input as one divider flop clock pin
 xdivider2 d2 CKFREE vdd 0 sg13g2_inv_1 $ same input as one divider flop clock pin
@@ -136,6 +152,35 @@ echo window_floor_v = $&window_floor_v
 echo window_ceiling_v = $&window_ceiling_v
 set floor_level = $&vbp_floor
 set ceiling_level = $&vbp_ceiling
+
+* line stall above the ceiling, by bisection
+* the line counts as stalled once its output swing falls below 100 mV in either direction
+alterparam linerun=1
+let bound = vbp_ceiling - 0.1
+set low = "$&bound"
+let bound = vbp_ceiling + 0.2
+set high = "$&bound"
+repeat 7
+  let level = ($low + $high) / 2
+  alterparam vstall = $&level
+  reset
+  tran 20p 24n 0 20p
+  let swing = v(stall_p) - v(stall_n)
+  meas tran peak max swing from=17n to=24n
+  meas tran trough min swing from=17n to=24n
+  let level = ($low + $high) / 2
+  if (peak > 0.1) & (trough < -0.1)
+    set low = "$&level"
+  else
+    set high = "$&level"
+  end
+end
+let line_stall_v = ($low + $high) / 2
+let ceiling_margin_mv = (line_stall_v - $ceiling_level) * 1000
+echo line_stall_v = $&line_stall_v
+echo ceiling_margin_mv = $&ceiling_margin_mv
+alterparam linerun=0
+reset
 
 * release after RSTN, 600 MHz, 53 % duty
 let tmax = cper / 50
