@@ -133,9 +133,9 @@ tran 20p 60n 0 20p
 let iup = -i(vqup)
 let idn = i(vqdn)
 let icell = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
-meas tran up_final avg iup from=26n to=30n
-meas tran dn_final avg idn from=26n to=30n
-meas tran cell_final avg icell from=26n to=30n
+meas tran up_final avg iup from=56n to=60n
+meas tran dn_final avg idn from=56n to=60n
+meas tran cell_final avg icell from=56n to=60n
 let up_error = abs(iup - up_final) - 0.01*abs(up_final)
 let dn_error = abs(idn - dn_final) - 0.01*abs(dn_final)
 let cell_error = abs(icell - cell_final) - 0.01*abs(cell_final)

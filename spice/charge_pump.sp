@@ -2,8 +2,9 @@
 
 * floor reference
 * A fixed current is added to the VBN copies, so DN still pulls VBP down when
-* VBN is stale or VBP sits above the line's stall. It is 16 uA out of each leg
-* at tt with VBN at 0.2 V, and about half the pump current at the window's top.
+* VBN is stale or VBP sits above the line's stall. It gives 16 uA out of each
+* leg at tt with VBN at 0.2 V and carries most of the pump current at the top
+* of the window.
 XR1 VDD FLOOR VSS rppd w=0.5u l=100u $ 57 kohm, about 13 uA in the floor diode
 XM30 FLOOR FLOOR VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ floor diode, long for matching with XM31 and XM32
 XM31 PGATE FLOOR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ an eighth of the floor diode into the up reference
@@ -61,7 +62,7 @@ XM24 VSS PCAS UP_DUMP VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ same as XM17, holds t
 * down output, 4 units
 XM18 VBP NCAS DN_SWITCH VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ 4 units, narrow for a small source node
 XM19 DN_SWITCH DN_ON DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
-XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=22.8u l=0.8u ng=8 $ 4 units less 5 %, centres the up/down balance from 0.45 to 0.65 V
+XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=22.8u l=0.8u ng=8 $ 4 units less 5 %, balances up and down to 5 % between 0.5 and 0.65 V
 
 * down dump
 XM25 DN_DUMP DN_OFF DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ same as XM19
