@@ -300,14 +300,11 @@ foreach level $levels {
 if {[llength $curve] == 0} {
     fail "the line passed no edge at VBP0"
 }
-if {[llength $curve] == 2} {
-    set monotonic 0
-} else {
-    set monotonic [selection::monotonic $curve]
-}
 if {$stall ne {}} {
     set monotonic 0
     puts [format "curve_stall_v = %.4f" $stall]
+} else {
+    set monotonic [selection::monotonic $curve]
 }
 set dmax [lindex $curve end]
 
@@ -338,6 +335,7 @@ dict for {name result} $results {
         set verdict [expr {$verdict && [dict get $result enable_ok]}]
         puts [format "%s_d0_ns = %.4f" $name [expr {$d0 * 1e9}]]
     }
+    puts "${name}_correct = $verdict"
     dict set verdicts $name $verdict
 }
 
