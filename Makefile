@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock select behavioural unit test signoff plots clean
+.PHONY: all lock select power behavioural unit test signoff plots clean
 
 all: test
 
@@ -14,6 +14,10 @@ lock:
 # open-loop delay curve and loop selection, one corner
 select:
 	CORNER=$(CORNER) $(TCLSH) benches/select.tcl
+
+# whole core locked at 600 MHz, typical corner, codes 32 and 0
+power:
+	CORNER=$(CORNER) $(TCLSH) benches/power.tcl
 
 # behavioural loop
 behavioural:

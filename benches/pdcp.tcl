@@ -3,39 +3,29 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts selection.tcl]
 
-namespace eval pdcp {
-    # VBP0 and the top of the window by process
-    # Swap these for the window detector's crossings (v(x....vbp_ok) in a DC
-    # sweep of VBP) once the reset controller carries it.
-    variable window {
-        tt {0.350 0.80}
-        ss {0.341 0.75}
-        ff {0.366 0.90}
+namespace eval pdcp {}
+
+# points from VBP0 up to the detector's ceiling
+proc pdcp::window {vbp0 levels flags half} {
+    lassign [selection::window $levels $flags $half] floor ceiling
+    if {!($floor < $vbp0 && $vbp0 < $ceiling)} {
+        error "VBP0 of $vbp0 V lies outside the window $floor to $ceiling V"
     }
+    return [list $vbp0 $ceiling]
 }
 
-proc pdcp::process {} {
-    if {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) ne ""} {
-        return $::env(SIGNOFF_PROCESS)
+proc pdcp::measured_window {dir} {
+    set out [spicerun::run $dir window [spicerun::slurp [file join $::here window.sp]]]
+    set values [spicerun::values $out]
+    if {![dict exists $values vbp0]} {
+        error "the window run printed no vbp0"
     }
-    set name [spicerun::corner]
-    if {![dict exists $spicerun::corners $name]} {
-        error "unknown corner $name"
-    }
-    return [dict get $spicerun::corners $name process]
-}
-
-proc pdcp::window {process} {
-    variable window
-    if {![dict exists $window $process]} {
-        error "no VBP window for process $process"
-    }
-    lassign [dict get $window $process] floor ceiling
-    if {!($floor < $ceiling)} {
-        error "VBP window $floor to $ceiling is empty"
-    }
-    return [list $floor $ceiling]
+    set sweep [selection::read_sweep [file join $dir window.wave]]
+    pdcp::window [dict get $values vbp0] [measure::column $sweep v(vbp)] \
+        [measure::column $sweep v(xwindow.vbp_ok)] [expr {[spicerun::vdd] / 2.0}]
 }
 
 if {[info script] ne $::argv0} {
@@ -43,14 +33,16 @@ if {[info script] ne $::argv0} {
 }
 
 if {[catch {
-    lassign [pdcp::window [pdcp::process]] floor ceiling
     set dir [spicerun::prepare pdcp]
-    spicerun::run $dir pdcp [spicerun::slurp [file join $here pdcp.sp]] \
-        [list VBP_FLOOR $floor VBP_CEILING $ceiling]
+    lassign [pdcp::measured_window $dir] floor ceiling
+    set out [spicerun::run $dir pdcp [spicerun::slurp [file join $here pdcp.sp]] \
+        [list VBP_FLOOR $floor VBP_CEILING $ceiling]]
 } out]} {
     puts stderr $out
     exit 1
 }
+puts [format "window_vbp0_v = %.4f" $floor]
+puts [format "window_ceiling_v = %.4f" $ceiling]
 set values [spicerun::values $out]
 dict for {key value} $values {
     puts "$key = $value"

@@ -3,63 +3,26 @@ namespace import ::tcltest::*
 set benches [file join [file dirname [file normalize [info script]]] .. benches]
 source [file join $benches pdcp.tcl]
 
-proc with_env {settings body} {
-    set saved {}
-    foreach {name value} $settings {
-        if {[info exists ::env($name)]} {
-            lappend saved $name $::env($name)
-        } else {
-            lappend saved $name {}
-        }
-        set ::env($name) $value
-    }
-    set status [catch {uplevel 1 $body} result]
-    foreach {name value} $saved {
-        if {$value eq {}} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    return -code $status $result
-}
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set sweep [selection::read_sweep [file join $cases window_sweep.txt]]
+set levels [measure::column $sweep v(vbp)]
+set flags [measure::column $sweep v(xwindow.vbp_ok)]
 
-test window-tt {typical window from VBP0 to the top} -body {
-    pdcp::window tt
-} -result {0.350 0.80}
+test window-known {the window runs from VBP0 to the detector's ceiling} -body {
+    lassign [pdcp::window 0.35 $levels $flags 0.6] bottom top
+    list $bottom [expr {abs($top - 0.725) < 1e-6}]
+} -result {0.35 1}
 
-test window-order {slow window ends lowest, fast highest} -body {
-    set tops {}
-    foreach process {ss tt ff} {
-        lappend tops [lindex [pdcp::window $process] 1]
-    }
-    expr {[lindex $tops 0] < [lindex $tops 1] && [lindex $tops 1] < [lindex $tops 2]}
-} -result 1
+test window-below-floor {VBP0 below the detector's floor fails} -body {
+    pdcp::window 0.20 $levels $flags 0.6
+} -returnCodes error -match glob -result {VBP0 of 0.20 V lies outside*}
 
-test window-unknown {a process with no window fails} -body {
-    pdcp::window nokit
-} -returnCodes error -match glob -result {no VBP window*}
+test window-above-ceiling {VBP0 above the detector's ceiling fails} -body {
+    pdcp::window 0.80 $levels $flags 0.6
+} -returnCodes error -match glob -result {VBP0 of 0.80 V lies outside*}
 
-test window-empty {a window whose top is below its floor fails} -setup {
-    set saved $pdcp::window
-    set pdcp::window {tt {0.80 0.35}}
-} -body {
-    pdcp::window tt
-} -cleanup {
-    set pdcp::window $saved
-} -returnCodes error -match glob -result {*empty}
-
-test process-signoff {sign-off's process wins over the hand-run corner} -body {
-    with_env {SIGNOFF_PROCESS ff SIGNOFF_CORNER {} CORNER ss} {pdcp::process}
-} -result ff
-
-test process-crossing {a range crossing takes its own process} -body {
-    list [with_env {SIGNOFF_PROCESS {} SIGNOFF_CORNER {} CORNER ss_cold} {pdcp::process}] \
-        [with_env {SIGNOFF_PROCESS {} SIGNOFF_CORNER {} CORNER ff_hot} {pdcp::process}]
-} -result {ss ff}
-
-test process-unknown {an unknown corner fails} -body {
-    with_env {SIGNOFF_PROCESS {} SIGNOFF_CORNER {} CORNER nokit} {pdcp::process}
-} -returnCodes error -match glob -result {unknown corner*}
+test window-no-detector {a sweep without the detector node fails} -body {
+    pdcp::window 0.35 $levels {} 0.6
+} -returnCodes error -match glob -result {*matching VBP and flag lists}
 
 cleanupTests
