@@ -18,6 +18,8 @@ xwindow rstn ckfree vbp window_ireset vdd 0 reset_controller
 cw_ireset window_ireset 0 60f
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vbp0 = v(vbp0)
 print vbp0
