@@ -5,7 +5,7 @@ recovery of the whole core from a VBP outside its window at 533 MHz
 .include core.spice
 
 .param period=1.876n tedge=60p
-.param vbpstart=1.0 vbnstart=0.35 stop=110n
+.param vbpstart=1.0 vbnstart=0.35 stop=80n
 
 .csparam cperiod={period}
 .csparam cstop={stop}

@@ -13,6 +13,13 @@ Line and filter
 - The replica bias slews VBN at only about 6 mV/ns, so after a fast move of VBP the cells run with the wrong tail current for tens of nanoseconds. An open-loop curve stepped 50 mV every 10 ns stalled the line between 0.40 and 0.60 V at tt and gave a curve that fell with VBP at ff. The select bench now holds each VBP level from the operating point on. The slew itself is open: the amplifier's current must rise, or VBN needs a buffer, before the loop can move VBP fast at every corner.
 - The line stops switching above VBP of about 0.70 V at ss and 0.75 V at tt, because the loads enter weak inversion and the cell delay grows past about a third of the period. It is structural with six cells. A detector that sees no feedback edge pumps down, so the loop recovers, but the usable top of the curve is below the pump's 0.8 V ceiling. This is open.
 - The first vcdl bench ran past ten minutes because `tran 1p` sets a 1 ps maximum step. An explicit maximum step of 1/50 of the period fixed it.
+- The replica bias took its amplifier's tail from VBP, so above the line's stall it had no current and VBN went stale. This, not the detector, caused the ff run-away of the first closed loop: the pump mirrored from the stale VBN had almost no current, and the line still passed edges through its diode loads. The amplifiers now run from an rppd reference of their own (about 12 µA), which has no zero-current state and needs no separate start-up.
+- The first complementary bias amplifier was two five-transistor stages with their outputs tied. The NMOS stage could not pull VBN below its own tail node, so it held VBN near 0.26 V and the replica stopped following VBP above 0.68 V at tt. Each pair now drives VBN through its own mirror.
+- With 40 µA tails and 1:1 mirrors VBN slewed at 10 to 17 mV/ns. Tails of 70 µA and 1:2 output mirrors give at least 20.5 mV/ns at tt, ss and ff (14.5 mV/ns at ss and -40 °C, listed).
+- Mirrors of 1 µm in the bias amplifiers cut the offset at the top of the window at ss from 18 to 12 mV, but a VBP step then took 12 to 20 ns to settle. They went back to 0.5 µm.
+- The 6u/0.5u pair ran out of headroom below VBP 0.38 V with VBN near VDD, so the ff delay fell by 27 ps from VBP0 to 0.39 V. A 10u/0.3u pair of the same area moves the bottom of regulation to about 0.30 V and takes the ss line at VBP0 from 0.462 to 0.369 ns.
+- Time steps of 20 ps on 28 ps cells made the ff curve appear to fall by 2 ps. The vcdl bench now uses 5 ps steps and averages two edge pairs.
+- With the 32 µm preset switch VBP0 settled in 26.7 ns at ss and -40 °C against the 27 ns hold. The switch is now 40 µm (25.4 ns).
 
 Input path and samplers
 -----------------------
@@ -26,6 +33,10 @@ Input path and samplers
 - At ss the first ICLK edge after the release came 17 to 27 ps early against steady state, because IRESET opened the hold switch before the slow reset inverter had closed the steering device, which cut the tail for about 100 ps. The hold switch is now opened from the inverted reset through its own inverter, and the reset inverter is an inv_2 (under 1 ps at every corner).
 - The REFCLK path took 319 ps at tt. The converter's output inverter was dropped, so the mirrors drive OUT directly (-43 ps), and the converter takes CLKP/CLKN directly instead of the receiver's outputs (-30 ps). The path is 246 ps at tt and 326 ps at ss. An inv_8 in place of the inv_4 gained nothing, because the nand2_2 slowed by as much.
 - After the receiver left the REFCLK path, the skew sampler's receiver copy behind its attenuator slowed the converter copy's input edge and the balance moved to -50 ps. The copy was removed (balance 1.7 ps).
+- The trim's code-32 counterpart sat in the DOUT path, so its 0.65 to 0.85 ns stayed inside the loop's total delay and the minimum delay at ss was 2.40 ns. It now sits in the REFCLK path after the reset gate and in the skew sampler's copy, driven by an output_mux copy and loaded by a copy of the driver's first stage, with the same rising edge as the replica's trim. The replica's share of the total delay at code 32 fell from 1169 to 344 ps at ss.
+- The replica's receiver copy behind the 1.2 kΩ pad dividers slowed the converter copy, which cost 40 ps of total delay and gave -55 ps of DOUT skew at ss. It was removed, because the real receiver is not in the REFCLK path either.
+- The trim's off plates on N2 and N4 sat at 0 V during reset, and the first falling edge pulled them below ground through the off switch, so the first edge after reset came 34 ps late at tt and 58 ps at ss on REFCLK and LCLK alike. Those plates now switch to VDD through PMOS devices (1.3 ps at tt).
+- The clock_buffer bench searched the REFCLK edge from a fixed start, which the longer path put behind the previous cycle's edge (-486 ps at ss and 600 MHz). The edge is now searched from its own pin edge.
 
 Reset and divider
 -----------------
@@ -53,6 +64,11 @@ Detector and pump
 - With the pump's output at twice the cell current, the first closed loop at tt overshot within two reference cycles and locked at twice the period (a harmonic the loop bench reads as 1876 ps of error). The cell current at preset is about 800 µA, so the first UP pulses moved VBP by tens of millivolts a cycle while the replica bias lagged. The pump now runs at about 1.15 times the cell current, where the same deck locks at T in about 80 ns.
 - With the pump's output at half the cell current the loop settled too slowly to hold within 30 ps in the bench's 300 ns at tt (about 0.03 of the error a cycle).
 - The pump's reference copied one finger of an earlier delay-cell tail. After the tail was resized to 48 µm it mirrored about Icell/30, its bias nodes slewed for over 100 ns after each move of VBP, and the first closed loop at tt crept from 0 to +25 ps over 200 ns and ended at 30.07 ps against the 30 ps row. The reference was redrawn from whole fingers of the present tail.
+- Switching the pump current at the mirrors left the mirror drains and gates kicked after every pulse. The mirrors now carry their current all the time and steer it into dump legs between pulses.
+- The down dump, driven straight from the NOR, opened before the down switch closed, so the mirror drain sagged for one gate delay and refilled from VBP (-31 ps at 0.725 V and -144 ps at 0.8 V, tt). It is now one gate later.
+- A stacked cascode bias held UP and DN within 5 % up to 0.8 V but moved the static error to -18 ps at 0.65 V (tt). The single weak diodes were kept.
+- The first floor current was 25 µA a leg at tt and 35 µA at ss with VBN at 0.2 V, three times the tracked current at the top of the window. It was halved.
+- The pump's settling figure was read while the ss current was still moving. It is now read at the end of a 60 ns run.
 
 Output path and replica
 -----------------------
@@ -65,6 +81,8 @@ Output path and replica
 - A 3-node trim gave span_up of 149.6 ps at ff and 600 MHz because its nodes did not settle within a half period. Four nodes with a 7.5 µm resistor and no input inverter fixed it.
 - Changing the trim code every period at 600 MHz changed it while an edge was inside the trim (step_min of -13 ps). The bench now holds each code for two periods at 600 MHz.
 - The replica at code 32 is 1.14 ns at tt, 1.49 ns at ss and 0.88 ns at ff in the sign-off run of the trim bench, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. This is open and listed.
+- The ampmux bench with the whole skew sampler and replica_delay took 22 s a search run. DOUT is now loaded by a copy of the sampler's input and DCLK/DCLKB by the replica's mux copies.
+- Under mismatch the FCLK duty at the loop-1 lock point spread with a σ of about 3 %. The amplifier's pair runs in triode on the line's slow edge there (2.4 mV/ps), so the output node's source and sink mirrors, built from 0.065 to 0.34 µm² devices, set the pulse width. A 6 µm pair (σ 2.25 %, line edge from 267 to 390 ps), mirrors at 0.26 µm (316 ps, no gain), cross-coupled PMOS loads (+40 ps, no gain), a doubled sink copy (σ 1.51 %, no edge at ss VBP0, 0.91 mW) and interpolating muxes from both amplifiers (σ 1.5 to 1.8 %) did not close it.
 
 Closed loop at the corners
 --------------------------
