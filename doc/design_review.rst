@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - Minimum pair devices give about 9 mV offset per cell and 57 ps of duty error at 3σ over six cells.
      - Pair devices of at least 3 µm² each in delay_cell, and the duty budget recomputed with the line as its largest term.
-     - ampmux bench through all six cells, both amplifiers, mux and driver, driven at ICLK by a CML source (the receiver is not yet in it); its 20-sample rows miss at 46.1 and 53.2 % and are listed as pending
+     - ampmux bench from CLKP/CLKN through 50 Ω, the receiver, all six cells, both amplifiers, mux and driver; its 20-sample rows miss and are listed as pending
    * - R7
      - serious
      - A kit flip-flop decides 56 to 188 ps before its clock, so a ±60 ps lock window built from clock edges sits beside the lock point.
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - S1
      - serious
      - The trim's mid-code delay had no counterpart in the real path, so a matched die at code 32 put DOUT about 256 ps early and calibration ran to code 0.
-     - output_driver starts with a replica_trim fixed at code 32, so the trim's mid-code delay appears in both paths.
+     - A replica_trim fixed at code 32 gives the trim's mid-code delay a counterpart. It first sat in output_driver and has since moved into the REFCLK path (T1).
      - row dout_skew of the loop bench, DOUT against the CLKP/CLKN crossing in lock at code 32, every corner
    * - S2
      - serious
@@ -87,3 +87,53 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The register port had no clock or handshake for the host, so writes from a 300 MHz host clock were lost or corrupted against the divided CLK.
      - Not built yet. The controller will export CLK and take the port and CAL_START synchronously to it, or add a request and acknowledge handshake.
      - listed as pending until the controller exists
+   * - T1
+     - serious
+     - The trim's delay at code 32 (about 0.65 ns at tt, 0.85 ns at ss) sat inside the loop's total delay because its counterpart was in the DOUT path, so the minimum delay at ss was 2.40 ns and no loop could lock at 533 MHz or be chosen correctly at 600 MHz there.
+     - The counterpart moved into the REFCLK path after the reset gate and into the skew sampler's copy of that path. An output_mux copy serves as the reset gate and drives the fixed trim, a copy of the driver's first stage loads it, and the replica's tail after its converter copy is the same chain without the trim, so drive, load and edge polarity match and only the trim's offset from code 32 stays in the loop.
+     - rows delay_preset, select_300 and select_600 of the select bench and dout_skew of the loop bench, every corner; benches/replica_path.sp
+   * - T2
+     - critical
+     - With VBP above the line's stall and VBN stale, the bias amplifier (tail on VBP) and the pump (mirrored from VBN) had almost no current, the line still passed early edges through its diode loads, and UP held VBP at the pump's ceiling (1.22 V at ff).
+     - The bias amplifiers run from an rppd reference of their own, the pump has a floor current of its own, and a window detector in reset_controller asserts IRESET whenever VBP leaves its window, so the filter presets VBP and the loop selects again.
+     - rows recovery_above and recovery_below (core started at VBP 1.0 V with VBN stale and the feedback stopped, and at 0.15 V), window_high and window_low of the reset bench, every corner; stopped_dn and pull_ua of the pdcp bench
+   * - T3
+     - serious
+     - Below the curve's minimum the delay fell as VBP rose, so the loop's sign reversed and DN carried VBP to 0.20 V at ss.
+     - A 10u/0.3u line pair of the same area and a bias with complementary amplifiers keep regulation down to about 0.30 V, VBP0 sits where the curve rises, and the window detector also acts below the window.
+     - row curve_monotonic of the select bench from VBP0 to the ceiling, every corner; the vcdl bench's own monotonic check; row recovery_below
+   * - T4
+     - serious
+     - The select bench's curve runs held VBP through 100 Ω while the filter's preset was still on, so the top of the curve read low and VBN was off its value at the first edge.
+     - Curve runs hold the filter's preset off and print VBP and VBN at the first measured edge of each level.
+     - select bench, every corner
+   * - T5
+     - serious
+     - Two end frequencies could pass while a band between them had no correct loop, and at ss loop 1 at 300 MHz was chosen only from about code 44, where the drift margin was 6.7 %.
+     - The selection is judged at 300 and 600 MHz, at each corner's boundary frequency and at the codes on both sides of the loop boundary, each at 47, 50 and 53 % duty, against the reach at that code.
+     - rows select_300, select_600 and select_boundary of the select bench, every corner; the model's range sweep is not yet built
+   * - T6
+     - serious
+     - A window whose top was the pump's compliance lay above the line's stall at every corner, so a target beyond reach drove VBP into the stall again.
+     - The window's ceiling comes from one finger of the cell load against a fixed sink, which trips at a set current density below the stall and so tracks it over the corners.
+     - row ceiling_margin of the reset bench (ceiling against the line's stall), every corner; the select bench sweeps the curve up to the measured ceiling
+   * - T7
+     - serious
+     - The first cut's systematic static error (16 ps, 22 ps at ss) plus the random budget exceeded 30 ps, and UP/DN mismatch outside the bench's three VBP points reached 25 %.
+     - The pump's mirrors carry their current all the time and steer it into dump legs between pulses, the mirrors are longer and wider, and the pdcp bench takes the worst error over the whole window from VBP0 to the detector's ceiling.
+     - rows static_err (20 samples) and static_err_corners of the pdcp bench
+   * - T8
+     - serious
+     - After T1 the slowest 600 MHz lock point runs the line with slow edges, and the amplifier's small pair and mirrors give pulse-width error beyond the duty row under mismatch.
+     - The ampmux bench starts at CLKP/CLKN through 50 Ω and runs each loop at the VBP of its slowest 600 MHz lock point. Sizing of the amplifier did not close the mismatch rows, and a duty corrector is the plan's next step.
+     - rows duty_loop1 and duty_loop2 (20 samples, pending) and their corner rows of the ampmux bench
+   * - T9
+     - moderate
+     - A 100 ps reference step at the slowest loop gain with 30 ps of static error leaves the lock window for about 41 reference cycles, so 8 misses would set a false loss of lock.
+     - Loss of lock after 16 misses in a row.
+     - not yet covered; the controller and its logic bench are not built
+   * - T10
+     - moderate
+     - At tt and 600 MHz code 0 can pick loop 2, which runs the line near its preset current, so a power figure at code 32 alone misses the worst case.
+     - The power bench locks the whole core at 600 MHz at codes 32 and 0 and prints the larger power.
+     - row power of the power bench, tt (pending, see the pending list)

@@ -10,8 +10,8 @@ Line and filter
 - The replica bias tracked VBP only down to 0.39 V, because VBN hit its ceiling with a small tail. A 48 µm tail and a narrow amplifier pair fixed it. The residue at VBP 0.30 V is 50 mV (tt) to 90 mV (ff).
 - An amplifier pair of 0.5u/1u in the replica bias left 7 mV of offset at mid range and was reverted.
 - The loop filter's VBP0 came out at 0.377 V. The lower divider leg was shortened to give 0.350 V at tt. With a 20 µm switch the preset took 27.2 ns at ss, so the switch was widened to 32 µm (24.1 ns).
-- The replica bias slews VBN at only about 6 mV/ns, so after a fast move of VBP the cells run with the wrong tail current for tens of nanoseconds. An open-loop curve stepped 50 mV every 10 ns stalled the line between 0.40 and 0.60 V at tt and gave a curve that fell with VBP at ff. The select bench now holds each VBP level from the operating point on. The slew itself is open: the amplifier's current must rise, or VBN needs a buffer, before the loop can move VBP fast at every corner.
-- The line stops switching above VBP of about 0.70 V at ss and 0.75 V at tt, because the loads enter weak inversion and the cell delay grows past about a third of the period. It is structural with six cells. A detector that sees no feedback edge pumps down, so the loop recovers, but the usable top of the curve is below the pump's 0.8 V ceiling. This is open.
+- The replica bias slews VBN at only about 6 mV/ns, so after a fast move of VBP the cells run with the wrong tail current for tens of nanoseconds. An open-loop curve stepped 50 mV every 10 ns stalled the line between 0.40 and 0.60 V at tt and gave a curve that fell with VBP at ff. The select bench now holds each VBP level from the operating point on. The bias amplifiers now have a current of their own (see below), and VBN slews at 20 mV/ns or more at tt, ss and ff.
+- The line stops switching above VBP of about 0.70 V at ss and 0.75 V at tt, because the loads enter weak inversion and the cell delay grows past about a third of the period. It is structural with six cells. The window's ceiling now comes from a replica of the cell load in reset_controller and lies 42 to 46 mV below the stall at tt, ss and ff, and a VBP above it asserts IRESET.
 - The first vcdl bench ran past ten minutes because `tran 1p` sets a 1 ps maximum step. An explicit maximum step of 1/50 of the period fixed it.
 - The replica bias took its amplifier's tail from VBP, so above the line's stall it had no current and VBN went stale. This, not the detector, caused the ff run-away of the first closed loop: the pump mirrored from the stale VBN had almost no current, and the line still passed edges through its diode loads. The amplifiers now run from an rppd reference of their own (about 12 µA), which has no zero-current state and needs no separate start-up.
 - The first complementary bias amplifier was two five-transistor stages with their outputs tied. The NMOS stage could not pull VBN below its own tail node, so it held VBN near 0.26 V and the replica stopped following VBP above 0.68 V at tt. Each pair now drives VBN through its own mirror.
@@ -44,6 +44,9 @@ Reset and divider
 - The missing-clock detector took 7.5 ns at tt with 90 µm resistors, because the sense inverter switches above mid supply. Shortening them to 71 µm gave 5.7 ns.
 - IRESET fell 373 ps after CKFREE through a flip-flop output and an inverter, leaving little of the low phase at ss. It is now driven straight from a dfrbp_2 QN (347 ps at tt, 482 ps at ss).
 - The detection time was first measured at the counter's full flag and read 0.5 ns high at ss. It is now measured at the internal clear.
+- The first recovery run started in reset, because the operating point sees a stopped clock in the missing-clock detector. The recovery bench now sets the controller's running state by .ic, so the run shows the window's own detection.
+- The first window sizing took the kit's w as a finger width, which gave a sixth of the intended ceiling sink. w is the total width.
+- The first restart check wanted IRESET low at the end of the run, so a correct restart followed by a second window reset at ff read as a failure. Edges are now counted up to any later reset.
 
 Selector
 --------
@@ -53,6 +56,8 @@ Selector
 - Gating the guard copy through VBN dropped the line's VBN by 30 mV at reset, not recovered 13 ns later. The copy is now switched at its supply (4 mV dip).
 - The selector's input drivers and flip-flops kept toggling after the decision (144 µW at 600 MHz). Their inputs and clocks are now gated after the decision.
 - At ss the first REFCLK edge was missed because the flip-flops needed more than 200 ps of reset recovery, so a loop-1 case picked loop 2. The selector now counts REFCLK's first falling edge.
+- The select bench judged loop 2 on the LCLK delay, but loop 2 locks the LCLKB edge from the ICLK fall, which came 48 ps earlier at tt. Each loop is now judged on its own edge pair.
+- The guard in place is 25 to 45 ps shorter than the loop_selector bench reports (83 to 93 ps against 115 ps at tt, from the code-boundary margins of the select bench). It is still above 50 ps at every corner, so δs was not retuned. The cause is open.
 
 Detector and pump
 -----------------
@@ -80,15 +85,15 @@ Output path and replica
 - Whole 8-unit trim segments, one per RC node, with the LSBs on the last node, were not monotonic (code 7 to 8 gave -1.3 ps and 15 to 16 gave +25 ps), because each node's delay per unit depends on its neighbours' slopes. Every segment and TRIM2 are now spread over all nodes.
 - A 3-node trim gave span_up of 149.6 ps at ff and 600 MHz because its nodes did not settle within a half period. Four nodes with a 7.5 µm resistor and no input inverter fixed it.
 - Changing the trim code every period at 600 MHz changed it while an edge was inside the trim (step_min of -13 ps). The bench now holds each code for two periods at 600 MHz.
-- The replica at code 32 is 1.14 ns at tt, 1.49 ns at ss and 0.88 ns at ff in the sign-off run of the trim bench, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. This is open and listed.
+- The replica at code 32 is 1.14 ns at tt, 1.49 ns at ss and 0.88 ns at ff in the sign-off run of the trim bench, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. The counterpart has since moved into the REFCLK path (see Input path and samplers), which took the replica's share at ss from 1169 to 344 ps.
 - The ampmux bench with the whole skew sampler and replica_delay took 22 s a search run. DOUT is now loaded by a copy of the sampler's input and DCLK/DCLKB by the replica's mux copies.
 - Under mismatch the FCLK duty at the loop-1 lock point spread with a σ of about 3 %. The amplifier's pair runs in triode on the line's slow edge there (2.4 mV/ps), so the output node's source and sink mirrors, built from 0.065 to 0.34 µm² devices, set the pulse width. A 6 µm pair (σ 2.25 %, line edge from 267 to 390 ps), mirrors at 0.26 µm (316 ps, no gain), cross-coupled PMOS loads (+40 ps, no gain), a doubled sink copy (σ 1.51 %, no edge at ss VBP0, 0.91 mW) and interpolating muxes from both amplifiers (σ 1.5 to 1.8 %) did not close it.
 
 Closed loop at the corners
 --------------------------
 
-- In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T exists there until the replica path is shorter. This is open.
-- In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The detector's answer to a stopped feedback clock has not been simulated on its own yet. This is open.
+- In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T existed there until the replica path was shorter. With the trim's counterpart in the REFCLK path the ss loop locks in loop 1.
+- In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The cause was the replica bias, whose amplifier took its tail from VBP and left VBN stale above the stall, so the pump mirrored from VBN went dead. The detector answers a stopped feedback clock with DN at every corner (pdcp bench). The bias now has its own current, the pump a floor current, and the window detector resets a VBP above the ceiling.
 
 Benches and tools
 -----------------
@@ -100,3 +105,5 @@ Benches and tools
 - The loop bench first took each reference edge against the nearest feedback edge, which would read a lock at twice the period as a small error. Edges are now counted from the release and feedback edge k is held against reference edge k + 1, so a harmonic reads as a whole period.
 - The select bench's first 600 MHz runs at ss stopped 4.5 periods after the release, before the first LCLK edge of a 2.4 ns path, and the measurement failed. Each selection run now lasts 3 ns longer, and a case whose line passes no edge counts as wrong instead of stopping the bench.
 - The closed loop on transistors ran at about 4.8 s of CPU per simulated ns with ngspice's default sparse solver. KLU gave identical edges about 30 % faster, so the transient benches use it.
+- One ngspice session ran every selection case in series and took over 30 minutes a corner. Each case is now its own ngspice process with one thread, at most four at once (SPICE_JOBS), and runs stop at the edges they need.
+- In ngspice's control language `>` inside `let` is read as a redirection and wrote stray files, and there is no `sum()`. The recovery deck uses `gt` and the mean times the length.
