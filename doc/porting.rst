@@ -26,11 +26,14 @@ The design follows "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibratio
      - Replica of the REFCLK path, mux and scaled driver, trimmed by switched cap_cmim loads in short RC stages
      - A switched-load trim is monotonic at every corner, and short stages settle within a 600 MHz half period.
    * - No counterpart of the trim in the output path
-     - output_driver starts with a replica_trim fixed at code 32
-     - Code 32 must give zero nominal skew with ±150 ps around it.
+     - A replica_trim fixed at code 32 in the REFCLK path after the reset gate, and in the skew sampler's copy of that path
+     - Code 32 must give zero nominal skew with ±150 ps around it, and only the trim's offset from code 32 may count in the loop's delay, because the 1.2 V line has no room for its 0.65 to 0.85 ns.
+   * - Control voltage free over the pump's range
+     - A VBP window, from a floor below the preset to a ceiling derived from a replica of the cell load, that asserts IRESET whenever VBP leaves it
+     - Outside the window the line stalls or its curve turns over, and the loop would latch there.
    * - Reset controller releases IRESET between a falling and the next rising clock edge
-     - The same release, plus a missing-clock detector and a minimum hold of running input cycles
-     - A stopped clock must restart with a preset VBP and a new selection.
+     - The same release, plus a missing-clock detector, the VBP window and a minimum hold of running input cycles
+     - A stopped clock or a VBP outside its window must restart with a preset VBP and a new selection.
    * - 2.3 V supply, 42 to 400 MHz
      - 1.2 V ±5 %, 300 to 600 MHz
      - The range of a DDR-class PHY in this kit.
