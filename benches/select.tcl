@@ -45,11 +45,11 @@ proc deck_job {name period duty code hold level filter_reset control} {
     list [spicerun::subfolder $::dir $name] $name $::deck $fields
 }
 
-# the first REFCLK rise comes one period after the start, the enables settle after
-# its third rise, and the first LCLK rise must fit as well
+# the enables settle after REFCLK's third rise, which trails the pins by up to 1.2 ns
+# at ss, and the first LCLK rise must fit as well
 proc selection_job {name frequency duty code} {
     set period [expr {1.0 / $frequency}]
-    set stop [expr {max(3 * $period + 1.5e-9, $period + 4.5e-9)}]
+    set stop [expr {max(3.5 * $period + 2.5e-9, $period + 4.5e-9)}]
     set control "tran [expr {$period / 50}] $stop\nwrdata $name.wave $::probes"
     deck_job $name $period $duty $code 1e12 0.35 ireset $control
 }
