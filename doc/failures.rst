@@ -88,6 +88,7 @@ Output path and replica
 - The replica at code 32 is 1.14 ns at tt, 1.49 ns at ss and 0.88 ns at ff in the sign-off run of the trim bench, against 0.47, 0.68 and 0.36 ns in the budget. The four buffered RC stages cost about 0.40 ns and the ±150 ps range about 0.25 ns more, on top of 0.54 ns of receiver, mux and driver copies. The counterpart has since moved into the REFCLK path (see Input path and samplers), which took the replica's share at ss from 1169 to 344 ps.
 - The ampmux bench with the whole skew sampler and replica_delay took 22 s a search run. DOUT is now loaded by a copy of the sampler's input and DCLK/DCLKB by the replica's mux copies.
 - Under mismatch the FCLK duty at the loop-1 lock point spread with a σ of about 3 %. The amplifier's pair runs in triode on the line's slow edge there (2.4 mV/ps), so the output node's source and sink mirrors, built from 0.065 to 0.34 µm² devices, set the pulse width. A 6 µm pair (σ 2.25 %, line edge from 267 to 390 ps), mirrors at 0.26 µm (316 ps, no gain), cross-coupled PMOS loads (+40 ps, no gain), a doubled sink copy (σ 1.51 %, no edge at ss VBP0, 0.91 mW) and interpolating muxes from both amplifiers (σ 1.5 to 1.8 %) did not close it.
+- A duty trim inside each swing amplifier was built and measured but not taken into the design. A sink leg in parallel with the amplifier's copy into its NMOS mirror (0.5x to 1.7x of the copy, a 12 µm PMOS switch on a control node) was driven by an integrating amplifier (16 µm² pair, 400 fF) that compares OUT, averaged through matched 50 kΩ rppd units, with three quarters of VDD. In the ampmux bench it held FCLK duty at 49.05 to 51.18 % (loop 1) and 48.87 to 51.10 % (loop 2) at 3σ of 20 samples at tt, and 49.9 to 50.3 % at tt, ss and ff, for 0.86 mW and about 18 ps more delay. During IRESET the line is held, so each amplifier's output is static and its control runs to a rail, and after the release it takes about 90 ns to settle. Until then the trim moves DCLK's rising edge by up to 130 ps, and the selection is made on those first edges, so the guard's margin is not safe. The trim needs a preset of its control during IRESET, and so a reset input on the amplifier, before it can be used.
 
 Closed loop at the corners
 --------------------------
