@@ -125,7 +125,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - T8
      - serious
      - After T1 the slowest 600 MHz lock point runs the line with slow edges, and the amplifier's small pair and mirrors give pulse-width error beyond the duty row under mismatch.
-     - The ampmux bench starts at CLKP/CLKN through 50 Ω and runs each loop at the VBP of its slowest 600 MHz lock point. Sizing of the amplifier did not close the mismatch rows, and a duty corrector is the plan's next step.
+     - The ampmux bench starts at CLKP/CLKN through 50 Ω and runs each loop at the VBP of its slowest 600 MHz lock point. Sizing of the amplifier did not close the mismatch rows. A duty trim inside the amplifier met them in the bench but starts from a rail after IRESET and moves the first edges that the selection uses, so it waits for a preset of its control.
      - rows duty_loop1 and duty_loop2 (20 samples, pending) and their corner rows of the ampmux bench
    * - T9
      - moderate
