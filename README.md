@@ -19,35 +19,25 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the sign-off run, `signoff run signoff/dll.toml`, unless the row names another run. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout, and none is from the behavioural model unless the row says so. The bench and corner are named in each row. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row, run by hand on the committed netlists or in the sign-off run `signoff run signoff/dll.toml`, which gives the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout or from the behavioural model. doc/datasheet.rst has the block figures.
 
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Loop chosen at 533 MHz | loop 1 | | loop bench, tt |
-| Lock from preset, largest phase error over the last 50 reference cycles | 14.5 ps | 30 ps (lock_tt) | loop bench, tt |
-| Lock time from IRESET release to within 30 ps | 77 ns | | loop bench, tt |
-| DOUT against the CLKP/CLKN crossing in lock, code 32 | -1.1 ps | ±50 ps (project row dout_skew) | loop bench, tt |
-| CLK edges while DLL_RSTN is low | 2 | at least 2 | loop bench, tt |
-| INWIN high over the last 50 cycles | 100 % | | loop bench, tt |
-| Supply power at 533 MHz in lock | 6.7 mW | 8 mW at 600 MHz | loop bench, tt |
-| Lock at ss and ff | not at the target (ss: 5.7 ns of error, ff: VBP at 1.22 V) | 30 ps | loop bench, ss and ff |
-| Minimum total delay at code 32 (dmin) | 1.62 ns tt, 2.40 ns ss, 1.25 ns ff | 1.667 ns | select bench |
-| Longest total delay before the line stalls (dmax) | 3.51 ns tt, 4.48 ns ss, 2.21 ns ff | 1.67 ns | select bench |
-| Span dmax/dmin | 2.16 tt, 1.87 ss, 1.77 ff | 2 | select bench |
-| Correct loop at 300 MHz, every duty and code | no at tt, yes at ss, yes at ff | yes | select bench |
-| Correct loop at 600 MHz, every duty and code | no at tt and ss, yes at ff | yes | select bench |
-| Guard δs and arbiter offset | 115 and 0.5 ps tt, 162 and 4.2 ps ss | | select bench |
-| Static phase error at the detector inputs | 16.0 ps tt, 22.0 ps ss, 16.7 ps ff | ±30 ps | pdcp bench |
-| Static phase error, 3σ of 20 mismatch samples | 40 ps | ±30 ps | pdcp bench, tt |
-| FCLK duty at 600 MHz, loop 1 and loop 2 | 49.7 to 50.2 % over the corners | 47 to 53 % | ampmux bench |
-| FCLK duty, 3σ of 20 mismatch samples | 46.1 % (loop 1), 53.2 % (loop 2) | 47 to 53 % | ampmux bench, tt |
-| Trim step, largest and smallest | 13.0 ps (ss) and 3.7 ps (tt) | at most 15 ps, above 0 | trim bench, 300 and 600 MHz |
-| Trim range above and below code 32 | at least 173 and 188 ps (ff) | 150 ps | trim bench, 300 and 600 MHz |
-| Shortest IRESET after a clock pause | 17.2 input cycles (ff) | 16 (project row) | reset bench |
-| Missing-clock detection | 4.6 to 7.1 ns | 3.5 to 10 ns (project rows) | reset bench |
-| Behavioural loop at 533 MHz (model, budget parameters) | loop 1, 2.8 ps, lock in 100 ns | | make behavioural |
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Loop chosen at 533 MHz | 2 | 1 | 2 | | loop |
+| Largest phase error over the last 50 reference cycles, ps | 24.2 | 28.2 | 20.1 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | 24.7 | 12.8 | 23.1 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW | 9.1 | 5.6 | 10.0 | | loop |
+| Minimum total delay at code 32 (dmin), ns | 0.79 | 1.11 | 0.59 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), ns | 3.19 | 3.84 | 2.64 | at least 1.67 | select |
+| Span dmax/dmin | 4.03 | 3.47 | 4.48 | at least 2 | select |
+| Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
+| Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
+| VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.360) | 0.268 to 0.688 (0.351) | 0.323 to 0.808 (0.377) | | select |
+| Static phase error, worst over the window, ps | -7.4 | | | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +9.1 | | | ±30 | pdcp |
+| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 10.6 | | | 8 | power |
 
-The loop locks at the typical corner. At ss the replica path makes the minimum delay longer than the 533 MHz period, so no lock at T exists there, and the select bench shows the same shortfall at 600 MHz. At ff the loop drove VBP past the line's stall and did not recover. The replica's fixed delay, the line's stall above VBP 0.75 V, the replica bias's slew, the ff run-away and offset under mismatch are the open design items. Every unmet row is listed with its reason in signoff/pending.
+The loop now locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to 1.11 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Power at 600 MHz misses, because at tt both codes pick loop 2, whose lock point runs the line a guard above its preset current. FCLK duty under mismatch misses as well. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
@@ -61,7 +51,8 @@ Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low and INWIN in lock |
 | `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests |
-| `make select CORNER=ss` | open-loop delay curve and loop selection at one corner |
+| `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
+| `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
 | `make plots` | doc/lock_transient.png and doc/delay_curve.png from the run folders of `make lock` and `make select` at tt, ss and ff |
 
