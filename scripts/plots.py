@@ -63,7 +63,7 @@ def delay_curve(runs):
         rows = read_csv(bench_file(runs, "select", corner, "curve.csv"))
         vbp = [float(r["vbp_v"]) for r in rows]
         delay = [float(r["delay_ns"]) for r in rows]
-        axis.plot(vbp, delay, "o-", markersize=3, color=colour, label=f"{corner}, window {vbp[0]:.2f} to {vbp[-1]:.2f} V")
+        axis.plot(vbp, delay, "o-", markersize=3, color=colour, label=f"{corner}, VBP0 {vbp[0]:.2f} V to ceiling {vbp[-1]:.2f} V")
         # the curve runs from VBP0 to the detector's ceiling, so its ends mark the window
         for level in (vbp[0], vbp[-1]):
             axis.axvline(level, color=colour, linewidth=0.7, linestyle=":")
