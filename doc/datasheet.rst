@@ -1,106 +1,161 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures.
 
 Closed loop
 -----------
 
-The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary and the input clock through 50 Ω with 60 ps edges (benches/loop.tcl).
+The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary through 200 Ω and the input clock through 50 Ω with 60 ps edges (benches/loop.tcl, 320 ns).
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 46 12 12 12 18
 
-   * - Figure (loop bench, tt, sign-off run to 320 ns)
-     - Result
+   * - Figure (loop bench, 533 MHz)
+     - tt
+     - ss
+     - ff
      - Limit
    * - loop chosen
-     - 1
-     -
-   * - lock time from IRESET release to within 30 ps
-     - 77 ns
-     -
-   * - largest phase error at the detector inputs, last 50 reference cycles
-     - 14.5 ps
-     - 30 ps
-   * - static phase error at the end of the run
-     - +13 ps
-     -
-   * - VBP in lock
-     - 0.589 V
-     -
-   * - DOUT against the CLKP/CLKN crossing, code 32
-     - -1.1 ps
-     -
-   * - CLK rising edges while DLL_RSTN is low
      - 2
-     -
-   * - INWIN high over the last 50 reference cycles
-     - 100 %
-     -
-   * - supply power in lock at 533 MHz
-     - 6.7 mW
-     -
+     - 1
+     - 2
+     - 
+   * - lock time from the IRESET release to within 30 ps, ns
+     - 44
+     - 65
+     - 56
+     - 
+   * - largest phase error at the detector inputs, last 50 reference cycles, ps
+     - 24.2
+     - 28.2
+     - 20.1
+     - 30
+   * - VBP in lock, V
+     - 0.531
+     - 0.597
+     - 0.679
+     - 
+   * - DOUT against the CLKP/CLKN crossing, code 32, ps
+     - 24.7
+     - 12.8
+     - 23.1
+     - ±50 (project row)
+   * - INWIN high over the last 50 reference cycles, %
+     - 100
+     - 100
+     - 100
+     - 
+   * - supply power in lock, mW
+     - 9.1
+     - 5.6
+     - 10.0
+     - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The sign-off run repeats this bench at every corner. At ss the minimum delay (2.40 ns) is longer than the 533 MHz period and the run ends with its feedback three periods from the target (5.7 ns of error). At ff VBP ends at 1.22 V, beyond the line's stall, with 592 ps of error. Both are unmet.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The error left in lock is a steady offset of the detector and pump in the loop (28 ps at ss), larger than the pdcp bench's figure for the same VBP, which drives both detector inputs from kit gates. Its cause is not yet separated.
 
-The lock transient is plotted in lock_transient.png (VBP and the phase error at the detector inputs against time, tt).
+lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
 
-Delay curve and selection
--------------------------
+Power
+-----
 
-The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplifiers, output_mux, output_driver, replica_delay, loop_selector and loop_filter open loop, with the detectors, lock monitor and skew sampler as loads. Each selection case releases IRESET in the clock's low phase with VBP at its preset. The curve holds VBP at each level from the operating point on, at code 32, 50 % duty and 300 MHz.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each run.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
+   * - Figure (power bench, 600 MHz, tt)
+     - code 32
+     - code 0
+     - Limit
+   * - loop chosen
+     - 2
+     - 2
+     - 
+   * - largest phase error over the last 50 reference cycles, ps
+     - 25.2
+     - 23.5
+     - 30
+   * - supply power, mW
+     - 10.6
+     - 8.5
+     - 8
+
+Both codes pick loop 2 at tt and 600 MHz, whose lock point lies a guard above the line's preset, where the six cells draw about 5 mA. The row is unmet and listed.
+
+Delay curve and selection
+-------------------------
+
+The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplifiers, output_mux, output_driver, replica_delay, loop_selector, loop_filter and a reset_controller open loop, with the detectors, lock monitor and skew sampler as loads. It first finds VBP0 from the filter's preset and the window's floor and ceiling from a DC sweep of the reset controller's window detector. The curve holds VBP through 100 Ω with the filter's preset off, at code 32, 50 % duty and 300 MHz, from VBP0 up to the ceiling. Each selection case releases IRESET in the clock's low phase with VBP at its preset, at 300 and 600 MHz and at the corner's boundary frequency, each at 47, 50 and 53 % duty and codes 0, 32 and 63, and at the codes on both sides of the loop boundary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
    * - Figure (select bench)
      - tt
      - ss
      - ff
-   * - minimum total delay at code 32 and VBP0, ns (limit at most 1.667)
-     - 1.62
-     - 2.40
-     - 1.25
-   * - longest total delay up to VBP 0.8 V or the line's stall, ns (limit at least 1.67)
-     - 3.51
+     - Limit
+   * - minimum total delay at code 32 (dmin), ns
+     - 0.792
+     - 1.107
+     - 0.591
+     - at most 1.667
+   * - total delay at the window's ceiling (dmax), ns
+     - 3.19
+     - 3.84
+     - 2.64
+     - at least 1.67
+   * - span dmax/dmin
+     - 4.03
+     - 3.47
      - 4.48
-     - 2.21
-   * - span (limit at least 2)
-     - 2.16
-     - 1.87
-     - 1.77
-   * - correct loop at 300 MHz (47, 50, 53 % and codes 0, 32, 63)
-     - no
+     - at least 2
+   * - curve rises monotonically from VBP0
      - yes
      - yes
-   * - correct loop at 600 MHz
-     - no
-     - no
      - yes
+     - yes (project row)
    * - VBP0, V
-     - 0.350
-     - 0.341
-     - 0.366
-   * - guard δs, ps
-     - 115
-     - 162
-     - 81
-   * - arbiter decision offset, ps
-     - 0.5
-     - 4.2
-     - -1.2
+     - 0.360
+     - 0.351
+     - 0.377
+     - 
+   * - window floor and ceiling, V
+     - 0.288 and 0.733
+     - 0.268 and 0.688
+     - 0.323 and 0.808
+     - 
+   * - boundary frequency at code 32 and 50 %, MHz
+     - 588
+     - 418
+     - 789
+     - 
+   * - codes on both sides of the loop boundary
+     - 32 and 33 at 600 MHz
+     - 32 and 33 at 418 MHz
+     - 
+     - 
+   * - correct loop at 300 MHz, 600 MHz and the boundary
+     - yes
+     - yes
+     - yes
+     - yes
+   * - guard δs and arbiter offset, ps
+     - 121 and 0.3
+     - 170 and 4.1
+     - 85 and -0.7
+     - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above the preset delay and at least 10 % below the longest delay at that code. At tt and 300 MHz loop 1 at code 32 needs 3.67 ns and the line stalls above VBP 0.75 V with 3.51 ns. At 600 MHz the preset delay at code 63 (1.81 ns at tt) is already longer than the period. The replica at code 32 (1.14 ns at tt, 1.49 ns at ss, 0.88 ns at ff in the trim bench) is the main excess over the budget.
-
-The curves are plotted in delay_curve.png.
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). The tt and ff figures are from the sign-off run of the bench. The ss figures are from a hand run after each selection run was made long enough for the enables to settle at ss, which the sign-off run's shorter runs did not allow. delay_curve.png plots the three curves with each window marked.
 
 Blocks
 ------
 
-Figures from each block's own bench in benches/, at the corner named, on the schematic.
+Figures from each block's own bench in benches/, at the corner named, on the schematic. Rows marked (sign-off) are from the sign-off run. The others are hand runs of the committed block with its bench, except where the row names an earlier state.
 
 .. list-table::
    :header-rows: 1
@@ -111,128 +166,181 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - tt
      - ss
      - ff
-   * - clock_buffer (clock_buffer.sp)
-     - CLKP to REFCLK, ps
-     - 246
-     - 325
-     - 190
-   * -
-     - CLKP to ICLK, ps
-     - 114
-     - 127
-     - 104
-   * -
-     - ICLK swing, V
-     - 0.45
-     - 0.38
-     - 0.52
-   * -
-     - power at 600 MHz, mW
-     - 1.04
-     - 0.78
-     - 1.37
-   * - reset_controller (reset_controller.sp)
-     - missing-clock detection, clock stopped high, ns
-     - 5.79
-     - 7.10
-     - 4.66
-   * -
-     - shortest hold after the clock returns, input cycles
-     - 18.2
-     - 18.3
-     - 17.2
-   * -
-     - release margin before the next rising edge at 600 MHz, ps
-     - 447
-     - 313
-     - 537
    * - vcdl (vcdl.sp)
-     - line delay at VBP 0.35 V, ns
-     - 0.304
-     - 0.465
-     - 0.222
-   * -
-     - longest line delay at 300 MHz before the line stalls, ns
-     - 3.16
-     - 3.38
-     - 3.85
-   * -
-     - delay gain between VBP 0.5 and 0.6 V, ns/V
-     - 3.0
-     - 6.1
-     - 1.2
+     - line delay at VBP0, ICLK to the line outputs, ns
+     - 0.247
+     - 0.369
+     - 0.169
+   * - 
+     - VBP where the line stops passing edges, V
+     - 0.785
+     - 0.726
+     - 0.864
+   * - 
+     - longest line delay below that, ns
+     - 3.30
+     - 3.14
+     - 5.11
+   * - 
+     - line current at VBP0, mA
+     - 5.74
+     - 3.58
+     - 9.46
+   * - replica_bias (replica_bias.sp)
+     - slowest VBN slew after a 50 mV VBP step, mV/ns
+     - 23.2
+     - 20.5
+     - 28.2
    * - loop_filter (loop_filter.sp)
-     - VBP0, V
-     - 0.350
-     - 0.341
-     - 0.366
-   * -
-     - preset settling from 0.85 V to 10 mV, ns
-     - 17.5
-     - 24.1
+     - preset settling, ns
+     - 17.3
+     - 23.4
      - 13.0
-   * - loop_selector (loop_selector.sp)
-     - guard δs, ps
-     - 115
+   * - reset_controller (reset_controller.sp, sign-off)
+     - window floor and ceiling, V
+     - @RWF@
+     - @RWFS@
+     - @RWFF@
+   * - 
+     - ceiling below the line's stall, mV
+     - @RCM@
+     - @RCMS@
+     - @RCMF@
+   * - 
+     - shortest hold after the clock returns or VBP re-enters the window, input cycles
+     - @RH@
+     - @RHS@
+     - @RHF@
+   * - 
+     - missing-clock detection, stopped high and low, ns
+     - @RD@
+     - @RDS@
+     - @RDF@
+   * - recovery (recovery.sp, sign-off)
+     - IRESET after a start above and below the window, ns
+     - @VI@
+     - @VIS@
+     - @VIF@
+   * - 
+     - restart with preset VBP and a new selection, above and below
+     - @VR@
+     - @VRS@
+     - @VRF@
+   * - clock_buffer (clock_buffer.sp)
+     - CLKP to REFCLK at 600 MHz, trim counterpart included, ps
+     - 933
+     - 1192
+     - 734
+   * - 
+     - power at 600 MHz, mW
+     - 1.53
+     - 1.16
+     - 1.99
+   * - replica path (replica_path.sp, before the line's pair was resized)
+     - replica's share of the total delay at code 32, ps
+     - 230
+     - 344
      - 162
-     - 81
-   * -
-     - arbiter decision offset, ps
-     - 0.5
-     - 4.2
-     - -1.2
-   * - phase_detector and charge_pump (pdcp.sp)
-     - static error, worst of VBP 0.45, 0.6 and 0.7 V, ps
-     - 8.5
-     - -20.7
-     - 6.9
-   * -
-     - pulse width at zero error, UP and DN, ps
-     - 91 and 112
-     - 127 and 155
-     - 71 and 85
-   * - swing_amplifier, output_mux (ampmux.sp)
-     - FCLK duty at 600 MHz, loop 1 and loop 2, %
-     - 49.9 and 49.8
-     - 49.7 and 49.7
-     - 50.2 and 50.1
-   * -
-     - amplifier delay, ps
-     - 158
-     - 215
-     - 126
-   * -
-     - mux delay, ps
-     - 102
-     - 145
-     - 75
-   * - replica_delay (trim.sp, sign-off run)
+   * - 
+     - DOUT skew expected in lock, open loop, ps
+     - +4.3
+     - -15.3
+     - +9.9
+   * - replica_delay (trim.sp, sign-off)
      - largest and smallest trim step, ps
-     - 10.9 and 3.7
-     - 13.0 and 7.2
-     - 7.8 and 4.6
-   * -
+     - @TS@
+     - @TSS@
+     - @TSF@
+   * - 
      - trim range above and below code 32, ps
-     - 224 and 252
-     - 272 and 335
-     - 173 and 188
-   * -
-     - replica delay at code 32, ns
-     - 1.14
-     - 1.49
-     - 0.88
-   * - lock_monitor (lock_monitor.sp)
-     - window edges, loop 1, ps
-     - -62 and +73
-     - -89 and +98
-     - -45 and +58
+     - @TR@
+     - @TRS@
+     - @TRF@
    * - skew_sampler (skew_sampler.sp)
-     - balance point, ps (ss and ff taken before the receiver copy was removed)
-     - 1.7
-     - 15.1
-     - -6.9
+     - balance point, ps
+     - -8.7
+     - +0.8
+     - -5.9
+   * - phase_detector and charge_pump (pdcp, sign-off)
+     - static error, worst over the window from VBP0 to the ceiling, ps
+     - @PS@
+     - @PSS@
+     - @PSF@
+   * - 
+     - DN current pulling VBP from 1.0 V with VBN at 0.2 V, µA
+     - @PU@
+     - @PUS@
+     - @PUF@
+   * - swing_amplifier, output_mux (ampmux, sign-off)
+     - FCLK duty at 600 MHz, loop 1 and loop 2, %
+     - @AD@
+     - @ADS@
+     - @ADF@
+   * - 
+     - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V
+     - @AV@
+     - @AVS@
+     - @AVF@
 
-The pdcp rows were taken with the pump's reference at one tail finger. With the present two-finger reference (Icp about 1.15 times the cell current) the sign-off run gives a static error of 16.0 ps at tt, 22.0 ps at ss and 16.7 ps at ff, and 40 ps at 3σ over 20 mismatch samples at tt.
+Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of @PM@ ps and a 3σ band of @PB@ ps (limit ±30 ps). The ampmux bench's FCLK duty spreads to @AM1@ % (loop 1) and @AM2@ % (loop 2) at 3σ (limit 47 to 53 %), which is unmet and listed.
+
+Range crossings
+---------------
+
+Each block's shortest bench was run once by hand at the crossings of the specification's ranges: ss at 1.14 V and -40 °C (ss_cold), ff at 1.14 V and 125 °C (ff_hot), ff transistors with wcs passives at 1.26 V and -40 °C (ff_rcslow), and ss transistors with bcs passives at 1.14 V and 125 °C (ss_rcfast). These runs were made on each block's state before the merge, and are not part of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench)
+     - ss_cold
+     - ff_hot
+     - ff_rcslow
+     - ss_rcfast
+   * - line delay at VBP0, ns (vcdl)
+     - 0.399
+     - 0.223
+     - 0.166
+     - 0.381
+   * - VBP where the line stops passing edges, V (vcdl)
+     - 0.598
+     - 0.925
+     - 0.863
+     - 0.724
+   * - slowest VBN slew, mV/ns (replica_bias)
+     - 14.5
+     - 28.3
+     - 25.0
+     - 22.8
+   * - window ceiling below the stall, mV (reset_controller)
+     - 14
+     - 89
+     - 37
+     - 51
+   * - reset rows (hold, detection, false trips) (reset_controller)
+     - met
+     - met
+     - met
+     - met
+   * - worst static error over the window, ps (pdcp)
+     - -17.8
+     - +12.0
+     - -17.2
+     - -4.8
+   * - DOUT skew expected in lock, ps (replica_path)
+     - -32.3
+     - -2.5
+     - -1.1
+     - -1.5
+   * - FCLK duty at 600 MHz, loop 1, % (ampmux)
+     - 48.1
+     - 51.3
+     - 50.9
+     - 48.8
+
+At ss_cold the skew sampler's converter copy, driven single-ended against its mid-supply reference, falls only to 0.39 V, so EARLY sticks high. VBN slews at 14.5 mV/ns there against 20 mV/ns at the sign-off corners, and the window's ceiling lies 14 mV below the stall. At ff_hot the replica bias's offset grows past 25 mV above VBP 0.75 V. These are listed in signoff/pending.
+
 
 Ports
 -----
@@ -280,4 +388,4 @@ dll_core, the structural level that decks include:
      - supply
      - 1.2 V ±5 %
 
-charge_pump takes VBN as a port beside those of the plan's table, so that its current follows the cell current.
+charge_pump takes VBN as a port beside those of the plan's table, so that its current follows the cell current. reset_controller takes VBP, which its window detector watches.
