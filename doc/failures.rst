@@ -95,7 +95,6 @@ Closed loop at the corners
 
 - In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T existed there until the replica path was shorter. With the trim's counterpart in the REFCLK path the ss loop locks in loop 1.
 - In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The cause was the replica bias, whose amplifier took its tail from VBP and left VBN stale above the stall, so the pump mirrored from VBN went dead. The detector answers a stopped feedback clock with DN at every corner (pdcp bench). The bias now has its own current, the pump a floor current, and the window detector resets a VBP above the ceiling.
-
 - With the line, replica and pump repaired, the power bench reads 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes pick loop 2 there, whose lock point lies a guard above the line's preset, and the six cells draw 5.7 mA at VBP0 (tt). The replica path (2.0 mW against 1.0), the clock buffer (1.5 mW against 1.2), the swing amplifiers (0.7 mW against 0.6) and the pump's dump legs (0.7 mW against 0.4 for detectors, selector and pump) are each over their budget lines as well. No reduction has been tried yet. A line that needs less current near its preset (smaller swing or smaller pair gates within the matching limit) is the first candidate.
 
 Benches and tools
