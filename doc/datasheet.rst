@@ -263,26 +263,26 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - -5.9
    * - phase_detector and charge_pump (pdcp, sign-off)
      - static error, worst over the window from VBP0 to the ceiling, ps
-     - @PS@
-     - @PSS@
-     - @PSF@
+     - -7.4
+     - -5.7
+     - +10.4
    * - 
      - DN current pulling VBP from 1.0 V with VBN at 0.2 V, µA
-     - @PU@
-     - @PUS@
-     - @PUF@
+     - 19.9
+     - 27.9
+     - 22.4
    * - swing_amplifier, output_mux (ampmux, sign-off)
      - FCLK duty at 600 MHz, loop 1 and loop 2, %
-     - @AD@
-     - @ADS@
-     - @ADF@
+     - 50.8 and 49.8
+     - 50.0 and 48.6
+     - 51.5 and 50.8
    * - 
      - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V
-     - @AV@
-     - @AVS@
-     - @AVF@
+     - 0.678 and 0.541
+     - 0.590 and 0.351 (loop 2 not chosen, preset)
+     - 0.781 and 0.687
 
-Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of @PM@ ps and a 3σ band of @PB@ ps (limit ±30 ps). The ampmux bench's FCLK duty spreads to @AM1@ % (loop 1) and @AM2@ % (loop 2) at 3σ (limit 47 to 53 %), which is unmet and listed.
+Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of -7.5 ps and a 3σ band of -24.1 to +9.1 ps (limit ±30 ps). The ampmux bench's FCLK duty spreads to 42.1 to 59.7 % (loop 1) and 46.2 to 52.7 % (loop 2) at 3σ (limit 47 to 53 %), which is unmet and listed.
 
 Range crossings
 ---------------

@@ -33,8 +33,10 @@ The figures are those of the benches named in each row, run by hand on the commi
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
 | VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.360) | 0.268 to 0.688 (0.351) | 0.323 to 0.808 (0.377) | | select |
-| Static phase error, worst over the window, ps | -7.4 | | | ±30 | pdcp |
+| Static phase error, worst over the window, ps | -7.4 | -5.7 | +10.4 | ±30 | pdcp |
 | Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +9.1 | | | ±30 | pdcp |
+| FCLK duty at 600 MHz, loop 1 and loop 2, % | 50.8, 49.8 | 50.0, 48.6 | 51.5, 50.8 | 47 to 53 | ampmux |
+| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 42.1 to 59.7, 46.2 to 52.7 | | | 47 to 53 | ampmux |
 | Power at 600 MHz in lock, larger of codes 32 and 0, mW | 10.6 | | | 8 | power |
 
 The loop now locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to 1.11 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Power at 600 MHz misses, because at tt both codes pick loop 2, whose lock point runs the line a guard above its preset current. FCLK duty under mismatch misses as well. Every unmet row is listed with its reason in signoff/pending.
