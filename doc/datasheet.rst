@@ -198,24 +198,24 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 13.0
    * - reset_controller (reset_controller.sp, sign-off)
      - window floor and ceiling, V
-     - @RWF@
-     - @RWFS@
-     - @RWFF@
+     - 0.288 and 0.734
+     - 0.267 and 0.687
+     - 0.322 and 0.806
    * - 
      - ceiling below the line's stall, mV
-     - @RCM@
-     - @RCMS@
-     - @RCMF@
+     - 51
+     - 37
+     - 93
    * - 
      - shortest hold after the clock returns or VBP re-enters the window, input cycles
-     - @RH@
-     - @RHS@
-     - @RHF@
+     - 18.2 and 18.7
+     - 18.3 and 18.8
+     - 17.2 and 17.8
    * - 
      - missing-clock detection, stopped high and low, ns
-     - @RD@
-     - @RDS@
-     - @RDF@
+     - 5.80 and 5.71
+     - 7.11 and 6.97
+     - 4.67 and 4.60
    * - recovery (recovery.sp, sign-off)
      - IRESET after a start above and below the window, ns
      - @VI@
