@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run (49 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
 
 Closed loop
 -----------
@@ -218,14 +218,14 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 4.67 and 4.60
    * - recovery (recovery.sp, sign-off)
      - IRESET after a start above and below the window, ns
-     - @VI@
-     - @VIS@
-     - @VIF@
+     - 1.67 and 0.95
+     - 2.16 and 1.37
+     - 1.32 and 0.69
    * - 
      - restart with preset VBP and a new selection, above and below
-     - @VR@
-     - @VRS@
-     - @VRF@
+     - yes and yes
+     - yes and yes
+     - yes and yes
    * - clock_buffer (clock_buffer.sp)
      - CLKP to REFCLK at 600 MHz, trim counterpart included, ps
      - 933
@@ -248,14 +248,14 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - +9.9
    * - replica_delay (trim.sp, sign-off)
      - largest and smallest trim step, ps
-     - @TS@
-     - @TSS@
-     - @TSF@
+     - 8.9 and 5.1
+     - 12.1 and 6.0
+     - 6.7 and 4.2
    * - 
      - trim range above and below code 32, ps
-     - @TR@
-     - @TRS@
-     - @TRF@
+     - 213 and 241
+     - 258 and 318
+     - 165 and 179
    * - skew_sampler (skew_sampler.sp)
      - balance point, ps
      - -8.7

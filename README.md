@@ -52,7 +52,7 @@ Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset, about 20 minutes on one thread; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low and INWIN in lock |
-| `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests |
+| `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 50 minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
