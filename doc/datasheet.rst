@@ -137,7 +137,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
    * - codes on both sides of the loop boundary
      - 32 and 33 at 600 MHz
      - 32 and 33 at 418 MHz
-     - 
+     - 36 and 37 at 789 MHz
      - 
    * - correct loop at 300 MHz, 600 MHz and the boundary
      - yes
@@ -150,7 +150,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 85 and -0.7
      - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). The tt and ff figures are from the sign-off run of the bench. The ss figures are from a hand run after each selection run was made long enough for the enables to settle at ss, which the sign-off run's shorter runs did not allow. delay_curve.png plots the three curves with each window marked.
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run. delay_curve.png plots the three curves with each window marked.
 
 Blocks
 ------
@@ -226,7 +226,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - yes and yes
      - yes and yes
      - yes and yes
-   * - clock_buffer (clock_buffer.sp)
+   * - clock_buffer (clock_buffer.sp, before the line's pair was resized)
      - CLKP to REFCLK at 600 MHz, trim counterpart included, ps
      - 933
      - 1192
@@ -256,7 +256,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 213 and 241
      - 258 and 318
      - 165 and 179
-   * - skew_sampler (skew_sampler.sp)
+   * - skew_sampler (skew_sampler.sp, before the line's pair was resized)
      - balance point, ps
      - -8.7
      - +0.8

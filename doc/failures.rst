@@ -108,4 +108,7 @@ Benches and tools
 - The select bench's first 600 MHz runs at ss stopped 4.5 periods after the release, before the first LCLK edge of a 2.4 ns path, and the measurement failed. Each selection run now lasts 3 ns longer, and a case whose line passes no edge counts as wrong instead of stopping the bench.
 - The closed loop on transistors ran at about 4.8 s of CPU per simulated ns with ngspice's default sparse solver. KLU gave identical edges about 30 % faster, so the transient benches use it.
 - One ngspice session ran every selection case in series and took over 30 minutes a corner. Each case is now its own ngspice process with one thread, at most four at once (SPICE_JOBS), and runs stop at the edges they need.
+- The parallel select bench first stopped each selection run at three periods plus 1.5 ns. At ss the enables settle after REFCLK's third rise behind a path of about 1.2 ns, so every ss case read as wrong with both enables still low. The runs now last three and a half periods plus 2.5 ns.
+- The pdcp bench's window sweep was written without vector names, so the sweep reader found no header and the bench failed. The deck now sets wr_vecnames and wr_singlescale.
+- The first clean-clone sign-off run of the corner work failed its lock check, because the locked limits of the drawn line had never been copied into signoff/. They are now copied unchanged.
 - In ngspice's control language `>` inside `let` is read as a redirection and wrote stray files, and there is no `sum()`. The recovery deck uses `gt` and the mean times the length.
