@@ -7,11 +7,12 @@ XC2 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
 XC3 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
 XC4 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
 
-* preset reference, 0.30 of vdd
-XR1 VDD REF VSS rppd w=1u l=4u $ 1.1 kohm top leg
-XR2 REF FOOT VSS rppd w=2u l=2.85u $ 0.40 kohm bottom leg sets 0.36 V at tt, above the curve minimum at ff
-XM1 FOOT IRESET VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ 30 ohm footer, divider draws current only in reset
+* preset reference
+* An nmos follower sets VBP0 a gate-source drop below vdd, so VBP0 falls at the slow corner
+* and rises at the fast one. That keeps the preset delay near 0.94 ns at tt and 1.30 ns at ss.
+XM1 VDD IRESET REF VSS sg13_lv_nmos w=24u l=0.13u ng=6 $ follower and reset switch, puts VBP0 at 0.49 V at tt with 1 mA
+XR2 REF VSS VSS rppd w=2u l=3.6u $ 0.5 kohm, with the follower off it pulls VBP down from above the window
 
 * preset switch
-XM2 REF IRESET VBP VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ 32 ohm at tt keeps 10 pF settling under 27 ns at ss and -40 C
+XM2 REF IRESET VBP VSS sg13_lv_nmos w=40u l=0.13u ng=10 $ 45 ohm at tt with its source at VBP0, small against the pull-down
 .ends loop_filter

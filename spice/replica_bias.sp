@@ -1,10 +1,10 @@
 .subckt replica_bias VBP VBN VDD VSS
 
-* replica half cell
-XM1 REPLICA REPLICA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ copy of the cell diode load
-XM2 REPLICA VBP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ copy of the cell control load
-XM3 REPLICA VDD SOURCE VSS sg13_lv_nmos w=10u l=0.3u ng=2 $ copy of a pair device held on
-XM4 SOURCE VBN VSS VSS sg13_lv_nmos w=48u l=0.4u ng=8 $ copy of the cell tail
+* replica half cell, half of a line cell
+XM1 REPLICA REPLICA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ half of the cell diode load, same finger
+XM2 REPLICA VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ half of the cell control load, same finger
+XM3 REPLICA VDD SOURCE VSS sg13_lv_nmos w=5u l=0.3u ng=1 $ half of a pair device held on, same finger
+XM4 SOURCE VBN VSS VSS sg13_lv_nmos w=24u l=0.4u ng=4 $ half of the cell tail, same finger
 
 * amplifier current reference
 * A resistor-fed diode has no zero-current state, so the reference starts with the supply
