@@ -1,6 +1,8 @@
 .subckt replica_bias VBP VBN VDD VSS
 
-* replica half cell, half of a line cell
+* replica half cell at half scale
+* Keep it at half scale or more. At a quarter the amplifier inputs dominate the replica node,
+* and the line's low level took 18 ns to settle at ss after a 50 mV step of VBP (11 ns at half).
 XM1 REPLICA REPLICA VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ half of the cell diode load, same finger
 XM2 REPLICA VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ half of the cell control load, same finger
 XM3 REPLICA VDD SOURCE VSS sg13_lv_nmos w=5u l=0.3u ng=1 $ half of a pair device held on, same finger
