@@ -90,7 +90,12 @@ while k < points
     let total = 0
     let totalamp = 0
     let edge = 2
+    let arrived = 1
     while edge < 4
+      * a measure that finds no crossing keeps this value, which marks the level as stalled
+      foreach name tin t1 t2 t3 t4 t5 t6 tout fin f1 f2 f3 f4 f5 f6 fout
+        let $name = -1
+      end
       meas tran tin when din=0 rise=$&edge
       meas tran t1 when d1=0 rise=1 td=$&tin
       meas tran t2 when d2=0 rise=1 td=$&t1
@@ -107,22 +112,33 @@ while k < points
       meas tran f5 when d5=0 fall=1 td=$&f4
       meas tran f6 when d6=0 fall=1 td=$&f5
       meas tran fout when dout=0 fall=1 td=$&f6
+      if (tin < 0) | (t1 < 0) | (t2 < 0) | (t3 < 0) | (t4 < 0) | (t5 < 0) | (t6 < 0) | (tout < 0)
+        let arrived = 0
+      end
+      if (fin < 0) | (f1 < 0) | (f2 < 0) | (f3 < 0) | (f4 < 0) | (f5 < 0) | (f6 < 0) | (fout < 0)
+        let arrived = 0
+      end
       let total = total + (t6 - tin) + (f6 - fin)
       let totalamp = totalamp + (tout - tin) + (fout - fin)
       let edge = edge + 1
     end
-    let linens = 1e9*total/4
-    let withamp = 1e9*totalamp/4
-    if k >= 0
-      let lines[k] = linens
-      let alive = k + 1
-    end
-    echo "line_vbp$&vbpmv = $&linens"
-    echo "amplified_vbp$&vbpmv = $&withamp"
-    if k = 0
-      meas tran current avg i(vdd) from=10n to=20n
-      let idd0 = -1000*current
-      echo "idd_vbp0_ma = $&idd0"
+    if arrived = 1
+      let linens = 1e9*total/4
+      let withamp = 1e9*totalamp/4
+      if k >= 0
+        let lines[k] = linens
+        let alive = k + 1
+      end
+      echo "line_vbp$&vbpmv = $&linens"
+      echo "amplified_vbp$&vbpmv = $&withamp"
+      if k = 0
+        meas tran current avg i(vdd) from=10n to=20n
+        let idd0 = -1000*current
+        echo "idd_vbp0_ma = $&idd0"
+      end
+    else
+      let stall = vbpnow
+      let k = points
     end
   else
     let stall = vbpnow
