@@ -111,6 +111,15 @@ meas tran iclk_min6 min v(iclk) from=$&tsteady to=$&tend
 meas tran ref_first_top6 max v(refclk) from=$&tfirst to=$&tsteady
 let power = -v(supply)*i(vsupply)
 meas tran power_avg avg power from=$&tsteady to=$&tend
+meas tran current_avg avg i(vsupply) from=$&tsteady to=$&tend
+
+* converter output edges, 20 to 80 %
+let low = 0.2*vcc
+let high = 0.8*vcc
+meas tran rise_start when v(xdut.converted)=$&low rise=1 td=$&tsteady
+meas tran rise_time trig v(xdut.converted) val=$&low rise=1 td=$&tsteady targ v(xdut.converted) val=$&high rise=1 td=$&rise_start
+meas tran fall_start when v(xdut.converted)=$&high fall=1 td=$&tsteady
+meas tran fall_time trig v(xdut.converted) val=$&high fall=1 td=$&tsteady targ v(xdut.converted) val=$&low fall=1 td=$&fall_start
 let refclk_delay_600_ps = ref_steady6*1e12
 let iclk_delay_600_ps = iclk_steady6*1e12
 let iclk_high_600_v = iclk_max6
@@ -120,6 +129,9 @@ let refclk_duty_600_pct = 100*ref_high6/per
 let start_skew_600_ps = 1e12*((ref_first6-ref_steady6)-(iclk_first6-iclk_steady6))
 let start_ok_600 = abs(ref_first6-ref_steady6) lt 10e-12 and abs(iclk_first6-iclk_steady6) lt 10e-12 and ref_first_top6 gt 0.95*vcc
 let power_600_mw = power_avg*1e3
+let current_600_ma = -current_avg*1e3
+let converter_rise_ps = rise_time*1e12
+let converter_fall_ps = fall_time*1e12
 print refclk_delay_600_ps
 print iclk_delay_600_ps
 print iclk_high_600_v
@@ -129,5 +141,8 @@ print refclk_duty_600_pct
 print start_skew_600_ps
 print start_ok_600
 print power_600_mw
+print current_600_ma
+print converter_rise_ps
+print converter_fall_ps
 .endc
 .end

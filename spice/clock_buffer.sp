@@ -15,9 +15,9 @@ XM4 PAIR RESETB STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 m
 XM5 HOLD HOLDON STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 mV drop
 
 * line driver tail and bias
-XM6 STEER BIAS VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=5 $ 9.4x mirror, 375 uA tail
-XM7 BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ diode for the 40 uA reference
-XR3 VDD BIAS VSS rppd w=0.5u l=30u $ 17 kohm, swing tracks the load resistors
+XM6 STEER BIAS VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=5 $ 18.75x mirror, 375 uA tail
+XM7 BIAS BIAS VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ diode for the 20 uA reference
+XR3 VDD BIAS VSS rppd w=0.5u l=60u $ 34 kohm, swing tracks the load resistors
 x1 RESETB IRESET VDD VSS sg13g2_inv_2 $ one steering switch and the hold inverter
 
 * the hold switch opens from RESETB, after the pair switch has closed, to keep the tail current flowing.
@@ -34,8 +34,8 @@ x4 CKFREE CONVERTED VDD VSS sg13g2_buf_2 $ two flop clocks plus 20 fF
 * that the replica trim has, so its delay at code 32 cancels against the replica's
 xgate CONVERTED VSS IRESET GATED VDD VSS output_mux $ passes the converter while IRESET is low, holds REFCLK low in reset
 xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ fixed at code 32
-XM8 FIRST TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the output_driver first stage
-XM9 FIRST TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the output_driver first stage
+XM8 FIRST TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ the replica's quarter driver first stage
+XM9 FIRST TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ the replica's quarter driver first stage
 XM10 REFCLK FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ fanout about 5 into the 60 fF net and eight inputs
 XM11 REFCLK FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ 1.7 ratio for equal edges
 

@@ -9,34 +9,30 @@ xmuxb AB A VSS MUXEDB VDD VSS output_mux $ copy of the real mux, same select sta
 xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ the only code dependent part
 xtrimb MUXEDB TRIMMEDB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ matched to xtrim
 
-* driver copies at a quarter of the output stage
-* the first stage is full size, so the trim drives the same load as the fixed trim in the
-* REFCLK path, and an idle three-quarter output stage restores the fanout of the first stage
-XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the driver first stage
-XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the driver first stage
+* driver copies at a quarter scale
+* the fixed trims in the REFCLK path and the sampler drive the same quarter first stage,
+* so every trim sees one load
+XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
+XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
 XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ quarter of the 16 um output device
 XM4 PAD DRIVE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ quarter of the 24 um output device
-XM5 IDLE DRIVE VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12 $ rest of the output stage gate load
-XM6 IDLE DRIVE VDD VDD sg13_lv_pmos w=18u l=0.13u ng=12 $ rest of the output stage gate load
 XC1 PAD VSS cap_cmim w=7u l=7u $ 75 fF, a quarter of the 300 fF pad load
-XM7 DRIVEB TRIMMEDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ matched to XM1
-XM8 DRIVEB TRIMMEDB VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ matched to XM2
+XM7 DRIVEB TRIMMEDB VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ matched to XM1
+XM8 DRIVEB TRIMMEDB VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ matched to XM2
 XM9 PADB DRIVEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ matched to XM3
 XM10 PADB DRIVEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ matched to XM4
-XM11 IDLEB DRIVEB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=12 $ matched to XM5
-XM12 IDLEB DRIVEB VDD VDD sg13_lv_pmos w=18u l=0.13u ng=12 $ matched to XM6
 XC2 PADB VSS cap_cmim w=7u l=7u $ matched to XC1
 
 * attenuators
 * the real receiver sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
 * same levels (0.42 of the swing plus 0.29 of VDD) from a 1.2 kohm source while the
 * dividers draw 0.15 mA each
-XR1 PAD RXINP VSS rppd w=1u l=11u $ 2.9 kohm, series arm
-XR2 VDD RXINP VSS rppd w=1u l=15.6u $ 4.1 kohm, lifts the low level to 0.35 V
-XR3 RXINP VSS VSS rppd w=1u l=15.6u $ 4.1 kohm, sets the high level to 0.85 V
-XR4 PADB RXINN VSS rppd w=1u l=11u $ matched to XR1
-XR5 VDD RXINN VSS rppd w=1u l=15.6u $ matched to XR2
-XR6 RXINN VSS VSS rppd w=1u l=15.6u $ matched to XR3
+XR1 PAD RXINP VSS rppd w=0.5u l=16.5u $ 8.7 kohm, series arm
+XR2 VDD RXINP VSS rppd w=0.5u l=23.4u $ 12.3 kohm, lifts the low level to 0.35 V
+XR3 RXINP VSS VSS rppd w=0.5u l=23.4u $ 12.3 kohm, sets the high level to 0.85 V
+XR4 PADB RXINN VSS rppd w=0.5u l=16.5u $ matched to XR1
+XR5 VDD RXINN VSS rppd w=0.5u l=23.4u $ matched to XR2
+XR6 RXINN VSS VSS rppd w=0.5u l=23.4u $ matched to XR3
 
 * reference path copies without the trim
 * no receiver copy loads the dividers, because its gates behind the 1.2 kohm source slowed
@@ -44,15 +40,15 @@ XR6 RXINN VSS VSS rppd w=1u l=15.6u $ matched to XR3
 xconverter RXINP RXINN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
 xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
-XM13 FIRST GATED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the reference first stage
-XM14 FIRST GATED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the reference first stage
+XM13 FIRST GATED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ copy of the reference first stage
+XM14 FIRST GATED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ copy of the reference first stage
 XM15 Y FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
 XM16 Y FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
 xconverterb RXINN RXINP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
 xfreeb FREEB CONVERTEDB VDD VSS sg13g2_buf_2 $ matched to xfree
 xgateb CONVERTEDB VSS VSS GATEDB VDD VSS output_mux $ matched to xgate
-XM17 FIRSTB GATEDB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ matched to XM13
-XM18 FIRSTB GATEDB VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ matched to XM14
+XM17 FIRSTB GATEDB VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ matched to XM13
+XM18 FIRSTB GATEDB VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ matched to XM14
 XM19 YB FIRSTB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ matched to XM15
 XM20 YB FIRSTB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ matched to XM16
 

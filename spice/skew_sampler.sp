@@ -1,25 +1,25 @@
 .subckt skew_sampler DOUT REFCLK EARLY VDD VSS
 
 * mid-supply reference for the converter
-XR1 VDD MID VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
-XR2 MID VSS VSS rppd w=0.5u l=40u $ 40 kohm, 15 uA through the divider
+XR1 VDD MID VSS rppd w=0.5u l=80u $ 80 kohm, 7.5 uA through the divider
+XR2 MID VSS VSS rppd w=0.5u l=80u $ 80 kohm, 7.5 uA through the divider
 XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the converter pair kicks the reference on every edge
 
 * attenuator to the CLKP levels
 * DOUT is brought down to 0.35 to 0.85 V so that the converter copy switches with the same
 * overdrive as on CLKP and CLKN
-XR3 DOUT ATTENUATED VSS rppd w=0.5u l=7.5u $ 4 kohm series, 0.42 gain with the pair below
-XR4 VDD ATTENUATED VSS rppd w=0.5u l=10.6u $ 5.7 kohm, lifts the low level to 0.35 V
-XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.85 V
+XR3 DOUT ATTENUATED VSS rppd w=0.5u l=15u $ 8 kohm series, 0.42 gain with the pair below
+XR4 VDD ATTENUATED VSS rppd w=0.5u l=21.2u $ 11.4 kohm, lifts the low level to 0.35 V
+XR5 ATTENUATED VSS VSS rppd w=0.5u l=21.2u $ 11.4 kohm, sets the high level to 0.85 V
 
 * copy of the reference path
-* no receiver copy loads the attenuator, because its gate behind the 1.7 kohm source slowed this path by 50 ps
+* no receiver copy loads the attenuator, because its gate behind the attenuator slowed this path by 50 ps
 xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
 xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
 xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ copy of the fixed trim at code 32
-XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5 $ copy of the reference first stage
-XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5 $ copy of the reference first stage
+XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ copy of the reference first stage
+XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ copy of the reference first stage
 XM5 SEEN FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
 XM6 SEEN FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
 
