@@ -24,9 +24,10 @@ XM10 PADB DRIVEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ matched to XM4
 XC2 PADB VSS cap_cmim w=7u l=7u $ matched to XC1
 
 * attenuators
-* the real receiver sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
-* same levels (0.42 of the swing plus 0.29 of VDD) from a 1.2 kohm source while the
-* dividers draw 0.15 mA each
+* the real converter sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
+* same levels (0.42 of the swing plus 0.29 of VDD), at 50 uA a divider. The 3.6 kohm source
+* slows the converter copy by about 20 ps against the pins, which the loop takes as replica
+* delay, so DOUT moves earlier by as much.
 XR1 PAD RXINP VSS rppd w=0.5u l=16.5u $ 8.7 kohm, series arm
 XR2 VDD RXINP VSS rppd w=0.5u l=23.4u $ 12.3 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=0.5u l=23.4u $ 12.3 kohm, sets the high level to 0.85 V
