@@ -9,25 +9,30 @@ xmuxb AB A VSS MUXEDB VDD VSS output_mux $ copy of the real mux, same select sta
 xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ the only code dependent part
 xtrimb MUXEDB TRIMMEDB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ matched to xtrim
 
-* driver copies at a quarter scale
-* the fixed trims in the REFCLK path and the sampler drive the same quarter first stage,
-* so every trim sees one load
+* driver copies
+* a quarter first stage drives an eighth output stage into an eighth of the pad load, and an
+* idle eighth restores the first stage's fanout. The fixed trims in the REFCLK path and the
+* sampler drive the same quarter first stage, so every trim sees one load.
 XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
 XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
-XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ quarter of the 16 um output device
-XM4 PAD DRIVE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ quarter of the 24 um output device
-XC1 PAD VSS cap_cmim w=7u l=7u $ 75 fF, a quarter of the 300 fF pad load
+XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ eighth of the 16 um output device
+XM4 PAD DRIVE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ eighth of the 24 um output device
+XM5 IDLE DRIVE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ gate load of a second eighth
+XM6 IDLE DRIVE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ gate load of a second eighth
+XC1 PAD VSS cap_cmim w=4.95u l=4.95u $ 37.5 fF, an eighth of the 300 fF pad load
 XM7 DRIVEB TRIMMEDB VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ matched to XM1
 XM8 DRIVEB TRIMMEDB VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ matched to XM2
-XM9 PADB DRIVEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 $ matched to XM3
-XM10 PADB DRIVEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 $ matched to XM4
-XC2 PADB VSS cap_cmim w=7u l=7u $ matched to XC1
+XM9 PADB DRIVEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ matched to XM3
+XM10 PADB DRIVEB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ matched to XM4
+XM11 IDLEB DRIVEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ matched to XM5
+XM12 IDLEB DRIVEB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ matched to XM6
+XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 
 * attenuators
 * the real converter sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
 * same levels (0.42 of the swing plus 0.29 of VDD), at 50 uA a divider. The 3.6 kohm source
-* slows the converter copy by about 20 ps against the pins, which the loop takes as replica
-* delay, so DOUT moves earlier by as much.
+* slows the converter copy against the pins, and the loop takes that as replica delay, so
+* DOUT lands earlier by as much. Narrow rppd keeps their own capacitance small.
 XR1 PAD RXINP VSS rppd w=0.5u l=16.5u $ 8.7 kohm, series arm
 XR2 VDD RXINP VSS rppd w=0.5u l=23.4u $ 12.3 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=0.5u l=23.4u $ 12.3 kohm, sets the high level to 0.85 V

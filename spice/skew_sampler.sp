@@ -18,22 +18,21 @@ xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
 xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
 xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ copy of the fixed trim at code 32
-XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ copy of the reference first stage
-XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ copy of the reference first stage
-XM5 SEEN FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
-XM6 SEEN FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
+XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=0.63u l=0.13u ng=1 $ half of the reference first stage
+XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 $ half of the reference first stage
+XM5 SEEN FIRST VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ half of the REFCLK driver
+XM6 SEEN FIRST VDD VDD sg13_lv_pmos w=5u l=0.13u ng=3 $ half of the REFCLK driver
 
-* copy of the reference fan-out
+* half of the reference fan-out
+* the first stage, driver, inputs and wire after the fixed trim are copied at half scale,
+* which keeps their delay at half the current. The trim then sees a lighter load than its
+* counterpart in the REFCLK path, and the balance bench carries that difference.
 x3 PD1 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ detector 1 input
 x4 PD2 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ detector 2 input
-x5 SELECT1 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
-x6 SELECT2 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
-x7 SELECT3 SEEN VDD VDD VDD VSS sg13g2_dfrbpq_1 $ selector flop clock
 x8 SELECT4 SELECT4B SEEN VDD VDD VDD VSS sg13g2_dfrbp_1 $ selector release flop clock
-x9 MONITOR1 SEEN VDD VDD VSS sg13g2_nand2_1 $ monitor reference select input
-XM1 VSS SEEN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ gate load of the sampler latch tail
-XM2 VDD SEEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=2 $ gate load of the two sampler latch precharge devices
-cw_seen SEEN VSS 60f $ estimated wire, equal to the 300 um reference net
+XM1 VSS SEEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ half the gate load of the sampler latch tail
+XM2 VDD SEEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half the gate load of the two sampler latch precharge devices
+cw_seen SEEN VSS 30f $ half the estimated 300 um reference net
 
 * decision
 * the latch takes its data about 45 ps after the clock edge at tt, so the data pair is delayed
