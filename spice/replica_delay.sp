@@ -30,18 +30,18 @@ XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 
 * attenuators
 * the real converter sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
-* same levels (0.42 of the swing plus 0.29 of VDD), at 50 uA a divider. The 3.6 kohm source
+* same levels (0.42 of the swing plus 0.29 of VDD), at 75 uA a divider. The 2.4 kohm source
 * slows the converter copy against the pins, and the loop takes that as replica delay, so
 * DOUT lands earlier by as much. Narrow rppd keeps their own capacitance small.
-XR1 PAD RXINP VSS rppd w=0.5u l=16.5u $ 8.7 kohm, series arm
-XR2 VDD RXINP VSS rppd w=0.5u l=23.4u $ 12.3 kohm, lifts the low level to 0.35 V
-XR3 RXINP VSS VSS rppd w=0.5u l=23.4u $ 12.3 kohm, sets the high level to 0.85 V
-XR4 PADB RXINN VSS rppd w=0.5u l=16.5u $ matched to XR1
-XR5 VDD RXINN VSS rppd w=0.5u l=23.4u $ matched to XR2
-XR6 RXINN VSS VSS rppd w=0.5u l=23.4u $ matched to XR3
+XR1 PAD RXINP VSS rppd w=0.5u l=11u $ 5.8 kohm, series arm
+XR2 VDD RXINP VSS rppd w=0.5u l=15.6u $ 8.2 kohm, lifts the low level to 0.35 V
+XR3 RXINP VSS VSS rppd w=0.5u l=15.6u $ 8.2 kohm, sets the high level to 0.85 V
+XR4 PADB RXINN VSS rppd w=0.5u l=11u $ matched to XR1
+XR5 VDD RXINN VSS rppd w=0.5u l=15.6u $ matched to XR2
+XR6 RXINN VSS VSS rppd w=0.5u l=15.6u $ matched to XR3
 
 * reference path copies without the trim
-* no receiver copy loads the dividers, because its gates behind the 1.2 kohm source slowed
+* no receiver copy loads the dividers, because its gates behind them slowed
 * the converter edge by about 40 ps that the real pins, driven from 50 ohm, do not see
 xconverter RXINP RXINN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
