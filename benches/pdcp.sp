@@ -12,6 +12,7 @@
 vdut vdd_dut 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 vaux vdd_aux 0 {vdd}
+vpump vdd_pump 0 {vdd}
 
 * reference and feedback clocks, 50 ohm into kit inverters
 * offset > 0 moves FB ahead of REF
@@ -43,7 +44,8 @@ xpump UP1 DN1 UP2 DN2 PUMP VBN vdd_dut 0 charge_pump
 
 * filter and hold, VBN follows VBP through the line's replica bias
 vq PUMP VBP 0
-xcf VBP vdd_dut cap_cmim w=81.6u l=81.6u
+x7 PRESET_OFF vdd_dut 0 sg13g2_tielo $ filter preset held off
+xfilter VBP PRESET_OFF vdd_dut 0 loop_filter
 cw_vbp VBP 0 40f
 rhold VBP hold 100k
 vhold hold 0 {vbphold}
@@ -60,6 +62,10 @@ x6 ON vdd_aux 0 sg13g2_tiehi $ static UP or DN
 xup ON 0 0 0 up_out vbn_aux vdd_aux 0 charge_pump
 xdn 0 ON 0 0 dn_out vbn_aux vdd_aux 0 charge_pump
 
+* idle pump on a supply of its own, as it sits between pulses in lock
+vqidle force idle_out 0
+xidle 0 0 0 0 idle_out vbn_aux vdd_pump 0 charge_pump
+
 * floor current with a stale VBN
 * VBN is held at 0.2 V, where the cell tail copies carry almost nothing.
 vstale vbn_stale 0 0.2
@@ -67,12 +73,14 @@ vqup_floor force up_floor 0
 vqdn_floor force dn_floor 0
 xup_floor ON 0 0 0 up_floor vbn_stale vdd_aux 0 charge_pump
 xdn_floor 0 ON 0 0 dn_floor vbn_stale vdd_aux 0 charge_pump
-xdn_pull 0 ON 0 0 PULL vbn_stale vdd_aux 0 charge_pump
-xcf_pull PULL vdd_aux cap_cmim w=81.6u l=81.6u
+xdn_pull 0 ON 0 0 pull_out vbn_stale vdd_aux 0 charge_pump
+vqpull pull_out PULL 0
+x8 PRESET_OFF_AUX vdd_aux 0 sg13g2_tielo $ filter preset held off
+xfilter_pull PULL PRESET_OFF_AUX vdd_aux 0 loop_filter
 .ic v(PULL)=1.0
 
 .save v(ref) v(fb) v(en) v(up1) v(dn1) v(up2) v(dn2) v(vdd_dut) v(pull) i(vq) i(vdut)
-.save i(vqup) i(vqdn) i(vqup_floor) i(vqdn_floor)
+.save i(vqup) i(vqdn) i(vqup_floor) i(vqdn_floor) i(vpump) i(vqpull)
 .save @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
 
 .control
@@ -110,12 +118,16 @@ while point < points
   let icell_ua = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]*1e6
   let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
   let icp_ratio = (up_ua + dn_ua)/2/icell_ua
+  let pump_ua = -i(vpump)*1e6
+  let pump_ratio = pump_ua/icell_ua
   echo "vbp_$index = $&const.volts"
   echo "up_ua_$index = $&up_ua"
   echo "dn_ua_$index = $&dn_ua"
   echo "icell_ua_$index = $&icell_ua"
   echo "icp_ratio_$index = $&icp_ratio"
   echo "mismatch_pct_$index = $&mismatch_pct"
+  echo "pump_ua_$index = $&pump_ua"
+  echo "pump_ratio_$index = $&pump_ratio"
   echo "up_floor_ua_$index = $&up_floor_ua"
   echo "dn_floor_ua_$index = $&dn_floor_ua"
   setplot const
@@ -152,8 +164,9 @@ else
 end
 meas tran pull_start find v(pull) at=10n
 meas tran pull_end find v(pull) at=60n
+meas tran pull_current avg i(vqpull) from=10n to=60n
 let pull_mv = (pull_start - pull_end)*1e3
-let pull_ua = 10e-12*(pull_start - pull_end)/50e-9*1e6
+let pull_ua = -pull_current*1e6
 echo "pull_start_v = $&pull_start"
 echo "pull_mv = $&pull_mv"
 echo "pull_ua = $&pull_ua"
@@ -164,6 +177,8 @@ alterparam fbperiod = 1.876n
 * net charge against offset over the window, 533 MHz
 * Two runs 40 ps apart give the slope, a third at the estimated zero gives
 * the crossing. Offsets are read at the detector inputs, after the drivers.
+* These runs step at 10 ps. At 20 ps the net charge was off by up to 0.8 fC
+* against a 2 ps step, which is 40 ps of error at the top of the ff window.
 setplot const
 let worst_err = 0
 let errors_found = 0
@@ -187,7 +202,7 @@ while point < points
     let shift = probes[run]
     alterparam offset = $&shift
     reset
-    tran 20p 5.5n 0 20p
+    tran 10p 5.5n 0 10p
     meas tran tref when v(ref)=$vhalf rise=3
     meas tran tfb when v(fb)=$vhalf rise=3
     let ta = tref - 0.938e-9
