@@ -178,7 +178,8 @@ alterparam fbperiod = 1.876n
 * Two runs 40 ps apart give the slope, a third at the estimated zero gives
 * the crossing. Offsets are read at the detector inputs, after the drivers.
 * These runs step at 10 ps. At 20 ps the net charge was off by up to 0.8 fC
-* against a 2 ps step, which is 40 ps of error at the top of the ff window.
+* against a 2 ps step, tens of picoseconds at the top of the ff window, where
+* the pump current is smallest.
 setplot const
 let worst_err = 0
 let errors_found = 0

@@ -2,25 +2,24 @@
 
 * floor reference
 * A fixed current is added to the VBN copies, so DN still pulls VBP down when
-* VBN is stale or VBP sits above the line's stall. It gives about 9 uA out of
-* each leg at tt with VBN at 0.2 V, which pulls 5 pF down at the rate that
-* 16 uA gave on 10 pF, and carries about half the pump current at the top of
-* the window.
-XR1 VDD FLOOR VSS rppd w=0.5u l=200u $ 114 kohm, about 7 uA in the floor diode
+* VBN is stale or VBP sits above the line's stall. It gives 16 uA out of each
+* leg at tt with VBN at 0.2 V and carries most of the pump current at the top
+* of the window.
+XR1 VDD FLOOR VSS rppd w=0.5u l=100u $ 57 kohm, about 13 uA in the floor diode
 XM30 FLOOR FLOOR VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ floor diode, long for matching with XM31 and XM32
 XM31 PGATE FLOOR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ an eighth of the floor diode into the up reference
 XM32 PCAS FLOOR VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ half of XM31, as XM5 is half of XM1
 
 * up reference
-* VBN sees only the tail copies XM1 and XM5, so the switch kicks of the
-* output legs never reach the line.
-XM1 PGATE VBN VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
-XM2 PMID PGATE VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ one unit of the up mirror, long and wide for matching at Icell/8
+* VBN sees only the two whole-finger copies of the cell tail below, so the
+* switch kicks of the output legs never reach the line.
+XM1 PGATE VBN VSS VSS sg13_lv_nmos w=12u l=0.4u ng=2 $ two fingers of the cell tail, Icell/4
+XM2 PMID PGATE VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ one unit of the up mirror, long and wide for matching
 XM3 PSWITCH VSS PMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ on copy of one up switch unit
 XM4 PGATE PCAS PSWITCH VDD sg13_lv_pmos w=1u l=0.25u ng=1 $ one unit of the up cascode
 
 * up cascode bias
-XM5 PCAS VBN VSS VSS sg13_lv_nmos w=3u l=0.4u ng=1 $ half a finger of the cell tail, Icell/16
+XM5 PCAS VBN VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
 XM6 PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 $ weak diode leaves 0.05 to 0.1 V across mirror and switch
 
 * down reference
@@ -32,7 +31,7 @@ XM11 NSWITCH VDD NMID VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ on copy of one down
 XM12 NMID NGATE VSS VSS sg13_lv_nmos w=6u l=0.8u ng=2 $ one unit of the down mirror, long and wide for matching
 
 * down cascode bias
-XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=8u l=0.8u ng=2 $ half the up reference, Icell/16
+XM13 NCAS PGATE VDD VDD sg13_lv_pmos w=8u l=0.8u ng=2 $ half the up reference, Icell/8
 XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 0.2 V across mirror and switch mid-window, a few mV at the top
 
 * switch drive
@@ -42,21 +41,18 @@ XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 
 * refilled from VBP. UP gets this order from x3, DN from x4.
 x1 UP_N UP1 UP2 VDD VSS sg13g2_nor2_1 $ drives the 8 um up switch
 x2 DN_N DN1 DN2 VDD VSS sg13g2_nor2_2 $ fast rise ends the down pulse early, trims the up/down balance
-XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 $ sets when the down pulse starts, trims the up/down balance to within 15 ps at tt, ss and ff
+XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ slow rise starts the down pulse late, trims the up/down balance
 XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
 x3 UP_OFF UP_N VDD VSS sg13g2_inv_1 $ up dump opens one gate after the up switch closes
 x4 DN_OFF DN_ON VDD VSS sg13g2_inv_1 $ down dump opens one gate after the down switch closes
 
-* Icp over Icell at tt is 0.29 at VBP0, where the down leg runs out of
-* headroom, 0.46 to 0.54 from 0.48 to 0.67 V, and 0.64 at the ceiling, where
-* the floor adds most. UP over DN is 1.15 to 1.18 at VBP0 and 1.07 to 1.10 at
-* 0.42 V, within 4 % from 0.48 V to the ceiling at tt and ss, and 0.94 at the
-* ff ceiling. The pump draws about 1.4 Icell plus the floor, 1.9 Icell at
-* 0.67 V and tt.
+* Icp over Icell at tt is 0.30 at VBP0, where the output cascodes run out of
+* headroom, 0.95 to 1.3 from 0.58 to 0.73 V, and 2.5 at 0.8 V, where the floor
+* carries most of it.
 
 * up output, 4 units
-XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=64u l=0.8u ng=16 $ 4 units on a one-finger reference, Icell/2
-XM16 UP_SWITCH UP_N UP_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ 4 units, under 20 mV drop at the lock current
+XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=64u l=0.8u ng=16 $ 4 units on a two-finger reference
+XM16 UP_SWITCH UP_N UP_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
 XM17 VBP PCAS UP_SWITCH VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ 4 units, narrow for a small source node
 
 * up dump
@@ -65,8 +61,8 @@ XM24 VSS PCAS UP_DUMP VDD sg13_lv_pmos w=4u l=0.25u ng=4 $ same as XM17, holds t
 
 * down output, 4 units
 XM18 VBP NCAS DN_SWITCH VSS sg13_lv_nmos w=2u l=0.25u ng=4 $ 4 units, narrow for a small source node
-XM19 DN_SWITCH DN_ON DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ 4 units, under 20 mV drop at the lock current
-XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=22.8u l=0.8u ng=8 $ 4 units less 5 %, balances up and down to 4 % from 0.48 V to the ceiling
+XM19 DN_SWITCH DN_ON DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ 4 units, under 40 mV drop at the lock current
+XM20 DN_MID NGATE VSS VSS sg13_lv_nmos w=22.8u l=0.8u ng=8 $ 4 units less 5 %, balances up and down to 5 % between 0.5 and 0.65 V
 
 * down dump
 XM25 DN_DUMP DN_OFF DN_MID VSS sg13_lv_nmos w=6u l=0.13u ng=4 $ same as XM19

@@ -2,8 +2,10 @@
 
 * filter capacitor, returned to vdd
 * top plate on VBP, so the bottom-plate parasitic lands on vdd
-XC1 VBP VDD cap_cmim w=41u l=41u $ two 2.5 pF plates make 5 pF, for a loop gain of 0.03 to 0.3 with the pump at Icell/2
-XC2 VBP VDD cap_cmim w=41u l=41u $ two 2.5 pF plates make 5 pF, for a loop gain of 0.03 to 0.3 with the pump at Icell/2
+XC1 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
+XC2 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
+XC3 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
+XC4 VBP VDD cap_cmim w=41u l=41u $ four 2.5 pF plates make 10 pF
 
 * preset reference, 0.30 of vdd
 XR1 VDD REF VSS rppd w=1u l=4u $ 1.1 kohm top leg
