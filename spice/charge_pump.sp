@@ -46,9 +46,11 @@ XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
 x3 UP_OFF UP_N VDD VSS sg13g2_inv_1 $ up dump opens one gate after the up switch closes
 x4 DN_OFF DN_ON VDD VSS sg13g2_inv_1 $ down dump opens one gate after the down switch closes
 
-* Icp over Icell at tt is 0.30 at VBP0, where the output cascodes run out of
-* headroom, 0.95 to 1.3 from 0.58 to 0.73 V, and 2.5 at 0.8 V, where the floor
-* carries most of it.
+* Icp over Icell is 0.28 to 0.33 at VBP0, where the output cascodes run out of
+* headroom, 0.8 to 1.1 from 0.55 to 0.67 V at tt, and about 1.33 at the
+* ceiling, where the floor adds most. UP over DN is 1.18 to 1.24 at VBP0, 0.99
+* to 1.05 from 0.48 to 0.67 V at tt, and 0.90 to 0.91 at the ceiling, at tt, ss
+* and ff. The pump draws 2.75 Icell plus the floor.
 
 * up output, 4 units
 XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=64u l=0.8u ng=16 $ 4 units on a two-finger reference
