@@ -8,7 +8,9 @@ loop selector decision point, guard delay and enables
 * supplies and bias
 vdd vdd 0 {vdd}
 vsel vdd_sel 0 {vdd}
-vvbp vbp 0 0.35
+* VBP held at VBP0 by the filter's own preset
+vpreset filterreset 0 {vdd}
+xfilter vbp filterreset vdd 0 loop_filter
 xbias vbp vbn vdd 0 replica_bias $ the line's own replica bias sets VBN at VBP0
 
 * IRESET falls a quarter period before REFCLK starts, rises again at treset
