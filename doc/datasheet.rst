@@ -18,29 +18,29 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - ff
      - Limit
    * - loop chosen
-     - 2
+     - 1
      - 1
      - 2
      - 
    * - lock time from the IRESET release to within 30 ps, ns
+     - 37
      - 44
-     - 65
-     - 56
+     - 24
      - 
    * - largest phase error at the detector inputs, last 50 reference cycles, ps
-     - 24.2
-     - 28.2
-     - 20.1
+     - 22.0
+     - 24.4
+     - 21.3
      - 30
    * - VBP in lock, V
-     - 0.531
-     - 0.597
-     - 0.679
+     - 0.683
+     - 0.596
+     - 0.676
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - 24.7
-     - 12.8
-     - 23.1
+     - 17.7
+     - 18.1
+     - 18.4
      - ±50 (project row)
    * - INWIN high over the last 50 reference cycles, %
      - 100
@@ -48,19 +48,19 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 100
      - 
    * - supply power in lock, mW
-     - 9.1
-     - 5.6
-     - 10.0
+     - 5.7
+     - 4.8
+     - 8.6
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The error left in lock is a steady offset of the detector and pump in the loop (28 ps at ss), larger than the pdcp bench's figure for the same VBP, which drives both detector inputs from kit gates. Its cause is not yet separated.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The error left in lock is a steady offset of 20 to 24 ps, larger than the pdcp bench's figure for the same VBP, which drives both detector inputs from kit gates and has no cells on VBN. Part of it came from the cells' tail kicks on VBN reaching the pump's references. A filter in the pump took about 9 ps off at tt, and the rest is not yet separated (pending row loop_offset). The figures in this table are from hand runs of the loop bench on the committed netlists.
 
 lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
 
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each run.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each run. The figures are from a hand run on the committed netlists.
 
 .. list-table::
    :header-rows: 1
@@ -71,19 +71,58 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - code 0
      - Limit
    * - loop chosen
-     - 2
+     - 1
      - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - 25.2
-     - 23.5
+     - 24.6
+     - 23.3
      - 30
    * - supply power, mW
-     - 10.6
-     - 8.5
+     - 6.1
+     - 7.3
      - 8
 
-Both codes pick loop 2 at tt and 600 MHz, whose lock point lies a guard above the line's preset, where the six cells draw about 5 mA. The row is unmet and listed.
+At tt and 600 MHz codes 12 and above pick loop 1 (select bench), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 11 were not run.
+
+The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Block, mA at 600 MHz and tt
+     - code 32, loop 1
+     - code 0, loop 2
+   * - clock_buffer
+     - 1.28
+     - 1.28
+   * - six delay cells
+     - 0.46
+     - 1.20
+   * - replica_bias
+     - 0.38
+     - 0.54
+   * - two swing amplifiers
+     - 0.58
+     - 0.50
+   * - output_mux and output_driver (300 fF)
+     - 0.39
+     - 0.39
+   * - replica_delay
+     - 1.64
+     - 1.55
+   * - phase detectors and charge_pump
+     - 0.40
+     - 0.69
+   * - skew_sampler, lock_monitor, clock_divider, reset_controller
+     - 0.90
+     - 0.90
+   * - total
+     - 6.03
+     - 7.05
+
+Since that run the converters, receiver, replica copies and sampler copy draw 0.89 mA less at tt (replica_path bench, each block on its own supply) and the bias's replica about 0.1 to 0.3 mA less.
 
 Delay curve and selection
 -------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit.
 
 .. list-table::
    :header-rows: 1
@@ -135,5 +135,15 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - T10
      - moderate
      - At tt and 600 MHz code 0 can pick loop 2, which runs the line near its preset current, so a power figure at code 32 alone misses the worst case.
-     - The power bench locks the whole core at 600 MHz at codes 32 and 0 and prints the larger power.
-     - row power of the power bench, tt (pending, see the pending list)
+     - The power bench locks the whole core at 600 MHz at codes 32 and 0 and prints the larger power. The replica in the bias runs at half scale, the converters, receiver and replica copies draw less, and a higher VBP0 moves the first loop-1 code at 600 MHz and tt from 33 to 12, so code 32 locks in loop 1 there.
+     - row power of the power bench, tt
+   * - L1
+     - serious
+     - With loop 1 chosen at 533 MHz and tt, the closed loop held a steady 28 to 32 ps offset that the pdcp bench does not show, because the pump's references copied the tail kicks that the cells put on VBN.
+     - A 28 kΩ and 1 pF filter in the pump between VBN and its references.
+     - rows lock_tt and lock_corners of the loop bench; the rest of the in-loop offset stays open (pending row loop_offset)
+   * - L2
+     - minor
+     - The loop_selector bench held VBP at the first preset of 0.35 V, so its guard figure no longer matched the design.
+     - The bench takes VBP from the filter's own preset.
+     - loop_selector bench, run by the select bench at every corner

@@ -21,6 +21,10 @@ Line and filter
 - Time steps of 20 ps on 28 ps cells made the ff curve appear to fall by 2 ps. The vcdl bench now uses 5 ps steps and averages two edge pairs.
 - With the 32 µm preset switch VBP0 settled in 26.7 ns at ss and -40 °C against the 27 ns hold. The switch is now 40 µm (25.4 ns).
 
+- The replica half-cell in the bias copied a whole cell and drew as much as a seventh cell. At a quarter scale the replica node's resistance grew fourfold against the amplifiers' fixed input capacitance, and the line's low level rang for 10.7 ns at tt and 17.7 ns at ss after a 50 mV step of VBP. At half scale, with the same finger widths as the cell, it settles in 6.9 and 10.7 ns and saves 305 µA at VBP 0.41 V (tt).
+- A larger ratio of the old VBP0 divider could not raise the preset delay at tt enough, because its VBP0 follows only VDD and the slow corner would have crossed its 1.30 ns target first (about 0.89 ns at tt). VBP0 now comes from an NMOS follower that is also the reset switch, so it falls at the slow corner and rises at the fast one (0.494, 0.448 and 0.550 V at tt, ss and ff).
+- The vcdl bench stopped with an undefined variable at ff and VBP 0.875 V, where the sixth cell's falling edge did not arrive within the run. Such a level now counts as stalled.
+
 Input path and samplers
 -----------------------
 
@@ -37,6 +41,11 @@ Input path and samplers
 - The replica's receiver copy behind the 1.2 kΩ pad dividers slowed the converter copy, which cost 40 ps of total delay and gave -55 ps of DOUT skew at ss. It was removed, because the real receiver is not in the REFCLK path either.
 - The trim's off plates on N2 and N4 sat at 0 V during reset, and the first falling edge pulled them below ground through the off switch, so the first edge after reset came 34 ps late at tt and 58 ps at ss on REFCLK and LCLK alike. Those plates now switch to VDD through PMOS devices (1.3 ps at tt).
 - The clock_buffer bench searched the REFCLK edge from a fixed start, which the longer path put behind the previous cycle's edge (-486 ps at ss and 600 MHz). The edge is now searched from its own pin edge.
+
+- An 80 µA converter with 3x mirrors from 2 µm diodes gave 108 and 113 ps edges at tt, because the small tail charged the larger mirror gates slowly. Diodes of 1 µm with 4x mirrors give 73 and 77 ps at tt and 93 and 100 ps at ss.
+- Halving the converter's pair to 2 µm slowed its edges to 88 and 94 ps at tt. It stays at 4 µm.
+- The replica's pad attenuators at three times their resistance made the replica 62 ps slower at tt in 1 µm rppd, because the resistors' own capacitance grows with length, and DOUT read -48.6 ps open loop at ss and -40 °C. They are now at twice the resistance in 0.5 µm rppd.
+- The skew sampler's attenuator at twice its resistance saved about 50 µA but moved its balance by -20 ps at tt, so it was kept as it was.
 
 Reset and divider
 -----------------
@@ -59,6 +68,8 @@ Selector
 - The select bench judged loop 2 on the LCLK delay, but loop 2 locks the LCLKB edge from the ICLK fall, which came 48 ps earlier at tt. Each loop is now judged on its own edge pair.
 - The guard in place is 25 to 45 ps shorter than the loop_selector bench reports (83 to 93 ps against 115 ps at tt, from the code-boundary margins of the select bench). It is still above 50 ps at every corner, so δs was not retuned. The cause is open.
 
+- The loop_selector bench held VBP at a fixed 0.35 V, the old VBP0, so its guard was measured at the wrong bias after VBP0 moved. VBP now comes from the filter's own preset.
+
 Detector and pump
 -----------------
 
@@ -74,6 +85,12 @@ Detector and pump
 - A stacked cascode bias held UP and DN within 5 % up to 0.8 V but moved the static error to -18 ps at 0.65 V (tt). The single weak diodes were kept.
 - The first floor current was 25 µA a leg at tt and 35 µA at ss with VBN at 0.2 V, three times the tracked current at the top of the window. It was halved.
 - The pump's settling figure was read while the ss current was still moving. It is now read at the end of a 60 ns run.
+
+- Running the pump at half the cell current on a 5 pF filter kept the loop gain and the nominal static error, but the spread under mismatch grew from a σ of about 4.5 to 11.5 ps, worst at the top of the window. A charge that does not scale with the current, such as a mismatch between the output and dump legs, weighs twice as much at half the current. It was reverted.
+- Scaling the pump's switches and cascodes with its current cut Icp at VBP0 from 0.29 to 0.17 of the cell current and moved the static error to -39 ps at the top of the window (tt). It was not kept.
+- The down driver's pull-up sets the pump's balance. Narrowing it from 0.9 to 0.5 µm moved the static error by about -45 ps.
+- The pdcp bench integrated the net charge with 20 ps steps, which was off by up to 0.8 fC against a 2 ps step, tens of picoseconds at the ff ceiling. The net-charge runs now step at 10 ps.
+- After VBP0 was raised the loop at tt chose loop 1 at 533 MHz, locked at VBP 0.684 V and held a steady offset of 28 to 32 ps, so the largest error read 30.55 ps against 30 ps. The pump's references copied VBN, which carries the cells' tail kicks at twice the clock rate, and the kicks unbalanced UP and DN. A 28 kΩ and 1 pF filter in front of the references brought the same run to 22.0 ps and the lock from 200 to 37 ns. The pdcp bench, whose VBN has no cells on it, does not show this offset.
 
 Output path and replica
 -----------------------
@@ -95,7 +112,7 @@ Closed loop at the corners
 
 - In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T existed there until the replica path was shorter. With the trim's counterpart in the REFCLK path the ss loop locks in loop 1.
 - In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The cause was the replica bias, whose amplifier took its tail from VBP and left VBN stale above the stall, so the pump mirrored from VBN went dead. The detector answers a stopped feedback clock with DN at every corner (pdcp bench). The bias now has its own current, the pump a floor current, and the window detector resets a VBP above the ceiling.
-- With the line, replica and pump repaired, the power bench reads 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes pick loop 2 there, whose lock point lies a guard above the line's preset, and the six cells draw 5.7 mA at VBP0 (tt). The replica path (2.0 mW against 1.0), the clock buffer (1.5 mW against 1.2), the swing amplifiers (0.7 mW against 0.6) and the pump's dump legs (0.7 mW against 0.4 for detectors, selector and pump) are each over their budget lines as well. No reduction has been tried yet. A line that needs less current near its preset (smaller swing or smaller pair gates within the matching limit) is the first candidate.
+- With the line, replica and pump repaired, the power bench read 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes picked loop 2, and code 32 sat on the loop boundary, so its lock point lay a guard above the line's preset, where the cells and everything mirrored from them draw most. A hand run of the same deck with a 1 Ω resistor in each block's supply gave, at code 0, 1.28 mA in the clock buffer, 1.55 mA in the replica path, 0.65 mA in the skew sampler, 1.20 mA in the cells, 0.54 mA in the bias and 0.60 mA in the pump, of 7.05 mA. Three changes were made together: a half-scale replica in the bias, 0.89 mA less in the converters, receiver, replica and sampler copies, and a higher VBP0, which moves the first loop-1 code at 600 MHz and tt from 33 down to 12. The power bench now reads 6.1 mW at code 32 (loop 1) and 7.3 mW at code 0 (loop 2). A pump at half the current was tried as well and reverted (see Detector and pump).
 
 Benches and tools
 -----------------

@@ -10,16 +10,23 @@ XM30 FLOOR FLOOR VSS VSS sg13_lv_nmos w=8u l=2u ng=4 $ floor diode, long for mat
 XM31 PGATE FLOOR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ an eighth of the floor diode into the up reference
 XM32 PCAS FLOOR VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ half of XM31, as XM5 is half of XM1
 
+* tail bias filter
+* VBN carries the cells' tail kicks at twice the clock rate. Copied into the
+* pump they unbalanced UP and DN during the reset pulse and left about 9 ps of
+* offset in the closed loop at tt, so the references see VBN through a 28 ns pole.
+XR2 VBN QUIET VSS rppd w=0.5u l=50u $ about 28 kohm
+XC1 QUIET VSS cap_cmim w=26u l=26u $ about 1 pF
+
 * up reference
 * VBN sees only the two whole-finger copies of the cell tail below, so the
 * switch kicks of the output legs never reach the line.
-XM1 PGATE VBN VSS VSS sg13_lv_nmos w=12u l=0.4u ng=2 $ two fingers of the cell tail, Icell/4
+XM1 PGATE QUIET VSS VSS sg13_lv_nmos w=12u l=0.4u ng=2 $ two fingers of the cell tail, Icell/4
 XM2 PMID PGATE VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 $ one unit of the up mirror, long and wide for matching
 XM3 PSWITCH VSS PMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ on copy of one up switch unit
 XM4 PGATE PCAS PSWITCH VDD sg13_lv_pmos w=1u l=0.25u ng=1 $ one unit of the up cascode
 
 * up cascode bias
-XM5 PCAS VBN VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
+XM5 PCAS QUIET VSS VSS sg13_lv_nmos w=6u l=0.4u ng=1 $ one finger of the cell tail, Icell/8
 XM6 PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=0.6u ng=1 $ weak diode leaves 0.05 to 0.1 V across mirror and switch
 
 * down reference
