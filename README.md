@@ -23,10 +23,10 @@ The figures are those of the benches named in each row, run by hand on the commi
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Loop chosen at 533 MHz | 2 | 1 | 2 | | loop |
-| Largest phase error over the last 50 reference cycles, ps | 24.2 | 28.2 | 20.1 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | 24.7 | 12.8 | 23.1 | ±50 (project row) | loop |
-| Supply power in lock at 533 MHz, mW | 9.1 | 5.6 | 10.0 | | loop |
+| Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
+| Largest phase error over the last 50 reference cycles, ps | 22.0 | 24.4 | 21.3 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | 17.7 | 18.1 | 18.4 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW | 5.7 | 4.8 | 8.6 | | loop |
 | Minimum total delay at code 32 (dmin), ns | 0.79 | 1.11 | 0.59 | at most 1.667 | select |
 | Total delay at the window's ceiling (dmax), ns | 3.19 | 3.84 | 2.64 | at least 1.67 | select |
 | Span dmax/dmin | 4.03 | 3.47 | 4.48 | at least 2 | select |
@@ -37,9 +37,9 @@ The figures are those of the benches named in each row, run by hand on the commi
 | Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +9.1 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 50.8, 49.8 | 50.0, 48.6 | 51.5, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 42.1 to 59.7, 46.2 to 52.7 | | | 47 to 53 | ampmux |
-| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 10.6 | | | 8 | power |
+| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.3 | | | 8 | power |
 
-The loop now locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to 1.11 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Power at 600 MHz misses, because at tt both codes pick loop 2, whose lock point runs the line a guard above its preset current. FCLK duty under mismatch misses as well. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 12 and above lock in loop 1 and the supply power stays under 8 mW. FCLK duty under mismatch misses. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
