@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run (49 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit adff490 (50 minutes on 8 cores). It ended SIGNOFF FAIL because two rows had moved: static_err missed at 3σ and duty_loop2 now passes, and the pending list was corrected for both afterwards.
 
 Closed loop
 -----------
@@ -83,7 +83,7 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 7.3
      - 8
 
-At tt and 600 MHz codes 12 and above pick loop 1 (select bench), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 11 were not run.
+At tt and 600 MHz codes 11 and above pick loop 1 (select bench, sign-off run), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 10 were not run.
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 
@@ -139,19 +139,19 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - ff
      - Limit
    * - minimum total delay at code 32 (dmin), ns
-     - 0.792
-     - 1.107
-     - 0.591
+     - 0.951
+     - 1.275
+     - 0.732
      - at most 1.667
    * - total delay at the window's ceiling (dmax), ns
-     - 3.19
-     - 3.84
-     - 2.64
+     - 3.21
+     - 3.86
+     - 2.65
      - at least 1.67
    * - span dmax/dmin
-     - 4.03
-     - 3.47
-     - 4.48
+     - 3.37
+     - 3.03
+     - 3.63
      - at least 2
    * - curve rises monotonically from VBP0
      - yes
@@ -159,9 +159,9 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - yes
      - yes (project row)
    * - VBP0, V
-     - 0.360
-     - 0.351
-     - 0.377
+     - 0.494
+     - 0.448
+     - 0.550
      - 
    * - window floor and ceiling, V
      - 0.288 and 0.733
@@ -169,14 +169,14 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.323 and 0.808
      - 
    * - boundary frequency at code 32 and 50 %, MHz
-     - 588
-     - 418
-     - 789
+     - 497
+     - 363
+     - 666
      - 
    * - codes on both sides of the loop boundary
-     - 32 and 33 at 600 MHz
-     - 32 and 33 at 418 MHz
-     - 36 and 37 at 789 MHz
+     - 10 and 11 at 600 MHz
+     - 34 and 35 at 363 MHz
+     - 48 and 49 at 600 MHz
      - 
    * - correct loop at 300 MHz, 600 MHz and the boundary
      - yes
@@ -184,9 +184,9 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - yes
      - yes
    * - guard δs and arbiter offset, ps
-     - 121 and 0.3
-     - 170 and 4.1
-     - 85 and -0.7
+     - 129 and 0.9
+     - 178 and 4.8
+     - 84 and 1.3
      - 
 
 A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run. delay_curve.png plots the three curves with each window marked.
@@ -194,7 +194,7 @@ A case counts as correct when the chosen loop's target (T, or the input's low ti
 Blocks
 ------
 
-Figures from each block's own bench in benches/, at the corner named, on the schematic. Rows marked (sign-off) are from the sign-off run. The others are hand runs of the committed block with its bench, except where the row names an earlier state.
+Figures from each block's own bench in benches/, at the corner named, on the schematic. Rows marked (sign-off) are from the sign-off run. The others are hand runs of the committed block with its bench, except where the row names an earlier state. The vcdl, replica_bias and loop_filter rows were run on the bias and preset changes alone, and the clock_buffer, replica path and skew_sampler rows on the input-path changes alone, before the two were merged.
 
 .. list-table::
    :header-rows: 1
@@ -207,34 +207,44 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - ff
    * - vcdl (vcdl.sp)
      - line delay at VBP0, ICLK to the line outputs, ns
-     - 0.247
-     - 0.369
-     - 0.169
+     - 0.395
+     - 0.527
+     - 0.290
    * - 
-     - VBP where the line stops passing edges, V
+     - VBP where the line stops passing edges, V (ff after the bias change, tt and ss before it)
      - 0.785
      - 0.726
-     - 0.864
+     - 0.862
    * - 
-     - longest line delay below that, ns
+     - longest line delay below that, ns (before the bias change)
      - 3.30
      - 3.14
      - 5.11
    * - 
-     - line current at VBP0, mA
-     - 5.74
-     - 3.58
-     - 9.46
+     - one cell's tail current at VBP0, µA (pdcp bench)
+     - 188
+     - 
+     - 
    * - replica_bias (replica_bias.sp)
      - slowest VBN slew after a 50 mV VBP step, mV/ns
-     - 23.2
-     - 20.5
-     - 28.2
+     - 31.8
+     - 26.3
+     - 37.4
+   * - 
+     - replica's low level against VBP, VBP0 to the ceiling, mV
+     - -5.9 to -12.9
+     - -5.9 to -17.5
+     - -6.8 to -11.9
    * - loop_filter (loop_filter.sp)
-     - preset settling, ns
-     - 17.3
-     - 23.4
-     - 13.0
+     - VBP0, V
+     - 0.494
+     - 0.448
+     - 0.550
+   * - 
+     - preset settling from 0.85 V, ns
+     - 9.3
+     - 13.7
+     - 6.2
    * - reset_controller (reset_controller.sp, sign-off)
      - window floor and ceiling, V
      - 0.288 and 0.734
@@ -242,9 +252,9 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 0.322 and 0.806
    * - 
      - ceiling below the line's stall, mV
-     - 51
-     - 37
-     - 93
+     - 49
+     - 39
+     - 58
    * - 
      - shortest hold after the clock returns or VBP re-enters the window, input cycles
      - 18.2 and 18.7
@@ -257,9 +267,9 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 4.67 and 4.60
    * - recovery (recovery.sp, sign-off)
      - IRESET after a start above and below the window, ns
-     - 1.67 and 0.95
-     - 2.16 and 1.37
-     - 1.32 and 0.69
+     - 1.66 and 0.94
+     - 2.15 and 1.37
+     - 1.31 and 0.69
    * - 
      - restart with preset VBP and a new selection, above and below
      - yes and yes
@@ -270,58 +280,73 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 933
      - 1192
      - 734
+   * - clock_buffer (clock_buffer.sp)
+     - converter output edges, 20 to 80 %, rise and fall, ps
+     - 73 and 77
+     - 93 and 100
+     - 60 and 63
    * - 
-     - power at 600 MHz, mW
-     - 1.53
-     - 1.16
-     - 1.99
-   * - replica path (replica_path.sp, before the line's pair was resized)
+     - supply current at 600 MHz, mA (replica_path bench, own supply)
+     - 1.05
+     - 0.85
+     - 1.28
+   * - replica path (replica_path.sp, VBP held at 0.35 V, before the bias change)
      - replica's share of the total delay at code 32, ps
-     - 230
-     - 344
-     - 162
+     - 224
+     - 324
+     - 161
    * - 
      - DOUT skew expected in lock, open loop, ps
-     - +4.3
-     - -15.3
      - +9.9
+     - +0.9
+     - +10.2
+   * - 
+     - replica_delay and skew_sampler supply current at 600 MHz, mA
+     - 1.12 and 0.51
+     - 0.96 and 0.44
+     - 1.31 and 0.60
    * - replica_delay (trim.sp, sign-off)
      - largest and smallest trim step, ps
-     - 8.9 and 5.1
-     - 12.1 and 6.0
-     - 6.7 and 4.2
+     - 9.8 and 4.5
+     - 13.3 and 5.7
+     - 6.8 and 3.4
    * - 
      - trim range above and below code 32, ps
-     - 213 and 241
-     - 258 and 318
-     - 165 and 179
-   * - skew_sampler (skew_sampler.sp, before the line's pair was resized)
+     - 207 and 233
+     - 252 and 306
+     - 161 and 174
+   * - skew_sampler (skew_sampler.sp)
      - balance point, ps
-     - -8.7
-     - +0.8
-     - -5.9
+     - -0.5
+     - +4.4
+     - +2.2
    * - phase_detector and charge_pump (pdcp, sign-off)
      - static error, worst over the window from VBP0 to the ceiling, ps
-     - -7.4
-     - -5.7
-     - +10.4
+     - -7.5
+     - -5.2
+     - -3.6
+   * - 
+     - UP/DN at VBP0 and at the ceiling, %
+     - +4 and -9
+     - +9 and -9
+     - 0 and -10
    * - 
      - DN current pulling VBP from 1.0 V with VBN at 0.2 V, µA
      - 19.9
-     - 27.9
-     - 22.4
+     - 30.7
+     - 20.2
    * - swing_amplifier, output_mux (ampmux, sign-off)
      - FCLK duty at 600 MHz, loop 1 and loop 2, %
-     - 50.8 and 49.8
-     - 50.0 and 48.6
-     - 51.5 and 50.8
+     - 51.1 and 49.8
+     - 49.9 and 48.9
+     - 51.2 and 50.8
    * - 
      - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V
-     - 0.678 and 0.541
-     - 0.590 and 0.351 (loop 2 not chosen, preset)
-     - 0.781 and 0.687
+     - 0.679 and 0.539
+     - 0.589 and 0.448 (loop 2 not chosen, preset)
+     - 0.773 and 0.684
 
-Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of -7.5 ps and a 3σ band of -24.1 to +9.1 ps (limit ±30 ps). The ampmux bench's FCLK duty spreads to 42.1 to 59.7 % (loop 1) and 46.2 to 52.7 % (loop 2) at 3σ (limit 47 to 53 %), which is unmet and listed.
+Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of -8.1 ps and a 3σ band of -31.3 to +15.1 ps (limit ±30 ps), which misses at its lower end and is listed. Each sample's worst over the window lies between -18.2 and +8.4 ps, and most take it near the top of the window. The ampmux bench's FCLK duty spreads to 44.0 to 58.4 % (loop 1, unmet and listed) and 47.2 to 52.9 % (loop 2) at 3σ (limit 47 to 53 %).
 
 Range crossings
 ---------------
@@ -427,4 +452,4 @@ dll_core, the structural level that decks include:
      - supply
      - 1.2 V ±5 %
 
-charge_pump takes VBN as a port beside those of the plan's table, so that its current follows the cell current. reset_controller takes VBP, which its window detector watches.
+charge_pump takes VBN as a port beside those of the plan's table, so that its current follows the cell current, and sees it through a 28 ns RC filter that keeps the cells' tail kicks out of its references. reset_controller takes VBP, which its window detector watches.

@@ -121,12 +121,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - The first cut's systematic static error (16 ps, 22 ps at ss) plus the random budget exceeded 30 ps, and UP/DN mismatch outside the bench's three VBP points reached 25 %.
      - The pump's mirrors carry their current all the time and steer it into dump legs between pulses, the mirrors are longer and wider, and the pdcp bench takes the worst error over the whole window from VBP0 to the detector's ceiling.
-     - rows static_err (20 samples) and static_err_corners of the pdcp bench
+     - rows static_err (20 samples, pending since VBP0 moved up: -31.3 to +15.1 ps at 3σ) and static_err_corners of the pdcp bench
    * - T8
      - serious
      - After T1 the slowest 600 MHz lock point runs the line with slow edges, and the amplifier's small pair and mirrors give pulse-width error beyond the duty row under mismatch.
      - The ampmux bench starts at CLKP/CLKN through 50 Ω and runs each loop at the VBP of its slowest 600 MHz lock point. Sizing of the amplifier did not close the mismatch rows. A duty trim inside the amplifier met them in the bench but starts from a rail after IRESET and moves the first edges that the selection uses, so it waits for a preset of its control.
-     - rows duty_loop1 and duty_loop2 (20 samples, pending) and their corner rows of the ampmux bench
+     - rows duty_loop1 (20 samples, pending) and duty_loop2 (20 samples, met at 47.2 to 52.9 %) and their corner rows of the ampmux bench
    * - T9
      - moderate
      - A 100 ps reference step at the slowest loop gain with 30 ps of static error leaves the lock window for about 41 reference cycles, so 8 misses would set a false loss of lock.
@@ -135,7 +135,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - T10
      - moderate
      - At tt and 600 MHz code 0 can pick loop 2, which runs the line near its preset current, so a power figure at code 32 alone misses the worst case.
-     - The power bench locks the whole core at 600 MHz at codes 32 and 0 and prints the larger power. The replica in the bias runs at half scale, the converters, receiver and replica copies draw less, and a higher VBP0 moves the first loop-1 code at 600 MHz and tt from 33 to 12, so code 32 locks in loop 1 there.
+     - The power bench locks the whole core at 600 MHz at codes 32 and 0 and prints the larger power. The replica in the bias runs at half scale, the converters, receiver and replica copies draw less, and a higher VBP0 moves the first loop-1 code at 600 MHz and tt from 33 to 11, so code 32 locks in loop 1 there.
      - row power of the power bench, tt
    * - L1
      - serious

@@ -92,6 +92,8 @@ Detector and pump
 - The pdcp bench integrated the net charge with 20 ps steps, which was off by up to 0.8 fC against a 2 ps step, tens of picoseconds at the ff ceiling. The net-charge runs now step at 10 ps.
 - After VBP0 was raised the loop at tt chose loop 1 at 533 MHz, locked at VBP 0.684 V and held a steady offset of 28 to 32 ps, so the largest error read 30.55 ps against 30 ps. The pump's references copied VBN, which carries the cells' tail kicks at twice the clock rate, and the kicks unbalanced UP and DN. A 28 kΩ and 1 pF filter in front of the references brought the same run to 22.0 ps and the lock from 200 to 37 ns. The pdcp bench, whose VBN has no cells on it, does not show this offset.
 
+- After VBP0 moved up and the pump's references were filtered, the static error over 20 mismatch samples at tt widened from -24.1 to +9.1 ps to -31.3 to +15.1 ps at 3σ in the sign-off run, against ±30 ps. The nominal error falls from -3.6 ps at VBP0 to -7.5 ps near the top of the window, and most samples take their worst there. No correction has been run yet. The down driver's pull-up moves the balance by about +5 ps per 0.1 µm and is the first candidate, besides a larger floor current at the top of the window.
+
 Output path and replica
 -----------------------
 
@@ -112,7 +114,7 @@ Closed loop at the corners
 
 - In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T existed there until the replica path was shorter. With the trim's counterpart in the REFCLK path the ss loop locks in loop 1.
 - In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The cause was the replica bias, whose amplifier took its tail from VBP and left VBN stale above the stall, so the pump mirrored from VBN went dead. The detector answers a stopped feedback clock with DN at every corner (pdcp bench). The bias now has its own current, the pump a floor current, and the window detector resets a VBP above the ceiling.
-- With the line, replica and pump repaired, the power bench read 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes picked loop 2, and code 32 sat on the loop boundary, so its lock point lay a guard above the line's preset, where the cells and everything mirrored from them draw most. A hand run of the same deck with a 1 Ω resistor in each block's supply gave, at code 0, 1.28 mA in the clock buffer, 1.55 mA in the replica path, 0.65 mA in the skew sampler, 1.20 mA in the cells, 0.54 mA in the bias and 0.60 mA in the pump, of 7.05 mA. Three changes were made together: a half-scale replica in the bias, 0.89 mA less in the converters, receiver, replica and sampler copies, and a higher VBP0, which moves the first loop-1 code at 600 MHz and tt from 33 down to 12. The power bench now reads 6.1 mW at code 32 (loop 1) and 7.3 mW at code 0 (loop 2). A pump at half the current was tried as well and reverted (see Detector and pump).
+- With the line, replica and pump repaired, the power bench read 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes picked loop 2, and code 32 sat on the loop boundary, so its lock point lay a guard above the line's preset, where the cells and everything mirrored from them draw most. A hand run of the same deck with a 1 Ω resistor in each block's supply gave, at code 0, 1.28 mA in the clock buffer, 1.55 mA in the replica path, 0.65 mA in the skew sampler, 1.20 mA in the cells, 0.54 mA in the bias and 0.60 mA in the pump, of 7.05 mA. Three changes were made together: a half-scale replica in the bias, 0.89 mA less in the converters, receiver, replica and sampler copies, and a higher VBP0, which moves the first loop-1 code at 600 MHz and tt from 33 down to 11. The power bench now reads 6.1 mW at code 32 (loop 1) and 7.3 mW at code 0 (loop 2). A pump at half the current was tried as well and reverted (see Detector and pump).
 
 Benches and tools
 -----------------

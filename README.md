@@ -27,19 +27,19 @@ The figures are those of the benches named in each row, run by hand on the commi
 | Largest phase error over the last 50 reference cycles, ps | 22.0 | 24.4 | 21.3 | 30 | loop |
 | DOUT against the CLKP/CLKN crossing in lock, code 32, ps | 17.7 | 18.1 | 18.4 | ±50 (project row) | loop |
 | Supply power in lock at 533 MHz, mW | 5.7 | 4.8 | 8.6 | | loop |
-| Minimum total delay at code 32 (dmin), ns | 0.79 | 1.11 | 0.59 | at most 1.667 | select |
-| Total delay at the window's ceiling (dmax), ns | 3.19 | 3.84 | 2.64 | at least 1.67 | select |
-| Span dmax/dmin | 4.03 | 3.47 | 4.48 | at least 2 | select |
+| Minimum total delay at code 32 (dmin), ns | 0.95 | 1.27 | 0.73 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), ns | 3.21 | 3.86 | 2.65 | at least 1.67 | select |
+| Span dmax/dmin | 3.37 | 3.03 | 3.63 | at least 2 | select |
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
-| VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.360) | 0.268 to 0.688 (0.351) | 0.323 to 0.808 (0.377) | | select |
-| Static phase error, worst over the window, ps | -7.4 | -5.7 | +10.4 | ±30 | pdcp |
-| Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +9.1 | | | ±30 | pdcp |
-| FCLK duty at 600 MHz, loop 1 and loop 2, % | 50.8, 49.8 | 50.0, 48.6 | 51.5, 50.8 | 47 to 53 | ampmux |
-| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 42.1 to 59.7, 46.2 to 52.7 | | | 47 to 53 | ampmux |
+| VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.494) | 0.268 to 0.688 (0.448) | 0.323 to 0.808 (0.550) | | select |
+| Static phase error, worst over the window, ps | -7.5 | -5.2 | -3.6 | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps | -31.3 to +15.1 | | | ±30 | pdcp |
+| FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
+| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
 | Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.3 | | | 8 | power |
 
-The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 12 and above lock in loop 1 and the supply power stays under 8 mW. FCLK duty under mismatch misses. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 11 and above lock in loop 1 and the supply power stays under 8 mW. FCLK duty under mismatch misses in loop 1, and the static error under mismatch now misses by 1.3 ps at its lower 3σ end. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
