@@ -92,7 +92,7 @@ Detector and pump
 - The pdcp bench integrated the net charge with 20 ps steps, which was off by up to 0.8 fC against a 2 ps step, tens of picoseconds at the ff ceiling. The net-charge runs now step at 10 ps.
 - After VBP0 was raised the loop at tt chose loop 1 at 533 MHz, locked at VBP 0.684 V and held a steady offset of 28 to 32 ps, so the largest error read 30.55 ps against 30 ps. The pump's references copied VBN, which carries the cells' tail kicks at twice the clock rate, and the kicks unbalanced UP and DN. A 28 kΩ and 1 pF filter in front of the references brought the same run to 22.0 ps and the lock from 200 to 37 ns. The pdcp bench, whose VBN has no cells on it, does not show this offset.
 
-- After VBP0 moved up and the pump's references were filtered, the static error over 20 mismatch samples at tt widened from -24.1 to +9.1 ps to -31.3 to +15.1 ps at 3σ in the sign-off run, against ±30 ps. The nominal error falls from -3.6 ps at VBP0 to -7.5 ps near the top of the window, and most samples take their worst there. No correction has been run yet. The down driver's pull-up moves the balance by about +5 ps per 0.1 µm and is the first candidate, besides a larger floor current at the top of the window.
+- After VBP0 moved up and the pump's references were filtered, the static error over 20 mismatch samples at tt widened from -24.1 to +9.1 ps to -31.3 to +15.1 ps at 3σ in the sign-off run, against ±30 ps. The nominal error falls from -3.6 ps at VBP0 to -7.5 ps near the top of the window, and most samples take their worst there. A first correction was run nominally only and not taken: the down driver's pull-up (XM21) at 1.05 µm instead of 0.9 µm moves the pdcp bench's error at tt to +3.0 to -0.9 ps across the window (worst +3.4 ps). It still needs the 20 samples and the closed loop at every corner, because the in-loop offset of 20 to 24 ps may move by the same amount toward the 30 ps lock limit.
 
 Output path and replica
 -----------------------
