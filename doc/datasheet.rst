@@ -221,10 +221,10 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 3.14
      - 5.11
    * - 
-     - one cell's tail current at VBP0, µA (pdcp bench)
+     - one cell's tail current at VBP0, µA (pdcp, sign-off)
      - 188
-     - 
-     - 
+     - 137
+     - 271
    * - replica_bias (replica_bias.sp)
      - slowest VBN slew after a 50 mV VBP step, mV/ns
      - 31.8

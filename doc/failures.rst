@@ -119,6 +119,7 @@ Closed loop at the corners
 Benches and tools
 -----------------
 
+- A copy of the power deck with a 0 V source in each block's supply failed its operating point at the reset input. 1 Ω resistors took their place, and each block's current was read from the drop across its resistor. With them in the supplies code 32 picked loop 1 where the unchanged deck picks loop 2, so the split is a guide to where the power goes, not a measurement of the unchanged deck.
 - OSDI model cards written as `type(p=v ...)` lose their first parameter in this ngspice, so the model's d0 was ignored. The cards are written without parentheses.
 - REFCLK sampled back through an XSPICE adc_bridge gave up to one time step of jitter in the behavioural loop (10.9 ps hold error at 500 MHz). REFCLK now reaches the detectors as a digital edge.
 - In ngspice's control language `<` and `>` redirect output, `let` vectors are lost when a new analysis starts, and `$&vec[$&k]` fails inside alterparam. Benches compare with `lt` and `gt`, keep values in `set` variables, and copy indexed values to scalars first.

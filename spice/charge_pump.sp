@@ -14,8 +14,8 @@ XM32 PCAS FLOOR VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ half of XM31, as XM5 is 
 * VBN carries the cells' tail kicks at twice the clock rate. Copied into the
 * pump they unbalanced UP and DN during the reset pulse and left about 9 ps of
 * offset in the closed loop at tt, so the references see VBN through a 28 ns pole.
-XR2 VBN QUIET VSS rppd w=0.5u l=50u $ about 28 kohm
-XC1 QUIET VSS cap_cmim w=26u l=26u $ about 1 pF
+XR2 VBN QUIET VSS rppd w=0.5u l=50u $ 28 kohm, carries only gate current, so no dc drop
+XC1 QUIET VSS cap_cmim w=26u l=26u $ 1 pF, with XR2 a 28 ns pole, fifteen periods at 533 MHz and short against the loop's settling
 
 * up reference
 * VBN sees only the two whole-finger copies of the cell tail below, so the
