@@ -35,8 +35,10 @@ if {[info script] ne $::argv0} {
 if {[catch {
     set dir [spicerun::prepare pdcp]
     lassign [pdcp::measured_window $dir] floor ceiling
-    set out [spicerun::run $dir pdcp [spicerun::slurp [file join $here pdcp.sp]] \
-        [list VBP_FLOOR $floor VBP_CEILING $ceiling]]
+    set fields [list VBP_FLOOR $floor VBP_CEILING $ceiling]
+    set out [spicerun::run $dir pdcp_static \
+        [spicerun::slurp [file join $here pdcp_static.sp]] $fields]
+    append out [spicerun::run $dir pdcp [spicerun::slurp [file join $here pdcp.sp]] $fields]
 } out]} {
     puts stderr $out
     exit 1
