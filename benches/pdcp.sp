@@ -11,17 +11,42 @@
 vdut vdd_dut 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 
-* reference and feedback clocks, 50 ohm into kit inverters
+* clock drivers
+* Copies of the REFCLK driver in clock_buffer and of the LCLK driver in replica_delay,
+* each behind its first stage. The detector's error follows the difference between the
+* REFCLK and LCLK edge rates (about 0.45 ps per ps at tt), so kit inverters here, which
+* gave 80 and 99 ps edges against 55 and 41 ps in the loop, read 15 ps off the closed loop.
+.subckt clock_driver IN OUT VDD VSS
+x1 GATED IN VDD VSS sg13g2_inv_1 $ stands in for the reference gate
+XM1 FIRST GATED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ as the first stage in clock_buffer
+XM2 FIRST GATED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ as the first stage in clock_buffer
+XM3 OUT FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ as the REFCLK driver
+XM4 OUT FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ as the REFCLK driver
+.ends clock_driver
+
+* reference and feedback clocks, 50 ohm into the drivers
 * offset > 0 moves FB ahead of REF
 vref ref_src 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {period/2-tedge} {period})
 rref ref_src ref_in 50
-x1 REF ref_in vdd_drv 0 sg13g2_inv_4 $ drives REFCLK and its wire
+x1 ref_in REF vdd_drv 0 clock_driver
 vfb fb_src 0 pulse({vdd} 0 {tstart-offset} {tedge} {tedge} {fbperiod/2-tedge} {fbperiod})
 rfb fb_src fb_in 50
-x2 FB fb_in vdd_drv 0 sg13g2_inv_2 $ drives LCLK and its wire
+x2 fb_in FB vdd_drv 0 clock_driver
+xcfb FB 0 cap_cmim w=4.4u l=4.4u $ load match inside replica_delay
 vfbb fbb_src 0 pulse(0 {vdd} {tstart-offset} {tedge} {tedge} {period/2-tedge} {period})
 rfbb fbb_src fbb_in 50
-x3 FBB fbb_in vdd_drv 0 sg13g2_inv_2 $ LCLKB for the held detector
+x3 fbb_in FBB vdd_drv 0 clock_driver
+xcfbb FBB 0 cap_cmim w=4.4u l=4.4u $ load match inside replica_delay
+
+* clock inputs of the other blocks on these nets, as in dll_core
+xrefsel1 refsel1 REF 0 vdd_drv 0 sg13g2_nor2_1 $ selector race clock
+xrefsel2 refsel2 REF 0 vdd_drv 0 sg13g2_nor2_1 $ selector counter clock
+xrefmon refmon REF vdd_drv vdd_drv 0 sg13g2_nand2_1 $ monitor reference input
+xrefsample REF 0 0 refsample vdd_drv 0 sense_latch $ sampler clock
+xfbsel fbsel FB 0 vdd_drv 0 sg13g2_nor2_2 $ selector input
+xfbmon fbmon FB vdd_drv vdd_drv 0 sg13g2_nand2_1 $ monitor feedback input
+xfbbsel fbbsel FBB 0 vdd_drv 0 sg13g2_nor2_2 $ selector input
+xfbbmon fbbmon FBB vdd_drv vdd_drv 0 sg13g2_nand2_1 $ monitor feedback input
 
 * enable from the selector
 ven en_src 0 pulse({vdd} 0 {tenable} {tedge} {tedge} 1 2)
@@ -194,7 +219,7 @@ alterparam fbperiod = 1.6667n
 alterparam offset = 0
 alterparam tenable = 0.2n
 reset
-tran 20p 7.5n 0 20p
+tran 20p 8.5n 0 20p
 meas tran tp0 when v(ref)=$vhalf rise=3
 meas tran tp1 when v(ref)=$vhalf rise=5
 meas tran idut avg i(vdut) from=$&tp0 to=$&tp1

@@ -48,16 +48,16 @@ XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ weak diode leaves 0.1 to 
 * refilled from VBP. UP gets this order from x3, DN from x4.
 x1 UP_N UP1 UP2 VDD VSS sg13g2_nor2_1 $ drives the 8 um up switch
 x2 DN_N DN1 DN2 VDD VSS sg13g2_nor2_2 $ fast rise ends the down pulse early, trims the up/down balance
-XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ slow rise starts the down pulse late, trims the up/down balance
+XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ sets when the down pulse starts, centres the static error with the core's clock edges
 XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
 x3 UP_OFF UP_N VDD VSS sg13g2_inv_1 $ up dump opens one gate after the up switch closes
 x4 DN_OFF DN_ON VDD VSS sg13g2_inv_1 $ down dump opens one gate after the down switch closes
 
-* Icp over Icell is 0.28 to 0.33 at VBP0, where the output cascodes run out of
-* headroom, 0.8 to 1.1 from 0.55 to 0.67 V at tt, and about 1.33 at the
-* ceiling, where the floor adds most. UP over DN is 1.18 to 1.24 at VBP0, 0.99
-* to 1.05 from 0.48 to 0.67 V at tt, and 0.90 to 0.91 at the ceiling, at tt, ss
-* and ff. The pump draws 2.75 Icell plus the floor.
+* Icp over Icell is about 0.6 at VBP0, where the output cascodes run out of
+* headroom, near 1 in the middle of the window, and about 1.33 at the ceiling,
+* where the floor adds most. UP over DN is 1.04, 1.08 and 1.00 at VBP0 (tt, ss,
+* ff), within 3 % in the middle of the window, and 0.90 to 0.91 at the ceiling.
+* The pump draws about 3 Icell plus the floor in the middle of the window.
 
 * up output, 4 units
 XM15 UP_MID PGATE VDD VDD sg13_lv_pmos w=64u l=0.8u ng=16 $ 4 units on a two-finger reference
