@@ -93,8 +93,10 @@ Detector and pump
 - After VBP0 was raised the loop at tt chose loop 1 at 533 MHz, locked at VBP 0.684 V and held a steady offset of 28 to 32 ps, so the largest error read 30.55 ps against 30 ps. The pump's references copied VBN, which carries the cells' tail kicks at twice the clock rate, and the kicks unbalanced UP and DN. A 28 kΩ and 1 pF filter in front of the references brought the same run to 22.0 ps and the lock from 200 to 37 ns. The pdcp bench, whose VBN has no cells on it, does not show this offset.
 
 - After VBP0 moved up and the pump's references were filtered, the static error over 20 mismatch samples at tt widened from -24.1 to +9.1 ps to -31.3 to +15.1 ps at 3σ in the sign-off run, against ±30 ps. The nominal error falls from -3.6 ps at VBP0 to -7.5 ps near the top of the window, and most samples take their worst there. A first correction was run nominally only and not taken: the down driver's pull-up (XM21) at 1.05 µm instead of 0.9 µm moves the pdcp bench's error at tt to +3.0 to -0.9 ps across the window (worst +3.4 ps). It still needs the 20 samples and the closed loop at every corner, because the in-loop offset of 20 to 24 ps may move by the same amount toward the 30 ps lock limit.
-- The rest of the in-loop offset, 20 to 24 ps at tt, ss and ff where the pdcp bench read under 10 ps, came from the bench. It drove REF and FB from kit inverters whose edges took 80 and 99 ps (20 to 80 %, tt), while the loop's REFCLK and LCLK take 55 and 41 ps. The detector's error moves about 0.45 ps for every picosecond by which the FB edge is slower than the REF edge, and sits near -12.5 ps with equal edges, so the bench read -3.6 to -7.5 ps where the loop held +20 ps. With copies of the core's drivers and loads the same bench reads -22 ps at tt, as the loop does. The pdcp bench now drives both inputs that way, LCLK and LCLKB carry a 30 fF dummy in replica_delay that matches REFCLK's load, and the down driver's pull-up (XM21) went from 0.9 to 1.2 µm. The 1.05 µm trial above had been centred on the kit-inverter bench.
+- The rest of the in-loop offset, 20 to 24 ps at tt, ss and ff where the pdcp bench read under 10 ps, came from the bench. It drove REF and FB from kit inverters whose edges took 80 and 99 ps (20 to 80 %, tt), while the loop's REFCLK and LCLK take 55 and 41 ps. The detector's error moves about 0.45 ps for every picosecond by which the FB edge is slower than the REF edge, and sits near -12.5 ps with equal edges, so the bench read -3.6 to -7.5 ps where the loop held +20 ps. With copies of the core's drivers and loads the same bench reads -22 ps at tt, as the loop does. The pdcp bench now drives both inputs that way, LCLK and LCLKB carry a 30 fF dummy in replica_delay that matches REFCLK's load, and the down driver's pull-up (XM21) went from 0.9 to 1.26 µm. The 1.05 µm trial above had been centred on the kit-inverter bench.
 - Equal input buffers in the detector (inv_1 then inv_2 on each input) did not lower the sensitivity to the edge rates: -18.8 ps against -18.9 ps with the same drivers at tt. A buffer's delay follows its input's edge rate just as the evaluation stack's did. They were not kept.
+- With XM21 at 1.2 µm the 20 mismatch samples at tt gave a 3σ band of -30.6 to +25.9 ps around a mean of -2.3 ps. Each sample's error is flat across the lower window and moves by up to 12 ps toward the ceiling, where the pump current is smallest, so a fixed charge per cycle sets most of the spread there. XM21 at 1.26 µm centres the nominal error at tt.
+- Cascodes of four times the area (XM17 and XM24 at 8/0.5 µm, XM18 and XM26 at 4/0.5 µm, with their reference copies), for closer matching between the output and dump legs, moved the nominal static error at tt to -7.6 ps at VBP0 and -20.4 ps at the ceiling, because their larger source nodes hold more charge. A 13 ps slope across the window costs more than the spread it saves, so they were not kept.
 
 Output path and replica
 -----------------------
