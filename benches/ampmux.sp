@@ -96,7 +96,7 @@ set vbp0 = $&vbpzero
 echo "vbp0_v = $vbp0"
 alterparam preset = 0
 
-foreach sel 1 2
+foreach sel @LOOP@
   if $sel = 1
     alterparam lsel = 0
     let target = $period + $trimoffset

@@ -5,7 +5,7 @@ recovery of the whole core from a VBP outside its window at 533 MHz
 .include core.spice
 
 .param period=1.876n tedge=60p
-.param vbpstart=1.0 vbnstart=0.35 stop=80n
+.param vbpstart=@VBP_START@ vbnstart=0.35 stop=80n
 
 .csparam cperiod={period}
 .csparam cstop={stop}
@@ -53,103 +53,96 @@ cdout dout 0 300f
 .control
 set wr_singlescale
 set wr_vecnames
-let runs = 0
-foreach case above below
-  if runs = 1
-    alterparam vbpstart=0.15
-    reset
-  end
-  let tmax = cperiod / 50
-  tran $&tmax $&cstop 0 $&tmax
-  let vmid = 0.5 * v(vdd)[0]
-  wrdata recovery_$case v(xdut.vbp) v(xdut.vbn) v(ireset) v(xdut.xreset.vbp_ok) v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(lsel) v(xdut.en1) v(xdut.en2) v(xdut.up1) v(xdut.dn1) v(xdut.up2) v(xdut.dn2)
+set case = @CASE@
+let tmax = cperiod / 50
+tran $&tmax $&cstop 0 $&tmax
+let vmid = 0.5 * v(vdd)[0]
+wrdata recovery_$case v(xdut.vbp) v(xdut.vbn) v(ireset) v(xdut.xreset.vbp_ok) v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(lsel) v(xdut.en1) v(xdut.en2) v(xdut.up1) v(xdut.dn1) v(xdut.up2) v(xdut.dn2)
 
-  * detection and release
-  let t_assert = -1
-  let t_release = -1
-  let t_again = cstop
-  let vbp_release = -1
-  let vbp_preset = -1
-  let again = 0
-  meas tran ireset_peak max v(ireset)
-  if ireset_peak > vmid
-    meas tran t_up when v(ireset)=$&vmid rise=1
-    let t_assert = t_up
-    meas tran ireset_low min v(ireset) from=$&t_assert to=$&cstop
-    if ireset_low < vmid
-      meas tran t_down when v(ireset)=$&vmid fall=1 td=$&t_assert
-      let t_release = t_down
-      let t_preset = t_release - cperiod
-      meas tran vbp_at find v(xdut.vbp) at=$&t_release
-      meas tran ref_at find v(xdut.xfilter.ref) at=$&t_preset
-      let vbp_release = vbp_at
-      let vbp_preset = ref_at
-      meas tran ireset_later max v(ireset) from=$&t_release to=$&cstop
-      if ireset_later > vmid
-        meas tran t_reassert when v(ireset)=$&vmid rise=1 td=$&t_release
-        let t_again = t_reassert
-        let again = 1
-      end
+* detection and release
+let t_assert = -1
+let t_release = -1
+let t_again = cstop
+let vbp_release = -1
+let vbp_preset = -1
+let again = 0
+meas tran ireset_peak max v(ireset)
+if ireset_peak > vmid
+  meas tran t_up when v(ireset)=$&vmid rise=1
+  let t_assert = t_up
+  meas tran ireset_low min v(ireset) from=$&t_assert to=$&cstop
+  if ireset_low < vmid
+    meas tran t_down when v(ireset)=$&vmid fall=1 td=$&t_assert
+    let t_release = t_down
+    let t_preset = t_release - cperiod
+    meas tran vbp_at find v(xdut.vbp) at=$&t_release
+    meas tran ref_at find v(xdut.xfilter.ref) at=$&t_preset
+    let vbp_release = vbp_at
+    let vbp_preset = ref_at
+    meas tran ireset_later max v(ireset) from=$&t_release to=$&cstop
+    if ireset_later > vmid
+      meas tran t_reassert when v(ireset)=$&vmid rise=1 td=$&t_release
+      let t_again = t_reassert
+      let again = 1
     end
   end
-
-  * edges at the detectors between the release and any later reset
-  let ref_edges = 0
-  let feedback_edges = 0
-  let enabled = 0
-  let loop = 0
-  let vbp_top = -1
-  if t_release > 0
-    let running = (time gt t_release) * (time lt t_again)
-    let points = length(time)
-    let refhigh = v(xdut.refclk) gt vmid
-    let lhigh = v(xdut.lclk) gt vmid
-    let lbhigh = v(xdut.lclkb) gt vmid
-    let rising_ref = refhigh[1,points-1] gt refhigh[0,points-2]
-    let rising_l = lhigh[1,points-1] gt lhigh[0,points-2]
-    let rising_lb = lbhigh[1,points-1] gt lbhigh[0,points-2]
-    let window_running = running[1,points-1]
-    let counted = rising_ref * window_running
-    let ref_edges = mean(counted) * length(counted)
-    let t_check = t_again - cperiod
-    meas tran en1_run find v(xdut.en1) at=$&t_check
-    meas tran en2_run find v(xdut.en2) at=$&t_check
-    meas tran lsel_run find v(lsel) at=$&t_check
-    meas tran vbp_max max v(xdut.vbp) from=$&t_release to=$&t_again
-    let vbp_top = vbp_max
-    let loop = 1
-    let counted = rising_l * window_running
-    if lsel_run > vmid
-      let loop = 2
-      let counted = rising_lb * window_running
-    end
-    let feedback_edges = mean(counted) * length(counted)
-    if (en1_run > vmid) | (en2_run > vmid)
-      let enabled = 1
-    end
-  end
-  meas tran vbp_end find v(xdut.vbp) at=$&cstop
-
-  let restarted = 0
-  if (t_release > 0) & (enabled = 1) & (ref_edges ge 10) & (feedback_edges ge 10)
-    if abs(vbp_release - vbp_preset) < 0.02
-      let restarted = 1
-    end
-  end
-  let time_to_ireset_ns = t_assert * 1e9
-  let release_ns = t_release * 1e9
-  echo ireset_ns_$case = $&time_to_ireset_ns
-  echo release_ns_$case = $&release_ns
-  echo vbp_release_v_$case = $&vbp_release
-  echo vbp_preset_v_$case = $&vbp_preset
-  echo loop_$case = $&loop
-  echo ref_edges_$case = $&ref_edges
-  echo feedback_edges_$case = $&feedback_edges
-  echo vbp_max_v_$case = $&vbp_top
-  echo vbp_end_v_$case = $&vbp_end
-  echo reasserted_$case = $&again
-  echo restarted_$case = $&restarted
-  let runs = runs + 1
 end
+
+* edges at the detectors between the release and any later reset
+let ref_edges = 0
+let feedback_edges = 0
+let enabled = 0
+let loop = 0
+let vbp_top = -1
+if t_release > 0
+  let running = (time gt t_release) * (time lt t_again)
+  let points = length(time)
+  let refhigh = v(xdut.refclk) gt vmid
+  let lhigh = v(xdut.lclk) gt vmid
+  let lbhigh = v(xdut.lclkb) gt vmid
+  let rising_ref = refhigh[1,points-1] gt refhigh[0,points-2]
+  let rising_l = lhigh[1,points-1] gt lhigh[0,points-2]
+  let rising_lb = lbhigh[1,points-1] gt lbhigh[0,points-2]
+  let window_running = running[1,points-1]
+  let counted = rising_ref * window_running
+  let ref_edges = mean(counted) * length(counted)
+  let t_check = t_again - cperiod
+  meas tran en1_run find v(xdut.en1) at=$&t_check
+  meas tran en2_run find v(xdut.en2) at=$&t_check
+  meas tran lsel_run find v(lsel) at=$&t_check
+  meas tran vbp_max max v(xdut.vbp) from=$&t_release to=$&t_again
+  let vbp_top = vbp_max
+  let loop = 1
+  let counted = rising_l * window_running
+  if lsel_run > vmid
+    let loop = 2
+    let counted = rising_lb * window_running
+  end
+  let feedback_edges = mean(counted) * length(counted)
+  if (en1_run > vmid) | (en2_run > vmid)
+    let enabled = 1
+  end
+end
+meas tran vbp_end find v(xdut.vbp) at=$&cstop
+
+let restarted = 0
+if (t_release > 0) & (enabled = 1) & (ref_edges ge 10) & (feedback_edges ge 10)
+  if abs(vbp_release - vbp_preset) < 0.02
+    let restarted = 1
+  end
+end
+let time_to_ireset_ns = t_assert * 1e9
+let release_ns = t_release * 1e9
+echo ireset_ns_$case = $&time_to_ireset_ns
+echo release_ns_$case = $&release_ns
+echo vbp_release_v_$case = $&vbp_release
+echo vbp_preset_v_$case = $&vbp_preset
+echo loop_$case = $&loop
+echo ref_edges_$case = $&ref_edges
+echo feedback_edges_$case = $&feedback_edges
+echo vbp_max_v_$case = $&vbp_top
+echo vbp_end_v_$case = $&vbp_end
+echo reasserted_$case = $&again
+echo restarted_$case = $&restarted
 .endc
 .end

@@ -109,22 +109,6 @@ vvbp vbp_source 0 pwl(0 {vbpin} {tw1} {vbpin} {tw1+tstep} {vbphigh} {tw1+tout} {
 rvbp vbp_source VBP 1k
 cw_vbp VBP 0 40f $ estimated wire, as in dll_core
 
-* line copy at 300 MHz for the stall, idle unless linerun is 1
-.param linerun=0 vstall=0.5 lineper=3.3333n
-vline vline 0 {vdd}
-vstall stall_vbp 0 {vstall}
-vlinep stall_clkp 0 pulse({vdd-0.45} {vdd-0.45+0.45*linerun} 0 60p 60p {lineper/2-60p} {lineper})
-vlinen stall_clkn 0 pulse({vdd} {vdd-0.45*linerun} 0 60p 60p {lineper/2-60p} {lineper})
-rlinep stall_clkp stall_inp 50
-rlinen stall_clkn stall_inn 50
-xline stall_inp stall_inn stall_p stall_n stall_vbp stall_vbn vline 0 vcdl
-xamp stall_p stall_n stall_dclk vline 0 swing_amplifier
-xampb stall_n stall_p stall_dclkb vline 0 swing_amplifier
-cw_linep stall_p 0 10f $ estimated wire, as in dll_core
-cw_linen stall_n 0 10f $ estimated wire, as in dll_core
-cw_dclk stall_dclk 0 60f $ stand-in for mux and replica inputs with 150 um of wire
-cw_dclkb stall_dclkb 0 60f $ stand-in for mux and replica inputs with 150 um of wire
-
 * CKFREE loads
 xdivider1 d1 CKFREE vdd 0 sg13g2_inv_1 $ same input as one divider flop clock pin
 xdivider2 d2 CKFREE vdd 0 sg13g2_inv_1 $ same input as one divider flop clock pin
@@ -141,238 +125,218 @@ cw_ireset IRESET 0 40f $ estimated wire, as in dll_core
 
 .control
 let vmid = 0.5 * cvdd
+let part = @PART@
 
 * window ends, dc sweep of vbp
-dc vvbp 0 1.2 1m
-meas dc vbp_floor when v(xdut.vbp_ok)=$&vmid rise=1
-meas dc vbp_ceiling when v(xdut.vbp_ok)=$&vmid fall=1
-let window_floor_v = vbp_floor
-let window_ceiling_v = vbp_ceiling
-echo window_floor_v = $&window_floor_v
-echo window_ceiling_v = $&window_ceiling_v
-set floor_level = $&vbp_floor
-set ceiling_level = $&vbp_ceiling
-
-* line stall above the ceiling, by bisection
-* the line counts as stalled once its output swing falls below 100 mV in either direction
-alterparam linerun=1
-let bound = vbp_ceiling - 0.1
-set low = "$&bound"
-let bound = vbp_ceiling + 0.2
-set high = "$&bound"
-repeat 7
-  let level = ($low + $high) / 2
-  alterparam vstall = $&level
-  reset
-  tran 20p 24n 0 20p
-  let swing = v(stall_p) - v(stall_n)
-  meas tran peak max swing from=17n to=24n
-  meas tran trough min swing from=17n to=24n
-  let level = ($low + $high) / 2
-  if (peak > 0.1) & (trough < -0.1)
-    set low = "$&level"
-  else
-    set high = "$&level"
-  end
+if (part = 1) | (part = 4)
+  dc vvbp 0 1.2 1m
+  meas dc vbp_floor when v(xdut.vbp_ok)=$&vmid rise=1
+  meas dc vbp_ceiling when v(xdut.vbp_ok)=$&vmid fall=1
+  let window_floor_v = vbp_floor
+  let window_ceiling_v = vbp_ceiling
+  echo window_floor_v = $&window_floor_v
+  echo window_ceiling_v = $&window_ceiling_v
+  set floor_level = $&vbp_floor
+  set ceiling_level = $&vbp_ceiling
 end
-let line_stall_v = ($low + $high) / 2
-let ceiling_margin_mv = (line_stall_v - $ceiling_level) * 1000
-echo line_stall_v = $&line_stall_v
-echo ceiling_margin_mv = $&ceiling_margin_mv
-alterparam linerun=0
-reset
 
 * release after RSTN, 600 MHz, 53 % duty
-let tmax = cper / 50
-tran 5p $&cfinish 0 $&tmax
-meas tran t_release when v(ireset)=$&vmid fall=1 td=$&ctrstn
-let t_before = t_release - cper
-meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
-meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
-let rstn_release_ns_600 = (t_release - ctrstn) * 1e9
-let release_delay_ps_600 = (t_release - t_fall) * 1e12
-let release_margin_ps_600 = (t_rise - t_release) * 1e12
-echo rstn_release_ns_600 = $&rstn_release_ns_600
-echo release_delay_ps_600 = $&release_delay_ps_600
-echo release_margin_ps_600 = $&release_margin_ps_600
+if part = 2
+  let tmax = cper / 50
+  tran 5p $&cfinish 0 $&tmax
+  meas tran t_release when v(ireset)=$&vmid fall=1 td=$&ctrstn
+  let t_before = t_release - cper
+  meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
+  meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
+  let rstn_release_ns_600 = (t_release - ctrstn) * 1e9
+  let release_delay_ps_600 = (t_release - t_fall) * 1e12
+  let release_margin_ps_600 = (t_rise - t_release) * 1e12
+  echo rstn_release_ns_600 = $&rstn_release_ns_600
+  echo release_delay_ps_600 = $&release_delay_ps_600
+  echo release_margin_ps_600 = $&release_margin_ps_600
 
-* supply of the block, running and released
-let t_from = cr0 - 6 * cper
-let t_to = cr0 - cper
-meas tran i_run avg i(vdut) from=$&t_from to=$&t_to
-let power_uw_600 = -i_run * cvdd * 1e6
-echo power_uw_600 = $&power_uw_600
+  * supply of the block, running and released
+  let t_from = cr0 - 6 * cper
+  let t_to = cr0 - cper
+  meas tran i_run avg i(vdut) from=$&t_from to=$&t_to
+  let power_uw_600 = -i_run * cvdd * 1e6
+  echo power_uw_600 = $&power_uw_600
 
-* pauses
-compose starts values $&cr0 $&cr1 $&cr2 $&cr3 $&cr4 $&cr5 $&cr6 $&cr7 $&cr8 $&cr9
-compose holds values $&ca0 $&ca1 $&ca2 $&ca3 $&ca4 $&ca5 $&ca6 $&ca7 $&ca8 $&ca9
-let k = 0
-let unready = 0
-let held_min = 1000
-let margin_min = 1e6
-foreach name high_3 low_3 high_5 low_5 high_7 low_7 high_9 low_9 high_20 low_20
-  let t_stop = starts[k]
-  let t_hold = holds[k]
+  * pauses
+  compose starts values $&cr0 $&cr1 $&cr2 $&cr3 $&cr4 $&cr5 $&cr6 $&cr7 $&cr8 $&cr9
+  compose holds values $&ca0 $&ca1 $&ca2 $&ca3 $&ca4 $&ca5 $&ca6 $&ca7 $&ca8 $&ca9
+  let k = 0
+  let unready = 0
+  let held_min = 1000
+  let margin_min = 1e6
+  foreach name high_3 low_3 high_5 low_5 high_7 low_7 high_9 low_9 high_20 low_20
+    let t_stop = starts[k]
+    let t_hold = holds[k]
+    let t_edge = t_stop - cper / 4
+    meas tran t_last when v(ckfree)=$&vmid cross=1 td=$&t_edge
+    meas tran t_back when v(ckfree)=$&vmid cross=1 td=$&t_hold
+    meas tran before find v(ireset) at=$&t_stop
+    let t_after = t_back + 1n
+    meas tran peak max v(ireset) from=$&t_stop to=$&t_after
+    if before > vmid
+      let unready = unready + 1
+    end
+    let pause = (t_back - t_last) * 1e9
+    echo -n $name
+    echo _pause_ns = $&pause
+    if peak > vmid
+      meas tran t_release when v(ireset)=$&vmid fall=1 td=$&t_back
+      let t_before = t_release - cper
+      meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
+      meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
+      let held = (t_release - t_back) / cper
+      let margin = (t_rise - t_release) * 1e12
+      if held < held_min
+        let held_min = held
+      end
+      if margin < margin_min
+        let margin_min = margin
+      end
+      if t_fall > t_release
+        let margin_min = -1
+      end
+      echo -n $name
+      echo _asserted = 1
+      echo -n $name
+      echo _held_cycles = $&held
+    else
+      echo -n $name
+      echo _asserted = 0
+    end
+    let k = k + 1
+  end
+  echo unready_pauses = $&unready
+  echo held_min_cycles = $&held_min
+  echo pause_release_margin_min_ps = $&margin_min
+
+  * detection time, last edge to the clear, 20 ns pauses
+  let t_stop = starts[8]
   let t_edge = t_stop - cper / 4
   meas tran t_last when v(ckfree)=$&vmid cross=1 td=$&t_edge
-  meas tran t_back when v(ckfree)=$&vmid cross=1 td=$&t_hold
-  meas tran before find v(ireset) at=$&t_stop
-  let t_after = t_back + 1n
-  meas tran peak max v(ireset) from=$&t_stop to=$&t_after
-  if before > vmid
-    let unready = unready + 1
-  end
-  let pause = (t_back - t_last) * 1e9
-  echo -n $name
-  echo _pause_ns = $&pause
-  if peak > vmid
-    meas tran t_release when v(ireset)=$&vmid fall=1 td=$&t_back
-    let t_before = t_release - cper
-    meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
-    meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
-    let held = (t_release - t_back) / cper
-    let margin = (t_rise - t_release) * 1e12
-    if held < held_min
-      let held_min = held
-    end
-    if margin < margin_min
-      let margin_min = margin
-    end
-    if t_fall > t_release
-      let margin_min = -1
-    end
-    echo -n $name
-    echo _asserted = 1
-    echo -n $name
-    echo _held_cycles = $&held
-  else
-    echo -n $name
-    echo _asserted = 0
-  end
-  let k = k + 1
+  meas tran t_detect when v(xdut.clear_n)=$&vmid fall=1 td=$&t_stop
+  let detect_high_ns = (t_detect - t_last) * 1e9
+  let t_stop = starts[9]
+  let t_edge = t_stop - cper / 4
+  meas tran t_last when v(ckfree)=$&vmid cross=1 td=$&t_edge
+  meas tran t_detect when v(xdut.clear_n)=$&vmid fall=1 td=$&t_stop
+  let detect_low_ns = (t_detect - t_last) * 1e9
+  echo detect_high_ns = $&detect_high_ns
+  echo detect_low_ns = $&detect_low_ns
 end
-echo unready_pauses = $&unready
-echo held_min_cycles = $&held_min
-echo pause_release_margin_min_ps = $&margin_min
-
-* detection time, last edge to the clear, 20 ns pauses
-let t_stop = starts[8]
-let t_edge = t_stop - cper / 4
-meas tran t_last when v(ckfree)=$&vmid cross=1 td=$&t_edge
-meas tran t_detect when v(xdut.clear_n)=$&vmid fall=1 td=$&t_stop
-let detect_high_ns = (t_detect - t_last) * 1e9
-let t_stop = starts[9]
-let t_edge = t_stop - cper / 4
-meas tran t_last when v(ckfree)=$&vmid cross=1 td=$&t_edge
-meas tran t_detect when v(xdut.clear_n)=$&vmid fall=1 td=$&t_stop
-let detect_low_ns = (t_detect - t_last) * 1e9
-echo detect_high_ns = $&detect_high_ns
-echo detect_low_ns = $&detect_low_ns
 
 * release after RSTN, 300 MHz, 47 % duty, no pause
-alterparam per=3.3333n
-alterparam duty0=0.47
-alterparam trstn=13.71n
-reset
-let tmax = cper / 50
-let t_end = cr0 - cper / 4
-tran 5p $&t_end 0 $&tmax
-let vmid = 0.5 * cvdd
-let t_end = cr0 - cper / 4
-meas tran t_release when v(ireset)=$&vmid fall=1 td=$&ctrstn
-let t_before = t_release - cper
-meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
-meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
-let rstn_release_ns_300 = (t_release - ctrstn) * 1e9
-let release_delay_ps_300 = (t_release - t_fall) * 1e12
-let release_margin_ps_300 = (t_rise - t_release) * 1e12
-echo rstn_release_ns_300 = $&rstn_release_ns_300
-echo release_delay_ps_300 = $&release_delay_ps_300
-echo release_margin_ps_300 = $&release_margin_ps_300
+if part = 3
+  alterparam per=3.3333n
+  alterparam duty0=0.47
+  alterparam trstn=13.71n
+  reset
+  let tmax = cper / 50
+  let t_end = cr0 - cper / 4
+  tran 5p $&t_end 0 $&tmax
+  let vmid = 0.5 * cvdd
+  let t_end = cr0 - cper / 4
+  meas tran t_release when v(ireset)=$&vmid fall=1 td=$&ctrstn
+  let t_before = t_release - cper
+  meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
+  meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
+  let rstn_release_ns_300 = (t_release - ctrstn) * 1e9
+  let release_delay_ps_300 = (t_release - t_fall) * 1e12
+  let release_margin_ps_300 = (t_rise - t_release) * 1e12
+  echo rstn_release_ns_300 = $&rstn_release_ns_300
+  echo release_delay_ps_300 = $&release_delay_ps_300
+  echo release_margin_ps_300 = $&release_margin_ps_300
 
-* the 1.77 ns phase must leave the detector nodes far below the sense threshold
-let t_from = t_end - 6 * cper
-meas tran i_run avg i(vdut) from=$&t_from to=$&t_end
-meas tran idle_low_peak max v(xdut.idle_low) from=$&t_from to=$&t_end
-meas tran idle_high_peak max v(xdut.idle_high) from=$&t_from to=$&t_end
-meas tran late_reset max v(ireset) from=$&t_rise to=$&t_end
-let power_uw_300 = -i_run * cvdd * 1e6
-let idle_peak_v_300 = idle_low_peak
-if idle_high_peak > idle_low_peak
-  let idle_peak_v_300 = idle_high_peak
+  * the 1.77 ns phase must leave the detector nodes far below the sense threshold
+  let t_from = t_end - 6 * cper
+  meas tran i_run avg i(vdut) from=$&t_from to=$&t_end
+  meas tran idle_low_peak max v(xdut.idle_low) from=$&t_from to=$&t_end
+  meas tran idle_high_peak max v(xdut.idle_high) from=$&t_from to=$&t_end
+  meas tran late_reset max v(ireset) from=$&t_rise to=$&t_end
+  let power_uw_300 = -i_run * cvdd * 1e6
+  let idle_peak_v_300 = idle_low_peak
+  if idle_high_peak > idle_low_peak
+    let idle_peak_v_300 = idle_high_peak
+  end
+  meas tran window_quiet min v(xdut.vbp_ok) from=$&t_from to=$&t_end
+  let false_trip_300 = 0
+  if late_reset > vmid
+    let false_trip_300 = 1
+  end
+  echo power_uw_300 = $&power_uw_300
+  echo idle_peak_v_300 = $&idle_peak_v_300
+  echo false_trip_300 = $&false_trip_300
+  echo vbp_ok_min_v_300 = $&window_quiet
 end
-meas tran window_quiet min v(xdut.vbp_ok) from=$&t_from to=$&t_end
-let false_trip_300 = 0
-if late_reset > vmid
-  let false_trip_300 = 1
-end
-echo power_uw_300 = $&power_uw_300
-echo idle_peak_v_300 = $&idle_peak_v_300
-echo false_trip_300 = $&false_trip_300
-echo vbp_ok_min_v_300 = $&window_quiet
 
 * vbp above and then below the window on a running 600 MHz clock
-alterparam per=1.6667n
-alterparam duty0=0.53
-alterparam trstn=9.37n
-alterparam first=100
-alterparam tw1=50n
-alterparam tw2=110n
-reset
-let tmax = cper / 50
-let t_end = ctw2 + 60n
-tran 5p $&t_end 0 $&tmax
-let vmid = 0.5 * cvdd
-let held_min = 1000
-let margin_min = 1e6
-let detect_max = 0
-compose outside values $&ctw1 $&ctw2
-let k = 0
-foreach name high low
-  let t_step = outside[k]
-  let t_back = t_step + ctout
-  if k = 0
-    meas tran t_out when v(vbp)=$ceiling_level rise=1 td=$&t_step
-    meas tran t_in when v(vbp)=$ceiling_level fall=1 td=$&t_back
-  else
-    meas tran t_out when v(vbp)=$floor_level fall=1 td=$&t_step
-    meas tran t_in when v(vbp)=$floor_level rise=1 td=$&t_back
-  end
-  meas tran before find v(ireset) at=$&t_step
-  meas tran peak max v(ireset) from=$&t_step to=$&t_back
-  let asserted = 0
-  if (before < vmid) & (peak > vmid)
-    let asserted = 1
-    meas tran t_assert when v(ireset)=$&vmid rise=1 td=$&t_step
-    let detect = (t_assert - t_out) * 1e9
-    if detect > detect_max
-      let detect_max = detect
+if part = 4
+  alterparam per=1.6667n
+  alterparam duty0=0.53
+  alterparam trstn=9.37n
+  alterparam first=100
+  alterparam tw1=50n
+  alterparam tw2=110n
+  reset
+  let tmax = cper / 50
+  let t_end = ctw2 + 60n
+  tran 5p $&t_end 0 $&tmax
+  let vmid = 0.5 * cvdd
+  let held_min = 1000
+  let margin_min = 1e6
+  let detect_max = 0
+  compose outside values $&ctw1 $&ctw2
+  let k = 0
+  foreach name high low
+    let t_step = outside[k]
+    let t_back = t_step + ctout
+    if k = 0
+      meas tran t_out when v(vbp)=$ceiling_level rise=1 td=$&t_step
+      meas tran t_in when v(vbp)=$ceiling_level fall=1 td=$&t_back
+    else
+      meas tran t_out when v(vbp)=$floor_level fall=1 td=$&t_step
+      meas tran t_in when v(vbp)=$floor_level rise=1 td=$&t_back
     end
-    meas tran t_release when v(ireset)=$&vmid fall=1 td=$&t_in
-    let t_before = t_release - cper
-    meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
-    meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
-    let held = (t_release - t_in) / cper
-    let margin = (t_rise - t_release) * 1e12
-    if held < held_min
-      let held_min = held
-    end
-    if margin < margin_min
-      let margin_min = margin
-    end
-    if t_fall > t_release
-      let margin_min = -1
+    meas tran before find v(ireset) at=$&t_step
+    meas tran peak max v(ireset) from=$&t_step to=$&t_back
+    let asserted = 0
+    if (before < vmid) & (peak > vmid)
+      let asserted = 1
+      meas tran t_assert when v(ireset)=$&vmid rise=1 td=$&t_step
+      let detect = (t_assert - t_out) * 1e9
+      if detect > detect_max
+        let detect_max = detect
+      end
+      meas tran t_release when v(ireset)=$&vmid fall=1 td=$&t_in
+      let t_before = t_release - cper
+      meas tran t_fall when v(ckfree)=$&vmid fall=1 td=$&t_before
+      meas tran t_rise when v(ckfree)=$&vmid rise=1 td=$&t_release
+      let held = (t_release - t_in) / cper
+      let margin = (t_rise - t_release) * 1e12
+      if held < held_min
+        let held_min = held
+      end
+      if margin < margin_min
+        let margin_min = margin
+      end
+      if t_fall > t_release
+        let margin_min = -1
+      end
+      echo -n window_$name
+      echo _held_cycles = $&held
     end
     echo -n window_$name
-    echo _held_cycles = $&held
+    echo _asserted = $&asserted
+    let k = k + 1
   end
-  echo -n window_$name
-  echo _asserted = $&asserted
-  let k = k + 1
+  echo window_detect_max_ns = $&detect_max
+  echo window_held_min_cycles = $&held_min
+  echo window_release_margin_min_ps = $&margin_min
 end
-echo window_detect_max_ns = $&detect_max
-echo window_held_min_cycles = $&held_min
-echo window_release_margin_min_ps = $&margin_min
 .endc
 
 .end

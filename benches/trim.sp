@@ -1,10 +1,15 @@
-replica trim over all 64 codes at 300 and 600 MHz
+replica trim over all 64 codes at one clock rate
 
 .include header.spice
 .include stdcells.spice
 .include cells.spice
 
-.param per=3.3333n periods=1 slot={periods*per} shift={0.9*per}
+* one period a code at 300 MHz, two at 600 MHz where the trim is still busy at the change
+.param per=@PERIOD@ periods=@PERIODS@ shift=@SHIFT@ slot={periods*per}
+
+.csparam cper={per}
+.csparam cperiods={periods}
+.csparam cshift={shift}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -72,120 +77,76 @@ cw_refclk refclk 0 60f
 .options method=trap trtol=1
 
 .control
+let per = cper
+let periods = cperiods
+let shift = cshift
+let slot = periods*per
+let tstep = per/50
+let tstop = 64*slot + shift + 1.5*per
+tran $&tstep $&tstop
+
+* last rising dclk edge of each code slot
+* at ss the replica is longer than a 600 MHz period, so the lclk edge is searched from
+* 0.35 ns after the dclk edge, which is below the shortest replica at ff
 set failed = 0
-set worst_max = 0
-set worst_min = 1e3
-set worst_up = 1e4
-set worst_down = 1e4
-set replica = 0
-set replica_600 = 0
-set power = 0
-
-foreach period 3.3333e-9 1.6667e-9
-  * one period a code at 300 MHz, two at 600 MHz where the trim is still busy at the change
-  let per = $period
-  if per gt 2e-9
-    let periods = 1
-    let shift = 0.9*per
-  else
-    let periods = 2
-    let shift = 0.3*per
-  end
-  alterparam per = $period
-  alterparam periods = $&periods
-  alterparam shift = $&shift
-  reset
-  let slot = periods*per
-  let tstep = per/50
-  let tstop = 64*slot + shift + 1.5*per
-  tran $&tstep $&tstop
-
-  * last rising dclk edge of each code slot
-  * at ss the replica is longer than a 600 MHz period, so the lclk edge is searched from
-  * 0.35 ns after the dclk edge, which is below the shortest replica at ff
-  let delay = vector(64)
-  let k = 0
-  while k < 64
-    let edge = (k + 1)*slot + (1.5 - periods)*per
-    let start = edge - 0.25*per
-    let settle = edge + 0.35e-9
-    let dd = -1
-    meas tran dd trig v(dclk) val=0.6 td=$&start rise=1 targ v(lclk) val=0.6 td=$&settle rise=1
-    if dd le 0
-      set failed = 1
-    end
-    let delay[k] = dd*1e12
-    let k = k + 1
-  end
-
-  * steps and spans
-  let step = vector(63)
-  let k = 0
-  while k < 63
-    let step[k] = delay[k+1] - delay[k]
-    let k = k + 1
-  end
-  let step_max = vecmax(step)
-  let step_min = vecmin(step)
-  let up = delay[63] - delay[32]
-  let down = delay[32] - delay[0]
-  let freq = 1e-6/per
-  let code0 = delay[0]
-  let code32 = delay[32]
-  let code63 = delay[63]
-  echo at $&freq MHz: code 0 $&code0 ps, code 32 $&code32 ps, code 63 $&code63 ps, steps $&step_min to $&step_max ps
-
-  * worst over both rates
-  let previous = $worst_max
-  if step_max gt previous
-    set worst_max = $&step_max
-  end
-  let previous = $worst_min
-  if step_min lt previous
-    set worst_min = $&step_min
-  end
-  let previous = $worst_up
-  if up lt previous
-    set worst_up = $&up
-  end
-  let previous = $worst_down
-  if down lt previous
-    set worst_down = $&down
-  end
-
-  * replica at code 32 less the reference path, which holds the same trim fixed at code 32,
-  * and the replica power over the code 32 slot at 600 MHz
-  let edge = 33*slot + (1.5 - periods)*per
+let delay = vector(64)
+let k = 0
+while k < 64
+  let edge = (k + 1)*slot + (1.5 - periods)*per
   let start = edge - 0.25*per
   let settle = edge + 0.35e-9
-  let reference = -1
-  let pins = v(clkp) - v(clkn)
-  meas tran reference trig pins val=0 td=$&start rise=1 targ v(refclk) val=0.6 td=$&settle rise=1
-  if reference le 0
+  let dd = -1
+  meas tran dd trig v(dclk) val=0.6 td=$&start rise=1 targ v(lclk) val=0.6 td=$&settle rise=1
+  if dd le 0
     set failed = 1
   end
-  let replica_this = code32*1e-3 - reference*1e9
-  if per lt 2e-9
-    set replica_600 = $&replica_this
-    let window_start = 32*slot + shift
-    let window_end = window_start + slot
-    meas tran ireplica avg i(vreplica) from=$&window_start to=$&window_end
-    meas tran vreplica_avg avg v(vddr) from=$&window_start to=$&window_end
-    let milliwatt = -ireplica*vreplica_avg*1e3
-    set power = $&milliwatt
-  else
-    set replica = $&replica_this
-  end
+  let delay[k] = dd*1e12
+  let k = k + 1
 end
 
+* steps and spans
+let step = vector(63)
+let k = 0
+while k < 63
+  let step[k] = delay[k+1] - delay[k]
+  let k = k + 1
+end
+let step_max = vecmax(step)
+let step_min = vecmin(step)
+let up = delay[63] - delay[32]
+let down = delay[32] - delay[0]
+let code0 = delay[0]
+let code32 = delay[32]
+let code63 = delay[63]
+
+* replica at code 32 and the reference path, which holds the same trim fixed at code 32,
+* and the replica power over the code 32 slot
+let edge = 33*slot + (1.5 - periods)*per
+let start = edge - 0.25*per
+let settle = edge + 0.35e-9
+let reference = -1
+let pins = v(clkp) - v(clkn)
+meas tran reference trig pins val=0 td=$&start rise=1 targ v(refclk) val=0.6 td=$&settle rise=1
+if reference le 0
+  set failed = 1
+end
+let reference_ps = reference*1e12
+let window_start = 32*slot + shift
+let window_end = window_start + slot
+meas tran ireplica avg i(vreplica) from=$&window_start to=$&window_end
+meas tran vreplica_avg avg v(vddr) from=$&window_start to=$&window_end
+let milliwatt = -ireplica*vreplica_avg*1e3
+
 if $failed eq 0
-  echo step_max_ps = $worst_max
-  echo step_min_ps = $worst_min
-  echo span_up_ps = $worst_up
-  echo span_down_ps = $worst_down
-  echo replica_ns = $replica
-  echo replica_600_ns = $replica_600
-  echo replica_mw = $power
+  echo code0_ps = $&code0
+  echo code32_ps = $&code32
+  echo code63_ps = $&code63
+  echo reference_ps = $&reference_ps
+  echo step_max_ps = $&step_max
+  echo step_min_ps = $&step_min
+  echo span_up_ps = $&up
+  echo span_down_ps = $&down
+  echo replica_mw = $&milliwatt
 else
   echo a delay measurement failed, no figures printed
 end

@@ -275,7 +275,9 @@ proc spicerun::enqueue {job} {
 
 proc spicerun::start_job {index dir deckname} {
     variable running
-    set command "cd '$dir' && exec ngspice -b '$deckname.sp' > '$deckname.log' 2>&1"
+    # the shell holds the pipe until ngspice has ended, so end of file marks the end of the run.
+    # An exec here would hand the pipe to the redirection, and every job would seem done at once.
+    set command "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2>&1; exit \$?"
     set channel [open |[list sh -c $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::end_job $channel $index $dir $deckname]
@@ -314,3 +316,4 @@ proc spicerun::values {out} {
     }
     return $result
 }
+

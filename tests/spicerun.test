@@ -1,0 +1,48 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts spicerun.tcl]
+
+test values-name-case {names are read in lower case} -body {
+    spicerun::values "Step_Max_ps = 6.1\n"
+} -result {step_max_ps 6.1}
+
+# a stand-in ngspice that sleeps for the seconds its deck names and then logs them
+set fake [file join [tcltest::temporaryDirectory] fakespice]
+file mkdir [file join $fake bin]
+set script [file join $fake bin ngspice]
+set f [open $script w]
+puts $f "#!/bin/sh\nseconds=\$(cat \"\$2\")\nsleep \$seconds || exit 1\necho \"slept = \$seconds\""
+close $f
+file attributes $script -permissions 0755
+set env(PATH) "[file join $fake bin]:$env(PATH)"
+
+proc sleep_job {name seconds} {
+    set dir [file join $::fake $name]
+    file mkdir $dir
+    list $dir $name $seconds {}
+}
+
+proc follow_short {deckname log} {
+    lappend ::followed [list $deckname [expr {[clock milliseconds] - $::start}]]
+    if {$deckname eq "short"} {
+        return [list [sleep_job added 1]]
+    }
+    return {}
+}
+
+test parallel-follow-early {a short run is followed up while a long one still runs} -body {
+    set followed {}
+    set start [clock milliseconds]
+    set logs [spicerun::parallel [list [sleep_job short 1] [sleep_job long 3]] 2 follow_short]
+    set elapsed [expr {[clock milliseconds] - $start}]
+    set short [lindex [lsearch -inline -index 0 $followed short] 1]
+    list [lmap log $logs {dict get [spicerun::values $log] slept}] [expr {$short < 2500}] [expr {$elapsed < 3900}]
+} -result {{1 3 1} 1 1}
+
+test parallel-failure {a run that fails makes the whole call fail} -body {
+    spicerun::parallel [list [sleep_job good 0] [sleep_job bad x]] 2
+} -returnCodes error -match glob -result {ngspice failed on bad *}
+
+file delete -force $fake
+
+cleanupTests
