@@ -128,6 +128,7 @@ let vmid = 0.5 * cvdd
 let part = @PART@
 
 * window ends, dc sweep of vbp
+* the window run sweeps again for its own levels, which takes seconds and spares it a wait
 if (part = 1) | (part = 4)
   dc vvbp 0 1.2 1m
   meas dc vbp_floor when v(xdut.vbp_ok)=$&vmid rise=1

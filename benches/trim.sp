@@ -119,7 +119,7 @@ let code0 = delay[0]
 let code32 = delay[32]
 let code63 = delay[63]
 
-* replica at code 32 and the reference path, which holds the same trim fixed at code 32,
+* replica at code 32 less the reference path, which holds the same trim fixed at code 32,
 * and the replica power over the code 32 slot
 let edge = 33*slot + (1.5 - periods)*per
 let start = edge - 0.25*per
@@ -130,7 +130,7 @@ meas tran reference trig pins val=0 td=$&start rise=1 targ v(refclk) val=0.6 td=
 if reference le 0
   set failed = 1
 end
-let reference_ps = reference*1e12
+let replica = code32*1e-3 - reference*1e9
 let window_start = 32*slot + shift
 let window_end = window_start + slot
 meas tran ireplica avg i(vreplica) from=$&window_start to=$&window_end
@@ -141,11 +141,11 @@ if $failed eq 0
   echo code0_ps = $&code0
   echo code32_ps = $&code32
   echo code63_ps = $&code63
-  echo reference_ps = $&reference_ps
   echo step_max_ps = $&step_max
   echo step_min_ps = $&step_min
   echo span_up_ps = $&up
   echo span_down_ps = $&down
+  echo replica_ns = $&replica
   echo replica_mw = $&milliwatt
 else
   echo a delay measurement failed, no figures printed

@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
 
 namespace eval trim {
-    variable keys {code32_ps step_max_ps step_min_ps span_up_ps span_down_ps replica_mw reference_ps}
+    variable keys {step_max_ps step_min_ps span_up_ps span_down_ps replica_ns replica_mw}
 }
 
 proc trim::number {values rate key} {
@@ -19,7 +19,7 @@ proc trim::number {values rate key} {
     return $value
 }
 
-# worst steps and spans over both rates, and the replica less its reference path at code 32
+# worst steps and spans over both rates, the replica at each and its power at 600 MHz
 proc trim::figures {slow fast} {
     variable keys
     foreach {rate values} [list 300 $slow 600 $fast] {
@@ -31,8 +31,8 @@ proc trim::figures {slow fast} {
     dict set result step_min_ps [expr {min($step_min_ps(300), $step_min_ps(600))}]
     dict set result span_up_ps [expr {min($span_up_ps(300), $span_up_ps(600))}]
     dict set result span_down_ps [expr {min($span_down_ps(300), $span_down_ps(600))}]
-    dict set result replica_ns [format %.6g [expr {($code32_ps(300) - $reference_ps(300)) * 1e-3}]]
-    dict set result replica_600_ns [format %.6g [expr {($code32_ps(600) - $reference_ps(600)) * 1e-3}]]
+    dict set result replica_ns $replica_ns(300)
+    dict set result replica_600_ns $replica_ns(600)
     dict set result replica_mw $replica_mw(600)
     return $result
 }

@@ -316,4 +316,3 @@ proc spicerun::values {out} {
     }
     return $result
 }
-

@@ -6,8 +6,16 @@ test values-name-case {names are read in lower case} -body {
     spicerun::values "Step_Max_ps = 6.1\n"
 } -result {step_max_ps 6.1}
 
+test values-later-run {logs read as one, a later value replaces an earlier one} -body {
+    spicerun::values [join [list "vbp0_v = 0.49\nduty_loop1_pct = 51.1" "vbp0_v = 0.48\nduty_loop2_pct = 49.8"] \n]
+} -result {vbp0_v 0.48 duty_loop1_pct 51.1 duty_loop2_pct 49.8}
+
+test values-none {a log without figures gives none} -body {
+    spicerun::values "no DOUT edge for loop 2\nduty_loop2_pct = \n"
+} -result {}
+
 # a stand-in ngspice that sleeps for the seconds its deck names and then logs them
-set fake [file join [tcltest::temporaryDirectory] fakespice]
+set fake [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spicerun-test-[pid]]
 file mkdir [file join $fake bin]
 set script [file join $fake bin ngspice]
 set f [open $script w]
