@@ -64,14 +64,26 @@ xpd1 EN REF FB UP1 DN1 vdd_dut 0 phase_detector
 xpd2 EN2 REF FBB UP2 DN2 vdd_dut 0 phase_detector
 xpump UP1 DN1 UP2 DN2 PUMP VBN vdd_dut 0 charge_pump
 
-* filter and hold, VBN follows VBP through the line's replica bias
+* filter and hold
 vq PUMP VBP 0
 x7 PRESET_OFF vdd_dut 0 sg13g2_tielo $ filter preset held off
 xfilter VBP PRESET_OFF vdd_dut 0 loop_filter
 cw_vbp VBP 0 40f
 rhold VBP hold 100k
 vhold hold 0 {vbphold}
-xbias VBP VBN vdd_drv 0 replica_bias
+
+* line held static at cml levels, its replica bias drives VBN
+* VBN carries the line, a guard cell and its wire as in the core, because
+* with the pump alone on it the replica bias ran in a limit cycle.
+vlinep linep_src 0 {vdd}
+vlinen linen_src 0 {vdd-0.45}
+rlinep linep_src line_inp 50
+rlinen linen_src line_inn 50
+xline line_inp line_inn line_outp line_outn VBP VBN vdd_drv 0 vcdl
+xguard 0 vdd_drv guardp guardn VBP VBN vdd_drv 0 delay_cell $ stand-in for the selector guard cell
+cw_vbn VBN 0 40f
+cw_linep line_outp 0 20f $ stand-in for the amplifier inputs and wire
+cw_linen line_outn 0 20f $ stand-in for the amplifier inputs and wire
 
 .save v(ref) v(fb) v(en) v(up1) v(dn1) v(up2) v(dn2) v(vdd_dut) i(vq) i(vdut)
 

@@ -11,12 +11,24 @@ vaux vdd_aux 0 {vdd}
 vpump vdd_pump 0 {vdd}
 
 * static pump currents and their settling
-* vforce is the line's VBP here. It steps by vstep at 2 ns, and the replica
-* bias carries the step to the pumps through VBN.
+* vforce is the line's VBP here. It steps by vstep at 2 ns, and the line's
+* replica bias carries the step to the pumps through VBN.
 vforce force 0 dc {vstatic} pwl(0 {vstatic} 2n {vstatic} 2.1n {vstatic+vstep})
 vqup force up_out 0
 vqdn force dn_out 0
-xbias_aux force vbn_aux vdd_aux 0 replica_bias
+
+* line held static at cml levels, with the guard cell and wire on VBN as in the core
+vlinep linep_src 0 {vdd}
+vlinen linen_src 0 {vdd-0.45}
+rlinep linep_src line_inp 50
+rlinen linen_src line_inn 50
+xline_aux line_inp line_inn line_outp line_outn force vbn_aux vdd_aux 0 vcdl
+xguard 0 vdd_aux guardp guardn force vbn_aux vdd_aux 0 delay_cell $ stand-in for the selector guard cell
+cw_vbn vbn_aux 0 40f
+cw_linep line_outp 0 20f $ stand-in for the amplifier inputs and wire
+cw_linen line_outn 0 20f $ stand-in for the amplifier inputs and wire
+
+* static pumps
 x6 ON vdd_aux 0 sg13g2_tiehi $ static UP or DN
 xup ON 0 0 0 up_out vbn_aux vdd_aux 0 charge_pump
 xdn 0 ON 0 0 dn_out vbn_aux vdd_aux 0 charge_pump
@@ -39,7 +51,7 @@ xfilter_pull PULL PRESET_OFF_AUX vdd_aux 0 loop_filter
 .ic v(PULL)=1.0
 
 .save v(pull) i(vqup) i(vqdn) i(vqup_floor) i(vqdn_floor) i(vpump) i(vqpull)
-.save @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
+.save @n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]
 
 .control
 set noaskquit
@@ -70,8 +82,7 @@ while point < points
   let dn_ua = i(vqdn)*1e6
   let up_floor_ua = -i(vqup_floor)*1e6
   let dn_floor_ua = i(vqdn_floor)*1e6
-  * the replica's tail is half a cell's
-  let icell_ua = 2*@n.xbias_aux.xm4.nsg13_lv_nmos[ids]*1e6
+  let icell_ua = 2*@n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]*1e6
   let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
   let icp_ratio = (up_ua + dn_ua)/2/icell_ua
   let pump_ua = -i(vpump)*1e6
@@ -97,7 +108,7 @@ reset
 tran 20p 60n 0 20p
 let iup = -i(vqup)
 let idn = i(vqdn)
-let icell = @n.xbias_aux.xm4.nsg13_lv_nmos[ids]
+let icell = @n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]
 meas tran up_final avg iup from=56n to=60n
 meas tran dn_final avg idn from=56n to=60n
 meas tran cell_final avg icell from=56n to=60n
