@@ -11,9 +11,19 @@ set duties {0.47 0.50 0.53}
 set codes {0 32 63}
 set curve_frequency 300e6
 set curve_step 0.05
-set sweep_step 0.005
 # a delay beyond this counts as a stalled line, well above any top the window allows
 set curve_limit 8e-9
+# curve runs first stop after the second LCLK rise of a delay up to curve_reach, and
+# levels with a slower line run again to the full length
+set curve_reach 4.5e-9
+# REFCLK trails the pins by 1.3 ns at ss and the enables follow its third rise by
+# 0.56 ns, so a selection run ends 2.4 ns after the input's fourth rise. The bench fails
+# if a run ends less than 0.8 ns after REFCLK's third rise or LSEL or an enable moves
+# in its last 0.4 ns.
+set settle_time 2.4e-9
+set enable_time 0.8e-9
+set quiet_time 0.4e-9
+set edge_time [expr {60e-12 / 0.6}]
 
 set vdd [spicerun::vdd]
 set half [expr {$vdd / 2.0}]
@@ -45,39 +55,89 @@ proc deck_job {name period duty code hold level filter_reset control} {
     list [spicerun::subfolder $::dir $name] $name $::deck $fields
 }
 
-# the enables settle after REFCLK's third rise, which trails the pins by up to 1.2 ns
-# at ss, and the first LCLK rise must fit as well
-proc selection_job {name frequency duty code} {
+# one transient of a shared deck: its sources are set anew, so runs in one session
+# are independent and the netlist is read once
+proc run_lines {name frequency duty code level stop} {
     set period [expr {1.0 / $frequency}]
-    set stop [expr {max(3.5 * $period + 2.5e-9, $period + 4.5e-9)}]
-    set control "tran [expr {$period / 50}] $stop\nwrdata $name.wave $::probes"
-    deck_job $name $period $duty $code 1e12 0.35 ireset $control
+    set release [release_time $period $duty]
+    set width [expr {$duty * $period - $::edge_time}]
+    set lines [list \
+        "alter @vclkp\[pulse\] = \[ 0.35 0.85 0 $::edge_time $::edge_time $width $period \]" \
+        "alter @vclkn\[pulse\] = \[ 0.85 0.35 0 $::edge_time $::edge_time $width $period \]" \
+        "alter @vireset\[pwl\] = \[ 0 $::vdd $release $::vdd [expr {$release + 100e-12}] 0 \]" \
+        "alter @vhold\[dc\] = $level"]
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "alter @vt$bit\[dc\] = [expr {(($code >> $bit) & 1) * $::vdd}]"
+    }
+    lappend lines "tran [expr {$period / 50}] $stop" "wrdata $name.wave $::probes" "destroy all"
+    return $lines
+}
+
+# the input's second rise starts REFCLK, and the enables follow REFCLK's third rise
+proc selection_stop {frequency} {
+    expr {3.0 / $frequency + $::settle_time}
+}
+
+# cases as {name frequency duty code}, all in one ngspice session
+proc selection_job {name cases} {
+    set control [list "save $::probes"]
+    foreach case $cases {
+        lassign $case case_name frequency duty code
+        lappend control {*}[run_lines $case_name $frequency $duty $code 0.35 [selection_stop $frequency]]
+    }
+    dict set ::pending $name $cases
+    lassign [lindex $cases 0] case_name frequency duty code
+    deck_job $name [expr {1.0 / $frequency}] $duty $code 1e12 0.35 ireset [join $control \n]
 }
 
 # two LCLK rises show that the line still passes edges at the held level
-proc curve_job {name level} {
+proc curve_job {name levels reach} {
     set period [expr {1.0 / $::curve_frequency}]
-    set stop [expr {2.2 * $period + $::curve_limit + 0.5e-9}]
-    set control "tran [expr {$period / 50}] $stop\nwrdata $name.wave $::probes"
-    deck_job $name $period 0.5 32 100 $level preset_off $control
+    set stop [expr {2.2 * $period + $reach + 0.5e-9}]
+    set control [list "save $::probes"]
+    foreach level $levels {
+        lappend control {*}[run_lines [curve_name $level] $::curve_frequency 0.5 32 $level $stop]
+    }
+    deck_job $name $period 0.5 32 100 [lindex $levels 0] preset_off [join $control \n]
 }
 
-# VBP0 from the preset, then VBP forced hard enough to override it for the sweep
+proc curve_wave {level} {
+    set folder [expr {$level in $::curve_rerun ? "curve_full" : "curve"}]
+    measure::read_wave [file join $::dir $folder [curve_name $level].wave]
+}
+
+proc curve_done {} {
+    global curve_rerun
+    set release [release_time [expr {1.0 / $::curve_frequency}] 0.5]
+    set slow {}
+    foreach level $::levels {
+        if {![selection::curve_complete [curve_wave $level] $::half $release]} {
+            lappend slow $level
+        }
+    }
+    set curve_rerun $slow
+    if {[llength $slow] == 0} {
+        return {}
+    }
+    list [curve_job curve_full $slow $::curve_limit]
+}
+
+# VBP0 from the preset and the detector swept on its own, because nothing else
+# on VBP draws current at DC
 proc window_job {} {
-    set control [join [list op "let vbp0 = v(vbp)" {echo "vbp0 = $&vbp0"} \
-        "alterparam hold=1m" reset "dc vhold 0 $::vdd $::sweep_step" \
-        "wrdata window.wave v(vbp) v(xwindow.vbp_ok)"] \n]
-    deck_job window [expr {1.0 / $::curve_frequency}] 0.5 32 1e12 0.35 ireset $control
+    list [spicerun::subfolder $::dir window] window [spicerun::slurp [file join $::here window.sp]] {}
 }
 
 proc label {frequency duty code} {
     format "%d_%d_%d" [expr {round($frequency / 1e6)}] [expr {round($duty * 100)}] $code
 }
 
-proc measure_case {name frequency duty code} {
+proc measure_case {folder name frequency duty code} {
     set period [expr {1.0 / $frequency}]
-    set wave [measure::read_wave [file join $::dir $name $name.wave]]
-    set result [selection::case $wave $::half [release_time $period $duty] [expr {$duty * $period}]]
+    set release [release_time $period $duty]
+    set wave [measure::read_wave [file join $::dir $folder $name.wave]]
+    selection::settled $wave $::half $release $::enable_time $::quiet_time
+    set result [selection::case $wave $::half $release [expr {$duty * $period}]]
     dict set result frequency $frequency
     dict set result duty $duty
     dict set result code $code
@@ -122,11 +182,7 @@ proc window_done {log} {
         lappend levels $level
     }
     lappend levels $ceiling
-    set jobs {}
-    foreach level $levels {
-        lappend jobs [curve_job [curve_name $level] $level]
-    }
-    return $jobs
+    list [curve_job curve $levels $::curve_reach]
 }
 
 # boundary frequency from the loop-2 preset delay and the guard at code 32 and 50 %
@@ -144,11 +200,11 @@ proc boundary_jobs {} {
     set boundary_frequency [expr {1.0 / [selection::boundary_period {*}$leads]}]
     set jobs {}
     foreach duty $::duties {
+        set cases {}
         foreach code $::codes {
-            set name boundary_[expr {round($duty * 100)}]_$code
-            lappend jobs [selection_job $name $boundary_frequency $duty $code]
-            dict set ::pending $name [list $boundary_frequency $duty $code]
+            lappend cases [list boundary_[expr {round($duty * 100)}]_$code $boundary_frequency $duty $code]
         }
+        lappend jobs [selection_job boundary_[expr {round($duty * 100)}] $cases]
     }
     return $jobs
 }
@@ -193,8 +249,7 @@ proc bisection_step {} {
     }
     set middle [expr {($low + $high) / 2}]
     set name code_[label $frequency 0.50 $middle]
-    dict set ::pending $name [list $frequency 0.50 $middle]
-    list [concat [selection_job $name $frequency 0.50 $middle] first]
+    list [concat [selection_job $name [list [list $name $frequency 0.50 $middle]]] first]
 }
 
 proc bisection_next {result} {
@@ -214,6 +269,9 @@ proc follow {deckname log} {
     if {$deckname eq "window"} {
         return [window_done $log]
     }
+    if {$deckname eq "curve"} {
+        return [curve_done]
+    }
     if {$deckname eq "loop_selector"} {
         set guard [spicerun::values $log]
         foreach name {delta_s_ps offset_ps en_ok guard_ps_300 guard_ps_600} {
@@ -224,10 +282,13 @@ proc follow {deckname log} {
     }
     set jobs {}
     if {[dict exists $::pending $deckname]} {
-        set result [measure_case $deckname {*}[dict get $::pending $deckname]]
-        dict set ::results $deckname $result
-        if {[string match code_* $deckname]} {
-            set jobs [bisection_next $result]
+        foreach case [dict get $::pending $deckname] {
+            set name [lindex $case 0]
+            set result [measure_case $deckname {*}$case]
+            dict set ::results $name $result
+            if {[string match code_* $name]} {
+                set jobs [bisection_next $result]
+            }
         }
     }
     if {$::boundary_frequency eq {} && $guard ne {}
@@ -240,34 +301,35 @@ proc follow {deckname log} {
     return $jobs
 }
 
-# window and guard first, then the cases at 50 % that later runs depend on
+# window and guard first, then the cases at 50 % that later runs depend on,
+# one session for each frequency and duty
 set results {}
 set pending {}
 set guard {}
 set boundary_frequency {}
 set bisection {}
 set code_pair {}
+set curve_rerun {}
 set jobs [list [window_job]]
 lappend jobs [list [spicerun::subfolder $dir guard] loop_selector [spicerun::slurp [file join $here loop_selector.sp]] {}]
 set ordered {}
 foreach frequency $frequencies {
-    foreach code $codes {
-        lappend ordered [list $frequency 0.50 $code]
-    }
+    lappend ordered [list $frequency 0.50]
 }
 foreach frequency $frequencies {
     foreach duty $duties {
-        foreach code $codes {
-            if {$duty != 0.50} {
-                lappend ordered [list $frequency $duty $code]
-            }
+        if {$duty != 0.50} {
+            lappend ordered [list $frequency $duty]
         }
     }
 }
-foreach case $ordered {
-    set name case_[label {*}$case]
-    lappend jobs [selection_job $name {*}$case]
-    dict set pending $name $case
+foreach pair $ordered {
+    lassign $pair frequency duty
+    set cases {}
+    foreach code $codes {
+        lappend cases [list case_[label $frequency $duty $code] $frequency $duty $code]
+    }
+    lappend jobs [selection_job [format "case_%d_%d" [expr {round($frequency / 1e6)}] [expr {round($duty * 100)}]] $cases]
 }
 if {[catch {spicerun::parallel $jobs {} follow} out]} {
     fail $out
@@ -282,7 +344,7 @@ set stall {}
 set curve_period [expr {1.0 / $curve_frequency}]
 foreach level $levels {
     set name [curve_name $level]
-    set wave [measure::read_wave [file join $dir $name $name.wave]]
+    set wave [curve_wave $level]
     if {[catch {
         selection::curve_point $wave $half [release_time $curve_period 0.5] $curve_period $curve_limit
     } point]} {

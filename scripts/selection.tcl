@@ -262,3 +262,35 @@ proc selection::reach_at_code {dmax d0 d0_code32} {
     }
     expr {$dmax + $d0 - $d0_code32}
 }
+
+# a selection run must go on past REFCLK's third rise after the release, which sets the
+# enables, by at least after, and LSEL and both enables must not move in its last quiet
+proc selection::settled {wave half release after quiet} {
+    set time [measure::column $wave time]
+    set end [lindex $time end]
+    set reference [edges_after $wave v(refclk) $half $release]
+    if {[llength $reference] < 3} {
+        error "the run ended before REFCLK's third rise"
+    }
+    if {$end - [lindex $reference 2] < $after} {
+        error [format "the run ended %.0f ps after REFCLK's third rise" \
+            [expr {($end - [lindex $reference 2]) * 1e12}]]
+    }
+    foreach name {v(lsel) v(en1) v(en2)} {
+        set values [measure::column $wave $name]
+        foreach edge {rise fall} {
+            foreach moment [measure::crossings $time $values $half $edge] {
+                if {$moment > $end - $quiet} {
+                    error [format "%s moved %.0f ps before the end of the run" $name \
+                        [expr {($end - $moment) * 1e12}]]
+                }
+            }
+        }
+    }
+}
+
+# 1 when a curve run holds the two LCLK rises after the release that curve_point reads,
+# so a shorter run gives the same point as a longer one
+proc selection::curve_complete {wave half release} {
+    expr {[llength [edges_after $wave v(lclk) $half $release]] >= 2}
+}

@@ -237,4 +237,71 @@ test curve-point-no-reference {a curve run without REFCLK fails} -body {
     selection::curve_point $wave 0.6 1e-9 3e-9 8e-9
 } -returnCodes error -match glob -result {no REFCLK edge*}
 
+test settled-held {a run that ends with the enables held passes} -body {
+    set wave [wave_from 8e-9 10e-12 {
+        v(refclk) {2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+        v(lsel) {2.5e-9 {}}
+        v(en1) {}
+        v(en2) {6.5e-9 {}}
+    }]
+    selection::settled $wave 0.6 1e-9 1e-9 0.4e-9
+} -result {}
+
+test settled-short {a run that ends too soon after the third REFCLK rise fails with its margin} -body {
+    set wave [wave_from 6.605e-9 10e-12 {
+        v(refclk) {2.005e-9 3e-9 4.005e-9 5e-9 6.005e-9 {}}
+        v(lsel) {}
+        v(en1) {}
+        v(en2) {}
+    }]
+    selection::settled $wave 0.6 1e-9 1e-9 0.4e-9
+} -returnCodes error -result {the run ended 595 ps after REFCLK's third rise}
+
+test settled-two-rises {a run with two REFCLK rises after the release fails} -body {
+    set wave [wave_from 8e-9 10e-12 {
+        v(refclk) {0.5e-9 1e-9 2e-9 3e-9 4e-9 {}}
+        v(lsel) {}
+        v(en1) {}
+        v(en2) {}
+    }]
+    selection::settled $wave 0.6 1.5e-9 1e-9 0.4e-9
+} -returnCodes error -result {the run ended before REFCLK's third rise}
+
+test settled-moving {an enable that rises or LSEL that falls near the end fails} -body {
+    set rising [wave_from 8.005e-9 10e-12 {
+        v(refclk) {2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+        v(lsel) {}
+        v(en1) {7.795e-9 {}}
+        v(en2) {}
+    }]
+    set falling [wave_from 8.005e-9 10e-12 {
+        v(refclk) {2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+        v(lsel) {0 7.695e-9}
+        v(en1) {}
+        v(en2) {}
+    }]
+    list [catch {selection::settled $rising 0.6 1e-9 1e-9 0.4e-9} first] $first \
+        [catch {selection::settled $falling 0.6 1e-9 1e-9 0.4e-9} second] $second
+} -result {1 {v(en1) moved 205 ps before the end of the run} 1 {v(lsel) moved 305 ps before the end of the run}}
+
+test settled-missing-enable {a run without EN2 fails} -body {
+    set wave [wave_from 8e-9 10e-12 {
+        v(refclk) {2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+        v(lsel) {}
+        v(en1) {}
+    }]
+    selection::settled $wave 0.6 1e-9 1e-9 0.4e-9
+} -returnCodes error -match glob -result {no waveform named v(en2)}
+
+test curve-complete {two LCLK rises after the release complete a curve run, earlier ones do not count} -body {
+    set two [wave_from 10e-9 10e-12 {v(refclk) {5e-9 6.5e-9} v(lclk) {7.5e-9 9e-9 9.5e-9 {}}}]
+    set one [wave_from 10e-9 10e-12 {v(refclk) {5e-9 6.5e-9} v(lclk) {1e-9 2e-9 7.5e-9 {}}}]
+    list [selection::curve_complete $two 0.6 4e-9] [selection::curve_complete $one 0.6 4e-9]
+} -result {1 0}
+
+test curve-complete-missing {a curve run without LCLK fails} -body {
+    set wave [wave_from 10e-9 10e-12 {v(refclk) {5e-9 6.5e-9}}]
+    selection::curve_complete $wave 0.6 4e-9
+} -returnCodes error -match glob -result {no waveform named v(lclk)}
+
 cleanupTests
