@@ -13,8 +13,8 @@ set curve_frequency 300e6
 set curve_step 0.05
 # a delay beyond this counts as a stalled line, well above any top the window allows
 set curve_limit 8e-9
-# curve runs first stop after the second LCLK rise of a delay up to curve_reach, and
-# levels with a slower line run again to the full length
+# curve runs end once a delay of up to curve_reach has shown its second LCLK rise, and
+# a level whose line is slower is run again to the full limit
 set curve_reach 4.5e-9
 # REFCLK trails the pins by 1.3 ns at ss and the enables follow its third rise by
 # 0.56 ns, so a selection run ends 2.4 ns after the input's fourth rise. The bench fails
@@ -55,8 +55,8 @@ proc deck_job {name period duty code hold level filter_reset control} {
     list [spicerun::subfolder $::dir $name] $name $::deck $fields
 }
 
-# one transient of a shared deck: its sources are set anew, so runs in one session
-# are independent and the netlist is read once
+# every source is set again before each transient, so the runs of one session do not
+# depend on each other
 proc run_lines {name frequency duty code level stop} {
     set period [expr {1.0 / $frequency}]
     set release [release_time $period $duty]

@@ -263,8 +263,8 @@ proc selection::reach_at_code {dmax d0 d0_code32} {
     expr {$dmax + $d0 - $d0_code32}
 }
 
-# a selection run must go on past REFCLK's third rise after the release, which sets the
-# enables, by at least after, and LSEL and both enables must not move in its last quiet
+# fails unless the run goes on for at least after past REFCLK's third rise since the
+# release, which sets the enables, and LSEL and both enables hold still in its last quiet
 proc selection::settled {wave half release after quiet} {
     set time [measure::column $wave time]
     set end [lindex $time end]
