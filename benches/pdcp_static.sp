@@ -82,6 +82,7 @@ while point < points
   let dn_ua = i(vqdn)*1e6
   let up_floor_ua = -i(vqup_floor)*1e6
   let dn_floor_ua = i(vqdn_floor)*1e6
+  * the replica's tail is half a cell's
   let icell_ua = 2*@n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]*1e6
   let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
   let icp_ratio = (up_ua + dn_ua)/2/icell_ua
