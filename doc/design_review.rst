@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +141,14 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - With loop 1 chosen at 533 MHz and tt, the closed loop held a steady 28 to 32 ps offset that the pdcp bench does not show, because the pump's references copied the tail kicks that the cells put on VBN.
      - A 28 kΩ and 1 pF filter in the pump between VBN and its references.
-     - rows lock_tt and lock_corners of the loop bench; the rest of the in-loop offset stays open (pending row loop_offset)
+     - rows lock_tt and lock_corners of the loop bench (see L3)
    * - L2
      - minor
      - The loop_selector bench held VBP at the first preset of 0.35 V, so its guard figure no longer matched the design.
      - The bench takes VBP from the filter's own preset.
      - loop_selector bench, run by the select bench at every corner
+   * - L3
+     - serious
+     - The pdcp bench drove the detector from kit inverters whose edges were slower than REFCLK and LCLK in the core, with FB the slower of the two, while LCLK is the faster in the core. The detector's error follows the difference in edge rate, so the bench read -3.6 to -7.5 ps where the closed loop held 20 to 24 ps, and its mismatch figure did not describe the loop.
+     - The bench drives both inputs through copies of the core's drivers and loads. LCLK and LCLKB carry a 30 fF load in replica_delay that matches REFCLK's, and the pump's balance transistor XM21 was re-sized on the corrected bench.
+     - rows static_err and static_err_corners of the pdcp bench, rows lock_tt and lock_corners of the loop bench

@@ -131,8 +131,13 @@ Benches and tools
 - The loop bench first took each reference edge against the nearest feedback edge, which would read a lock at twice the period as a small error. Edges are now counted from the release and feedback edge k is held against reference edge k + 1, so a harmonic reads as a whole period.
 - The select bench's first 600 MHz runs at ss stopped 4.5 periods after the release, before the first LCLK edge of a 2.4 ns path, and the measurement failed. Each selection run now lasts 3 ns longer, and a case whose line passes no edge counts as wrong instead of stopping the bench.
 - The closed loop on transistors ran at about 4.8 s of CPU per simulated ns with ngspice's default sparse solver. KLU gave identical edges about 30 % faster, so the transient benches use it.
-- One ngspice session ran every selection case in series and took over 30 minutes a corner. Each case is now its own ngspice process with one thread, at most four at once (SPICE_JOBS), and runs stop at the edges they need.
-- The parallel select bench first stopped each selection run at three periods plus 1.5 ns. At ss the enables settle after REFCLK's third rise behind a path of about 1.2 ns, so every ss case read as wrong with both enables still low. The runs now last three and a half periods plus 2.5 ns.
+- One ngspice session ran every selection case in series and took over 30 minutes a corner. The cases now run as separate ngspice processes of one thread each, at most four at once (SPICE_JOBS). The three codes of one frequency and duty share a session, which sets every source again with `alter` before each transient, and runs stop at the edges they need.
+- The parallel select bench first stopped each selection run at three periods plus 1.5 ns. At ss the enables settle after REFCLK's third rise behind a path of about 1.2 ns, so every ss case read as wrong with both enables still low. The runs now end 2.4 ns after the input's fourth rise, and the bench fails if a run ends less than 0.8 ns after REFCLK's third rise or if LSEL or an enable moves in its last 0.4 ns.
 - The pdcp bench's window sweep was written without vector names, so the sweep reader found no header and the bench failed. The deck now sets wr_vecnames and wr_singlescale.
 - The first clean-clone sign-off run of the corner work failed its lock check, because the locked limits of the drawn line had never been copied into signoff/. They are now copied unchanged.
 - In ngspice's control language `>` inside `let` is read as a redirection and wrote stray files, and there is no `sum()`. The recovery deck uses `gt` and the mean times the length.
+- The bench runner started each parallel run as `exec ngspice > log`. The redirection returned at once, so every run looked finished at its start and the runner then waited on the runs one after another, with follow-up runs queued behind unrelated long ones. The shell now holds the pipe until ngspice ends.
+- Moving the trim bench's reference path into a short run of its own cut its CPU time by about 40 %, but moved step_max at 300 MHz from 9.797 to 9.197 ps, only through the time grid. Runs at a quarter of the time step show that the bench at 50 steps a cycle reads step_max 0.7 to 1.5 ps high. The bench was kept as it is, and its two clock rates now run as two processes.
+- Starting the select bench's input clock in its low phase made REFCLK's first edge 10 ps later, because the REFCLK path remembers the clock toggling during reset, so every preset delay read 3 to 18 ps short. The clock starts with a full high phase.
+- A time step of T/50 in the guard bench instead of 20 ps moved the guard by 1 to 2.5 ps and widened the δs spread from 0.77 to 3.14 ps for 3 s less CPU. The 20 ps step stays.
+- With only the pump's references on VBN, the replica bias in the pdcp bench ran in a limit cycle. The bench now holds a static line, a guard cell and the VBN wire on VBN, as in the core.
