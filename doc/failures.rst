@@ -141,3 +141,4 @@ Benches and tools
 - Starting the select bench's input clock in its low phase made REFCLK's first edge 10 ps later, because the REFCLK path remembers the clock toggling during reset, so every preset delay read 3 to 18 ps short. The clock starts with a full high phase.
 - A time step of T/50 in the guard bench instead of 20 ps moved the guard by 1 to 2.5 ps and widened the δs spread from 0.77 to 3.14 ps for 3 s less CPU. The 20 ps step stays.
 - With only the pump's references on VBN, the replica bias in the pdcp bench ran in a limit cycle. The bench now holds a static line, a guard cell and the VBN wire on VBN, as in the core.
+- The bench runner wrote ngspice's stderr into the log that the figures are read from. In one mismatch sample a gmin-stepping note landed inside a printed line and the figure was lost. Stderr now goes to a file of its own, which is still searched for errors.

@@ -147,14 +147,24 @@ proc spicerun::run {dir deckname text {fields {}}} {
     write [file join $dir $deckname.sp] $text
     set log [file join $dir $deckname.log]
     set status [catch {
-        exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2>&1"
+        exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2> '$deckname.err'"
     } message]
     set out [slurp $log]
     if {$status} {
         error "ngspice failed on $deckname (see $log): $message"
     }
-    check_log $deckname $out
+    check_log $deckname "$out\n[errors $dir $deckname]"
     return $out
+}
+
+# ngspice's notes go to their own file, because written into the same log they
+# could land inside a printed figure
+proc spicerun::errors {dir deckname} {
+    set path [file join $dir $deckname.err]
+    if {![file readable $path]} {
+        error "ngspice left no error log for $deckname in $dir"
+    }
+    slurp $path
 }
 
 # a measure that finds no crossing is left to the deck; any use of it fails later
@@ -277,7 +287,7 @@ proc spicerun::start_job {index dir deckname} {
     variable running
     # the shell holds the pipe until ngspice has ended, so end of file marks the end of the run.
     # An exec here would hand the pipe to the redirection, and every job would seem done at once.
-    set command "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2>&1; exit \$?"
+    set command "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2> '$deckname.err'; exit \$?"
     set channel [open |[list sh -c $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::end_job $channel $index $dir $deckname]
@@ -298,7 +308,7 @@ proc spicerun::end_job {channel index dir deckname} {
         dict set outcome $index [list failed "ngspice left no log for $deckname in $dir" $deckname]
     } elseif {$status} {
         dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message" $deckname]
-    } elseif {[catch {check_log $deckname [slurp $log]} message]} {
+    } elseif {[catch {check_log $deckname "[slurp $log]\n[errors $dir $deckname]"} message]} {
         dict set outcome $index [list failed "$message (see $log)" $deckname]
     } else {
         dict set outcome $index [list ok [slurp $log] $deckname]

@@ -53,4 +53,29 @@ test parallel-failure {a run that fails makes the whole call fail} -body {
 
 file delete -force $fake
 
+# a stand-in ngspice that prints a figure on stdout and what its deck says on stderr
+set noisy [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spicerun-noisy-[pid]]
+file mkdir [file join $noisy bin]
+set f [open [file join $noisy bin ngspice] w]
+puts $f "#!/bin/sh\nprintf 'figure_ps = '\ncat \"\$2\" >&2\necho 1.5"
+close $f
+file attributes [file join $noisy bin ngspice] -permissions 0755
+set plain_path $env(PATH)
+set env(PATH) "[file join $noisy bin]:$env(PATH)"
+
+test run-note-apart {a note on stderr does not split a printed figure} -body {
+    spicerun::values [spicerun::run $noisy quiet "Note: Starting dynamic gmin stepping\n"]
+} -result {figure_ps 1.5}
+
+test run-error-on-stderr {an error that ngspice writes to stderr fails the run} -body {
+    spicerun::run $noisy faulty "Error: no such vector v(lclk)\n"
+} -returnCodes error -match glob -result {ngspice reported a fault in faulty*}
+
+test parallel-error-on-stderr {the same holds for parallel runs} -body {
+    spicerun::parallel [list [list $noisy faulty2 "Error: no such vector v(lclk)\n" {}]] 1
+} -returnCodes error -match glob -result {ngspice reported a fault in faulty2*}
+
+set env(PATH) $plain_path
+file delete -force $noisy
+
 cleanupTests
