@@ -35,7 +35,9 @@ xdut clkp clkn rst_n rstn trim5 trim4 trim3 trim2 trim1 trim0
 * pad load
 cdout dout 0 300f
 
-.options method=trap klu
+* At ff the run once stopped in lock at 248 ns with a time step too small on IRESET.
+* rshunt puts 1 Tohm from every node to ground (1 pA at 1 V) and lets it through.
+.options method=trap klu rshunt=1e12
 .tran @STEP@ @STOP@
 
 .control

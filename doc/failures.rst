@@ -97,6 +97,9 @@ Detector and pump
 - Equal input buffers in the detector (inv_1 then inv_2 on each input) did not lower the sensitivity to the edge rates: -18.8 ps against -18.9 ps with the same drivers at tt. A buffer's delay follows its input's edge rate just as the evaluation stack's did. They were not kept.
 - With XM21 at 1.2 µm the 20 mismatch samples at tt gave a 3σ band of -30.6 to +25.9 ps around a mean of -2.3 ps. Each sample's error is flat across the lower window and moves by up to 12 ps toward the ceiling, where the pump current is smallest, so a fixed charge per cycle sets most of the spread there. XM21 at 1.26 µm centres the nominal error at tt.
 - Cascodes of four times the area (XM17 and XM24 at 8/0.5 µm, XM18 and XM26 at 4/0.5 µm, with their reference copies), for closer matching between the output and dump legs, moved the nominal static error at tt to -7.6 ps at VBP0 and -20.4 ps at the ceiling, because their larger source nodes hold more charge. A 13 ps slope across the window costs more than the spread it saves, so they were not kept.
+- Runs with mismatch in one group of devices at a time (5 seeds, VBP0 and the ceiling, tt, kit-inverter bench) put about 3.3 ps of σ in the detector's own transistors, mostly its evaluation stacks and restore devices, 1.8 ps in the detector's kit gates, 2.2 ps in the pump's kit gates, 0.9 ps in the bench's clock drivers, and 1.2 ps at VBP0 but 4.6 ps at the ceiling in the pump's reference and cascode-bias legs.
+- Doubling the widths of the detector's evaluation and restore devices (XM4 to XM6, XM10 to XM12) moved the nominal error by -4 to -7 ps and left the spread at VBP0 at 3.55 ps rms on the same 8 seeds, while the spread at the ceiling grew from 5.9 to 7.5 ps. It was not kept.
+- Weaker cascode-bias diodes (XM14 at 2 µm, XM6 at 1.2 µm long) left UP/DN at the ceiling at -9.2 % and moved the error to +13 ps at the top of the window (tt). They were not kept.
 
 Output path and replica
 -----------------------
@@ -142,3 +145,4 @@ Benches and tools
 - A time step of T/50 in the guard bench instead of 20 ps moved the guard by 1 to 2.5 ps and widened the δs spread from 0.77 to 3.14 ps for 3 s less CPU. The 20 ps step stays.
 - With only the pump's references on VBN, the replica bias in the pdcp bench ran in a limit cycle. The bench now holds a static line, a guard cell and the VBN wire on VBN, as in the core.
 - The bench runner wrote ngspice's stderr into the log that the figures are read from. In one mismatch sample a gmin-stepping note landed inside a printed line and the figure was lost. Stderr now goes to a file of its own, which is still searched for errors.
+- After the load match and the pump change, the loop bench at ff stopped in lock at 248 ns with a time step too small on IRESET, and gave no figures. More Newton iterations a time point (itl4 = 100) did not help. A 1 TΩ shunt from every node to ground (rshunt) lets the run through, and the loop bench now sets it.
