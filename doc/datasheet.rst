@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit adff490 (50 minutes on 8 cores). It ended SIGNOFF FAIL because two rows had moved: static_err missed at 3σ and duty_loop2 now passes, and the pending list was corrected for both afterwards.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit bd64aae (54 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
 
 Closed loop
 -----------
@@ -23,24 +23,24 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 2
      - 
    * - lock time from the IRESET release to within 30 ps, ns
-     - 37
-     - 44
-     - 24
+     - 31
+     - 50
+     - 28
      - 
    * - largest phase error at the detector inputs, last 50 reference cycles, ps
-     - 22.0
-     - 24.4
-     - 21.3
+     - 11.4
+     - 3.2
+     - 6.7
      - 30
    * - VBP in lock, V
-     - 0.683
-     - 0.596
-     - 0.676
+     - 0.681
+     - 0.592
+     - 0.670
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - 17.7
-     - 18.1
-     - 18.4
+     - -13.8
+     - -24.3
+     - -3.2
      - ±50 (project row)
    * - INWIN high over the last 50 reference cycles, %
      - 100
@@ -48,12 +48,12 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 100
      - 
    * - supply power in lock, mW
-     - 5.7
-     - 4.8
-     - 8.6
+     - 5.8
+     - 4.9
+     - 8.8
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The error left in lock is a steady offset of 20 to 24 ps, larger than the pdcp bench's figure for the same VBP, which drives both detector inputs from kit gates and has no cells on VBN. Part of it came from the cells' tail kicks on VBN reaching the pump's references. A filter in the pump took about 9 ps off at tt, and the rest is not yet separated (pending row loop_offset). The figures in this table are from hand runs of the loop bench on the committed netlists.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt. Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 11 ps, and the 5 to 9 ps by which it still differs from the pdcp bench at tt and ff are open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run.
 
 lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
 
@@ -75,15 +75,15 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - 24.6
-     - 23.3
+     - 6.5
+     - 0.6
      - 30
    * - supply power, mW
-     - 6.1
-     - 7.3
+     - 6.2
+     - 7.6
      - 8
 
-At tt and 600 MHz codes 11 and above pick loop 1 (select bench, sign-off run), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 10 were not run.
+At tt and 600 MHz codes 9 and above pick loop 1 (select bench, sign-off run), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 8 were not run.
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 
@@ -139,19 +139,19 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - ff
      - Limit
    * - minimum total delay at code 32 (dmin), ns
-     - 0.951
-     - 1.275
-     - 0.732
+     - 0.963
+     - 1.290
+     - 0.739
      - at most 1.667
    * - total delay at the window's ceiling (dmax), ns
      - 3.21
-     - 3.86
-     - 2.65
+     - 3.88
+     - 2.66
      - at least 1.67
    * - span dmax/dmin
-     - 3.37
-     - 3.03
-     - 3.63
+     - 3.34
+     - 3.01
+     - 3.60
      - at least 2
    * - curve rises monotonically from VBP0
      - yes
@@ -169,14 +169,14 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.323 and 0.808
      - 
    * - boundary frequency at code 32 and 50 %, MHz
-     - 497
-     - 363
-     - 666
+     - 492
+     - 358
+     - 660
      - 
    * - codes on both sides of the loop boundary
-     - 10 and 11 at 600 MHz
-     - 34 and 35 at 363 MHz
-     - 48 and 49 at 600 MHz
+     - 8 and 9 at 600 MHz
+     - 60 and 61 at 300 MHz
+     - 45 and 46 at 600 MHz
      - 
    * - correct loop at 300 MHz, 600 MHz and the boundary
      - yes
@@ -222,9 +222,9 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 5.11
    * - 
      - one cell's tail current at VBP0, µA (pdcp, sign-off)
-     - 188
-     - 137
-     - 271
+     - 375
+     - 273
+     - 543
    * - replica_bias (replica_bias.sp)
      - slowest VBN slew after a 50 mV VBP step, mV/ns
      - 31.8
@@ -307,13 +307,13 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 1.31 and 0.60
    * - replica_delay (trim.sp, sign-off)
      - largest and smallest trim step, ps
-     - 9.8 and 4.5
-     - 13.3 and 5.7
-     - 6.8 and 3.4
+     - 9.1 and 4.4
+     - 12.2 and 5.8
+     - 6.9 and 3.6
    * - 
      - trim range above and below code 32, ps
      - 207 and 233
-     - 252 and 306
+     - 251 and 305
      - 161 and 174
    * - skew_sampler (skew_sampler.sp)
      - balance point, ps
@@ -322,14 +322,14 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - +2.2
    * - phase_detector and charge_pump (pdcp, sign-off)
      - static error, worst over the window from VBP0 to the ceiling, ps
-     - -7.5
-     - -5.2
-     - -3.6
+     - -2.5
+     - +8.7
+     - +1.8
    * - 
      - UP/DN at VBP0 and at the ceiling, %
      - +4 and -9
-     - +9 and -9
-     - 0 and -10
+     - +8 and -9
+     - 0 and -11
    * - 
      - DN current pulling VBP from 1.0 V with VBN at 0.2 V, µA
      - 19.9
@@ -346,12 +346,12 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 0.589 and 0.448 (loop 2 not chosen, preset)
      - 0.773 and 0.684
 
-Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of -8.1 ps and a 3σ band of -31.3 to +15.1 ps (limit ±30 ps), which misses at its lower end and is listed. Each sample's worst over the window lies between -18.2 and +8.4 ps, and most take it near the top of the window. The ampmux bench's FCLK duty spreads to 44.0 to 58.4 % (loop 1, unmet and listed) and 47.2 to 52.9 % (loop 2) at 3σ (limit 47 to 53 %).
+The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of +0.6 ps and a 3σ band of -28.7 to +30.0 ps (limit ±30 ps), met with almost no margin. Each sample's worst over the window lies between -20.9 and +13.7 ps, and the spread grows toward the top of the window, where the pump current is smallest. The ampmux bench's FCLK duty spreads to 44.0 to 58.4 % (loop 1, unmet and listed) and 47.2 to 52.9 % (loop 2) at 3σ (limit 47 to 53 %).
 
 Range crossings
 ---------------
 
-Each block's shortest bench was run once by hand at the crossings of the specification's ranges: ss at 1.14 V and -40 °C (ss_cold), ff at 1.14 V and 125 °C (ff_hot), ff transistors with wcs passives at 1.26 V and -40 °C (ff_rcslow), and ss transistors with bcs passives at 1.14 V and 125 °C (ss_rcfast). These runs were made on each block's state before the merge, and are not part of the sign-off.
+Each block's shortest bench was run once by hand at the crossings of the specification's ranges: ss at 1.14 V and -40 °C (ss_cold), ff at 1.14 V and 125 °C (ff_hot), ff transistors with wcs passives at 1.26 V and -40 °C (ff_rcslow), and ss transistors with bcs passives at 1.14 V and 125 °C (ss_rcfast). These runs were made on each block's state before the merge, and are not part of the sign-off. The pdcp figures among them were made when that bench still drove the detector from kit inverters.
 
 .. list-table::
    :header-rows: 1

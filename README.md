@@ -24,22 +24,22 @@ The figures are those of the benches named in each row, run by hand on the commi
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
-| Largest phase error over the last 50 reference cycles, ps | 22.0 | 24.4 | 21.3 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | 17.7 | 18.1 | 18.4 | ±50 (project row) | loop |
-| Supply power in lock at 533 MHz, mW | 5.7 | 4.8 | 8.6 | | loop |
-| Minimum total delay at code 32 (dmin), ns | 0.95 | 1.27 | 0.73 | at most 1.667 | select |
-| Total delay at the window's ceiling (dmax), ns | 3.21 | 3.86 | 2.65 | at least 1.67 | select |
-| Span dmax/dmin | 3.37 | 3.03 | 3.63 | at least 2 | select |
+| Largest phase error over the last 50 reference cycles, ps | 11.4 | 3.2 | 6.7 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -13.8 | -24.3 | -3.2 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW | 5.8 | 4.9 | 8.8 | | loop |
+| Minimum total delay at code 32 (dmin), ns | 0.96 | 1.29 | 0.74 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), ns | 3.21 | 3.88 | 2.66 | at least 1.67 | select |
+| Span dmax/dmin | 3.34 | 3.01 | 3.60 | at least 2 | select |
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
 | VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.494) | 0.268 to 0.688 (0.448) | 0.323 to 0.808 (0.550) | | select |
-| Static phase error, worst over the window, ps | -7.5 | -5.2 | -3.6 | ±30 | pdcp |
-| Static phase error, 3σ of 20 mismatch samples, ps | -31.3 to +15.1 | | | ±30 | pdcp |
+| Static phase error, worst over the window, ps | -2.5 | +8.7 | +1.8 | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps | -28.7 to +30.0 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
-| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.3 | | | 8 | power |
+| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
 
-The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 11 and above lock in loop 1 and the supply power stays under 8 mW. FCLK duty under mismatch misses in loop 1, and the static error under mismatch now misses by 1.3 ps at its lower 3σ end. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 11 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, since the detector's error follows the difference between the REFCLK and LCLK edge rates, and LCLK carries a load that matches REFCLK's. The static error under mismatch is met, with its upper 3σ end at 30.0 ps against 30 ps, and FCLK duty under mismatch misses in loop 1. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
@@ -52,7 +52,7 @@ Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset, about 20 minutes on one thread; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low and INWIN in lock |
-| `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 50 minutes on 8 cores |
+| `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
