@@ -15,7 +15,7 @@ vdrv vdd_drv 0 {vdd}
 * Copies of the REFCLK driver in clock_buffer and of the LCLK driver in replica_delay,
 * each behind its first stage. The detector's error follows the difference between the
 * REFCLK and LCLK edge rates (about 0.45 ps per ps at tt), so kit inverters here, which
-* gave 80 and 99 ps edges against 55 and 41 ps in the loop, read 15 ps off the closed loop.
+* gave 80 and 99 ps edges against 55 and 41 ps in the loop, read about 20 ps off the closed loop.
 .subckt clock_driver IN OUT VDD VSS
 x1 GATED IN VDD VSS sg13g2_inv_1 $ stands in for the reference gate
 XM1 FIRST GATED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ as the first stage in clock_buffer

@@ -53,7 +53,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 8.8
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt. Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 11 ps, and the 5 to 9 ps by which it still differs from the pdcp bench at tt and ff are open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 11 ps, and the 5 to 9 ps by which it still differs from the pdcp bench at tt and ff are open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run.
 
 lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
 

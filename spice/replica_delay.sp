@@ -60,8 +60,8 @@ XM20 YB FIRSTB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ matched to XM16
 
 * load match
 * REFCLK carries about 30 fF more than LCLK (longer wire, second detector, sampler and
-* selector clocks). Without it LCLK rose 14 ps faster at tt, and the detector, whose
-* error follows the difference in edge rate, held the loop about 6 ps off.
+* selector clocks). Without it LCLK rose 14 ps faster at tt, which at the detector's
+* 0.45 ps of error per ps of edge-rate difference is about 6 ps of loop offset.
 XC3 Y VSS cap_cmim w=4.4u l=4.4u $ 30 fF, brings the LCLK edge to the REFCLK edge rate
 XC4 YB VSS cap_cmim w=4.4u l=4.4u $ matched to XC3
 
