@@ -1,12 +1,12 @@
 # closed loop on transistors at 533 MHz from preset
-#   tclsh benches/loop.tcl [--stop 400e-9]
+#   tclsh benches/loop.tcl [--stop 300e-9]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set frequency 533e6
-set stop 320e-9
+set stop 250e-9
 set rstn_rise 16e-9
 set hold_cycles 50
 set reuse 0

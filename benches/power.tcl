@@ -1,12 +1,12 @@
 # supply power in lock at 600 MHz, tt, at codes 32 and 0
-#   tclsh benches/power.tcl [--stop 260e-9]
+#   tclsh benches/power.tcl [--stop 240e-9]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set frequency 600e6
-set stop 260e-9
+set stop 200e-9
 set rstn_rise 16e-9
 set hold_cycles 50
 set codes {32 0}

@@ -52,14 +52,17 @@ rpreset_off preset_off_src preset_off 200
 xpd1 en1 refclk lclk up1 dn1 vdd 0 phase_detector
 xpd2 en2 refclk lclkb up2 dn2 vdd 0 phase_detector
 xmonitor refclk lclk lclkb lsel inwin vdd 0 lock_monitor
-xsampler dout refclk early vdd 0 skew_sampler
 cdout dout 0 300f
 
-* window detector on VBP, its IRESET left to a wire load
-vrstn rstn_src 0 {vdd}
-rrstn rstn_src rstn 200
-xwindow rstn ckfree vbp window_ireset vdd 0 reset_controller
-cw_window_ireset window_ireset 0 60f
+* input stages of the skew sampler and the reset controller
+* Only their first devices load REFCLK, CKFREE and VBP, and the rest of the two blocks
+* took a third of every run's time.
+xrefsample refclk 0 0 refsample vdd 0 sense_latch $ sampler latch clocked by REFCLK
+xckfree_inv ckfree_b ckfree vdd 0 sg13g2_inv_1 $ reset controller clock inverter
+xckfree_gate count_clock ckfree 0 vdd 0 sg13g2_lgcp_1 $ hold counter clock gate
+xckfree_low 0 ckfree 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 $ missing-clock detector gate, drain near ground while the clock runs
+xvbp_ceiling vdd vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ window ceiling replica gate, drain high inside the window
+xvbp_floor vdd vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ window floor comparator gate
 
 * estimated wire loads as in dll_core
 cw_iclk iclk 0 20f

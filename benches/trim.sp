@@ -21,15 +21,6 @@ vclkb clkb 0 pulse({vdd} 0 {per/2} 60p 60p {per/2-60p} {per})
 rclk clk dclk 50
 rclkb clkb dclkb 50
 
-* input pins in step with dclk, 0.35 to 0.85 V each side, for the reference path
-vclkp clkp_src 0 pulse(0.35 0.85 {per/2} 60p 60p {per/2-60p} {per})
-vclkn clkn_src 0 pulse(0.85 0.35 {per/2} 60p 60p {per/2-60p} {per})
-rclkp clkp_src clkp 50
-rclkn clkn_src clkn 50
-vreset reset_src 0 pwl(0 {vdd} {per/4} {vdd} {per/4+60p} 0)
-rreset reset_src resetin 50
-xresetdrive ireset resetin vdd 0 sg13g2_buf_1 $ stands in for the reset controller output
-
 * code counter, one code a slot, each bit through 1 kohm like a register output
 vcode0 code0 0 pulse(0 {vdd} {shift+slot} 100p 100p {slot-100p} {2*slot})
 vcode1 code1 0 pulse(0 {vdd} {shift+2*slot} 100p 100p {2*slot-100p} {4*slot})
@@ -57,22 +48,6 @@ xselectb selectbb lclkb vdd 0 sg13g2_inv_2
 xmonitorb monitorbb lclkb vdd vdd 0 sg13g2_nand2_1
 xdetectorb detectorbb lclkb vdd 0 sg13g2_inv_2
 cw_lclkb lclkb 0 40f
-
-* reference path and its fan-out
-xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
-vbp vbp 0 0.35
-xcell iclk iclkb line1p line1n vbp vbn vdd 0 delay_cell
-xbias vbp vbn vdd 0 replica_bias
-cw_iclk iclk 0 20f
-cw_iclkb iclkb 0 20f
-xfree ckfreeq ckfree vdd vdd vdd 0 sg13g2_dfrbpq_1
-cw_ckfree ckfree 0 20f
-xpd1 pd1 refclk vdd vdd vdd 0 sg13g2_dfrbpq_1 $ detector 1 input, kit flop clock of similar capacitance
-xpd2 pd2 refclk vdd vdd vdd 0 sg13g2_dfrbpq_1 $ detector 2 input, kit flop clock of similar capacitance
-xsel1 sel1 refclk vdd vdd vdd 0 sg13g2_dfrbpq_1 $ selector reference count
-xsel2 sel2 refclk vdd vdd vdd 0 sg13g2_dfrbpq_1 $ selector reference count
-xmonitorr monitorr refclk vdd vdd 0 sg13g2_nand2_1 $ monitor reference select input
-cw_refclk refclk 0 60f
 
 .options method=trap trtol=1
 
@@ -119,18 +94,7 @@ let code0 = delay[0]
 let code32 = delay[32]
 let code63 = delay[63]
 
-* replica at code 32 less the reference path, which holds the same trim fixed at code 32,
-* and the replica power over the code 32 slot
-let edge = 33*slot + (1.5 - periods)*per
-let start = edge - 0.25*per
-let settle = edge + 0.35e-9
-let reference = -1
-let pins = v(clkp) - v(clkn)
-meas tran reference trig pins val=0 td=$&start rise=1 targ v(refclk) val=0.6 td=$&settle rise=1
-if reference le 0
-  set failed = 1
-end
-let replica = code32*1e-3 - reference*1e9
+* replica power over the code 32 slot
 let window_start = 32*slot + shift
 let window_end = window_start + slot
 meas tran ireplica avg i(vreplica) from=$&window_start to=$&window_end
@@ -145,7 +109,6 @@ if $failed eq 0
   echo step_min_ps = $&step_min
   echo span_up_ps = $&up
   echo span_down_ps = $&down
-  echo replica_ns = $&replica
   echo replica_mw = $&milliwatt
 else
   echo a delay measurement failed, no figures printed

@@ -47,13 +47,16 @@ set rates {
     600 1.6667e-9 2 0.3
 }
 
-# one process a rate
+# one process a rate for the codes, and a short one a rate for the replica against the
+# reference path, which the code runs leave out to halve their devices
 set dir [spicerun::prepare trim]
 set deck [spicerun::slurp [file join $here trim.sp]]
+set reference_deck [spicerun::slurp [file join $here trim_reference.sp]]
 set jobs {}
 foreach {rate period periods shift} $rates {
     set fields [list PERIOD $period PERIODS $periods SHIFT [format %.10g [expr {$shift * $period}]]]
     lappend jobs [list [spicerun::subfolder $dir rate_$rate] trim $deck $fields]
+    lappend jobs [list [spicerun::subfolder $dir reference_$rate] trim_reference $reference_deck [list PERIOD $period]]
 }
 if {[catch {spicerun::parallel $jobs} logs]} {
     puts stderr $logs
@@ -61,8 +64,8 @@ if {[catch {spicerun::parallel $jobs} logs]} {
 }
 
 set runs {}
-foreach {rate period periods shift} $rates log $logs {
-    set values [spicerun::values $log]
+foreach {rate period periods shift} $rates {code_log reference_log} $logs {
+    set values [dict merge [spicerun::values $code_log] [spicerun::values $reference_log]]
     foreach key {code0_ps code32_ps code63_ps step_min_ps step_max_ps} {
         if {[dict exists $values $key]} {
             puts "${key}_$rate = [dict get $values $key]"
