@@ -107,7 +107,8 @@ while point < points
   let point = point + 1
 end
 
-* net charge against offset over the window, 533 MHz
+* net charge against offset over the window, 533 MHz, in the charge runs
+if @CHARGE@
 * Two runs 40 ps apart give the slope, a third at the estimated zero gives
 * the crossing. Offsets are read at the detector inputs, after the drivers.
 * These runs step at 10 ps. At 20 ps the net charge was off by up to 0.8 fC
@@ -169,6 +170,10 @@ if errors_found = points
 end
 alterparam vbphold = 0.6
 alterparam offset = 0
+end
+
+* detector and pump checks, in the pump runs
+if @CHECKS@
 
 * pulse widths at zero offset, middle of the window
 setplot const
@@ -237,5 +242,6 @@ meas tran tp1 when v(ref)=$vhalf rise=5
 meas tran idut avg i(vdut) from=$&tp0 to=$&tp1
 let power_uw = -idut*$vsupply*1e6
 echo "power_uw = $&power_uw"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 # detector and pump over the VBP window at 533 MHz
-#   tclsh benches/pdcp.tcl
+#   tclsh benches/pdcp.tcl charge|pump
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
@@ -32,12 +32,27 @@ if {[info script] ne $::argv0} {
     return
 }
 
+# the charge runs give the static error, the pump runs the pump's currents and the
+# detector's checks, which no mismatch sample needs
+set part [lindex $argv 0]
+switch -- $part {
+    charge {set required {static_err_ps}}
+    pump {set required {stopped_dn arm_ok}}
+    default {
+        puts stderr "usage: tclsh benches/pdcp.tcl charge|pump"
+        exit 2
+    }
+}
 if {[catch {
-    set dir [spicerun::prepare pdcp]
+    set dir [spicerun::prepare [expr {$part eq "charge" ? "pdcp" : "pump"}]]
     lassign [pdcp::measured_window $dir] floor ceiling
-    set fields [list VBP_FLOOR $floor VBP_CEILING $ceiling]
-    set out [spicerun::run $dir pdcp_static \
-        [spicerun::slurp [file join $here pdcp_static.sp]] $fields]
+    set fields [list VBP_FLOOR $floor VBP_CEILING $ceiling \
+        CHARGE [expr {$part eq "charge"}] CHECKS [expr {$part eq "pump"}]]
+    set out ""
+    if {$part eq "pump"} {
+        append out [spicerun::run $dir pdcp_static \
+            [spicerun::slurp [file join $here pdcp_static.sp]] $fields]
+    }
     append out [spicerun::run $dir pdcp [spicerun::slurp [file join $here pdcp.sp]] $fields]
 } out]} {
     puts stderr $out
@@ -49,7 +64,9 @@ set values [spicerun::values $out]
 dict for {key value} $values {
     puts "$key = $value"
 }
-if {![dict exists $values static_err_ps]} {
-    puts stderr "no static error over the whole window"
-    exit 1
+foreach key $required {
+    if {![dict exists $values $key]} {
+        puts stderr "the $part runs printed no $key"
+        exit 1
+    }
 }

@@ -6,7 +6,7 @@ Every figure below comes from the transistor schematic with the kit's models, ju
 Closed loop
 -----------
 
-The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary through 200 Ω and the input clock through 50 Ω with 60 ps edges (benches/loop.tcl, 320 ns).
+The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary through 200 Ω and the input clock through 50 Ω with 60 ps edges (benches/loop.tcl, 250 ns).
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ Since that run the converters, receiver, replica copies and sampler copy draw 0.
 Delay curve and selection
 -------------------------
 
-The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplifiers, output_mux, output_driver, replica_delay, loop_selector, loop_filter and a reset_controller open loop, with the detectors, lock monitor and skew sampler as loads. It first finds VBP0 from the filter's preset and the window's floor and ceiling from a DC sweep of the reset controller's window detector. The curve holds VBP through 100 Ω with the filter's preset off, at code 32, 50 % duty and 300 MHz, from VBP0 up to the ceiling. Each selection case releases IRESET in the clock's low phase with VBP at its preset, at 300 and 600 MHz and at the corner's boundary frequency, each at 47, 50 and 53 % duty and codes 0, 32 and 63, and at the codes on both sides of the loop boundary.
+The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplifiers, output_mux, output_driver, replica_delay, loop_selector and loop_filter open loop, with the detectors and the lock monitor as loads, and the skew sampler's latch and the reset controller's input devices on REFCLK, CKFREE and VBP. It first finds VBP0 from the filter's preset and the window's floor and ceiling from a DC sweep of the reset controller's window detector. The curve holds VBP through 100 Ω with the filter's preset off, at code 32, 50 % duty and 300 MHz, from VBP0 up to the ceiling. Each selection case releases IRESET in the clock's low phase with VBP at its preset, at 300 and 600 MHz and at the corner's boundary frequency, each at 47, 50 and 53 % duty and codes 0, 32 and 63, and at the codes on both sides of the loop boundary.
 
 .. list-table::
    :header-rows: 1
