@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock select power behavioural unit test signoff plots clean
+.PHONY: all lock select power behavioural logic logic-synth unit test signoff plots clean
 
 all: test
 
@@ -22,6 +22,14 @@ power:
 # behavioural loop
 behavioural:
 	$(TCLSH) model/run.tcl --freq 533e6
+
+# controller: synthesis check, Icarus reset and port benches, Verilator bench around the loop model
+logic:
+	$(TCLSH) benches/logic.tcl
+
+# controller read and synthesised as the flow reads it, latches refused
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top dll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*; tee -o /dev/stdout stat"
 
 unit:
 	$(TCLSH) tests/all.tcl
