@@ -68,7 +68,7 @@ struct Analog {
     double upper(int code) const { return dmax_ps + trim_offset_ps(code) + drift_ps; }
     double error() const { return delay - target; }
 
-    // DOUT against CLKP, late positive; a longer replica makes DOUT earlier
+    // DOUT against CLKP, positive when late and earlier with a longer replica
     double skew(int code) const { return skew_ps - trim_offset_ps(code) + error() - static_ps; }
 
     void cycle(bool rstn, int code) {
@@ -256,7 +256,7 @@ public:
         last_lol = dut->LOL;
     }
 
-    // one rising edge of the input clock; the divider runs from RST_N alone
+    // one rising edge of the input clock, with the divider running from RST_N alone
     void input_edge() {
         int phase = static_cast<int>(input_count % 4);
         ++input_count;
@@ -371,20 +371,25 @@ public:
         dut->CAL_START = 0;
     }
 
+    // a TRIM write while the search runs must be ignored
     void calibrate(const char* how) {
         int before = restarts;
+        int64_t started = now;
         if (std::string(how) == "register") {
             write(reg_ctrl, ctrl_calibrate);
+            write(reg_trim, 5);
         } else {
             pulse_cal_start();
         }
         bool done = run(200000000, [&] { return dut->CAL_DONE; });
         check(done, "CAL_DONE within 200 us");
+        calibration_us = (now - started) * 1e-6;
         run(4 * clk_period());
         calibration_restarts = restarts - before;
     }
 
     int calibration_restarts = 0;
+    double calibration_us = 0.0;
 };
 
 // cases
@@ -559,7 +564,8 @@ void calibration(Bench& b, const char* name, double skew_ps, const char* how) {
     b.calibrate(how);
     int code = b.dut->TRIM;
     double residual = b.analog.skew_ps - trim_offset_ps(code);
-    std::printf("calibration from %+.0f ps: code %d, residual %+.1f ps\n", skew_ps, code, residual);
+    std::printf("calibration from %+.0f ps: code %d, residual %+.1f ps, %.2f us\n", skew_ps, code, residual,
+                b.calibration_us);
     b.check(!b.dut->CAL_OOR, "CAL_OOR low");
     b.check(std::fabs(residual) <= code_step_ps(code) + 0.01, "residual within one code");
     b.check(b.calibration_restarts == 7, "six trials and the final code each through DLL_RSTN, saw " +
@@ -592,7 +598,8 @@ void trial_timeout(Bench& b) {
     b.check(b.wait_locked(5000000), "LOCKED before calibration");
     b.run(500000);
     b.calibrate("pin");
-    std::printf("calibration with a trial that never locks: code %d, CAL_OOR %d\n", b.dut->TRIM, b.dut->CAL_OOR);
+    std::printf("calibration with a trial that never locks: code %d, CAL_OOR %d, %.2f us\n", b.dut->TRIM,
+                b.dut->CAL_OOR, b.calibration_us);
     b.check(b.dut->CAL_OOR, "CAL_OOR set by the time-out");
     b.check(b.dut->TRIM == 32, "last locking code 32 restored");
     b.check(b.wait_locked(3000000), "LOCKED at the restored code");

@@ -1,3 +1,4 @@
+// the time-out is 13.6 us at a 75 MHz CLK (300 MHz input), nine times the 1.5 us lock time
 module dll_calibration #(
     parameter int TIMEOUT_CYCLES = 1023,
     parameter int SETTLE_CYCLES = 16,

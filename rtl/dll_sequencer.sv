@@ -1,3 +1,4 @@
+// eight CLK cycles low are 32 input cycles, twice the reset controller's own hold for the VBP preset
 module dll_sequencer #(
     parameter int LOAD_CYCLE = 2,
     parameter int LOW_CYCLES = 8
