@@ -406,6 +406,85 @@ Each block's shortest bench was run once by hand at the crossings of the specifi
 At ss_cold the skew sampler's converter copy, driven single-ended against its mid-supply reference, falls only to 0.39 V, so EARLY sticks high. VBN slews at 14.5 mV/ns there against 20 mV/ns at the sign-off corners, and the window's ceiling lies 14 mV below the stall. At ff_hot the replica bias's offset grows past 25 mV above VBP 0.75 V. These are listed in signoff/pending.
 
 
+Controller
+----------
+
+The controller dll_ctrl (rtl/, SystemVerilog) runs on CLK, the input clock divided by four (75 to 150 MHz). It loads the fuse code into TRIM (FUSE_TRIM when FUSE_VALID is high, 32 otherwise) at least four CLK cycles before it releases DLL_RSTN, so the loop selection sees the final replica. DLL_RSTN stays low for at least eight CLK cycles on every restart. LOCKED is set after 16 in-window INWIN samples in a row, one a CLK cycle, and LOL is set after 16 misses in a row once locked. LOL is sticky, and a loss of lock never restarts the loop. IRESET clears LOCKED and its counters at once, asynchronously, and the count starts again two CLK cycles after IRESET falls.
+
+The skew calibration (CTRL.CAL or a rising CAL_START) searches TRIM bit by bit from the top. Each trial code goes through DLL_RSTN and a new selection, waits for LOCKED (time-out 1023 CLK cycles, 13.6 µs at 75 MHz), waits 16 more CLK cycles for the loop to settle inside the window, and takes a majority of 15 EARLY samples. An early DOUT means the replica is too long, so the trial bit is dropped. A trial that times out, or a search that ends at code 0 or 63 with EARLY unchanged, sets CAL_OOR and restores the last code that locked. CAL_DONE is set at the end.
+
+The host port uses its own clock HCLK. A request (HREQ, with HWE, HADDR and HWDATA held) crosses to CLK through a two-flop synchroniser, the register is written or read there, and HACK returns through another synchroniser with the read data on HRDATA. A write takes effect exactly once, one CLK cycle before HACK leaves. The round trip is one host cycle, three to four CLK cycles and three to four host cycles: 7 host cycles at 100 MHz and 11 to 12 at 300 MHz with a 150 MHz CLK, and 9 to 10 and 19 to 20 with a 75 MHz CLK (logic_port bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 46 14 16
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Access
+   * - 0
+     - CTRL
+     - 0 RELOCK, 1 LOL_CLR and 2 CAL act on a written 1 and read as 0; 3 HOLD keeps DLL_RSTN low
+     - 0x00
+     - read and write
+   * - 1
+     - STATUS
+     - 0 LOCKED, 1 LOL, 2 CAL_DONE, 3 CAL_OOR, 4 CAL_BUSY, 5 LSEL, 6 IRESET, 7 DLL_RSTN
+     - 0x00
+     - read only
+   * - 2
+     - TRIM
+     - 5:0 code; a write restarts the loop through DLL_RSTN and is ignored while CAL_BUSY is set
+     - fuse code or 32
+     - read and write
+   * - 3
+     - FUSE
+     - 5:0 fuse code, 7 FUSE_VALID, loaded at start-up
+     - 0x00
+     - read only
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Controller port
+     - Direction
+     - Function
+   * - RST_N
+     - in
+     - reset of the whole IP, asynchronous, active low
+   * - CLK
+     - in
+     - CLK of dll_core
+   * - EN
+     - in
+     - allows the release of DLL_RSTN
+   * - CAL_START
+     - in
+     - starts a calibration on its rising edge
+   * - FUSE_TRIM[5:0], FUSE_VALID
+     - in
+     - fuse code and its valid flag, static once RST_N is high
+   * - INWIN, EARLY, LSEL, IRESET
+     - in
+     - status of dll_core, synchronised to CLK
+   * - HCLK, HREQ, HWE, HADDR[1:0], HWDATA[7:0]
+     - in
+     - host port
+   * - HACK, HRDATA[7:0]
+     - out
+     - acknowledge and read data of the host port
+   * - DLL_RSTN, TRIM[5:0]
+     - out
+     - RSTN and TRIM5 to TRIM0 of dll_core
+   * - LOCKED, LOL, CAL_DONE, CAL_OOR
+     - out
+     - lock, sticky loss of lock, calibration done and out of range
+
+The logic benches (benches/logic.tcl, sign-off bench logic) build the controller from source. yosys reads it with read_slang and synthesises it to 527 cells with 157 flip-flops and no latch. An Icarus reset test fails on any unknown output while RST_N is low and after reset. An Icarus port bench writes and reads every register with the host at 100 and 300 MHz and at four phases against CLK. A Verilator bench closes the controller's loops around a behavioural model of dll_core: IRESET for 16 input cycles after DLL_RSTN rises, the loop chosen from the period and the preset delay, INWIN a lock time after the release, EARLY from the sign of DOUT's skew, which moves with the trim by the schematic's trim bench figures at tt (207 ps above and 233 ps below code 32), and IRESET on a stopped clock. Its 14 cases cover start-up with and without a valid fuse, EN, lock, a 100 ps reference step that must not set LOL, loss of lock, IRESET and a stopped clock clearing LOCKED, a TRIM write, calibration from +120 ps (code 50, -0.2 ps left) and -120 ps (code 15, +3.8 ps left), skews of ±300 ps beyond the trim's range (CAL_OOR) and a trial that never locks (time-out, CAL_OOR, code 32 restored). The run ends with 0 failures in 26 cases. The calibration-sign fault (a patch that keeps the trial bit on an early DOUT) makes it report 8 failures.
+
 Ports
 -----
 

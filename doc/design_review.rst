@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - A calibration trial of +128 ps drives VBP out of its window, the search climbs to code 63 and sets CAL_OOR for an in-range skew.
      - Every trial and TRIM write goes through DLL_RSTN and a new selection, waits for LOCKED with a time-out and restores the last code that locked.
-     - not yet covered; the logic bench and the model's calibration case will cover it
+     - logic bench (Verilator cases: calibration from ±120 ps, ±300 ps out of range, a trial that never locks); the model's calibration case is not yet built
    * - R4
      - serious
      - A fast die locked cold in loop 2 just above d0 loses lock for good when it warms, and the mirror case at ss when it cools.
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A 100 ps phase step at the lowest loop gain keeps the error outside the window for about 17 reference cycles, so four misses set LOL, and the lock budget counted 300 cycles as 0.8 µs.
      - Loss of lock after 8 misses in a row, and settling within 240 reference cycles.
-     - not yet covered; the logic bench's reference-step case will cover it
+     - logic bench (Verilator case: a 100 ps reference step at loop gain 0.03 with 30 ps of static error leaves the window for 10 samples and sets no LOL); the loss-of-lock count is 16 since finding T9
    * - S1
      - serious
      - The trim's mid-code delay had no counterpart in the real path, so a matched die at code 32 put DOUT about 256 ps early and calibration ran to code 0.
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - A clock pause just past the detector's threshold released IRESET before VBP had returned to its preset, so the wrong loop was chosen with no later recovery, and LOCKED stayed high during the reset.
      - Every IRESET lasts a minimum number of running input cycles before its release in a low phase. Clearing LOCKED asynchronously belongs to the controller.
-     - rows reset_hold, reset_detect_high, reset_detect_low and reset_false_trip of the reset bench (pauses of 3 to 20 ns stopping high and low), every corner; the controller's part is listed as pending
+     - rows reset_hold, reset_detect_high, reset_detect_low and reset_false_trip of the reset bench (pauses of 3 to 20 ns stopping high and low), every corner; logic bench (Verilator cases: IRESET and a stopped clock clear LOCKED at once)
    * - S4
      - moderate
      - The register port had no clock or handshake for the host, so writes from a 300 MHz host clock were lost or corrupted against the divided CLK.
-     - Not built yet. The controller will export CLK and take the port and CAL_START synchronously to it, or add a request and acknowledge handshake.
-     - listed as pending until the controller exists
+     - The port has a request and acknowledge handshake with two-flop synchronisers in each direction, so the host keeps a clock of its own and every write takes effect exactly once.
+     - logic bench (Icarus port bench: host at 100 and 300 MHz, four phases against CLK)
    * - T1
      - serious
      - The trim's delay at code 32 (about 0.65 ns at tt, 0.85 ns at ss) sat inside the loop's total delay because its counterpart was in the DOUT path, so the minimum delay at ss was 2.40 ns and no loop could lock at 533 MHz or be chosen correctly at 600 MHz there.
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A 100 ps reference step at the slowest loop gain with 30 ps of static error leaves the lock window for about 41 reference cycles, so 8 misses would set a false loss of lock.
      - Loss of lock after 16 misses in a row.
-     - not yet covered; the controller and its logic bench are not built
+     - logic bench (Verilator reference-step case)
    * - T10
      - moderate
      - At tt and 600 MHz code 0 can pick loop 2, which runs the line near its preset current, so a power figure at code 32 alone misses the worst case.

@@ -47,7 +47,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
+The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus Verilog, Verilator, yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
 
 | command | what it does |
 |---|---|
@@ -56,6 +56,8 @@ Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
+| `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
+| `make logic-synth` | the controller read and synthesised by yosys, latches refused |
 | `make plots` | doc/lock_transient.png and doc/delay_curve.png from the run folders of `make lock` and `make select` at tt, ss and ff |
 
 ## Layout of the tree
@@ -65,6 +67,7 @@ Both commands do all their own set-up on a machine with ngspice, the IHP SG13G2 
 | spice/ | one block a file, named as its subcircuit; spice/dll_core.sp is the structural level that decks include |
 | benches/ | ngspice benches and their Tcl drivers |
 | scripts/ | run folders, waveform measurements, plots |
+| rtl/ | the controller dll_ctrl, one module a file |
 | model/ | the behavioural loop |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
