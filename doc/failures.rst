@@ -140,9 +140,11 @@ Benches and tools
 - The first clean-clone sign-off run of the corner work failed its lock check, because the locked limits of the drawn line had never been copied into signoff/. They are now copied unchanged.
 - In ngspice's control language `>` inside `let` is read as a redirection and wrote stray files, and there is no `sum()`. The recovery deck uses `gt` and the mean times the length.
 - The bench runner started each parallel run as `exec ngspice > log`. The redirection returned at once, so every run looked finished at its start and the runner then waited on the runs one after another, with follow-up runs queued behind unrelated long ones. The shell now holds the pipe until ngspice ends.
-- Moving the trim bench's reference path into a short run of its own cut its CPU time by about 40 %, but moved step_max at 300 MHz from 9.797 to 9.197 ps, only through the time grid. Runs at a quarter of the time step show that the bench at 50 steps a cycle reads step_max 0.7 to 1.5 ps high. The bench was kept as it is, and its two clock rates now run as two processes.
+- Moving the trim bench's reference path into a short run of its own cut its CPU time by about 40 %, but moved step_max at 300 MHz from 9.797 to 9.197 ps, only through the time grid. Runs at a quarter of the time step show that the bench at 50 steps a cycle reads step_max 0.7 to 1.5 ps high. The bench was first kept as it was, with its two clock rates as two processes. When the sign-off run had to come down from 54 minutes, the split was made after all (step_max 9.13 to 9.64 ps at tt, step_min 4.37 to 4.55 ps, the replica against the reference path within 0.7 ps), since the grid moves these figures by the same amount either way and the trim rows have 5 ps of margin or more.
 - Starting the select bench's input clock in its low phase made REFCLK's first edge 10 ps later, because the REFCLK path remembers the clock toggling during reset, so every preset delay read 3 to 18 ps short. The clock starts with a full high phase.
 - A time step of T/50 in the guard bench instead of 20 ps moved the guard by 1 to 2.5 ps and widened the δs spread from 0.77 to 3.14 ps for 3 s less CPU. The 20 ps step stays.
 - With only the pump's references on VBN, the replica bias in the pdcp bench ran in a limit cycle. The bench now holds a static line, a guard cell and the VBN wire on VBN, as in the core.
 - The bench runner wrote ngspice's stderr into the log that the figures are read from. In one mismatch sample a gmin-stepping note landed inside a printed line and the figure was lost. Stderr now goes to a file of its own, which is still searched for errors.
 - After the load match and the pump change, the loop bench at ff stopped in lock at 248 ns with a time step too small on IRESET, and gave no figures. More Newton iterations a time point (itl4 = 100) did not help. A 1 TΩ shunt from every node to ground (rshunt) lets the run through, and the loop bench now sets it.
+- The select deck held a whole skew sampler and a whole reset controller as loads, about a third of its devices, although only their first stages touch REFCLK, CKFREE and VBP. With those input stages in their place the select bench's CPU time fell by about half, every selection stayed the same and the preset delays moved by at most 11 ps at tt.
+- The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
