@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock select power behavioural logic logic-synth unit test signoff plots clean
+.PHONY: all lock select power behavioural logic logic-synth flow unit test signoff plots clean
 
 all: test
 
@@ -30,6 +30,10 @@ logic:
 # controller read and synthesised as the flow reads it, latches refused
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv; synth -top dll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*; tee -o /dev/stdout stat"
+
+# controller through the OpenROAD flow, slow and fast corners, into run/flow/
+flow:
+	$(TCLSH) benches/flow.tcl
 
 unit:
 	$(TCLSH) tests/all.tcl
