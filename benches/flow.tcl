@@ -183,7 +183,7 @@ proc flow::main {} {
     puts "area_um2 = [format %.1f $area]"
     puts "cells = [expr {int($cells)}]"
     foreach {corner library} $corners value $power {
-        puts "power_${corner}_mw = [format %.4f [expr {$value * 1e3}]]"
+        puts "power_${corner}_mw = [format %.2f [expr {$value * 1e3}]]"
     }
     puts "flow_minutes = [format %.1f $minutes]"
 }
