@@ -485,6 +485,34 @@ The host port uses its own clock HCLK. A request (HREQ, with HWE, HADDR and HWDA
 
 The logic benches (benches/logic.tcl, sign-off bench logic) build the controller from source. yosys reads it with read_slang and synthesises it to 527 cells with 157 flip-flops and no latch. An Icarus reset test fails on any unknown output while RST_N is low and after reset. An Icarus port bench writes and reads every register with the host at 100 and 300 MHz and at four phases against CLK. A Verilator bench closes the controller's loops around a behavioural model of dll_core: IRESET for 16 input cycles after DLL_RSTN rises, the loop chosen from the period and the preset delay, INWIN a lock time after the release, EARLY from the sign of DOUT's skew, which moves with the trim by the schematic's trim bench figures at tt (207 ps above and 233 ps below code 32), and IRESET on a stopped clock. Its 14 cases cover start-up with and without a valid fuse, EN, lock, a 100 ps reference step that must not set LOL, loss of lock, IRESET and a stopped clock clearing LOCKED, a TRIM write, calibration from +120 ps (code 50, -0.2 ps left) and -120 ps (code 15, +3.8 ps left), skews of ±300 ps beyond the trim's range (CAL_OOR) and a trial that never locks (time-out, CAL_OOR, code 32 restored). The run ends with 0 failures in 26 cases. The calibration-sign fault (a patch that keeps the trial bit on an early DOUT) makes it report 8 failures.
 
+The controller goes through the stock OpenROAD flow on sg13g2_stdcell (benches/flow.tcl, flow/config.mk and flow/constraint.sdc, sign-off bench flow). The flow's yosys step reads the SystemVerilog through slang. CLK is timed at 150 MHz and HCLK at 300 MHz in asynchronous groups, the asynchronous inputs keep a bound of one CLK period to their first synchroniser stage with no hold check, the host port has 1.0 ns input and output delays against HCLK, and the outputs to dll_core have 1.33 ns against CLK. The flow repairs the slow and fast Liberty corners together with a 5 % derate, and the bench then times the final database with each corner's Liberty loaded alone. Both corners use the flow's one extraction at nominal RC. The flow's `make lvs` fails as installed and is not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure (flow bench, hand run of the flow driver)
+     - slow
+     - fast
+   * - detailed-route violations
+     - 0
+     - 
+   * - setup slack with the 5 % derate, ns
+     - 0.401
+     - 1.406
+   * - hold slack with the 5 % derate, ns
+     - 0.072
+     - 0.053
+   * - cells, fill excluded (616 after synthesis, 157 flip-flops)
+     - 735
+     - 
+   * - cell area, fill excluded, µm² (core 30 965 µm²)
+     - 14 305
+     - 
+   * - power at CLK 150 MHz and HCLK 300 MHz, default activity, mW
+     - 2.91
+     - 4.45
+
 Ports
 -----
 

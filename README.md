@@ -47,7 +47,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus Verilog, Verilator, yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
+The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus Verilog, Verilator, yosys with read_slang, OpenROAD and its flow scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
 
 | command | what it does |
 |---|---|
@@ -58,6 +58,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
+| `make flow` | the controller through the OpenROAD flow on sg13g2_stdcell, slow and fast Liberty corners with a 5 % derate; prints route violations, setup and hold slack, area and power, about 7 minutes on two threads |
 | `make plots` | doc/lock_transient.png and doc/delay_curve.png from the run folders of `make lock` and `make select` at tt, ss and ff |
 
 ## Layout of the tree
@@ -68,6 +69,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | benches/ | ngspice benches and their Tcl drivers |
 | scripts/ | run folders, waveform measurements, plots |
 | rtl/ | the controller dll_ctrl, one module a file |
+| flow/ | the controller's OpenROAD flow configuration and constraints |
 | model/ | the behavioural loop |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
