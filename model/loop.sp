@@ -7,19 +7,60 @@ behavioural dual-loop dll
 
 .param vdd=1.2
 
-* delay curve, line plus amplifier plus replica
-.param d0=1.0n
-.param dmax=2.8n
-.param curve=5
+* delay curve, line plus amplifier plus replica, and the trim's offset from code 32
+.param cv1=0.35
+.param cv2=0.40
+.param cv3=0.45
+.param cv4=0.50
+.param cv5=0.55
+.param cv6=0.60
+.param cv7=0.70
+.param cv8=0.80
+.param cd1=1.0n
+.param cd2=1.1n
+.param cd3=1.2n
+.param cd4=1.35n
+.param cd5=1.5n
+.param cd6=1.7n
+.param cd7=2.2n
+.param cd8=2.8n
+.param offsetp=0
+.param offsetn=0
 .param vbp0=0.35
-.param vbptop=0.8
+
+* line's time step as a fraction of one stage's delay
+.param linestep=0.07
 
 * selector guard
 .param ds=110p
 
-* pump and filter
-.param icp=150u
+* pump currents against VBP, filter and compliance
+.param pv1=0.35
+.param pv2=0.40
+.param pv3=0.45
+.param pv4=0.50
+.param pv5=0.55
+.param pv6=0.60
+.param pv7=0.70
+.param pv8=0.80
+.param pu1=150u
+.param pu2=150u
+.param pu3=150u
+.param pu4=150u
+.param pu5=150u
+.param pu6=150u
+.param pu7=150u
+.param pu8=150u
+.param pn1=150u
+.param pn2=150u
+.param pn3=150u
+.param pn4=150u
+.param pn5=150u
+.param pn6=150u
+.param pn7=150u
+.param pn8=150u
 .param cf=10p
+.param vhigh=0.8
 
 * detector reset delay and the delay of every other gate
 .param treset=100p
@@ -54,8 +95,13 @@ behavioural dual-loop dll
 
 * Verilog-A blocks. Written as type(name=value ...), an OSDI model loses its
 * first parameter in this ngspice, so no parentheses are used here.
-.model line dll_line d0={d0} dmax={dmax} curve={curve} vbp0={vbp0} vbptop={vbptop}
-.model pump dll_pump_filter icp={icp} cf={cf} vbp0={vbp0}
+.model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6} v7={cv7} v8={cv8}
++ d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6} d7={cd7} d8={cd8}
++ offsetp={offsetp} offsetn={offsetn} step={linestep}
+.model pump dll_pump_filter w1={pv1} w2={pv2} w3={pv3} w4={pv4} w5={pv5} w6={pv6} w7={pv7} w8={pv8}
++ u1={pu1} u2={pu2} u3={pu3} u4={pu4} u5={pu5} u6={pu6} u7={pu7} u8={pu8}
++ n1={pn1} n2={pn2} n3={pn3} n4={pn4} n5={pn5} n6={pn6} n7={pn7} n8={pn8}
++ cf={cf} vbp0={vbp0} vhigh={vhigh}
 
 * divide by 4, reset by RST_N synchronised on CKFREE
 .subckt clock_divider ckfree rst_n clk
@@ -129,7 +175,7 @@ xdivider d_ckfree d_rst_n d_clk clock_divider
 xsequencer d_clk d_rst_n d_rstn sequencer
 xreset d_rstn d_ckfree d_ireset reset_controller
 xbuffer d_ckfree d_ireset d_iclk d_iclkb d_refclk clock_buffer
-abuffer [d_iclk d_iclkb d_refclk d_ireset] [iclk iclkb refclk ireset] toanalog
+abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn] [iclk iclkb refclk ireset rstn] toanalog
 
 * line, amplifier and replica
 nline iclk iclkb vbp lclk lclkb vdd 0 line
@@ -149,7 +195,7 @@ npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp)
+wrdata loop.txt v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp)
 .endc
 
 .end

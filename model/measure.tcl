@@ -77,3 +77,122 @@ proc model::low_time {rises falls} {
     }
     return [expr {$rise - $fall}]
 }
+
+# a case locks when the chosen loop's error has stayed within the tolerance over
+# its last reference edges and the total delay sits at the target, not a period away
+proc model::locked {figures tolerance} {
+    foreach name {settled hold_err delay target} {
+        if {![dict exists $figures $name]} {
+            error "no $name among the figures"
+        }
+    }
+    set settled [dict get $figures settled]
+    if {$settled eq {}} {
+        return 0
+    }
+    numbers figures [list $settled [dict get $figures hold_err] [dict get $figures delay] [dict get $figures target]]
+    expr {[dict get $figures hold_err] <= $tolerance
+        && abs([dict get $figures delay] - [dict get $figures target]) <= $tolerance}
+}
+
+# ends of the longest run of neighbouring swept frequencies at which every case
+# locked; verdicts is a list of frequency and 0 or 1, in any order and repeated
+# once for every case
+proc model::lock_range {verdicts} {
+    if {[llength $verdicts] == 0 || [llength $verdicts] % 2} {
+        error "verdicts come in pairs of frequency and 0 or 1"
+    }
+    set all {}
+    foreach {frequency verdict} $verdicts {
+        numbers frequency [list $frequency]
+        if {$verdict ni {0 1}} {
+            error "verdict '$verdict' at $frequency is not 0 or 1"
+        }
+        if {![dict exists $all $frequency]} {
+            dict set all $frequency 1
+        }
+        if {!$verdict} {
+            dict set all $frequency 0
+        }
+    }
+    set best {}
+    set run {}
+    foreach frequency [lsort -real [dict keys $all]] {
+        if {[dict get $all $frequency]} {
+            lappend run $frequency
+            if {[llength $run] > [llength $best]} {
+                set best $run
+            }
+        } else {
+            set run {}
+        }
+    }
+    if {[llength $best] == 0} {
+        error "no swept frequency locked in every case"
+    }
+    list [lindex $best 0] [lindex $best end]
+}
+
+# exactly count points of a curve given as x y pairs in rising x: the ends are
+# kept and the rest picked evenly, or the last point repeated when there are fewer
+proc model::table {pairs count} {
+    if {[llength $pairs] < 4 || [llength $pairs] % 2} {
+        error "a table needs at least two x y pairs"
+    }
+    numbers pairs $pairs
+    set previous {}
+    foreach {x y} $pairs {
+        if {$previous ne {} && $x <= $previous} {
+            error "x falls or repeats at $x"
+        }
+        set previous $x
+    }
+    set points [expr {[llength $pairs] / 2}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$points >= $count} {
+            set index [expr {round(double($k) * ($points - 1) / ($count - 1))}]
+        } else {
+            set index [expr {min($k, $points - 1)}]
+        }
+        lappend result {*}[lrange $pairs [expr {2 * $index}] [expr {2 * $index + 1}]]
+    }
+    return $result
+}
+
+# delay at a code, linear between measured codes given as code delay pairs
+proc model::at_code {pairs code} {
+    numbers pairs $pairs
+    set below {}
+    set above {}
+    foreach {measured delay} $pairs {
+        if {$measured <= $code && ($below eq {} || $measured > [lindex $below 0])} {
+            set below [list $measured $delay]
+        }
+        if {$measured >= $code && ($above eq {} || $measured < [lindex $above 0])} {
+            set above [list $measured $delay]
+        }
+    }
+    if {$below eq {} || $above eq {}} {
+        error "code $code lies outside the measured codes"
+    }
+    lassign $below low low_delay
+    lassign $above high high_delay
+    if {$high == $low} {
+        return $low_delay
+    }
+    expr {$low_delay + ($high_delay - $low_delay) * double($code - $low) / ($high - $low)}
+}
+
+# guard at a period, linear in the period between two measured ones and held
+# at the nearer one outside them
+proc model::guard_at {period first second} {
+    lassign $first period_a guard_a
+    lassign $second period_b guard_b
+    numbers guard [list $period $period_a $guard_a $period_b $guard_b]
+    if {$period_a == $period_b} {
+        error "the guard was measured at one period only"
+    }
+    set fraction [expr {min(max(($period - $period_a) / ($period_b - $period_a), 0.0), 1.0)}]
+    expr {$guard_a + ($guard_b - $guard_a) * $fraction}
+}

@@ -1,12 +1,49 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// linear between eight points in rising x, held flat beyond the ends
+`define TABLE(out, x, a1, a2, a3, a4, a5, a6, a7, a8, b1, b2, b3, b4, b5, b6, b7, b8) \
+        if (x <= a1) out = b1; \
+        else if (x <= a2) out = b1 + (b2 - b1) * (x - a1) / max(a2 - a1, 1e-6); \
+        else if (x <= a3) out = b2 + (b3 - b2) * (x - a2) / max(a3 - a2, 1e-6); \
+        else if (x <= a4) out = b3 + (b4 - b3) * (x - a3) / max(a4 - a3, 1e-6); \
+        else if (x <= a5) out = b4 + (b5 - b4) * (x - a4) / max(a5 - a4, 1e-6); \
+        else if (x <= a6) out = b5 + (b6 - b5) * (x - a5) / max(a6 - a5, 1e-6); \
+        else if (x <= a7) out = b6 + (b7 - b6) * (x - a6) / max(a7 - a6, 1e-6); \
+        else if (x <= a8) out = b7 + (b8 - b7) * (x - a7) / max(a8 - a7, 1e-6); \
+        else out = b8;
+
 module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
     input up1, dn1, up2, dn2, ireset;
     inout vbp, vdd, vss;
     electrical up1, dn1, up2, dn2, ireset, vbp, vdd, vss;
 
-    parameter real icp = 150e-6 from (0:inf);
+    // UP and DN currents against vbp
+    parameter real w1 = 0.35;
+    parameter real w2 = 0.40;
+    parameter real w3 = 0.45;
+    parameter real w4 = 0.50;
+    parameter real w5 = 0.55;
+    parameter real w6 = 0.60;
+    parameter real w7 = 0.70;
+    parameter real w8 = 0.80;
+    parameter real u1 = 150e-6 from [0:inf);
+    parameter real u2 = 150e-6 from [0:inf);
+    parameter real u3 = 150e-6 from [0:inf);
+    parameter real u4 = 150e-6 from [0:inf);
+    parameter real u5 = 150e-6 from [0:inf);
+    parameter real u6 = 150e-6 from [0:inf);
+    parameter real u7 = 150e-6 from [0:inf);
+    parameter real u8 = 150e-6 from [0:inf);
+    parameter real n1 = 150e-6 from [0:inf);
+    parameter real n2 = 150e-6 from [0:inf);
+    parameter real n3 = 150e-6 from [0:inf);
+    parameter real n4 = 150e-6 from [0:inf);
+    parameter real n5 = 150e-6 from [0:inf);
+    parameter real n6 = 150e-6 from [0:inf);
+    parameter real n7 = 150e-6 from [0:inf);
+    parameter real n8 = 150e-6 from [0:inf);
+
     parameter real cf = 10e-12 from (0:inf);
     parameter real vbp0 = 0.35;
     parameter real rpreset = 100 from (0:inf);
@@ -16,7 +53,7 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
     parameter real vlow = 0.25;
     parameter real knee = 0.02 from (0:inf);
 
-    real supply, up, dn, preset, source, sink;
+    real supply, x, up, dn, iup, idn, preset, source, sink;
 
     analog begin
         supply = max(V(vdd, vss), 0.1);
@@ -28,8 +65,11 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
         preset = min(max(V(ireset, vss) / supply, 1e-9), 1.0);
 
         // pump
-        source = icp * up * 0.5 * (1.0 + tanh((vhigh - V(vbp, vss)) / knee));
-        sink = icp * dn * 0.5 * (1.0 + tanh((V(vbp, vss) - vlow) / knee));
+        x = V(vbp, vss);
+        `TABLE(iup, x, w1, w2, w3, w4, w5, w6, w7, w8, u1, u2, u3, u4, u5, u6, u7, u8)
+        `TABLE(idn, x, w1, w2, w3, w4, w5, w6, w7, w8, n1, n2, n3, n4, n5, n6, n7, n8)
+        source = iup * up * 0.5 * (1.0 + tanh((vhigh - x) / knee));
+        sink = idn * dn * 0.5 * (1.0 + tanh((x - vlow) / knee));
 
         // filter capacitor to vdd
         I(vdd, vbp) <+ ddt(cf * V(vdd, vbp));

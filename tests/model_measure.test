@@ -124,4 +124,107 @@ test wave-delay-and-low {a 30 % clock delayed by 1.3 periods read from wrdata} -
     list [near [model::final_delay $rises $outputs] 1.3e-9] [near [model::low_time $rises $falls] 0.7e-9]
 } -result {1 1}
 
+# lock verdict
+proc case {settled hold delay target} {
+    dict create settled $settled hold_err $hold delay $delay target $target
+}
+
+test locked-known {a held error at the target locks} -body {
+    model::locked [case 200e-9 5e-12 3.333e-9 3.3333e-9] 30e-12
+} -result 1
+
+test locked-harmonic {a delay one period above the target does not count} -body {
+    model::locked [case 200e-9 5e-12 6.667e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-off-target {a delay 40 ps off the target does not count, above or below} -body {
+    list [model::locked [case 200e-9 5e-12 1.707e-9 1.667e-9] 30e-12] \
+        [model::locked [case 200e-9 5e-12 1.627e-9 1.667e-9] 30e-12]
+} -result {0 0}
+
+test locked-unsettled {an error never held does not lock} -body {
+    model::locked [case {} 5e-12 3.333e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-hold {a hold error above the tolerance does not lock} -body {
+    model::locked [case 200e-9 45e-12 3.333e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-missing {a missing figure fails} -body {
+    model::locked [dict create settled 1e-9 delay 1e-9 target 1e-9] 30e-12
+} -returnCodes error -result {no hold_err among the figures}
+
+test locked-garbled {a garbled figure fails} -body {
+    model::locked [case 200e-9 5e-12 abc 3.333e-9] 30e-12
+} -returnCodes error -result {figures: 'abc' is not a number}
+
+# lock range
+test range-known {the ends of the locked frequencies} -body {
+    model::lock_range {300e6 1 350e6 1 400e6 1 450e6 1}
+} -result {300e6 450e6}
+
+test range-order {the same cases in reverse order give the same ends} -body {
+    model::lock_range {450e6 1 400e6 1 350e6 1 300e6 1}
+} -result {300e6 450e6}
+
+test range-one-case {one failed case fails its frequency, in either order} -body {
+    list [model::lock_range {300e6 1 300e6 0 350e6 1 400e6 1}] \
+        [model::lock_range {300e6 0 300e6 1 350e6 1 400e6 1}]
+} -result {{350e6 400e6} {350e6 400e6}}
+
+test range-hole {a hole keeps the longer run} -body {
+    model::lock_range {300e6 1 350e6 0 400e6 1 450e6 1 500e6 1 600e6 0 550e6 1}
+} -result {400e6 550e6}
+
+test range-none {no locked frequency fails} -body {
+    model::lock_range {300e6 0 350e6 0}
+} -returnCodes error -result {no swept frequency locked in every case}
+
+test range-odd {an odd list fails} -body {
+    model::lock_range {300e6 1 350e6}
+} -returnCodes error -result {verdicts come in pairs of frequency and 0 or 1}
+
+test range-garbled {a garbled verdict fails} -body {
+    model::lock_range {300e6 1 350e6 yes}
+} -returnCodes error -result {verdict 'yes' at 350e6 is not 0 or 1}
+
+# tables
+test table-pick {ten points give eight with both ends kept} -body {
+    model::table {0 0 1 10 2 20 3 30 4 40 5 50 6 60 7 70 8 80 9 90} 8
+} -result {0 0 1 10 3 30 4 40 5 50 6 60 8 80 9 90}
+
+test table-pad {three points are padded with the last} -body {
+    model::table {0.4 1e-9 0.5 2e-9 0.6 4e-9} 5
+} -result {0.4 1e-9 0.5 2e-9 0.6 4e-9 0.6 4e-9 0.6 4e-9}
+
+test table-falling {a falling x fails} -body {
+    model::table {0.5 1e-9 0.4 2e-9} 8
+} -returnCodes error -result {x falls or repeats at 0.4}
+
+test table-garbled {a garbled point fails} -body {
+    model::table {0.4 1e-9 0.5 {}} 8
+} -returnCodes error -result {pairs: '' is not a number}
+
+# trim codes and guard
+test code-between {a code between two measured ones, given in either order} -body {
+    list [near [model::at_code {0 100e-12 16 200e-12 32 300e-12} 8] 150e-12] \
+        [near [model::at_code {32 300e-12 16 200e-12 0 100e-12} 24] 250e-12]
+} -result {1 1}
+
+test code-outside {a code outside the measured ones fails} -body {
+    model::at_code {0 100e-12 32 300e-12} 63
+} -returnCodes error -result {code 63 lies outside the measured codes}
+
+test guard-between {linear in the period, held outside} -body {
+    set slow {3.3333e-9 130e-12}
+    set fast {1.6667e-9 110e-12}
+    list [near [model::guard_at 2.5e-9 $slow $fast] 120e-12 1e-15] \
+        [near [model::guard_at 1.5e-9 $slow $fast] 110e-12 1e-15] \
+        [near [model::guard_at 2.5e-9 $fast $slow] 120e-12 1e-15]
+} -result {1 1 1}
+
+test guard-one-period {one measured period fails} -body {
+    model::guard_at 2e-9 {2e-9 100e-12} {2e-9 120e-12}
+} -returnCodes error -result {the guard was measured at one period only}
+
 cleanupTests
