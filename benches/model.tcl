@@ -17,10 +17,17 @@ set sweep_frequencies {300e6 350e6 400e6 450e6 500e6 550e6 600e6}
 set sweep_codes {0 32 63}
 set sweep_duties {0.47 0.53}
 set sweep_cycles 300
-# The sweep runs the line at twice the lock case's time step, which moved the lock
-# point's VBP by under 1 mV at tt and saved a third of the time. At 0.3 the step collapsed.
-set sweep_step 0.15
-set lock_cycles 400
+# The line's time step stays at 0.07 of a stage. At 0.15 a 500 MHz case's step collapsed
+# after lock, and at 0.3 a 300 MHz one did.
+set line_step 0.07
+# the lock case runs 1.8 us at 300 MHz, past the 1.5 us limit, so a slow lock still reads
+set lock_cycles 540
+# calibration at 533 MHz from DOUT 120 ps late and 120 ps early at code 32: seven trials
+# of about 280 cycles each after the first lock
+set calibration_frequency 533e6
+set calibration_skews {120e-12 -120e-12}
+set calibration_start 0.6e-6
+set calibration_cycles 2700
 # phase error held in lock, half the lock monitor's window
 set tolerance 30e-12
 
@@ -266,31 +273,59 @@ foreach code {0 63} {
 }
 puts [format "fit_boundary_mhz = %.1f" [expr {$boundary / 1e6}]]
 
-# model runs
-if {[catch {model::build [file join $dir osdi]} osdi]} {
-    fail $osdi
+# trim offsets from code 32, against the code
+foreach {edge pairs letter} [list rise $rises r fall $falls f] {
+    set offsets {}
+    set middle [model::at_code $pairs 32]
+    foreach {code delay} $pairs {
+        lappend offsets $code [expr {$delay - $middle}]
+    }
+    set index 1
+    foreach {code offset} [model::table $offsets 8] {
+        dict set fit tc$index $code
+        dict set fit t$letter$index [format %.4gp [expr {$offset * 1e12}]]
+        incr index
+    }
 }
-proc case_job {name frequency duty code cycles step} {
-    set values $::fit
+
+# model runs
+if {[catch {
+    set osdi [model::build [file join $dir osdi]]
+    set controller [model::controller [file join $dir controller]]
+} message]} {
+    fail $message
+}
+
+# a sweep case takes its code from the fuses, the others start at the controller's 32
+proc case_job {name frequency duty code cycles step {extra {}}} {
+    set values [dict merge $::fit $extra]
     dict set values linestep $step
     dict set values freq [format %.6g $frequency]
     dict set values duty $duty
     dict set values cycles $cycles
     dict set values ds [format %.4gp [expr {[model::guard_at [expr {1.0 / $frequency}] {*}$::guards] * 1e12}]]
-    dict set values offsetp [format %.4gp [expr {([model::at_code $::rises $code] - [model::at_code $::rises 32]) * 1e12}]]
-    dict set values offsetn [format %.4gp [expr {([model::at_code $::falls $code] - [model::at_code $::falls 32]) * 1e12}]]
-    set deck [model::deck $values]
+    if {$code ne {}} {
+        dict set values fuse 1
+        dict set values code $code
+    }
+    set deck [model::deck $values $::controller]
     dict set ::cases $name [list $frequency $duty $code $deck]
     list [model::folder [file join $::dir cases $name] $::osdi $deck] loop $deck {}
 }
 
 set cases {}
-set jobs [list [case_job lock_300 300e6 0.5 32 $lock_cycles 0.07]]
+set jobs {}
+foreach skew $calibration_skews {
+    set name [format "calibrate_%+d" [expr {round($skew * 1e12)}]]
+    lappend jobs [case_job $name $calibration_frequency 0.5 {} $calibration_cycles $line_step \
+        [list skew [format %.4gp [expr {$skew * 1e12}]] calibrate 1 tcal $calibration_start]]
+}
+lappend jobs [case_job lock_300 300e6 0.5 {} $lock_cycles $line_step]
 foreach frequency [concat $sweep_frequencies $boundary] {
     foreach duty $sweep_duties {
         foreach code $sweep_codes {
             set name [format "sweep_%d_%d_%d" [expr {round($frequency / 1e6)}] [expr {round($duty * 100)}] $code]
-            lappend jobs [case_job $name $frequency $duty $code $sweep_cycles $sweep_step]
+            lappend jobs [case_job $name $frequency $duty $code $sweep_cycles $line_step]
         }
     }
 }
@@ -300,6 +335,7 @@ if {[catch {spicerun::parallel $jobs $limit} logs]} {
 
 set verdicts {}
 set failed 0
+set residual {}
 dict for {name case} $cases {
     lassign $case frequency duty code deck
     if {[catch {model::figures [file join $dir cases $name loop.txt] $deck $tolerance} figures]} {
@@ -311,13 +347,37 @@ dict for {name case} $cases {
     puts [format "%s_loop = %d" $name [dict get $figures loop]]
     puts [format "%s_off_target_ps = %.1f" $name [expr {([dict get $figures delay] - [dict get $figures target]) * 1e12}]]
     puts "${name}_locked = $locked"
-    if {$name eq "lock_300"} {
-        if {!$locked} {
-            puts stderr "model: the 300 MHz lock case did not lock"
+    if {[string match calibrate_* $name]} {
+        if {[catch {
+            if {![dict get $figures done_end] || [dict get $figures oor_end] || ![dict get $figures locked_end]} {
+                error "calibration not done, out of range or not locked at the end"
+            }
+            set references [dict get $figures references]
+            set outputs [dict get $figures douts]
+            set before [model::skew $references $outputs 0 $calibration_start 20]
+            set after [model::skew $references $outputs [dict get $figures done_at] [lindex $references end] 20]
+        } message]} {
+            puts stderr "model: $name: $message"
             set failed 1
             continue
         }
-        set lock_us [expr {([dict get $figures settled] - [dict get $figures rstn]) * 1e6}]
+        puts [format "%s_before_ps = %.1f" $name [expr {$before * 1e12}]]
+        puts [format "%s_after_ps = %.1f" $name [expr {$after * 1e12}]]
+        puts "${name}_code = [dict get $figures code]"
+        if {$residual eq {} || abs($after) > abs($residual)} {
+            set residual $after
+        }
+    } elseif {$name eq "lock_300"} {
+        # A run that ends before LOCKED gives its own length from RST_N, a lower bound
+        # above the limit.
+        if {[dict get $figures locked_at] eq {} || !$locked} {
+            set lock_us [expr {([lindex [dict get $figures references] end] - [dict get $figures rst_n]) * 1e6}]
+            puts stderr [format "model: no lock at 300 MHz within %.3f us of RST_N" $lock_us]
+        } else {
+            set lock_us [expr {([dict get $figures locked_at] - [dict get $figures rst_n]) * 1e6}]
+            puts [format "lock_settled_us_300 = %.4f" \
+                [expr {([dict get $figures settled] - [dict get $figures rst_n]) * 1e6}]]
+        }
     } else {
         lappend verdicts $frequency $locked
     }
@@ -332,7 +392,7 @@ if {[catch {model::lock_range $verdicts} range]} {
 puts [format "range_low_mhz = %.1f" [expr {[lindex $range 0] / 1e6}]]
 puts [format "range_high_mhz = %.1f" [expr {[lindex $range 1] / 1e6}]]
 
-# The calibration needs dll_ctrl in the model, so residual_skew_ps is left out and its row
-# fails as missing.
-puts stderr "model: no calibration run without the controller, residual_skew_ps not printed"
+if {$residual ne {} && !$failed} {
+    puts [format "residual_skew_ps = %.2f" [expr {abs($residual) * 1e12}]]
+}
 exit $failed

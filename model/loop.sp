@@ -24,9 +24,45 @@ behavioural dual-loop dll
 .param cd6=1.7n
 .param cd7=2.2n
 .param cd8=2.8n
-.param offsetp=0
-.param offsetn=0
 .param vbp0=0.35
+
+* trim offset from code 32 against the code, for LCLK and LCLKB
+.param tc1=0
+.param tc2=9
+.param tc3=18
+.param tc4=27
+.param tc5=36
+.param tc6=45
+.param tc7=54
+.param tc8=63
+.param tr1=0
+.param tr2=0
+.param tr3=0
+.param tr4=0
+.param tr5=0
+.param tr6=0
+.param tr7=0
+.param tr8=0
+.param tf1=0
+.param tf2=0
+.param tf3=0
+.param tf4=0
+.param tf5=0
+.param tf6=0
+.param tf7=0
+.param tf8=0
+
+* DOUT against LCLK at code 32
+.param skew=0
+
+* fuse code, loaded when fuse=1, and the calibration start
+.param fuse=0
+.param code=32
+.param calibrate=0
+.param tcal=1u
+
+* lock monitor's window on each side of REFCLK
+.param window=60p
 
 * line's time step as a fraction of one stage's delay
 .param linestep=0.07
@@ -74,6 +110,7 @@ behavioural dual-loop dll
 
 * digital primitives
 .model hi d_pullup(load=1f)
+.model lo d_pulldown(load=1f)
 .model inv d_inverter(rise_delay={tgate} fall_delay={tgate} input_load=1f)
 .model and d_and(rise_delay={tgate} fall_delay={tgate} input_load=1f)
 .model nand d_nand(rise_delay={tgate} fall_delay={tgate} input_load=1f)
@@ -97,7 +134,10 @@ behavioural dual-loop dll
 * first parameter in this ngspice, so no parentheses are used here.
 .model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6} v7={cv7} v8={cv8}
 + d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6} d7={cd7} d8={cd8}
-+ offsetp={offsetp} offsetn={offsetn} step={linestep}
++ c1={tc1} c2={tc2} c3={tc3} c4={tc4} c5={tc5} c6={tc6} c7={tc7} c8={tc8}
++ r1={tr1} r2={tr2} r3={tr3} r4={tr4} r5={tr5} r6={tr6} r7={tr7} r8={tr8}
++ f1={tf1} f2={tf2} f3={tf3} f4={tf4} f5={tf5} f6={tf6} f7={tf7} f8={tf8}
++ skew={skew} step={linestep}
 .model pump dll_pump_filter w1={pv1} w2={pv2} w3={pv3} w4={pv4} w5={pv5} w6={pv6} w7={pv7} w8={pv8}
 + u1={pu1} u2={pu2} u3={pu3} u4={pu4} u5={pu5} u6={pu6} u7={pu7} u8={pu8}
 + n1={pn1} n2={pn2} n3={pn3} n4={pn4} n5={pn5} n6={pn6} n7={pn7} n8={pn8}
@@ -113,13 +153,32 @@ ahalf halfb ckfree null sync2b half halfb dff
 aquarter clkb halfb null sync2b clk clkb dff
 .ends clock_divider
 
-* controller stand-in, raises RSTN two CLK cycles after RST_N
-.subckt sequencer clk rst_n rstn
+* dll_ctrl, co-simulated through Verilator
+.model controller d_cosim simulation="@CONTROLLER@"
+
+* INWIN while the selected feedback lies within the window of REFCLK. REFCLK passes
+* the same two gates as the feedback, so the window is centred.
+.subckt lock_monitor refclk lclk lclkb lsel inwin
+.model window d_buffer(rise_delay={window} fall_delay={window} input_load=1f)
 aone one hi
-arstb rst_n rstb inv
-astep1 one clk null rstb step1 null dff
-astep2 step1 clk null rstb rstn null dff
-.ends sequencer
+azero zero lo
+alselb lsel lselb inv
+apick1 [lclk lselb] pick1 and
+apick2 [lclkb lsel] pick2 and
+afeedback [pick1 pick2] feedback or
+aref1 [refclk one] ref1 and
+aref2 [ref1 zero] ref2 or
+areflate ref2 reflate window
+afeedbacklate feedback feedbacklate window
+anotlate feedback reflate null null notlate null dff
+aearly feedbacklate ref2 null null null notearly dff
+ainwin [notlate notearly] inwin and
+.ends lock_monitor
+
+* EARLY when DOUT is already high at REFCLK's rise
+.subckt skew_sampler dout refclk early
+asample dout refclk null null early null dff
+.ends skew_sampler
 
 * release IRESET on a falling clock edge
 .subckt reset_controller rstn ckfree ireset
@@ -164,21 +223,34 @@ aupclear [enb reset] upclear or
 adnclear [armb reset] dnclear or
 .ends phase_detector
 
-* supply, input clock and RST_N
+* supply, input clock, RST_N, calibration start and fuses
 vdd vdd 0 {vdd}
 vclk clkin 0 pulse(0 {vdd} {period/4} 60p 60p {duty*period-60p} {period})
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+60p} {vdd})
-ainputs [clkin rst_n] [d_ckfree d_rst_n] todigital
+vcal cal_start 0 pwl(0 0 {tcal} 0 {tcal+60p} {calibrate*vdd})
+vfuse fuse_valid 0 {fuse*vdd}
+vfuse5 fuse5 0 {floor(code/32)*vdd}
+vfuse4 fuse4 0 {(floor(code/16)-2*floor(code/32))*vdd}
+vfuse3 fuse3 0 {(floor(code/8)-2*floor(code/16))*vdd}
+vfuse2 fuse2 0 {(floor(code/4)-2*floor(code/8))*vdd}
+vfuse1 fuse1 0 {(floor(code/2)-2*floor(code/4))*vdd}
+vfuse0 fuse0 0 {(code-2*floor(code/2))*vdd}
+ainputs [clkin rst_n cal_start fuse_valid fuse5 fuse4 fuse3 fuse2 fuse1 fuse0]
++ [d_ckfree d_rst_n d_cal d_fuse_valid d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0] todigital
+aenable d_en hi
 
-* reset and start-up
+* reset, start-up and controller
 xdivider d_ckfree d_rst_n d_clk clock_divider
-xsequencer d_clk d_rst_n d_rstn sequencer
+acontroller [d_rst_n d_clk d_en d_cal d_inwin d_early d_lsel d_ireset
++ d_fuse_valid d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_lol d_done d_oor] controller
 xreset d_rstn d_ckfree d_ireset reset_controller
 xbuffer d_ckfree d_ireset d_iclk d_iclkb d_refclk clock_buffer
-abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn] [iclk iclkb refclk ireset rstn] toanalog
+abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_done d_oor]
++ [iclk iclkb refclk ireset rstn t5 t4 t3 t2 t1 t0 locked done oor] toanalog
 
-* line, amplifier and replica
-nline iclk iclkb vbp lclk lclkb vdd 0 line
+* line, amplifier, replica and the output path
+nline iclk iclkb vbp lsel t5 t4 t3 t2 t1 t0 lclk lclkb dout vdd 0 line
 
 * selection and detectors
 afeedback [lclk lclkb] [d_lclk d_lclkb] todigital
@@ -186,6 +258,11 @@ aref d_refclk d_ref halfedge
 xselector d_ireset d_ref d_lclkb d_lsel d_en1 d_en2 loop_selector
 xdetector1 d_en1 d_ref d_lclk d_up1 d_dn1 phase_detector
 xdetector2 d_en2 d_ref d_lclkb d_up2 d_dn2 phase_detector
+
+* status
+aoutput [dout] [d_dout] todigital
+xmonitor d_ref d_lclk d_lclkb d_lsel d_inwin lock_monitor
+xsampler d_dout d_ref d_early skew_sampler
 
 * pump and filter
 apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] toanalog
@@ -195,7 +272,7 @@ npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp)
+wrdata loop.txt v(rst_n) v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp) v(dout) v(locked) v(done) v(oor) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 
 .end

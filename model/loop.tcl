@@ -16,8 +16,8 @@ proc model::number {text} {
     return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
 }
 
-# loop.sp with its .param lines set from a dict
-proc model::deck {values} {
+# loop.sp with its .param lines set from a dict, and the compiled controller
+proc model::deck {values controller} {
     variable here
     set f [open [file join $here loop.sp] r]
     set deck [read $f]
@@ -30,7 +30,7 @@ proc model::deck {values} {
         number $value
         set deck [regsub $pattern $deck ".param $name=$value"]
     }
-    return $deck
+    string map [list @CONTROLLER@ $controller] $deck
 }
 
 proc model::parameter {deck name} {
@@ -38,6 +38,32 @@ proc model::parameter {deck name} {
         error "loop.sp has no .param $name"
     }
     return [number $value]
+}
+
+# the controller for d_cosim, compiled by Verilator through ngspice's vlnggen; returns
+# the library's path. Icarus gave the same edges at about two and a half times the run
+# time. vlnggen names the library after the first source, and for a .sv file it wrote
+# .so, so the folder's one library is renamed.
+proc model::controller {folder} {
+    variable here
+    file delete -force $folder
+    file mkdir $folder
+    set sources [list [file join $here dll_ctrl_cosim.sv] \
+        {*}[lsort [glob -directory [file join [file dirname $here] rtl] *.sv]]]
+    set status [catch {
+        exec sh -c "cd '$folder' && ngspice vlnggen -- --top-module dll_ctrl_cosim [join $sources] > vlnggen.log 2>&1"
+    } message]
+    set libraries [glob -nocomplain -types {f hidden} -directory $folder *.so]
+    lappend libraries {*}[glob -nocomplain -types f -directory $folder *.so]
+    set libraries [lsort -unique $libraries]
+    if {$status || [llength $libraries] != 1} {
+        error "vlnggen left [llength $libraries] libraries, see [file join $folder vlnggen.log]"
+    }
+    set target [file join $folder dll_ctrl_cosim.so]
+    if {[lindex $libraries 0] ne $target} {
+        file rename [lindex $libraries 0] $target
+    }
+    return $target
 }
 
 # compiled Verilog-A, rebuilt when a source is newer; returns the osdi lines for .spiceinit
@@ -74,20 +100,20 @@ proc model::folder {dir osdi deck} {
 # figures of one run from its waveform; tolerance bounds the phase error held in lock
 proc model::figures {path deck tolerance} {
     set level [expr {[parameter $deck vdd] / 2.0}]
-    set wave [measure::read_wave $path]
-    set time [measure::column $wave time]
-    set rstn [lindex [measure::crossings $time [measure::column $wave v(rstn)] $level rise] 0]
-    set release [lindex [measure::crossings $time [measure::column $wave v(ireset)] $level fall] 0]
+    set names {v(rst_n) v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp) v(dout)
+        v(locked) v(done) v(oor) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)}
+    set edges [read_edges $path $names $level]
+    set rstn [lindex [dict get $edges v(rstn) rise] 0]
+    set release [lindex [dict get $edges v(ireset) fall] 0]
     if {$rstn eq "" || $release eq ""} {
         error "RSTN never rose or IRESET never fell"
     }
-    set loop [expr {[lindex [measure::column $wave v(lsel)] end] > $level ? 2 : 1}]
+    set loop [expr {[dict get $edges v(lsel) last] > $level ? 2 : 1}]
     set feedback [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]
-    set references [measure::crossings $time [measure::column $wave v(refclk)] $level rise]
-    set feedbacks [measure::crossings $time [measure::column $wave $feedback] $level rise]
-    set rises [measure::crossings $time [measure::column $wave v(iclk)] $level rise]
-    set falls [measure::crossings $time [measure::column $wave v(iclk)] $level fall]
-    set outputs [measure::crossings $time [measure::column $wave $feedback] $level rise]
+    set references [dict get $edges v(refclk) rise]
+    set feedbacks [dict get $edges $feedback rise]
+    set rises [dict get $edges v(iclk) rise]
+    set falls [dict get $edges v(iclk) fall]
 
     dict set result loop $loop
     dict set result rstn $rstn
@@ -98,12 +124,29 @@ proc model::figures {path deck tolerance} {
 
     # loop 2's total delay runs from the input's fall to LCLKB's rise
     if {$loop == 1} {
-        dict set result delay [final_delay $rises $outputs]
+        dict set result delay [final_delay $rises $feedbacks]
         dict set result target [expr {[lindex $rises end] - [lindex $rises end-1]}]
     } else {
-        dict set result delay [final_delay $falls $outputs]
+        dict set result delay [final_delay $falls $feedbacks]
         dict set result target [low_time $rises $falls]
     }
-    dict set result vbp [lindex [measure::column $wave v(vbp)] end]
+    dict set result vbp [dict get $edges v(vbp) last]
+
+    # controller status
+    dict set result rst_n [lindex [dict get $edges v(rst_n) rise] 0]
+    foreach name {locked done} {
+        dict set result ${name}_at [lindex [dict get $edges v($name) rise] 0]
+        dict set result ${name}_end [expr {[dict get $edges v($name) last] > $level}]
+    }
+    dict set result oor_end [expr {[dict get $edges v(oor) last] > $level}]
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        if {[dict get $edges v(t$bit) last] > $level} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    dict set result code $code
+    dict set result references $references
+    dict set result douts [dict get $edges v(dout) rise]
     return $result
 }

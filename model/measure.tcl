@@ -196,3 +196,105 @@ proc model::guard_at {period first second} {
     set fraction [expr {min(max(($period - $period_a) / ($period_b - $period_a), 0.0), 1.0)}]
     expr {$guard_a + ($guard_b - $guard_a) * $fraction}
 }
+
+# mean of DOUT less the nearest REFCLK rise over the last count reference edges
+# between from and to; a positive skew is a late DOUT
+proc model::skew {references outputs from to count} {
+    numbers references $references
+    numbers outputs $outputs
+    numbers window [list $from $to]
+    set chosen {}
+    foreach time $references {
+        if {$time >= $from && $time <= $to} {
+            lappend chosen $time
+        }
+    }
+    if {[llength $chosen] < $count} {
+        error "only [llength $chosen] reference edges between $from and $to, $count wanted"
+    }
+    set sum 0.0
+    foreach error [measure::phase_errors [lrange $chosen end-[expr {$count - 1}] end] $outputs] {
+        set sum [expr {$sum + $error}]
+    }
+    expr {$sum / $count}
+}
+
+# Rising and falling crossings of level, the first and the last value of each named
+# column of a wrdata file, read line by line. The model's runs write up to a million
+# rows, which measure::read_wave would hold whole. Columns are fixed-width.
+proc model::read_edges {path names level} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set f [open $path r]
+    set header [string tolower [regexp -all -inline {\S+} [gets $f]]]
+    if {[lindex $header 0] ne "time"} {
+        close $f
+        error "waveform file $path does not start with a time column"
+    }
+    set first [gets $f]
+    set width [expr {[string length $first] / [llength $header]}]
+    if {$width < 10 || [llength [regexp -all -inline {\S+} $first]] != [llength $header]} {
+        close $f
+        error "waveform file $path holds no fixed-width data"
+    }
+    set columns {}
+    foreach name $names {
+        set index [lsearch -exact $header [string tolower $name]]
+        if {$index < 0} {
+            close $f
+            error "waveform file $path has no column $name"
+        }
+        lappend columns $index
+    }
+    set previous {}
+    set row 1
+    set line $first
+    while 1 {
+        incr row
+        set time [string trim [string range $line 0 [expr {$width - 1}]]]
+        set values {}
+        foreach index $columns {
+            lappend values [string trim [string range $line [expr {$index * $width}] [expr {($index + 1) * $width - 1}]]]
+        }
+        foreach value [list $time {*}$values] {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                close $f
+                error "waveform file $path, line $row: '$value' is not a number"
+            }
+        }
+        if {$previous eq {}} {
+            foreach name $names value $values {
+                dict set result $name [dict create rise {} fall {} first $value last $value]
+            }
+        } else {
+            lassign $previous t0 old
+            foreach name $names v0 $old v1 $values {
+                if {$v0 < $level && $v1 >= $level} {
+                    dict with result $name {
+                        lappend rise [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
+                    }
+                } elseif {$v0 > $level && $v1 <= $level} {
+                    dict with result $name {
+                        lappend fall [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
+                    }
+                }
+            }
+        }
+        set previous [list $time $values]
+        if {[gets $f line] < 0} {
+            break
+        }
+        if {[string trim $line] eq ""} {
+            break
+        }
+    }
+    close $f
+    if {$row < 3} {
+        error "waveform file $path holds no data"
+    }
+    foreach name $names value [lindex $previous 1] {
+        dict set result $name last $value
+    }
+    return $result
+}

@@ -227,4 +227,83 @@ test guard-one-period {one measured period fails} -body {
     model::guard_at 2e-9 {2e-9 100e-12} {2e-9 120e-12}
 } -returnCodes error -result {the guard was measured at one period only}
 
+# output skew
+test skew-known {a DOUT 12 ps late on a 1.6 ns clock, with an earlier 100 ps skew ignored} -body {
+    set references {}
+    set outputs {}
+    for {set k 0} {$k < 40} {incr k} {
+        set time [expr {1e-9 + $k * 1.6e-9}]
+        lappend references $time
+        lappend outputs [expr {$time + ($k < 20 ? 100e-12 : 12e-12)}]
+    }
+    near [model::skew $references $outputs 35e-9 70e-9 15] 12e-12 1e-15
+} -result 1
+
+test skew-sign {an early DOUT reads negative} -body {
+    set references {1e-9 2e-9 3e-9 4e-9}
+    set outputs {0.99e-9 1.99e-9 2.99e-9 3.99e-9}
+    near [model::skew $references $outputs 0 5e-9 3] -10e-12 1e-15
+} -result 1
+
+test skew-short {too few edges in the interval fail} -body {
+    model::skew {1e-9 2e-9 3e-9} {1e-9 2e-9 3e-9} 1.5e-9 5e-9 3
+} -returnCodes error -result {only 2 reference edges between 1.5e-9 and 5e-9, 3 wanted}
+
+test skew-garbled {a garbled edge fails} -body {
+    model::skew {1e-9 x} {1e-9 2e-9} 0 5e-9 1
+} -returnCodes error -result {references: 'x' is not a number}
+
+# streamed edges from a fixed-width wrdata file
+proc wrdata {path names rows} {
+    set f [open $path w]
+    set line ""
+    foreach name $names {
+        append line [format " %-15s" $name]
+    }
+    puts $f $line
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format " %15.8e" $value]
+        }
+        puts $f $line
+    }
+    close $f
+}
+
+test edges-known {a 1 ns clock read against its own crossings, both directions} -body {
+    set path [makeFile {} edges.txt]
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 10e-12}]
+        set phase [expr {fmod($time, 1e-9)}]
+        lappend rows [list $time [expr {$phase < 0.5e-9 ? 1.2 * $phase / 0.5e-9 : 1.2 * (1e-9 - $phase) / 0.5e-9}] 0.3]
+    }
+    wrdata $path {time v(a) v(b)} $rows
+    set edges [model::read_edges $path {v(a) v(b)} 0.6]
+    list [llength [dict get $edges v(a) rise]] [near [lindex [dict get $edges v(a) rise] 1] 1.25e-9 1e-15] \
+        [near [lindex [dict get $edges v(a) fall] 0] 0.75e-9 1e-15] [dict get $edges v(b) rise] \
+        [dict get $edges v(b) last]
+} -result {4 1 1 {} 3.00000000e-01}
+
+test edges-missing {a column that is not there fails} -body {
+    set path [makeFile {} edges.txt]
+    wrdata $path {time v(a)} {{0 0} {1e-9 1}}
+    model::read_edges $path {v(b)} 0.6
+} -returnCodes error -match glob -result {*has no column v(b)}
+
+test edges-garbled {a garbled value fails} -body {
+    set path [makeFile {} edges.txt]
+    wrdata $path {time v(a)} {{0 0} {1e-9 1}}
+    set f [open $path a]
+    puts $f "  2.00000000e-09  nan            "
+    close $f
+    model::read_edges $path {v(a)} 0.6
+} -returnCodes error -match glob -result {*line 4: 'nan' is not a number}
+
+test edges-empty {a file without data fails} -body {
+    set path [makeFile " time            v(a)" edges.txt]
+    model::read_edges $path {v(a)} 0.6
+} -returnCodes error -match glob -result {*holds no fixed-width data}
+
 cleanupTests
