@@ -52,12 +52,11 @@ proc format_time {value} {
 # block simulations
 proc curve_job {levels} {
     set period [expr {1.0 / $::curve_frequency}]
-    set release [expr {0.65 * $period}]
     set stop [expr {2.2 * $period + $::curve_reach + 0.5e-9}]
     set control {}
     foreach level $levels {
         lappend control "alter @vhold\[dc\] = $level" "tran [format_time [expr {$period / 100}]] [format_time $stop]" \
-            "wrdata [curve_name $level].wave v(refclk) v(lclk) v(vbp) v(vbn)" "destroy all"
+            "wrdata [curve_name $level].wave v(refclk) v(lclk) v(lclkb) v(vbp) v(vbn)" "destroy all"
     }
     list [spicerun::subfolder $::dir curve] curve [spicerun::slurp [file join $::here model_curve.sp]] \
         [list PERIOD $period CONTROL [join $control \n]]
@@ -143,29 +142,38 @@ lassign $logs window_log guard_log trim_log curve_log pump_log
 
 # fit
 if {[catch {
+    # The pump's compliance is not measured. It is put 0.1 V above the window's ceiling,
+    # where the line's curve is held flat, and the model has no window detector.
     lassign $window vbp0 ceiling
     set fit [dict create vdd $vdd vbp0 $vbp0 vhigh [format %.4f [expr {$ceiling + 0.1}]]]
 
+    # loop 2's delay is the lclkb rise after the first lclk rise, less the high time,
+    # as the select bench takes it
     set curve {}
-    set release [expr {0.65 / $curve_frequency}]
+    set curveb {}
+    set period [expr {1.0 / $curve_frequency}]
+    set release [expr {0.65 * $period}]
     foreach level $levels {
         set wave [measure::read_wave [file join $dir curve [curve_name $level].wave]]
-        set point [selection::curve_point $wave $half $release [expr {1.0 / $curve_frequency}] 8e-9]
+        set point [selection::curve_point $wave $half $release $period 8e-9]
         if {[dict get $point delay] eq {}} {
             break
         }
+        set delayb [model::loop2_delay $wave $half $release [expr {0.5 * $period}]]
         lappend curve [dict get $point vbp] [dict get $point delay]
+        lappend curveb [dict get $point vbp] $delayb
     }
     if {[llength $curve] < 6} {
         error "the line passed edges at only [expr {[llength $curve] / 2}] levels"
     }
-    if {![selection::monotonic $curve]} {
-        error "the delay curve does not rise with VBP"
+    if {![selection::monotonic $curve] || ![selection::monotonic $curveb]} {
+        error "a delay curve does not rise with VBP"
     }
     set index 1
-    foreach {level delay} [model::table $curve 8] {
+    foreach {level delay} [model::table $curve 8] {level delayb} [model::table $curveb 8] {
         dict set fit cv$index [format %.4f $level]
         dict set fit cd$index [format %.5g $delay]
+        dict set fit ce$index [format %.5g $delayb]
         incr index
     }
 
@@ -238,7 +246,7 @@ if {[catch {
 }
 
 # fitted parameters
-set boundary [expr {1.0 / (2.0 * ([dict get $fit cd1] + [model::guard_at [expr {1 / 500e6}] {*}$guards]))}]
+set boundary [expr {1.0 / (2.0 * ([dict get $fit ce1] + [model::guard_at [expr {1 / 500e6}] {*}$guards]))}]
 set f [open [file join $dir fit.txt] w]
 dict for {name value} $fit {
     puts $f "$name = $value"
@@ -257,6 +265,8 @@ puts [format "fit_vbp0_v = %.4f" $vbp0]
 puts [format "fit_ceiling_v = %.4f" $ceiling]
 puts [format "fit_d0_ns = %.4f" [expr {[dict get $fit cd1] * 1e9}]]
 puts [format "fit_dmax_ns = %.4f" [expr {[dict get $fit cd8] * 1e9}]]
+puts [format "fit_d0_loop2_ns = %.4f" [expr {[dict get $fit ce1] * 1e9}]]
+puts [format "fit_dmax_loop2_ns = %.4f" [expr {[dict get $fit ce8] * 1e9}]]
 puts [format "fit_up_vbp0_ua = %.2f" [expr {[model::number [dict get $fit pu1]] * 1e6}]]
 puts [format "fit_dn_vbp0_ua = %.2f" [expr {[model::number [dict get $fit pn1]] * 1e6}]]
 puts [format "fit_up_ceiling_ua = %.2f" [expr {[model::number [dict get $fit pu8]] * 1e6}]]
@@ -336,9 +346,9 @@ if {[catch {spicerun::parallel $jobs $limit} logs]} {
 set verdicts {}
 set failed 0
 set residual {}
-dict for {name case} $cases {
+foreach log $logs {name case} $cases {
     lassign $case frequency duty code deck
-    if {[catch {model::figures [file join $dir cases $name loop.txt] $deck $tolerance} figures]} {
+    if {[catch {model::figures [file join $dir cases $name loop.txt] $log $deck $tolerance} figures]} {
         puts stderr "model: $name: $figures"
         set failed 1
         continue

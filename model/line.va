@@ -40,6 +40,16 @@ module dll_line(iclk, iclkb, vbp, lsel, t5, t4, t3, t2, t1, t0, lclk, lclkb, dou
     parameter real d7 = 2.2e-9 from (0:inf);
     parameter real d8 = 2.8e-9 from (0:inf);
 
+    // the same for loop 2's edge pair, from the input's fall to the lclkb rise
+    parameter real e1 = 1.0e-9 from (0:inf);
+    parameter real e2 = 1.1e-9 from (0:inf);
+    parameter real e3 = 1.2e-9 from (0:inf);
+    parameter real e4 = 1.35e-9 from (0:inf);
+    parameter real e5 = 1.5e-9 from (0:inf);
+    parameter real e6 = 1.7e-9 from (0:inf);
+    parameter real e7 = 2.2e-9 from (0:inf);
+    parameter real e8 = 2.8e-9 from (0:inf);
+
     // trim offset from code 32 against the code, on the lclk and lclkb chains
     parameter real c1 = 0;
     parameter real c2 = 9;
@@ -80,32 +90,16 @@ module dll_line(iclk, iclkb, vbp, lsel, t5, t4, t3, t2, t1, t0, lclk, lclkb, dou
     parameter real edgestep = 2e-12 from (0:inf);
     parameter real cnode = 1e-15 from (0:inf);
 
-    real supply, x, delay, code, offsetp, offsetn, ratep, raten, rated, sliced, bound;
+    real supply, x, delay, delayb, code, offsetp, offsetn, ratep, raten, rated, sliced, bound;
     genvar k;
 
     analog begin
         supply = max(V(vdd, vss), 0.1);
 
-        // delay curve, held flat beyond its ends
+        // delay curves, held flat beyond their ends
         x = V(vbp, vss);
-        if (x <= v1)
-            delay = d1;
-        else if (x <= v2)
-            delay = d1 + (d2 - d1) * (x - v1) / max(v2 - v1, 1e-6);
-        else if (x <= v3)
-            delay = d2 + (d3 - d2) * (x - v2) / max(v3 - v2, 1e-6);
-        else if (x <= v4)
-            delay = d3 + (d4 - d3) * (x - v3) / max(v4 - v3, 1e-6);
-        else if (x <= v5)
-            delay = d4 + (d5 - d4) * (x - v4) / max(v5 - v4, 1e-6);
-        else if (x <= v6)
-            delay = d5 + (d6 - d5) * (x - v5) / max(v6 - v5, 1e-6);
-        else if (x <= v7)
-            delay = d6 + (d7 - d6) * (x - v6) / max(v7 - v6, 1e-6);
-        else if (x <= v8)
-            delay = d7 + (d8 - d7) * (x - v7) / max(v8 - v7, 1e-6);
-        else
-            delay = d8;
+        `TABLE(delay, x, v1, v2, v3, v4, v5, v6, v7, v8, d1, d2, d3, d4, d5, d6, d7, d8)
+        `TABLE(delayb, x, v1, v2, v3, v4, v5, v6, v7, v8, e1, e2, e3, e4, e5, e6, e7, e8)
 
         // trim code from the bits
         code = 0;
@@ -122,14 +116,15 @@ module dll_line(iclk, iclkb, vbp, lsel, t5, t4, t3, t2, t1, t0, lclk, lclkb, dou
         // fixed rate once its sliced input crosses mid-swing, so it adds
         // delay/STAGES and forgets the previous edge once the ramp has finished.
         ratep = 0.5 * `STAGES * (1.0 - lead) / max(delay + offsetp, 50e-12);
-        raten = 0.5 * `STAGES * (1.0 - lead) / max(delay + offsetn, 50e-12);
-        rated = 0.5 * `STAGES * (1.0 - lead) / max(delay + skew, 50e-12);
+        raten = 0.5 * `STAGES * (1.0 - lead) / max(delayb + offsetn, 50e-12);
+        x = min(max(V(lsel, vss) / supply, 0.0), 1.0);
+        rated = 0.5 * `STAGES * (1.0 - lead) / max((1.0 - x) * delay + x * delayb + skew, 50e-12);
 
         // The step is bounded here because ngspice does not limit it for the
         // stage ramps, and at T/50 the delay came out several percent short.
         // The bridges after the line see a crossing only at a time point, so
         // the step is cut further while an output passes mid-swing.
-        bound = step * max(delay + min(min(min(offsetp, offsetn), skew), 0.0), 50e-12) / `STAGES;
+        bound = step * max(min(delay, delayb) + min(min(min(offsetp, offsetn), skew), 0.0), 50e-12) / `STAGES;
         if (abs(V(p[`STAGES]) - 0.5) < width || abs(V(n[`STAGES]) - 0.5) < width
             || abs(V(d[`STAGES]) - 0.5) < width)
             bound = min(bound, edgestep);
@@ -152,7 +147,6 @@ module dll_line(iclk, iclkb, vbp, lsel, t5, t4, t3, t2, t1, t0, lclk, lclkb, dou
         end
 
         // dout chain from iclk for loop 1 and iclkb for loop 2, as the mux picks
-        x = min(max(V(lsel, vss) / supply, 0.0), 1.0);
         sliced = 0.5 + 0.5 * tanh((((1.0 - x) * V(iclk, vss) + x * V(iclkb, vss)) / supply - 0.5) / width);
         I(d[1]) <+ ddt(cnode * V(d[1])) - cnode * rated * tanh((sliced - V(d[1])) / width);
         for (k = 2; k <= `STAGES; k = k + 1) begin

@@ -7,7 +7,8 @@ behavioural dual-loop dll
 
 .param vdd=1.2
 
-* delay curve, line plus amplifier plus replica, and the trim's offset from code 32
+* delay curves, line plus amplifier plus replica, for LCLK from the input's rise (cd)
+* and for LCLKB from its fall (ce)
 .param cv1=0.35
 .param cv2=0.40
 .param cv3=0.45
@@ -24,6 +25,14 @@ behavioural dual-loop dll
 .param cd6=1.7n
 .param cd7=2.2n
 .param cd8=2.8n
+.param ce1=1.0n
+.param ce2=1.1n
+.param ce3=1.2n
+.param ce4=1.35n
+.param ce5=1.5n
+.param ce6=1.7n
+.param ce7=2.2n
+.param ce8=2.8n
 .param vbp0=0.35
 
 * trim offset from code 32 against the code, for LCLK and LCLKB
@@ -105,6 +114,7 @@ behavioural dual-loop dll
 .param period={1/freq}
 .csparam tstop={cycles/freq}
 .csparam tmax={1/freq/100}
+.csparam half={vdd/2}
 
 .options method=trap
 
@@ -134,6 +144,7 @@ behavioural dual-loop dll
 * first parameter in this ngspice, so no parentheses are used here.
 .model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6} v7={cv7} v8={cv8}
 + d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6} d7={cd7} d8={cd8}
++ e1={ce1} e2={ce2} e3={ce3} e4={ce4} e5={ce5} e6={ce6} e7={ce7} e8={ce8}
 + c1={tc1} c2={tc2} c3={tc3} c4={tc4} c5={tc5} c6={tc6} c7={tc7} c8={tc8}
 + r1={tr1} r2={tr2} r3={tr3} r4={tr4} r5={tr5} r6={tr6} r7={tr7} r8={tr8}
 + f1={tf1} f2={tf2} f3={tf3} f4={tf4} f5={tf5} f6={tf6} f7={tf7} f8={tf8}
@@ -272,7 +283,47 @@ npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(rst_n) v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp) v(dout) v(locked) v(done) v(oor) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata loop.txt v(iclk) v(refclk) v(lclk) v(lclkb) v(dout)
+
+* status as single values, each -1 where its edge never came
+let stop = tstop
+let rst_n_at = -1
+meas tran rst_n_at when v(rst_n)=$&half rise=1
+echo "rst_n_at = $&rst_n_at"
+let rstn_at = -1
+meas tran rstn_at when v(rstn)=$&half rise=1
+echo "rstn_at = $&rstn_at"
+let locked_at = -1
+meas tran locked_at when v(locked)=$&half rise=1
+echo "locked_at = $&locked_at"
+let done_at = -1
+meas tran done_at when v(done)=$&half rise=1
+echo "done_at = $&done_at"
+let ireset_at = -1
+meas tran ireset_at when v(ireset)=$&half fall=1
+echo "ireset_at = $&ireset_at"
+meas tran lsel_end find v(lsel) at=$&stop
+echo "lsel_end = $&lsel_end"
+meas tran vbp_end find v(vbp) at=$&stop
+echo "vbp_end = $&vbp_end"
+meas tran locked_end find v(locked) at=$&stop
+echo "locked_end = $&locked_end"
+meas tran done_end find v(done) at=$&stop
+echo "done_end = $&done_end"
+meas tran oor_end find v(oor) at=$&stop
+echo "oor_end = $&oor_end"
+meas tran t5_end find v(t5) at=$&stop
+echo "t5_end = $&t5_end"
+meas tran t4_end find v(t4) at=$&stop
+echo "t4_end = $&t4_end"
+meas tran t3_end find v(t3) at=$&stop
+echo "t3_end = $&t3_end"
+meas tran t2_end find v(t2) at=$&stop
+echo "t2_end = $&t2_end"
+meas tran t1_end find v(t1) at=$&stop
+echo "t1_end = $&t1_end"
+meas tran t0_end find v(t0) at=$&stop
+echo "t0_end = $&t0_end"
 .endc
 
 .end

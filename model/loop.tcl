@@ -88,7 +88,7 @@ proc model::build {folder} {
 proc model::folder {dir osdi deck} {
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
-    puts $f [join [list "set num_threads=1" {*}$osdi] \n]
+    puts $f [join [list "set num_threads=1" "set numdgt=10" {*}$osdi] \n]
     close $f
     set f [open [file join $dir loop.sp] w]
     puts -nonewline $f $deck
@@ -97,19 +97,28 @@ proc model::folder {dir osdi deck} {
     return $dir
 }
 
-# figures of one run from its waveform; tolerance bounds the phase error held in lock
-proc model::figures {path deck tolerance} {
+# a status value printed by the run, or {} where its edge never came
+proc model::status {values name} {
+    if {![dict exists $values $name]} {
+        error "the run printed no $name"
+    }
+    set value [dict get $values $name]
+    numbers $name [list $value]
+    expr {$value < 0 ? {} : $value}
+}
+
+# figures of one run from its waveform and log; tolerance bounds the phase error held in lock
+proc model::figures {path log deck tolerance} {
     set level [expr {[parameter $deck vdd] / 2.0}]
-    set names {v(rst_n) v(rstn) v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp) v(dout)
-        v(locked) v(done) v(oor) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)}
-    set edges [read_edges $path $names $level]
-    set rstn [lindex [dict get $edges v(rstn) rise] 0]
-    set release [lindex [dict get $edges v(ireset) fall] 0]
-    if {$rstn eq "" || $release eq ""} {
+    set values [spicerun::values $log]
+    set rstn [status $values rstn_at]
+    set release [status $values ireset_at]
+    if {$rstn eq {} || $release eq {}} {
         error "RSTN never rose or IRESET never fell"
     }
-    set loop [expr {[dict get $edges v(lsel) last] > $level ? 2 : 1}]
+    set loop [expr {[status $values lsel_end] > $level ? 2 : 1}]
     set feedback [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]
+    set edges [read_edges $path [list v(iclk) v(refclk) $feedback v(dout)] $level]
     set references [dict get $edges v(refclk) rise]
     set feedbacks [dict get $edges $feedback rise]
     set rises [dict get $edges v(iclk) rise]
@@ -130,18 +139,18 @@ proc model::figures {path deck tolerance} {
         dict set result delay [final_delay $falls $feedbacks]
         dict set result target [low_time $rises $falls]
     }
-    dict set result vbp [dict get $edges v(vbp) last]
+    dict set result vbp [status $values vbp_end]
 
     # controller status
-    dict set result rst_n [lindex [dict get $edges v(rst_n) rise] 0]
+    dict set result rst_n [status $values rst_n_at]
     foreach name {locked done} {
-        dict set result ${name}_at [lindex [dict get $edges v($name) rise] 0]
-        dict set result ${name}_end [expr {[dict get $edges v($name) last] > $level}]
+        dict set result ${name}_at [status $values ${name}_at]
+        dict set result ${name}_end [expr {[status $values ${name}_end] > $level}]
     }
-    dict set result oor_end [expr {[dict get $edges v(oor) last] > $level}]
+    dict set result oor_end [expr {[status $values oor_end] > $level}]
     set code 0
     foreach bit {5 4 3 2 1 0} {
-        if {[dict get $edges v(t$bit) last] > $level} {
+        if {[status $values t${bit}_end] > $level} {
             incr code [expr {1 << $bit}]
         }
     }

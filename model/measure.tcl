@@ -298,3 +298,30 @@ proc model::read_edges {path names level} {
     }
     return $result
 }
+
+# loop 2's delay on one curve run: the first LCLKB rise after the first LCLK rise,
+# less the first REFCLK rise and the input's high time, all after the release
+proc model::loop2_delay {wave half release high} {
+    set time [measure::column $wave time]
+    set after {}
+    foreach name {v(refclk) v(lclk) v(lclkb)} {
+        set edges {}
+        foreach edge [measure::crossings $time [measure::column $wave $name] $half rise] {
+            if {$edge > $release} {
+                lappend edges $edge
+            }
+        }
+        dict set after $name $edges
+    }
+    set reference [lindex [dict get $after v(refclk)] 0]
+    set first [lindex [dict get $after v(lclk)] 0]
+    if {$reference eq {} || $first eq {}} {
+        error "no REFCLK or LCLK rise after the release"
+    }
+    foreach edge [dict get $after v(lclkb)] {
+        if {$edge > $first} {
+            return [expr {$edge - $reference - $high}]
+        }
+    }
+    error "no LCLKB rise after the first LCLK rise"
+}

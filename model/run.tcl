@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts spicerun.tcl]
 source [file join $here measure.tcl]
 source [file join $here loop.tcl]
 
@@ -41,11 +42,16 @@ catch {exec ngspice -b loop.sp > ngspice.log 2>@1}
 if {![file exists loop.txt]} {
     fail "ngspice wrote no loop.txt, see [file join $dir ngspice.log]"
 }
+set f [open ngspice.log r]
+set log [read $f]
+close $f
 
-if {[catch {model::figures loop.txt $deck 30e-12} figures]} {
+if {[catch {model::figures loop.txt $log $deck 30e-12} figures]} {
     fail $figures
 }
 dict set figures locked [model::locked $figures 30e-12]
 dict for {name value} $figures {
-    puts "$name = $value"
+    if {$name ni {references douts}} {
+        puts "$name = $value"
+    }
 }

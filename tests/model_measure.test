@@ -306,4 +306,45 @@ test edges-empty {a file without data fails} -body {
     model::read_edges $path {v(a)} 0.6
 } -returnCodes error -match glob -result {*holds no fixed-width data}
 
+# loop 2's delay on a curve run
+proc square {times start period high} {
+    set values {}
+    foreach time $times {
+        if {$time < $start} {
+            lappend values 0.0
+            continue
+        }
+        set phase [expr {fmod($time - $start, $period)}]
+        lappend values [expr {$phase < $high ? 1.2 : 0.0}]
+    }
+    return $values
+}
+
+test loop2-known {LCLKB 40 ps behind the high time after LCLK} -body {
+    set times {}
+    for {set k 0} {$k < 2000} {incr k} {
+        lappend times [expr {$k * 5e-12}]
+    }
+    # REFCLK from 1 ns, LCLK 1.2 ns later, LCLKB rising 1.5 ns plus 40 ps after REFCLK
+    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
+        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 3.74e-9 3e-9 1.5e-9]]
+    near [model::loop2_delay $wave 0.6 0.5e-9 1.5e-9] 1.24e-9 6e-12
+} -result 1
+
+test loop2-no-complement {no LCLKB rise after LCLK fails} -body {
+    set times {}
+    for {set k 0} {$k < 1000} {incr k} {
+        lappend times [expr {$k * 5e-12}]
+    }
+    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
+        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 1.0e-9 9e-9 0.5e-9]]
+    model::loop2_delay $wave 0.6 0.5e-9 1.5e-9
+} -returnCodes error -result {no LCLKB rise after the first LCLK rise}
+
+test loop2-no-reference {a missing REFCLK edge fails} -body {
+    set times {0 1e-9 2e-9}
+    set wave [dict create time $times v(refclk) {0 0 0} v(lclk) {0 1.2 1.2} v(lclkb) {0 0 1.2}]
+    model::loop2_delay $wave 0.6 0 0.5e-9
+} -returnCodes error -result {no REFCLK or LCLK rise after the release}
+
 cleanupTests
