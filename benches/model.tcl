@@ -95,9 +95,9 @@ proc trim_job {} {
         for {set bit 5} {$bit >= 0} {incr bit -1} {
             lappend control "alter @vt$bit\[dc\] = [expr {(($code >> $bit) & 1) * $::vdd}]"
         }
-        lappend control "tran 10p 4.5n" \
-            "meas tran rise trig v(dclk) val=$::half rise=1 targ v(lclk) val=$::half rise=1" \
-            "meas tran fall trig v(dclkb) val=$::half rise=1 targ v(lclkb) val=$::half rise=1" \
+        lappend control "tran 10p 5.4n" \
+            "meas tran rise trig v(dclk) val=$::half rise=2 targ v(lclk) val=$::half rise=2" \
+            "meas tran fall trig v(dclkb) val=$::half rise=2 targ v(lclkb) val=$::half rise=2" \
             "let rise_ps = rise*1e12" "let fall_ps = fall*1e12" \
             "echo \"trim_rise_ps_$code = \$&rise_ps\"" "echo \"trim_fall_ps_$code = \$&fall_ps\"" "destroy all"
     }
@@ -245,6 +245,21 @@ if {[catch {
     fail $message
 }
 
+# trim offsets from code 32, against the code
+foreach {pairs letter} [list $rises r $falls f] {
+    set offsets {}
+    set middle [model::at_code $pairs 32]
+    foreach {code delay} $pairs {
+        lappend offsets $code [expr {$delay - $middle}]
+    }
+    set index 1
+    foreach {code offset} [model::table $offsets 8] {
+        dict set fit tc$index $code
+        dict set fit t$letter$index [format %.4gp [expr {$offset * 1e12}]]
+        incr index
+    }
+}
+
 # fitted parameters
 set boundary [expr {1.0 / (2.0 * ([dict get $fit ce1] + [model::guard_at [expr {1 / 500e6}] {*}$guards]))}]
 set f [open [file join $dir fit.txt] w]
@@ -282,21 +297,6 @@ foreach code {0 63} {
         [expr {([model::at_code $rises $code] - [model::at_code $rises 32]) * 1e12}]]
 }
 puts [format "fit_boundary_mhz = %.1f" [expr {$boundary / 1e6}]]
-
-# trim offsets from code 32, against the code
-foreach {edge pairs letter} [list rise $rises r fall $falls f] {
-    set offsets {}
-    set middle [model::at_code $pairs 32]
-    foreach {code delay} $pairs {
-        lappend offsets $code [expr {$delay - $middle}]
-    }
-    set index 1
-    foreach {code offset} [model::table $offsets 8] {
-        dict set fit tc$index $code
-        dict set fit t$letter$index [format %.4gp [expr {$offset * 1e12}]]
-        incr index
-    }
-}
 
 # model runs
 if {[catch {
@@ -389,6 +389,12 @@ foreach log $logs {name case} $cases {
                 [expr {([dict get $figures settled] - [dict get $figures rst_n]) * 1e6}]]
         }
     } else {
+        # a fuse code that did not reach TRIM would run the case at code 32
+        if {[dict get $figures code] != $code} {
+            puts stderr "model: $name ended at code [dict get $figures code], not $code"
+            set failed 1
+            continue
+        }
         lappend verdicts $frequency $locked
     }
 }

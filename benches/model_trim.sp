@@ -3,15 +3,13 @@ replica trim codes for the behavioural model
 .include stdcells.spice
 .include cells.spice
 
-* one rise and one fall from the operating point, 1.5 ns apart
-.param tstart=0.2n width=1.5n
-
 * supplies
 vdd vdd 0 {vdd}
 
-* complementary dclk pair, 50 ohm and 60 ps edges
-vclk clk 0 pwl(0 0 {tstart} 0 {tstart+60p} {vdd} {tstart+width} {vdd} {tstart+width+60p} 0)
-vclkb clkb 0 pwl(0 {vdd} {tstart} {vdd} {tstart+60p} 0 {tstart+width} 0 {tstart+width+60p} {vdd})
+* a 500 MHz pair, measured on the second rise of each, because the first edge from
+* the operating point read the offset at code 0 about 40 ps short of the trim bench
+vclk clk 0 pulse(0 {vdd} 0.2n 60p 60p 0.94n 2n)
+vclkb clkb 0 pulse({vdd} 0 0.2n 60p 60p 0.94n 2n)
 rclk clk dclk 50
 rclkb clkb dclkb 50
 
