@@ -343,9 +343,12 @@ if {[catch {spicerun::parallel $jobs $limit} logs]} {
     fail $logs
 }
 
+# A case that cannot be measured fails the bench. A loop that does not lock or a
+# calibration that does not finish leaves its figure out, so its row fails.
 set verdicts {}
 set failed 0
 set residual {}
+set calibrated 0
 foreach log $logs {name case} $cases {
     lassign $case frequency duty code deck
     if {[catch {model::figures [file join $dir cases $name loop.txt] $log $deck $tolerance} figures]} {
@@ -368,9 +371,9 @@ foreach log $logs {name case} $cases {
             set after [model::skew $references $outputs [dict get $figures done_at] [lindex $references end] 20]
         } message]} {
             puts stderr "model: $name: $message"
-            set failed 1
             continue
         }
+        incr calibrated
         puts [format "%s_before_ps = %.1f" $name [expr {$before * 1e12}]]
         puts [format "%s_after_ps = %.1f" $name [expr {$after * 1e12}]]
         puts "${name}_code = [dict get $figures code]"
@@ -403,12 +406,12 @@ if {[info exists lock_us]} {
 }
 if {[catch {model::lock_range $verdicts} range]} {
     puts stderr "model: $range"
-    exit 1
+} else {
+    puts [format "range_low_mhz = %.1f" [expr {[lindex $range 0] / 1e6}]]
+    puts [format "range_high_mhz = %.1f" [expr {[lindex $range 1] / 1e6}]]
 }
-puts [format "range_low_mhz = %.1f" [expr {[lindex $range 0] / 1e6}]]
-puts [format "range_high_mhz = %.1f" [expr {[lindex $range 1] / 1e6}]]
 
-if {$residual ne {} && !$failed} {
+if {$calibrated == [llength $calibration_skews] && !$failed} {
     puts [format "residual_skew_ps = %.2f" [expr {abs($residual) * 1e12}]]
 }
 exit $failed

@@ -257,8 +257,12 @@ proc model::read_edges {path names level} {
         foreach index $columns {
             lappend values [string trim [string range $line [expr {$index * $width}] [expr {($index + 1) * $width - 1}]]]
         }
+        if {![regexp {^[-+0-9.eE ]+$} $line]} {
+            close $f
+            error "waveform file $path, line $row: '[string trim $line]' holds more than numbers"
+        }
         foreach value [list $time {*}$values] {
-            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+            if {![string is double -strict $value]} {
                 close $f
                 error "waveform file $path, line $row: '$value' is not a number"
             }

@@ -299,7 +299,7 @@ test edges-garbled {a garbled value fails} -body {
     puts $f "  2.00000000e-09  nan            "
     close $f
     model::read_edges $path {v(a)} 0.6
-} -returnCodes error -match glob -result {*line 4: 'nan' is not a number}
+} -returnCodes error -match glob -result {*line 4: '2.00000000e-09  nan' holds more than numbers}
 
 test edges-empty {a file without data fails} -body {
     set path [makeFile " time            v(a)" edges.txt]
