@@ -116,7 +116,9 @@ behavioural dual-loop dll
 .csparam tmax={1/freq/100}
 .csparam half={vdd/2}
 
-.options method=trap
+* 1 Tohm shunts on every node, after a model run with the filter ten times too large
+* stopped on a time step too small at vdd
+.options method=trap rshunt=1e12
 
 * digital primitives
 .model hi d_pullup(load=1f)
