@@ -7,19 +7,105 @@ behavioural dual-loop dll
 
 .param vdd=1.2
 
-* delay curve, line plus amplifier plus replica
-.param d0=1.0n
-.param dmax=2.8n
-.param curve=5
+* delay curves, line plus amplifier plus replica, for LCLK from the input's rise (cd)
+* and for LCLKB from its fall (ce)
+.param cv1=0.35
+.param cv2=0.40
+.param cv3=0.45
+.param cv4=0.50
+.param cv5=0.55
+.param cv6=0.60
+.param cv7=0.70
+.param cv8=0.80
+.param cd1=1.0n
+.param cd2=1.1n
+.param cd3=1.2n
+.param cd4=1.35n
+.param cd5=1.5n
+.param cd6=1.7n
+.param cd7=2.2n
+.param cd8=2.8n
+.param ce1=1.0n
+.param ce2=1.1n
+.param ce3=1.2n
+.param ce4=1.35n
+.param ce5=1.5n
+.param ce6=1.7n
+.param ce7=2.2n
+.param ce8=2.8n
 .param vbp0=0.35
-.param vbptop=0.8
+
+* trim offset from code 32 against the code, for LCLK and LCLKB
+.param tc1=0
+.param tc2=9
+.param tc3=18
+.param tc4=27
+.param tc5=36
+.param tc6=45
+.param tc7=54
+.param tc8=63
+.param tr1=0
+.param tr2=0
+.param tr3=0
+.param tr4=0
+.param tr5=0
+.param tr6=0
+.param tr7=0
+.param tr8=0
+.param tf1=0
+.param tf2=0
+.param tf3=0
+.param tf4=0
+.param tf5=0
+.param tf6=0
+.param tf7=0
+.param tf8=0
+
+* DOUT against LCLK at code 32
+.param skew=0
+
+* fuse code, loaded when fuse=1, and the calibration start
+.param fuse=0
+.param code=32
+.param calibrate=0
+.param tcal=1u
+
+* lock monitor's window on each side of REFCLK
+.param window=60p
+
+* line's time step as a fraction of one stage's delay
+.param linestep=0.07
 
 * selector guard
 .param ds=110p
 
-* pump and filter
-.param icp=150u
+* pump currents against VBP, filter and compliance
+.param pv1=0.35
+.param pv2=0.40
+.param pv3=0.45
+.param pv4=0.50
+.param pv5=0.55
+.param pv6=0.60
+.param pv7=0.70
+.param pv8=0.80
+.param pu1=150u
+.param pu2=150u
+.param pu3=150u
+.param pu4=150u
+.param pu5=150u
+.param pu6=150u
+.param pu7=150u
+.param pu8=150u
+.param pn1=150u
+.param pn2=150u
+.param pn3=150u
+.param pn4=150u
+.param pn5=150u
+.param pn6=150u
+.param pn7=150u
+.param pn8=150u
 .param cf=10p
+.param vhigh=0.8
 
 * detector reset delay and the delay of every other gate
 .param treset=100p
@@ -28,11 +114,15 @@ behavioural dual-loop dll
 .param period={1/freq}
 .csparam tstop={cycles/freq}
 .csparam tmax={1/freq/100}
+.csparam half={vdd/2}
 
-.options method=trap
+* 1 Tohm shunts on every node, after a model run with the filter ten times too large
+* stopped on a time step too small at vdd
+.options method=trap rshunt=1e12
 
 * digital primitives
 .model hi d_pullup(load=1f)
+.model lo d_pulldown(load=1f)
 .model inv d_inverter(rise_delay={tgate} fall_delay={tgate} input_load=1f)
 .model and d_and(rise_delay={tgate} fall_delay={tgate} input_load=1f)
 .model nand d_nand(rise_delay={tgate} fall_delay={tgate} input_load=1f)
@@ -54,8 +144,17 @@ behavioural dual-loop dll
 
 * Verilog-A blocks. Written as type(name=value ...), an OSDI model loses its
 * first parameter in this ngspice, so no parentheses are used here.
-.model line dll_line d0={d0} dmax={dmax} curve={curve} vbp0={vbp0} vbptop={vbptop}
-.model pump dll_pump_filter icp={icp} cf={cf} vbp0={vbp0}
+.model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6} v7={cv7} v8={cv8}
++ d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6} d7={cd7} d8={cd8}
++ e1={ce1} e2={ce2} e3={ce3} e4={ce4} e5={ce5} e6={ce6} e7={ce7} e8={ce8}
++ c1={tc1} c2={tc2} c3={tc3} c4={tc4} c5={tc5} c6={tc6} c7={tc7} c8={tc8}
++ r1={tr1} r2={tr2} r3={tr3} r4={tr4} r5={tr5} r6={tr6} r7={tr7} r8={tr8}
++ f1={tf1} f2={tf2} f3={tf3} f4={tf4} f5={tf5} f6={tf6} f7={tf7} f8={tf8}
++ skew={skew} step={linestep}
+.model pump dll_pump_filter w1={pv1} w2={pv2} w3={pv3} w4={pv4} w5={pv5} w6={pv6} w7={pv7} w8={pv8}
++ u1={pu1} u2={pu2} u3={pu3} u4={pu4} u5={pu5} u6={pu6} u7={pu7} u8={pu8}
++ n1={pn1} n2={pn2} n3={pn3} n4={pn4} n5={pn5} n6={pn6} n7={pn7} n8={pn8}
++ cf={cf} vbp0={vbp0} vhigh={vhigh}
 
 * divide by 4, reset by RST_N synchronised on CKFREE
 .subckt clock_divider ckfree rst_n clk
@@ -67,13 +166,32 @@ ahalf halfb ckfree null sync2b half halfb dff
 aquarter clkb halfb null sync2b clk clkb dff
 .ends clock_divider
 
-* controller stand-in, raises RSTN two CLK cycles after RST_N
-.subckt sequencer clk rst_n rstn
+* dll_ctrl, co-simulated through Verilator
+.model controller d_cosim simulation="@CONTROLLER@"
+
+* INWIN while the selected feedback lies within the window of REFCLK. REFCLK passes
+* the same two gates as the feedback, so the window is centred.
+.subckt lock_monitor refclk lclk lclkb lsel inwin
+.model window d_buffer(rise_delay={window} fall_delay={window} input_load=1f)
 aone one hi
-arstb rst_n rstb inv
-astep1 one clk null rstb step1 null dff
-astep2 step1 clk null rstb rstn null dff
-.ends sequencer
+azero zero lo
+alselb lsel lselb inv
+apick1 [lclk lselb] pick1 and
+apick2 [lclkb lsel] pick2 and
+afeedback [pick1 pick2] feedback or
+aref1 [refclk one] ref1 and
+aref2 [ref1 zero] ref2 or
+areflate ref2 reflate window
+afeedbacklate feedback feedbacklate window
+anotlate feedback reflate null null notlate null dff
+aearly feedbacklate ref2 null null null notearly dff
+ainwin [notlate notearly] inwin and
+.ends lock_monitor
+
+* EARLY when DOUT is already high at REFCLK's rise
+.subckt skew_sampler dout refclk early
+asample dout refclk null null early null dff
+.ends skew_sampler
 
 * release IRESET on a falling clock edge
 .subckt reset_controller rstn ckfree ireset
@@ -118,21 +236,34 @@ aupclear [enb reset] upclear or
 adnclear [armb reset] dnclear or
 .ends phase_detector
 
-* supply, input clock and RST_N
+* supply, input clock, RST_N, calibration start and fuses
 vdd vdd 0 {vdd}
 vclk clkin 0 pulse(0 {vdd} {period/4} 60p 60p {duty*period-60p} {period})
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+60p} {vdd})
-ainputs [clkin rst_n] [d_ckfree d_rst_n] todigital
+vcal cal_start 0 pwl(0 0 {tcal} 0 {tcal+60p} {calibrate*vdd})
+vfuse fuse_valid 0 {fuse*vdd}
+vfuse5 fuse5 0 {floor(code/32)*vdd}
+vfuse4 fuse4 0 {(floor(code/16)-2*floor(code/32))*vdd}
+vfuse3 fuse3 0 {(floor(code/8)-2*floor(code/16))*vdd}
+vfuse2 fuse2 0 {(floor(code/4)-2*floor(code/8))*vdd}
+vfuse1 fuse1 0 {(floor(code/2)-2*floor(code/4))*vdd}
+vfuse0 fuse0 0 {(code-2*floor(code/2))*vdd}
+ainputs [clkin rst_n cal_start fuse_valid fuse5 fuse4 fuse3 fuse2 fuse1 fuse0]
++ [d_ckfree d_rst_n d_cal d_fuse_valid d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0] todigital
+aenable d_en hi
 
-* reset and start-up
+* reset, start-up and controller
 xdivider d_ckfree d_rst_n d_clk clock_divider
-xsequencer d_clk d_rst_n d_rstn sequencer
+acontroller [d_rst_n d_clk d_en d_cal d_inwin d_early d_lsel d_ireset
++ d_fuse_valid d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_lol d_done d_oor] controller
 xreset d_rstn d_ckfree d_ireset reset_controller
 xbuffer d_ckfree d_ireset d_iclk d_iclkb d_refclk clock_buffer
-abuffer [d_iclk d_iclkb d_refclk d_ireset] [iclk iclkb refclk ireset] toanalog
+abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_done d_oor]
++ [iclk iclkb refclk ireset rstn t5 t4 t3 t2 t1 t0 locked done oor] toanalog
 
-* line, amplifier and replica
-nline iclk iclkb vbp lclk lclkb vdd 0 line
+* line, amplifier, replica and the output path
+nline iclk iclkb vbp lsel t5 t4 t3 t2 t1 t0 lclk lclkb dout vdd 0 line
 
 * selection and detectors
 afeedback [lclk lclkb] [d_lclk d_lclkb] todigital
@@ -140,6 +271,11 @@ aref d_refclk d_ref halfedge
 xselector d_ireset d_ref d_lclkb d_lsel d_en1 d_en2 loop_selector
 xdetector1 d_en1 d_ref d_lclk d_up1 d_dn1 phase_detector
 xdetector2 d_en2 d_ref d_lclkb d_up2 d_dn2 phase_detector
+
+* status
+aoutput [dout] [d_dout] todigital
+xmonitor d_ref d_lclk d_lclkb d_lsel d_inwin lock_monitor
+xsampler d_dout d_ref d_early skew_sampler
 
 * pump and filter
 apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] toanalog
@@ -149,7 +285,47 @@ npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ireset) v(iclk) v(refclk) v(lclk) v(lclkb) v(lsel) v(vbp)
+wrdata loop.txt v(iclk) v(refclk) v(lclk) v(lclkb) v(dout)
+
+* status as single values, each -1 where its edge never came
+let stop = tstop
+let rst_n_at = -1
+meas tran rst_n_at when v(rst_n)=$&half rise=1
+echo "rst_n_at = $&rst_n_at"
+let rstn_at = -1
+meas tran rstn_at when v(rstn)=$&half rise=1
+echo "rstn_at = $&rstn_at"
+let locked_at = -1
+meas tran locked_at when v(locked)=$&half rise=1
+echo "locked_at = $&locked_at"
+let done_at = -1
+meas tran done_at when v(done)=$&half rise=1
+echo "done_at = $&done_at"
+let ireset_at = -1
+meas tran ireset_at when v(ireset)=$&half fall=1
+echo "ireset_at = $&ireset_at"
+meas tran lsel_end find v(lsel) at=$&stop
+echo "lsel_end = $&lsel_end"
+meas tran vbp_end find v(vbp) at=$&stop
+echo "vbp_end = $&vbp_end"
+meas tran locked_end find v(locked) at=$&stop
+echo "locked_end = $&locked_end"
+meas tran done_end find v(done) at=$&stop
+echo "done_end = $&done_end"
+meas tran oor_end find v(oor) at=$&stop
+echo "oor_end = $&oor_end"
+meas tran t5_end find v(t5) at=$&stop
+echo "t5_end = $&t5_end"
+meas tran t4_end find v(t4) at=$&stop
+echo "t4_end = $&t4_end"
+meas tran t3_end find v(t3) at=$&stop
+echo "t3_end = $&t3_end"
+meas tran t2_end find v(t2) at=$&stop
+echo "t2_end = $&t2_end"
+meas tran t1_end find v(t1) at=$&stop
+echo "t1_end = $&t1_end"
+meas tran t0_end find v(t0) at=$&stop
+echo "t0_end = $&t0_end"
 .endc
 
 .end

@@ -124,4 +124,227 @@ test wave-delay-and-low {a 30 % clock delayed by 1.3 periods read from wrdata} -
     list [near [model::final_delay $rises $outputs] 1.3e-9] [near [model::low_time $rises $falls] 0.7e-9]
 } -result {1 1}
 
+# lock verdict
+proc case {settled hold delay target} {
+    dict create settled $settled hold_err $hold delay $delay target $target
+}
+
+test locked-known {a held error at the target locks} -body {
+    model::locked [case 200e-9 5e-12 3.333e-9 3.3333e-9] 30e-12
+} -result 1
+
+test locked-harmonic {a delay one period above the target does not count} -body {
+    model::locked [case 200e-9 5e-12 6.667e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-off-target {a delay 40 ps off the target does not count, above or below} -body {
+    list [model::locked [case 200e-9 5e-12 1.707e-9 1.667e-9] 30e-12] \
+        [model::locked [case 200e-9 5e-12 1.627e-9 1.667e-9] 30e-12]
+} -result {0 0}
+
+test locked-unsettled {an error never held does not lock} -body {
+    model::locked [case {} 5e-12 3.333e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-hold {a hold error above the tolerance does not lock} -body {
+    model::locked [case 200e-9 45e-12 3.333e-9 3.333e-9] 30e-12
+} -result 0
+
+test locked-missing {a missing figure fails} -body {
+    model::locked [dict create settled 1e-9 delay 1e-9 target 1e-9] 30e-12
+} -returnCodes error -result {no hold_err among the figures}
+
+test locked-garbled {a garbled figure fails} -body {
+    model::locked [case 200e-9 5e-12 abc 3.333e-9] 30e-12
+} -returnCodes error -result {figures: 'abc' is not a number}
+
+# lock range
+test range-known {the ends of the locked frequencies} -body {
+    model::lock_range {300e6 1 350e6 1 400e6 1 450e6 1}
+} -result {300e6 450e6}
+
+test range-order {the same cases in reverse order give the same ends} -body {
+    model::lock_range {450e6 1 400e6 1 350e6 1 300e6 1}
+} -result {300e6 450e6}
+
+test range-one-case {one failed case fails its frequency, in either order} -body {
+    list [model::lock_range {300e6 1 300e6 0 350e6 1 400e6 1}] \
+        [model::lock_range {300e6 0 300e6 1 350e6 1 400e6 1}]
+} -result {{350e6 400e6} {350e6 400e6}}
+
+test range-hole {a hole keeps the longer run} -body {
+    model::lock_range {300e6 1 350e6 0 400e6 1 450e6 1 500e6 1 600e6 0 550e6 1}
+} -result {400e6 550e6}
+
+test range-none {no locked frequency fails} -body {
+    model::lock_range {300e6 0 350e6 0}
+} -returnCodes error -result {no swept frequency locked in every case}
+
+test range-odd {an odd list fails} -body {
+    model::lock_range {300e6 1 350e6}
+} -returnCodes error -result {verdicts come in pairs of frequency and 0 or 1}
+
+test range-garbled {a garbled verdict fails} -body {
+    model::lock_range {300e6 1 350e6 yes}
+} -returnCodes error -result {verdict 'yes' at 350e6 is not 0 or 1}
+
+# tables
+test table-pick {ten points give eight with both ends kept} -body {
+    model::table {0 0 1 10 2 20 3 30 4 40 5 50 6 60 7 70 8 80 9 90} 8
+} -result {0 0 1 10 3 30 4 40 5 50 6 60 8 80 9 90}
+
+test table-pad {three points are padded with the last} -body {
+    model::table {0.4 1e-9 0.5 2e-9 0.6 4e-9} 5
+} -result {0.4 1e-9 0.5 2e-9 0.6 4e-9 0.6 4e-9 0.6 4e-9}
+
+test table-falling {a falling x fails} -body {
+    model::table {0.5 1e-9 0.4 2e-9} 8
+} -returnCodes error -result {x falls or repeats at 0.4}
+
+test table-garbled {a garbled point fails} -body {
+    model::table {0.4 1e-9 0.5 {}} 8
+} -returnCodes error -result {pairs: '' is not a number}
+
+# trim codes and guard
+test code-between {a code between two measured ones, given in either order} -body {
+    list [near [model::at_code {0 100e-12 16 200e-12 32 300e-12} 8] 150e-12] \
+        [near [model::at_code {32 300e-12 16 200e-12 0 100e-12} 24] 250e-12]
+} -result {1 1}
+
+test code-outside {a code outside the measured ones fails} -body {
+    model::at_code {0 100e-12 32 300e-12} 63
+} -returnCodes error -result {code 63 lies outside the measured codes}
+
+test guard-between {linear in the period, held outside} -body {
+    set slow {3.3333e-9 130e-12}
+    set fast {1.6667e-9 110e-12}
+    list [near [model::guard_at 2.5e-9 $slow $fast] 120e-12 1e-15] \
+        [near [model::guard_at 1.5e-9 $slow $fast] 110e-12 1e-15] \
+        [near [model::guard_at 2.5e-9 $fast $slow] 120e-12 1e-15]
+} -result {1 1 1}
+
+test guard-one-period {one measured period fails} -body {
+    model::guard_at 2e-9 {2e-9 100e-12} {2e-9 120e-12}
+} -returnCodes error -result {the guard was measured at one period only}
+
+# output skew
+test skew-known {a DOUT 12 ps late on a 1.6 ns clock, with an earlier 100 ps skew ignored} -body {
+    set references {}
+    set outputs {}
+    for {set k 0} {$k < 40} {incr k} {
+        set time [expr {1e-9 + $k * 1.6e-9}]
+        lappend references $time
+        lappend outputs [expr {$time + ($k < 20 ? 100e-12 : 12e-12)}]
+    }
+    near [model::skew $references $outputs 35e-9 70e-9 15] 12e-12 1e-15
+} -result 1
+
+test skew-sign {an early DOUT reads negative} -body {
+    set references {1e-9 2e-9 3e-9 4e-9}
+    set outputs {0.99e-9 1.99e-9 2.99e-9 3.99e-9}
+    near [model::skew $references $outputs 0 5e-9 3] -10e-12 1e-15
+} -result 1
+
+test skew-short {too few edges in the interval fail} -body {
+    model::skew {1e-9 2e-9 3e-9} {1e-9 2e-9 3e-9} 1.5e-9 5e-9 3
+} -returnCodes error -result {only 2 reference edges between 1.5e-9 and 5e-9, 3 wanted}
+
+test skew-garbled {a garbled edge fails} -body {
+    model::skew {1e-9 x} {1e-9 2e-9} 0 5e-9 1
+} -returnCodes error -result {references: 'x' is not a number}
+
+# streamed edges from a fixed-width wrdata file
+proc wrdata {path names rows} {
+    set f [open $path w]
+    set line ""
+    foreach name $names {
+        append line [format " %-15s" $name]
+    }
+    puts $f $line
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format " %15.8e" $value]
+        }
+        puts $f $line
+    }
+    close $f
+}
+
+test edges-known {a 1 ns clock read against its own crossings, both directions} -body {
+    set path [makeFile {} edges.txt]
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 10e-12}]
+        set phase [expr {fmod($time, 1e-9)}]
+        lappend rows [list $time [expr {$phase < 0.5e-9 ? 1.2 * $phase / 0.5e-9 : 1.2 * (1e-9 - $phase) / 0.5e-9}] 0.3]
+    }
+    wrdata $path {time v(a) v(b)} $rows
+    set edges [model::read_edges $path {v(a) v(b)} 0.6]
+    list [llength [dict get $edges v(a) rise]] [near [lindex [dict get $edges v(a) rise] 1] 1.25e-9 1e-15] \
+        [near [lindex [dict get $edges v(a) fall] 0] 0.75e-9 1e-15] [dict get $edges v(b) rise] \
+        [dict get $edges v(b) last]
+} -result {4 1 1 {} 3.00000000e-01}
+
+test edges-missing {a column that is not there fails} -body {
+    set path [makeFile {} edges.txt]
+    wrdata $path {time v(a)} {{0 0} {1e-9 1}}
+    model::read_edges $path {v(b)} 0.6
+} -returnCodes error -match glob -result {*has no column v(b)}
+
+test edges-garbled {a garbled value fails} -body {
+    set path [makeFile {} edges.txt]
+    wrdata $path {time v(a)} {{0 0} {1e-9 1}}
+    set f [open $path a]
+    puts $f "  2.00000000e-09  nan            "
+    close $f
+    model::read_edges $path {v(a)} 0.6
+} -returnCodes error -match glob -result {*line 4: '2.00000000e-09  nan' holds more than numbers}
+
+test edges-empty {a file without data fails} -body {
+    set path [makeFile " time            v(a)" edges.txt]
+    model::read_edges $path {v(a)} 0.6
+} -returnCodes error -match glob -result {*holds no fixed-width data}
+
+# loop 2's delay on a curve run
+proc square {times start period high} {
+    set values {}
+    foreach time $times {
+        if {$time < $start} {
+            lappend values 0.0
+            continue
+        }
+        set phase [expr {fmod($time - $start, $period)}]
+        lappend values [expr {$phase < $high ? 1.2 : 0.0}]
+    }
+    return $values
+}
+
+test loop2-known {LCLKB 40 ps behind the high time after LCLK} -body {
+    set times {}
+    for {set k 0} {$k < 2000} {incr k} {
+        lappend times [expr {$k * 5e-12}]
+    }
+    # REFCLK from 1 ns, LCLK 1.2 ns later, LCLKB rising 1.5 ns plus 40 ps after REFCLK
+    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
+        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 3.74e-9 3e-9 1.5e-9]]
+    near [model::loop2_delay $wave 0.6 0.5e-9 1.5e-9] 1.24e-9 6e-12
+} -result 1
+
+test loop2-no-complement {no LCLKB rise after LCLK fails} -body {
+    set times {}
+    for {set k 0} {$k < 1000} {incr k} {
+        lappend times [expr {$k * 5e-12}]
+    }
+    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
+        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 1.0e-9 9e-9 0.5e-9]]
+    model::loop2_delay $wave 0.6 0.5e-9 1.5e-9
+} -returnCodes error -result {no LCLKB rise after the first LCLK rise}
+
+test loop2-no-reference {a missing REFCLK edge fails} -body {
+    set times {0 1e-9 2e-9}
+    set wave [dict create time $times v(refclk) {0 0 0} v(lclk) {0 1.2 1.2} v(lclkb) {0 0 1.2}]
+    model::loop2_delay $wave 0.6 0 0.5e-9
+} -returnCodes error -result {no REFCLK or LCLK rise after the release}
+
 cleanupTests

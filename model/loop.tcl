@@ -1,0 +1,161 @@
+# behavioural loop: deck, Verilog-A build and the figures of one run
+
+namespace eval model {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+proc model::number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+0-9.e]+?)(meg|[fpnumkg])?$} $text -> mantissa suffix]
+        || ![string is double -strict $mantissa]} {
+        error "not a number: $text"
+    }
+    if {$suffix eq ""} {
+        return $mantissa
+    }
+    return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+}
+
+# loop.sp with its .param lines set from a dict, and the compiled controller
+proc model::deck {values controller} {
+    variable here
+    set f [open [file join $here loop.sp] r]
+    set deck [read $f]
+    close $f
+    dict for {name value} $values {
+        set pattern "(?n)^\\.param $name=\\S+$"
+        if {![regexp $pattern $deck]} {
+            error "loop.sp has no .param $name"
+        }
+        number $value
+        set deck [regsub $pattern $deck ".param $name=$value"]
+    }
+    string map [list @CONTROLLER@ $controller] $deck
+}
+
+proc model::parameter {deck name} {
+    if {![regexp "(?n)^\\.param $name=(\\S+)$" $deck -> value]} {
+        error "loop.sp has no .param $name"
+    }
+    return [number $value]
+}
+
+# the controller for d_cosim, compiled by Verilator through ngspice's vlnggen; returns
+# the library's path. Icarus gave the same edges at about two and a half times the run
+# time. vlnggen names the library after the first source, and for a .sv file it wrote
+# .so, so the folder's one library is renamed.
+proc model::controller {folder} {
+    variable here
+    file delete -force $folder
+    file mkdir $folder
+    set sources [list [file join $here dll_ctrl_cosim.sv] \
+        {*}[lsort [glob -directory [file join [file dirname $here] rtl] *.sv]]]
+    set status [catch {
+        exec sh -c "cd '$folder' && ngspice vlnggen -- --top-module dll_ctrl_cosim [join $sources] > vlnggen.log 2>&1"
+    } message]
+    set libraries [glob -nocomplain -types {f hidden} -directory $folder *.so]
+    lappend libraries {*}[glob -nocomplain -types f -directory $folder *.so]
+    set libraries [lsort -unique $libraries]
+    if {$status || [llength $libraries] != 1} {
+        error "vlnggen left [llength $libraries] libraries, see [file join $folder vlnggen.log]"
+    }
+    set target [file join $folder dll_ctrl_cosim.so]
+    if {[lindex $libraries 0] ne $target} {
+        file rename [lindex $libraries 0] $target
+    }
+    return $target
+}
+
+# compiled Verilog-A, rebuilt when a source is newer; returns the osdi lines for .spiceinit
+proc model::build {folder} {
+    variable here
+    file mkdir $folder
+    set lines {}
+    foreach module {line pump_filter} {
+        set source [file join $here $module.va]
+        set library [file join $folder $module.osdi]
+        if {![file exists $library] || [file mtime $library] < [file mtime $source]} {
+            if {[catch {exec openvaf $source -o $library 2>@1} out]} {
+                error "openvaf $module.va: $out"
+            }
+        }
+        lappend lines "osdi $library"
+    }
+    return $lines
+}
+
+# a run folder with the deck, ready for ngspice -b loop.sp
+proc model::folder {dir osdi deck} {
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f [join [list "set num_threads=1" "set numdgt=10" {*}$osdi] \n]
+    close $f
+    set f [open [file join $dir loop.sp] w]
+    puts -nonewline $f $deck
+    close $f
+    file delete -force [file join $dir loop.txt]
+    return $dir
+}
+
+# a status value printed by the run, or {} where its edge never came
+proc model::status {values name} {
+    if {![dict exists $values $name]} {
+        error "the run printed no $name"
+    }
+    set value [dict get $values $name]
+    numbers $name [list $value]
+    expr {$value < 0 ? {} : $value}
+}
+
+# figures of one run from its waveform and log; tolerance bounds the phase error held in lock
+proc model::figures {path log deck tolerance} {
+    set level [expr {[parameter $deck vdd] / 2.0}]
+    set values [spicerun::values $log]
+    set rstn [status $values rstn_at]
+    set release [status $values ireset_at]
+    if {$rstn eq {} || $release eq {}} {
+        error "RSTN never rose or IRESET never fell"
+    }
+    set loop [expr {[status $values lsel_end] > $level ? 2 : 1}]
+    set feedback [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]
+    set edges [read_edges $path [list v(iclk) v(refclk) $feedback v(dout)] $level]
+    set references [dict get $edges v(refclk) rise]
+    set feedbacks [dict get $edges $feedback rise]
+    set rises [dict get $edges v(iclk) rise]
+    set falls [dict get $edges v(iclk) fall]
+
+    dict set result loop $loop
+    dict set result rstn $rstn
+    dict set result release $release
+    dict set result hold_err [measure::hold_error $references $feedbacks 20]
+    set settled [measure::settle_time $references $feedbacks $tolerance]
+    dict set result settled [expr {$settled < 0 ? {} : $settled}]
+
+    # loop 2's total delay runs from the input's fall to LCLKB's rise
+    if {$loop == 1} {
+        dict set result delay [final_delay $rises $feedbacks]
+        dict set result target [expr {[lindex $rises end] - [lindex $rises end-1]}]
+    } else {
+        dict set result delay [final_delay $falls $feedbacks]
+        dict set result target [low_time $rises $falls]
+    }
+    dict set result vbp [status $values vbp_end]
+
+    # controller status
+    dict set result rst_n [status $values rst_n_at]
+    foreach name {locked done} {
+        dict set result ${name}_at [status $values ${name}_at]
+        dict set result ${name}_end [expr {[status $values ${name}_end] > $level}]
+    }
+    dict set result oor_end [expr {[status $values oor_end] > $level}]
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        if {[status $values t${bit}_end] > $level} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    dict set result code $code
+    dict set result references $references
+    dict set result douts [dict get $edges v(dout) rise]
+    return $result
+}
