@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout, and none comes from the behavioural model. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit bd64aae (54 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit bd64aae (54 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
 
 Closed loop
 -----------
@@ -190,6 +190,50 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 
 
 A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run. delay_curve.png plots the three curves with each window marked.
+
+Behavioural model
+-----------------
+
+The model bench (benches/model.tcl, sign-off bench model) fits the behavioural loop at the corner it runs under from block runs of its own on the schematic, so nothing is carried over from another bench. It finds VBP0 and the window, the guard δs and the arbiter's offset (loop_selector bench), the total delay of each loop over eight VBP levels from VBP0 to the ceiling with the select deck's path and loads, the trim's offset at codes 0, 16, 32, 48 and 63 on both replica paths from the second edge of a running clock, the pump's UP and DN currents over the window, the filter capacitance from an AC run of loop_filter and the detector's reset pulse. The model's line (model/line.va) is a chain of continuous-time stages whose delay follows the fitted tables and the trim code, the pump and filter (model/pump_filter.va) take UP and DN from tables against VBP, the selector, detectors, divider, lock monitor (a fixed ±60 ps window) and skew sampler are XSPICE gates with their delays set, and dll_ctrl is co-simulated through d_cosim from its Verilator build. The missing-clock and window resets are not modelled, and the pump's compliance is set 0.1 V above the ceiling instead of being measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (model bench, hand runs of the merged bench)
+     - tt
+     - ss
+     - ff
+   * - lock time from RST_N to LOCKED at 300 MHz, µs (limit 1.5)
+     - 0.494
+     - 0.520
+     - 0.467
+   * - lock range, every case locked at its target, MHz (limits 300 and 600)
+     - 300 to 600
+     - 300 to 600
+     - 300 to 642.8
+   * - residual skew after calibration from ±120 ps, worst, ps (stretch limit 8)
+     - 3.22
+     - 6.65
+     - 0.48
+   * - fitted total delay of loop 1 from VBP0 to the ceiling, ns
+     - 0.948 to 3.220
+     - 1.269 to 3.881
+     - 0.727 to 2.661
+   * - fitted UP and DN at VBP0, µA
+     - 240 and 231
+     - 165 and 152
+     - 354 and 354
+   * - filter capacitance, pF
+     - 10.14
+     - 11.15
+     - 9.13
+   * - boundary frequency, MHz
+     - 484
+     - 357
+     - 643
+
+The sweep runs 300 to 600 MHz in 50 MHz steps and the corner's boundary frequency, at fuse codes 0, 32 and 63 and at 47 and 53 % duty. A case counts only if the loop's total delay sits at the chosen loop's target (T for loop 1, the low time for loop 2), and a case whose final TRIM differs from its fuse code fails the bench. The fitted boundary frequencies lie 1 to 17 MHz below the select bench's, which agrees with the pending row selector_guard_in_place. The bench takes 12 to 16 minutes of CPU a corner against the plan's budget of 5. With the loop filter's plates drawn ten times too long (planted fault filter_long, 101 pF) the lock time at tt rises to 1.37 µs, still under the limit, and no sweep case locks in its run time, so the fault fails row range_low.
 
 Blocks
 ------

@@ -19,7 +19,7 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row, run by hand on the committed netlists or in the sign-off run `signoff run signoff/dll.toml`, which gives the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout or from the behavioural model. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row, run by hand on the committed netlists or in the sign-off run `signoff run signoff/dll.toml`, which gives the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range and residual skew come from the behavioural model, fitted at each corner to the schematic's block runs. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -38,6 +38,11 @@ The figures are those of the benches named in each row, run by hand on the commi
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
 | Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
+| Lock time from RST_N at 300 MHz, µs (model) | 0.49 | 0.52 | 0.47 | 1.5 | model |
+| Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
+| Residual skew after calibration from ±120 ps, ps (model) | 3.2 | 6.7 | 0.5 | 8 (stretch) | model |
+| Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
+| Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
 The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 11 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, since the detector's error follows the difference between the REFCLK and LCLK edge rates, and LCLK carries a load that matches REFCLK's. The static error under mismatch is met, with its upper 3σ end at 30.0 ps against 30 ps, and FCLK duty under mismatch misses in loop 1. Every unmet row is listed with its reason in signoff/pending.
 
@@ -55,7 +60,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
-| `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors) |
+| `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
 | `make flow` | the controller through the OpenROAD flow on sg13g2_stdcell, slow and fast Liberty corners with a 5 % derate; prints route violations, setup and hold slack, area and power, about 7 minutes on two threads |
