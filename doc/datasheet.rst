@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit bd64aae (54 minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. Rows that name another run say so.
 
 Closed loop
 -----------
@@ -28,18 +28,23 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 28
      - 
    * - largest phase error at the detector inputs, last 50 reference cycles, ps
-     - 11.4
-     - 3.2
-     - 6.7
+     - 11.7
+     - 3.0
+     - 6.6
      - 30
+   * - mean phase error over the same cycles, ps
+     - +6.0
+     - -2.7
+     - +3.2
+     - 
    * - VBP in lock, V
      - 0.681
      - 0.592
      - 0.670
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - -13.8
-     - -24.3
+     - -14.0
+     - -24.1
      - -3.2
      - ±50 (project row)
    * - INWIN high over the last 50 reference cycles, %
@@ -53,14 +58,14 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 8.8
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 11 ps, and the 5 to 9 ps by which it still differs from the pdcp bench at tt and ff are open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run of f3a4e8a, the mean error from the loop bench's error file of that run.
 
 lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
 
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each run. The figures are from a hand run on the committed netlists.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each 200 ns run. The figures are from the sign-off run of f3a4e8a.
 
 .. list-table::
    :header-rows: 1
@@ -75,11 +80,11 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - 6.5
-     - 0.6
+     - 8.4
+     - 0.5
      - 30
    * - supply power, mW
-     - 6.2
+     - 6.3
      - 7.6
      - 8
 
@@ -139,19 +144,19 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - ff
      - Limit
    * - minimum total delay at code 32 (dmin), ns
-     - 0.963
+     - 0.965
      - 1.290
-     - 0.739
+     - 0.733
      - at most 1.667
    * - total delay at the window's ceiling (dmax), ns
-     - 3.21
+     - 3.22
      - 3.88
      - 2.66
      - at least 1.67
    * - span dmax/dmin
      - 3.34
      - 3.01
-     - 3.60
+     - 3.63
      - at least 2
    * - curve rises monotonically from VBP0
      - yes
@@ -169,7 +174,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.323 and 0.808
      - 
    * - boundary frequency at code 32 and 50 %, MHz
-     - 492
+     - 491
      - 358
      - 660
      - 
@@ -189,7 +194,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 84 and 1.3
      - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run. delay_curve.png plots the three curves with each window marked.
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of f3a4e8a. delay_curve.png plots the three curves with each window marked.
 
 Behavioural model
 -----------------
@@ -200,7 +205,7 @@ The model bench (benches/model.tcl, sign-off bench model) fits the behavioural l
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (model bench, hand runs of the merged bench)
+   * - Figure (model bench, sign-off run of f3a4e8a)
      - tt
      - ss
      - ff
@@ -215,7 +220,7 @@ The model bench (benches/model.tcl, sign-off bench model) fits the behavioural l
    * - residual skew after calibration from ±120 ps, worst, ps (stretch limit 8)
      - 3.22
      - 6.65
-     - 0.48
+     - 0.44
    * - fitted total delay of loop 1 from VBP0 to the ceiling, ns
      - 0.948 to 3.220
      - 1.269 to 3.881
@@ -265,7 +270,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 3.14
      - 5.11
    * - 
-     - one cell's tail current at VBP0, µA (pdcp, sign-off)
+     - one cell's tail current at VBP0, µA (pump, sign-off)
      - 375
      - 273
      - 543
@@ -351,20 +356,20 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 1.31 and 0.60
    * - replica_delay (trim.sp, sign-off)
      - largest and smallest trim step, ps
-     - 9.1 and 4.4
-     - 12.2 and 5.8
-     - 6.9 and 3.6
+     - 9.6 and 4.5
+     - 13.2 and 5.0
+     - 7.0 and 3.5
    * - 
      - trim range above and below code 32, ps
-     - 207 and 233
-     - 251 and 305
-     - 161 and 174
+     - 207 and 232
+     - 252 and 305
+     - 160 and 173
    * - skew_sampler (skew_sampler.sp)
      - balance point, ps
      - -0.5
      - +4.4
      - +2.2
-   * - phase_detector and charge_pump (pdcp, sign-off)
+   * - phase_detector and charge_pump (pdcp and pump, sign-off)
      - static error, worst over the window from VBP0 to the ceiling, ps
      - -2.5
      - +8.7
@@ -535,7 +540,7 @@ The controller goes through the stock OpenROAD flow on sg13g2_stdcell (benches/f
    :header-rows: 1
    :widths: 60 20 20
 
-   * - Figure (flow bench, hand run of the flow driver)
+   * - Figure (flow bench, sign-off run of f3a4e8a)
      - slow
      - fast
    * - detailed-route violations

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - A fast die locked cold in loop 2 just above d0 loses lock for good when it warms, and the mirror case at ss when it cools.
      - δs comes from a delay_cell copy at VBP0 and tracks d0, the curve keeps 10 % at its top, and larger drift sets LOL for a host relock.
-     - select bench (judged with a 50 ps low margin and 10 % at the top); the model's boundary-frequency case is not yet built
+     - select bench (judged with a 50 ps low margin and 10 % at the top); model bench (every sweep case, the corner's boundary frequency among them, locks at its target, rows range_low and range_high); the drift itself is not simulated
    * - R5
      - serious
      - At ss and 600 MHz with a +150 ps fuse trim a level sample picks loop 2, which locks at 1.5T.
@@ -51,17 +51,17 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A clock that stops at ss leaves UP on, VBP runs to the top, and the loop relocks at 2T on restart.
      - reset_controller detects a missing clock and asserts IRESET, so a restart presets VBP and selects again.
-     - reset bench rows at every corner; the model's clock-stop case is not yet built
+     - reset bench rows at every corner; logic bench (clock stop clears LOCKED); the model does not model the missing-clock reset, so its clock-stop case is not built
    * - R9
      - moderate
      - DOUT returned through a receiver alone reads early against REFCLK, which passes receiver, converter, gate and fan-out, so calibration leaves DOUT about 90 ps late.
      - skew_sampler receives DOUT through an exact copy of the REFCLK path.
-     - skew_sampler bench (balance_ps); residual skew in the model is not yet built
+     - skew_sampler bench (balance_ps); model bench (residual skew after calibration from ±120 ps, stretch row skew_residual), with the model's sampler at no balance offset
    * - R10
      - moderate
      - A quarter-current pump still locks in time, and an open shield is floating metal that DRC and LVS accept, so neither planted fault moves a row.
      - The faults are a filter capacitor ten times too long and a via that shorts VBP to its shield.
-     - not yet covered; the faults come with the model and the drawn line
+     - planted fault filter_long (fails row range_low of the model bench; the lock time at tt rises to 1.37 µs, under its limit); the via fault comes with the drawn line
    * - R11
      - moderate
      - A 100 ps phase step at the lowest loop gain keeps the error outside the window for about 17 reference cycles, so four misses set LOL, and the lock budget counted 300 cycles as 0.8 µs.
@@ -111,7 +111,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - Two end frequencies could pass while a band between them had no correct loop, and at ss loop 1 at 300 MHz was chosen only from about code 44, where the drift margin was 6.7 %.
      - The selection is judged at 300 and 600 MHz, at each corner's boundary frequency and at the codes on both sides of the loop boundary, each at 47, 50 and 53 % duty, against the reach at that code.
-     - rows select_300, select_600 and select_boundary of the select bench, every corner; the model's range sweep is not yet built
+     - rows select_300, select_600 and select_boundary of the select bench, every corner; rows range_low and range_high of the model bench
    * - T6
      - serious
      - A window whose top was the pump's compliance lay above the line's stall at every corner, so a target beyond reach drove VBP into the stall again.

@@ -148,3 +148,15 @@ Benches and tools
 - After the load match and the pump change, the loop bench at ff stopped in lock at 248 ns with a time step too small on IRESET, and gave no figures. More Newton iterations a time point (itl4 = 100) did not help. A 1 TΩ shunt from every node to ground (rshunt) lets the run through, and the loop bench now sets it.
 - The select deck held a whole skew sampler and a whole reset controller as loads, about a third of its devices, although only their first stages touch REFCLK, CKFREE and VBP. With those input stages in their place the select bench's CPU time fell by about half, every selection stayed the same and the preset delays moved by at most 11 ps at tt.
 - The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
+
+Controller and model
+--------------------
+
+- With a 75 MHz CLK and a 300 MHz host, HACK arrived before TRIM had changed, because the acknowledge left on the same CLK edge that issued the write. The acknowledge now leaves one CLK cycle later.
+- A calibration from +120 ps first ended at code 49 with +6.5 ps left, because EARLY was sampled at once after LOCKED, while the loop's error was still decaying inside the lock window. The search now waits 16 CLK cycles after LOCKED and ends at code 50 with -0.2 ps left.
+- The first co-simulation wrapper of dll_ctrl had 8 inputs where the deck passed 15, and d_cosim dropped the extra bits without a warning, so every sweep case ran at code 32. The wrapper takes the fuse bits, and a sweep case whose final TRIM differs from its fuse code now fails the model bench.
+- The model's trim offsets taken on the first edge after the operating point read code 0 at -192 ps at tt against -236 ps in the trim bench, and the -120 ps calibration ended 23 ps off. The offsets now come from the second edge of a running clock, and the residual is 3.2 ps.
+- A time step of 0.15 or 0.3 of a line stage in the model's line collapsed the delay after lock, so the step stays at 0.07 of a stage.
+- With the filter ten times too large, a model run stopped on a time step too small. 1 TΩ node shunts (rshunt) let it through, and the nominal tt run gave the same figures with them.
+- Icarus ran the co-simulated controller 2.5 times slower than Verilator for the same edges, so the model uses Verilator. vlnggen names its library ".so" for a .sv top file, so the build renames it.
+- Reading whole model waveforms of up to a million rows took minutes. ngspice now measures the status values itself, the deck writes five columns, and they are read line by line.

@@ -19,17 +19,17 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row, run by hand on the committed netlists or in the sign-off run `signoff run signoff/dll.toml`, which gives the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range and residual skew come from the behavioural model, fitted at each corner to the schematic's block runs. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row in the clean-clone sign-off run of commit f3a4e8a (`signoff run signoff/dll.toml` from .ci/run), and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range and residual skew come from the behavioural model, fitted at each corner to the schematic's block runs. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
-| Largest phase error over the last 50 reference cycles, ps | 11.4 | 3.2 | 6.7 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -13.8 | -24.3 | -3.2 | ±50 (project row) | loop |
+| Largest phase error over the last 50 reference cycles, ps | 11.7 | 3.0 | 6.6 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -14.0 | -24.1 | -3.2 | ±50 (project row) | loop |
 | Supply power in lock at 533 MHz, mW | 5.8 | 4.9 | 8.8 | | loop |
-| Minimum total delay at code 32 (dmin), ns | 0.96 | 1.29 | 0.74 | at most 1.667 | select |
-| Total delay at the window's ceiling (dmax), ns | 3.21 | 3.88 | 2.66 | at least 1.67 | select |
-| Span dmax/dmin | 3.34 | 3.01 | 3.60 | at least 2 | select |
+| Minimum total delay at code 32 (dmin), ns | 0.96 | 1.29 | 0.73 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), ns | 3.22 | 3.88 | 2.66 | at least 1.67 | select |
+| Span dmax/dmin | 3.34 | 3.01 | 3.63 | at least 2 | select |
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
 | VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.733 (0.494) | 0.268 to 0.688 (0.448) | 0.323 to 0.808 (0.550) | | select |
@@ -40,7 +40,7 @@ The figures are those of the benches named in each row, run by hand on the commi
 | Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
 | Lock time from RST_N at 300 MHz, µs (model) | 0.49 | 0.52 | 0.47 | 1.5 | model |
 | Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
-| Residual skew after calibration from ±120 ps, ps (model) | 3.2 | 6.7 | 0.5 | 8 (stretch) | model |
+| Residual skew after calibration from ±120 ps, ps (model) | 3.2 | 6.7 | 0.4 | 8 (stretch) | model |
 | Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
 | Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
@@ -57,7 +57,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset, about 20 minutes on one thread; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low and INWIN in lock |
-| `make test` | the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
+| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
