@@ -13,6 +13,9 @@ The design follows "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibratio
    * - Antifuse trim cells with a negative program pump and an internal voltage generator (section IV)
      - Fuse-shadow registers in the controller, loaded at start-up
      - The kit models no antifuse and no negative pump.
+   * - Skew measured on a tester after packaging, with each trial code applied through the address pins until the skew is nearly gone (section IV, Fig. 16)
+     - A skew sampler compares DOUT, received through a copy of the REFCLK path, with REFCLK, and the controller binary-searches the trim code from a majority of EARLY samples, each trial through a new reset and lock
+     - The PHY can then calibrate in the system at its own clock rate with no tester, and the fuse-shadow registers still start it from a tested code.
    * - Twelve delay cells
      - Six symmetric-load cells
      - The 1.2 V supply and the 300 to 600 MHz range need a shorter minimum delay; each cell tunes about 5:1 instead.
