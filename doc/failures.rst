@@ -147,6 +147,7 @@ Benches and tools
 - The bench runner wrote ngspice's stderr into the log that the figures are read from. In one mismatch sample a gmin-stepping note landed inside a printed line and the figure was lost. Stderr now goes to a file of its own, which is still searched for errors.
 - After the load match and the pump change, the loop bench at ff stopped in lock at 248 ns with a time step too small on IRESET, and gave no figures. More Newton iterations a time point (itl4 = 100) did not help. A 1 TΩ shunt from every node to ground (rshunt) lets the run through, and the loop bench now sets it.
 - The select deck held a whole skew sampler and a whole reset controller as loads, about a third of its devices, although only their first stages touch REFCLK, CKFREE and VBP. With those input stages in their place the select bench's CPU time fell by about half, every selection stayed the same and the preset delays moved by at most 11 ps at tt.
+- KLU in the trim bench saved 8 % of its CPU time but moved step_min at 600 MHz from 4.37 to 5.02 ps through the solver alone, and a 100 ps maximum step in the loop bench saved 24 % but moved REFCLK and LCLK edges by up to 11 ps in the first 60 ns. Neither was kept.
 - The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
 
 Controller and model
@@ -160,3 +161,4 @@ Controller and model
 - With the filter ten times too large, a model run stopped on a time step too small. 1 TΩ node shunts (rshunt) let it through, and the nominal tt run gave the same figures with them.
 - Icarus ran the co-simulated controller 2.5 times slower than Verilator for the same edges, so the model uses Verilator. vlnggen names its library ".so" for a .sv top file, so the build renames it.
 - Reading whole model waveforms of up to a million rows took minutes. ngspice now measures the status values itself, the deck writes five columns, and they are read line by line.
+- The planted filter fault was meant to fail the lock-time row, but with the filter's plates ten times too long (101 pF) the model locks at tt in 1.37 µs, under the 1.5 µs limit. Its sweep cases then lock in none of their run times, so the fault is held to row range_low, which it fails at every corner.
