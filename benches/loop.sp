@@ -1,4 +1,4 @@
-closed loop from preset, whole transistor deck
+closed loop from preset and a reference phase step, whole transistor deck
 .include header.spice
 .include stdcells.spice
 .include cells.spice
@@ -11,8 +11,14 @@ closed loop from preset, whole transistor deck
 vdd vdd 0 {vdd}
 
 * input clock through 50 ohm, 0.35 to 0.85 V each side
-vclkp clkp_src 0 pulse(0.35 0.85 0 {tedge/0.6} {tedge/0.6} {period/2-tedge/0.6} {period})
-vclkn clkn_src 0 pulse(0.85 0.35 0 {tedge/0.6} {tedge/0.6} {period/2-tedge/0.6} {period})
+* The first pair of sources stops after step_cycles pulses and the second takes
+* over phase_step later, so the reference steps late without a PWL table.
+.param step_cycles=@STEP_CYCLES@ phase_step=@PHASE_STEP@
+.param tswitch={tedge/0.6} thigh={period/2-tedge/0.6}
+vclkp clkp_run 0 pulse(0.35 0.85 0 {tswitch} {tswitch} {thigh} {period} {step_cycles})
+vclkp_step clkp_src clkp_run pulse(0 0.5 {step_cycles*period+phase_step} {tswitch} {tswitch} {thigh} {period})
+vclkn clkn_run 0 pulse(0.85 0.35 0 {tswitch} {tswitch} {thigh} {period} {step_cycles})
+vclkn_step clkn_src clkn_run pulse(0 -0.5 {step_cycles*period+phase_step} {tswitch} {tswitch} {thigh} {period})
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
@@ -45,6 +51,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.wave v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(xdut.vbp) v(lsel) v(inwin) v(clk) v(ireset) v(rstn) v(dout) v(xdut.en1) v(xdut.en2) v(clkp) v(clkn)
-meas tran supply_avg avg i(vdd) from=@STOP@*0.8 to=@STOP@
+meas tran supply_avg avg i(vdd) from=@SUPPLY_FROM@ to=@SUPPLY_TO@
 .endc
 .end

@@ -1,43 +1,86 @@
-# closed loop on transistors at 533 MHz from preset
-#   tclsh benches/loop.tcl [--stop 300e-9]
+# closed loop on transistors at 533 MHz from preset, a reference phase step once it has
+# held lock, and the model fitted at the corner through the same step
+#   tclsh benches/loop.tcl [--reuse 1]      (SPICE_JOBS sets the processes run at once, 2 by default)
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts spicerun.tcl]
-source [file join $here .. scripts measure.tcl]
+set root [file dirname $here]
+source [file join $root scripts spicerun.tcl]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts selection.tcl]
+source [file join $root model measure.tcl]
+source [file join $root model loop.tcl]
+source [file join $root model fit.tcl]
 
 set frequency 533e6
-set stop 250e-9
 set rstn_rise 16e-9
 set hold_cycles 50
+# The step comes at input pulse 112 (210 ns), once the slowest corner (ss, lock near
+# 105 ns) has held lock for 50 cycles, and the run ends 27 cycles after it.
+set step_cycles 112
+set phase_step 100e-12
+set response_cycles 25
+set stop_cycles 139
+# The model runs its own start-up from RST_N, which the controller sequences, so its
+# step comes later.
+set model_step_cycles 480
+set model_stop_cycles 515
+set line_step 0.07
+# The feedback reaches the detectors through an adc_bridge, which passes a crossing only at
+# a time point. With 2 ps steps through the output edges the model held a dead band of
+# about 1.6 ps at ff, where a tenth of the kick is 1.5 ps of delay.
+set edge_step 0.2p
 set reuse 0
 foreach {option value} $argv {
     switch -- $option {
-        --stop {set stop $value}
         --reuse {set reuse $value}
-        --frequency {set frequency $value}
         default {
             puts stderr "unknown option $option"
             exit 2
         }
     }
 }
+if {[info exists ::env(SPICE_JOBS)] && $::env(SPICE_JOBS) ne ""} {
+    set limit [spicerun::job_limit]
+} else {
+    set limit 2
+}
 set period [expr {1.0 / $frequency}]
+set stop [expr {$stop_cycles * $period}]
 set vdd [spicerun::vdd]
 set half [expr {$vdd / 2.0}]
 
-set dir [spicerun::prepare loop]
-set deck [spicerun::slurp [file join $here loop.sp]]
-# --reuse 1 measures the waveform of an earlier run again, without simulating
-if {$reuse && [file exists [file join $dir loop.wave]]} {
-    set out ""
-} elseif {[catch {
-    spicerun::run $dir loop $deck [list PERIOD $period RSTN_RISE $rstn_rise \
-        STEP [expr {$period / 50.0}] STOP $stop]
-} out]} {
-    puts stderr $out
+proc fail {message} {
+    puts stderr "loop: $message"
     exit 1
 }
+
+# Edges at T/50 carried about 3 ps of cycle-to-cycle scatter at tt in lock, the size
+# of a tenth of the step's response, and T/100 reads the step as T/200 does.
+set dir [spicerun::prepare loop]
+set deck [spicerun::slurp [file join $here loop.sp]]
+set fields [list PERIOD $period RSTN_RISE $rstn_rise STEP [expr {$period / 100.0}] STOP $stop \
+    STEP_CYCLES $step_cycles PHASE_STEP $phase_step \
+    SUPPLY_FROM [expr {($step_cycles - 40) * $period}] SUPPLY_TO [expr {$step_cycles * $period}]]
+set transistor_job [list $dir loop $deck $fields first]
+set model_dir [spicerun::subfolder $dir model]
+# --reuse 1 measures the waveform of an earlier run again and simulates only the model
+if {$reuse && [file exists [file join $dir loop.wave]]} {
+    set extra {}
+} else {
+    set extra [list $transistor_job]
+}
+# Near the lock point at 533 MHz a held level takes up to nine edges to settle.
+if {[catch {model::fit::run $model_dir $limit 0 $extra $frequency 11 $period} fitted]} {
+    fail $fitted
+}
+if {$extra eq {}} {
+    set out [spicerun::slurp [file join $dir loop.log]]
+} else {
+    set out [lindex [dict get $fitted extra] 0]
+}
 set values [spicerun::values $out]
+
+# transistor run
 set wave [measure::read_wave [file join $dir loop.wave]]
 set time [measure::column $wave time]
 proc signal {name} {
@@ -53,13 +96,12 @@ foreach t [measure::crossings $time [signal v(ireset)] $half fall] {
     }
 }
 if {$release eq {}} {
-    puts stderr "IRESET never fell after DLL_RSTN rose"
-    exit 1
+    fail "IRESET never fell after DLL_RSTN rose"
 }
-proc edges_after_release {name} {
+proc edges_after {times values from} {
     set result {}
-    foreach t [measure::crossings $::time [signal $name] $::half rise] {
-        if {$t > $::release} {
+    foreach t [measure::crossings $times $values $::half rise] {
+        if {$t > $from} {
             lappend result $t
         }
     }
@@ -70,21 +112,42 @@ set lsel [measure::value_at $time [signal v(lsel)] [lindex $time end]]
 set loop [expr {$lsel > $half ? 2 : 1}]
 set feedback_name [expr {$loop == 2 ? "v(xdut.lclkb)" : "v(xdut.lclk)"}]
 
-# edges at the detector inputs, counted from the release; feedback edge k
-# must land on reference edge k + 1 in either loop
-set reference [edges_after_release v(xdut.refclk)]
-set feedback [edges_after_release $feedback_name]
+# edges at the detector inputs, counted from the release; feedback edge k must land on
+# reference edge k + 1 in either loop
+set reference [edges_after $time [signal v(xdut.refclk)] $release]
+set feedback [edges_after $time [signal $feedback_name] $release]
 set errors [measure::paired_errors $reference $feedback 1]
-set hold [measure::worst_last $errors $hold_cycles]
-set settled [measure::settle_index $errors 30e-12]
+
+# the stepped comparison holds the first reference edge after the late input edge
+set pins [lmap p [signal v(clkp)] n [signal v(clkn)] {expr {$p - $n}}]
+set step_time [expr {$step_cycles * $period + $phase_step}]
+set stepped {}
+for {set k 1} {$k < [llength $reference]} {incr k} {
+    if {[lindex $reference $k] > $step_time} {
+        set stepped [expr {$k - 1}]
+        break
+    }
+}
+if {$stepped eq {} || $stepped < $hold_cycles || [llength $errors] < $stepped + $response_cycles + 1} {
+    fail "the run does not hold $hold_cycles comparisons before the step and $response_cycles after it"
+}
+
+# lock from preset, held over the comparisons before the step
+set locked_errors [lrange $errors 0 [expr {$stepped - 1}]]
+set hold [measure::worst_last $locked_errors $hold_cycles]
+set settled [measure::settle_index $locked_errors 30e-12]
 set lock_ns [expr {$settled < 0 ? -1 : ([lindex $reference [expr {$settled + 1}]] - $release) * 1e9}]
-set last [expr {[llength $errors] - 1}]
+set last [expr {$stepped - 1}]
 set delay_end [expr {[lindex $feedback $last] - [lindex $reference $last]}]
 
-# DOUT against the pins' crossing over the last ten output edges, code 32
-set pins [lmap p [signal v(clkp)] n [signal v(clkn)] {expr {$p - $n}}]
-set crossings [measure::crossings $time $pins 0.0 rise]
-set skews [measure::phase_errors [lrange $crossings end-10 end-1] [measure::crossings $time [signal v(dout)] $half rise]]
+# DOUT against the pins' crossing over the ten output edges before the step, code 32
+set crossings {}
+foreach t [measure::crossings $time $pins 0.0 rise] {
+    if {$t < $step_time - $period} {
+        lappend crossings $t
+    }
+}
+set skews [measure::phase_errors [lrange $crossings end-9 end] [measure::crossings $time [signal v(dout)] $half rise]]
 set skew_signed 0.0
 foreach x $skews {
     if {abs($x) > abs($skew_signed)} {
@@ -92,21 +155,29 @@ foreach x $skews {
     }
 }
 
-# controller clock during reset, window flag in lock
+# controller clock during reset, window flag in lock, VBP at the step
 set clk_edges [measure::count_edges $time [signal v(clk)] $half 0 $rstn_rise]
-set window_start [lindex $reference [expr {$last + 1 - $hold_cycles}]]
-set inwin [measure::high_fraction $time [signal v(inwin)] $half $window_start [lindex $reference [expr {$last + 1}]]]
-set vbp_end [measure::value_at $time [signal v(xdut.vbp)] [lindex $time end]]
+set window_start [lindex $reference [expr {$stepped - $hold_cycles}]]
+set inwin [measure::high_fraction $time [signal v(inwin)] $half $window_start [lindex $reference $stepped]]
+set vbp_step [measure::value_at $time [signal v(xdut.vbp)] [lindex $reference $stepped]]
+
+# control voltage half a period after each comparison, when the pump is idle
+set vbps {}
+foreach ref [lrange $reference 1 [llength $errors]] {
+    if {$ref + $period / 2 > [lindex $time end]} {
+        break
+    }
+    lappend vbps [measure::value_at $time [signal v(xdut.vbp)] [expr {$ref + $period / 2}]]
+}
 
 # error and VBP at each reference edge, for the lock-transient plot
 set f [open [file join $dir errors.csv] w]
 puts $f "time_ns,error_ps,vbp_v"
-foreach ref [lrange $reference 1 end] error $errors {
-    if {$error eq {}} {
+foreach ref [lrange $reference 1 end] error $errors vbp $vbps {
+    if {$error eq {} || $vbp eq {}} {
         break
     }
-    puts $f [format "%.4f,%.2f,%.4f" [expr {$ref * 1e9}] [expr {$error * 1e12}] \
-        [measure::value_at $time [signal v(xdut.vbp)] $ref]]
+    puts $f [format "%.4f,%.2f,%.6f" [expr {$ref * 1e9}] [expr {$error * 1e12}] $vbp]
 }
 close $f
 
@@ -116,7 +187,7 @@ puts [format "lock_ns = %.1f" $lock_ns]
 puts [format "release_ns = %.2f" [expr {$release * 1e9}]]
 puts "clk_edges_in_reset = $clk_edges"
 puts [format "inwin_high_pct = %.1f" [expr {$inwin * 100}]]
-puts [format "vbp_end_v = %.4f" $vbp_end]
+puts [format "vbp_step_v = %.4f" $vbp_step]
 puts [format "delay_end_ns = %.4f" [expr {$delay_end * 1e9}]]
 # skew against the pins means something only in a lock at the loop's target
 if {$hold <= 30e-12} {
@@ -125,3 +196,65 @@ if {$hold <= 30e-12} {
 if {[dict exists $values supply_avg]} {
     puts [format "supply_mw_533 = %.3f" [expr {-[dict get $values supply_avg] * $vdd * 1e3}]]
 }
+if {$hold > 30e-12} {
+    fail "no lock before the step, so the step response is not measured"
+}
+if {[catch {measure::step_response $errors $vbps $stepped $phase_step 8 $response_cycles} transistors]} {
+    fail "transistor step: $transistors"
+}
+
+# the model fitted at the corner, through the same step
+if {[catch {
+    set osdi [model::build [file join $model_dir osdi]]
+    set controller [model::controller [file join $model_dir controller]]
+    set values [dict merge [dict get $fitted fit] [dict create \
+        linestep $line_step edgestep $edge_step freq [format %.6g $frequency] duty 0.5 cycles $model_stop_cycles \
+        step_cycles $model_step_cycles phase_step [format %.4gp [expr {$phase_step * 1e12}]] \
+        ds [format %.4gp [expr {([model::guard_at $period {*}[dict get $fitted guards]] \
+            + [dict get $fitted first_excess]) * 1e12}]]]]
+    set model_deck [model::deck $values $controller]
+    set case [model::folder [file join $model_dir step] $osdi $model_deck]
+    set log [lindex [spicerun::parallel [list [list $case loop $model_deck {}]] 1] 0]
+    set model_figures [model::figures [file join $case loop.txt] $log $model_deck 30e-12]
+    if {[dict get $model_figures loop] != $loop} {
+        error "the model chose loop [dict get $model_figures loop] where the transistors chose loop $loop"
+    }
+    set model_reference {}
+    foreach ref [dict get $model_figures references] {
+        if {$ref > [dict get $model_figures release]} {
+            lappend model_reference $ref
+        }
+    }
+    set model_feedback [dict get [model::read_edges [file join $case loop.txt] \
+        [list [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]] $half] \
+        [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}] rise]
+    set model_step_time [expr {$period / 4 + $model_step_cycles * $period + $phase_step}]
+    set first_late {}
+    for {set k 0} {$k < [llength $model_reference]} {incr k} {
+        if {[lindex $model_reference $k] > $model_step_time} {
+            set first_late $k
+            break
+        }
+    }
+    if {$first_late eq {} || $first_late < 20} {
+        error "the model's run holds no reference edge after its step, or too few before it"
+    }
+    set window [lrange $model_reference [expr {$first_late - 20}] end-1]
+    set model_errors [measure::phase_errors $window $model_feedback]
+    set times {}
+    foreach ref $window {
+        lappend times [expr {$ref + $period / 2}]
+    }
+    set model_vbps [model::sample_column [file join $case loop.txt] v(vbp) $times]
+    set model [measure::step_response $model_errors $model_vbps 20 $phase_step 8 $response_cycles]
+} message]} {
+    fail "model step: $message"
+}
+
+foreach {label figures} [list "" $transistors model_ $model] {
+    puts [format "%sstep_kick_mv = %.4f" $label [expr {[dict get $figures kick] * 1e3}]]
+    puts [format "%sstep_tenth_cycles = %.2f" $label [dict get $figures tenth]]
+    puts [format "%sstep_error_ps = %.1f" $label [expr {[dict get $figures stepped_error] * 1e12}]]
+    puts [format "%sstep_next_error_ps = %.1f" $label [expr {[dict get $figures first_error] * 1e12}]]
+}
+puts [format "step_err_pct = %.1f" [measure::agreement $model $transistors {kick tenth}]]

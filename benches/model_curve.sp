@@ -75,7 +75,7 @@ rhold vbp_src vbp 100
 .control
 set wr_singlescale
 set wr_vecnames
-save v(refclk) v(lclk) v(lclkb) v(vbp) v(vbn)
+save v(refclk) v(lclk) v(lclkb) v(vbp) v(vbn) v(iclk) v(iclkb) v(linep) v(linen)
 @CONTROL@
 .endc
 .end

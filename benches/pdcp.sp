@@ -172,6 +172,39 @@ alterparam vbphold = 0.6
 alterparam offset = 0
 end
 
+* net charge at set offsets and levels, in the model's fit
+* The charge per picosecond of offset on either side of zero is the pump's current as the
+* loop sees it, which the static currents underrate.
+if @GAINS@
+setplot const
+let level = 0
+foreach volts @GAIN_LEVELS@
+  alterparam vbphold = $volts
+  let point = 0
+  foreach shift @GAIN_OFFSETS@
+    let tag = 10*level + point
+    set slot = "$&tag"
+    alterparam offset = $shift
+    reset
+    tran 10p 5.5n 0 10p
+    meas tran tref when v(ref)=$vhalf rise=3
+    meas tran tfb when v(fb)=$vhalf rise=3
+    let ta = tref - 0.938e-9
+    let tb = ta + 1.876e-9
+    meas tran qsum integ i(vq) from=$&ta to=$&tb
+    let offset_ps = (tref - tfb)*1e12
+    let charge_fc = qsum*1e15
+    echo "gain_offset_ps_$slot = $&offset_ps"
+    echo "gain_charge_fc_$slot = $&charge_fc"
+    setplot const
+    let point = point + 1
+  end
+  let level = level + 1
+end
+alterparam vbphold = 0.6
+alterparam offset = 0
+end
+
 * detector and pump checks, in the pump runs
 if @CHECKS@
 

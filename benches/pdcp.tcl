@@ -47,7 +47,8 @@ if {[catch {
     set dir [spicerun::prepare [expr {$part eq "charge" ? "pdcp" : "pump"}]]
     lassign [pdcp::measured_window $dir] floor ceiling
     set fields [list VBP_FLOOR $floor VBP_CEILING $ceiling \
-        CHARGE [expr {$part eq "charge"}] CHECKS [expr {$part eq "pump"}]]
+        CHARGE [expr {$part eq "charge"}] CHECKS [expr {$part eq "pump"}] \
+        GAINS 0 GAIN_LEVELS 0.6 GAIN_OFFSETS 0]
     set out ""
     if {$part eq "pump"} {
         append out [spicerun::run $dir pdcp_static \

@@ -10,29 +10,68 @@ behavioural dual-loop dll
 * delay curves, line plus amplifier plus replica, for LCLK from the input's rise (cd)
 * and for LCLKB from its fall (ce)
 .param cv1=0.35
-.param cv2=0.40
-.param cv3=0.45
-.param cv4=0.50
-.param cv5=0.55
-.param cv6=0.60
-.param cv7=0.70
-.param cv8=0.80
-.param cd1=1.0n
-.param cd2=1.1n
-.param cd3=1.2n
-.param cd4=1.35n
-.param cd5=1.5n
-.param cd6=1.7n
-.param cd7=2.2n
-.param cd8=2.8n
-.param ce1=1.0n
-.param ce2=1.1n
-.param ce3=1.2n
-.param ce4=1.35n
-.param ce5=1.5n
-.param ce6=1.7n
-.param ce7=2.2n
-.param ce8=2.8n
+.param cv2=0.39
+.param cv3=0.43
+.param cv4=0.47
+.param cv5=0.51
+.param cv6=0.55
+.param cv7=0.59
+.param cv8=0.63
+.param cv9=0.67
+.param cv10=0.71
+.param cv11=0.75
+.param cv12=0.79
+.param cd1=1n
+.param cd2=1.15n
+.param cd3=1.3n
+.param cd4=1.45n
+.param cd5=1.6n
+.param cd6=1.75n
+.param cd7=1.9n
+.param cd8=2.05n
+.param cd9=2.2n
+.param cd10=2.35n
+.param cd11=2.5n
+.param cd12=2.65n
+.param ce1=1n
+.param ce2=1.15n
+.param ce3=1.3n
+.param ce4=1.45n
+.param ce5=1.6n
+.param ce6=1.75n
+.param ce7=1.9n
+.param ce8=2.05n
+.param ce9=2.2n
+.param ce10=2.35n
+.param ce11=2.5n
+.param ce12=2.65n
+* the cells' own delay on the rising (cl) and falling (cm) input edge, and REFCLK's
+* lag behind the line's input
+.param cl1=0.5n
+.param cl2=0.5n
+.param cl3=0.5n
+.param cl4=0.5n
+.param cl5=0.5n
+.param cl6=0.5n
+.param cl7=0.5n
+.param cl8=0.5n
+.param cl9=0.5n
+.param cl10=0.5n
+.param cl11=0.5n
+.param cl12=0.5n
+.param cm1=0.5n
+.param cm2=0.5n
+.param cm3=0.5n
+.param cm4=0.5n
+.param cm5=0.5n
+.param cm6=0.5n
+.param cm7=0.5n
+.param cm8=0.5n
+.param cm9=0.5n
+.param cm10=0.5n
+.param cm11=0.5n
+.param cm12=0.5n
+.param tref=0
 .param vbp0=0.35
 
 * trim offset from code 32 against the code, for LCLK and LCLKB
@@ -64,6 +103,14 @@ behavioural dual-loop dll
 * DOUT against LCLK at code 32
 .param skew=0
 
+* input phase step: the input is late by phase_step from its pulse step_cycles on
+.param step_cycles=1e9
+.param phase_step=0
+
+* with early=1 a run ends 24 reference cycles after LOCKED, or after CAL_DONE in a
+* calibration, instead of after cycles
+.param early=0
+
 * fuse code, loaded when fuse=1, and the calibration start
 .param fuse=0
 .param code=32
@@ -73,13 +120,15 @@ behavioural dual-loop dll
 * lock monitor's window on each side of REFCLK
 .param window=60p
 
-* line's time step as a fraction of one stage's delay
+* line's time step as a fraction of one stage's delay, and through its output edges
 .param linestep=0.07
+.param edgestep=2p
 
 * selector guard
 .param ds=110p
 
-* pump currents against VBP, filter and compliance
+* pump currents against VBP, their switch-on excess and its time constant, filter
+* and compliance
 .param pv1=0.35
 .param pv2=0.40
 .param pv3=0.45
@@ -104,6 +153,38 @@ behavioural dual-loop dll
 .param pn6=150u
 .param pn7=150u
 .param pn8=150u
+.param px1=0
+.param px2=0
+.param px3=0
+.param px4=0
+.param px5=0
+.param px6=0
+.param px7=0
+.param px8=0
+.param py1=0
+.param py2=0
+.param py3=0
+.param py4=0
+.param py5=0
+.param py6=0
+.param py7=0
+.param py8=0
+.param pt1=50p
+.param pt2=50p
+.param pt3=50p
+.param pt4=50p
+.param pt5=50p
+.param pt6=50p
+.param pt7=50p
+.param pt8=50p
+.param ps1=50p
+.param ps2=50p
+.param ps3=50p
+.param ps4=50p
+.param ps5=50p
+.param ps6=50p
+.param ps7=50p
+.param ps8=50p
 .param cf=10p
 .param vhigh=0.8
 
@@ -115,10 +196,13 @@ behavioural dual-loop dll
 .csparam tstop={cycles/freq}
 .csparam tmax={1/freq/100}
 .csparam half={vdd/2}
+.csparam early={early}
 
 * 1 Tohm shunts on every node, after a model run with the filter ten times too large
-* stopped on a time step too small at vdd
-.options method=trap rshunt=1e12
+* stopped on a time step too small at vdd. Gear integration, because with trap a run at
+* ss and 500 MHz fell to steps of 1e-16 s at the start of an LCLKB edge and took twenty
+* times as long.
+.options method=gear rshunt=1e12
 
 * digital primitives
 .model hi d_pullup(load=1f)
@@ -134,6 +218,12 @@ behavioural dual-loop dll
 .param tedge=30p
 .model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise={tedge} t_fall={tedge})
+
+* The pump's excess lives in the first 30 to 160 ps of a pulse, and its fit takes the
+* pulses as square, so they get 5 ps edges. Edges of 1 ps once stalled a run at steps
+* of 1e-16 s after a calibration.
+.model topump dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=5p t_fall=5p)
 .model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1f fall_delay=1f)
 
@@ -144,16 +234,28 @@ behavioural dual-loop dll
 
 * Verilog-A blocks. Written as type(name=value ...), an OSDI model loses its
 * first parameter in this ngspice, so no parentheses are used here.
-.model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6} v7={cv7} v8={cv8}
-+ d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6} d7={cd7} d8={cd8}
-+ e1={ce1} e2={ce2} e3={ce3} e4={ce4} e5={ce5} e6={ce6} e7={ce7} e8={ce8}
+.model line dll_line v1={cv1} v2={cv2} v3={cv3} v4={cv4} v5={cv5} v6={cv6}
++ v7={cv7} v8={cv8} v9={cv9} v10={cv10} v11={cv11} v12={cv12}
++ d1={cd1} d2={cd2} d3={cd3} d4={cd4} d5={cd5} d6={cd6}
++ d7={cd7} d8={cd8} d9={cd9} d10={cd10} d11={cd11} d12={cd12}
++ e1={ce1} e2={ce2} e3={ce3} e4={ce4} e5={ce5} e6={ce6}
++ e7={ce7} e8={ce8} e9={ce9} e10={ce10} e11={ce11} e12={ce12}
++ lr1={cl1} lr2={cl2} lr3={cl3} lr4={cl4} lr5={cl5} lr6={cl6}
++ lr7={cl7} lr8={cl8} lr9={cl9} lr10={cl10} lr11={cl11} lr12={cl12}
++ lf1={cm1} lf2={cm2} lf3={cm3} lf4={cm4} lf5={cm5} lf6={cm6}
++ lf7={cm7} lf8={cm8} lf9={cm9} lf10={cm10} lf11={cm11} lf12={cm12}
++ tref={tref}
 + c1={tc1} c2={tc2} c3={tc3} c4={tc4} c5={tc5} c6={tc6} c7={tc7} c8={tc8}
 + r1={tr1} r2={tr2} r3={tr3} r4={tr4} r5={tr5} r6={tr6} r7={tr7} r8={tr8}
 + f1={tf1} f2={tf2} f3={tf3} f4={tf4} f5={tf5} f6={tf6} f7={tf7} f8={tf8}
-+ skew={skew} step={linestep}
++ skew={skew} step={linestep} edgestep={edgestep}
 .model pump dll_pump_filter w1={pv1} w2={pv2} w3={pv3} w4={pv4} w5={pv5} w6={pv6} w7={pv7} w8={pv8}
 + u1={pu1} u2={pu2} u3={pu3} u4={pu4} u5={pu5} u6={pu6} u7={pu7} u8={pu8}
 + n1={pn1} n2={pn2} n3={pn3} n4={pn4} n5={pn5} n6={pn6} n7={pn7} n8={pn8}
++ x1={px1} x2={px2} x3={px3} x4={px4} x5={px5} x6={px6} x7={px7} x8={px8}
++ y1={py1} y2={py2} y3={py3} y4={py4} y5={py5} y6={py6} y7={py7} y8={py8}
++ t1={pt1} t2={pt2} t3={pt3} t4={pt4} t5={pt5} t6={pt6} t7={pt7} t8={pt8}
++ s1={ps1} s2={ps2} s3={ps3} s4={ps4} s5={ps5} s6={ps6} s7={ps7} s8={ps8}
 + cf={cf} vbp0={vbp0} vhigh={vhigh}
 
 * divide by 4, reset by RST_N synchronised on CKFREE
@@ -200,11 +302,18 @@ ackfreeb ckfree ckfreeb inv
 arelease rstn ckfreeb null rstnb released ireset dff
 .ends reset_controller
 
+* REFCLK leaves tref after the line's input, in four steps, each shorter than a
+* half period
 .subckt clock_buffer ckfree ireset iclk iclkb refclk
+.model refpath d_buffer(rise_delay={max(tref/4, 1p)} fall_delay={max(tref/4, 1p)} input_load=1f)
 arun ireset run inv
 aiclk [ckfree run] iclk and
 aiclkb [ckfree run] iclkb nand
-arefclk [ckfree run] refclk and
+arefclk [ckfree run] ref0 and
+aref1 ref0 ref1 refpath
+aref2 ref1 ref2 refpath
+aref3 ref2 ref3 refpath
+aref4 ref3 refclk refpath
 .ends clock_buffer
 
 * LSEL when LCLKB's first rise plus ds comes before REFCLK's second rise
@@ -223,12 +332,14 @@ aen2 [done lsel] en2 and
 .ends loop_selector
 
 * Each detector arms on the first feedback edge after EN, so its first
-* comparison starts from feedback and can only raise VBP.
+* comparison starts from feedback and can only raise VBP. It arms on UP's own
+* rise, because an FB edge 10 ps after EN once set the arm while UP's clear,
+* one gate later, still held UP, and the loop then ran down on DN alone.
 .subckt phase_detector en ref fb up dn
 .model clear d_and(rise_delay={treset} fall_delay={tgate} input_load=1f)
 aone one hi
 aenb en enb inv
-aarm one fb null enb arm armb dff
+aarm one up null enb arm armb dff
 aup one fb null upclear up null dff
 adn one ref null dnclear dn null dff
 aclear [up dn] reset clear
@@ -238,7 +349,12 @@ adnclear [armb reset] dnclear or
 
 * supply, input clock, RST_N, calibration start and fuses
 vdd vdd 0 {vdd}
-vclk clkin 0 pulse(0 {vdd} {period/4} 60p 60p {duty*period-60p} {period})
+* The first source stops after step_cycles pulses and the second takes over
+* phase_step later, so the input steps late without a PWL table.
+* Its edges are 2 ps, because the adc_bridge below passes a crossing only at a time
+* point, and on 60 ps edges a phase step moved REFCLK by 6 ps less than the step.
+vclk clkrun 0 pulse(0 {vdd} {period/4} 2p 2p {duty*period-2p} {period} {step_cycles})
+vclk_step clkin clkrun pulse(0 {vdd} {period/4+step_cycles*period+phase_step} 2p 2p {duty*period-2p} {period})
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+60p} {vdd})
 vcal cal_start 0 pwl(0 0 {tcal} 0 {tcal+60p} {calibrate*vdd})
 vfuse fuse_valid 0 {fuse*vdd}
@@ -277,18 +393,37 @@ aoutput [dout] [d_dout] todigital
 xmonitor d_ref d_lclk d_lclkb d_lsel d_inwin lock_monitor
 xsampler d_dout d_ref d_early skew_sampler
 
+* end of the run: LOCKED, or CAL_DONE in a calibration, six controller clocks later
+vcalmode calmode 0 {calibrate*vdd}
+acalmode [calmode] [d_calmode] todigital
+acalb d_calmode calb inv
+afinishlock [d_locked calb] finish_lock and
+afinishcal [d_done d_calmode] finish_cal and
+afinishnow [finish_lock finish_cal] d_finish_now or
+afinish1 d_finish_now d_clk null null finish1 null dff
+afinish2 finish1 d_clk null null finish2 null dff
+afinish3 finish2 d_clk null null finish3 null dff
+afinish4 finish3 d_clk null null finish4 null dff
+afinish5 finish4 d_clk null null finish5 null dff
+afinish6 finish5 d_clk null null finish6 null dff
+afinish [finish6] [finish] toanalog
+
 * pump and filter
-apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] toanalog
+apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] topump
 npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 
 .control
+if early > 0
+  stop when v(finish) > $&half
+end
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(iclk) v(refclk) v(lclk) v(lclkb) v(dout)
+wrdata loop.txt v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)
 
-* status as single values, each -1 where its edge never came
-let stop = tstop
+* status as single values, each -1 where its edge never came, at the run's last
+* time point but one, where a measure still finds the waveform
+let stop = time[length(time) - 2]
 let rst_n_at = -1
 meas tran rst_n_at when v(rst_n)=$&half rise=1
 echo "rst_n_at = $&rst_n_at"

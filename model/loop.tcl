@@ -118,11 +118,13 @@ proc model::figures {path log deck tolerance} {
     }
     set loop [expr {[status $values lsel_end] > $level ? 2 : 1}]
     set feedback [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]
-    set edges [read_edges $path [list v(iclk) v(refclk) $feedback v(dout)] $level]
+    # The total delay counts from REFCLK, which leaves the model's clock buffer as far
+    # behind the line's input as it does on transistors.
+    set edges [read_edges $path [list v(refclk) $feedback v(dout)] $level]
     set references [dict get $edges v(refclk) rise]
     set feedbacks [dict get $edges $feedback rise]
-    set rises [dict get $edges v(iclk) rise]
-    set falls [dict get $edges v(iclk) fall]
+    set rises $references
+    set falls [dict get $edges v(refclk) fall]
 
     dict set result loop $loop
     dict set result rstn $rstn
@@ -131,7 +133,7 @@ proc model::figures {path log deck tolerance} {
     set settled [measure::settle_time $references $feedbacks $tolerance]
     dict set result settled [expr {$settled < 0 ? {} : $settled}]
 
-    # loop 2's total delay runs from the input's fall to LCLKB's rise
+    # loop 2's total delay runs from REFCLK's fall to LCLKB's rise
     if {$loop == 1} {
         dict set result delay [final_delay $rises $feedbacks]
         dict set result target [expr {[lindex $rises end] - [lindex $rises end-1]}]

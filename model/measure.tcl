@@ -2,7 +2,7 @@ namespace eval model {}
 
 proc model::numbers {name values} {
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "$name: '$value' is not a number"
         }
     }
@@ -303,11 +303,19 @@ proc model::read_edges {path names level} {
     return $result
 }
 
-# loop 2's delay on one curve run: the first LCLKB rise after the first LCLK rise,
-# less the first REFCLK rise and the input's high time, all after the release
-proc model::loop2_delay {wave half release high} {
+# First and settled delays of one curve run held at a fixed VBP: LCLK edge k after the
+# release against REFCLK edge k, and for loop 2 the LCLKB rise after LCLK edge k less
+# REFCLK edge k and the input's high time; the cells' own delay from the line's input
+# (ICLK less ICLKB) to its output (LINEP less LINEN) on the rising and the falling
+# edge; and REFCLK's lag behind the line's input. A settled figure is the mean of the
+# last four of count edges. Returns {} when the line passed fewer than count edges or
+# those four spread over more than spread, as they do near the line's stall, where the
+# edges in flight crowd each other.
+proc model::steady_delay {wave half release high count {spread 12e-12}} {
+    if {$count < 6} {
+        error "a settled delay needs at least six edges"
+    }
     set time [measure::column $wave time]
-    set after {}
     foreach name {v(refclk) v(lclk) v(lclkb)} {
         set edges {}
         foreach edge [measure::crossings $time [measure::column $wave $name] $half rise] {
@@ -317,15 +325,201 @@ proc model::loop2_delay {wave half release high} {
         }
         dict set after $name $edges
     }
-    set reference [lindex [dict get $after v(refclk)] 0]
-    set first [lindex [dict get $after v(lclk)] 0]
-    if {$reference eq {} || $first eq {}} {
-        error "no REFCLK or LCLK rise after the release"
-    }
-    foreach edge [dict get $after v(lclkb)] {
-        if {$edge > $first} {
-            return [expr {$edge - $reference - $high}]
+    foreach {name plus minus} {input v(iclk) v(iclkb) output v(linep) v(linen)} {
+        set difference [lmap p [measure::column $wave $plus] n [measure::column $wave $minus] {expr {$p - $n}}]
+        foreach edge {rise fall} {
+            set edges {}
+            foreach t [measure::crossings $time $difference 0.0 $edge] {
+                if {$t > $release} {
+                    lappend edges $t
+                }
+            }
+            dict set after $name$edge $edges
         }
     }
-    error "no LCLKB rise after the first LCLK rise"
+    set references [dict get $after v(refclk)]
+    set feedbacks [dict get $after v(lclk)]
+    foreach name {references feedbacks} {
+        if {[llength [set $name]] < $count} {
+            return {}
+        }
+    }
+    foreach name {inputrise inputfall outputrise outputfall} {
+        if {[llength [dict get $after $name]] < $count} {
+            return {}
+        }
+    }
+    set series [dict create loop1 {} loop2 {} line1 {} line2 {} lead {}]
+    for {set k 0} {$k < $count} {incr k} {
+        set reference [lindex $references $k]
+        set feedback [lindex $feedbacks $k]
+        dict lappend series loop1 [expr {$feedback - $reference}]
+        set complement {}
+        foreach edge [dict get $after v(lclkb)] {
+            if {$edge > $feedback} {
+                set complement $edge
+                break
+            }
+        }
+        if {$complement eq {}} {
+            return {}
+        }
+        dict lappend series loop2 [expr {$complement - $reference - $high}]
+        dict lappend series line1 [expr {[lindex [dict get $after outputrise] $k] - [lindex [dict get $after inputrise] $k]}]
+        dict lappend series line2 [expr {[lindex [dict get $after outputfall] $k] - [lindex [dict get $after inputfall] $k]}]
+        dict lappend series lead [expr {$reference - [lindex [dict get $after inputrise] $k]}]
+    }
+    dict for {name values} $series {
+        set last [lrange $values end-3 end]
+        if {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last] > $spread} {
+            return {}
+        }
+        dict set result ${name}_first [lindex $values 0]
+        dict set result ${name}_settled [expr {([lindex $last 0] + [lindex $last 1] + [lindex $last 2] + [lindex $last 3]) / 4.0}]
+    }
+    return $result
+}
+
+# Excess of the pump's sources at each level, from the net charge of one cycle at detector
+# offsets on both sides of zero (pdcp deck; above zero puts the feedback ahead and draws
+# UP) and the steady currents of each side. A source that carries, while it runs alone,
+# an excess decaying with time constant tau adds to the net charge at offset d an excess
+# of excess tau (1 - exp(-d/tau)) over its steady current's. Two offsets on a side give
+# tau and the excess. Returns {up {level {excess tau} ...} down {...}}, in amps and
+# seconds; tau is held between 30 and 400 ps, and a side whose excess stays under 1 aC
+# has none.
+proc model::pump_transient {values levels offsets steady} {
+    set count [llength $offsets]
+    if {$count < 5 || $count > 9} {
+        error "the pump's excess needs five to nine offsets"
+    }
+    set result [dict create up {} down {}]
+    set index 0
+    foreach level $levels {
+        set points {}
+        for {set slot 0} {$slot < $count} {incr slot} {
+            set tag [expr {10 * $index + $slot}]
+            foreach name [list gain_offset_ps_$tag gain_charge_fc_$tag] {
+                if {![dict exists $values $name]} {
+                    error "the gain run printed no $name"
+                }
+            }
+            set offset [dict get $values gain_offset_ps_$tag]
+            set charge [dict get $values gain_charge_fc_$tag]
+            numbers "gain point at $level V" [list $offset $charge]
+            lappend points [list [expr {double($offset)}] [expr {double($charge)}]]
+        }
+        set middle [lindex $points 0]
+        foreach point $points {
+            if {abs([lindex $point 0]) < abs([lindex $middle 0])} {
+                set middle $point
+            }
+        }
+        lassign $middle zero_offset zero_charge
+        foreach side {up down} sign {1 -1} {
+            if {![dict exists $steady $side $level]} {
+                error "no steady $side current at $level V"
+            }
+            set current [dict get $steady $side $level]
+            numbers "steady $side current" [list $current]
+            # distance from the zero point and the charge beyond the steady current, in s and C
+            set excess {}
+            foreach point $points {
+                set distance [expr {$sign * ([lindex $point 0] - $zero_offset) * 1e-12}]
+                if {$distance > 1e-13} {
+                    lappend excess [list $distance \
+                        [expr {$sign * ([lindex $point 1] - $zero_charge) * 1e-15 - $current * $distance}]]
+                }
+            }
+            if {[llength $excess] < 2} {
+                error "fewer than two gain offsets on the $side side at $level V"
+            }
+            set excess [lsort -real -index 0 $excess]
+            lassign [lindex $excess 0] near near_charge
+            lassign [lindex $excess end] far far_charge
+            if {$near_charge <= 1e-18 || $far_charge <= 1e-18} {
+                dict lappend result $side $level [list 0.0 50e-12]
+                continue
+            }
+            # E(near) / E(far) falls as tau grows, from 1 towards near / far
+            set ratio [expr {$near_charge / $far_charge}]
+            set low 30e-12
+            set high 400e-12
+            set tau [expr {sqrt($low * $high)}]
+            for {set step 0} {$step < 60} {incr step} {
+                set tau [expr {($low + $high) / 2}]
+                set guess [expr {(1 - exp(-$near / $tau)) / (1 - exp(-$far / $tau))}]
+                if {$guess > $ratio} {
+                    set low $tau
+                } else {
+                    set high $tau
+                }
+            }
+            set saturated [expr {$far_charge / (1 - exp(-$far / $tau))}]
+            dict lappend result $side $level [list [expr {$saturated / $tau}] $tau]
+        }
+        incr index
+    }
+    return $result
+}
+
+# values of one column of a wrdata file at the given times, which must rise, read line
+# by line and interpolated between rows
+proc model::sample_column {path name times} {
+    numbers times $times
+    set previous {}
+    foreach time $times {
+        if {$previous ne {} && $time < $previous} {
+            error "sample times must rise"
+        }
+        set previous $time
+    }
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set f [open $path r]
+    set header [string tolower [regexp -all -inline {\S+} [gets $f]]]
+    set index [lsearch -exact $header [string tolower $name]]
+    if {[lindex $header 0] ne "time" || $index < 0} {
+        close $f
+        error "waveform file $path has no time column or no column $name"
+    }
+    set result {}
+    set wanted 0
+    set last {}
+    set row 1
+    while {$wanted < [llength $times] && [gets $f line] >= 0} {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            close $f
+            error "waveform file $path, line $row: [llength $fields] fields for [llength $header] names"
+        }
+        set time [lindex $fields 0]
+        set value [lindex $fields $index]
+        if {[catch {numbers row [list $time $value]}]} {
+            close $f
+            error "waveform file $path, line $row: '[string trim $line]' holds more than numbers"
+        }
+        while {$wanted < [llength $times] && [lindex $times $wanted] <= $time} {
+            set at [lindex $times $wanted]
+            if {$last eq {}} {
+                close $f
+                error "time $at lies before the waveform"
+            }
+            lassign $last t0 v0
+            if {$time == $t0} {
+                lappend result $value
+            } else {
+                lappend result [expr {$v0 + ($value - $v0) * ($at - $t0) / ($time - $t0)}]
+            }
+            incr wanted
+        }
+        set last [list $time $value]
+    }
+    close $f
+    if {$wanted < [llength $times]} {
+        error "time [lindex $times $wanted] lies after the waveform"
+    }
+    return $result
 }

@@ -17,6 +17,7 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
     input up1, dn1, up2, dn2, ireset;
     inout vbp, vdd, vss;
     electrical up1, dn1, up2, dn2, ireset, vbp, vdd, vss;
+    electrical uptime, dntime;
 
     // UP and DN currents against vbp
     parameter real w1 = 0.35;
@@ -44,6 +45,46 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
     parameter real n7 = 150e-6 from [0:inf);
     parameter real n8 = 150e-6 from [0:inf);
 
+    // While a source runs alone it carries an excess on top of its steady current,
+    // which decays with a time constant of its own: UP's excess x and time constant t,
+    // and DN's y and s, against vbp. The net charge of a cycle at 30 ps of detector
+    // offset is 1.4 to 2.4 times what the steady current gives, and at 600 ps the
+    // steady current's.
+    parameter real x1 = 0 from [0:inf);
+    parameter real x2 = 0 from [0:inf);
+    parameter real x3 = 0 from [0:inf);
+    parameter real x4 = 0 from [0:inf);
+    parameter real x5 = 0 from [0:inf);
+    parameter real x6 = 0 from [0:inf);
+    parameter real x7 = 0 from [0:inf);
+    parameter real x8 = 0 from [0:inf);
+    parameter real y1 = 0 from [0:inf);
+    parameter real y2 = 0 from [0:inf);
+    parameter real y3 = 0 from [0:inf);
+    parameter real y4 = 0 from [0:inf);
+    parameter real y5 = 0 from [0:inf);
+    parameter real y6 = 0 from [0:inf);
+    parameter real y7 = 0 from [0:inf);
+    parameter real y8 = 0 from [0:inf);
+    parameter real t1 = 50e-12 from (0:inf);
+    parameter real t2 = 50e-12 from (0:inf);
+    parameter real t3 = 50e-12 from (0:inf);
+    parameter real t4 = 50e-12 from (0:inf);
+    parameter real t5 = 50e-12 from (0:inf);
+    parameter real t6 = 50e-12 from (0:inf);
+    parameter real t7 = 50e-12 from (0:inf);
+    parameter real t8 = 50e-12 from (0:inf);
+    parameter real s1 = 50e-12 from (0:inf);
+    parameter real s2 = 50e-12 from (0:inf);
+    parameter real s3 = 50e-12 from (0:inf);
+    parameter real s4 = 50e-12 from (0:inf);
+    parameter real s5 = 50e-12 from (0:inf);
+    parameter real s6 = 50e-12 from (0:inf);
+    parameter real s7 = 50e-12 from (0:inf);
+    parameter real s8 = 50e-12 from (0:inf);
+    parameter real trecover = 100e-12 from (0:inf);
+    parameter real cstate = 1e-15 from (0:inf);
+
     parameter real cf = 10e-12 from (0:inf);
     parameter real vbp0 = 0.35;
     parameter real rpreset = 100 from (0:inf);
@@ -53,7 +94,7 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
     parameter real vlow = 0.25;
     parameter real knee = 0.02 from (0:inf);
 
-    real supply, x, up, dn, iup, idn, preset, source, sink;
+    real supply, x, up, dn, iup, idn, preset, source, sink, xup, xdn, tup, tdn;
 
     analog begin
         supply = max(V(vdd, vss), 0.1);
@@ -68,8 +109,18 @@ module dll_pump_filter(up1, dn1, up2, dn2, ireset, vbp, vdd, vss);
         x = V(vbp, vss);
         `TABLE(iup, x, w1, w2, w3, w4, w5, w6, w7, w8, u1, u2, u3, u4, u5, u6, u7, u8)
         `TABLE(idn, x, w1, w2, w3, w4, w5, w6, w7, w8, n1, n2, n3, n4, n5, n6, n7, n8)
-        source = iup * up * 0.5 * (1.0 + tanh((vhigh - x) / knee));
-        sink = idn * dn * 0.5 * (1.0 + tanh((x - vlow) / knee));
+        `TABLE(xup, x, w1, w2, w3, w4, w5, w6, w7, w8, x1, x2, x3, x4, x5, x6, x7, x8)
+        `TABLE(xdn, x, w1, w2, w3, w4, w5, w6, w7, w8, y1, y2, y3, y4, y5, y6, y7, y8)
+        `TABLE(tup, x, w1, w2, w3, w4, w5, w6, w7, w8, t1, t2, t3, t4, t5, t6, t7, t8)
+        `TABLE(tdn, x, w1, w2, w3, w4, w5, w6, w7, w8, s1, s2, s3, s4, s5, s6, s7, s8)
+
+        // time each source has run alone, in its own time constants; it runs down
+        // within trecover once the source is off
+        I(uptime) <+ ddt(cstate * V(uptime)) - cstate * (up * (1.0 - dn) / max(tup, 1e-12) - (1.0 - up) * V(uptime) / trecover);
+        I(dntime) <+ ddt(cstate * V(dntime)) - cstate * (dn * (1.0 - up) / max(tdn, 1e-12) - (1.0 - dn) * V(dntime) / trecover);
+
+        source = (iup * up + xup * exp(-max(V(uptime), 0.0)) * up * (1.0 - dn)) * 0.5 * (1.0 + tanh((vhigh - x) / knee));
+        sink = (idn * dn + xdn * exp(-max(V(dntime), 0.0)) * dn * (1.0 - up)) * 0.5 * (1.0 + tanh((x - vlow) / knee));
 
         // filter capacitor to vdd
         I(vdd, vbp) <+ ddt(cf * V(vdd, vbp));

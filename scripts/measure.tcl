@@ -228,3 +228,112 @@ proc measure::high_fraction {times values level start stop} {
     }
     return [expr {$high / $total}]
 }
+
+# A loop's own response to a reference phase step. errors holds the error of every
+# feedback edge against its reference edge and vbps the control voltage once that
+# comparison's pump action is over; index stepped is the first comparison with the
+# late reference edge, whose error is the step itself in any DLL. Both lists are
+# first taken less their trend over the before comparisons ahead of the step.
+# Returns the kick (the control's jump across the stepped comparison, volts), the
+# cycles for the control's excess to fall to a tenth of the kick, interpolated, and
+# the stepped and first following errors.
+proc measure::step_response {errors vbps stepped step {before 8} {after 25}} {
+    foreach name {errors vbps} {
+        foreach value [set $name] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$name: '$value' is not a number"
+            }
+        }
+    }
+    if {![string is integer -strict $stepped] || $stepped < $before} {
+        error "the step comes after only $stepped comparisons, $before wanted before it"
+    }
+    if {[llength $errors] < $stepped + $after + 1 || [llength $vbps] < $stepped + $after + 1} {
+        error "the run ends less than $after comparisons after the step"
+    }
+    if {$step == 0} {
+        error "a step of zero has no response"
+    }
+
+    # trends before the step, as lines through the before comparisons
+    set trends {}
+    foreach name {errors vbps} {
+        set points [lrange [set $name] [expr {$stepped - $before}] [expr {$stepped - 1}]]
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        set k [expr {-$before}]
+        foreach y $points {
+            set sx [expr {$sx + $k}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $k * $k}]
+            set sxy [expr {$sxy + $k * $y}]
+            incr k
+        }
+        set slope [expr {($before * $sxy - $sx * $sy) / ($before * $sxx - $sx * $sx)}]
+        set mean [expr {$sy / $before}]
+        dict set trends $name [list [expr {$mean - $slope * $sx / $before}] $slope]
+    }
+    set stepped_error [expr {[lindex $errors $stepped] - [trend_at [dict get $trends errors] 0]}]
+    if {abs($stepped_error + $step) > 0.3 * abs($step)} {
+        error [format "the stepped comparison's error of %.1f ps is not the step of %.1f ps" \
+            [expr {$stepped_error * 1e12}] [expr {-$step * 1e12}]]
+    }
+    set first [expr {[lindex $errors [expr {$stepped + 1}]] - [trend_at [dict get $trends errors] 1]}]
+
+    set excess {}
+    for {set k 0} {$k <= $after} {incr k} {
+        lappend excess [expr {[lindex $vbps [expr {$stepped + $k}]] - [trend_at [dict get $trends vbps] $k]}]
+    }
+    set kick [lindex $excess 0]
+    set tenth {}
+    for {set k 1} {$k <= $after} {incr k} {
+        set now [expr {[lindex $excess $k] / $kick}]
+        if {$now <= 0.1} {
+            # between the two comparisons the excess is taken to fall geometrically
+            set last [expr {[lindex $excess [expr {$k - 1}]] / $kick}]
+            if {$now > 0} {
+                set tenth [expr {$k - 1 + log($last / 0.1) / log($last / $now)}]
+            } else {
+                set tenth [expr {$k - 1 + ($last - 0.1) / ($last - $now)}]
+            }
+            break
+        }
+    }
+    if {$tenth eq {}} {
+        error "the control's excess did not fall to a tenth of the kick within $after comparisons"
+    }
+    dict create kick $kick tenth $tenth stepped_error $stepped_error first_error $first
+}
+
+# value of a line {offset slope} at k
+proc measure::trend_at {line k} {
+    lassign $line offset slope
+    expr {$offset + $slope * $k}
+}
+
+# the larger of the relative differences of a model's figures from the transistors',
+# in percent of the transistors' figure; a sign that differs reads over 100 %
+proc measure::agreement {model transistors names} {
+    set worst {}
+    foreach name $names {
+        foreach side {model transistors} {
+            if {![dict exists [set $side] $name]} {
+                error "the $side give no $name"
+            }
+            if {![string is double -strict [dict get [set $side] $name]]} {
+                error "the $side give '[dict get [set $side] $name]' for $name"
+            }
+        }
+        set reference [dict get $transistors $name]
+        if {$reference == 0} {
+            error "the transistors give zero for $name"
+        }
+        set difference [expr {100.0 * abs([dict get $model $name] - $reference) / abs($reference)}]
+        if {$worst eq {} || $difference > $worst} {
+            set worst $difference
+        }
+    }
+    return $worst
+}

@@ -148,4 +148,96 @@ test settle-index-never {a last value outside gives -1} -body {
     measure::settle_index {1e-12 1e-10} 30e-12
 } -result -1
 
+# response to a reference phase step: errors settled at e0 before the step, the
+# stepped comparison late by the step, then a decay by ratio every comparison; the
+# control voltage jumps by kick and falls back by the same ratio
+proc stepped_loop {e0 kick ratio {first 20e-12} {drift 0.0} {before 10} {after 30} {step 100e-12}} {
+    set errors {}
+    set vbps {}
+    for {set k 0} {$k < $before} {incr k} {
+        lappend errors $e0
+        lappend vbps [expr {0.68 + $drift * ($k - $before)}]
+    }
+    lappend errors [expr {$e0 - $step}]
+    lappend vbps [expr {0.68 + $kick}]
+    for {set k 1} {$k <= $after} {incr k} {
+        lappend errors [expr {$e0 + $first * pow($ratio, $k - 1)}]
+        lappend vbps [expr {0.68 + $drift * $k + $kick * pow($ratio, $k)}]
+    }
+    list $errors $vbps $before
+}
+
+test step-known {a kick of 1.5 mV falling by 0.8 a cycle} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8] errors vbps stepped
+    set r [measure::step_response $errors $vbps $stepped 100e-12]
+    list [near [dict get $r kick] 1.5e-3 1e-9] [near [dict get $r tenth] [expr {log(0.1) / log(0.8)}] 1e-6] \
+        [near [dict get $r stepped_error] -100e-12 1e-15] [near [dict get $r first_error] 20e-12 1e-15]
+} -result {1 1 1 1}
+
+test step-fast {a faster loop takes fewer cycles, not the same count} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.5] errors vbps stepped
+    near [dict get [measure::step_response $errors $vbps $stepped 100e-12] tenth] [expr {log(0.1) / log(0.5)}] 1e-6
+} -result 1
+
+test step-drift {a control drifting 20 uV a cycle before the step is taken out} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8 20e-12 20e-6] errors vbps stepped
+    set r [measure::step_response $errors $vbps $stepped 100e-12]
+    list [near [dict get $r kick] 1.5e-3 1e-9] [near [dict get $r tenth] [expr {log(0.1) / log(0.8)}] 1e-6]
+} -result {1 1}
+
+test step-sign {a step of the wrong sign does not pass as the step} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8] errors vbps stepped
+    measure::step_response $errors $vbps $stepped -100e-12
+} -returnCodes error -result {the stepped comparison's error of -100.0 ps is not the step of 100.0 ps}
+
+test step-off-by-one {the comparison before the step is not taken for it} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8] errors vbps stepped
+    measure::step_response $errors $vbps [expr {$stepped - 1}] 100e-12
+} -returnCodes error -match glob -result {the stepped comparison's error of*}
+
+test step-no-decay {a control that never returns fails} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 1.0] errors vbps stepped
+    measure::step_response $errors $vbps $stepped 100e-12
+} -returnCodes error -result {the control's excess did not fall to a tenth of the kick within 25 comparisons}
+
+test step-short {a run that ends too soon after the step fails} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8 20e-12 0.0 10 10] errors vbps stepped
+    measure::step_response $errors $vbps $stepped 100e-12
+} -returnCodes error -result {the run ends less than 25 comparisons after the step}
+
+test step-early {a step with too few comparisons before it fails} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8 20e-12 0.0 5] errors vbps stepped
+    measure::step_response $errors $vbps $stepped 100e-12
+} -returnCodes error -result {the step comes after only 5 comparisons, 8 wanted before it}
+
+test step-garbled {a garbled control value fails} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8] errors vbps stepped
+    measure::step_response $errors [lreplace $vbps 12 12 0.68V] $stepped 100e-12
+} -returnCodes error -result {vbps: '0.68V' is not a number}
+
+test agree-known {a model 10 % low on the kick and 30 % long on the tenth gives 30 %} -body {
+    near [measure::agreement {kick 0.9e-3 tenth 13} {kick 1e-3 tenth 10} {kick tenth}] 30.0 1e-9
+} -result 1
+
+test agree-order {the worst is found in either order of the names} -body {
+    list [near [measure::agreement {kick 1.3e-3 tenth 11} {kick 1e-3 tenth 10} {tenth kick}] 30.0 1e-9] \
+        [near [measure::agreement {kick 1.1e-3 tenth 13} {kick 1e-3 tenth 10} {kick tenth}] 30.0 1e-9]
+} -result {1 1}
+
+test agree-reference {the difference is taken against the transistors, not the model} -body {
+    near [measure::agreement {kick 2e-3} {kick 1e-3} {kick}] 100.0 1e-9
+} -result 1
+
+test agree-sign {a kick of the other sign reads over 100 %} -body {
+    expr {[measure::agreement {kick -1e-3} {kick 1e-3} {kick}] > 100}
+} -result 1
+
+test agree-missing {a missing figure fails} -body {
+    measure::agreement {kick 1e-3} {kick 1e-3 tenth 10} {kick tenth}
+} -returnCodes error -result {the model give no tenth}
+
+test agree-zero {a transistor figure of zero fails} -body {
+    measure::agreement {kick 1e-3} {kick 0} {kick}
+} -returnCodes error -result {the transistors give zero for kick}
+
 cleanupTests

@@ -306,45 +306,221 @@ test edges-empty {a file without data fails} -body {
     model::read_edges $path {v(a)} 0.6
 } -returnCodes error -match glob -result {*holds no fixed-width data}
 
-# loop 2's delay on a curve run
-proc square {times start period high} {
-    set values {}
-    foreach time $times {
-        if {$time < $start} {
-            lappend values 0.0
-            continue
+# settled delay of a curve run
+proc curve_wave {delays delaysb period count {lead 0.8e-9} {line 1.3e-9}} {
+    # REFCLK from 2 ns; the line's input lead before each REFCLK edge and its output line
+    # after that; LCLK edge k at REFCLK edge k plus delays(k), LCLKB rising the high time
+    # plus delaysb(k) after REFCLK edge k
+    set times {}
+    # the complements start high, as IRESET holds the line's input
+    set edges [dict create v(refclk) {} v(lclk) {} v(lclkb) {} v(iclk) {} \
+        v(iclkb) [expr {2e-9 - $lead - $period / 2}] v(linep) {} v(linen) [expr {2e-9 - $lead + $line - $period / 2}]]
+    for {set k 0} {$k < $count} {incr k} {
+        set reference [expr {2e-9 + $k * $period}]
+        dict lappend edges v(refclk) $reference
+        dict lappend edges v(lclk) [expr {$reference + [lindex $delays [expr {min($k, [llength $delays] - 1)}]]}]
+        dict lappend edges v(lclkb) [expr {$reference + $period / 2 + [lindex $delaysb [expr {min($k, [llength $delaysb] - 1)}]]}]
+        dict lappend edges v(iclk) [expr {$reference - $lead}]
+        dict lappend edges v(iclkb) [expr {$reference - $lead + $period / 2}]
+        dict lappend edges v(linep) [expr {$reference - $lead + $line}]
+        dict lappend edges v(linen) [expr {$reference - $lead + $line + $period / 2}]
+    }
+    # 20 ps ramps, so a single-ended signal crosses mid-swing 10 ps after its edge and a
+    # pair at its edge, where one side starts to rise as the other ends its fall
+    set stop [expr {2e-9 + ($count + 4) * $period}]
+    for {set t 0.0} {$t < $stop} {set t [expr {$t + 5e-12}]} {
+        lappend times $t
+    }
+    set wave [dict create time $times]
+    foreach name [dict keys $edges] {
+        set values {}
+        foreach t $times {
+            set level 0.0
+            foreach edge [dict get $edges $name] {
+                set since [expr {$t - $edge}]
+                if {$since >= 0 && $since < $period / 2} {
+                    set level [expr {max($level, 1.2 * min($since / 20e-12, 1.0, ($period / 2 - $since) / 20e-12))}]
+                }
+            }
+            lappend values $level
         }
-        set phase [expr {fmod($time - $start, $period)}]
-        lappend values [expr {$phase < $high ? 1.2 : 0.0}]
+        dict set wave $name $values
+    }
+    return $wave
+}
+
+test steady-known {first and settled delays of both loops and the cells, a first edge 90 ps late} -body {
+    set period 1.876e-9
+    set wave [curve_wave {1.99e-9 1.91e-9 1.90e-9 1.90e-9 1.90e-9 1.90e-9 1.90e-9 1.90e-9} \
+        {1.80e-9 1.71e-9 1.70e-9} $period 10 0.85e-9 1.35e-9]
+    set delays [model::steady_delay $wave 0.6 0.5e-9 [expr {$period / 2}] 8]
+    list [near [dict get $delays loop1_first] 1.99e-9 3e-12] [near [dict get $delays loop1_settled] 1.90e-9 3e-12] \
+        [near [dict get $delays loop2_first] 1.80e-9 3e-12] [near [dict get $delays loop2_settled] 1.70e-9 3e-12] \
+        [near [dict get $delays line1_settled] 1.35e-9 3e-12] [near [dict get $delays line2_settled] 1.35e-9 3e-12] \
+        [near [dict get $delays lead_settled] 0.86e-9 3e-12]
+} -result {1 1 1 1 1 1 1}
+
+test steady-lead-sign {REFCLK behind the line's input reads a positive lead, not the line} -body {
+    set period 1.876e-9
+    set wave [curve_wave {1.9e-9} {1.7e-9} $period 10 0.3e-9 1.5e-9]
+    set delays [model::steady_delay $wave 0.6 0.5e-9 [expr {$period / 2}] 8]
+    list [near [dict get $delays lead_settled] 0.31e-9 3e-12] [near [dict get $delays line1_settled] 1.5e-9 3e-12]
+} -result {1 1}
+
+test steady-unsettled {a delay still moving 5 ps an edge gives nothing, and 2 ps does} -body {
+    set period 1.876e-9
+    set moving [curve_wave {1.90e-9 1.905e-9 1.91e-9 1.915e-9 1.92e-9 1.925e-9 1.93e-9 1.935e-9} {1.7e-9} $period 10]
+    set slow [curve_wave {1.90e-9 1.902e-9 1.904e-9 1.906e-9 1.908e-9 1.910e-9 1.912e-9 1.914e-9} {1.7e-9} $period 10]
+    list [model::steady_delay $moving 0.6 0.5e-9 [expr {$period / 2}] 8] \
+        [near [dict get [model::steady_delay $slow 0.6 0.5e-9 [expr {$period / 2}] 8] loop1_settled] 1.911e-9 3e-12]
+} -result {{} 1}
+
+test steady-stalled {a line that passes too few edges gives nothing} -body {
+    set period 1.876e-9
+    set wave [curve_wave {1.9e-9} {1.7e-9} $period 5]
+    model::steady_delay $wave 0.6 0.5e-9 [expr {$period / 2}] 8
+} -result {}
+
+test steady-missing {a wave without the line's output fails} -body {
+    set period 1.876e-9
+    set wave [curve_wave {1.9e-9} {1.7e-9} $period 10]
+    dict unset wave v(linen)
+    model::steady_delay $wave 0.6 0.5e-9 [expr {$period / 2}] 8
+} -returnCodes error -result {no waveform named v(linen)}
+
+# switch-on excess of the pump from net charges
+proc gain_values {points} {
+    set values {}
+    set tag 0
+    foreach level $points {
+        set slot 0
+        foreach {offset charge} $level {
+            dict set values gain_offset_ps_[expr {10 * $tag + $slot}] $offset
+            dict set values gain_charge_fc_[expr {10 * $tag + $slot}] $charge
+            incr slot
+        }
+        incr tag
     }
     return $values
 }
 
-test loop2-known {LCLKB 40 ps behind the high time after LCLK} -body {
-    set times {}
-    for {set k 0} {$k < 2000} {incr k} {
-        lappend times [expr {$k * 5e-12}]
+# net charge at offset d (ps) in fC of a pump with steady currents iu, id (A) behind pulses
+# of width w (s), and excesses xu, xd (A) with time constants tu, td (s) while one side
+# runs alone
+proc pump_charge {d iu id xu xd tu td w} {
+    set t [expr {abs($d) * 1e-12}]
+    set charge [expr {($iu - $id) * $w}]
+    if {$d > 0} {
+        set charge [expr {$charge + $iu * $t + $xu * $tu * (1 - exp(-$t / $tu))}]
+    } else {
+        set charge [expr {$charge - $id * $t - $xd * $td * (1 - exp(-$t / $td))}]
     }
-    # REFCLK from 1 ns, LCLK 1.2 ns later, LCLKB rising 1.5 ns plus 40 ps after REFCLK
-    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
-        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 3.74e-9 3e-9 1.5e-9]]
-    near [model::loop2_delay $wave 0.6 0.5e-9 1.5e-9] 1.24e-9 6e-12
-} -result 1
+    expr {$charge * 1e15}
+}
 
-test loop2-no-complement {no LCLKB rise after LCLK fails} -body {
-    set times {}
-    for {set k 0} {$k < 1000} {incr k} {
-        lappend times [expr {$k * 5e-12}]
+proc pump_points {iu id xu xd tu td w} {
+    set points {}
+    foreach d {-100 -30 0 30 100} {
+        lappend points $d [pump_charge $d $iu $id $xu $xd $tu $td $w]
     }
-    set wave [dict create time $times v(refclk) [square $times 1e-9 3e-9 1.5e-9] \
-        v(lclk) [square $times 2.2e-9 3e-9 1.5e-9] v(lclkb) [square $times 1.0e-9 9e-9 0.5e-9]]
-    model::loop2_delay $wave 0.6 0.5e-9 1.5e-9
-} -returnCodes error -result {no LCLKB rise after the first LCLK rise}
+    return $points
+}
 
-test loop2-no-reference {a missing REFCLK edge fails} -body {
-    set times {0 1e-9 2e-9}
-    set wave [dict create time $times v(refclk) {0 0 0} v(lclk) {0 1.2 1.2} v(lclkb) {0 0 1.2}]
-    model::loop2_delay $wave 0.6 0 0.5e-9
-} -returnCodes error -result {no REFCLK or LCLK rise after the release}
+test excess-known {excess and time constant of both sides come back} -body {
+    set values [gain_values [list [pump_points 100e-6 80e-6 2e-3 1e-3 50e-12 70e-12 90e-12]]]
+    set steady {up {0.6 100e-6} down {0.6 80e-6}}
+    set r [model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} $steady]
+    lassign [dict get $r up 0.6] xu tu
+    lassign [dict get $r down 0.6] xd td
+    list [near $xu 2e-3 1e-6] [near $tu 50e-12 1e-14] [near $xd 1e-3 1e-6] [near $td 70e-12 1e-14]
+} -result {1 1 1 1}
+
+test excess-sides {UP and DN are not swapped when they differ} -body {
+    set values [gain_values [list [pump_points 100e-6 100e-6 3e-3 0.5e-3 60e-12 60e-12 80e-12]]]
+    set steady {up {0.6 100e-6} down {0.6 100e-6}}
+    set r [model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} $steady]
+    list [near [lindex [dict get $r up 0.6] 0] 3e-3 1e-6] [near [lindex [dict get $r down 0.6] 0] 0.5e-3 1e-6]
+} -result {1 1}
+
+test excess-order {offsets in another order and two levels give the same} -body {
+    set one [pump_points 100e-6 80e-6 2e-3 1e-3 50e-12 70e-12 90e-12]
+    set two [pump_points 200e-6 160e-6 4e-3 2e-3 50e-12 70e-12 90e-12]
+    set shuffled {}
+    foreach index {4 2 0 3 1} {
+        lappend shuffled {*}[lrange $one [expr {2 * $index}] [expr {2 * $index + 1}]]
+    }
+    set values [gain_values [list $shuffled $two]]
+    set steady {up {0.5 100e-6 0.6 200e-6} down {0.5 80e-6 0.6 160e-6}}
+    set r [model::pump_transient $values {0.5 0.6} {100p 0 -100p 30p -30p} $steady]
+    list [near [lindex [dict get $r up 0.5] 0] 2e-3 1e-6] [near [lindex [dict get $r up 0.6] 0] 4e-3 1e-6] \
+        [near [lindex [dict get $r down 0.6] 1] 70e-12 1e-14]
+} -result {1 1 1}
+
+test excess-none {a pump that draws only its steady current has no excess} -body {
+    set values [gain_values [list [pump_points 100e-6 80e-6 0 0 50e-12 50e-12 90e-12]]]
+    set r [model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} {up {0.6 100e-6} down {0.6 80e-6}}]
+    list [lindex [dict get $r up 0.6] 0] [lindex [dict get $r down 0.6] 0]
+} -result {0.0 0.0}
+
+test excess-one-side {offsets on one side only fail} -body {
+    set values [gain_values {{0 0 30 4 100 14 200 25 300 36}}]
+    model::pump_transient $values {0.6} {0 30p 100p 200p 300p} {up {0.6 100e-6} down {0.6 80e-6}}
+} -returnCodes error -result {fewer than two gain offsets on the down side at 0.6 V}
+
+test excess-missing {a missing charge fails} -body {
+    set values [gain_values [list [pump_points 100e-6 80e-6 2e-3 1e-3 50e-12 70e-12 90e-12]]]
+    dict unset values gain_charge_fc_3
+    model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} {up {0.6 100e-6} down {0.6 80e-6}}
+} -returnCodes error -result {the gain run printed no gain_charge_fc_3}
+
+test excess-no-steady {a level without its steady current fails} -body {
+    set values [gain_values [list [pump_points 100e-6 80e-6 2e-3 1e-3 50e-12 70e-12 90e-12]]]
+    model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} {up {0.5 100e-6} down {0.6 80e-6}}
+} -returnCodes error -result {no steady up current at 0.6 V}
+
+test excess-garbled {a garbled offset fails} -body {
+    set values [gain_values [list [pump_points 100e-6 80e-6 2e-3 1e-3 50e-12 70e-12 90e-12]]]
+    dict set values gain_offset_ps_1 nan
+    model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} {up {0.6 100e-6} down {0.6 80e-6}}
+} -returnCodes error -result {gain point at 0.6 V: 'nan' is not a number}
+
+# a column sampled at given times
+test sample-known {a ramp read between rows} -body {
+    set path [makeFile {} sample.txt]
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend rows [list [expr {$k * 10e-12}] 0.0 [expr {0.5 + $k * 1e-3}]]
+    }
+    wrdata $path {time v(a) v(vbp)} $rows
+    set values [model::sample_column $path v(vbp) {105e-12 500e-12 995e-12}]
+    list [near [lindex $values 0] 0.5105 1e-9] [near [lindex $values 1] 0.55 1e-9] [near [lindex $values 2] 0.5995 1e-9]
+} -result {1 1 1}
+
+test sample-after {a time after the last row fails} -body {
+    set path [makeFile {} sample.txt]
+    wrdata $path {time v(vbp)} {{0 0.5} {1e-9 0.6}}
+    model::sample_column $path v(vbp) {0.5e-9 2e-9}
+} -returnCodes error -result {time 2e-9 lies after the waveform}
+
+test sample-falling {times that fall fail} -body {
+    set path [makeFile {} sample.txt]
+    wrdata $path {time v(vbp)} {{0 0.5} {1e-9 0.6}}
+    model::sample_column $path v(vbp) {0.6e-9 0.5e-9}
+} -returnCodes error -result {sample times must rise}
+
+test sample-garbled {a garbled row fails} -body {
+    set path [makeFile {} sample.txt]
+    wrdata $path {time v(vbp)} {{0 0.5} {1e-9 0.6}}
+    set f [open $path a]
+    puts $f "  2.00000000e-09  nan            "
+    close $f
+    model::sample_column $path v(vbp) {1.5e-9}
+} -returnCodes error -match glob -result {*line 4: '2.00000000e-09  nan' holds more than numbers}
+
+test sample-no-column {a column that is not there fails} -body {
+    set path [makeFile {} sample.txt]
+    wrdata $path {time v(a)} {{0 0.5} {1e-9 0.6}}
+    model::sample_column $path v(vbp) {0.5e-9}
+} -returnCodes error -match glob -result {*has no time column or no column v(vbp)}
 
 cleanupTests

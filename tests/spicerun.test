@@ -78,4 +78,17 @@ test parallel-error-on-stderr {the same holds for parallel runs} -body {
 set env(PATH) $plain_path
 file delete -force $noisy
 
+test stop-condition {a run that its own stop condition ends passes, from run or tran} -body {
+    list [spicerun::check_log deck "1 : condition met: stop  when v(finish) > 0.6\ndoAnalyses: pause requested\nrun simulation interrupted\n"] \
+        [spicerun::check_log deck "1 : condition met: stop  when v(finish) > 0.6\ntran simulation interrupted\n"]
+} -result {{} {}}
+
+test stop-without-condition {an interruption with no condition met fails} -body {
+    spicerun::check_log deck "doAnalyses: Too many iterations without convergence\nrun simulation interrupted\n"
+} -returnCodes error -result {ngspice reported a fault in deck: run simulation interrupted}
+
+test stop-other-error {a met condition does not excuse another fault} -body {
+    spicerun::check_log deck "1 : condition met: stop  when v(finish) > 0.6\nrun simulation interrupted\nError: no such vector v(x)\n"
+} -returnCodes error -result {ngspice reported a fault in deck: Error: no such vector v(x)}
+
 cleanupTests
