@@ -24,7 +24,10 @@ set stop_cycles 139
 # step comes later.
 set model_step_cycles 480
 set model_stop_cycles 515
-set line_step 0.07
+# The model's loop gain settles with its time step only below a hundredth of a line
+# stage: at ss the cycles to a tenth read 10.4, 11.0, 11.7, 13.3 and 13.3 at 0.07,
+# 0.03, 0.02, 0.01 and 0.005 of a stage. The model bench keeps 0.07 for its longer runs.
+set line_step 0.01
 # The feedback reaches the detectors through an adc_bridge, which passes a crossing only at
 # a time point. With 2 ps steps through the output edges the model held a dead band of
 # about 1.6 ps at ff, where a tenth of the kick is 1.5 ps of delay.
