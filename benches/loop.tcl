@@ -254,6 +254,16 @@ if {[catch {
     fail "model step: $message"
 }
 
+# control's excess after the step, per comparison, for the step-response plot
+set f [open [file join $dir step.csv] w]
+puts $f "comparison,transistor_mv,model_mv"
+set index 0
+foreach a [dict get $transistors excess] b [dict get $model excess] {
+    puts $f [format "%d,%.5f,%.5f" $index [expr {$a * 1e3}] [expr {$b * 1e3}]]
+    incr index
+}
+close $f
+
 foreach {label figures} [list "" $transistors model_ $model] {
     puts [format "%sstep_kick_mv = %.4f" $label [expr {[dict get $figures kick] * 1e3}]]
     puts [format "%sstep_tenth_cycles = %.2f" $label [dict get $figures tenth]]

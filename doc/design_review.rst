@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and case U8 comes from that review.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - serious
      - A calibration trial of +128 ps drives VBP out of its window, the search climbs to code 63 and sets CAL_OOR for an in-range skew.
      - Every trial and TRIM write goes through DLL_RSTN and a new selection, waits for LOCKED with a time-out and restores the last code that locked.
-     - logic bench (Verilator cases: calibration from ±120 ps, ±300 ps out of range, a trial that never locks); the model's calibration case is not yet built
+     - logic bench (Verilator cases: calibration from ±120 ps, ±300 ps out of range, a trial that never locks); model bench (calibration from 120 ps late and early at 533 MHz, every corner, each trial through DLL_RSTN and a new selection, residual skew in the stretch row skew_residual)
    * - R4
      - serious
      - A fast die locked cold in loop 2 just above d0 loses lock for good when it warms, and the mirror case at ss when it cools.
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A 100 ps phase step at the lowest loop gain keeps the error outside the window for about 17 reference cycles, so four misses set LOL, and the lock budget counted 300 cycles as 0.8 µs.
      - Loss of lock after 8 misses in a row, and settling within 240 reference cycles.
-     - logic bench (Verilator case: a 100 ps reference step at loop gain 0.03 with 30 ps of static error leaves the window for 10 samples and sets no LOL); the loss-of-lock count is 16 since finding T9
+     - logic bench (Verilator case: a 100 ps reference step at loop gain 0.03 with 30 ps of static error leaves the window for 10 samples and sets no LOL); the loss-of-lock count is 16 since finding T9; model bench row lock_time (RST_N to LOCKED at 300 MHz, every corner)
    * - S1
      - serious
      - The trim's mid-code delay had no counterpart in the real path, so a matched die at code 32 put DOUT about 256 ps early and calibration ran to code 0.
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A 100 ps reference step at the slowest loop gain with 30 ps of static error leaves the lock window for about 41 reference cycles, so 8 misses would set a false loss of lock.
      - Loss of lock after 16 misses in a row.
-     - logic bench (Verilator reference-step case)
+     - logic bench (Verilator reference-step case); loop bench (a 100 ps reference step on transistors takes the error out of the lock window for one comparison at every corner)
    * - T10
      - moderate
      - At tt and 600 MHz code 0 can pick loop 2, which runs the line near its preset current, so a power figure at code 32 alone misses the worst case.
@@ -152,3 +152,8 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The pdcp bench drove the detector from kit inverters whose edges were slower than REFCLK and LCLK in the core, with FB the slower of the two, while LCLK is the faster in the core. The detector's error follows the difference in edge rate, so the bench read -3.6 to -7.5 ps where the closed loop held 20 to 24 ps, and its mismatch figure did not describe the loop.
      - The bench drives both inputs through copies of the core's drivers and loads. LCLK and LCLKB carry a 30 fF load in replica_delay that matches REFCLK's, and the pump's balance transistor XM21 was re-sized on the corrected bench.
      - rows static_err and static_err_corners of the pdcp bench, rows lock_tt and lock_corners of the loop bench
+   * - U8
+     - moderate
+     - A reference phase step reaches the feedback one period later through the line, so the stepped comparison's error equals the step in any DLL, and a comparison of peak errors agrees whatever the model's loop gain.
+     - The loop bench compares the loop's own response: the VBP kick of the stepped comparison and the comparisons for VBP's excess to fall to a tenth of the kick, each taken less its trend over the eight comparisons before the step, on transistors and on the model fitted at the corner from its own block runs.
+     - row model_agree of the loop bench, every corner (pending at tt)

@@ -162,3 +162,14 @@ Controller and model
 - Icarus ran the co-simulated controller 2.5 times slower than Verilator for the same edges, so the model uses Verilator. vlnggen names its library ".so" for a .sv top file, so the build renames it.
 - Reading whole model waveforms of up to a million rows took minutes. ngspice now measures the status values itself, the deck writes five columns, and they are read line by line.
 - The planted filter fault was meant to fail the lock-time row, but with the filter's plates ten times too long (101 pF) the model locks at tt in 1.37 µs, under the 1.5 µs limit. Its sweep cases then lock in none of their run times, so the fault is held to row range_low, which it fails at every corner.
+- The first phase-step comparison of the model with the transistors (the model's pump on its steady currents, its curve from the first edge after the release at 300 MHz, straight lines between eight points) could not read the response at tt, where the model never reached the 533 MHz target, and read 74 % off at ff. Four causes were found in block runs: the pump's net charge per picosecond of detector offset is 1.4 to 2.4 times its steady current for the first tens of picoseconds (pdcp deck at offsets of 30 to 600 ps, tt), the first edge after the release runs 40 to 180 ps later than the settled one, the settled delay at one VBP falls by about 4 % from 300 to 600 MHz (ss), and eight points over the window put the slope at the ss lock point a fifth low. The model now takes settled delays at the frequency of its case, a monotone cubic through twelve points with two of them 4 mV either side of the lock point, and a pump whose sources carry a fitted excess while they run alone.
+- An excess that started at each source's switch-on left the model's net charge at zero offset 4 fC off the transistors', because two offsets on a side fix the excess only beyond the pulse both sources share, and the loop then sat where the excess was spent. The excess now runs only while one source runs alone.
+- The transistor loop at T/50 carried about 3 ps of cycle-to-cycle scatter in lock at tt, the size of a tenth of the step response. Runs at T/100 and T/200 read the same kick and decay within 2 %, so the loop bench runs at T/100. Changing the tolerance in mid-run by stop and resume in ngspice worked, but the lock point moved by 1.3 mV with the tolerance and took about ten cycles to settle again, and the tighter tolerance cost more time than T/100.
+- A step at 150 ns read a kick 15 % larger at tt than one at 210 ns, because the pump's references, behind their 28 ns pole, were still settling after the lock. The step comes at 210 ns, once the slowest corner has held lock for 50 cycles.
+- A 100 ps step on the model's 60 ps input edges moved its REFCLK by about 94 ps, because the adc_bridge passes a crossing only at a time point. The model's input edges are 2 ps.
+- With 2 ps time steps through the line's output edges, the model's feedback reached its detectors through an adc_bridge with a dead band of about 1.6 ps, and at ff the loop stopped 0.5 mV short of its settled VBP. The phase-step case runs 0.2 ps steps there.
+- A model detector armed on an FB edge 10 ps after EN while UP, cleared one gate later, missed that edge. Its first comparison then began with REFCLK, and the loop ran VBP to the floor on DN alone (model bench, 550 MHz, 47 % duty, code 32, tt). The detector now arms on UP's own rise.
+- The model's line followed VBP over its whole chain, so the feedback edge in flight took most of the last pump action, where on transistors the cells are passed within the first 70 % of the edge's flight, before the comparison that moves VBP. The tt model settled 30 % slower than the transistors. The chain now begins with the cells and their own delay, fitted from the line's input and output in the curve runs, and REFCLK leaves the model's clock buffer as far behind the line's input as it does on transistors (868 ps at tt). With six stages for the rest of the path those stages still held the previous edge at ss, and the error alternated by 5 ps from cycle to cycle; that part has twelve.
+- Near the ceiling at 533 MHz and tt a held level did not settle within 7 edges (a ±4 ps wobble at 0.698 V, 10 ns and still falling at 0.733 V), so the model's curve stopped short of the tt lock point. The loop bench's curve runs take 11 edges, and a level whose last four edges spread over more than 12 ps ends the curve there.
+- A model run at ss and 500 MHz with trap integration fell to steps of 1e-16 s at the start of an LCLKB edge and took twenty times as long, and a calibration run at tt with 1 ps pump edges stalled the same way after CAL_DONE. The model uses Gear integration and 5 ps pump edges. A run that ended on its own stop condition was first failed by the bench runner, which took the interruption for a fault; the runner now passes it once ngspice reports the condition met.
+- The model's loop gain did not settle with its time step: at ss the cycles to a tenth read 10.4, 11.0, 11.7, 13.3 and 13.3 at 0.07, 0.03, 0.02, 0.01 and 0.005 of a line stage, and at 0.07 the tt case had looked in agreement (4.7 %) by that error alone. The phase-step case runs at 0.01. At that step tt reads 24.4 % against 20 %, which stays pending: on transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains a quarter of the kick in the first cycle, and the model has no memory of the input.

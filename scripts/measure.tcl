@@ -235,8 +235,9 @@ proc measure::high_fraction {times values level start stop} {
 # late reference edge, whose error is the step itself in any DLL. Both lists are
 # first taken less their trend over the before comparisons ahead of the step.
 # Returns the kick (the control's jump across the stepped comparison, volts), the
-# cycles for the control's excess to fall to a tenth of the kick, interpolated, and
-# the stepped and first following errors.
+# cycles for the control's excess to fall to a tenth of the kick, interpolated, the
+# stepped and first following errors, and the excess at each comparison from the
+# stepped one on.
 proc measure::step_response {errors vbps stepped step {before 8} {after 25}} {
     foreach name {errors vbps} {
         foreach value [set $name] {
@@ -304,7 +305,7 @@ proc measure::step_response {errors vbps stepped step {before 8} {after 25}} {
     if {$tenth eq {}} {
         error "the control's excess did not fall to a tenth of the kick within $after comparisons"
     }
-    dict create kick $kick tenth $tenth stepped_error $stepped_error first_error $first
+    dict create kick $kick tenth $tenth stepped_error $stepped_error first_error $first excess $excess
 }
 
 # value of a line {offset slope} at k

@@ -1,7 +1,7 @@
 """Plots for the datasheet, from the run folders of the loop and select benches.
 
-Writes doc/lock_transient.png (make lock at tt, ss and ff) and doc/delay_curve.png
-(make select at tt, ss and ff). A sign-off run's folders serve as well:
+Writes doc/lock_transient.png and doc/step_response.png (make lock at tt, ss and ff)
+and doc/delay_curve.png (make select at tt, ss and ff). A sign-off run's folders serve as well:
 python3 scripts/plots.py --runs build/signoff/dll/spec
 """
 import argparse
@@ -52,9 +52,27 @@ def lock_transient(runs):
     bottom.set_xlabel("time (ns)")
     bottom.set_ylim(-1200, 300)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock from preset at 533 MHz, transistor schematic (loop bench)", fontsize=9)
+    figure.suptitle("Lock from preset and a 100 ps reference step at 533 MHz, transistor schematic (loop bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "lock_transient.png", dpi=90)
+
+
+def step_response(runs):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, colour in CORNERS:
+        rows = read_csv(bench_file(runs, "loop", corner, "step.csv"))
+        comparison = [int(row["comparison"]) for row in rows]
+        axis.plot(comparison, [float(row["transistor_mv"]) for row in rows], "o", markersize=3,
+                  color=colour, label=f"{corner}, transistors")
+        axis.plot(comparison, [float(row["model_mv"]) for row in rows], "-", color=colour,
+                  label=f"{corner}, model")
+    axis.set_xlabel("comparisons after the stepped one")
+    axis.set_ylabel("VBP less its trend before the step (mV)")
+    axis.set_title("VBP after a 100 ps reference step at 533 MHz (loop bench)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "step_response.png", dpi=90)
 
 
 def delay_curve(runs):
@@ -84,5 +102,6 @@ if __name__ == "__main__":
     arguments = parser.parse_args()
     if "lock" in arguments.targets:
         lock_transient(arguments.runs)
+        step_response(arguments.runs)
     if "curve" in arguments.targets:
         delay_curve(arguments.runs)

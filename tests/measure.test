@@ -174,6 +174,12 @@ test step-known {a kick of 1.5 mV falling by 0.8 a cycle} -body {
         [near [dict get $r stepped_error] -100e-12 1e-15] [near [dict get $r first_error] 20e-12 1e-15]
 } -result {1 1 1 1}
 
+test step-excess {the excess is given from the stepped comparison on, less the trend} -body {
+    lassign [stepped_loop 5e-12 1.5e-3 0.8 20e-12 20e-6] errors vbps stepped
+    set excess [dict get [measure::step_response $errors $vbps $stepped 100e-12] excess]
+    list [llength $excess] [near [lindex $excess 0] 1.5e-3 1e-9] [near [lindex $excess 2] [expr {1.5e-3 * 0.64}] 1e-9]
+} -result {26 1 1}
+
 test step-fast {a faster loop takes fewer cycles, not the same count} -body {
     lassign [stepped_loop 5e-12 1.5e-3 0.5] errors vbps stepped
     near [dict get [measure::step_response $errors $vbps $stepped 100e-12] tenth] [expr {log(0.1) / log(0.5)}] 1e-6
