@@ -8,6 +8,14 @@ lock_monitor window edges, feedback sliding 3 ps a cycle against REFCLK at 533 M
 .param start=-150p
 .param lsel=0
 .param tref=1n
+.param stop=190n
+
+.csparam cper={per}
+.csparam cstep={step}
+.csparam cstart={start}
+.csparam ctref={tref}
+.csparam cstop={stop}
+.csparam clast={stop-5n}
 
 vsupply supply 0 {vdd}
 vaux aux 0 {vdd}
@@ -29,20 +37,19 @@ xdut REFCLK LCLK LCLKB LSEL INWIN supply 0 lock_monitor
 xsync sync INWIN aux aux aux 0 sg13g2_dfrbpq_1 $ controller synchroniser input
 
 .options method=trap
-.tran 5p 190n 0 20p
 
 .control
-run
+tran 5p $&cstop 0 20p
 let vcc = v(supply)[0]
 let half = vcc/2
-let per = 1.876e-9
-let step = 3e-12
-let start = -150e-12
-let tref = 1e-9
+let per = cper
+let step = cstep
+let start = cstart
+let tref = ctref
 meas tran inwin_first max v(inwin) from=4n to=6n
 meas tran t_enter when v(inwin)=$&half rise=1 td=6n
 meas tran t_leave when v(inwin)=$&half fall=1 td=$&t_enter
-meas tran inwin_last max v(inwin) from=185n to=190n
+meas tran inwin_last max v(inwin) from=$&clast to=$&cstop
 let win_early_ps = 1e12*(start+step*(t_enter-tref)/per)
 let win_late_ps = 1e12*(start+step*(t_leave-tref)/per)
 let win_width_ps = win_late_ps-win_early_ps
@@ -54,17 +61,17 @@ print win_ends_low
 
 alterparam lsel=1
 reset
-run
+tran 5p $&cstop 0 20p
 let vcc = v(supply)[0]
 let half = vcc/2
-let per = 1.876e-9
-let step = 3e-12
-let start = -150e-12
-let tref = 1e-9
+let per = cper
+let step = cstep
+let start = cstart
+let tref = ctref
 meas tran inwin_first_b max v(inwin) from=4n to=6n
 meas tran t_enter_b when v(inwin)=$&half rise=1 td=6n
 meas tran t_leave_b when v(inwin)=$&half fall=1 td=$&t_enter_b
-meas tran inwin_last_b max v(inwin) from=185n to=190n
+meas tran inwin_last_b max v(inwin) from=$&clast to=$&cstop
 let win_early_lclkb_ps = 1e12*(start+step*(t_enter_b-tref)/per)
 let win_late_lclkb_ps = 1e12*(start+step*(t_leave_b-tref)/per)
 let win_ends_low_lclkb = inwin_first_b lt 0.1*vcc and inwin_last_b lt 0.1*vcc

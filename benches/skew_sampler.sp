@@ -7,6 +7,14 @@ skew_sampler balance, DOUT sliding 4 ps a cycle against CLKP at 533 MHz
 .param step=4p
 .param start=-120p
 .param tclk=1n
+.param stop=115n
+
+.csparam cper={per}
+.csparam cstep={step}
+.csparam cstart={start}
+.csparam ctclk={tclk}
+.csparam cstop={stop}
+.csparam clast={stop-10n}
 
 vsupply supply 0 {vdd}
 vaux aux 0 {vdd}
@@ -49,19 +57,18 @@ xdut DOUT REFCLK EARLY supply 0 skew_sampler
 xsync sync EARLY aux aux aux 0 sg13g2_dfrbpq_1 $ controller synchroniser input
 
 .options method=trap
-.tran 5p 115n 0 20p
 
 .control
-run
+tran 5p $&cstop 0 20p
 let vcc = v(supply)[0]
 let half = vcc/2
-let per = 1.876e-9
-let step = 4e-12
-let start = -120e-12
-let tclk = 1e-9
+let per = cper
+let step = cstep
+let start = cstart
+let tclk = ctclk
 meas tran early_first min v(early) from=4n to=8n
 meas tran t_flip when v(early)=$&half fall=1 td=8n
-meas tran early_last max v(early) from=105n to=115n
+meas tran early_last max v(early) from=$&clast to=$&cstop
 let balance_ps = 1e12*(start+step*(t_flip-tclk)/per)
 let ends_ok = early_first gt 0.9*vcc and early_last lt 0.1*vcc
 print balance_ps
