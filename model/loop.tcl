@@ -16,21 +16,26 @@ proc model::number {text} {
     return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
 }
 
+# a deck's text with its one-line .param settings set from a dict
+proc model::set_params {text values deckname} {
+    dict for {name value} $values {
+        set pattern "(?n)^\\.param $name=\\S+$"
+        if {![regexp $pattern $text]} {
+            error "$deckname has no .param $name"
+        }
+        number $value
+        set text [regsub $pattern $text ".param $name=$value"]
+    }
+    return $text
+}
+
 # loop.sp with its .param lines set from a dict, and the compiled controller
 proc model::deck {values controller} {
     variable here
     set f [open [file join $here loop.sp] r]
     set deck [read $f]
     close $f
-    dict for {name value} $values {
-        set pattern "(?n)^\\.param $name=\\S+$"
-        if {![regexp $pattern $deck]} {
-            error "loop.sp has no .param $name"
-        }
-        number $value
-        set deck [regsub $pattern $deck ".param $name=$value"]
-    }
-    string map [list @CONTROLLER@ $controller] $deck
+    string map [list @CONTROLLER@ $controller] [set_params $deck $values loop.sp]
 }
 
 proc model::parameter {deck name} {
@@ -150,6 +155,12 @@ proc model::figures {path log deck tolerance} {
         dict set result ${name}_end [expr {[status $values ${name}_end] > $level}]
     }
     dict set result oor_end [expr {[status $values oor_end] > $level}]
+    dict set result lol_end [expr {[status $values lol_end] > $level}]
+
+    # IRESET in a pause of the input clock, its release and the next LOCKED
+    foreach name {ireset_pause ireset_back relocked} {
+        dict set result ${name}_at [status $values ${name}_at]
+    }
     set code 0
     foreach bit {5 4 3 2 1 0} {
         if {[status $values t${bit}_end] > $level} {

@@ -523,3 +523,88 @@ proc model::sample_column {path name times} {
     }
     return $result
 }
+
+# a printed figure that must be there and be a number
+proc model::figure {values name source} {
+    if {![dict exists $values $name]} {
+        error "$source printed no $name"
+    }
+    set value [dict get $values $name]
+    numbers $name [list $value]
+    return $value
+}
+
+# Window edges of the lock monitor bench, feedback less REFCLK where INWIN rises and
+# where it falls, for LCLK and LCLKB; returns {early_lclk late_lclk early_lclkb
+# late_lclkb} in seconds. The sweep must start and end outside the window, and the
+# window must hold zero offset, as the model's monitor delays the early edge's side.
+proc model::window_edges {values} {
+    set result {}
+    foreach loop {lclk lclkb} suffix {"" _lclkb} {
+        if {[figure $values win_ends_low$suffix "the lock monitor run"] != 1} {
+            error "the $loop sweep does not start and end outside the window"
+        }
+        set early [expr {[figure $values win_early${suffix}_ps "the lock monitor run"] * 1e-12}]
+        set late [expr {[figure $values win_late${suffix}_ps "the lock monitor run"] * 1e-12}]
+        if {!($early < 0 && $late > 0)} {
+            error [format "the %s window from %.1f to %.1f ps does not hold zero offset" \
+                $loop [expr {$early * 1e12}] [expr {$late * 1e12}]]
+        }
+        dict set result early_$loop $early
+        dict set result late_$loop $late
+    }
+    return $result
+}
+
+# balance of the skew sampler bench, DOUT less CLKP where EARLY flips, in seconds; a
+# sweep that does not start early and end late has none
+proc model::balance {values} {
+    if {[figure $values ends_ok "the skew sampler run"] != 1} {
+        error "EARLY does not start high and end low over the sampler's sweep"
+    }
+    expr {[figure $values balance_ps "the skew sampler run"] * 1e-12}
+}
+
+# missing-clock detection times of the reset controller run, clock stopped high and
+# low, in seconds; the counter's clear must be released as each pause starts
+proc model::detection {values vdd} {
+    set result {}
+    foreach side {high low} {
+        if {[figure $values armed_${side}_v "the reset controller run"] < $vdd / 2.0} {
+            error "the reset controller's clear was not released before the clock stopped $side"
+        }
+        set detect [figure $values detect_${side}_ns "the reset controller run"]
+        if {$detect <= 0} {
+            error "no missing-clock detection with the clock stopped $side"
+        }
+        dict set result $side [expr {$detect * 1e-9}]
+    }
+    return $result
+}
+
+# VBP where a current that falls with VBP first reaches half its value at the first
+# level, linear between levels; pairs are VBP and current in rising VBP
+proc model::half_current {pairs} {
+    if {[llength $pairs] < 4 || [llength $pairs] % 2} {
+        error "a compliance needs at least two VBP and current pairs"
+    }
+    numbers pairs $pairs
+    set previous {}
+    foreach {level current} $pairs {
+        if {$previous ne {} && $level <= $previous} {
+            error "VBP falls or repeats at $level"
+        }
+        set previous $level
+    }
+    lassign $pairs level0 current0
+    if {$current0 <= 0} {
+        error "no current at $level0 V"
+    }
+    set half [expr {$current0 / 2.0}]
+    foreach {x0 y0} [lrange $pairs 0 end-2] {x1 y1} [lrange $pairs 2 end] {
+        if {$y1 <= $half} {
+            return [expr {$x0 + ($x1 - $x0) * ($y0 - $half) / ($y0 - $y1)}]
+        }
+    }
+    error "the current stays above half its value at $level0 V up to $previous V"
+}

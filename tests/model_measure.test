@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [info script]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. model measure.tcl]
+source [file join $here .. model loop.tcl]
 
 set cases [file join $here cases]
 
@@ -522,5 +523,138 @@ test sample-no-column {a column that is not there fails} -body {
     wrdata $path {time v(a)} {{0 0.5} {1e-9 0.6}}
     model::sample_column $path v(vbp) {0.5e-9}
 } -returnCodes error -match glob -result {*has no time column or no column v(vbp)}
+
+# lock monitor window edges
+proc monitor_values {early late earlyb lateb {ends 1} {endsb 1}} {
+    dict create win_early_ps $early win_late_ps $late win_ends_low $ends \
+        win_early_lclkb_ps $earlyb win_late_lclkb_ps $lateb win_ends_low_lclkb $endsb
+}
+
+test window-known {each loop's edges come back in seconds, LCLK and LCLKB kept apart} -body {
+    set edges [model::window_edges [monitor_values -62.2 73.1 -67.3 67.0]]
+    list [near [dict get $edges early_lclk] -62.2e-12 1e-15] [near [dict get $edges late_lclk] 73.1e-12 1e-15] \
+        [near [dict get $edges early_lclkb] -67.3e-12 1e-15] [near [dict get $edges late_lclkb] 67.0e-12 1e-15]
+} -result {1 1 1 1}
+
+test window-swapped {edges given the wrong way round fail, on either loop} -body {
+    list [catch {model::window_edges [monitor_values 73.1 -62.2 -67.3 67.0]} message] $message \
+        [catch {model::window_edges [monitor_values -62.2 73.1 67.0 -67.3]} message] $message
+} -result {1 {the lclk window from 73.1 to -62.2 ps does not hold zero offset} 1 {the lclkb window from 67.0 to -67.3 ps does not hold zero offset}}
+
+test window-off-zero {a window wholly late of REFCLK fails} -body {
+    model::window_edges [monitor_values 10.0 73.1 -67.3 67.0]
+} -returnCodes error -result {the lclk window from 10.0 to 73.1 ps does not hold zero offset}
+
+test window-open-sweep {a sweep that does not end outside the window fails} -body {
+    model::window_edges [monitor_values -62.2 73.1 -67.3 67.0 1 0]
+} -returnCodes error -result {the lclkb sweep does not start and end outside the window}
+
+test window-missing {a missing edge fails} -body {
+    set values [monitor_values -62.2 73.1 -67.3 67.0]
+    dict unset values win_late_lclkb_ps
+    model::window_edges $values
+} -returnCodes error -result {the lock monitor run printed no win_late_lclkb_ps}
+
+test window-garbled {a garbled edge fails} -body {
+    model::window_edges [monitor_values -62.2 7a3.1 -67.3 67.0]
+} -returnCodes error -result {win_late_ps: '7a3.1' is not a number}
+
+# skew sampler balance
+test balance-known {a positive and a negative balance keep their signs} -body {
+    list [near [model::balance {balance_ps 4.4 ends_ok 1}] 4.4e-12 1e-16] \
+        [near [model::balance {balance_ps -0.54 ends_ok 1}] -0.54e-12 1e-16]
+} -result {1 1}
+
+test balance-open-sweep {a sweep in which EARLY never flips fails} -body {
+    model::balance {balance_ps 4.4 ends_ok 0}
+} -returnCodes error -result {EARLY does not start high and end low over the sampler's sweep}
+
+test balance-missing {a missing balance fails} -body {
+    model::balance {ends_ok 1}
+} -returnCodes error -result {the skew sampler run printed no balance_ps}
+
+test balance-garbled {a garbled balance fails} -body {
+    model::balance {balance_ps nan ends_ok 1}
+} -returnCodes error -result {balance_ps: 'nan' is not a number}
+
+# missing-clock detection
+proc reset_values {high low {armed_high 1.2} {armed_low 1.2}} {
+    dict create detect_high_ns $high detect_low_ns $low armed_high_v $armed_high armed_low_v $armed_low
+}
+
+test detect-known {the clock stopped high and low give their own times} -body {
+    set detection [model::detection [reset_values 5.80 4.71] 1.2]
+    list [near [dict get $detection high] 5.80e-9 1e-14] [near [dict get $detection low] 4.71e-9 1e-14]
+} -result {1 1}
+
+test detect-none {a pause that never clears the counter fails} -body {
+    model::detection [reset_values 5.80 -1] 1.2
+} -returnCodes error -result {no missing-clock detection with the clock stopped low}
+
+test detect-unarmed {a clear still held when the clock stops fails} -body {
+    model::detection [reset_values 5.80 5.71 0.02] 1.2
+} -returnCodes error -result {the reset controller's clear was not released before the clock stopped high}
+
+test detect-missing {a missing time fails} -body {
+    set values [reset_values 5.80 5.71]
+    dict unset values detect_low_ns
+    model::detection $values 1.2
+} -returnCodes error -result {the reset controller run printed no detect_low_ns}
+
+test detect-garbled {a garbled time fails} -body {
+    model::detection [reset_values 5.8ns 5.71] 1.2
+} -returnCodes error -result {detect_high_ns: '5.8ns' is not a number}
+
+# compliance
+proc falling_current {from to step start scale {floor 0.0}} {
+    set pairs {}
+    for {set level $from} {$level <= $to + 1e-9} {set level [expr {$level + $step}]} {
+        lappend pairs $level [expr {$floor + ($start - $floor) * exp(-($level - $from) / $scale)}]
+    }
+    return $pairs
+}
+
+test half-known {an exponential fall reaches half at its own ln 2 scale} -body {
+    set vbp [model::half_current [falling_current 0.73 0.93 0.01 40e-6 0.075]]
+    near $vbp [expr {0.73 + 0.075 * log(2)}] 1e-3
+} -result 1
+
+test half-floor {a floor under the fall moves the point up, not to a quarter} -body {
+    set vbp [model::half_current [falling_current 0.73 0.93 0.01 40e-6 0.075 8e-6]]
+    near $vbp [expr {0.73 + 0.075 * log(32.0 / 12.0)}] 2e-3
+} -result 1
+
+test half-first {the first fall below half is taken, not a later one} -body {
+    model::half_current {0.70 40e-6 0.71 30e-6 0.72 10e-6 0.73 30e-6 0.74 5e-6}
+} -result 0.715
+
+test half-never {a current that stays above half fails} -body {
+    model::half_current {0.70 40e-6 0.75 30e-6 0.80 25e-6}
+} -returnCodes error -result {the current stays above half its value at 0.70 V up to 0.80 V}
+
+test half-falling-vbp {levels that fall fail} -body {
+    model::half_current {0.80 40e-6 0.75 10e-6}
+} -returnCodes error -result {VBP falls or repeats at 0.75}
+
+test half-garbled {a garbled current fails} -body {
+    model::half_current {0.70 40e-6 0.75 x}
+} -returnCodes error -result {pairs: 'x' is not a number}
+
+test half-no-current {no current at the ceiling fails} -body {
+    model::half_current {0.70 0 0.75 0}
+} -returnCodes error -result {no current at 0.70 V}
+
+# .param lines of a deck
+test params-set {named settings are replaced and the rest kept} -body {
+    model::set_params ".param start=-150p\n.param stop=190n\n.param step=3p\n" {start -100p stop 131n} deck.sp
+} -result ".param start=-100p\n.param stop=131n\n.param step=3p\n"
+
+test params-missing {a setting the deck does not have fails} -body {
+    model::set_params ".param start=-150p\n" {stop 131n} deck.sp
+} -returnCodes error -result {deck.sp has no .param stop}
+
+test params-garbled {a value that is not a number fails} -body {
+    model::set_params ".param start=-150p\n" {start -1x0p} deck.sp
+} -returnCodes error -result {not a number: -1x0p}
 
 cleanupTests
