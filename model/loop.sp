@@ -108,8 +108,10 @@ behavioural dual-loop dll
 .param phase_step=0
 
 * with early=1 a run ends 24 reference cycles after LOCKED, or after CAL_DONE in a
-* calibration, instead of after cycles
+* calibration, instead of after cycles; with restart=1 too, only after a LOCKED that
+* follows an IRESET, which came once the loop had locked
 .param early=0
+.param restart=0
 
 * fuse code, loaded when fuse=1, and the calibration start
 .param fuse=0
@@ -117,8 +119,22 @@ behavioural dual-loop dll
 .param calibrate=0
 .param tcal=1u
 
-* lock monitor's window on each side of REFCLK
-.param window=60p
+* lock monitor's window edges, the feedback less REFCLK where INWIN rises and falls,
+* for LCLK and for LCLKB
+.param window_early_lclk=-60p
+.param window_late_lclk=60p
+.param window_early_lclkb=-60p
+.param window_late_lclkb=60p
+
+* skew sampler's balance, DOUT less REFCLK where EARLY flips
+.param balance=0
+
+* reset controller's missing-clock detection with the clock stopped high and low, and
+* its VBP window
+.param detect_high=6n
+.param detect_low=6n
+.param vbp_floor=0.3
+.param vbp_ceiling=0.79
 
 * line's time step as a fraction of one stage's delay, and through its output edges
 .param linestep=0.07
@@ -194,6 +210,8 @@ behavioural dual-loop dll
 
 .param period={1/freq}
 .csparam tstop={cycles/freq}
+.csparam last_pulse={period/4+(step_cycles-1)*period}
+.csparam second_source={period/4+step_cycles*period+phase_step}
 .csparam tmax={1/freq/100}
 .csparam half={vdd/2}
 .csparam early={early}
@@ -271,35 +289,127 @@ aquarter clkb halfb null sync2b clk clkb dff
 * dll_ctrl, co-simulated through Verilator
 .model controller d_cosim simulation="@CONTROLLER@"
 
-* INWIN while the selected feedback lies within the window of REFCLK. REFCLK passes
-* the same two gates as the feedback, so the window is centred.
+* INWIN while the selected feedback lies between the window's edges about REFCLK.
+* Each loop has its own edges, so REFCLK is delayed by the late edge and the feedback
+* by the early edge before the selection, and every path passes the same two gates.
 .subckt lock_monitor refclk lclk lclkb lsel inwin
-.model window d_buffer(rise_delay={window} fall_delay={window} input_load=1f)
+.model late1 d_buffer(rise_delay={window_late_lclk} fall_delay={window_late_lclk} input_load=1f)
+.model late2 d_buffer(rise_delay={window_late_lclkb} fall_delay={window_late_lclkb} input_load=1f)
+.model early1 d_buffer(rise_delay={-window_early_lclk} fall_delay={-window_early_lclk} input_load=1f)
+.model early2 d_buffer(rise_delay={-window_early_lclkb} fall_delay={-window_early_lclkb} input_load=1f)
 aone one hi
 azero zero lo
 alselb lsel lselb inv
+
+* feedback
 apick1 [lclk lselb] pick1 and
 apick2 [lclkb lsel] pick2 and
 afeedback [pick1 pick2] feedback or
+
+* feedback after the early edge
+alclklate lclk lclklate early1
+alclkblate lclkb lclkblate early2
+apicklate1 [lclklate lselb] picklate1 and
+apicklate2 [lclkblate lsel] picklate2 and
+afeedbacklate [picklate1 picklate2] feedbacklate or
+
+* REFCLK, and REFCLK after the late edge
 aref1 [refclk one] ref1 and
 aref2 [ref1 zero] ref2 or
-areflate ref2 reflate window
-afeedbacklate feedback feedbacklate window
+areflate1 refclk reflate1 late1
+areflate2 refclk reflate2 late2
+apickref1 [reflate1 lselb] pickref1 and
+apickref2 [reflate2 lsel] pickref2 and
+areflate [pickref1 pickref2] reflate or
+
 anotlate feedback reflate null null notlate null dff
 aearly feedbacklate ref2 null null null notearly dff
 ainwin [notlate notearly] inwin and
 .ends lock_monitor
 
-* EARLY when DOUT is already high at REFCLK's rise
+* EARLY when DOUT is already high at REFCLK's rise plus the balance, so with a
+* positive balance a DOUT up to that much late still reads early
 .subckt skew_sampler dout refclk early
-asample dout refclk null null early null dff
+.model refdelay d_buffer(rise_delay={tgate+max(balance, 0)} fall_delay={tgate+max(balance, 0)} input_load=1f)
+.model doutdelay d_buffer(rise_delay={tgate+max(-balance, 0)} fall_delay={tgate+max(-balance, 0)} input_load=1f)
+arefdelay refclk reflate refdelay
+adoutdelay dout doutlate doutdelay
+asample doutlate reflate null null early null dff
 .ends skew_sampler
 
-* release IRESET on a falling clock edge
-.subckt reset_controller rstn ckfree ireset
+* IRESET while RSTN is low, the clock is missing or VBP lies outside the window, and
+* until the 16th clock rise after the last of them has ended, then released on the
+* second falling clock edge, as the transistor block's counter and release flops do.
+* A stopped clock is found by sixteen taps over the detection time, which are all high
+* only once the clock has held its level that long. Each step is shorter than any clock
+* phase, because an inertial buffer of the whole time once passed a running clock's
+* pulse in a loop run.
+.subckt reset_controller rstn ckfree vbp ireset
+.model high_step d_buffer(rise_delay={detect_high/16} fall_delay={detect_high/16} input_load=1f)
+.model low_step d_buffer(rise_delay={detect_low/16} fall_delay={detect_low/16} input_load=1f)
+.model over_ceiling adc_bridge(in_low={vbp_ceiling} in_high={vbp_ceiling} rise_delay=1f fall_delay=1f)
+.model over_floor adc_bridge(in_low={vbp_floor} in_high={vbp_floor} rise_delay=1f fall_delay=1f)
+aone one hi
 arstnb rstn rstnb inv
 ackfreeb ckfree ckfreeb inv
-arelease rstn ckfreeb null rstnb released ireset dff
+
+* clock stopped high
+ahigh1 ckfree high1 high_step
+ahigh2 high1 high2 high_step
+ahigh3 high2 high3 high_step
+ahigh4 high3 high4 high_step
+ahigh5 high4 high5 high_step
+ahigh6 high5 high6 high_step
+ahigh7 high6 high7 high_step
+ahigh8 high7 high8 high_step
+ahigh9 high8 high9 high_step
+ahigh10 high9 high10 high_step
+ahigh11 high10 high11 high_step
+ahigh12 high11 high12 high_step
+ahigh13 high12 high13 high_step
+ahigh14 high13 high14 high_step
+ahigh15 high14 high15 high_step
+ahigh16 high15 high16 high_step
+ahigh [ckfree high1 high2 high3 high4 high5 high6 high7 high8 high9 high10 high11
++ high12 high13 high14 high15 high16] high and
+
+* clock stopped low
+alow1 ckfreeb low1 low_step
+alow2 low1 low2 low_step
+alow3 low2 low3 low_step
+alow4 low3 low4 low_step
+alow5 low4 low5 low_step
+alow6 low5 low6 low_step
+alow7 low6 low7 low_step
+alow8 low7 low8 low_step
+alow9 low8 low9 low_step
+alow10 low9 low10 low_step
+alow11 low10 low11 low_step
+alow12 low11 low12 low_step
+alow13 low12 low13 low_step
+alow14 low13 low14 low_step
+alow15 low14 low15 low_step
+alow16 low15 low16 low_step
+alow [ckfreeb low1 low2 low3 low4 low5 low6 low7 low8 low9 low10 low11
++ low12 low13 low14 low15 low16] low and
+
+* VBP window
+aceiling [vbp] [above] over_ceiling
+afloor [vbp] [inside_floor] over_floor
+abelow inside_floor below inv
+aclear [rstnb high low above below] clear or
+
+* hold counter, stopped once full
+agate [ckfree fullb] count_clock and
+acount0 count0b count_clock null clear count0 count0b dff
+acount1 count1b count0b null clear count1 count1b dff
+acount2 count2b count1b null clear count2 count2b dff
+acount3 count3b count2b null clear count3 count3b dff
+afull one count3b null clear full fullb dff
+
+* release on falling edges
+arelease1 one ckfreeb null fullb release1 null dff
+arelease2 release1 ckfreeb null fullb release2 ireset dff
 .ends reset_controller
 
 * REFCLK leaves tref after the line's input, in four steps, each shorter than a
@@ -373,10 +483,10 @@ xdivider d_ckfree d_rst_n d_clk clock_divider
 acontroller [d_rst_n d_clk d_en d_cal d_inwin d_early d_lsel d_ireset
 + d_fuse_valid d_fuse5 d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
 + [d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_lol d_done d_oor] controller
-xreset d_rstn d_ckfree d_ireset reset_controller
+xreset d_rstn d_ckfree vbp d_ireset reset_controller
 xbuffer d_ckfree d_ireset d_iclk d_iclkb d_refclk clock_buffer
-abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_done d_oor]
-+ [iclk iclkb refclk ireset rstn t5 t4 t3 t2 t1 t0 locked done oor] toanalog
+abuffer [d_iclk d_iclkb d_refclk d_ireset d_rstn d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_locked d_lol d_done d_oor]
++ [iclk iclkb refclk ireset rstn t5 t4 t3 t2 t1 t0 locked lol done oor] toanalog
 
 * line, amplifier, replica and the output path
 nline iclk iclkb vbp lsel t5 t4 t3 t2 t1 t0 lclk lclkb dout vdd 0 line
@@ -395,9 +505,14 @@ xsampler d_dout d_ref d_early skew_sampler
 
 * end of the run: LOCKED, or CAL_DONE in a calibration, six controller clocks later
 vcalmode calmode 0 {calibrate*vdd}
-acalmode [calmode] [d_calmode] todigital
+vrestartmode restartmode 0 {restart*vdd}
+acalmode [calmode restartmode] [d_calmode d_restartmode] todigital
 acalb d_calmode calb inv
-afinishlock [d_locked calb] finish_lock and
+arestartb d_restartmode restartb inv
+aseen d_en d_locked null null lock_seen null dff
+astopped lock_seen d_ireset null null stopped null dff
+afresh [restartb stopped] fresh or
+afinishlock [d_locked calb fresh] finish_lock and
 afinishcal [d_done d_calmode] finish_cal and
 afinishnow [finish_lock finish_cal] d_finish_now or
 afinish1 d_finish_now d_clk null null finish1 null dff
@@ -439,6 +554,21 @@ echo "done_at = $&done_at"
 let ireset_at = -1
 meas tran ireset_at when v(ireset)=$&half fall=1
 echo "ireset_at = $&ireset_at"
+* IRESET from the pause after the first source's last pulse, its release and the
+* next LOCKED after the second source has started
+let ireset_pause_at = -1
+meas tran ireset_pause_at when v(ireset)=$&half rise=1 td=$&last_pulse
+echo "ireset_pause_at = $&ireset_pause_at"
+let ireset_back_at = -1
+if ireset_pause_at > 0
+  meas tran ireset_back_at when v(ireset)=$&half fall=1 td=$&ireset_pause_at
+end
+echo "ireset_back_at = $&ireset_back_at"
+let relocked_at = -1
+meas tran relocked_at when v(locked)=$&half rise=1 td=$&second_source
+echo "relocked_at = $&relocked_at"
+meas tran lol_end find v(lol) at=$&stop
+echo "lol_end = $&lol_end"
 meas tran lsel_end find v(lsel) at=$&stop
 echo "lsel_end = $&lsel_end"
 meas tran vbp_end find v(vbp) at=$&stop
