@@ -16,6 +16,14 @@ namespace eval model::fit {
     # two more levels this far either side of the lock point, where the slope sets the
     # loop's gain; eight levels over the window put it a fifth off at ss
     variable lock_spread 0.004
+    # The pump's UP current falls smoothly above the ceiling, to half within about 55 mV
+    # at tt, and then to a floor of about a fifth.
+    variable compliance_step 0.01
+    variable compliance_points 20
+    # The block benches' sweeps cut short about the edges they look for: the lock
+    # monitor's from -100 to +100 ps and the sampler's from -40 to +30 ps.
+    variable monitor_sweep {start -100p stop 131n}
+    variable sampler_sweep {start -40p stop 44n}
 
     # settings and state of one fit while its runs are under way
     variable frequency 300e6
@@ -23,6 +31,7 @@ namespace eval model::fit {
     variable target {}
     variable dir {}
     variable window {}
+    variable floor {}
     variable levels {}
     variable lock_levels {}
     variable guard_log {}
@@ -92,8 +101,9 @@ proc model::fit::settled_curve {folder levels} {
     list $curves $excess $lead
 }
 
-# steady pump currents, filter capacitance and the detector's reset pulse
-proc model::fit::pump_job {levels} {
+# steady pump currents over the window and UP above it, filter capacitance and the
+# detector's reset pulse
+proc model::fit::pump_job {levels above} {
     variable dir
     variable benches
     set half [expr {[spicerun::vdd] / 2.0}]
@@ -103,6 +113,12 @@ proc model::fit::pump_job {levels} {
         lappend control "alter @vforce\[dc\] = $level" "op" \
             "let up = -i(vqup)*1e6" "let dn = i(vqdn)*1e6" \
             "echo \"pump_up_ua_$index = \$&up\"" "echo \"pump_dn_ua_$index = \$&dn\"" "destroy all"
+        incr index
+    }
+    set index 0
+    foreach level $above {
+        lappend control "alter @vforce\[dc\] = $level" "op" "let up = -i(vqup)*1e6" \
+            "echo \"compliance_up_ua_$index = \$&up\"" "destroy all"
         incr index
     }
     lappend control "alter @vforce\[dc\] = [lindex $levels 0]" "ac lin 1 1meg 1meg" \
@@ -129,6 +145,14 @@ proc model::fit::gain_job {levels} {
     list [spicerun::subfolder $dir gain] pdcp [spicerun::slurp [file join $benches pdcp.sp]] \
         [list VBP_FLOOR $vbp0 VBP_CEILING $ceiling CHARGE 0 CHECKS 0 GAINS 1 \
             GAIN_LEVELS $levels GAIN_OFFSETS $gain_offsets]
+}
+
+# a block bench's deck with some of its .param lines set
+proc model::fit::bench_job {folder deckname values} {
+    variable dir
+    variable benches
+    set text [model::set_params [spicerun::slurp [file join $benches $deckname.sp]] $values $deckname.sp]
+    list [spicerun::subfolder $dir $folder] $deckname $text {}
 }
 
 proc model::fit::trim_job {} {
@@ -169,6 +193,7 @@ proc model::fit::guards {log} {
 proc model::fit::follow {deckname log} {
     variable dir
     variable window
+    variable floor
     variable levels
     variable lock_levels
     variable curve_points
@@ -177,6 +202,8 @@ proc model::fit::follow {deckname log} {
     variable guard_log
     variable curve_ready
     variable lock_spread
+    variable compliance_step
+    variable compliance_points
     switch -- $deckname {
         window {
             set values [spicerun::values $log]
@@ -200,7 +227,11 @@ proc model::fit::follow {deckname log} {
             for {set k 0} {$k < $pump_points} {incr k} {
                 lappend pump_levels [format %.4f [expr {$vbp0 + ($ceiling - $vbp0) * $k / ($pump_points - 1)}]]
             }
-            return [list [curve_job curve $levels] [pump_job $pump_levels] [gain_job $pump_levels]]
+            set above {}
+            for {set k 1} {$k <= $compliance_points} {incr k} {
+                lappend above [format %.4f [expr {$ceiling + $compliance_step * $k}]]
+            }
+            return [list [curve_job curve $levels] [pump_job $pump_levels $above] [gain_job $pump_levels]]
         }
         loop_selector {
             set guard_log $log
@@ -244,12 +275,13 @@ proc model::fit::follow {deckname log} {
 }
 
 # Runs the block simulations in folder and returns the fitted values: fit (the model's
-# .param values), guards (period and guard pairs), delta_s and arbiter (ps), rises and
-# falls (code and delay pairs, empty without trim runs), vbp0, ceiling, first_excess
-# (loop 2's first edge after the release less its settled delay, at VBP0) and the
-# number of levels that settled. Jobs in extra run alongside, ahead of the rest, and
-# their logs come back as extra. The curve is taken at curve_frequency over curve_edges
-# input edges; a target period adds two levels about the lock point there.
+# .param values, with a zero balance without trim runs), guards (period and guard
+# pairs), delta_s and arbiter (ps), rises and falls (code and delay pairs, empty without
+# trim runs), vbp0, floor, ceiling, first_excess (loop 2's first edge after the release
+# less its settled delay, at VBP0) and the number of levels that settled. Jobs in extra
+# run alongside, ahead of the rest, and their logs come back as extra. The curve is
+# taken at curve_frequency over curve_edges input edges; a target period adds two levels
+# about the lock point there.
 proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {curve_edges 7} {target_period {}}} {
     variable dir
     variable window
@@ -264,11 +296,17 @@ proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {
     variable trim_codes
     variable gain_offsets
     variable pump_points
+    variable floor
+    variable compliance_step
+    variable compliance_points
+    variable monitor_sweep
+    variable sampler_sweep
     set frequency $curve_frequency
     set edges $curve_edges
     set target $target_period
     set dir $folder
     set window {}
+    set floor {}
     set levels {}
     set lock_levels {}
     set guard_log {}
@@ -277,28 +315,47 @@ proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {
 
     set jobs [concat $extra [list \
         [list [spicerun::subfolder $dir window] window [spicerun::slurp [file join $benches window.sp]] {}] \
-        [list [spicerun::subfolder $dir guard] loop_selector [spicerun::slurp [file join $benches loop_selector.sp]] {}]]]
+        [list [spicerun::subfolder $dir guard] loop_selector [spicerun::slurp [file join $benches loop_selector.sp]] {}] \
+        [bench_job monitor lock_monitor $monitor_sweep] \
+        [list [spicerun::subfolder $dir reset] model_reset [spicerun::slurp [file join $benches model_reset.sp]] {}]]]
     if {$trim} {
-        lappend jobs [trim_job]
+        lappend jobs [trim_job] [bench_job sampler skew_sampler $sampler_sweep]
     }
     set logs [spicerun::parallel $jobs $limit [namespace current]::follow]
     set extra_logs [lrange $logs 0 [expr {[llength $extra] - 1}]]
     set logs [lrange $logs [llength $extra] end]
-    set window_log [lindex $logs 0]
-    set guard_log [lindex $logs 1]
-    set logs [lrange $logs 2 end]
+    set logs [lassign $logs window_log guard_log monitor_log reset_log]
     if {$trim} {
-        set logs [lassign $logs trim_log]
+        set logs [lassign $logs trim_log sampler_log]
     }
     lassign $logs curve_log pump_log gain_log
     if {$target ne {} && $lock_levels eq {}} {
         error "the runs about the lock point were never made"
     }
 
-    # The pump's compliance is not measured. It is put 0.1 V above the window's ceiling,
-    # where the line's curve is held flat, and the model has no window detector.
     lassign $window vbp0 ceiling
-    set fit [dict create vdd $vdd vbp0 $vbp0 vhigh [format %.4f [expr {$ceiling + 0.1}]]]
+    set fit [dict create vdd $vdd vbp0 $vbp0 vbp_floor [format %.4f $floor] vbp_ceiling [format %.4f $ceiling]]
+
+    # lock monitor's edges, sampler's balance and the missing-clock detection
+    set values [spicerun::values $monitor_log]
+    dict for {name edge} [model::window_edges $values] {
+        dict set fit window_$name [format %.4gp [expr {$edge * 1e12}]]
+    }
+    set balance 0.0
+    if {$trim} {
+        set balance [model::balance [spicerun::values $sampler_log]]
+    }
+    dict set fit balance [format %.4gp [expr {$balance * 1e12}]]
+    set detection [model::detection [spicerun::values $reset_log] $vdd]
+    # each of the model's sixteen detector steps must stay shorter than any clock phase
+    dict for {side time} $detection {
+        if {$time / 16 > 0.7e-9} {
+            error [format "missing-clock detection of %.2f ns with the clock stopped %s, too long for the model" \
+                [expr {$time * 1e9}] $side]
+        }
+    }
+    dict set fit detect_high [format %.4gn [expr {[dict get $detection high] * 1e9}]]
+    dict set fit detect_low [format %.4gn [expr {[dict get $detection low] * 1e9}]]
 
     # settled delay of each loop and of the cells alone at each level, the runs about the
     # lock point among them
@@ -381,6 +438,18 @@ proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {
         incr index
     }
     dict set fit cf [format %.4gp [dict get $values filter_pf]]
+
+    # The model's compliance turns its source off about vhigh, where it passes half the
+    # current of the table's last point, so vhigh is the VBP where the UP current has
+    # fallen to half its value at the ceiling.
+    set top [lindex $pump_levels end]
+    set pairs [list $top [dict get $steady up $top]]
+    for {set k 0} {$k < $compliance_points} {incr k} {
+        set current [model::figure $values compliance_up_ua_$k "the pump run"]
+        lappend pairs [format %.4f [expr {$ceiling + $compliance_step * ($k + 1)}]] [expr {$current * 1e-6}]
+    }
+    dict set fit vhigh [format %.4f [model::half_current $pairs]]
+
     # the model's detector adds two gate delays after its clear
     set pulse [expr {min([dict get $values reset_up_ps], [dict get $values reset_dn_ps])}]
     if {$pulse <= 20} {
@@ -424,5 +493,5 @@ proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {
     }
 
     dict create fit $fit guards $guards delta_s $delta_s arbiter $arbiter rises $rises falls $falls \
-        vbp0 $vbp0 ceiling $ceiling first_excess $first_excess levels_settled $settled extra $extra_logs
+        vbp0 $vbp0 floor $floor ceiling $ceiling first_excess $first_excess levels_settled $settled extra $extra_logs
 }
