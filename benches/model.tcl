@@ -25,7 +25,14 @@ set calibration_frequency 533e6
 set calibration_skews {120e-12 -120e-12}
 set calibration_start 0.6e-6
 set calibration_cycles 2700
-# phase error held in lock, half the lock monitor's window
+# The clock stops low at 533 MHz 0.7 us after the start, once every calibration case
+# has locked, for twice the specification's longest detection of 10 ns, and the loop
+# must lock again.
+set restart_frequency 533e6
+set restart_stop 0.7e-6
+set restart_pause 20e-9
+set restart_cycles 1100
+# phase error held in lock, the specification's limit
 set tolerance 30e-12
 
 proc fail {message} {
@@ -88,6 +95,14 @@ foreach code {0 63} {
         [expr {([model::at_code $rises $code] - [model::at_code $rises 32]) * 1e12}]]
 }
 puts [format "fit_first_excess_ps = %.1f" [expr {$first_excess * 1e12}]]
+puts [format "fit_floor_v = %.4f" $floor]
+puts [format "fit_vhigh_v = %.4f" [dict get $fit vhigh]]
+foreach name {window_early_lclk window_late_lclk window_early_lclkb window_late_lclkb balance} {
+    puts [format "fit_%s_ps = %.1f" $name [expr {[model::number [dict get $fit $name]] * 1e12}]]
+}
+foreach name {detect_high detect_low} {
+    puts [format "fit_%s_ns = %.3f" $name [expr {[model::number [dict get $fit $name]] * 1e9}]]
+}
 puts [format "fit_boundary_mhz = %.1f" [expr {$boundary / 1e6}]]
 
 # model runs
@@ -124,6 +139,9 @@ foreach skew $calibration_skews {
     lappend jobs [case_job $name $calibration_frequency 0.5 {} $calibration_cycles $line_step \
         [list skew [format %.4gp [expr {$skew * 1e12}]] calibrate 1 tcal $calibration_start]]
 }
+set restart_pulses [expr {round($restart_stop * $restart_frequency)}]
+lappend jobs [case_job restart_533 $restart_frequency 0.5 {} $restart_cycles $line_step \
+    [list restart 1 step_cycles $restart_pulses phase_step [format %.4gn [expr {$restart_pause * 1e9}]]]]
 lappend jobs [case_job lock_300 300e6 0.5 {} $lock_cycles $line_step]
 foreach frequency [concat $sweep_frequencies $boundary] {
     foreach duty $sweep_duties {
@@ -173,6 +191,30 @@ foreach log $logs {name case} $cases {
         puts "${name}_code = [dict get $figures code]"
         if {$residual eq {} || abs($after) > abs($residual)} {
             set residual $after
+        }
+    } elseif {$name eq "restart_533"} {
+        # the input's last fall before the pause and its first rise after it, as the
+        # two sources of the model's clock give them
+        set period [expr {1.0 / $frequency}]
+        set last_fall [expr {$period / 4 + ($restart_pulses - 1 + $duty) * $period}]
+        set first_rise [expr {$period / 4 + $restart_pulses * $period + $restart_pause}]
+        set pause_reset [dict get $figures ireset_pause_at]
+        set back [dict get $figures ireset_back_at]
+        set relocked [dict get $figures relocked_at]
+        if {[dict get $figures locked_at] eq {} || [dict get $figures locked_at] > $last_fall} {
+            puts stderr "model: $name did not lock before the clock stopped"
+            set failed 1
+        } elseif {$pause_reset eq {} || $pause_reset > $first_rise} {
+            puts stderr "model: $name saw no IRESET while the clock stopped"
+            set failed 1
+        } elseif {$back eq {} || $relocked eq {} || !$locked || ![dict get $figures locked_end]} {
+            puts stderr "model: $name did not lock again at its target after the clock returned"
+            set failed 1
+        } else {
+            puts [format "%s_detect_ns = %.3f" $name [expr {($pause_reset - $last_fall) * 1e9}]]
+            puts [format "%s_held_cycles = %.2f" $name [expr {($back - $first_rise) / $period}]]
+            puts [format "%s_relock_us = %.4f" $name [expr {($relocked - $first_rise) * 1e6}]]
+            puts "${name}_lol = [dict get $figures lol_end]"
         }
     } elseif {$name eq "lock_300"} {
         # A run that ends before LOCKED gives its own length from RST_N, a lower bound
