@@ -20,9 +20,10 @@ namespace eval model::fit {
     # at tt, and then to a floor of about a fifth.
     variable compliance_step 0.01
     variable compliance_points 20
-    # The block benches' sweeps cut short about the edges they look for: the lock
-    # monitor's from -100 to +100 ps and the sampler's from -40 to +30 ps.
-    variable monitor_sweep {start -100p stop 131n}
+    # The block benches' sweeps cut short: the lock monitor's runs from -160 to +150 ps
+    # in 4 ps steps, since its window reaches -95 ps at ss, and the sampler's from -40
+    # to +30 ps.
+    variable monitor_sweep {start -160p step 4p stop 152n}
     variable sampler_sweep {start -40p stop 44n}
 
     # settings and state of one fit while its runs are under way
