@@ -25,13 +25,13 @@ set calibration_frequency 533e6
 set calibration_skews {120e-12 -120e-12}
 set calibration_start 0.6e-6
 set calibration_cycles 2700
-# The clock stops low at 533 MHz 0.7 us after the start, once every calibration case
-# has locked, for twice the specification's longest detection of 10 ns, and the loop
+# The clock stops low at 533 MHz 0.5 us after the start, about 0.2 us after LOCKED at
+# tt and ss, for twice the specification's longest detection of 10 ns, and the loop
 # must lock again.
 set restart_frequency 533e6
-set restart_stop 0.7e-6
+set restart_stop 0.5e-6
 set restart_pause 20e-9
-set restart_cycles 1100
+set restart_cycles 700
 # phase error held in lock, the specification's limit
 set tolerance 30e-12
 
