@@ -214,6 +214,8 @@ if {[catch {
             + [dict get $fitted first_excess]) * 1e12}]]]]
     set model_deck [model::deck $values $controller]
     set case [model::folder [file join $model_dir step] $osdi $model_deck]
+    # a model run that stalls on its time step ends here, as in the model bench
+    set spicerun::cpu_limit 300
     set log [lindex [spicerun::parallel [list [list $case loop $model_deck {}]] 1] 0]
     set model_figures [model::figures [file join $case loop.txt] $log $model_deck 30e-12]
     if {[dict get $model_figures loop] != $loop} {

@@ -151,6 +151,10 @@ foreach frequency [concat $sweep_frequencies $boundary] {
         }
     }
 }
+# A model run once stalled on its time step for good, at ss with the filter fault, so
+# each run is stopped after 300 s of CPU, more than ten times the longest seen (26 s),
+# rather than at the bench's time-out.
+set spicerun::cpu_limit 300
 if {[catch {spicerun::parallel $jobs $limit} logs]} {
     fail $logs
 }

@@ -18,6 +18,9 @@ namespace eval spicerun {
         ff_rcslow {process ff vdd 1.26 temp -40 rc wcs}
         ss_rcfast {process ss vdd 1.14 temp 125 rc bcs}
     }
+
+    # CPU seconds that one ngspice run may take, or none when empty
+    variable cpu_limit {}
 }
 
 proc spicerun::pdk {} {
@@ -147,7 +150,7 @@ proc spicerun::run {dir deckname text {fields {}}} {
     write [file join $dir $deckname.sp] $text
     set log [file join $dir $deckname.log]
     set status [catch {
-        exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2> '$deckname.err'"
+        exec -ignorestderr sh -c [command $dir $deckname]
     } message]
     set out [slurp $log]
     if {$status} {
@@ -155,6 +158,19 @@ proc spicerun::run {dir deckname text {fields {}}} {
     }
     check_log $deckname "$out\n[errors $dir $deckname]"
     return $out
+}
+
+# the shell command of one run, with the CPU limit if one is set
+proc spicerun::command {dir deckname} {
+    variable cpu_limit
+    set command "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2> '$deckname.err'"
+    if {$cpu_limit ne {}} {
+        if {![string is integer -strict $cpu_limit] || $cpu_limit < 1} {
+            error "the CPU limit must be a positive number of seconds, not '$cpu_limit'"
+        }
+        set command "ulimit -t $cpu_limit && $command"
+    }
+    return $command
 }
 
 # ngspice's notes go to their own file, because written into the same log they
@@ -293,7 +309,7 @@ proc spicerun::start_job {index dir deckname} {
     variable running
     # the shell holds the pipe until ngspice has ended, so end of file marks the end of the run.
     # An exec here would hand the pipe to the redirection, and every job would seem done at once.
-    set command "cd '$dir' && ngspice -b '$deckname.sp' > '$deckname.log' 2> '$deckname.err'; exit \$?"
+    set command "[command $dir $deckname]; exit \$?"
     set channel [open |[list sh -c $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::end_job $channel $index $dir $deckname]

@@ -51,6 +51,42 @@ test parallel-failure {a run that fails makes the whole call fail} -body {
     spicerun::parallel [list [sleep_job good 0] [sleep_job bad x]] 2
 } -returnCodes error -match glob -result {ngspice failed on bad *}
 
+# a stand-in ngspice that spins until its CPU limit stops it
+set spinner [file join $fake spin]
+file mkdir [file join $spinner bin]
+set f [open [file join $spinner bin ngspice] w]
+puts $f "#!/bin/sh\nwhile :; do :; done"
+close $f
+file attributes [file join $spinner bin ngspice] -permissions 0755
+
+test cpu-limit {a run that never ends fails once it has used its CPU seconds, in run and parallel} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $spinner bin]:$env(PATH)"
+    set spicerun::cpu_limit 1
+    set start [clock milliseconds]
+    set serial [catch {spicerun::run $spinner stuck ""} message]
+    set parallel [catch {spicerun::parallel [list [list $spinner stuck2 "" {}]] 1} message2]
+    set elapsed [expr {[clock milliseconds] - $start}]
+    set spicerun::cpu_limit {}
+    set env(PATH) $saved
+    list $serial [string match "ngspice failed on stuck *" $message] \
+        $parallel [string match "ngspice failed on stuck2 *" $message2] [expr {$elapsed < 6000}]
+} -result {1 1 1 1 1}
+
+test cpu-limit-short {a run within its CPU seconds passes} -body {
+    set spicerun::cpu_limit 5
+    set logs [spicerun::parallel [list [sleep_job quick 0]] 1]
+    set spicerun::cpu_limit {}
+    dict get [spicerun::values [lindex $logs 0]] slept
+} -result 0
+
+test cpu-limit-garbled {a limit that is not a number of seconds fails} -body {
+    set spicerun::cpu_limit 5min
+    set status [catch {spicerun::command /tmp deck} message]
+    set spicerun::cpu_limit {}
+    list $status $message
+} -result {1 {the CPU limit must be a positive number of seconds, not '5min'}}
+
 file delete -force $fake
 
 # a stand-in ngspice that prints a figure on stdout and what its deck says on stderr
