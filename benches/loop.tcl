@@ -217,9 +217,13 @@ if {[catch {
             + [dict get $fitted first_excess]) * 1e12}]]]]
     set model_deck [model::deck $values $controller]
     set case [model::folder [file join $model_dir step] $osdi $model_deck]
-    # a model run that stalls on its time step ends here, as in the model bench
+    # a model run that stalls at one time point ends at its CPU limit and runs again
+    # with other time points, as in the model bench
     set spicerun::cpu_limit 300
-    set log [lindex [spicerun::parallel [list [list $case loop $model_deck {}]] 1] 0]
+    set log [lindex [spicerun::parallel [list [list $case loop $model_deck {}]] 1 {} model::retry] 0]
+    if {[llength $spicerun::retried] > 0} {
+        puts stderr "loop: the model's step run reached the CPU limit and ran again (model::retry) [llength $spicerun::retried] times"
+    }
     set model_figures [model::figures [file join $case loop.txt] $log $model_deck 30e-12]
     if {[dict get $model_figures loop] != $loop} {
         error "the model chose loop [dict get $model_figures loop] where the transistors chose loop $loop"

@@ -26,8 +26,8 @@ set calibration_skews {120e-12 -120e-12}
 set calibration_start 0.6e-6
 set calibration_cycles 2700
 # The clock stops low at 533 MHz 0.5 us after the start, about 0.2 us after LOCKED at
-# tt and ss, for twice the specification's longest detection of 10 ns, and the loop
-# must lock again.
+# tt and ss, for twice the longest detection that rows reset_detect_high and
+# reset_detect_low allow (10 ns), and the loop must lock again (row model_restart).
 set restart_frequency 533e6
 set restart_stop 0.5e-6
 set restart_pause 20e-9
@@ -151,12 +151,16 @@ foreach frequency [concat $sweep_frequencies $boundary] {
         }
     }
 }
-# A model run once stalled on its time step for good, at ss with the filter fault, so
-# each run is stopped after 300 s of CPU, more than ten times the longest seen (26 s),
-# rather than at the bench's time-out.
-set spicerun::cpu_limit 300
-if {[catch {spicerun::parallel $jobs $limit} logs]} {
+# Model runs have stalled for good at one time point, with the filter fault, so each
+# run is stopped after 120 s of CPU, more than four times the longest seen (26 s),
+# and runs again with other time points (model::retry); a run that stalls on every
+# attempt fails the bench.
+set spicerun::cpu_limit 120
+if {[catch {spicerun::parallel $jobs $limit {} model::retry} logs]} {
     fail $logs
+}
+foreach deck $spicerun::retried {
+    puts stderr "model: a run reached the CPU limit and ran again (model::retry): $deck"
 }
 
 # A case that cannot be measured fails the bench. A loop that does not lock or a
@@ -204,28 +208,36 @@ foreach log $logs {name case} $cases {
         set first_rise [expr {$period / 4 + $restart_pulses * $period + $restart_pause}]
         set pause_reset [dict get $figures ireset_pause_at]
         set back [dict get $figures ireset_back_at]
-        set relocked [dict get $figures relocked_at]
+        set relocked_at [dict get $figures relocked_at]
+        # A case that does not show a lock, IRESET in the pause and a lock again
+        # prints 0, and row model_restart fails; it does not fail the bench.
+        set relocked 0
         if {[dict get $figures locked_at] eq {} || [dict get $figures locked_at] > $last_fall} {
             puts stderr "model: $name did not lock before the clock stopped"
-            set failed 1
         } elseif {$pause_reset eq {} || $pause_reset > $first_rise} {
             puts stderr "model: $name saw no IRESET while the clock stopped"
-            set failed 1
-        } elseif {$back eq {} || $relocked eq {} || !$locked || ![dict get $figures locked_end]} {
+        } elseif {$back eq {} || $relocked_at eq {} || !$locked || ![dict get $figures locked_end]} {
             puts stderr "model: $name did not lock again at its target after the clock returned"
-            set failed 1
         } else {
+            set relocked 1
             puts [format "%s_detect_ns = %.3f" $name [expr {($pause_reset - $last_fall) * 1e9}]]
             puts [format "%s_held_cycles = %.2f" $name [expr {($back - $first_rise) / $period}]]
-            puts [format "%s_relock_us = %.4f" $name [expr {($relocked - $first_rise) * 1e6}]]
+            puts [format "%s_relock_us = %.4f" $name [expr {($relocked_at - $first_rise) * 1e6}]]
             puts "${name}_lol = [dict get $figures lol_end]"
         }
+        puts "${name}_relocked = $relocked"
     } elseif {$name eq "lock_300"} {
-        # A run that ends before LOCKED gives its own length from RST_N, a lower bound
-        # above the limit.
-        if {[dict get $figures locked_at] eq {} || !$locked} {
+        # A run that ends without LOCKED gives its own length from RST_N, a lower bound
+        # above the limit. A run that ends 24 cycles after LOCKED with the loop still off
+        # its target prints no lock time, so row lock_time has no figure there and
+        # fails; its length would be a bound below the limit.
+        if {[dict get $figures locked_at] eq {}} {
             set lock_us [expr {([lindex [dict get $figures references] end] - [dict get $figures rst_n]) * 1e6}]
             puts stderr [format "model: no lock at 300 MHz within %.3f us of RST_N" $lock_us]
+        } elseif {!$locked} {
+            puts stderr [format "model: LOCKED at 300 MHz %.3f us after RST_N, but the loop ended %.1f ps off its target, so no lock time is given" \
+                [expr {([dict get $figures locked_at] - [dict get $figures rst_n]) * 1e6}] \
+                [expr {([dict get $figures delay] - [dict get $figures target]) * 1e12}]]
         } else {
             set lock_us [expr {([dict get $figures locked_at] - [dict get $figures rst_n]) * 1e6}]
             puts [format "lock_settled_us_300 = %.4f" \
@@ -244,8 +256,17 @@ foreach log $logs {name case} $cases {
 if {[info exists lock_us]} {
     puts [format "lock_us_300 = %.4f" $lock_us]
 }
-if {[catch {model::lock_range $verdicts} range]} {
-    puts stderr "model: $range"
+# With no swept frequency locked in every case the range is empty on the sweep's
+# grid, and its ends are printed as bounds that fail both rows: the low end no lower
+# than the highest frequency swept, the high end no higher than the lowest.
+if {[llength $verdicts] == 0} {
+    puts stderr "model: no sweep case was measured"
+    set failed 1
+} elseif {[catch {model::lock_range $verdicts} range]} {
+    puts stderr "model: $range; the range's ends are printed as bounds"
+    set swept [lsort -real -unique [dict keys $verdicts]]
+    puts [format "range_low_mhz = %.1f" [expr {[lindex $swept end] / 1e6}]]
+    puts [format "range_high_mhz = %.1f" [expr {[lindex $swept 0] / 1e6}]]
 } else {
     puts [format "range_low_mhz = %.1f" [expr {[lindex $range 0] / 1e6}]]
     puts [format "range_high_mhz = %.1f" [expr {[lindex $range 1] / 1e6}]]

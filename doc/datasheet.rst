@@ -199,32 +199,36 @@ A case counts as correct when the chosen loop's target (T, or the input's low ti
 Behavioural model
 -----------------
 
-The model bench (benches/model.tcl, sign-off bench model) fits the behavioural loop at the corner it runs under from block runs of its own on the schematic, so nothing is carried over from another bench. It finds VBP0 and the window, the guard δs and the arbiter's offset (loop_selector bench), the total delay of each loop over eight VBP levels from VBP0 to the ceiling with the select deck's path and loads, the trim's offset at codes 0, 16, 32, 48 and 63 on both replica paths from the second edge of a running clock, the pump's UP and DN currents over the window, the filter capacitance from an AC run of loop_filter and the detector's reset pulse. The model's line (model/line.va) is a chain of continuous-time stages whose delay follows the fitted tables and the trim code, the pump and filter (model/pump_filter.va) take UP and DN from tables against VBP, the selector, detectors, divider, lock monitor (a fixed ±60 ps window) and skew sampler are XSPICE gates with their delays set, and dll_ctrl is co-simulated through d_cosim from its Verilator build. The missing-clock and window resets are not modelled, and the pump's compliance is set 0.1 V above the ceiling instead of being measured.
+The model bench (benches/model.tcl, sign-off bench model) fits the behavioural loop at the corner it runs under from block runs of its own on the schematic, so nothing is carried over from another bench (model/fit.tcl). It finds VBP0, the window's floor and ceiling, the guard δs and the arbiter's offset (loop_selector deck); the settled total delay of each loop at ten VBP levels from VBP0 to the ceiling at the case frequency, with the line's own share and REFCLK's lag behind the line's input from the same runs (the select deck's path and loads); the trim's offset at codes 0, 16, 32, 48 and 63 on both replica paths from the second edge of a running clock; the pump's UP and DN currents at eight levels, the filter capacitance from an AC run of loop_filter and the detector's reset pulse (pdcp and loop_filter decks); the pump's net charge at detector offsets of -100, -30, 0, +30 and +100 ps at the same eight levels, from which the excess current that each source carries while it runs alone, and its time constant, are fitted; the pump's compliance, where UP falls to half its ceiling value; the lock monitor's window edges for each loop (lock_monitor deck, -160 to +150 ps in 4 ps steps); the skew sampler's balance point (skew_sampler deck); and the missing-clock detection times, clock stopped high and low (a short reset_controller deck). The model's line (model/line.va) is a chain of continuous-time stages, six for the cells and twelve for the fixed part of the path, whose delay follows a monotone cubic through twelve points of the fitted curve and the trim code; the pump and filter (model/pump_filter.va) take UP, DN and the excess from tables against VBP; the selector, detectors, divider, lock monitor, skew sampler and reset controller (missing-clock and VBP-window resets and the 16-rise hold) are XSPICE gates with their delays set; and dll_ctrl is co-simulated through d_cosim from its Verilator build.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (model bench, sign-off run of f3a4e8a)
+   * - Figure (model bench, hand runs of COMMIT with SPICE_JOBS=2)
      - tt
      - ss
      - ff
    * - lock time from RST_N to LOCKED at 300 MHz, µs (limit 1.5)
-     - 0.494
      - 0.520
-     - 0.467
+     - 0.507
+     - 0.520
    * - lock range, every case locked at its target, MHz (limits 300 and 600)
      - 300 to 600
      - 300 to 600
      - 300 to 642.8
    * - residual skew after calibration from ±120 ps, worst, ps (stretch limit 8)
-     - 3.22
-     - 6.65
-     - 0.44
-   * - fitted total delay of loop 1 from VBP0 to the ceiling, ns
-     - 0.948 to 3.220
-     - 1.269 to 3.881
-     - 0.727 to 2.661
+     - 4.96
+     - 10.30
+     - 2.51
+   * - clock stopped 20 ns at 533 MHz after lock: IRESET after the last edge, ns; lock again after the first edge back, µs (project row model_restart)
+     - 5.79; 0.217
+     - 7.05; 0.209
+     - 4.69; 0.202
+   * - fitted total delay of loop 1 from VBP0 to the ceiling at 300 MHz, ns
+     - 0.904 to 3.067
+     - 1.218 to 3.566
+     - 0.692 to 2.595
    * - fitted UP and DN at VBP0, µA
      - 240 and 231
      - 165 and 152
@@ -233,12 +237,24 @@ The model bench (benches/model.tcl, sign-off bench model) fits the behavioural l
      - 10.14
      - 11.15
      - 9.13
+   * - lock monitor window, loop 1 and loop 2, ps
+     - -62.8 to +73.4; -66.9 to +69.5
+     - -86.6 to +99.0; -94.2 to +94.3
+     - -43.4 to +56.9; -47.4 to +53.0
+   * - skew sampler balance, ps
+     - -0.6
+     - +4.4
+     - +2.2
    * - boundary frequency, MHz
      - 484
      - 357
      - 643
+   * - CPU time of the bench, minutes
+     - 8.3
+     - 7.5
+     - 9.2
 
-The sweep runs 300 to 600 MHz in 50 MHz steps and the corner's boundary frequency, at fuse codes 0, 32 and 63 and at 47 and 53 % duty. A case counts only if the loop's total delay sits at the chosen loop's target (T for loop 1, the low time for loop 2), and a case whose final TRIM differs from its fuse code fails the bench. The fitted boundary frequencies lie 1 to 17 MHz below the select bench's, which agrees with the pending row selector_guard_in_place. The bench takes 12 to 16 minutes of CPU a corner against the plan's budget of 5. With the loop filter's plates drawn ten times too long (planted fault filter_long, 101 pF) the lock time at tt rises to 1.37 µs, still under the limit, and no sweep case locks in its run time, so the fault fails row range_low.
+The sweep runs 300 to 600 MHz in 50 MHz steps and the corner's boundary frequency, at fuse codes 0, 32 and 63 and at 47 and 53 % duty. A case counts only if the loop's total delay sits at the chosen loop's target (T for loop 1, the low time for loop 2), and a case whose final TRIM differs from its fuse code fails the bench. With no swept frequency locked in every case, the range's ends are printed as bounds that fail both rows. Each run ends 24 reference cycles after LOCKED, or after CAL_DONE in a calibration. The calibration at ss ends 10.3 ps from the reference against a trim step of about 9.3 ps there and a sampler balance of +4.4 ps, over the stretch row's 8 ps, which is printed and gates nothing. The bench takes 7.5 to 9.2 minutes of CPU a corner against the plan's budget of 5 (pending row model_budget). A model run that stalls at one time point stops at 120 s of CPU and runs again with other time points (model::retry in model/loop.tcl), which the bench reports. With the loop filter's plates drawn ten times too long (planted fault filter_long, 101 pF) the lock time rises to 1.16 µs at tt and 1.19 µs at ff, still under the limit, and at ss LOCKED comes with the loop still 28 ps off its target 24 cycles later, so no lock time is printed there; no sweep case at 300 MHz locks in its run time and no swept frequency locks in every case at any corner, so the fault fails row range_low (hand runs on a patched copy of this tree; at ss one calibration run stalled on its first two attempts and ran through on its third, and the faulted bench took 12.5 minutes of CPU there).
 
 Blocks
 ------

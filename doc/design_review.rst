@@ -51,12 +51,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - moderate
      - A clock that stops at ss leaves UP on, VBP runs to the top, and the loop relocks at 2T on restart.
      - reset_controller detects a missing clock and asserts IRESET, so a restart presets VBP and selects again.
-     - reset bench rows at every corner; logic bench (clock stop clears LOCKED); the model does not model the missing-clock reset, so its clock-stop case is not built
+     - reset bench rows at every corner; logic bench (clock stop clears LOCKED); model bench at every corner, whose reset controller takes its detection times from a short run of the reset controller at the corner: the clock stops for 20 ns after lock at 533 MHz, IRESET must come in the pause and the loop must lock again at its target (project row model_restart)
    * - R9
      - moderate
      - DOUT returned through a receiver alone reads early against REFCLK, which passes receiver, converter, gate and fan-out, so calibration leaves DOUT about 90 ps late.
      - skew_sampler receives DOUT through an exact copy of the REFCLK path.
-     - skew_sampler bench (balance_ps); model bench (residual skew after calibration from ±120 ps, stretch row skew_residual), with the model's sampler at no balance offset
+     - skew_sampler bench (balance_ps); model bench (residual skew after calibration from ±120 ps, stretch row skew_residual), with the model's sampler offset by the balance point that a short run of the skew_sampler bench gives at the corner
    * - R10
      - moderate
      - A quarter-current pump still locks in time, and an open shield is floating metal that DRC and LVS accept, so neither planted fault moves a row.

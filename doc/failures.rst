@@ -173,3 +173,7 @@ Controller and model
 - Near the ceiling at 533 MHz and tt a held level did not settle within 7 edges (a ±4 ps wobble at 0.698 V, 10 ns and still falling at 0.733 V), so the model's curve stopped short of the tt lock point. The loop bench's curve runs take 11 edges, and a level whose last four edges spread over more than 12 ps ends the curve there.
 - A model run at ss and 500 MHz with trap integration fell to steps of 1e-16 s at the start of an LCLKB edge and took twenty times as long, and a calibration run at tt with 1 ps pump edges stalled the same way after CAL_DONE. The model uses Gear integration and 5 ps pump edges. A run that ended on its own stop condition was first failed by the bench runner, which took the interruption for a fault; the runner now passes it once ngspice reports the condition met.
 - The model's loop gain did not settle with its time step: at ss the cycles to a tenth read 10.4, 11.0, 11.7, 13.3 and 13.3 at 0.07, 0.03, 0.02, 0.01 and 0.005 of a line stage, and at 0.07 the tt case had looked in agreement (4.7 %) by that error alone. The phase-step case runs at 0.01. At that step tt reads 24.4 % against 20 %, which stays pending: on transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains a quarter of the kick in the first cycle, and the model has no memory of the input.
+- The model's lock monitor first had one fixed ±60 ps window. Its edges now come from short runs of the lock_monitor bench at the corner, one for each loop; the first sweep of that bench, from -100 ps, missed the early edge at ss, which lies near -95 ps, and the sweep now runs from -160 to +150 ps in 4 ps steps.
+- The first clock stop and restart case stopped the clock before the slow corner had locked, so it showed only a detection. The clock now stops at 0.5 µs, about 0.2 µs after LOCKED at tt and ss, for 20 ns.
+- With the filter ten times too large, model runs stalled for good at one time point, in two ways. At tt a run repeated a step at 141.286 ns without end (in the project's CI run of 2b4ba67 the faulted model bench at tt ran past its 40 minutes); the same deck with the bound through the line's output edges at 1 or 3 ps instead of 2 ps, trap instead of Gear, or without the node shunts each ran through in under a minute. At ss a calibration run printed d_cosim's "XSPICE time is behind vtime" without end, at 1.97 µs with the edge bound at 1 ps and at 1.91 to 2.34 µs with the controller's output delay at 0.9, 1 or 1.1 ns, and ran through in 19 s with that delay at 20 ps (or 10 ps, or 5 ns; 100 ps stalled). Each model run now stops at a CPU limit (120 s in the model bench, more than four times the longest run seen, 300 s for the loop bench's step case) and runs again, first with half the edge bound, then with the controller's outputs 20 ps after their cause instead of 1 ns; a run that stalls on all three fails the bench. The cause inside d_cosim was not found.
+- Under the same fault no swept frequency locked in every case, so the bench printed no range at all, and the sign-off read that as a row without a figure rather than a failed one. A case that did not relock after the clock stop also ended the bench with an error, so every other figure of that corner was lost. An empty range now prints its ends as bounds that fail both rows (the low end no lower than the highest frequency swept, the high end no higher than the lowest), and the restart case prints restart_533_relocked, judged by row model_restart, without failing the bench.

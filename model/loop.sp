@@ -286,8 +286,10 @@ ahalf halfb ckfree null sync2b half halfb dff
 aquarter clkb halfb null sync2b clk clkb dff
 .ends clock_divider
 
-* dll_ctrl, co-simulated through Verilator
-.model controller d_cosim simulation="@CONTROLLER@"
+* dll_ctrl, co-simulated through Verilator, its outputs cosimdelay after the input
+* change that caused them (d_cosim's own default of 1 ns)
+.param cosimdelay=1n
+.model controller d_cosim simulation="@CONTROLLER@" delay={cosimdelay}
 
 * INWIN while the selected feedback lies between the window's edges about REFCLK.
 * Each loop has its own edges, so REFCLK is delayed by the late edge and the feedback

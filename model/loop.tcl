@@ -45,6 +45,36 @@ proc model::parameter {deck name} {
     return [number $value]
 }
 
+# Model runs have stalled for good at one time point in two ways, both with the
+# filter ten times too large: at tt a step at 141.286 ns repeated without end, and the
+# same deck ran through with the bound through the line's output edges at 1 or 3 ps
+# in place of 2 ps; at ss a calibration run repeated "XSPICE time is behind vtime"
+# from d_cosim without end, at 1.97 us with the edge bound at 1 ps and at 1.91 to
+# 2.34 us with the controller's output delay at 0.9, 1 or 1.1 ns, and ran through with
+# that delay at 20 ps. A run that reaches its CPU limit therefore runs again with half
+# the edge bound, and then with the controller's outputs 20 ps after their cause in
+# place of 1 ns. The first changes only where the time points fall; the second moves
+# every controller output 0.98 ns earlier, a small part of CLK's period (7.5 ns at
+# 533 MHz, CLK being the input divided by 4).
+proc model::retry {deckname text attempt} {
+    switch -- $attempt {
+        1 {
+            set edgestep [parameter $text edgestep]
+            if {$edgestep <= 0} {
+                error "$deckname has an edge step of $edgestep s"
+            }
+            return [set_params $text [list edgestep [format %.6g [expr {$edgestep / 2}]]] $deckname]
+        }
+        2 {
+            parameter $text cosimdelay
+            return [set_params $text {cosimdelay 20p} $deckname]
+        }
+        default {
+            return ""
+        }
+    }
+}
+
 # the controller for d_cosim, compiled by Verilator through ngspice's vlnggen; returns
 # the library's path. Icarus gave the same edges at about two and a half times the run
 # time. vlnggen names the library after the first source, and for a .sv file it wrote

@@ -21,6 +21,10 @@ namespace eval spicerun {
 
     # CPU seconds that one ngspice run may take, or none when empty
     variable cpu_limit {}
+
+    # folder and deck name of each job of a parallel call, and the decks it ran again
+    variable decks {}
+    variable retried {}
 }
 
 proc spicerun::pdk {} {
@@ -160,6 +164,13 @@ proc spicerun::run {dir deckname text {fields {}}} {
     return $out
 }
 
+# whether a run's exit, as Tcl's errorCode gives it, came from the CPU limit: the
+# shell passes on ngspice's end by SIGXCPU (signal 24) as status 128 + 24
+proc spicerun::stalled {code} {
+    variable cpu_limit
+    expr {$cpu_limit ne {} && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 152}
+}
+
 # the shell command of one run, with the CPU limit if one is set
 proc spicerun::command {dir deckname} {
     variable cpu_limit
@@ -168,7 +179,9 @@ proc spicerun::command {dir deckname} {
         if {![string is integer -strict $cpu_limit] || $cpu_limit < 1} {
             error "the CPU limit must be a positive number of seconds, not '$cpu_limit'"
         }
-        set command "ulimit -t $cpu_limit && $command"
+        # SIGXCPU at the soft limit marks the run as stopped by it, and the hard
+        # limit ten seconds later ends a run that would not stop
+        set command "ulimit -S -t $cpu_limit && ulimit -H -t [expr {$cpu_limit + 10}] && $command"
     }
     return $command
 }
@@ -228,11 +241,22 @@ proc spicerun::job_limit {} {
 # is called with its deck name and log and returns further jobs. Returns the
 # logs in the order the jobs were given, or fails once the running processes
 # have ended if any deck or follow-up failed.
-proc spicerun::parallel {jobs {limit {}} {follow {}}} {
+#
+# A deck that ngspice ends at the CPU limit fails, unless retry is given: retry is
+# then called with the deck's name, its first text and the number of the new
+# attempt (1, 2, ...), and returns the text of another run in the same folder, which
+# goes ahead of those waiting, or an empty text when it has no other to offer; the
+# deck then fails. Each path run again is added to spicerun::retried once a run.
+proc spicerun::parallel {jobs {limit {}} {follow {}} {retry {}}} {
     variable queue
     variable running
     variable outcome
     variable count
+    variable decks
+    variable retried
+    set retried {}
+    set decks {}
+    set first {}
     if {$limit eq {}} {
         set limit [job_limit]
     }
@@ -260,6 +284,28 @@ proc spicerun::parallel {jobs {limit {}} {follow {}}} {
             }
             dict set handled $index 1
             lassign $result status text deckname
+            lassign [dict get $decks $index] dir
+            set path [file join $dir $deckname.sp]
+            if {$status eq "stalled" && $retry ne {} && [llength $failures] == 0} {
+                if {![dict exists $first $path]} {
+                    dict set first $path [slurp $path]
+                }
+                set attempt [expr {[llength [lsearch -all -exact $retried $path]] + 1}]
+                if {[catch {{*}$retry $deckname [dict get $first $path] $attempt} again]} {
+                    lappend failures "$deckname: $again"
+                    continue
+                }
+                if {$again eq ""} {
+                    lappend failures "$text, and again on each of its [expr {$attempt - 1}] other runs"
+                    continue
+                }
+                lappend retried $path
+                write $path $again
+                dict unset handled $index
+                dict unset outcome $index
+                set queue [linsert $queue 0 [list $index $dir $deckname]]
+                continue
+            }
             if {$status ne "ok"} {
                 lappend failures $text
                 continue
@@ -289,6 +335,7 @@ proc spicerun::parallel {jobs {limit {}} {follow {}}} {
 proc spicerun::enqueue {job} {
     variable queue
     variable count
+    variable decks
     lassign $job dir deckname text fields first
     foreach {key value} $fields {
         set text [string map [list @$key@ $value] $text]
@@ -297,6 +344,7 @@ proc spicerun::enqueue {job} {
         error "deck $deckname leaves $field unset"
     }
     write [file join $dir $deckname.sp] $text
+    dict set decks $count [list $dir $deckname]
     if {$first eq "first"} {
         set queue [linsert $queue 0 [list $count $dir $deckname]]
     } else {
@@ -328,6 +376,10 @@ proc spicerun::end_job {channel index dir deckname} {
     set log [file join $dir $deckname.log]
     if {![file readable $log]} {
         dict set outcome $index [list failed "ngspice left no log for $deckname in $dir" $deckname]
+    } elseif {$status && [stalled $::errorCode]} {
+        variable cpu_limit
+        dict set outcome $index [list stalled \
+            "ngspice reached the CPU limit of $cpu_limit s on $deckname (see $log)" $deckname]
     } elseif {$status} {
         dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message" $deckname]
     } elseif {[catch {check_log $deckname "[slurp $log]\n[errors $dir $deckname]"} message]} {

@@ -657,4 +657,28 @@ test params-garbled {a value that is not a number fails} -body {
     model::set_params ".param start=-150p\n" {start -1x0p} deck.sp
 } -returnCodes error -result {not a number: -1x0p}
 
+test retry-halves-edge-step {a stalled deck runs again with half its edge bound and nothing else changed} -body {
+    set text "title\n.param linestep=0.07\n.param edgestep=2p\n.param cosimdelay=1n\n"
+    set again [model::retry loop $text 1]
+    list [model::parameter $again edgestep] [string map {1e-12 2p} $again]
+} -result [list 1e-12 "title\n.param linestep=0.07\n.param edgestep=2p\n.param cosimdelay=1n\n"]
+
+test retry-controller-delay {the second attempt keeps the edge bound and moves the controller's output delay} -body {
+    set text "title\n.param edgestep=2p\n.param cosimdelay=1n\n"
+    set again [model::retry loop $text 2]
+    list [model::parameter $again edgestep] [model::parameter $again cosimdelay]
+} -result {2e-12 2e-11}
+
+test retry-ends {after two attempts there is none} -body {
+    model::retry loop "title\n.param edgestep=2p\n.param cosimdelay=1n\n" 3
+} -result {}
+
+test retry-no-edge-step {a deck without an edge bound cannot be run again} -body {
+    model::retry loop "title\n.param linestep=0.07\n" 1
+} -returnCodes error -result {loop.sp has no .param edgestep}
+
+test retry-garbled-edge-step {a garbled edge bound fails} -body {
+    model::retry loop "title\n.param edgestep=2x\n" 1
+} -returnCodes error -result {not a number: 2x}
+
 cleanupTests

@@ -70,7 +70,7 @@ test cpu-limit {a run that never ends fails once it has used its CPU seconds, in
     set spicerun::cpu_limit {}
     set env(PATH) $saved
     list $serial [string match "ngspice failed on stuck *" $message] \
-        $parallel [string match "ngspice failed on stuck2 *" $message2] [expr {$elapsed < 6000}]
+        $parallel [string match "ngspice reached the CPU limit of 1 s on stuck2 *" $message2] [expr {$elapsed < 6000}]
 } -result {1 1 1 1 1}
 
 test cpu-limit-short {a run within its CPU seconds passes} -body {
@@ -86,6 +86,97 @@ test cpu-limit-garbled {a limit that is not a number of seconds fails} -body {
     set spicerun::cpu_limit {}
     list $status $message
 } -result {1 {the CPU limit must be a positive number of seconds, not '5min'}}
+
+# a stand-in ngspice that spins while its deck says spin, and otherwise logs the deck
+set spinonce [file join $fake spinonce]
+file mkdir [file join $spinonce bin]
+set f [open [file join $spinonce bin ngspice] w]
+puts $f "#!/bin/sh\nif grep -q spin \"\$2\"; then while :; do :; done; fi\necho \"deck = \$(cat \"\$2\")\""
+close $f
+file attributes [file join $spinonce bin ngspice] -permissions 0755
+
+proc unspin {deckname text attempt} {
+    if {$attempt > 1} {
+        return ""
+    }
+    string map {spin 7} $text
+}
+proc spin_again {deckname text attempt} {
+    if {$attempt > 2} {
+        return ""
+    }
+    return "spin $attempt $text"
+}
+# the second attempt runs, from the first text
+proc second_runs {deckname text attempt} {
+    if {$attempt == 1} {
+        return "spin $text"
+    }
+    if {$attempt == 2} {
+        return [string map [list spin $attempt] $text]
+    }
+    return ""
+}
+
+test cpu-limit-retry {a deck that reaches the CPU limit runs once more with the text retry gives, and is listed} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $spinonce bin]:$env(PATH)"
+    set spicerun::cpu_limit 1
+    file mkdir [file join $spinonce a] [file join $spinonce b]
+    set logs [spicerun::parallel [list [list [file join $spinonce a] stuck spin {}] \
+        [list [file join $spinonce b] fine 3 {}]] 2 {} unspin]
+    set spicerun::cpu_limit {}
+    set env(PATH) $saved
+    list [lmap log $logs {dict get [spicerun::values $log] deck}] \
+        [string equal $spicerun::retried [list [file join $spinonce a stuck.sp]]]
+} -result {{7 3} 1}
+
+test cpu-limit-retry-same-name {decks of one name in two folders are each run again} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $spinonce bin]:$env(PATH)"
+    set spicerun::cpu_limit 1
+    file mkdir [file join $spinonce e] [file join $spinonce f]
+    set logs [spicerun::parallel [list [list [file join $spinonce e] loop spin {}] \
+        [list [file join $spinonce f] loop "spin spin" {}]] 2 {} unspin]
+    set spicerun::cpu_limit {}
+    set env(PATH) $saved
+    list [lmap log $logs {dict get [spicerun::values $log] deck}] [llength $spicerun::retried]
+} -result {{7 7} 2}
+
+test cpu-limit-retry-twice {a deck whose every run reaches the CPU limit fails the call once retry has no other} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $spinonce bin]:$env(PATH)"
+    set spicerun::cpu_limit 1
+    file mkdir [file join $spinonce c]
+    set status [catch {spicerun::parallel [list [list [file join $spinonce c] stuck spin {}]] 1 {} spin_again} message]
+    set spicerun::cpu_limit {}
+    set env(PATH) $saved
+    list $status [string match "ngspice reached the CPU limit of 1 s on stuck *, and again on each of its 2 other runs" $message] \
+        [llength $spicerun::retried]
+} -result {1 1 2}
+
+test cpu-limit-retry-ladder {a later attempt starts from the first text, not the last} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $spinonce bin]:$env(PATH)"
+    set spicerun::cpu_limit 1
+    file mkdir [file join $spinonce g]
+    set logs [spicerun::parallel [list [list [file join $spinonce g] stuck "spin 5" {}]] 1 {} second_runs]
+    set spicerun::cpu_limit {}
+    set env(PATH) $saved
+    list [dict get [spicerun::values [lindex $logs 0]] deck] [llength $spicerun::retried]
+} -result {2 2}
+
+test cpu-limit-other-failure {a run that fails for another reason is not run again} -body {
+    file mkdir [file join $fake d]
+    set spicerun::cpu_limit 5
+    set status [catch {spicerun::parallel [list [list [file join $fake d] bad x {}]] 1 {} unspin} message]
+    set spicerun::cpu_limit {}
+    list $status [string match "ngspice failed on bad *" $message] $spicerun::retried
+} -result {1 1 {}}
+
+test cpu-limit-no-limit {without a CPU limit no exit counts as the limit's} -body {
+    spicerun::stalled {CHILDSTATUS 123 152}
+} -result 0
 
 file delete -force $fake
 

@@ -56,7 +56,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 
 | command | what it does |
 |---|---|
-| `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset, about 20 minutes on one thread; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low and INWIN in lock |
+| `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 12 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
 | `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
