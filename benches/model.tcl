@@ -262,14 +262,16 @@ if {[info exists lock_us]} {
 if {[llength $verdicts] == 0} {
     puts stderr "model: no sweep case was measured"
     set failed 1
-} elseif {[catch {model::lock_range $verdicts} range]} {
-    puts stderr "model: $range; the range's ends are printed as bounds"
-    set swept [lsort -real -unique [dict keys $verdicts]]
-    puts [format "range_low_mhz = %.1f" [expr {[lindex $swept end] / 1e6}]]
-    puts [format "range_high_mhz = %.1f" [expr {[lindex $swept 0] / 1e6}]]
+} elseif {[catch {model::range_ends $verdicts} range]} {
+    puts stderr "model: $range"
+    set failed 1
 } else {
-    puts [format "range_low_mhz = %.1f" [expr {[lindex $range 0] / 1e6}]]
-    puts [format "range_high_mhz = %.1f" [expr {[lindex $range 1] / 1e6}]]
+    lassign $range low high bounded
+    if {$bounded} {
+        puts stderr "model: no swept frequency locked in every case; the range's ends are printed as bounds"
+    }
+    puts [format "range_low_mhz = %.1f" [expr {$low / 1e6}]]
+    puts [format "range_high_mhz = %.1f" [expr {$high / 1e6}]]
 }
 
 if {$calibrated == [llength $calibration_skews] && !$failed} {

@@ -1,18 +1,18 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. Rows that name another run say so.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The closed loop, the phase step and the behavioural model name the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught). Rows that name another run say so.
 
 Closed loop
 -----------
 
-The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary through 200 Ω and the input clock through 50 Ω with 60 ps edges (benches/loop.tcl, 250 ns).
+The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from preset at 533 MHz with DLL_RSTN and TRIM = 32 driven at the IP's boundary through 200 Ω and the input clock through 50 Ω with 60 ps edges, at a maximum step of T/100, and through a 100 ps reference step at 210 ns (benches/loop.tcl, about 262 ns).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 12 12 12 18
 
-   * - Figure (loop bench, 533 MHz)
+   * - Figure (loop bench, 533 MHz, clean-clone sign-off run of 2941beb)
      - tt
      - ss
      - ff
@@ -23,44 +23,76 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 2
      - 
    * - lock time from the IRESET release to within 30 ps, ns
-     - 31
-     - 50
-     - 28
+     - 31.2
+     - 50.0
+     - 25.6
      - 
-   * - largest phase error at the detector inputs, last 50 reference cycles, ps
-     - 11.7
-     - 3.0
-     - 6.6
+   * - largest phase error at the detector inputs, 50 reference cycles before the step, ps
+     - 6.73
+     - 7.63
+     - 2.36
      - 30
-   * - mean phase error over the same cycles, ps
-     - +6.0
-     - -2.7
-     - +3.2
+   * - mean phase error over the 50 comparisons before 209.5 ns, ps
+     - +5.1
+     - -4.5
+     - +2.2
      - 
    * - VBP in lock, V
      - 0.681
      - 0.592
-     - 0.670
+     - 0.672
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - -14.0
-     - -24.1
-     - -3.2
+     - -8.5
+     - -23.8
+     - +1.4
      - ±50 (project row)
-   * - INWIN high over the last 50 reference cycles, %
+   * - INWIN high over the same 50 cycles, %
      - 100
      - 100
      - 100
      - 
    * - supply power in lock, mW
-     - 5.8
-     - 4.9
-     - 8.8
+     - 5.82
+     - 4.92
+     - 8.72
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The figures are from the sign-off run of f3a4e8a, the mean error from the loop bench's error file of that run.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The paragraph's earlier figures are from the sign-off run of f3a4e8a, where the loop ran at T/50 without the step; the table's are from the sign-off run of 2941beb, the mean error from the loop bench's error file of that run.
 
 lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
+
+Phase step, model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the transistor loop has held lock for at least 50 reference cycles, the input steps 100 ps late at 210 ns, and the loop bench runs the behavioural model, fitted at the same corner from its own block runs at 533 MHz, through the same step. Since the stepped input reaches the feedback one period later through the line, the stepped comparison's error equals the step on both (about -100 ps); the bench compares the loop's own response instead: the VBP kick of the stepped comparison and the comparisons for VBP's excess to fall to a tenth of the kick, each less VBP's trend over the eight comparisons before the step (row model_agree, the larger of the two differences as a percentage of the transistors' figure). The transistor run is at T/100 and takes about 6.5 minutes of CPU a corner, the fit and the model's step about 7 more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (loop bench, clean-clone sign-off run of 2941beb), transistors / model
+     - tt
+     - ss
+     - ff
+   * - VBP kick of the stepped comparison, mV
+     - 1.270 / 1.205
+     - 1.548 / 1.451
+     - 3.415 / 3.339
+   * - comparisons for VBP's excess to fall to a tenth
+     - 8.02 / 10.11
+     - 12.84 / 12.94
+     - 12.17 / 11.45
+   * - error of the comparison after the stepped one, ps
+     - +24.1 / +6.4
+     - +12.2 / +1.7
+     - +10.6 / +13.1
+   * - step_err_pct, % (limit 20)
+     - 26.1
+     - 6.2
+     - 5.9
+
+At tt the model's decay is 26 % slower than the transistors' and the row is unmet (pending). On transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains about a quarter of the kick in the first comparison; the model's line has no such memory of its input, which the larger error of the comparison after the step also shows. step_response.png plots both responses at the three corners.
 
 Power
 -----
@@ -205,7 +237,7 @@ The model bench (benches/model.tcl, sign-off bench model) fits the behavioural l
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (model bench, hand runs of COMMIT with SPICE_JOBS=2)
+   * - Figure (model bench, clean-clone sign-off run of 2941beb; CPU time from hand runs of the same decks with SPICE_JOBS=2)
      - tt
      - ss
      - ff

@@ -133,6 +133,21 @@ proc model::lock_range {verdicts} {
     list [lindex $best 0] [lindex $best end]
 }
 
+# the lock range's ends for printing, as {low high bounded}: the ends of the longest
+# run of swept frequencies that locked in every case, or, with none, the highest and
+# the lowest frequency swept as bounds (the low end no lower, the high end no higher),
+# with bounded 1
+proc model::range_ends {verdicts} {
+    if {[catch {lock_range $verdicts} range]} {
+        if {$range ne "no swept frequency locked in every case"} {
+            error $range
+        }
+        set swept [lsort -real -unique [dict keys $verdicts]]
+        return [list [lindex $swept end] [lindex $swept 0] 1]
+    }
+    list {*}$range 0
+}
+
 # exactly count points of a curve given as x y pairs in rising x: the ends are
 # kept and the rest picked evenly, or the last point repeated when there are fewer
 proc model::table {pairs count} {

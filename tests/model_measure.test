@@ -681,4 +681,24 @@ test retry-garbled-edge-step {a garbled edge bound fails} -body {
     model::retry loop "title\n.param edgestep=2x\n" 1
 } -returnCodes error -result {not a number: 2x}
 
+test range-ends-run {the longest locked run gives the ends, unbounded} -body {
+    model::range_ends {300e6 1 350e6 1 400e6 0 450e6 1 500e6 1 550e6 1 600e6 1}
+} -result {450e6 600e6 0}
+
+test range-ends-case-fails {one failed case of a frequency breaks the run, in either order} -body {
+    list [model::range_ends {300e6 1 300e6 0 350e6 1 400e6 1}] [model::range_ends {300e6 0 300e6 1 350e6 1 400e6 1}]
+} -result {{350e6 400e6 0} {350e6 400e6 0}}
+
+test range-ends-empty {with no frequency locked the ends are bounds that fail both rows} -body {
+    model::range_ends {600e6 0 300e6 0 450e6 0 484e6 0}
+} -result {600e6 300e6 1}
+
+test range-ends-garbled {a verdict that is not 0 or 1 fails} -body {
+    model::range_ends {300e6 1 350e6 yes}
+} -returnCodes error -result {verdict 'yes' at 350e6 is not 0 or 1}
+
+test range-ends-missing {no verdicts fail} -body {
+    model::range_ends {}
+} -returnCodes error -result {verdicts come in pairs of frequency and 0 or 1}
+
 cleanupTests

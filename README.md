@@ -19,14 +19,15 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row in the clean-clone sign-off run of commit f3a4e8a (`signoff run signoff/dll.toml` from .ci/run), and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range and residual skew come from the behavioural model, fitted at each corner to the schematic's block runs. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row in the clean-clone sign-off run of commit f3a4e8a (`signoff run signoff/dll.toml` from .ci/run), or of the later clean-clone run of 2941beb where the row says so, and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
-| Largest phase error over the last 50 reference cycles, ps | 11.7 | 3.0 | 6.6 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -14.0 | -24.1 | -3.2 | ±50 (project row) | loop |
-| Supply power in lock at 533 MHz, mW | 5.8 | 4.9 | 8.8 | | loop |
+| Loop chosen at 533 MHz (run of 2941beb) | 1 | 1 | 2 | | loop |
+| Largest phase error over 50 reference cycles before the step, ps (run of 2941beb) | 6.73 | 7.63 | 2.36 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps (run of 2941beb) | -8.5 | -23.8 | +1.4 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW (run of 2941beb) | 5.82 | 4.92 | 8.72 | | loop |
+| Model against transistors on a 100 ps reference step, worse of kick and decay, % (run of 2941beb) | 26.1 | 6.2 | 5.9 | 20 | loop |
 | Minimum total delay at code 32 (dmin), ns | 0.96 | 1.29 | 0.73 | at most 1.667 | select |
 | Total delay at the window's ceiling (dmax), ns | 3.22 | 3.88 | 2.66 | at least 1.67 | select |
 | Span dmax/dmin | 3.34 | 3.01 | 3.63 | at least 2 | select |
@@ -38,9 +39,10 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
 | Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
-| Lock time from RST_N at 300 MHz, µs (model) | 0.49 | 0.52 | 0.47 | 1.5 | model |
-| Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
-| Residual skew after calibration from ±120 ps, ps (model) | 3.2 | 6.7 | 0.4 | 8 (stretch) | model |
+| Lock time from RST_N at 300 MHz, µs (model, run of 2941beb) | 0.52 | 0.51 | 0.52 | 1.5 | model |
+| Lock range, MHz (model, run of 2941beb) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
+| Residual skew after calibration from ±120 ps, ps (model, run of 2941beb) | 5.0 | 10.3 | 2.5 | 8 (stretch) | model |
+| Lock again after a 20 ns clock stop at 533 MHz (model, run of 2941beb) | yes | yes | yes | yes (project row) | model |
 | Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
 | Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
@@ -57,7 +59,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 12 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
-| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 55 minutes on 8 cores |
+| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 32 minutes and 210 CPU-minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
