@@ -50,7 +50,7 @@ cdout dout 0 300f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.wave v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(xdut.vbp) v(lsel) v(inwin) v(clk) v(ireset) v(rstn) v(dout) v(xdut.en1) v(xdut.en2) v(clkp) v(clkn)
+wrdata loop.wave v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(xdut.vbp) v(lsel) v(inwin) v(clk) v(ireset) v(rstn) v(dout) v(xdut.en1) v(xdut.en2) v(clkp) v(clkn) v(xdut.fclk)
 meas tran supply_avg avg i(vdd) from=@SUPPLY_FROM@ to=@SUPPLY_TO@
 .endc
 .end

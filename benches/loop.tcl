@@ -158,6 +158,13 @@ foreach x $skews {
     }
 }
 
+# FCLK's duty in lock, over the ten periods before the step
+set duty_start [lindex $reference [expr {$stepped - 11}]]
+set duty_stop [expr {$step_time - $period / 2}]
+if {[catch {measure::duty_cycle $time [signal v(xdut.fclk)] $half $duty_start $duty_stop} fclk_duty]} {
+    fail "FCLK duty in lock: $fclk_duty"
+}
+
 # controller clock during reset, window flag in lock, VBP at the step
 set clk_edges [measure::count_edges $time [signal v(clk)] $half 0 $rstn_rise]
 set window_start [lindex $reference [expr {$stepped - $hold_cycles}]]
@@ -192,6 +199,7 @@ puts "clk_edges_in_reset = $clk_edges"
 puts [format "inwin_high_pct = %.1f" [expr {$inwin * 100}]]
 puts [format "vbp_step_v = %.4f" $vbp_step]
 puts [format "delay_end_ns = %.4f" [expr {$delay_end * 1e9}]]
+puts [format "fclk_duty_pct = %.2f" [expr {$fclk_duty * 100}]]
 # skew against the pins means something only in a lock at the loop's target
 if {$hold <= 30e-12} {
     puts [format "dout_skew_ps = %.1f" [expr {$skew_signed * 1e12}]]

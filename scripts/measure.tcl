@@ -229,6 +229,33 @@ proc measure::high_fraction {times values level start stop} {
     return [expr {$high / $total}]
 }
 
+# mean duty of the whole periods that start at rising crossings between two times,
+# each period's high time from its own falling crossing
+proc measure::duty_cycle {times values level start stop} {
+    set rises {}
+    foreach t [crossings $times $values $level rise] {
+        if {$t >= $start && $t <= $stop} {
+            lappend rises $t
+        }
+    }
+    if {[llength $rises] < 2} {
+        error "fewer than two rising edges between $start and $stop"
+    }
+    set falls [crossings $times $values $level fall]
+    set sum 0.0
+    set count 0
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                break
+            }
+        }
+        set sum [expr {$sum + ($fall - $rise) / ($next - $rise)}]
+        incr count
+    }
+    return [expr {$sum / $count}]
+}
+
 # A loop's own response to a reference phase step. errors holds the error of every
 # feedback edge against its reference edge and vbps the control voltage once that
 # comparison's pump action is over; index stepped is the first comparison with the

@@ -89,6 +89,31 @@ test high-fraction-duty {a 30 % clock is high 30 % of the time} -body {
     expr {abs([measure::high_fraction $t $v 0.6 2.5e-9 16.5e-9] - 0.3) < 0.02}
 } -result 1
 
+test duty-cycle-known {a 30 % clock reads 0.3 from its crossings} -body {
+    lassign [square 2e-9 0.6e-9 0.5e-9 10] t v
+    near [measure::duty_cycle $t $v 0.6 0.4e-9 16.6e-9] 0.3 1e-3
+} -result 1
+
+test duty-cycle-inverted {the inverted clock reads 0.7, so a swapped edge shows} -body {
+    lassign [square 2e-9 0.6e-9 0.5e-9 10] t v
+    set inverted [lmap x $v {expr {1.2 - $x}}]
+    near [measure::duty_cycle $t $inverted 0.6 0.4e-9 17.2e-9] 0.7 1e-3
+} -result 1
+
+test duty-cycle-one-edge {a window with one rising edge fails} -body {
+    lassign [square 2e-9 0.6e-9 0.5e-9 10] t v
+    measure::duty_cycle $t $v 0.6 0.4e-9 1.0e-9
+} -returnCodes error -match glob -result {fewer than two rising edges*}
+
+test duty-cycle-level-above {a level above the swing finds no edges and fails} -body {
+    lassign [square 2e-9 0.6e-9 0.5e-9 10] t v
+    measure::duty_cycle $t $v 1.5 0 20e-9
+} -returnCodes error -match glob -result {fewer than two rising edges*}
+
+test duty-cycle-garbled {a value that is not a number fails} -body {
+    measure::duty_cycle {0 1e-9 2e-9} {0 x 0} 0.6 0 2e-9
+} -returnCodes error -match glob -result {*}
+
 test value-at-interpolates {value between samples is interpolated} -body {
     near [measure::value_at {0 1e-9} {0 1.2} 0.25e-9] 0.3 1e-9
 } -result 1
