@@ -11,6 +11,7 @@ ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of ea
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddm vddm 0 {vdd}
+vddc vddc 0 {vdd}
 
 * clock pins, 0.35 to 0.85 V each side through 50 ohm
 vclkp sourcep 0 pulse(0.35 0.85 200p 60p 60p {period/2-60p} {period})
@@ -48,13 +49,15 @@ cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
 * replica inputs, its two mux copies
-xreplica dclk dclkb 0 muxed vdd 0 output_mux
-xreplicab dclkb dclk 0 muxedb vdd 0 output_mux
+xreplica dclk dclkb 0 vdd muxed vdd 0 output_mux
+xreplicab dclkb dclk 0 vdd muxedb vdd 0 output_mux
 
 * mux and driver
 vsel lsel 0 {lsel*vdd}
-xmux dclk dclkb lsel fclk vddm 0 output_mux
+xmux dclk dclkb lsel reset fclk vddm 0 output_mux
+xcorrector dclk dclkb lsel ireset fclk reset vddc 0 duty_corrector
 cw_fclk fclk 0 20f $ estimated wire to the driver
+cw_reset reset 0 10f $ estimated wire from the corrector
 xdriver fclk dout vddm 0 output_driver
 cpad dout 0 300f $ load off the IP
 

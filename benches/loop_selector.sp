@@ -38,7 +38,7 @@ cw_lclkb lclkb 0 40f
 xdut ireset refclk lclk lclkb vbp vbn lsel en1 en2 vdd_sel 0 loop_selector
 
 * next stages
-xmux 0 0 lsel mux_out vdd 0 output_mux
+xmux 0 0 lsel vdd mux_out vdd 0 output_mux
 xpd1 en1 refclk lclk up1 dn1 vdd 0 phase_detector
 xpd2 en2 refclk lclkb up2 dn2 vdd 0 phase_detector
 

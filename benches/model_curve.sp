@@ -31,7 +31,8 @@ xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
 xline iclk iclkb linep linen vbp vbn vdd 0 vcdl
 xamp linep linen dclk vdd 0 swing_amplifier
 xampb linen linep dclkb vdd 0 swing_amplifier
-xmux dclk dclkb 0 fclk vdd 0 output_mux
+xmux dclk dclkb 0 reset fclk vdd 0 output_mux
+xcorrector dclk dclkb 0 ireset fclk reset vdd 0 duty_corrector
 xdriver fclk dout vdd 0 output_driver
 cdout dout 0 300f
 xreplica dclk dclkb trim5 trim4 trim3 trim2 trim1 trim0 lclk lclkb vdd 0 replica_delay

@@ -50,7 +50,8 @@ xamp linep linen dclk vdd 0 swing_amplifier
 xampb linen linep dclkb vdd 0 swing_amplifier
 cw_dclk dclk 0 30f
 cw_dclkb dclkb 0 30f
-xmux dclk dclkb 0 fclk vdd 0 output_mux
+xmux dclk dclkb 0 reset fclk vdd 0 output_mux
+xcorrector dclk dclkb 0 ireset fclk reset vdd 0 duty_corrector
 cw_fclk fclk 0 20f
 xdriver fclk dout vdddriver 0 output_driver
 cdout dout 0 300f

@@ -38,7 +38,8 @@ xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
 xline iclk iclkb linep linen vbp vbn vdd 0 vcdl
 xamp linep linen dclk vdd 0 swing_amplifier
 xampb linen linep dclkb vdd 0 swing_amplifier
-xmux dclk dclkb lsel fclk vdd 0 output_mux
+xmux dclk dclkb lsel reset fclk vdd 0 output_mux
+xcorrector dclk dclkb lsel ireset fclk reset vdd 0 duty_corrector
 xdriver fclk dout vdd 0 output_driver
 xreplica dclk dclkb trim5 trim4 trim3 trim2 trim1 trim0 lclk lclkb vdd 0 replica_delay
 xselect ireset refclk lclk lclkb vbp vbn lsel en1 en2 vdd 0 loop_selector

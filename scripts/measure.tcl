@@ -338,3 +338,61 @@ proc measure::agreement {model transistors names} {
     }
     return $worst
 }
+
+# set and reset delays of an edge-combining mux: from the selected clock's rising
+# edge number `count` to the output's next rise, and from the deselected clock's
+# next rise to the output's next fall
+proc measure::edge_delays {times selected deselected output level count} {
+    set starts [crossings $times $selected $level rise]
+    if {[llength $starts] < $count} {
+        error "the selected clock rises [llength $starts] times, fewer than $count"
+    }
+    set start [lindex $starts [expr {$count - 1}]]
+    set set [first_after [crossings $times $output $level rise] $start "output rise"]
+    set other [first_after [crossings $times $deselected $level rise] $start "deselected rise"]
+    set reset [first_after [crossings $times $output $level fall] $other "output fall"]
+    list [expr {$set - $start}] [expr {$reset - $other}]
+}
+
+proc measure::first_after {edges time what} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    error "no $what after $time"
+}
+
+# worst reach of the reset about the set over the loops: the highest delta at the
+# control's fast end (1), the lowest at its slow end (0), and the largest move of
+# the set delay between the ends; cases is loop -> end -> {set reset}
+proc measure::reset_range {cases} {
+    if {[dict size $cases] == 0} {
+        error "no cases"
+    }
+    set low {}
+    set high {}
+    set shift 0.0
+    dict for {loop ends} $cases {
+        foreach end {0 1} {
+            if {![dict exists $ends $end]} {
+                error "loop $loop has no case at control end $end"
+            }
+        }
+        lassign [dict get $ends 1] fastset fastreset
+        lassign [dict get $ends 0] slowset slowreset
+        set fast [expr {$fastreset - $fastset}]
+        set slow [expr {$slowreset - $slowset}]
+        if {$low eq {} || $fast > $low} {
+            set low $fast
+        }
+        if {$high eq {} || $slow < $high} {
+            set high $slow
+        }
+        set move [expr {abs($slowset - $fastset)}]
+        if {$move > $shift} {
+            set shift $move
+        }
+    }
+    list $low $high $shift
+}

@@ -32,7 +32,7 @@ x4 CKFREE CONVERTED VDD VSS sg13g2_buf_2 $ two flop clocks plus 20 fF
 * reference gate and trim counterpart
 * the mux copy and the first-stage copy give the fixed trim the drive, load and rising edge
 * that the replica trim has, so its delay at code 32 cancels against the replica's
-xgate CONVERTED VSS IRESET GATED VDD VSS output_mux $ passes the converter while IRESET is low, holds REFCLK low in reset
+xgate CONVERTED VSS IRESET GATED VDD VSS clock_gate $ passes the converter while IRESET is low, holds REFCLK low in reset
 xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ fixed at code 32
 XM8 FIRST TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ the replica's quarter driver first stage
 XM9 FIRST TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ the replica's quarter driver first stage

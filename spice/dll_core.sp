@@ -10,7 +10,8 @@ xdivider CKFREE RST_N CLK VDD VSS clock_divider
 xline ICLK ICLKB LINEP LINEN VBP VBN VDD VSS vcdl
 xamp LINEP LINEN DCLK VDD VSS swing_amplifier
 xampb LINEN LINEP DCLKB VDD VSS swing_amplifier
-xmux DCLK DCLKB LSEL FCLK VDD VSS output_mux
+xmux DCLK DCLKB LSEL RESET FCLK VDD VSS output_mux
+xcorrector DCLK DCLKB LSEL IRESET FCLK RESET VDD VSS duty_corrector
 xdriver FCLK DOUT VDD VSS output_driver
 
 * replica and loop
@@ -35,6 +36,7 @@ cw_linen LINEN VSS 10f $ 50 um to the amplifiers
 cw_dclk DCLK VSS 30f $ 150 um to mux and replica
 cw_dclkb DCLKB VSS 30f $ 150 um to mux and replica
 cw_fclk FCLK VSS 20f $ 100 um to the driver
+cw_reset RESET VSS 10f $ 50 um from the corrector to the mux
 cw_lclk LCLK VSS 40f $ 200 um to detector, selector, monitor
 cw_lclkb LCLKB VSS 40f $ 200 um to detector, selector, monitor
 cw_vbp VBP VSS 40f $ 200 um shielded control line

@@ -1,9 +1,11 @@
 .subckt replica_delay A AB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Y YB VDD VSS
 
 * mux copies
-* each copy sees the other clock on its idle input, as output_mux does with LSEL low
-xmux A AB VSS MUXED VDD VSS output_mux $ copy of the real mux, same select state
-xmuxb AB A VSS MUXEDB VDD VSS output_mux $ copy of the real mux, same select state
+* each copy sets on its own clock and resets on the other, as output_mux does with LSEL low;
+* the reset tail is held fully on, since only the rising edge is copied and the set path
+* does not see R
+xmux A AB VSS VDD MUXED VDD VSS output_mux $ copy of the real mux's set path and load
+xmuxb AB A VSS VDD MUXEDB VDD VSS output_mux $ copy of the real mux's set path and load
 
 * trims
 xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ the only code dependent part
@@ -45,14 +47,14 @@ XR6 RXINN VSS VSS rppd w=0.5u l=15.6u $ matched to XR3
 * the converter edge by about 40 ps that the real pins, driven from 50 ohm, do not see
 xconverter RXINP RXINN CONVERTED VDD VSS cmos_converter $ copy of the REFCLK converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
-xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
+xgate CONVERTED VSS VSS GATED VDD VSS clock_gate $ copy of the reference gate, held open
 XM13 FIRST GATED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ copy of the reference first stage
 XM14 FIRST GATED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ copy of the reference first stage
 XM15 Y FIRST VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ copy of the REFCLK driver
 XM16 Y FIRST VDD VDD sg13_lv_pmos w=10u l=0.13u ng=6 $ copy of the REFCLK driver
 xconverterb RXINN RXINP CONVERTEDB VDD VSS cmos_converter $ matched, inputs swapped
 xfreeb FREEB CONVERTEDB VDD VSS sg13g2_buf_2 $ matched to xfree
-xgateb CONVERTEDB VSS VSS GATEDB VDD VSS output_mux $ matched to xgate
+xgateb CONVERTEDB VSS VSS GATEDB VDD VSS clock_gate $ matched to xgate
 XM17 FIRSTB GATEDB VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ matched to XM13
 XM18 FIRSTB GATEDB VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ matched to XM14
 XM19 YB FIRSTB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ matched to XM15

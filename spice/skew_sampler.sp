@@ -16,7 +16,7 @@ XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.
 * no receiver copy loads the attenuator, because its gate behind the 1.7 kohm source slowed this path by 50 ps
 xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
-xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open
+xgate CONVERTED VSS VSS GATED VDD VSS clock_gate $ copy of the reference gate, held open
 xtrim GATED TRIMMED VDD VSS VSS VSS VSS VSS VDD VSS replica_trim $ copy of the fixed trim at code 32
 XM3 FIRST TRIMMED VSS VSS sg13_lv_nmos w=0.63u l=0.13u ng=1 $ half of the reference first stage
 XM4 FIRST TRIMMED VDD VDD sg13_lv_pmos w=1.13u l=0.13u ng=1 $ half of the reference first stage

@@ -246,4 +246,74 @@ test agree-zero {a transistor figure of zero fails} -body {
     measure::agreement {kick 1e-3} {kick 0} {kick}
 } -returnCodes error -result {the transistors give zero for kick}
 
+# a clock on a common 5 ps grid with 20 ps ramps: rising at delay + k period,
+# high for the given time
+proc clock_on {times delay high period} {
+    set values {}
+    foreach time $times {
+        set phase [expr {fmod($time - $delay + 10 * $period, $period)}]
+        if {$phase < 20e-12} {
+            set v [expr {1.2 * $phase / 20e-12}]
+        } elseif {$phase < $high} {
+            set v 1.2
+        } elseif {$phase < $high + 20e-12} {
+            set v [expr {1.2 - 1.2 * ($phase - $high) / 20e-12}]
+        } else {
+            set v 0.0
+        }
+        lappend values $v
+    }
+    return $values
+}
+
+# DCLK rises at 1.0 ns, DCLKB at 1.8 ns, and the output rises 100 ps after DCLK
+# and falls 40 ps after DCLKB
+proc combined {} {
+    set times {}
+    for {set k 0} {$k <= 1600} {incr k} {
+        lappend times [expr {$k * 5e-12}]
+    }
+    list $times [clock_on $times 1.0e-9 0.8e-9 1.6e-9] [clock_on $times 1.8e-9 0.8e-9 1.6e-9] \
+        [clock_on $times 1.1e-9 0.74e-9 1.6e-9]
+}
+
+test edge-delays-known {set and reset delays of a combined output} -body {
+    lassign [combined] t a b y
+    lassign [measure::edge_delays $t $a $b $y 0.6 2] set reset
+    list [near $set 100e-12 1e-14] [near $reset 40e-12 1e-14]
+} -result {1 1}
+
+test edge-delays-swapped {the clocks swapped pair other edges} -body {
+    lassign [combined] t a b y
+    lassign [measure::edge_delays $t $b $a $y 0.6 2] set reset
+    list [near $set 900e-12 1e-14] [near $reset 840e-12 1e-14]
+} -result {1 1}
+
+test edge-delays-too-few {too few selected edges fail} -body {
+    lassign [square 1.6e-9 0.8e-9 1e-9 2] t a
+    measure::edge_delays $t $a $a $a 0.6 3
+} -returnCodes error -match glob -result {the selected clock rises 2 times*}
+
+test reset-range-worst-first {the worst loop is found when it comes first} -body {
+    set cases [dict create 1 [dict create 0 {100e-12 260e-12} 1 {101e-12 50e-12}] \
+        2 [dict create 0 {100e-12 280e-12} 1 {100e-12 30e-12}]]
+    lassign [measure::reset_range $cases] low high shift
+    list [near $low -51e-12] [near $high 160e-12] [near $shift 1e-12]
+} -result {1 1 1}
+
+test reset-range-worst-last {the worst loop is found when it comes last} -body {
+    set cases [dict create 2 [dict create 0 {100e-12 280e-12} 1 {100e-12 30e-12}] \
+        1 [dict create 0 {100e-12 260e-12} 1 {103e-12 50e-12}]]
+    lassign [measure::reset_range $cases] low high shift
+    list [near $low -53e-12] [near $high 160e-12] [near $shift 3e-12]
+} -result {1 1 1}
+
+test reset-range-missing-end {a loop without both control ends fails} -body {
+    measure::reset_range [dict create 1 [dict create 1 {100e-12 50e-12}]]
+} -returnCodes error -match glob -result {loop 1 has no case at control end 0}
+
+test reset-range-empty {no cases fail} -body {
+    measure::reset_range {}
+} -returnCodes error -result {no cases}
+
 cleanupTests
