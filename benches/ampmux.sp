@@ -48,9 +48,8 @@ xampb linen linep dclkb vdda 0 swing_amplifier
 cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
-* replica inputs, its two mux copies
-xreplica dclk dclkb 0 vdd muxed vdd 0 output_mux
-xreplicab dclkb dclk 0 vdd muxedb vdd 0 output_mux
+* replica at code 32, for its load on DCLK and DCLKB
+xreplica dclk dclkb vdd 0 0 0 0 0 lclk lclkb vdd 0 replica_delay
 
 * mux and driver
 vsel lsel 0 {lsel*vdd}

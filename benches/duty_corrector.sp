@@ -1,6 +1,7 @@
 duty corrector range: reset against set delay at both ends of the control, both selections
 
 .include header.spice
+.include stdcells.spice
 .include cells.spice
 
 .param period=1.6667n lsel=0 control=0
@@ -23,9 +24,8 @@ XM4 dclkb swingb vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=4 $ as the amplifier's o
 cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
-* replica's two mux copies
-xreplica dclk dclkb 0 vdd muxed vdd 0 output_mux
-xreplicab dclkb dclk 0 vdd muxedb vdd 0 output_mux
+* replica at code 32, for its load on DCLK and DCLKB
+xreplica dclk dclkb vdd 0 0 0 0 0 lclk lclkb vdd 0 replica_delay
 
 * mux, corrector load and driver
 * the corrector runs, so FCLK sees its averaging input as in operation; its own output is

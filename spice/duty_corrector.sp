@@ -14,9 +14,17 @@ XR2 MID VSS VSS rppd w=0.5u l=96u $ matched to XR1
 XC1 MID VSS cap_cmim w=12u l=12u $ 200 fF, holds MID against the preset's kicks
 
 * fclk average
+* FCLK falls slowly while the reset is starved, and the loop would then hold its area, not
+* its crossing, at half the supply, about 1.4 % of duty low at tt. The average is taken from
+* a sharpened copy instead, whose first inverter switches above half the supply to make up
+* for its later response to the slow edge
+XM14 SHARPB FCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ light load on FCLK
+XM15 SHARPB FCLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ threshold above half the supply
+XM16 SHARP SHARPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the resistor only
+XM17 SHARP SHARPB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ balanced
 * the switch sits at the capacitor's end of the resistor, where it always sees about half the
 * supply, so its resistance is the same for both halves of the cycle
-XR3 FCLK SENSE VSS rppd w=0.5u l=96u $ matched to XR1, 2 ns with XC2
+XR3 SHARP SENSE VSS rppd w=0.5u l=96u $ matched to XR1, 2 ns with XC2
 XM3 SENSE RUN AVG VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the average in reset
 XM4 SENSE IRESET AVG VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ opens the average in reset
 XC2 AVG VSS cap_cmim w=5.1u l=5.1u $ 40 fF

@@ -40,14 +40,14 @@ XM27 NA A ASTACK VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ as the plain mux, data dev
 XM28 ASTACK SETA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ matches the data device
 XM29 NA A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ same width as each stacked device
 XM30 NA SETA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ ends the set pulse
-XM31 Y NA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ set device, wider than the plain mux for the reset branches' drains
+XM31 Y NA VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ set device, wider than the plain mux's for the reset drains on Y
 
 * set path B, loop 2
 XM32 NB B BSTACK VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ copy of path A
 XM33 BSTACK SETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ copy of path A
 XM34 NB B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ copy of path A
 XM35 NB SETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ copy of path A
-XM36 Y NB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ copy of path A
+XM36 Y NB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ copy of path A
 
 * reset branches
 * the deselected clock pulls Y down in one stage, so the reset can lead the two-stage set;
@@ -57,7 +57,7 @@ XM38 BRESET RESETB TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ reset pulse
 XM39 Y A ARESET VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ copy for loop 2
 XM40 ARESET RESETA TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ copy for loop 2
 XM41 TAIL R VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16 $ controlled tail, the fast end
-XM42 TAIL VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ floor current, the slow end
+XM42 TAIL VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ floor current, the slow end
 
 * keeper
 * the hold-low stack opens as the selected clock rises, before the set device pulls, so it
