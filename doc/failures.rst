@@ -115,6 +115,16 @@ Output path and replica
 - The ampmux bench with the whole skew sampler and replica_delay took 22 s a search run. DOUT is now loaded by a copy of the sampler's input and DCLK/DCLKB by the replica's mux copies.
 - Under mismatch the FCLK duty at the loop-1 lock point spread with a σ of about 3 %. The amplifier's pair runs in triode on the line's slow edge there (2.4 mV/ps), so the output node's source and sink mirrors, built from 0.065 to 0.34 µm² devices, set the pulse width. A 6 µm pair (σ 2.25 %, line edge from 267 to 390 ps), mirrors at 0.26 µm (316 ps, no gain), cross-coupled PMOS loads (+40 ps, no gain), a doubled sink copy (σ 1.51 %, no edge at ss VBP0, 0.91 mW) and interpolating muxes from both amplifiers (σ 1.5 to 1.8 %) did not close it.
 - A duty trim inside each swing amplifier was built and measured but not taken into the design. A sink leg in parallel with the amplifier's copy into its NMOS mirror (0.5x to 1.7x of the copy, a 12 µm PMOS switch on a control node) was driven by an integrating amplifier (16 µm² pair, 400 fF) that compares OUT, averaged through matched 50 kΩ rppd units, with three quarters of VDD. In the ampmux bench it held FCLK duty at 49.05 to 51.18 % (loop 1) and 48.87 to 51.10 % (loop 2) at 3σ of 20 samples at tt, and 49.9 to 50.3 % at tt, ss and ff, for 0.86 mW and about 18 ps more delay. During IRESET the line is held, so each amplifier's output is static and its control runs to a rail, and after the release it takes about 90 ns to settle. Until then the trim moves DCLK's rising edge by up to 130 ps, and the selection is made on those first edges, so the guard's margin is not safe. The trim needs a preset of its control during IRESET, and so a reset input on the amplifier, before it can be used.
+- The edge-combining mux first shared one reset tail between both reset branches. The selected clock's own reset device then pulled FCLK down as soon as the other clock's reset enable opened while it was still high, so FCLK fell 1.2 to 1.5 ns late (hand deck with inverter-driven clocks, tt). Each branch now has its own enable device above the shared tail.
+- A reset stack of 2 µm devices reset FCLK 124 ps after the deselected clock at the control's fast end, against a 90 ps set, so the reach was +33 ps instead of -60 ps (same deck, tt). The stack went to 8 µm with a 16 µm tail.
+- A two-device reset stack, whose tail gate is passed R by a transmission gate during the reset pulse, reached -58.7 ps at R of 1.1 V (tt), but each pulse draws about 4.8 µA from R at 600 MHz, which an integrator output cannot supply without an offset, so it needs a buffer on R. It was not taken.
+- With a 0.3 µm hold-low device FCLK still sat at 0.11 V when the next set came at the control's slow end, which moved the rising edge by 4.4 ps (tt). The hold-low stack is now 2 µm and opens on a small NOR of the selected clock, so it barely fights the set. Gating it with the set stage's output instead slowed the set by 3 ps, and a 4 µm hold with a high-threshold sense inverter slowed it from 108.9 to 117.6 ps.
+- A strong finishing pull-down, enabled by the reset pulse once FCLK fell below a high-threshold sense inverter, slowed the set by 7.6 ps and did not steepen FCLK's falling edge, which slows around 0.5 V where the driver's input goes through its Miller plateau.
+- The corrector first averaged FCLK itself, so it held FCLK's area at half the supply. FCLK's starved falling edge then put the duty at 0.6 V at 48.6 to 48.9 % at tt (hand deck from the release at the slowest loop-1 lock point). With a 20 kΩ averaging resistor against 100 kΩ divider units the average also sat 20 mV below FCLK's mean, because the voltage coefficient of rppd weights the high and low halves of the cycle differently. The divider and the averaging resistor are now equal units. A balanced sharpening inverter read the slow edge late and gave +1.75 % the other way; a first inverter that switches above half the supply gives 50.24 % at tt and 50.22 % at ff in loop 1.
+- Whole output_mux copies in the replica tripled the new mux's extra load on DCLK and DCLKB (41 µm of gate on each clock against 12 µm with the plain mux), which slowed the amplifiers by 17 ps at tt (ampmux bench, first cut) and so lengthened the loop's total delay. The replica now carries inline copies of the set path with a small reset and dummy drains on the output.
+- A 0.3u/0.3u floor device gave no reset at the control's slow end in loop 2 at tt, and 0.3u/0.13u with 6 µm set devices gave none at ss. The floor is now 0.4 µm, which gives +123 ps at tt and +113 ps at ff at the slow end (corrector bench).
+- A deadline that takes FCLK down at the end of the reset pulse, so that the slow end no longer depends on a floor current, was tried three ways (hand runs of the corrector bench, tt). Devices of their own on FCLK, gated by the delayed deselected clock and opened by the selected clock, gave +394 ps at the slow end and -60.1 ps at the fast end, but their drains slowed the set from 104.4 to 110.4 ps, beyond the plain mux's. With 1 µm devices FCLK was not fully low at the next set and its rising edge moved by 3.0 ps. Below the clock's own reset device, for a window from the delayed copy to a slow inverter after it, they loaded the delayed copy so much that it rose over 600 ps and the reset pulse ran into the next set. The floor device stayed.
+- The one-stage reset gains on the two-stage set most where gates are slow: the reach at the control's fast end is -84.5 ps at ss, -55.5 ps at tt and -36.6 ps at ff (corrector bench). Neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the reset is limited by the deselected clock's edge and FCLK's load. Splitting the set path into a slow first stage and a fast second stage, with the reset acting on the node between them, is the next trial.
 
 Closed loop at the corners
 --------------------------
