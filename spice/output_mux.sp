@@ -40,14 +40,14 @@ XM27 NA A ASTACK VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ as the plain mux, data dev
 XM28 ASTACK SETA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ matches the data device
 XM29 NA A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ same width as each stacked device
 XM30 NA SETA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ ends the set pulse
-XM31 Y NA VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ set device, wider than the plain mux's for the reset drains on Y
+XM31 Y NA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ set device, wider than the plain mux's for the reset drains on Y
 
 * set path B, loop 2
 XM32 NB B BSTACK VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ copy of path A
 XM33 BSTACK SETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ copy of path A
 XM34 NB B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ copy of path A
 XM35 NB SETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ copy of path A
-XM36 Y NB VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ copy of path A
+XM36 Y NB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ copy of path A
 
 * reset branches
 * the deselected clock pulls Y down in one stage, so the reset can lead the two-stage set;
@@ -63,10 +63,10 @@ XM42 TAIL VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ floor current, the slow
 * the hold-low stack opens as the selected clock rises, before the set device pulls, so it
 * barely fights a set; the hold-high device is weak enough that the slowest reset still wins
 XM43 KEEP Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sense inverter, threshold set high
-XM44 KEEP Y VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ so the hold starts early in a slow reset
-XM45 Y KEEP HOLD VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ finishes a slow reset before the next set
-XM46 HOLD HOLDA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ on while A is low, loop 1
-XM47 HOLD HOLDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ on while B is low, loop 2
+XM44 KEEP Y VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ so the hold starts early in a slow reset
+XM45 Y KEEP HOLD VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ finishes a slow reset before the next set
+XM46 HOLD HOLDA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ on while A is low, loop 1
+XM47 HOLD HOLDB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ on while B is low, loop 2
 XM48 Y KEEP VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ weak hold
 XM49 HOLDA A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor of SEL and A, fast fall
 XM50 HOLDA SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor of SEL and A
