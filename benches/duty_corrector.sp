@@ -14,7 +14,7 @@ vsel lsel 0 {lsel*vdd}
 vcontrol control 0 {control*vdd}
 
 * clocks from copies of the amplifiers' output inverters
-* the swing nodes ramp in 150 ps, about as the amplifiers' mirrors drive them at 600 MHz
+* the swing nodes ramp in 150 ps
 vswing swing 0 pulse({vdd} 0 200p 150p 150p {period/2-150p} {period})
 vswingb swingb 0 pulse(0 {vdd} 200p 150p 150p {period/2-150p} {period})
 XM1 dclk swing 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 $ as the amplifier's output inverter

@@ -122,9 +122,10 @@ Output path and replica
 - A strong finishing pull-down, enabled by the reset pulse once FCLK fell below a high-threshold sense inverter, slowed the set by 7.6 ps and did not steepen FCLK's falling edge, which slows around 0.5 V where the driver's input goes through its Miller plateau.
 - The corrector first averaged FCLK itself, so it held FCLK's area at half the supply. FCLK's starved falling edge then put the duty at 0.6 V at 48.6 to 48.9 % at tt (hand deck from the release at the slowest loop-1 lock point). With a 20 kΩ averaging resistor against 100 kΩ divider units the average also sat 20 mV below FCLK's mean, because the voltage coefficient of rppd weights the high and low halves of the cycle differently. The divider and the averaging resistor are now equal units. A balanced sharpening inverter read the slow edge late and gave +1.75 % the other way; a first inverter that switches above half the supply gives 50.24 % at tt and 50.22 % at ff in loop 1.
 - Whole output_mux copies in the replica tripled the new mux's extra load on DCLK and DCLKB (41 µm of gate on each clock against 12 µm with the plain mux), which slowed the amplifiers by 17 ps at tt (ampmux bench, first cut) and so lengthened the loop's total delay. The replica now carries inline copies of the set path with a small reset and dummy drains on the output.
-- A 0.3u/0.3u floor device gave no reset at the control's slow end in loop 2 at tt, and 0.3u/0.13u with 6 µm set devices gave none at ss. The floor is now 0.4 µm, which gives +123 ps at tt and +113 ps at ff at the slow end (corrector bench).
+- A 0.3u/0.3u floor device gave no reset at the control's slow end in loop 2 at tt, and 0.3u/0.13u with 6 µm set devices gave none at ss. The floor is now 0.4 µm.
 - A deadline that takes FCLK down at the end of the reset pulse, so that the slow end no longer depends on a floor current, was tried three ways (hand runs of the corrector bench, tt). Devices of their own on FCLK, gated by the delayed deselected clock and opened by the selected clock, gave +394 ps at the slow end and -60.1 ps at the fast end, but their drains slowed the set from 104.4 to 110.4 ps, beyond the plain mux's. With 1 µm devices FCLK was not fully low at the next set and its rising edge moved by 3.0 ps. Below the clock's own reset device, for a window from the delayed copy to a slow inverter after it, they loaded the delayed copy so much that it rose over 600 ps and the reset pulse ran into the next set. The floor device stayed.
-- The one-stage reset gains on the two-stage set most where gates are slow: the reach at the control's fast end is -84.5 ps at ss, -55.5 ps at tt and -36.6 ps at ff (corrector bench). Neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the reset is limited by the deselected clock's edge and FCLK's load. Splitting the set path into a slow first stage and a fast second stage, with the reset acting on the node between them, is the next trial.
+- At ss the control's slow end left FCLK at 0.04 to 0.1 V when the next set came, because the hold-low stack's sense inverter flipped late, and the rising edge moved by 4.6 ps (corrector bench, d361651). A 3 µm hold-low stack with a 1.5 µm sense PMOS finishes the reset (1.2 ps, hand run of the bench's loop-1 cases at ss), and 6 µm set devices win back the 3.8 ps that the stronger hold took from the set at tt.
+- The one-stage reset gains on the two-stage set most where gates are slow: the reach at the control's fast end is -84.5 ps at ss, -55.5 ps at tt and -36.6 ps at ff (corrector bench, d361651). Neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the reset is limited by the deselected clock's edge and FCLK's load. Splitting the set path into a slow first stage and a fast second stage, with the reset acting on the node between them, is the next trial.
 
 Closed loop at the corners
 --------------------------
