@@ -160,6 +160,7 @@ Benches and tools
 - The select deck held a whole skew sampler and a whole reset controller as loads, about a third of its devices, although only their first stages touch REFCLK, CKFREE and VBP. With those input stages in their place the select bench's CPU time fell by about half, every selection stayed the same and the preset delays moved by at most 11 ps at tt.
 - KLU in the trim bench saved 8 % of its CPU time but moved step_min at 600 MHz from 4.37 to 5.02 ps through the solver alone, and a 100 ps maximum step in the loop bench saved 24 % but moved REFCLK and LCLK edges by up to 11 ps in the first 60 ns. Neither was kept.
 - The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
+- The ampmux bench pairs the third input edge with the third DOUT rise counted from its operating point. With the edge-combining mux FCLK can start high there, so at ff the first set gave no DOUT rise, the search read 2.34 ns at VBP0, one period too much, and ran loop 1 at its minimum delay (commit f056964). The bench needs IRESET at its start, as the corrector expects, or a pairing that does not count from the start.
 
 Controller and model
 --------------------
