@@ -15,7 +15,7 @@ lock:
 select:
 	CORNER=$(CORNER) $(TCLSH) benches/select.tcl
 
-# whole core locked at 600 MHz, typical corner, codes 32 and 0
+# whole core locked at 600 MHz, typical corner, at three codes: 32, 0 and the last loop-2 code
 power:
 	CORNER=$(CORNER) $(TCLSH) benches/power.tcl
 

@@ -48,7 +48,7 @@ cdout dout 0 300f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power.wave v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(xdut.vbp) v(lsel) v(ireset)
+wrdata power.wave v(xdut.refclk) v(xdut.lclk) v(xdut.lclkb) v(xdut.vbp) v(xdut.en1) v(xdut.en2) v(lsel) v(ireset)
 meas tran supply_avg avg i(vdd) from=@FROM@ to=@STOP@
 .endc
 .end

@@ -1,15 +1,30 @@
-# supply power in lock at 600 MHz, tt, at codes 32 and 0
+# supply power in lock at 600 MHz, tt, at codes 32 and 0 and at the last code that picks loop 2
 #   tclsh benches/power.tcl [--stop 240e-9]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
 source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts selection.tcl]
 
 set frequency 600e6
 set stop 200e-9
 set rstn_rise 16e-9
 set hold_cycles 50
 set codes {32 0}
+
+# Loop 2 locks lowest above the preset at its last code, where the cells draw most.
+# That code is bisected between codes 0 and 32 by short runs of the same deck, and the
+# lock runs at both ends give their loops to the search.
+set search_low 0
+set search_high 32
+# IRESET falls about 30.5 ns after DLL_RSTN at 600 MHz, REFCLK's third rise comes 4.5 ns
+# later and the enables 0.4 ns after it, so a search run ends 38 ns after DLL_RSTN. It
+# fails if it ends less than 0.8 ns after REFCLK's third rise or LSEL or an enable moves
+# in its last 0.4 ns.
+set search_time 38e-9
+set enable_time 0.8e-9
+set quiet_time 0.4e-9
+
 foreach {option value} $argv {
     switch -- $option {
         --stop {set stop $value}
@@ -31,47 +46,143 @@ proc bits {code} {
     return [join $result]
 }
 
-# one process a code
-set dir [spicerun::prepare power]
-set deck [spicerun::slurp [file join $here power.sp]]
-set jobs {}
-foreach code $codes {
-    set fields [list PERIOD $period RSTN_RISE $rstn_rise BITS [bits $code] \
-        STEP [expr {$period / 50.0}] STOP $stop FROM [expr {$stop - $hold_cycles * $period}]]
-    lappend jobs [list [spicerun::subfolder $dir code_$code] power $deck $fields]
-}
-if {[catch {spicerun::parallel $jobs} logs]} {
-    puts stderr $logs
+proc fail {message} {
+    puts stderr $message
     exit 1
 }
+
+set dir [spicerun::prepare power]
+set deck [spicerun::slurp [file join $here power.sp]]
+
+proc job {name code stop from} {
+    set fields [list PERIOD $::period RSTN_RISE $::rstn_rise BITS [bits $code] \
+        STEP [expr {$::period / 50.0}] STOP $stop FROM $from]
+    list [spicerun::subfolder $::dir $name] $name $::deck $fields
+}
+
+proc lock_job {code} {
+    job code_$code $code $::stop [expr {$::stop - $::hold_cycles * $::period}]
+}
+
+# search runs go ahead of the queue because each one waits for the last, and their
+# supply average is not used
+proc search_job {code} {
+    set stop [expr {$::rstn_rise + $::search_time}]
+    concat [job search_$code $code $stop [expr {$stop - $::period}]] first
+}
+
+# the core's nets under the names the selection figures read
+proc core_wave {name} {
+    set result {}
+    dict for {net values} [measure::read_wave [file join $::dir $name power.wave]] {
+        dict set result [string map {xdut. {}} $net] $values
+    }
+    return $result
+}
+
+proc release_time {wave} {
+    set time [measure::column $wave time]
+    foreach t [measure::crossings $time [measure::column $wave v(ireset)] $::half fall] {
+        if {$t > $::rstn_rise} {
+            return $t
+        }
+    }
+    error "IRESET never fell after DLL_RSTN rose"
+}
+
+# loop chosen in a search run, once LSEL and the enables have settled
+proc search_loop {name} {
+    set wave [core_wave $name]
+    set release [release_time $wave]
+    selection::settled $wave $::half $release $::enable_time $::quiet_time
+    set result [selection::case $wave $::half $release [expr {$::period / 2.0}]]
+    if {![dict get $result enable_ok]} {
+        error "the enables do not match loop [dict get $result loop]"
+    }
+    dict get $result loop
+}
+
+proc end_loop {wave} {
+    set time [measure::column $wave time]
+    expr {[measure::value_at $time [measure::column $wave v(lsel)] [lindex $time end]] > $::half ? 2 : 1}
+}
+
+proc search_next {} {
+    global seen started found
+    lassign [selection::code_search $seen $::search_low $::search_high] state code
+    switch -- $state {
+        probe {
+            if {![dict exists $started $code]} {
+                dict set started $code 1
+                return [list [search_job $code]]
+            }
+        }
+        found {
+            if {$found eq {}} {
+                set found $code
+                if {$code ni $::codes} {
+                    return [list [lock_job $code]]
+                }
+            }
+        }
+    }
+    return {}
+}
+
+# each run's loop goes to the search: a search run's once it has settled, a lock run's at its end
+proc follow {deckname log} {
+    global seen
+    if {[regexp {^search_(\d+)$} $deckname -> code]} {
+        dict set seen $code [search_loop $deckname]
+    } elseif {[regexp {^code_(\d+)$} $deckname -> code]} {
+        dict set seen $code [end_loop [core_wave $deckname]]
+    }
+    search_next
+}
+
+set seen {}
+set started {}
+set found {}
+set jobs [search_next]
+foreach code $codes {
+    lappend jobs [lock_job $code]
+}
+if {[catch {spicerun::parallel $jobs {} follow} logs]} {
+    fail $logs
+}
+if {$found eq {}} {
+    fail "the search for the last loop-2 code did not end"
+}
+if {[selection::code_search $seen $search_low $search_high] ne [list found $found]} {
+    fail "the search's runs no longer give code $found"
+}
+if {$found ni $codes} {
+    lappend codes $found
+}
+puts "loop2_last_code = $found"
 
 # lock as in the loop bench: feedback edge k on reference edge k + 1, within
 # 30 ps from some edge on, and that edge at least 50 reference cycles before the end
 set worst {}
 set failed 0
-foreach code $codes log $logs {
+foreach code $codes {
+    set log [spicerun::slurp [file join $dir code_$code code_$code.log]]
     set values [spicerun::values $log]
     if {![dict exists $values supply_avg]} {
-        puts stderr "code $code: the run printed no supply_avg"
-        exit 1
+        fail "code $code: the run printed no supply_avg"
     }
-    set wave [measure::read_wave [file join $dir code_$code power.wave]]
+    set wave [core_wave code_$code]
     set time [measure::column $wave time]
-    set release {}
-    foreach t [measure::crossings $time [measure::column $wave v(ireset)] $half fall] {
-        if {$t > $rstn_rise} {
-            set release $t
-            break
-        }
+    if {[catch {release_time $wave} release]} {
+        fail "code $code: $release"
     }
-    if {$release eq {}} {
-        puts stderr "code $code: IRESET never fell after DLL_RSTN rose"
-        exit 1
+    set loop [end_loop $wave]
+    if {$code == $found && $loop != 2} {
+        fail "code $code: the lock run chose loop 1 where its search run chose loop 2"
     }
-    set loop [expr {[measure::value_at $time [measure::column $wave v(lsel)] [lindex $time end]] > $half ? 2 : 1}]
-    set feedback_name [expr {$loop == 2 ? "v(xdut.lclkb)" : "v(xdut.lclk)"}]
+    set feedback_name [expr {$loop == 2 ? "v(lclkb)" : "v(lclk)"}]
     set edges {}
-    foreach name [list v(xdut.refclk) $feedback_name] {
+    foreach name [list v(refclk) $feedback_name] {
         set list {}
         foreach t [measure::crossings $time [measure::column $wave $name] $half rise] {
             if {$t > $release} {
@@ -85,8 +196,7 @@ foreach code $codes log $logs {
         set errors [measure::paired_errors $reference $feedback 1]
         set hold [measure::worst_last $errors $hold_cycles]
     } message]} {
-        puts stderr "code $code: $message"
-        exit 1
+        fail "code $code: $message"
     }
     set settled [measure::settle_index $errors 30e-12]
     set locked [expr {$settled >= 0 && $settled <= [llength $errors] - $hold_cycles && $hold <= 30e-12}]
@@ -106,7 +216,6 @@ foreach code $codes log $logs {
     }
 }
 if {$failed} {
-    puts stderr "a run did not lock at its target 50 reference cycles before its end"
-    exit 1
+    fail "a run did not lock at its target 50 reference cycles before its end"
 }
 puts [format "total_mw = %.3f" $worst]

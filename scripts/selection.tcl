@@ -294,3 +294,61 @@ proc selection::settled {wave half release after quiet} {
 proc selection::curve_complete {wave half release} {
     expr {[llength [edges_after $wave v(lclk) $half $release]] >= 2}
 }
+
+# Bisection for the last code that picks loop 2, with the selection falling from loop 2
+# to loop 1 as the code rises. seen holds the loop read at each code run so far. Codes
+# low and high are taken as loop 2 and loop 1 while they are still unread, so the search
+# can go ahead of their runs. Returns {probe CODE} for the next run, {wait {}} while an
+# end of the closed bracket is unread, or {found CODE} once CODE picks loop 2 and
+# CODE + 1 loop 1.
+proc selection::code_search {seen low high} {
+    foreach value [list $low $high] {
+        if {![string is integer -strict $value]} {
+            error "'$value' is not a code"
+        }
+    }
+    if {$low >= $high} {
+        error "the search needs a low code under its high code, not $low and $high"
+    }
+    set codes [lsort -integer [dict keys $seen]]
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "'$code' is not a code"
+        }
+        if {[dict get $seen $code] ni {1 2}} {
+            error "code $code read '[dict get $seen $code]' where loop 1 or 2 was expected"
+        }
+    }
+    set first_loop1 {}
+    foreach code $codes {
+        set loop [dict get $seen $code]
+        if {$loop == 1 && $first_loop1 eq {}} {
+            set first_loop1 $code
+        } elseif {$loop == 2 && $first_loop1 ne {}} {
+            error "the selection is not monotonic: code $first_loop1 picks loop 1 and code $code loop 2"
+        }
+    }
+
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {![dict exists $seen $middle]} {
+            return [list probe $middle]
+        }
+        if {[dict get $seen $middle] == 2} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+
+    if {![dict exists $seen $low] || ![dict exists $seen $high]} {
+        return [list wait {}]
+    }
+    if {[dict get $seen $low] != 2} {
+        error "code $low picks loop 1, so no code of the range picks loop 2"
+    }
+    if {[dict get $seen $high] != 1} {
+        error "code $high picks loop 2, so the range holds no loop-1 code above the last loop-2 code"
+    }
+    list found $low
+}

@@ -30,15 +30,18 @@ XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 
 * attenuators
 * the real converter sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
-* same levels (0.42 of the swing plus 0.29 of VDD), at 75 uA a divider. The 2.4 kohm source
-* slows the converter copy against the pins, and the loop takes that as replica delay, so
-* DOUT lands earlier by as much. Narrow rppd keeps their own capacitance small.
-XR1 PAD RXINP VSS rppd w=0.5u l=11u $ 5.8 kohm, series arm
-XR2 VDD RXINP VSS rppd w=0.5u l=15.6u $ 8.2 kohm, lifts the low level to 0.35 V
-XR3 RXINP VSS VSS rppd w=0.5u l=15.6u $ 8.2 kohm, sets the high level to 0.85 V
-XR4 PADB RXINN VSS rppd w=0.5u l=11u $ matched to XR1
-XR5 VDD RXINN VSS rppd w=0.5u l=15.6u $ matched to XR2
-XR6 RXINN VSS VSS rppd w=0.5u l=15.6u $ matched to XR3
+* same levels (0.42 of the swing plus 0.29 of VDD), at 18 uA a divider. The capacitor across
+* the series arm carries the edge past the long resistors' own capacitance, and is sized so
+* that the converter copy lags the pins by as much as behind the earlier 2.4 kohm dividers.
+* The loop takes that lag as replica delay, so DOUT lands earlier by as much.
+XR1 PAD RXINP VSS rppd w=0.5u l=44u $ 23 kohm, series arm
+XR2 VDD RXINP VSS rppd w=0.5u l=62.4u $ 33 kohm, lifts the low level to 0.35 V
+XR3 RXINP VSS VSS rppd w=0.5u l=62.4u $ 33 kohm, sets the high level to 0.85 V
+XC5 PAD RXINP cap_cmim w=2.5u l=2.5u $ 10 fF, keeps the replica's delay at tt within 2 ps of the 2.4 kohm dividers
+XR4 PADB RXINN VSS rppd w=0.5u l=44u $ matched to XR1
+XR5 VDD RXINN VSS rppd w=0.5u l=62.4u $ matched to XR2
+XR6 RXINN VSS VSS rppd w=0.5u l=62.4u $ matched to XR3
+XC6 PADB RXINN cap_cmim w=2.5u l=2.5u $ matched to XC5
 
 * reference path copies without the trim
 * no receiver copy loads the dividers, because its gates behind them slowed

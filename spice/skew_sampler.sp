@@ -6,14 +6,17 @@ XR2 MID VSS VSS rppd w=0.5u l=80u $ 80 kohm, 7.5 uA through the divider
 XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the converter pair kicks the reference on every edge
 
 * attenuator to the CLKP levels
-* DOUT is brought down to 0.35 to 0.85 V so that the converter copy switches with the same
-* overdrive as on CLKP and CLKN
-XR3 DOUT ATTENUATED VSS rppd w=0.5u l=7.5u $ 4 kohm series, 0.42 gain with the pair below
-XR4 VDD ATTENUATED VSS rppd w=0.5u l=10.6u $ 5.7 kohm, lifts the low level to 0.35 V
-XR5 ATTENUATED VSS VSS rppd w=0.5u l=10.6u $ 5.7 kohm, sets the high level to 0.85 V
+* DOUT is brought down to the 0.35 to 0.85 V of CLKP, which the converter copy compares with
+* the mid-supply reference. The capacitor across the series arm carries the edge past the long
+* resistors' own capacitance, and is sized so that the balance stays where the earlier 1.7 kohm
+* source put it.
+XR3 DOUT ATTENUATED VSS rppd w=0.5u l=30u $ 16 kohm series, 0.42 gain with the pair below
+XR4 VDD ATTENUATED VSS rppd w=0.5u l=42.4u $ 23 kohm, lifts the low level to 0.35 V
+XR5 ATTENUATED VSS VSS rppd w=0.5u l=42.4u $ 23 kohm, sets the high level to 0.85 V
+XC2 DOUT ATTENUATED cap_cmim w=1.94u l=1.94u $ 6 fF, about 6 ps of balance for each 0.1 um of side at tt
 
 * copy of the reference path
-* no receiver copy loads the attenuator, because its gate behind the 1.7 kohm source slowed this path by 50 ps
+* no receiver copy loads the attenuator, because its gate behind the attenuator slowed this path by 50 ps
 xconverter ATTENUATED MID CONVERTED VDD VSS cmos_converter
 xfree FREE CONVERTED VDD VSS sg13g2_buf_2 $ the CKFREE buffer load on the real converter
 xgate CONVERTED VSS VSS GATED VDD VSS output_mux $ copy of the reference gate, held open

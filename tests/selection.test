@@ -304,4 +304,65 @@ test curve-complete-missing {a curve run without LCLK fails} -body {
     selection::curve_complete $wave 0.6 4e-9
 } -returnCodes error -match glob -result {no waveform named v(lclk)}
 
+# runs the search against a made-up circuit whose codes up to last pick loop 2,
+# and returns the result and the codes run, ends included
+proc search_with {last low high} {
+    set seen {}
+    set runs {}
+    while 1 {
+        lassign [selection::code_search $seen $low $high] state code
+        if {$state eq "found"} {
+            return [list $code $runs]
+        }
+        if {$state eq "wait"} {
+            foreach code [list $low $high] {
+                if {![dict exists $seen $code]} {
+                    dict set seen $code [expr {$code <= $last ? 2 : 1}]
+                    lappend runs $code
+                }
+            }
+            continue
+        }
+        dict set seen $code [expr {$code <= $last ? 2 : 1}]
+        lappend runs $code
+    }
+}
+
+test code-search-known {last loop-2 code 8 of 0 to 32 in five runs, both sides of the boundary read} -body {
+    search_with 8 0 32
+} -result {8 {16 8 12 10 9}}
+
+test code-search-next {the code above the boundary is found, not the boundary itself} -body {
+    list [lindex [search_with 9 0 32] 0] [lindex [search_with 7 0 32] 0]
+} -result {9 7}
+
+test code-search-ends {the boundary at either end of the range} -body {
+    list [lindex [search_with 0 0 32] 0] [lindex [search_with 31 0 32] 0]
+} -result {0 31}
+
+test code-search-wait {a closed bracket waits for its unread end} -body {
+    selection::code_search {16 1 8 1 4 1 2 1 1 1} 0 32
+} -result {wait {}}
+
+test code-search-low-end {a low end that picks loop 1 fails} -body {
+    selection::code_search {0 1 16 1 8 1 4 1 2 1 1 1} 0 32
+} -returnCodes error -result {code 0 picks loop 1, so no code of the range picks loop 2}
+
+test code-search-high-end {a high end that picks loop 2 fails} -body {
+    selection::code_search {32 2 16 2 24 2 28 2 30 2 31 2} 0 32
+} -returnCodes error -result {code 32 picks loop 2, so the range holds no loop-1 code above the last loop-2 code}
+
+test code-search-monotonic {loop 2 above a loop-1 code fails, in either order of reading} -body {
+    list [catch {selection::code_search {16 1 8 2 12 2 20 2} 0 32} a] $a \
+        [catch {selection::code_search {20 2 12 2 8 2 16 1} 0 32} b] $b
+} -result {1 {the selection is not monotonic: code 16 picks loop 1 and code 20 loop 2} 1 {the selection is not monotonic: code 16 picks loop 1 and code 20 loop 2}}
+
+test code-search-garbled {a loop other than 1 or 2 fails} -body {
+    list [catch {selection::code_search {16 {}} 0 32} a] $a [catch {selection::code_search {16 3} 0 32} b] $b
+} -result {1 {code 16 read '' where loop 1 or 2 was expected} 1 {code 16 read '3' where loop 1 or 2 was expected}}
+
+test code-search-range {a range that is empty or not of codes fails} -body {
+    list [catch {selection::code_search {} 32 32} a] $a [catch {selection::code_search {} x 32} b] $b
+} -result {1 {the search needs a low code under its high code, not 32 and 32} 1 {'x' is not a code}}
+
 cleanupTests

@@ -61,7 +61,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 12 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
 | `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 32 minutes and 210 CPU-minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
-| `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
+| `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
