@@ -97,30 +97,34 @@ At tt the model's decay is 26 % slower than the transistors' and the row is unme
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset, at code 32 and at code 0, and averages the supply power over the last 50 reference cycles of each 200 ns run. The figures are from the sign-off run of f3a4e8a.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 50 reference cycles of each 200 ns run. Codes 32 and 0 are two of them. The third is the last code that picks loop 2, where loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, each ending 38 ns after DLL_RSTN rises and about 2.6 ns after the enables are set, reading LSEL, while the lock runs at codes 0 and 32 give the ends. The search fails unless the code found picks loop 2, the code above it loop 1, every code read falls in with a selection that passes from loop 2 to loop 1 as the code rises, and the lock run at the code found also picks loop 2. It takes five search runs of 95 to 125 s of CPU at tt. A lock run takes about 520 s, so the bench takes about 36 minutes of CPU, against about 17.5 with codes 32 and 0 alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 15 15 15 15
 
    * - Figure (power bench, 600 MHz, tt)
      - code 32
      - code 0
+     - code 8, the last loop-2 code
      - Limit
    * - loop chosen
      - 1
      - 2
+     - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - 8.4
-     - 0.5
+     - @E32@
+     - @E0@
+     - @E8@
      - 30
    * - supply power, mW
-     - 6.3
-     - 7.6
+     - @P32@
+     - @P0@
+     - @P8@
      - 8
 
-At tt and 600 MHz codes 9 and above pick loop 1 (select bench, sign-off run), whose lock point runs the line at a small current. Lower codes pick loop 2, whose lock point lies a guard above the preset, and draw more. Code 0 is the case in the bench, and no lower code exists, but codes 1 to 8 were not run.
+The largest of the three is printed as total_mw. Before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench read 6.270, 7.590 and 7.956 mW (run on b3de6f9 with this bench). A capacitor across each series arm keeps the replica's delay within 2.5 ps at tt, ss and ff and the sampler's balance within 0.3 ps at tt (see Input path and samplers in the failures log), and the saving of @SAVE@ mW at code 8 is held for the duty corrector's 0.2 mW.
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and case U8 comes from that review.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U5 and U8 come from that review.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The pdcp bench drove the detector from kit inverters whose edges were slower than REFCLK and LCLK in the core, with FB the slower of the two, while LCLK is the faster in the core. The detector's error follows the difference in edge rate, so the bench read -3.6 to -7.5 ps where the closed loop held 20 to 24 ps, and its mismatch figure did not describe the loop.
      - The bench drives both inputs through copies of the core's drivers and loads. LCLK and LCLKB carry a 30 fF load in replica_delay that matches REFCLK's, and the pump's balance transistor XM21 was re-sized on the corrected bench.
      - rows static_err and static_err_corners of the pdcp bench, rows lock_tt and lock_corners of the loop bench
+   * - U5
+     - moderate
+     - Loop 2's lock point at 600 MHz lies lowest above the preset at the last code that picks loop 2 (code 8 at tt), where the cells draw most, and the power bench ran only codes 32 and 0. A run of the power deck at code 8 drew 7.956 mW against 8 mW, before the duty corrector's 0.2 mW.
+     - The power bench finds that code by bisection with short whole-core selection runs, locks it as a third case and prints the largest of the three. The replica's pad dividers and the skew sampler's attenuator run at a quarter of their current, each with a capacitor across its series arm that keeps the replica's delay and the sampler's balance.
+     - row power of the power bench, tt
    * - U8
      - moderate
      - A reference phase step reaches the feedback one period later through the line, so the stepped comparison's error equals the step in any DLL, and a comparison of peak errors agrees whatever the model's loop gain.

@@ -37,11 +37,11 @@ XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 XR1 PAD RXINP VSS rppd w=0.5u l=44u $ 23 kohm, series arm
 XR2 VDD RXINP VSS rppd w=0.5u l=62.4u $ 33 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=0.5u l=62.4u $ 33 kohm, sets the high level to 0.85 V
-XC5 PAD RXINP cap_cmim w=2.5u l=2.5u $ 10 fF, keeps the replica's delay at tt within 2 ps of the 2.4 kohm dividers
+XC5 PAD RXINP cap_cmim w=2.45u l=2.45u $ 9.3 fF, keeps the replica within a few ps of its delay with the 2.4 kohm dividers
 XR4 PADB RXINN VSS rppd w=0.5u l=44u $ matched to XR1
 XR5 VDD RXINN VSS rppd w=0.5u l=62.4u $ matched to XR2
 XR6 RXINN VSS VSS rppd w=0.5u l=62.4u $ matched to XR3
-XC6 PADB RXINN cap_cmim w=2.5u l=2.5u $ matched to XC5
+XC6 PADB RXINN cap_cmim w=2.45u l=2.45u $ matched to XC5
 
 * reference path copies without the trim
 * no receiver copy loads the dividers, because its gates behind them slowed
