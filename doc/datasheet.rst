@@ -97,7 +97,7 @@ At tt the model's decay is 26 % slower than the transistors' and the row is unme
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 50 reference cycles of each 200 ns run. Codes 32 and 0 are two of them. The third is the last code that picks loop 2, where loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, each ending 38 ns after DLL_RSTN rises and about 2.6 ns after the enables are set, reading LSEL, while the lock runs at codes 0 and 32 give the ends. The search fails unless the code found picks loop 2, the code above it loop 1, every code read falls in with a selection that passes from loop 2 to loop 1 as the code rises, and the lock run at the code found also picks loop 2. It takes five search runs of 95 to 125 s of CPU at tt. A lock run takes about 520 s, so the bench takes about 36 minutes of CPU, against about 17.5 with codes 32 and 0 alone.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 50 reference cycles of each 200 ns run. Two of the codes are 32 and 0. The third is the last code that picks loop 2, because there loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, each of which ends 38 ns after DLL_RSTN rises, about 2.6 ns after the enables are set, and reads LSEL. The lock runs at codes 0 and 32 give the ends. The bench fails unless the code found picks loop 2 and the code above it loop 1, no code read picks loop 2 above a code that picks loop 1, and the lock run at the code found picks loop 2 as well. At tt the search takes five runs of 95 to 125 s of CPU and a lock run about 520 s, so the bench takes about 36 minutes of CPU, against about 17.5 for codes 32 and 0 alone.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
    * - Figure (power bench, 600 MHz, tt)
      - code 32
      - code 0
-     - code 8, the last loop-2 code
+     - code 9, the last loop-2 code
      - Limit
    * - loop chosen
      - 1
@@ -114,17 +114,17 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - @E32@
-     - @E0@
-     - @E8@
+     - 6.7
+     - 0.5
+     - 1.5
      - 30
    * - supply power, mW
-     - @P32@
-     - @P0@
-     - @P8@
+     - 5.98
+     - 7.30
+     - 7.73
      - 8
 
-The largest of the three is printed as total_mw. Before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench read 6.270, 7.590 and 7.956 mW (run on b3de6f9 with this bench). A capacitor across each series arm keeps the replica's delay within 2.5 ps at tt, ss and ff and the sampler's balance within 0.3 ps at tt (see Input path and samplers in the failures log), and the saving of @SAVE@ mW at code 8 is held for the duty corrector's 0.2 mW.
+The largest of the three is printed as total_mw. The figures are from a run of this bench on 4e75797. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes about 12 ps later at ss (select bench and a copy of the replica_path deck timing the first edge) and the replica at 300 MHz is 6.4 ps slower at tt. The duty corrector's 0.2 mW therefore leaves the bench at about 7.93 mW.
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 

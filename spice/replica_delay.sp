@@ -32,12 +32,14 @@ XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 * the real converter sees 0.35 to 0.85 V through 50 ohm, so each pad copy is divided to the
 * same levels (0.42 of the swing plus 0.29 of VDD), at 18 uA a divider. The capacitor across
 * the series arm carries the edge past the long resistors' own capacitance, and is sized so
-* that the converter copy lags the pins by as much as behind the earlier 2.4 kohm dividers.
-* The loop takes that lag as replica delay, so DOUT lands earlier by as much.
+* that in a running 600 MHz clock the converter copy lags the pins by as much as behind the
+* earlier 2.4 kohm dividers. The loop takes that lag as replica delay, so DOUT lands earlier
+* by as much. The dividers settle more slowly than before, so the first edge after a reset
+* comes about 12 ps later at ss and the replica runs about 6 ps slower at 300 MHz.
 XR1 PAD RXINP VSS rppd w=0.5u l=44u $ 23 kohm, series arm
 XR2 VDD RXINP VSS rppd w=0.5u l=62.4u $ 33 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=0.5u l=62.4u $ 33 kohm, sets the high level to 0.85 V
-XC5 PAD RXINP cap_cmim w=2.45u l=2.45u $ 9.3 fF, keeps the replica within a few ps of its delay with the 2.4 kohm dividers
+XC5 PAD RXINP cap_cmim w=2.45u l=2.45u $ 9.3 fF, 2.5 um gave the same delay but a time step too small in the select bench at ss
 XR4 PADB RXINN VSS rppd w=0.5u l=44u $ matched to XR1
 XR5 VDD RXINN VSS rppd w=0.5u l=62.4u $ matched to XR2
 XR6 RXINN VSS VSS rppd w=0.5u l=62.4u $ matched to XR3

@@ -38,7 +38,7 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Static phase error, 3σ of 20 mismatch samples, ps | -28.7 to +30.0 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
-| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
+| Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code, mW | 7.73 | | | 8 | power |
 | Lock time from RST_N at 300 MHz, µs (model, run of 2941beb) | 0.52 | 0.51 | 0.52 | 1.5 | model |
 | Lock range, MHz (model, run of 2941beb) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
 | Residual skew after calibration from ±120 ps, ps (model, run of 2941beb) | 5.0 | 10.3 | 2.5 | 8 (stretch) | model |
