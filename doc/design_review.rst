@@ -155,7 +155,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - U5
      - moderate
      - Loop 2's lock point at 600 MHz lies lowest above the preset at the last code that picks loop 2 (code 8 at tt), where the cells draw most, and the power bench ran only codes 32 and 0. A run of the power deck at code 8 drew 7.956 mW against 8 mW, before the duty corrector's 0.2 mW.
-     - The power bench finds that code by bisection with short whole-core selection runs, locks it as a third case and prints the largest of the three. The replica's pad dividers and the skew sampler's attenuator run at a quarter of their current, each with a capacitor across its series arm that keeps the replica's delay in a running clock and the sampler's balance. The largest of the three codes fell by 0.23 mW, because the last loop-2 code moved from 8 to 9.
+     - The power bench finds that code by bisection with short whole-core selection runs, locks it as a third case and prints the largest of the three. The replica's pad dividers and the skew sampler's attenuator run at a quarter of their current, each with a capacitor across its series arm that keeps the replica's delay in a running clock and the sampler's balance at tt. The largest of the three codes fell by 0.23 mW, because the last loop-2 code moved from 8 to 9.
      - row power of the power bench, tt
    * - U8
      - moderate

@@ -47,8 +47,8 @@ Input path and samplers
 - The replica's pad attenuators at three times their resistance made the replica 62 ps slower at tt in 1 µm rppd, because the resistors' own capacitance grows with length, and DOUT read -48.6 ps open loop at ss and -40 °C. They are now at twice the resistance in 0.5 µm rppd.
 - The skew sampler's attenuator at twice its resistance saved about 50 µA but moved its balance by -20 ps at tt, so it was kept as it was.
 - The replica's pad dividers at four times their resistance, with a capacitor across each series arm to carry the edge, made the replica 38 ps slower at tt with a 6.5 fF capacitor (2 µm side) and 25 ps faster with 14.5 fF (3 µm side), and 7 ps faster with 11 fF (2.6 µm side) (replica_path deck, tt, hand runs on copies of b3de6f9). With 10 fF (2.5 µm side) the replica stayed within 2.5 ps of the 2.4 kΩ dividers at tt, ss and ff, but the select bench at ss then stopped on a time step too small at node ireset in its 300 MHz, 53 % duty case at code 0, at 11.55 ns, as the enables were being set, where the unchanged tree runs through. The same deck with 2.45 µm capacitors ran through, and they were taken. The dividers draw 18 µA each instead of 73 µA.
-- With those dividers and the skew sampler's attenuator at four times their resistance, the power bench at tt read 5.98, 7.30 and 7.73 mW at codes 32, 0 and 9 against 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8 before (runs of the power bench on 4e75797 and b3de6f9). The running replica kept its delay within 3 ps at 600 MHz, but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release came about 12 ps later at ss (select bench d0 figures, +12 ps on the first edge of a copy of the replica_path deck at ss) and the last code that picks loop 2 at 600 MHz moved from 8 to 9 at tt, whose lock point lies closer to the preset. The largest of the three codes therefore fell by 0.23 mW, short of the 0.25 mW held for the duty corrector. A capacitor large enough for exact compensation, which would keep the first edge, and a replica delay restored elsewhere were not tried.
-- The skew sampler's attenuator at four times its resistance moved its balance by +3.8 ps at tt with a 6.3 fF capacitor across its series arm (2 µm side) and by -8.4 ps with 5.1 fF (1.8 µm side) (skew_sampler deck, tt, hand runs on copies of b3de6f9). With 1.94 µm it reads -0.83 ps against -0.54 ps before.
+- With those dividers and the skew sampler's attenuator at four times their resistance, the power bench at tt read 5.98, 7.30 and 7.73 mW at codes 32, 0 and 9 against 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8 before (runs of the power bench on 4e75797 and b3de6f9). The running replica kept its delay within 3 ps at 600 MHz, but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release came 10 to 15 ps later at tt and ss (select bench d0 figures, +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the last code that picks loop 2 at 600 MHz moved from 8 to 9 at tt, whose lock point lies closer to the preset. The largest of the three codes therefore fell by 0.23 mW, short of the 0.25 mW held for the duty corrector. A capacitor large enough for exact compensation, which would keep the first edge, and a replica delay restored elsewhere were not tried.
+- The skew sampler's attenuator at four times its resistance moved its balance by +3.8 ps at tt with a 6.3 fF capacitor across its series arm (2 µm side) and by -8.4 ps with 5.1 fF (1.8 µm side) (skew_sampler deck, tt, hand runs on copies of b3de6f9). With 1.94 µm it reads -0.83 ps against -0.54 ps before at tt, but +12.2 ps against +4.4 ps at ss and -5.5 ps against +2.2 ps at ff, because the capacitor, not the resistors, now sets the edge and the kit's capacitor and resistor corners move apart. The calibration centres DOUT on that balance, so the residual skew after calibration at ss and ff can grow by about 8 ps.
 
 Reset and divider
 -----------------

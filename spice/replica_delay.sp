@@ -35,7 +35,7 @@ XC2 PADB VSS cap_cmim w=4.95u l=4.95u $ matched to XC1
 * that in a running 600 MHz clock the converter copy lags the pins by as much as behind the
 * earlier 2.4 kohm dividers. The loop takes that lag as replica delay, so DOUT lands earlier
 * by as much. The dividers settle more slowly than before, so the first edge after a reset
-* comes about 12 ps later at ss and the replica runs about 6 ps slower at 300 MHz.
+* comes 10 to 15 ps later at tt and ss and the replica runs about 6 ps slower at 300 MHz.
 XR1 PAD RXINP VSS rppd w=0.5u l=44u $ 23 kohm, series arm
 XR2 VDD RXINP VSS rppd w=0.5u l=62.4u $ 33 kohm, lifts the low level to 0.35 V
 XR3 RXINP VSS VSS rppd w=0.5u l=62.4u $ 33 kohm, sets the high level to 0.85 V

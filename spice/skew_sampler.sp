@@ -8,12 +8,12 @@ XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the converter pair kicks the referenc
 * attenuator to the CLKP levels
 * DOUT is brought down to the 0.35 to 0.85 V of CLKP, which the converter copy compares with
 * the mid-supply reference. The capacitor across the series arm carries the edge past the long
-* resistors' own capacitance, and is sized so that the balance stays where the earlier 1.7 kohm
-* source put it.
+* resistors' own capacitance, and is sized so that the balance at tt stays where the earlier
+* 1.7 kohm source put it.
 XR3 DOUT ATTENUATED VSS rppd w=0.5u l=30u $ 16 kohm series, 0.42 gain with the pair below
 XR4 VDD ATTENUATED VSS rppd w=0.5u l=42.4u $ 23 kohm, lifts the low level to 0.35 V
 XR5 ATTENUATED VSS VSS rppd w=0.5u l=42.4u $ 23 kohm, sets the high level to 0.85 V
-XC2 DOUT ATTENUATED cap_cmim w=1.94u l=1.94u $ 6 fF, about 6 ps of balance for each 0.1 um of side at tt
+XC2 DOUT ATTENUATED cap_cmim w=1.94u l=1.94u $ 6 fF, balance -0.8 ps at tt but +12.2 ps at ss and -5.5 ps at ff
 
 * copy of the reference path
 * no receiver copy loads the attenuator, because its gate behind the attenuator slowed this path by 50 ps
