@@ -38,7 +38,7 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Static phase error, 3σ of 20 mismatch samples, ps | -28.7 to +30.0 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz, loop 1 and loop 2, % | 51.1, 49.8 | 49.9, 48.9 | 51.2, 50.8 | 47 to 53 | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 44.0 to 58.4, 47.2 to 52.9 | | | 47 to 53 | ampmux |
-| Power at 600 MHz in lock, larger of codes 32 and 0, mW | 7.6 | | | 8 | power |
+| Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code, mW | 7.73 | | | 8 | power |
 | Lock time from RST_N at 300 MHz, µs (model, run of 2941beb) | 0.52 | 0.51 | 0.52 | 1.5 | model |
 | Lock range, MHz (model, run of 2941beb) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
 | Residual skew after calibration from ±120 ps, ps (model, run of 2941beb) | 5.0 | 10.3 | 2.5 | 8 (stretch) | model |
@@ -61,7 +61,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 12 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
 | `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, about 32 minutes and 210 CPU-minutes on 8 cores |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
-| `make power` | the whole core locked at 600 MHz, typical corner, codes 32 and 0 |
+| `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
