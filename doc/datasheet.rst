@@ -124,7 +124,7 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 7.73
      - 8
 
-The largest of the three is printed as total_mw. The figures are from a run of this bench on 4e75797. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. With the duty corrector's 0.2 mW the bench would read about 7.93 mW against 8 mW.
+The largest of the three is printed as total_mw. The figures are from a run of this bench on 4e75797. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. The loop bench at tt holds 6.93 ps with DOUT at -9.7 ps and draws 5.52 mW at 533 MHz, against 6.73 ps, -8.5 ps and 5.82 mW before (runs of 4e75797 and b3de6f9). With the duty corrector's 0.2 mW the power bench would read about 7.93 mW against 8 mW.
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 
