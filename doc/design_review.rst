@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U5 and U8 come from that review.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,16 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The pdcp bench drove the detector from kit inverters whose edges were slower than REFCLK and LCLK in the core, with FB the slower of the two, while LCLK is the faster in the core. The detector's error follows the difference in edge rate, so the bench read -3.6 to -7.5 ps where the closed loop held 20 to 24 ps, and its mismatch figure did not describe the loop.
      - The bench drives both inputs through copies of the core's drivers and loads. LCLK and LCLKB carry a 30 fF load in replica_delay that matches REFCLK's, and the pump's balance transistor XM21 was re-sized on the corrected bench.
      - rows static_err and static_err_corners of the pdcp bench, rows lock_tt and lock_corners of the loop bench
+   * - U1
+     - serious
+     - FCLK's duty at the slowest 600 MHz lock point of loop 1 spread to 44.0 to 58.4 % at 3σ of 20 samples with the plain mux, because it passed each amplifier's falling edge, which the amplifier's small source and sink mirrors set on the line's slow edge. Five sizing attempts left it open.
+     - The output mux combines edges. FCLK rises on the selected clock's rising edge through the plain mux's two stages and falls when the other clock's rising edge turns on a pull-down on FCLK, whose current the duty corrector sets. The corrector's integrator holds a sharpened copy of FCLK, averaged through matched rppd units, at half the supply, and IRESET presets its control to half the supply and opens its input.
+     - rows duty_loop1 and duty_loop2 (20 samples) and their corner rows of the ampmux bench, from the release until the control settles; project rows corrector_settle_loop1 and corrector_settle_loop2; the loop bench prints FCLK's duty in lock
+   * - U2
+     - serious
+     - A corrector after a plain mux would need a fixed delay as large as its reach in the rising path, which the replica copies into the loop's total delay, so at ss, 600 MHz and code 63 the preset delay would exceed T and loop 1 would lock on a harmonic.
+     - The corrector acts only on the reset, and the replica copies only the set path, so the rising edge keeps the plain mux's two stages. The set path is 2 to 8 ps faster than the plain mux's at every corner, but the new mux and the replica's quarter-current pad dividers load the clocks and slow the first edge after the release, so the preset delay at code 63, ss and 600 MHz rose from 1.529 to 1.553 ns against the 1.617 ns that loop 1 allows there. The reach of the reset about the set falls short of -60 and +150 ps at tt and ff (pending rows corrector_reach_low and corrector_reach_high).
+     - select bench no-wrap cases at codes 0, 32 and 63 with the new mux and the replica's set-path copies, every corner; corrector bench (rows corrector_reach_low, corrector_reach_high, corrector_rise_shift)
    * - U5
      - moderate
      - Loop 2's lock point at 600 MHz lies lowest above the preset at the last code that picks loop 2 (code 8 at tt), where the cells draw most, and the power bench ran only codes 32 and 0. A run of the power deck at code 8 drew 7.956 mW against 8 mW, before the duty corrector's 0.2 mW.

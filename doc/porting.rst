@@ -28,6 +28,9 @@ The design follows "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibratio
    * - Replica delay of the clock buffer and output driver, trimmed by the voltage generator
      - Replica of the REFCLK path, mux and scaled driver, trimmed by switched cap_cmim loads in short RC stages
      - A switched-load trim is monotonic at every corner, and short stages settle within a 600 MHz half period.
+   * - Output mux that passes the selected clock, copied in the replica with the output driver (section III, Fig. 6)
+     - Edge-combining mux, whose output rises on the selected clock's rising edge and falls on the other clock's rising edge through a pull-down that a duty corrector sets, with only the set path copied in the replica
+     - The amplifiers' falling edges, set by small mirrors on the line's slow edge near the top of the window, spread FCLK's duty past 47 to 53 % under mismatch. The reset edge carries no timing that the loop compares, so the corrector can move it without moving the lock point.
    * - No counterpart of the trim in the output path
      - A replica_trim fixed at code 32 in the REFCLK path after the reset gate, and in the skew sampler's copy of that path
      - Code 32 must give zero nominal skew with ±150 ps around it, and only the trim's offset from code 32 may count in the loop's delay, because the 1.2 V line has no room for its 0.65 to 0.85 ns.
