@@ -1,16 +1,17 @@
-ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of each loop
+ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of each loop, with the duty corrector from its release
 
 .include header.spice
 .include stdcells.spice
 .include cells.spice
 
-.param period=1.6667n vbpval=0.5 lsel=0 preset=0
-.options method=trap
+.param period=1.6667n vbpval=0.5 lsel=0 preset=0 release=9.6n
+.options method=trap klu
 
-* supplies, split so that amplifiers and mux report their own power
+* supplies, split so that amplifiers, mux and corrector report their own power
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddm vddm 0 {vdd}
+vddc vddc 0 {vdd}
 
 * clock pins, 0.35 to 0.85 V each side through 50 ohm
 vclkp sourcep 0 pulse(0.35 0.85 200p 60p 60p {period/2-60p} {period})
@@ -19,8 +20,9 @@ rclkp sourcep clkp 50
 rclkn sourcen clkn 50
 
 * receiver and line driver
-vireset ireset 0 0
-xbuffer clkp clkn ireset iclk iclkb refclk ckfree vdd 0 clock_buffer
+* the buffer's own reset input stays low, so the line runs through the search and the release
+vbufreset bufreset 0 0
+xbuffer clkp clkn bufreset iclk iclkb refclk ckfree vdd 0 clock_buffer
 cw_iclk iclk 0 20f $ estimated wire to the first cell
 cw_iclkb iclkb 0 20f $ estimated wire to the first cell
 cw_refclk refclk 0 60f $ estimated reference net
@@ -48,31 +50,57 @@ cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
 * replica inputs, its two mux copies
-xreplica dclk dclkb 0 muxed vdd 0 output_mux
-xreplicab dclkb dclk 0 muxedb vdd 0 output_mux
+xreplica dclk dclkb 0 dclkb muxed vdd 0 output_mux
+xreplicab dclkb dclk 0 dclk muxedb vdd 0 output_mux
 
-* mux and driver
+* mux, duty corrector and driver
 vsel lsel 0 {lsel*vdd}
-xmux dclk dclkb lsel fclk vddm 0 output_mux
+xmux dclk dclkb lsel reset fclk vddm 0 output_mux
+xcorrector dclk dclkb lsel ireset fclk reset vddc 0 duty_corrector
 cw_fclk fclk 0 20f $ estimated wire to the driver
 xdriver fclk dout vddm 0 output_driver
 cpad dout 0 300f $ load off the IP
 
+* reset release
+* IRESET comes from a kit flop's inverted output on the falling CKFREE edge, as in the reset
+* controller, once the release input has risen after the search's last time point
+vclear clear 0 pulse(0 {vdd} 300p 50p 50p 1 2)
+vrelease releasein 0 pulse(0 {vdd} {release} 50p 50p 1 2)
+xckfreeb ckfreeb ckfree vdd 0 sg13g2_inv_1 $ the reset controller's clock inverter
+xrelease released ireset ckfreeb releasein clear vdd 0 sg13g2_dfrbp_2 $ the reset controller's release flop
+
+* rest of the core's IRESET net
+xresetbuffer resetbufferb ireset vdd 0 sg13g2_inv_2 $ the clock buffer's reset inverter
+xresetselector resetselectorb ireset vdd 0 sg13g2_inv_2 $ the selector's reset inverter
+xresetfilter vbpcopy ireset vdd 0 loop_filter $ the filter's preset gates
+cw_ireset ireset 0 40f $ estimated wire to buffer, selector, filter
+
 * skew sampler input
-* the attenuator and converter copy load DOUT as the sampler does; its flops and latch, which
-* only see REFCLK and the converter, are left out to keep a search run short
-XR1 vdd mid 0 rppd w=0.5u l=40u $ as the sampler's mid reference
-XR2 mid 0 0 rppd w=0.5u l=40u $ as the sampler's mid reference
-XC1 mid 0 cap_cmim w=20u l=20u $ as the sampler's reference capacitor
-XR3 dout attenuated 0 rppd w=0.5u l=7.5u $ as the sampler's series arm
-XR4 vdd attenuated 0 rppd w=0.5u l=10.6u $ as the sampler's upper leg
-XR5 attenuated 0 0 rppd w=0.5u l=10.6u $ as the sampler's lower leg
+* the attenuator, reference and converter copy load DOUT as the sampler does; its trim copy,
+* flops and latch, which only see REFCLK and the converter, are left out to keep the runs short
+XR1 vdd mid 0 rppd w=0.5u l=80u $ the sampler's mid reference
+XR2 mid 0 0 rppd w=0.5u l=80u $ the sampler's mid reference
+XC1 mid 0 cap_cmim w=20u l=20u $ the sampler's reference capacitor
+XR3 dout attenuated 0 rppd w=0.5u l=7.5u $ the sampler's series arm
+XR4 vdd attenuated 0 rppd w=0.5u l=10.6u $ the sampler's upper leg
+XR5 attenuated 0 0 rppd w=0.5u l=10.6u $ the sampler's lower leg
 xconverter attenuated mid converted vdd 0 cmos_converter
-xgate gated converted vdd vdd 0 sg13g2_nand2_2 $ as the sampler's gate
+xfree free converted vdd 0 sg13g2_buf_2 $ the sampler's CKFREE buffer copy
+xgate converted 0 0 gated vdd 0 output_mux $ the sampler's reference gate copy, held open
 
 .control
 set period = 1.6667e-9
 set trimoffset = 150e-12
+set window = @WINDOW@
+set tolerance = @TOLERANCE@
+set check = @CHECK@
+set longest = @LONGEST@
+let searchend = 9.5e-9
+let tend = searchend + $longest + 8*$period
+set searchend = $&searchend
+set tend = $&tend
+save v(clkp) v(clkn) v(linep) v(linen) v(dclk) v(dclkb) v(fclk) v(dout) v(vbp) v(ireset)
+save v(xcorrector.vc) i(vdd) i(vdda) i(vddm) i(vddc)
 
 * search state, kept in the constant plot across runs
 let vlow = 0
@@ -93,6 +121,8 @@ reset
 op
 let vbpzero = v(vbp)
 set vbp0 = $&vbpzero
+let half = v(vdd)/2
+set half = $&half
 echo "vbp0_v = $vbp0"
 alterparam preset = 0
 
@@ -107,6 +137,7 @@ foreach sel @LOOP@
   set target = $&target
 
   * bracket the target, stepping VBP up from VBP0
+  * each run pauses where the search has its edges, and the last one goes on from there
   let vnow[0] = $vbp0
   let vlow[0] = $vbp0
   let vhigh[0] = 0
@@ -120,19 +151,30 @@ foreach sel @LOOP@
     let vrun = vnow
     alterparam vbpval = $&vrun
     reset
-    tran 5p 9.5n 0 20p
+    delete all
+    stop when time > $searchend
+    tran 5p $tend 0 20p
     let din = v(clkp) - v(clkn)
 
-    * pair the third input edge with the third DOUT rise, counted from the start
+    * pair the third input edge with the third rise of the selected clock, counted from the
+    * start, and the DOUT rise that it sets; the mux's latch may start either way
     let tin = 0
     let tout = 0
+    let tclock = 0
     let dnow[0] = 0
     if $sel = 1
       meas tran tin when din=0 rise=3
+      meas tran tclock when v(dclk)=0.6 rise=3
     else
       meas tran tin when din=0 fall=3
+      meas tran tclock when v(dclkb)=0.6 rise=3
     end
-    meas tran tout when v(dout)=0.6 rise=3
+    if tclock > 0
+      meas tran tout when v(dout)=0.6 rise=1 td=tclock
+    end
+    if tout - tclock > $period
+      let tout = 0
+    end
     let alive[0] = 0
     if (tin > 0) & (tout > tin)
       let alive[0] = 1
@@ -209,56 +251,104 @@ foreach sel @LOOP@
   echo "lock_delay_loop{$sel}_ns = $&lockns"
   echo "target_loop{$sel}_ns = $&targetns"
 
-  * fclk duty over one cycle after settling
+  * release
+  * the flop takes the release input on the next falling CKFREE edge, within a period
+  let tnext = $searchend + 3*$period
+  set tnext = $&tnext
+  delete all
+  stop when time > $tnext
+  resume
+  let trelease = 0
+  meas tran trelease when v(ireset)=$half fall=1
+  if trelease = 0
+    echo "IRESET did not fall for loop $sel"
+  end
+
+  * go on until the control's whole-period averages over the last window spread less than
+  * the tolerance, checking every few periods, or until the longest run
+  let settled = 0
+  let tcheck = trelease + ($window - $check)*$period
+  let tlast = trelease + $longest
+  while (settled = 0) & (trelease > 0) & (tcheck < tlast)
+    let tcheck = tcheck + $check*$period
+    set tnext = $&tcheck
+    delete all
+    stop when time > $tnext
+    resume
+    let from = tcheck - $window*$period
+    let vcmax = -1
+    let vcmin = 10
+    let k = 0
+    while k < $window
+      let to = from + $period
+      meas tran vcperiod avg v(xcorrector.vc) from=$&from to=$&to
+      if vcperiod > vcmax
+        let vcmax = vcperiod
+      end
+      if vcperiod < vcmin
+        let vcmin = vcperiod
+      end
+      let from = to
+      let k = k + 1
+    end
+    if vcmax - vcmin < $tolerance
+      let settled = 1
+    end
+  end
+  let releasens = 1e9*trelease
+  let endns = 1e9*tcheck
+  echo "release_loop{$sel}_ns = $&releasens"
+  echo "end_loop{$sel}_ns = $&endns"
+  echo "stopped_loop{$sel} = $&settled"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata release.txt v(fclk) v(dout) v(xcorrector.vc) v(ireset)
+
+  * line swing and delays on both edges over the last window
   if $sel = 1
     let vdl = v(linep) - v(linen)
     set path = dclk
+    set other = dclkb
   else
     let vdl = v(linen) - v(linep)
     set path = dclkb
+    set other = dclk
   end
-  meas tran swing max vdl from=5.5n to=9.5n
+  let from = tcheck - $window*$period
+  set from = $&from
+  meas tran swing max vdl from=$from to=$tnext
   echo "line_swing_loop{$sel}_v = $&swing"
-  meas tran frise when v(fclk)=0.6 rise=1 td=5.5n
-  meas tran ffall when v(fclk)=0.6 fall=1 td=frise
-  meas tran fnext when v(fclk)=0.6 rise=1 td=ffall
-  meas tran drise when v(dout)=0.6 rise=1 td=5.5n
-  meas tran dfall when v(dout)=0.6 fall=1 td=drise
-  meas tran dnext when v(dout)=0.6 rise=1 td=dfall
-  let duty = 100*(ffall - frise)/(fnext - frise)
-  let dutyout = 100*(dfall - drise)/(dnext - drise)
-  echo "duty_loop{$sel}_pct = $&duty"
-  echo "duty_dout_loop{$sel}_pct = $&dutyout"
-
-  * amplifier and mux delays on both edges
-  meas tran lrise when vdl=0 rise=1 td=5n
+  meas tran lrise when vdl=0 rise=1 td=$from
   meas tran lfall when vdl=0 fall=1 td=lrise
-  meas tran arise when v($path)=0.6 rise=1 td=lrise
-  meas tran afall when v($path)=0.6 fall=1 td=lfall
-  meas tran mrise when v(fclk)=0.6 rise=1 td=arise
-  meas tran mfall when v(fclk)=0.6 fall=1 td=afall
-  meas tran orise when v(dout)=0.6 rise=1 td=mrise
-  meas tran ofall when v(dout)=0.6 fall=1 td=mfall
+  meas tran arise when v($path)=$half rise=1 td=lrise
+  meas tran afall when v($path)=$half fall=1 td=lfall
+  meas tran brise when v($other)=$half rise=1 td=lfall
+  meas tran mrise when v(fclk)=$half rise=1 td=arise
+  meas tran mfall when v(fclk)=$half fall=1 td=brise
+  meas tran orise when v(dout)=$half rise=1 td=mrise
+  meas tran ofall when v(dout)=$half fall=1 td=mfall
   let amp = 0.5e12*((arise - lrise) + (afall - lfall))
   let ampskew = 1e12*((arise - lrise) - (afall - lfall))
-  let mux = 0.5e12*((mrise - arise) + (mfall - afall))
-  let muxskew = 1e12*((mrise - arise) - (mfall - afall))
+  let mux = 1e12*(mrise - arise)
+  let resetpath = 1e12*(mfall - brise)
   let driver = 0.5e12*((orise - mrise) + (ofall - mfall))
   echo "amp_delay_loop{$sel}_ps = $&amp"
   echo "amp_skew_loop{$sel}_ps = $&ampskew"
   echo "mux_delay_loop{$sel}_ps = $&mux"
-  echo "mux_skew_loop{$sel}_ps = $&muxskew"
+  echo "reset_delay_loop{$sel}_ps = $&resetpath"
   echo "driver_delay_loop{$sel}_ps = $&driver"
 
-  * power over three whole periods
-  let from = 9.5n - 3*$period
-  meas tran iamp avg i(vdda) from=$&from to=9.5n
-  meas tran imux avg i(vddm) from=$&from to=9.5n
+  * power over the last window
+  meas tran iamp avg i(vdda) from=$from to=$tnext
+  meas tran imux avg i(vddm) from=$from to=$tnext
+  meas tran icorrector avg i(vddc) from=$from to=$tnext
   let supply = v(vdd)[0]
   let pamp = -1e3*iamp*supply
   let pmux = -1e3*imux*supply
+  let pcorrector = -1e3*icorrector*supply
   echo "amp_power_loop{$sel}_mw = $&pamp"
   echo "mux_driver_power_loop{$sel}_mw = $&pmux"
+  echo "corrector_power_loop{$sel}_mw = $&pcorrector"
 end
 .endc
 .end

@@ -1,28 +1,72 @@
-# receiver to pad through the line, both amplifiers, mux and driver
+# receiver to pad through the line, both amplifiers, mux, duty corrector and driver
 #   tclsh benches/ampmux.tcl      (SPICE_JOBS sets the ngspice processes run at once, 4 by default)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
+source [file join $here .. scripts measure.tcl]
 
-# each loop's lock point search runs as a process of its own
+set period 1.6667e-9
+
+# settling of the corrector's control
+# The run stops once the control's whole-period averages over the last window spread less
+# than the tolerance. The corrector moves FCLK's falling edge by at most GAIN ps/mV, so the
+# tolerance moves it by at most GAIN times that over the window. A control settling within
+# the specification's 150 ns has a time constant of 40 ns or less, which leaves at most about
+# as much drift again after the window (the tail of an exponential whose last 16 periods
+# moved by x is x e^(-w/tau) / (1 - e^(-w/tau)), 1.1x at w = 26.7 ns and tau = 40 ns).
+set window 16
+set gain 0.5
+set tolerance 0.6e-3
+set check 2
+set longest 300e-9
+
+# periods averaged for the duty, all inside the last window
+set averaged 15
+
+# each loop's search and release run as a process of its own
 set loops {1 2}
 set dir [spicerun::prepare ampmux]
 set deck [spicerun::slurp [file join $here ampmux.sp]]
 set jobs {}
 foreach loop $loops {
-    lappend jobs [list [spicerun::subfolder $dir loop$loop] ampmux $deck [list LOOP $loop]]
+    lappend jobs [list [spicerun::subfolder $dir loop$loop] ampmux $deck \
+        [list LOOP $loop WINDOW $window TOLERANCE $tolerance CHECK $check LONGEST $longest]]
 }
 if {[catch {spicerun::parallel $jobs} logs]} {
     puts stderr $logs
     exit 1
 }
-set values [spicerun::values [join $logs \n]]
-foreach loop $loops {
-    if {![dict exists $values duty_loop${loop}_pct]} {
-        puts stderr "the loop $loop run printed no duty_loop${loop}_pct"
+
+set level [expr {[spicerun::vdd] / 2.0}]
+set figures {}
+foreach loop $loops log $logs {
+    set values [spicerun::values $log]
+    foreach name [list vbp0_v loop${loop}_chosen vbp_loop${loop}_v lock_delay_loop${loop}_ns \
+            target_loop${loop}_ns line_swing_loop${loop}_v amp_delay_loop${loop}_ps \
+            amp_skew_loop${loop}_ps mux_delay_loop${loop}_ps reset_delay_loop${loop}_ps \
+            driver_delay_loop${loop}_ps amp_power_loop${loop}_mw mux_driver_power_loop${loop}_mw \
+            corrector_power_loop${loop}_mw] {
+        if {![dict exists $values $name]} {
+            puts stderr "the loop $loop run printed no $name"
+            exit 1
+        }
+        dict set figures $name [dict get $values $name]
+    }
+
+    # release, settling and duty from the run's waveforms
+    if {[catch {measure::corrector_run [file join $dir loop$loop release.txt] $level $period \
+            $window $tolerance $averaged} run]} {
+        puts stderr "loop $loop: $run"
         exit 1
     }
+    dict set figures duty_loop${loop}_pct [dict get $run duty]
+    dict set figures duty_dout_loop${loop}_pct [dict get $run output_duty]
+    dict set figures settle_loop${loop}_ns [expr {1e9 * [dict get $run settle]}]
+    dict set figures vc_preset_loop${loop}_v [dict get $run preset]
+    dict set figures vc_settled_loop${loop}_v [dict get $run settled]
+    dict set figures vc_drift_loop${loop}_mv [expr {1e3 * [dict get $run spread]}]
+    dict set figures run_loop${loop}_ns [expr {1e9 * [dict get $run length]}]
 }
-dict for {key value} $values {
+dict for {key value} $figures {
     puts "$key = $value"
 }

@@ -338,3 +338,183 @@ proc measure::agreement {model transistors names} {
     }
     return $worst
 }
+
+# numbers only, in lists of one length, at rising times
+proc measure::check_trace {times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "a trace needs matching time and value lists of two points or more"
+    }
+    foreach name {times values} {
+        foreach value [set $name] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$name: '$value' is not a number"
+            }
+        }
+    }
+    set last [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        if {$t <= $last} {
+            error "time does not rise at $t"
+        }
+        set last $t
+    }
+}
+
+# time average of a signal over each of count periods from start, trapezoidal
+proc measure::cycle_averages {times values start period count} {
+    check_trace $times $values
+    if {![string is double -strict $period] || $period <= 0} {
+        error "the period must be positive, not '$period'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the count of periods must be a positive integer, not '$count'"
+    }
+    set stop [expr {$start + $count * $period}]
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-12)} {
+        error [format "the trace from %.4g to %.4g s does not hold %d periods from %.4g s" \
+            [lindex $times 0] [lindex $times end] $count $start]
+    }
+    set averages {}
+    set edge $start
+    set k 0
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        # split the step at every period boundary it holds
+        while {$k < $count && $t1 > $edge + $period} {
+            set end [expr {$edge + $period}]
+            if {$end > $t0} {
+                set a [expr {max($t0, $edge)}]
+                set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+                set vb [expr {$v0 + ($v1 - $v0) * ($end - $t0) / ($t1 - $t0)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($end - $a)}]
+            }
+            lappend averages [expr {$area / $period}]
+            set area 0.0
+            set edge $end
+            incr k
+        }
+        if {$k >= $count} {
+            break
+        }
+        if {$t1 > $edge} {
+            set a [expr {max($t0, $edge)}]
+            set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $v1) * ($t1 - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    if {$k < $count} {
+        # the last period ends on the last sample, within rounding
+        lappend averages [expr {$area / $period}]
+    }
+    return $averages
+}
+
+# A control's settling after a release. The control is averaged over whole periods
+# from the release, and it has settled from the first period after which every run
+# of window averages spreads less than tolerance, up to the end of the trace. Returns
+# the settling time from the release, the control at the release, its settled value
+# (the mean of the last window averages) and the spread of that last window; fails
+# when the last window still spreads by tolerance or more.
+proc measure::settling {times control release period window tolerance} {
+    check_trace $times $control
+    if {![string is integer -strict $window] || $window < 2} {
+        error "the window must be two periods or more, not '$window'"
+    }
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        error "the tolerance must be positive, not '$tolerance'"
+    }
+    if {![string is double -strict $release] || $release <= [lindex $times 0]
+            || $release >= [lindex $times end]} {
+        error "the release at '$release' s is not inside the trace"
+    }
+    set count [expr {int(floor(([lindex $times end] - $release) / $period * (1 + 1e-9)))}]
+    if {$count < $window} {
+        error [format "the trace ends %d periods after the release, %d wanted" $count $window]
+    }
+    set averages [cycle_averages $times $control $release $period $count]
+    set last -1
+    for {set k 0} {$k + $window <= $count} {incr k} {
+        set part [lrange $averages $k [expr {$k + $window - 1}]]
+        set spread [expr {[tcl::mathfunc::max {*}$part] - [tcl::mathfunc::min {*}$part]}]
+        if {$spread >= $tolerance} {
+            set last $k
+        }
+    }
+    if {$spread >= $tolerance} {
+        error [format "the control still moves by %.3g over the last %d periods, %.3g allowed" \
+            $spread $window $tolerance]
+    }
+    set tail [lrange $averages end-[expr {$window - 1}] end]
+    set settled [expr {[tcl::mathop::+ {*}$tail] / $window}]
+    dict create settle [expr {($last + 1) * $period}] preset [value_at $times $control $release] \
+        settled $settled spread $spread
+}
+
+# mean duty in percent over the last count whole periods of a clock, each period
+# from a rising crossing of the level to the next, within 10 % of their mean length
+# and with exactly one falling crossing
+proc measure::duty {times values level count} {
+    check_trace $times $values
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the count of periods must be a positive integer, not '$count'"
+    }
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    if {[llength $rises] < $count + 1} {
+        error "only [llength $rises] rising edges, [expr {$count + 1}] wanted"
+    }
+    set high 0.0
+    set rises [lrange $rises end-$count end]
+    set mean [expr {([lindex $rises end] - [lindex $rises 0]) / $count}]
+    foreach start [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        if {abs($next - $start - $mean) > 0.1 * $mean} {
+            error [format "the period from %.4g s lasts %.4g s against a mean of %.4g s" \
+                $start [expr {$next - $start}] $mean]
+        }
+        set inside {}
+        foreach fall $falls {
+            if {$fall > $start && $fall < $next} {
+                lappend inside $fall
+            }
+        }
+        if {[llength $inside] != 1} {
+            error [format "the period from %.4g s holds %d falling edges" $start [llength $inside]]
+        }
+        set high [expr {$high + [lindex $inside 0] - $start}]
+    }
+    expr {100.0 * $high / ([lindex $rises end] - [lindex $rises 0])}
+}
+
+# The duty corrector's run from its release, read from a waveform file with time, the
+# clock and the driven output, the control and IRESET. IRESET must fall once; the control
+# must settle (see settling) and the duty is the mean over the last averaged periods of
+# the run, which must lie inside the settled part. Returns the settling time, the control
+# at the release and settled, its last spread, the duty of the clock and of the output in
+# percent, and the run's length after the release.
+proc measure::corrector_run {path level period window tolerance averaged \
+        {names {v(fclk) v(dout) v(xcorrector.vc) v(ireset)}}} {
+    lassign $names clock output control reset
+    set wave [read_wave $path]
+    set times [column $wave time]
+    set releases [crossings $times [column $wave $reset] $level fall]
+    if {[llength $releases] != 1} {
+        error "IRESET falls [llength $releases] times, once wanted"
+    }
+    set release [lindex $releases 0]
+    set settling [settling $times [column $wave $control] $release $period $window $tolerance]
+    set settled [expr {$release + [dict get $settling settle]}]
+    set first [lindex [crossings $times [column $wave $clock] $level rise] end-$averaged]
+    if {$first eq {} || $first < $settled} {
+        error [format "the duty's %d periods begin before the control settled %.4g s after the release" \
+            $averaged [dict get $settling settle]]
+    }
+    dict create settle [dict get $settling settle] preset [dict get $settling preset] \
+        settled [dict get $settling settled] spread [dict get $settling spread] \
+        duty [duty $times [column $wave $clock] $level $averaged] \
+        output_duty [duty $times [column $wave $output] $level $averaged] \
+        length [expr {[lindex $times end] - $release}]
+}

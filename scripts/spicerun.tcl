@@ -197,12 +197,12 @@ proc spicerun::errors {dir deckname} {
 }
 
 # a measure that finds no crossing is left to the deck; any use of it fails later
-# A run that a deck's own stop condition ends reports itself interrupted, which passes
-# only after ngspice has said the condition was met.
+# A run that a deck's own stop condition ends, or resumes and stops again, reports itself
+# interrupted, which passes only after ngspice has said the condition was met.
 proc spicerun::check_log {deckname out} {
     set stopped [regexp -line {condition met: stop} $out]
     foreach line [split $out \n] {
-        if {$stopped && [regexp -nocase {^\s*((run|tran) simulation interrupted|doAnalyses: pause requested)\s*$} $line]} {
+        if {$stopped && [regexp -nocase {^\s*(((run|tran) )?simulation interrupted|doAnalyses: pause requested)\s*$} $line]} {
             continue
         }
         if {[regexp -nocase {^\s*error:?\s*measure} $line]} {

@@ -210,6 +210,10 @@ test stop-condition {a run that its own stop condition ends passes, from run or 
         [spicerun::check_log deck "1 : condition met: stop  when v(finish) > 0.6\ntran simulation interrupted\n"]
 } -result {{} {}}
 
+test stop-resumed {a run that stops again after a resume passes} -body {
+    spicerun::check_log deck "1 : condition met: stop  when time > 9.5e-09\ndoAnalyses: pause requested\ntran simulation interrupted\n2 : condition met: stop  when time > 1.3e-08\ndoAnalyses: pause requested\nsimulation interrupted\n"
+} -result {}
+
 test stop-without-condition {an interruption with no condition met fails} -body {
     spicerun::check_log deck "doAnalyses: Too many iterations without convergence\nrun simulation interrupted\n"
 } -returnCodes error -result {ngspice reported a fault in deck: run simulation interrupted}
