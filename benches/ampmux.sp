@@ -50,14 +50,15 @@ cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
 * replica inputs, its two mux copies
-xreplica dclk dclkb 0 dclkb muxed vdd 0 output_mux
-xreplicab dclkb dclk 0 dclk muxedb vdd 0 output_mux
+xreplica dclk dclkb 0 vdd muxed vdd 0 output_mux
+xreplicab dclkb dclk 0 vdd muxedb vdd 0 output_mux
 
 * mux, duty corrector and driver
 vsel lsel 0 {lsel*vdd}
 xmux dclk dclkb lsel reset fclk vddm 0 output_mux
 xcorrector dclk dclkb lsel ireset fclk reset vddc 0 duty_corrector
 cw_fclk fclk 0 20f $ estimated wire to the driver
+cw_reset reset 0 10f $ estimated wire from the corrector
 xdriver fclk dout vddm 0 output_driver
 cpad dout 0 300f $ load off the IP
 
@@ -86,7 +87,7 @@ XR4 vdd attenuated 0 rppd w=0.5u l=10.6u $ the sampler's upper leg
 XR5 attenuated 0 0 rppd w=0.5u l=10.6u $ the sampler's lower leg
 xconverter attenuated mid converted vdd 0 cmos_converter
 xfree free converted vdd 0 sg13g2_buf_2 $ the sampler's CKFREE buffer copy
-xgate converted 0 0 gated vdd 0 output_mux $ the sampler's reference gate copy, held open
+xgate converted 0 0 gated vdd 0 clock_gate $ the sampler's reference gate copy, held open
 
 .control
 set period = 1.6667e-9
