@@ -4,8 +4,8 @@ ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of ea
 .include stdcells.spice
 .include cells.spice
 
-.param period=1.6667n vbpval=0.5 lsel=0 preset=0 release=9.6n
-.options method=trap klu
+.param period=1.6667n vbpval=0.5 lsel=0 preset=0 release={200p + 6.5*period + 450p}
+.options method=trap
 
 * supplies, split so that amplifiers, mux and corrector report their own power
 vdd vdd 0 {vdd}
@@ -63,12 +63,11 @@ xdriver fclk dout vddm 0 output_driver
 cpad dout 0 300f $ load off the IP
 
 * reset release
-* IRESET comes from a kit flop's inverted output on the falling CKFREE edge, as in the reset
-* controller, once the release input has risen after the search's last time point
-vclear clear 0 pulse(0 {vdd} 300p 50p 50p 1 2)
-vrelease releasein 0 pulse(0 {vdd} {release} 50p 50p 1 2)
-xckfreeb ckfreeb ckfree vdd 0 sg13g2_inv_1 $ the reset controller's clock inverter
-xrelease released ireset ckfreeb releasein clear vdd 0 sg13g2_dfrbp_2 $ the reset controller's release flop
+* IRESET is driven by a copy of the reset controller flop's output stage, whose input rises
+* in the input clock's low phase, about where that flop releases it on the falling CKFREE
+* edge, after the search's last time point. A flop in its place cost a quarter of each run.
+vrelease releasein 0 pulse(0 {vdd} {release} 60p 60p 1 2)
+xrelease ireset releasein vdd 0 sg13g2_inv_2 $ the release flop's output stage
 
 * rest of the core's IRESET net
 xresetbuffer resetbufferb ireset vdd 0 sg13g2_inv_2 $ the clock buffer's reset inverter
@@ -253,7 +252,6 @@ foreach sel @LOOP@
   echo "target_loop{$sel}_ns = $&targetns"
 
   * release
-  * the flop takes the release input on the next falling CKFREE edge, within a period
   let tnext = $searchend + 3*$period
   set tnext = $&tnext
   delete all

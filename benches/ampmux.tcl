@@ -9,15 +9,17 @@ set period 1.6667e-9
 
 # settling of the corrector's control
 # The run stops once the control's whole-period averages over the last window spread less
-# than the tolerance. The corrector moves FCLK's falling edge by at most GAIN ps/mV, so the
-# tolerance moves it by at most GAIN times that over the window. A control settling within
-# the specification's 150 ns has a time constant of 40 ns or less, which leaves at most about
-# as much drift again after the window (the tail of an exponential whose last 16 periods
-# moved by x is x e^(-w/tau) / (1 - e^(-w/tau)), 1.1x at w = 26.7 ns and tau = 40 ns).
+# than the tolerance. The reset edge moves by at most 1.94 ps/mV of control (ss, control
+# between 0.40 and 0.45 V, from runs with the control held; 1.14 at tt and 0.83 at ff), and
+# a control that settles within the specification's 150 ns has a time constant of 40 ns or
+# less, so the drift left after a quiet window is at most 1.1 times its spread (the tail of
+# an exponential whose last 16 periods moved by x is x e^(-w/tau) / (1 - e^(-w/tau))). The
+# 0.25 mV tolerance therefore leaves at most 0.55 ps of movement, 0.03 % of duty.
 set window 16
-set gain 0.5
-set tolerance 0.6e-3
+set tolerance 0.25e-3
 set check 2
+
+# a control still moving 300 ns after the release fails the bench, with no figure
 set longest 300e-9
 
 # periods averaged for the duty, all inside the last window
