@@ -149,6 +149,11 @@ Benches and tools
 - The select deck held a whole skew sampler and a whole reset controller as loads, about a third of its devices, although only their first stages touch REFCLK, CKFREE and VBP. With those input stages in their place the select bench's CPU time fell by about half, every selection stayed the same and the preset delays moved by at most 11 ps at tt.
 - KLU in the trim bench saved 8 % of its CPU time but moved step_min at 600 MHz from 4.37 to 5.02 ps through the solver alone, and a 100 ps maximum step in the loop bench saved 24 % but moved REFCLK and LCLK edges by up to 11 ps in the first 60 ns. Neither was kept.
 - The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
+- The ampmux bench first released IRESET from a kit flop (sg13g2_dfrbp_2 on the inverted CKFREE, as in the reset controller). Although it switches once, the flop took about a quarter of every 9.5 ns search run at tt (10.3 to 12.9 s against 7.8 to 10.5 s without it, runs side by side on a loaded machine). IRESET now comes from a copy of the flop's output stage (sg13g2_inv_2), whose input a source raises in the input clock's low phase.
+- KLU made the ampmux deck with the plain mux about 25 % faster (5.3 against 7.1 s a search run at tt) but gave nothing with the edge-combining mux (10.4 against 10.3 s). The bench keeps the default solver.
+- The whole skew_sampler on DOUT in place of its input copy took 13.5 s against 5.7 s a search run of the ampmux bench (tt, scratch corrector). The bench keeps the sampler's attenuator, mid reference, converter, CKFREE buffer and gate as copies, with the sampler's present values.
+- With a scratch latch in place of the edge-combining mux, the third DOUT rise of a search run came a period later with one solver than with the other at the same VBP, because the operating point left the latch set in one and reset in the other. The search now counts the selected clock's rises from the start and takes the DOUT rise that follows the third.
+- After a stop condition ngspice printed "doAnalyses: Too many iterations without convergence" in place of "pause requested" when the run's operating point had needed source stepping (ampmux bench with the scratch corrector), so that line does not by itself mark a failed transient. A run that resumes and stops again reports "simulation interrupted" without the analysis name, which the bench runner now accepts after a met condition.
 
 Controller and model
 --------------------
