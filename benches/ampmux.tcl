@@ -10,7 +10,8 @@ set period 1.6667e-9
 # settling of the corrector's control
 # The run stops once the control's whole-period averages over the last window spread less
 # than the tolerance. The reset edge moves by at most 1.94 ps/mV of control (ss, control
-# between 0.40 and 0.45 V, from runs with the control held; 1.14 at tt and 0.83 at ff), and
+# between 0.40 and 0.45 V, in runs of this deck with the control held at 0.40 to 0.80 V on
+# the corrector's first cut; 1.14 at tt and 0.83 at ff), and
 # a control that settles within the specification's 150 ns has a time constant of 40 ns or
 # less, so the drift left after a quiet window is at most 1.1 times its spread (the tail of
 # an exponential whose last 16 periods moved by x is x e^(-w/tau) / (1 - e^(-w/tau))). The
