@@ -49,8 +49,11 @@ xampb linen linep dclkb vdda 0 swing_amplifier
 cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
-* replica at code 32, for its load on DCLK and DCLKB
-xreplica dclk dclkb vdd 0 0 0 0 0 lclk lclkb vdd 0 replica_delay
+* replica's set-path copies, for their load on DCLK and DCLKB
+* the trims and drivers behind them switch on short RC stages and took about 40 % of the
+* deck's CPU, while DCLK and DCLKB see only the copies' gates
+xreplica dclk dclkb muxed vdd 0 replica_mux
+xreplicab dclkb dclk muxedb vdd 0 replica_mux
 
 * mux, duty corrector and driver
 vsel lsel 0 {lsel*vdd}

@@ -24,8 +24,11 @@ XM4 dclkb swingb vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=4 $ as the amplifier's o
 cw_dclk dclk 0 30f $ estimated wire to mux and replica
 cw_dclkb dclkb 0 30f $ estimated wire to mux and replica
 
-* replica at code 32, for its load on DCLK and DCLKB
-xreplica dclk dclkb vdd 0 0 0 0 0 lclk lclkb vdd 0 replica_delay
+* replica's set-path copies, for their load on DCLK and DCLKB
+* the trims and drivers behind them switch on short RC stages and took about 40 % of the
+* deck's CPU, while DCLK and DCLKB see only the copies' gates
+xreplica dclk dclkb muxed vdd 0 replica_mux
+xreplicab dclkb dclk muxedb vdd 0 replica_mux
 
 * mux, corrector load and driver
 * the corrector runs, so FCLK sees its averaging input as in operation; its own output is

@@ -1,73 +1,8 @@
 .subckt replica_delay A AB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Y YB VDD VSS
 
 * mux copies
-* each copy is the output mux's set path with LSEL low, sets on its own clock and resets on
-* the other. The idle selection's devices and the reset branch stay as drains on the output,
-* so the set edge sees the mux's load, but the reset itself is small, because only the rising
-* edge is copied and a full reset branch would load DCLK and DCLKB as much again
-XM21 DELAYB1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's delayed copy of its clock
-XM22 DELAYB1 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's delayed copy of its clock
-XM23 DELAYED1 DELAYB1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ the mux's delayed copy of its clock
-XM24 DELAYED1 DELAYB1 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ the mux's delayed copy of its clock
-XM25 SET1 DELAYED1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's set enable, select low
-XM26 SET1 DELAYED1 SETSUPPLY1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ the mux's set enable, select low
-XM27 SETSUPPLY1 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ the mux's set enable, select low
-XM28 NSET1 A STACK1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM29 STACK1 SET1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM30 NSET1 A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM31 NSET1 SET1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM32 MUXED NSET1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ the mux's set device
-XM33 MUXED VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ drain of the mux's idle set device
-XM34 MUXED VSS IDLE1 VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ drain of the mux's idle reset branch
-XM35 MUXED VSS SPARE1 VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ with the reset below, the drain of the mux's reset branch
-XM36 OTHERB1 AB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ delayed copy of the other clock
-XM37 OTHERB1 AB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ delayed copy of the other clock
-XM38 OTHERD1 OTHERB1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ delayed copy of the other clock
-XM39 OTHERD1 OTHERB1 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ delayed copy of the other clock
-XM40 PULSE1 OTHERD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ reset pulse
-XM41 PULSE1 OTHERD1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ reset pulse
-XM42 MUXED AB RESETSTACK1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ small reset, only the rising edge is copied
-XM43 RESETSTACK1 PULSE1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ small reset, only the rising edge is copied
-XM44 KEEP1 MUXED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's keeper
-XM45 KEEP1 MUXED VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ the mux's keeper
-XM46 MUXED KEEP1 HOLD1 VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ the mux's keeper
-XM47 HOLD1 HOLDEN1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ the mux's keeper
-XM48 MUXED KEEP1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ the mux's keeper
-XM49 HOLDEN1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
-XM50 HOLDEN1 A HOLDSUPPLY1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
-XM51 HOLDSUPPLY1 VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
-
-XM52 DELAYB2 AB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's delayed copy of its clock
-XM53 DELAYB2 AB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's delayed copy of its clock
-XM54 DELAYED2 DELAYB2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ the mux's delayed copy of its clock
-XM55 DELAYED2 DELAYB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ the mux's delayed copy of its clock
-XM56 SET2 DELAYED2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's set enable, select low
-XM57 SET2 DELAYED2 SETSUPPLY2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ the mux's set enable, select low
-XM58 SETSUPPLY2 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ the mux's set enable, select low
-XM59 NSET2 AB STACK2 VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM60 STACK2 SET2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM61 NSET2 AB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM62 NSET2 SET2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ the mux's set stage
-XM63 MUXEDB NSET2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ the mux's set device
-XM64 MUXEDB VDD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ drain of the mux's idle set device
-XM65 MUXEDB VSS IDLE2 VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ drain of the mux's idle reset branch
-XM66 MUXEDB VSS SPARE2 VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ with the reset below, the drain of the mux's reset branch
-XM67 OTHERB2 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ delayed copy of the other clock
-XM68 OTHERB2 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ delayed copy of the other clock
-XM69 OTHERD2 OTHERB2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ delayed copy of the other clock
-XM70 OTHERD2 OTHERB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ delayed copy of the other clock
-XM71 PULSE2 OTHERD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ reset pulse
-XM72 PULSE2 OTHERD2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ reset pulse
-XM73 MUXEDB A RESETSTACK2 VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ small reset, only the rising edge is copied
-XM74 RESETSTACK2 PULSE2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ small reset, only the rising edge is copied
-XM75 KEEP2 MUXEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ the mux's keeper
-XM76 KEEP2 MUXEDB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ the mux's keeper
-XM77 MUXEDB KEEP2 HOLD2 VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ the mux's keeper
-XM78 HOLD2 HOLDEN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ the mux's keeper
-XM79 MUXEDB KEEP2 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ the mux's keeper
-XM80 HOLDEN2 AB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
-XM81 HOLDEN2 AB HOLDSUPPLY2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
-XM82 HOLDSUPPLY2 VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
+xmux A AB MUXED VDD VSS replica_mux $ set path of the output mux, loop 1
+xmuxb AB A MUXEDB VDD VSS replica_mux $ set path of the output mux, loop 2
 
 * trims
 xtrim MUXED TRIMMED TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim $ the only code dependent part

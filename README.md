@@ -2,11 +2,12 @@
 
 bedrockdeskew is a wide-range dual-loop analog DLL in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, -40 to 125 °C). It is the read and write clock deskew block of a DDR-class PHY at 300 to 600 MHz: it aligns the driven output clock DOUT with the external clock CLKP/CLKN.
 
-A six-cell symmetric-load delay line delays the received clock. After reset the control voltage VBP is preset to the minimum delay d0, and the first edges choose the loop. Loop 1 locks LCLK, so line plus replica equals the period T. Loop 2 locks LCLKB and drives DCLKB out, so line plus replica equals the clock's low time. The selector makes the choice by arbitrating LCLKB's first rise, delayed by a guard δs, against REFCLK's second rise, so the loop whose target lies within reach is chosen at any input duty from 47 to 53 %. A replica of the REFCLK path, output mux and driver closes the loop, and a 6-bit replica trim removes the residual skew. The technique is that of "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibration Circuitry for Post-Package" (Choi, Moon and Wee), sections III and IV, ported as described in doc/porting.rst.
+A six-cell symmetric-load delay line delays the received clock. After reset the control voltage VBP is preset to the minimum delay d0, and the first edges choose the loop. Loop 1 locks LCLK, so line plus replica equals the period T. Loop 2 locks LCLKB and drives DCLKB out, so line plus replica equals the clock's low time. The selector makes the choice by arbitrating LCLKB's first rise, delayed by a guard δs, against REFCLK's second rise, so the loop whose target lies within reach is chosen at any input duty from 47 to 53 %. The output mux sets FCLK on the selected clock's rising edge and resets it on the other clock's rising edge, through a pull-down whose current a duty corrector sets so that FCLK's duty settles to half the period. A replica of the REFCLK path, the output mux's set path and the driver closes the loop, and a 6-bit replica trim removes the residual skew. The technique is that of "A Wide-Range Dual-Loop DLL with Programmable Skew-Calibration Circuitry for Post-Package" (Choi, Moon and Wee), sections III and IV, ported as described in doc/porting.rst.
 
 ```
 CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, replica_bias) ─► swing_amplifier ×2 ─┬─ DCLK ──┐
             ▲ IRESET    │                  ▲ VBP                                                    └─ DCLKB ─┴► output_mux ─ FCLK ─► output_driver ─► DOUT
+                                                                                                                 ▲ RESET ◄─ duty_corrector ◄─ FCLK, IRESET
  RSTN ─► reset_controller (missing-clock detect)                                      DCLK/DCLKB ─► replica_delay ◄─ TRIM[5:0]
             │           ├─ CKFREE ─► clock_divider (÷4, reset by RST_N) ─► CLK
             │           └─ REFCLK ──┬──► phase_detector ×2 ◄── LCLK, LCLKB ◄──────────────────────┘
