@@ -165,6 +165,64 @@ The supply current by block was read once in a hand run of the same deck with a 
 
 Since that run the converters, receiver, replica copies and sampler copy draw 0.89 mA less at tt (replica_path bench, each block on its own supply) and the bias's replica about 0.1 to 0.3 mA less.
 
+Output mux and duty corrector
+-----------------------------
+
+FCLK is set and reset by different clocks. The output mux (spice/output_mux.sp) raises FCLK on the selected clock's rising edge (DCLK in loop 1, DCLKB in loop 2) through two stages sized as the earlier plain mux, and a short pulse enable keeps each set branch on for only a few gate delays after its edge. The other clock's rising edge pulls FCLK down in one stage, through a tail device whose gate R the duty corrector drives, so FCLK falls later as R falls. A keeper holds FCLK between edges, and its hold-low stack opens as the selected clock rises, so it barely fights the next set. The amplifiers' falling edges, which their small mirrors set on the line's slow edge near the top of the window, no longer reach FCLK.
+
+The duty corrector (spice/duty_corrector.sp) averages a sharpened copy of FCLK through an rppd unit into 40 fF and compares it with half the supply from a divider of two equal units. A pair of 4 µm² devices on a 7 µA tail charges 200 fF on VC, which drives R through 2 kΩ. The sharpening inverter switches above half the supply, because FCLK's starved falling edge is slow and its area alone would put the duty at 0.6 V about 1.4 % low. While IRESET is high VC is preset to the divider's half supply and the averaging input is opened and held there, so every release starts from the middle of the range. The replica (spice/replica_delay.sp) carries two copies of the set path (spice/replica_mux.sp) with the mux's drains on their outputs and a small fixed reset, so the corrector's state never enters the loop's total delay. FCLK's rising edge is the aligned edge in both loops.
+
+The corrector bench (benches/duty_corrector.tcl) drives the line and amplifiers at the slowest 600 MHz lock point and holds R at each end of its range with a bench device. The reach is the reset's delay from the other clock's rise to FCLK's fall less the set's delay from the selected clock's rise to FCLK's rise. The ampmux bench (benches/ampmux.tcl) finds the slowest 600 MHz lock point of each loop with IRESET high, then releases IRESET from a copy of the reset controller's output stage and runs until sixteen-period averages of VC spread less than 0.25 mV, which leaves at most 0.55 ps of edge movement at the largest delay gain of 1.94 ps/mV (ss). The settling time runs from the release to the first window that stays inside that spread, and the duty is averaged over the last fifteen periods. A run that has not settled 300 ns after the release fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure (600 MHz, slowest lock point of each loop)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - set path, selected clock's rise to FCLK's rise, loop 1 and loop 2, ps (earlier plain mux 114.1, 159.1 and 85.3)
+     - 111.8 and 108.0
+     - 152.4 and 151.6
+     - 80.2 and 80.4
+     - no slower than the plain mux
+   * - reach at the control's fast end, ps
+     - -54.1
+     - -82.1
+     - -35.8
+     - at most -60 (project row)
+   * - reach at the control's slow end, ps
+     - +140.5
+     - +178.0
+     - +125.7
+     - at least 150 (project row)
+   * - FCLK's rising edge over the control's range, ps
+     - 0.002
+     - 1.21
+     - 0.001
+     - at most 2 (project row)
+   * - FCLK duty after settling, loop 1 and loop 2, %
+     - 50.72 and 50.75
+     - 51.14 and 51.17
+     - 50.23 and 50.30
+     - 47 to 53
+   * - release to settled, loop 1 and loop 2, ns
+     - 60.0 and 60.0
+     - 88.3 and 86.7
+     - 43.3 and 50.0
+     - at most 150 (project rows)
+   * - DOUT duty after settling, loop 1, %
+     - 54.42
+     - 56.54
+     - 52.65
+     - 
+
+The set path and the ss and ff reach come from runs of the ampmux and corrector benches on commit f056964, the tt reach from the corrector bench on 2af0e30, which has the same circuit, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone run of 2af0e30, which was stopped for time during its power bench, after the ampmux bench had ended. At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
+
+The reach falls short of -60 and +150 ps at tt and ff. The one-stage reset gains on the two-stage set most where gates are slow, and neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the deselected clock's edge and FCLK's load limit it. The tt need for 20 samples at 50 % input duty was -54 to +79 ps (spacing of DCLK's and DCLKB's rising edges against half the period, ampmux bench on b3de6f9), which the tt range covers, but an input duty of 53 % adds about -50 ps that it does not.
+
 Delay curve and selection
 -------------------------
 
@@ -436,18 +494,18 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 19.9
      - 30.7
      - 20.2
-   * - swing_amplifier, output_mux (ampmux, sign-off)
-     - FCLK duty at 600 MHz, loop 1 and loop 2, %
-     - 51.1 and 49.8
-     - 49.9 and 48.9
-     - 51.2 and 50.8
+   * - swing_amplifier, output_mux, duty_corrector (ampmux, clean-clone run of 2af0e30)
+     - FCLK duty at 600 MHz after the corrector settles, loop 1 and loop 2, %
+     - 50.72 and 50.75
+     - 51.14 and 51.17
+     - 50.23 and 50.30
    * - 
-     - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V
+     - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V (sign-off run of f3a4e8a)
      - 0.679 and 0.539
      - 0.589 and 0.448 (loop 2 not chosen, preset)
      - 0.773 and 0.684
 
-The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of +0.6 ps and a 3σ band of -28.7 to +30.0 ps (limit ±30 ps), met with almost no margin. Each sample's worst over the window lies between -20.9 and +13.7 ps, and the spread grows toward the top of the window, where the pump current is smallest. The ampmux bench's FCLK duty spreads to 44.0 to 58.4 % (loop 1, unmet and listed) and 47.2 to 52.9 % (loop 2) at 3σ (limit 47 to 53 %).
+The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of +0.6 ps and a 3σ band of -28.7 to +30.0 ps (limit ±30 ps), met with almost no margin. Each sample's worst over the window lies between -20.9 and +13.7 ps, and the spread grows toward the top of the window, where the pump current is smallest. With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.07 to 52.50 % (loop 1) and 49.56 to 52.28 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
 
 Range crossings
 ---------------

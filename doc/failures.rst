@@ -164,6 +164,7 @@ Benches and tools
 - KLU in the trim bench saved 8 % of its CPU time but moved step_min at 600 MHz from 4.37 to 5.02 ps through the solver alone, and a 100 ps maximum step in the loop bench saved 24 % but moved REFCLK and LCLK edges by up to 11 ps in the first 60 ns. Neither was kept.
 - The sign-off run's benches were listed longest first in the configuration so that the power bench would start early. signoff starts them in the order of the rows that name them, which the locked limits fix, so the power bench still started after about 29 minutes and ran alone for its last 4. The order was put back.
 - The ampmux bench pairs the third input edge with the third DOUT rise counted from its operating point. With the edge-combining mux FCLK can start high there, so at ff the first set gave no DOUT rise, the search read 2.34 ns at VBP0, one period too much, and ran loop 1 at its minimum delay (commit f056964). The bench needs IRESET at its start, as the corrector expects, or a pairing that does not count from the start.
+- With the whole replica_delay at code 32 loading DCLK and DCLKB, the ampmux bench took 432 s of CPU a sample at tt, because the replica's trims and drivers switch on short RC stages. DCLK and DCLKB see only the gates of the replica's set-path copies, so the copies became the block replica_mux, which the ampmux and corrector benches load the clocks with, and a sample takes about 250 s (hand run on 2af0e30).
 - The ampmux bench first released IRESET from a kit flop (sg13g2_dfrbp_2 on the inverted CKFREE, as in the reset controller). Although it switches once, the flop took about a quarter of every 9.5 ns search run at tt (10.3 to 12.9 s against 7.8 to 10.5 s without it, runs side by side on a loaded machine). IRESET now comes from a copy of the flop's output stage (sg13g2_inv_2), whose input a source raises in the input clock's low phase.
 - KLU made the ampmux deck with the plain mux about 25 % faster (5.3 against 7.1 s a search run at tt) but gave nothing with the edge-combining mux (10.4 against 10.3 s). The bench keeps the default solver.
 - The whole skew_sampler on DOUT in place of its input copy took 13.5 s against 5.7 s a search run of the ampmux bench (tt, scratch corrector). The bench keeps the sampler's attenuator, mid reference, converter, CKFREE buffer and gate as copies, with the sampler's present values.
