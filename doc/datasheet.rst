@@ -172,7 +172,7 @@ FCLK is set and reset by different clocks. The output mux (spice/output_mux.sp) 
 
 The duty corrector (spice/duty_corrector.sp) averages a sharpened copy of FCLK through an rppd unit into 40 fF and compares it with half the supply from a divider of two equal units. A pair of 4 µm² devices on a 7 µA tail charges 200 fF on VC, which drives R through 2 kΩ. The sharpening inverter switches above half the supply, because FCLK's starved falling edge is slow and its area alone would put the duty at 0.6 V about 1.4 % low. While IRESET is high VC is preset to the divider's half supply and the averaging input is opened and held there, so every release starts from the middle of the range. The replica (spice/replica_delay.sp) carries two copies of the set path (spice/replica_mux.sp) with the mux's drains on their outputs and a small fixed reset, so the corrector's state never enters the loop's total delay. FCLK's rising edge is the aligned edge in both loops.
 
-The corrector bench (benches/duty_corrector.tcl) drives the line and amplifiers at the slowest 600 MHz lock point and holds R at each end of its range with a bench device. The reach is the reset's delay from the other clock's rise to FCLK's fall less the set's delay from the selected clock's rise to FCLK's rise. The ampmux bench (benches/ampmux.tcl) finds the slowest 600 MHz lock point of each loop with IRESET high, then releases IRESET from a copy of the reset controller's output stage and runs until sixteen-period averages of VC spread less than 0.25 mV, which leaves at most 0.55 ps of edge movement at the largest delay gain of 1.94 ps/mV (ss). The settling time runs from the release to the first window that stays inside that spread, and the duty is averaged over the last fifteen periods. A run that has not settled 300 ns after the release fails the bench.
+The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copies of the amplifiers' output inverters, whose inputs ramp in 150 ps from ideal sources, loads them with the replica's set-path copies, the corrector and 30 fF of wire, and holds R at each end of its range with an ideal source in place of the corrector's output, so the corrector's 2 kΩ output resistor is not in the measurement. The reach is the reset's delay from the other clock's rise to FCLK's fall less the set's delay from the selected clock's rise to FCLK's rise. The ampmux bench (benches/ampmux.tcl) finds the slowest 600 MHz lock point of each loop with IRESET high, then releases IRESET from a copy of the reset controller's output stage and runs until sixteen-period averages of VC spread less than 0.25 mV, which leaves at most 0.55 ps of edge movement at the largest delay gain of 1.94 ps/mV (ss). The settling time runs from the release to the first window that stays inside that spread, and the duty is averaged over the last fifteen periods. A run that has not settled 300 ns after the release fails the bench.
 
 .. list-table::
    :header-rows: 1
