@@ -10,8 +10,10 @@ duty corrector range: reset against set delay at both ends of the control, both 
 vdd vdd 0 {vdd}
 vsel lsel 0 {lsel*vdd}
 
-* the mux's control is held at one end of its range by the bench
-vcontrol control 0 {control*vdd}
+* the mux's control is held at one end of its range by the bench, through a copy of the
+* corrector's output resistor, so the reset tail's gate kicks reach the control as in use
+vcontrol control_end 0 {control*vdd}
+XR1 control_end control 0 rppd w=1u l=8u $ as the corrector's output resistor, about 2 kohm
 
 * clocks from copies of the amplifiers' output inverters
 * the swing nodes ramp in 150 ps
