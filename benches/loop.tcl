@@ -230,7 +230,7 @@ if {[catch {
     set spicerun::cpu_limit 300
     set log [lindex [spicerun::parallel [list [list $case loop $model_deck {}]] 1 {} model::retry] 0]
     if {[llength $spicerun::retried] > 0} {
-        puts stderr "loop: the model's step run reached the CPU limit and ran again (model::retry) [llength $spicerun::retried] times"
+        puts stderr "loop: the model's step run reached the CPU limit or a time step too small and ran again (model::retry) [llength $spicerun::retried] times"
     }
     set model_figures [model::figures [file join $case loop.txt] $log $model_deck 30e-12]
     if {[dict get $model_figures loop] != $loop} {

@@ -151,16 +151,16 @@ foreach frequency [concat $sweep_frequencies $boundary] {
         }
     }
 }
-# Model runs have stalled for good at one time point, with the filter fault, so each
-# run is stopped after 120 s of CPU, more than four times the longest seen (26 s),
-# and runs again with other time points (model::retry); a run that stalls on every
-# attempt fails the bench.
+# Model runs have stalled for good at one time point, or stopped on a time step too
+# small, with the filter fault, so each run is stopped after 120 s of CPU, more than
+# four times the longest seen (26 s), and a run stopped either way runs again with
+# other time points (model::retry); a run that stops so on every attempt fails the bench.
 set spicerun::cpu_limit 120
 if {[catch {spicerun::parallel $jobs $limit {} model::retry} logs]} {
     fail $logs
 }
 foreach deck $spicerun::retried {
-    puts stderr "model: a run reached the CPU limit and ran again (model::retry): $deck"
+    puts stderr "model: a run reached the CPU limit or a time step too small and ran again (model::retry): $deck"
 }
 
 # A case that cannot be measured fails the bench. A loop that does not lock or a

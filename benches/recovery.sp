@@ -1,14 +1,15 @@
-recovery of the whole core from a VBP outside its window at 533 MHz
+recovery of the whole core from a VBP driven outside its window at 533 MHz
 .include header.spice
 .include stdcells.spice
 .include cells.spice
 .include core.spice
 
 .param period=1.876n tedge=60p
-.param vbpstart=@VBP_START@ vbnstart=0.35 stop=80n
+.param vtarget=@VBP_TARGET@ tkick=48n thold=10n stop=125n
 
 .csparam cperiod={period}
 .csparam cstop={stop}
+.csparam ckick={tkick}
 
 vdd vdd 0 {vdd}
 
@@ -35,18 +36,20 @@ xdut clkp clkn rst_n rstn trim5 trim4 trim3 trim2 trim1 trim0
 
 cdout dout 0 300f
 
-* a running loop caught with VBP outside the window and VBN left where it was
-.ic v(xdut.vbp)={vbpstart} v(xdut.vbn)={vbnstart}
-
-* reset controller started released
-* an operating point sees a stopped clock and would start in reset, so the clock detector,
-* the window and the full and release flops are set to their running state to show the window's own detection
-.ic v(xdut.xreset.idle_low)=0 v(xdut.xreset.idle_high)=0
-.ic v(xdut.xreset.under_ceiling)={vdd} v(xdut.xreset.over_floor)={vdd} v(xdut.xreset.vbp_ok)={vdd}
-.ic v(xdut.xreset.x_full.net5)={vdd} v(xdut.xreset.x_full.net2)=0
-.ic v(xdut.xreset.x_release1.net5)={vdd} v(xdut.xreset.x_release1.net2)=0
-.ic v(xdut.xreset.x_release2.net5)={vdd} v(xdut.xreset.x_release2.net2)=0
-.ic v(ireset)=0
+* a running loop driven outside its window
+* The core starts as in use: the operating point sees a stopped clock and holds the core in
+* reset, the clock starts, and the reset controller releases IRESET after its count, about
+* 41 ns at tt. From 48 ns the bench holds VBP at vtarget for 10 ns through 50 mS and then
+* lets go: 1 V lies above the window, where the line stalls and its feedback stops, and
+* 0.15 V below the window's floor (about 0.29 V at tt). The pump, which moved VBP back at
+* about 20 mV/ns on 10 pF (0.2 mA) at tt, shifts the held level by about 4 mV.
+* Forcing the released state into the reset controller's flops by initial conditions instead
+* left an operating point that gmin and source stepping ended differently from corner to
+* corner and solver to solver, with IRESET high against its initial condition or no solution
+* at all; a 1 ns current pulse of -0.35 V left VBP below the floor for under 2 ns at tt, where
+* the pump pulled it back before the floor comparator tripped.
+vhold hold 0 pwl(0 0 {tkick} 0 {tkick+50p} 1 {tkick+thold} 1 {tkick+thold+50p} 0)
+bhold 0 xdut.vbp i = 0.05 * v(hold) * ({vtarget} - v(xdut.vbp))
 
 .options method=trap klu
 
@@ -66,9 +69,12 @@ let t_again = cstop
 let vbp_release = -1
 let vbp_preset = -1
 let again = 0
-meas tran ireset_peak max v(ireset)
-if ireset_peak > vmid
-  meas tran t_up when v(ireset)=$&vmid rise=1
+* IRESET must have been released before the pulse
+meas tran ireset_at_kick find v(ireset) at=$&ckick
+let released = ireset_at_kick lt vmid
+meas tran ireset_peak max v(ireset) from=$&ckick to=$&cstop
+if (ireset_peak > vmid) & (released = 1)
+  meas tran t_up when v(ireset)=$&vmid rise=1 td=$&ckick
   let t_assert = t_up
   meas tran ireset_low min v(ireset) from=$&t_assert to=$&cstop
   if ireset_low < vmid
@@ -131,8 +137,15 @@ if (t_release > 0) & (enabled = 1) & (ref_edges ge 10) & (feedback_edges ge 10)
     let restarted = 1
   end
 end
-let time_to_ireset_ns = t_assert * 1e9
-let release_ns = t_release * 1e9
+let time_to_ireset_ns = -1
+if t_assert > 0
+  let time_to_ireset_ns = (t_assert - ckick) * 1e9
+end
+let release_ns = -1
+if t_release > 0
+  let release_ns = (t_release - ckick) * 1e9
+end
+echo released_before_$case = $&released
 echo ireset_ns_$case = $&time_to_ireset_ns
 echo release_ns_$case = $&release_ns
 echo vbp_release_v_$case = $&vbp_release

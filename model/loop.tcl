@@ -55,7 +55,13 @@ proc model::parameter {deck name} {
 # the edge bound, and then with the controller's outputs 20 ps after their cause in
 # place of 1 ns. The first changes only where the time points fall; the second moves
 # every controller output 0.98 ns earlier, a small part of CLK's period (7.5 ns at
-# 533 MHz, CLK being the input divided by 4).
+# 533 MHz, CLK being the input divided by 4). A run that ngspice stops on a time step
+# too small is handled the same way: with the filter ten times too large, a calibration
+# run at ss stopped so at 4.41 us (at 2.47 us with half the edge bound, and with the
+# output delay at 20 ps it ran past 400 s), and ran through in 46 s with reltol 1e-4
+# (and in 41 s with trap integration, and without the node shunts in 226 s, each to the
+# same trim code), so the third attempt is the first deck with reltol 1e-4, which only
+# tightens the step control.
 proc model::retry {deckname text attempt} {
     switch -- $attempt {
         1 {
@@ -68,6 +74,12 @@ proc model::retry {deckname text attempt} {
         2 {
             parameter $text cosimdelay
             return [set_params $text {cosimdelay 20p} $deckname]
+        }
+        3 {
+            if {[regsub -line {^(\.options method=gear .*)$} $text {\1 reltol=1e-4} again] != 1} {
+                error "$deckname has no .options line with Gear integration"
+            }
+            return $again
         }
         default {
             return ""

@@ -196,6 +196,14 @@ proc spicerun::errors {dir deckname} {
     slurp $path
 }
 
+# the error log, or nothing when ngspice left none (end_job reports that case on its own)
+proc spicerun::errors_or_empty {dir deckname} {
+    if {[catch {errors $dir $deckname} text]} {
+        return ""
+    }
+    return $text
+}
+
 # a measure that finds no crossing is left to the deck; any use of it fails later
 # A run that a deck's own stop condition ends, or resumes and stops again, reports itself
 # interrupted, which passes only after ngspice has said the condition was met.
@@ -242,7 +250,8 @@ proc spicerun::job_limit {} {
 # logs in the order the jobs were given, or fails once the running processes
 # have ended if any deck or follow-up failed.
 #
-# A deck that ngspice ends at the CPU limit fails, unless retry is given: retry is
+# A deck that ngspice ends at the CPU limit, or stops on a time step too small, fails,
+# unless retry is given: retry is
 # then called with the deck's name, its first text and the number of the new
 # attempt (1, 2, ...), and returns the text of another run in the same folder, which
 # goes ahead of those waiting, or an empty text when it has no other to offer; the
@@ -286,7 +295,7 @@ proc spicerun::parallel {jobs {limit {}} {follow {}} {retry {}}} {
             lassign $result status text deckname
             lassign [dict get $decks $index] dir
             set path [file join $dir $deckname.sp]
-            if {$status eq "stalled" && $retry ne {} && [llength $failures] == 0} {
+            if {$status in {stalled timestep} && $retry ne {} && [llength $failures] == 0} {
                 if {![dict exists $first $path]} {
                     dict set first $path [slurp $path]
                 }
@@ -380,6 +389,9 @@ proc spicerun::end_job {channel index dir deckname} {
         variable cpu_limit
         dict set outcome $index [list stalled \
             "ngspice reached the CPU limit of $cpu_limit s on $deckname (see $log)" $deckname]
+    } elseif {$status && [regexp -nocase {timestep too small} [errors_or_empty $dir $deckname]]} {
+        dict set outcome $index [list timestep \
+            "ngspice stopped on a time step too small on $deckname (see $log)" $deckname]
     } elseif {$status} {
         dict set outcome $index [list failed "ngspice failed on $deckname (see $log): $message" $deckname]
     } elseif {[catch {check_log $deckname "[slurp $log]\n[errors $dir $deckname]"} message]} {

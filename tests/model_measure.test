@@ -669,8 +669,19 @@ test retry-controller-delay {the second attempt keeps the edge bound and moves t
     list [model::parameter $again edgestep] [model::parameter $again cosimdelay]
 } -result {2e-12 2e-11}
 
-test retry-ends {after two attempts there is none} -body {
-    model::retry loop "title\n.param edgestep=2p\n.param cosimdelay=1n\n" 3
+test retry-reltol {the third attempt is the first deck with reltol 1e-4 and its parameters unchanged} -body {
+    set text "title\n.param edgestep=2p\n.param cosimdelay=1n\n.options method=gear rshunt=1e12\n.end\n"
+    set again [model::retry loop $text 3]
+    list [model::parameter $again edgestep] [model::parameter $again cosimdelay] \
+        [regexp -line {^\.options method=gear rshunt=1e12 reltol=1e-4$} $again] [regexp -all reltol $again]
+} -result {2e-12 1e-9 1 1}
+
+test retry-reltol-no-options {a deck without a Gear options line cannot be run a third time} -body {
+    model::retry loop "title\n.param edgestep=2p\n.options method=trap\n" 3
+} -returnCodes error -result {loop has no .options line with Gear integration}
+
+test retry-ends {after three attempts there is none} -body {
+    model::retry loop "title\n.param edgestep=2p\n.param cosimdelay=1n\n.options method=gear\n" 4
 } -result {}
 
 test retry-no-edge-step {a deck without an edge bound cannot be run again} -body {

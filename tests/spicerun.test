@@ -166,6 +166,50 @@ test cpu-limit-retry-ladder {a later attempt starts from the first text, not the
     list [dict get [spicerun::values [lindex $logs 0]] deck] [llength $spicerun::retried]
 } -result {2 2}
 
+# a stand-in ngspice that stops as ngspice does on a time step too small while its deck says tiny
+set tiny [file join $fake tiny]
+file mkdir [file join $tiny bin]
+set f [open [file join $tiny bin ngspice] w]
+puts $f "#!/bin/sh\nif grep -q tiny \"\$2\"; then echo 'doAnalyses: TRAN:  Timestep too small; time = 4.41324e-06, timestep = 2.34521e-23: trouble with node \"vdd#branch\"' >&2; exit 1; fi\necho \"deck = \$(cat \"\$2\")\""
+close $f
+file attributes [file join $tiny bin ngspice] -permissions 0755
+proc untiny {deckname text attempt} {
+    if {$attempt > 1} {
+        return ""
+    }
+    string map {tiny 9} $text
+}
+
+test timestep-retry {a deck that stops on a time step too small runs once more with the text retry gives} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $tiny bin]:$env(PATH)"
+    file mkdir [file join $tiny a] [file join $tiny b]
+    set logs [spicerun::parallel [list [list [file join $tiny a] small tiny {}] \
+        [list [file join $tiny b] fine 4 {}]] 2 {} untiny]
+    set env(PATH) $saved
+    list [lmap log $logs {dict get [spicerun::values $log] deck}] \
+        [string equal $spicerun::retried [list [file join $tiny a small.sp]]]
+} -result {{9 4} 1}
+
+test timestep-no-retry {without retry a time step too small fails the call and names the cause} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $tiny bin]:$env(PATH)"
+    file mkdir [file join $tiny c]
+    set status [catch {spicerun::parallel [list [list [file join $tiny c] small tiny {}]] 1} message]
+    set env(PATH) $saved
+    list $status [string match "ngspice stopped on a time step too small on small *" $message] $spicerun::retried
+} -result {1 1 {}}
+
+test timestep-retry-exhausted {a deck that stops so on every run fails once retry has no other} -body {
+    set saved $env(PATH)
+    set env(PATH) "[file join $tiny bin]:$env(PATH)"
+    file mkdir [file join $tiny d]
+    set status [catch {spicerun::parallel [list [list [file join $tiny d] small tiny {}]] 1 {} \
+        {apply {{deckname text attempt} {expr {$attempt > 1 ? "" : "tiny again"}}}}} message]
+    set env(PATH) $saved
+    list $status [string match "ngspice stopped on a time step too small on small *, and again on each of its 1 other runs" $message]
+} -result {1 1}
+
 test cpu-limit-other-failure {a run that fails for another reason is not run again} -body {
     file mkdir [file join $fake d]
     set spicerun::cpu_limit 5
