@@ -172,7 +172,7 @@ FCLK is set and reset by different clocks. The output mux (spice/output_mux.sp) 
 
 The duty corrector (spice/duty_corrector.sp) averages a sharpened copy of FCLK through an rppd unit into 40 fF and compares it with half the supply from a divider of two equal units. A pair of 4 µm² devices on a 7 µA tail charges 200 fF on VC, which drives R through 2 kΩ. The sharpening inverter switches above half the supply, because FCLK's starved falling edge is slow and its area alone would put the duty at 0.6 V about 1.4 % low. While IRESET is high VC is preset to the divider's half supply and the averaging input is opened and held there, so every release starts from the middle of the range. The replica (spice/replica_delay.sp) carries two copies of the set path (spice/replica_mux.sp) with the mux's drains on their outputs and a small fixed reset, so the corrector's state never enters the loop's total delay. FCLK's rising edge is the aligned edge in both loops.
 
-The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copies of the amplifiers' output inverters, whose inputs ramp in 150 ps from ideal sources, loads them with the replica's set-path copies, the corrector and 30 fF of wire, and holds R at each end of its range with an ideal source in place of the corrector's output, so the corrector's 2 kΩ output resistor is not in the measurement. The reach is the reset's delay from the other clock's rise to FCLK's fall less the set's delay from the selected clock's rise to FCLK's rise. The ampmux bench (benches/ampmux.tcl) finds the slowest 600 MHz lock point of each loop with IRESET high, then releases IRESET from a copy of the reset controller's output stage and runs until sixteen-period averages of VC spread less than 0.25 mV, which leaves at most 0.55 ps of edge movement at the largest delay gain of 1.94 ps/mV (ss). The settling time runs from the release to the first window that stays inside that spread, and the duty is averaged over the last fifteen periods. A run that has not settled 300 ns after the release fails the bench.
+The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copies of the amplifiers' output inverters, whose inputs ramp in 150 ps from ideal sources, loads them with the replica's set-path copies, the corrector and 30 fF of wire, and holds R at each end of its range from an ideal source through a copy of the corrector's 2 kΩ rppd output resistor, so the reset tail's gate kicks reach R as in use; the corrector itself runs with its output on a wire of its own. The reach is the reset's delay from the other clock's rise to FCLK's fall less the set's delay from the selected clock's rise to FCLK's rise. The ampmux bench (benches/ampmux.tcl) finds the slowest 600 MHz lock point of each loop with IRESET high, then releases IRESET from a copy of the reset controller's output stage and runs until sixteen-period averages of VC spread less than 0.25 mV, which leaves at most 0.55 ps of edge movement at the largest delay gain of 1.94 ps/mV (ss). The settling time runs from the release to the first window that stays inside that spread, and the duty is averaged over the last fifteen periods. A run that has not settled 300 ns after the release fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -194,14 +194,14 @@ The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copi
      - -35.8
      - at most -60 (project row)
    * - reach at the control's slow end, ps
-     - +140.5
-     - +178.0
-     - +125.7
+     - +140.0
+     - +177.5
+     - +125.1
      - at least 150 (project row)
    * - FCLK's rising edge over the control's range, ps
-     - 0.002
-     - 1.21
      - 0.001
+     - 1.18
+     - 0.000
      - at most 2 (project row)
    * - FCLK duty after settling, loop 1 and loop 2, %
      - 50.72 and 50.75
@@ -219,7 +219,7 @@ The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copi
      - 52.65
      - 
 
-The set path and the ss and ff reach come from runs of the ampmux and corrector benches on commit f056964, the tt reach from the corrector bench on 2af0e30, which has the same circuit, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone run of 2af0e30, which was stopped for time during its power bench, after the ampmux bench had ended. At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
+The set path comes from runs of the ampmux bench on commit f056964, the reach and the rising edge's shift from the corrector bench (signoff sim, one run a corner) on d3c355a, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone run of 2af0e30, which was stopped for time during its power bench, after the ampmux bench had ended. At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
 
 The reach falls short of -60 and +150 ps at tt and ff. The one-stage reset gains on the two-stage set most where gates are slow, and neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the deselected clock's edge and FCLK's load limit it. The tt need for 20 samples at 50 % input duty was -54 to +79 ps (spacing of DCLK's and DCLKB's rising edges against half the period, ampmux bench on b3de6f9), which the tt range covers, but an input duty of 53 % adds about -50 ps that it does not.
 
@@ -424,11 +424,11 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 5.80 and 5.71
      - 7.11 and 6.97
      - 4.67 and 4.60
-   * - recovery (recovery.sp, sign-off)
-     - IRESET after a start above and below the window, ns
-     - 1.66 and 0.94
-     - 2.15 and 1.37
-     - 1.31 and 0.69
+   * - recovery (recovery.sp, sign-off; signoff sim on 8f7aa62, one run a corner)
+     - IRESET after VBP is held at 1 V (above) and 0.15 V (below) from a running loop, ns
+     - 1.87 and 4.50
+     - 2.41 and 6.26
+     - 1.47 and 3.27
    * - 
      - restart with preset VBP and a new selection, above and below
      - yes and yes

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,13 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - A reference phase step reaches the feedback one period later through the line, so the stepped comparison's error equals the step in any DLL, and a comparison of peak errors agrees whatever the model's loop gain.
      - The loop bench compares the loop's own response: the VBP kick of the stepped comparison and the comparisons for VBP's excess to fall to a tenth of the kick, each taken less its trend over the eight comparisons before the step, on transistors and on the model fitted at the corner from its own block runs.
      - row model_agree of the loop bench, every corner (pending at tt)
+   * - C1
+     - moderate
+     - The recovery bench forced the reset controller's released state by initial conditions, and with the edge-combining mux and the corrector in the core its operating point at VBP 0.15 V failed at tt in the project's CI run of c79e075; other solvers and shunts failed at other corners or started with IRESET high.
+     - The core starts in reset as in use, and after the release the bench holds VBP at 1 V or 0.15 V for 10 ns through 50 mS and lets go.
+     - rows recovery_above and recovery_below of the recovery bench, every corner
+   * - C2
+     - moderate
+     - Under the filter fault a model calibration run at ss stopped on a time step too small, and the faulted model bench printed no lock range, so the fault was not shown caught (project's CI run of c79e075).
+     - A model run stopped on a time step too small runs again like a stalled one; the third attempt tightens reltol to 1e-4.
+     - fault filter_long of the sign-off (row range_low at ss), tests timestep-retry, timestep-no-retry, timestep-retry-exhausted and retry-reltol

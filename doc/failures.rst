@@ -56,7 +56,8 @@ Reset and divider
 - The missing-clock detector took 7.5 ns at tt with 90 µm resistors, because the sense inverter switches above mid supply. Shortening them to 71 µm gave 5.7 ns.
 - IRESET fell 373 ps after CKFREE through a flip-flop output and an inverter, leaving little of the low phase at ss. It is now driven straight from a dfrbp_2 QN (347 ps at tt, 482 ps at ss).
 - The detection time was first measured at the counter's full flag and read 0.5 ns high at ss. It is now measured at the internal clear.
-- The first recovery run started in reset, because the operating point sees a stopped clock in the missing-clock detector. The recovery bench now sets the controller's running state by .ic, so the run shows the window's own detection.
+- The first recovery run started in reset, because the operating point sees a stopped clock in the missing-clock detector. The recovery bench then set the controller's running state by .ic, so the run showed the window's own detection (replaced later, see the next note).
+- With the edge-combining mux and the duty corrector in the core, the recovery run below the window failed at tt in the project's CI run of c79e075: its operating point under those initial conditions went through gmin and source stepping and ended in a singular matrix at the reset controller's flops. With the sparse solver it ran at tt and failed at ss and ff; with a 1 TΩ shunt at every node, or with the corrector's nodes also set, it converged with IRESET high against its initial condition; more initial conditions on the counter flops made every corner fail. The bench no longer forces the released state: the core starts in reset as in use, and from 48 ns, after the release, the bench holds VBP at 1 V or 0.15 V for 10 ns through 50 mS and lets go. A first version with a 1 ns current pulse of -0.35 V left VBP below the floor (0.29 V at tt) for under 2 ns, and the pump pulled it back before the floor comparator tripped. The held runs restart at every corner (recovery bench, one run a corner).
 - The first window sizing took the kit's w as a finger width, which gave a sixth of the intended ceiling sink. w is the total width.
 - The first restart check wanted IRESET low at the end of the run, so a correct restart followed by a second window reset at ff read as a failure. Edges are now counted up to any later reset.
 
@@ -197,4 +198,5 @@ Controller and model
 - The model's lock monitor first had one fixed ±60 ps window. Its edges now come from short runs of the lock_monitor bench at the corner, one for each loop; the first sweep of that bench, from -100 ps, missed the early edge at ss, which lies near -95 ps, and the sweep now runs from -160 to +150 ps in 4 ps steps.
 - The first clock stop and restart case stopped the clock before the slow corner had locked, so it showed only a detection. The clock now stops at 0.5 µs, about 0.2 µs after LOCKED at tt and ss, for 20 ns.
 - With the filter ten times too large, model runs stalled for good at one time point, in two ways. At tt a run repeated a step at 141.286 ns without end (in the project's CI run of 2b4ba67 the faulted model bench at tt ran past its 40 minutes); the same deck with the bound through the line's output edges at 1 or 3 ps instead of 2 ps, trap instead of Gear, or without the node shunts each ran through in under a minute. At ss a calibration run printed d_cosim's "XSPICE time is behind vtime" without end, at 1.97 µs with the edge bound at 1 ps and at 1.91 to 2.34 µs with the controller's output delay at 0.9, 1 or 1.1 ns, and ran through in 19 s with that delay at 20 ps (or 10 ps, or 5 ns; 100 ps stalled). Each model run now stops at a CPU limit (120 s in the model bench, more than four times the longest run seen, 300 s for the loop bench's step case) and runs again, first with half the edge bound, then with the controller's outputs 20 ps after their cause instead of 1 ns; a run that stalls on all three fails the bench. The cause inside d_cosim was not found.
+- In the project's CI run of c79e075 the same fault's calibration run at ss stopped on a time step too small at 4.41 µs ("trouble with node vdd#branch"), which the runner took for a fault, so the faulted model bench printed no range. With half the edge bound it stopped so at 2.47 µs, and with the controller's outputs 20 ps after their cause it ran past 400 s; with reltol 1e-4 it ran through in 46 s (with trap integration in 41 s, without the node shunts in 226 s, each to the same trim code). A run that stops on a time step too small now runs again like a stalled one, and the third attempt is the first deck with reltol 1e-4; the faulted model bench at ss then printed a lock range of 600 to 300 MHz, which fails row range_low as the fault should.
 - Under the same fault no swept frequency locked in every case, so the bench printed no range at all, and the sign-off read that as a row without a figure rather than a failed one. A case that did not relock after the clock stop also ended the bench with an error, so every other figure of that corner was lost. An empty range now prints its ends as bounds that fail both rows (the low end no lower than the highest frequency swept, the high end no higher than the lowest), and the restart case prints restart_533_relocked, judged by row model_restart, without failing the bench.

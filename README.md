@@ -41,7 +41,7 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Duty corrector, release to settled, loop 1 and loop 2, ns (run of 2af0e30) | 60.0, 60.0 | 88.3, 86.7 | 43.3, 50.0 | 150 (project rows) | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % (run of 2af0e30) | 49.07 to 52.50, 49.56 to 52.28 | | | 47 to 53 | ampmux |
 | FCLK duty in lock at 533 MHz, % (run of 2af0e30) | 50.64 | 51.05 | 50.20 | | loop |
-| Reach of the reset about the set, fast and slow end of the control, ps (tt on 2af0e30, ss and ff on f056964) | -54.1, +140.5 | -82.1, +178.0 | -35.8, +125.7 | -60, +150 (project rows) | corrector |
+| Reach of the reset about the set, fast and slow end of the control, ps (corrector bench on d3c355a) | -54.1, +140.0 | -82.1, +177.5 | -35.8, +125.1 | -60, +150 (project rows) | corrector |
 | Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code, mW | 7.73 | | | 8 | power |
 | Lock time from RST_N at 300 MHz, µs (model, run of 2941beb) | 0.52 | 0.51 | 0.52 | 1.5 | model |
 | Lock range, MHz (model, run of 2941beb) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
