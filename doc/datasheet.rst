@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The closed loop, the phase step and the behavioural model name the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught). Rows that name another run say so.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the output mux and duty corrector and the power bench name the clean-clone run of 28e10e3 (75 minutes and 462 CPU-minutes on 8 cores, SIGNOFF OPEN, 45 of 50 spec items with every failing row on the pending list, both planted faults caught). Rows that name another run say so.
 
 Closed loop
 -----------
@@ -12,7 +12,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
    :header-rows: 1
    :widths: 46 12 12 12 18
 
-   * - Figure (loop bench, 533 MHz, clean-clone sign-off run of 2941beb)
+   * - Figure (loop bench, 533 MHz, clean-clone sign-off run of 28e10e3)
      - tt
      - ss
      - ff
@@ -24,43 +24,48 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 
    * - lock time from the IRESET release to within 30 ps, ns
      - 31.2
-     - 50.0
+     - 51.9
      - 25.6
      - 
    * - largest phase error at the detector inputs, 50 reference cycles before the step, ps
-     - 6.73
-     - 7.63
-     - 2.36
+     - 6.21
+     - 7.80
+     - 2.53
      - 30
-   * - mean phase error over the 50 comparisons before 209.5 ns, ps
+   * - mean phase error over the 50 comparisons before 209.5 ns, ps (run of 2941beb, before the duty corrector)
      - +5.1
      - -4.5
      - +2.2
      - 
    * - VBP in lock, V
      - 0.681
-     - 0.592
-     - 0.672
+     - 0.591
+     - 0.671
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - -8.5
-     - -23.8
-     - +1.4
+     - -7.1
+     - -28.4
+     - +0.3
      - ±50 (project row)
+   * - FCLK duty in lock, %
+     - 50.64
+     - 51.05
+     - 50.20
+     - 
    * - INWIN high over the same 50 cycles, %
      - 100
      - 100
      - 100
      - 
    * - supply power in lock, mW
-     - 5.82
-     - 4.92
-     - 8.72
+     - 5.74
+     - 4.90
+     - 8.62
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 24 ps at code 32, which the skew calibration takes out. The paragraph's earlier figures are from the sign-off run of f3a4e8a, where the loop ran at T/50 without the step; the table's are from the sign-off run of 2941beb, the mean error from the loop bench's error file of that run.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 28 ps at code 32, which the skew calibration takes out. The paragraph's earlier figures are from the sign-off run of f3a4e8a, where the loop ran at T/50 without the step, and the mean error row from the loop bench's error file of the sign-off run of 2941beb; the rest of the table is from the sign-off run of 28e10e3, with the edge-combining mux and the duty corrector.
 
-lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners.
+lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners (loop bench, clean-clone sign-off run of 28e10e3, drawn by scripts/plots.py).
 
 Phase step, model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,28 +76,28 @@ Once the transistor loop has held lock for at least 50 reference cycles, the inp
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (loop bench, clean-clone sign-off run of 2941beb), transistors / model
+   * - Figure (loop bench, clean-clone sign-off run of 28e10e3), transistors / model
      - tt
      - ss
      - ff
    * - VBP kick of the stepped comparison, mV
-     - 1.270 / 1.205
-     - 1.548 / 1.451
-     - 3.415 / 3.339
+     - 1.285 / 1.207
+     - 1.563 / 1.469
+     - 3.430 / 3.349
    * - comparisons for VBP's excess to fall to a tenth
-     - 8.02 / 10.11
-     - 12.84 / 12.94
-     - 12.17 / 11.45
+     - 10.38 / 9.98
+     - 12.78 / 13.61
+     - 11.05 / 13.39
    * - error of the comparison after the stepped one, ps
-     - +24.1 / +6.4
-     - +12.2 / +1.7
-     - +10.6 / +13.1
+     - +25.1 / +6.3
+     - +13.0 / +1.5
+     - +10.9 / +12.5
    * - step_err_pct, % (limit 20)
-     - 26.1
-     - 6.2
-     - 5.9
+     - 6.1
+     - 6.6
+     - 21.2
 
-At tt the model's decay is 26 % slower than the transistors' and the row is unmet (pending). On transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains about a quarter of the kick in the first comparison; the model's line has no such memory of its input, which the larger error of the comparison after the step also shows. step_response.png plots both responses at the three corners.
+With the edge-combining mux and the duty corrector the transistors' decay at tt slowed from 8.02 to 10.38 comparisons and agrees with the model within 6.1 %, while at ff it quickened from 12.17 to 11.05 against the model's 13.39, and the row is unmet there (pending); the sign-off run of 2941beb, before them, read 26.1, 6.2 and 5.9 % at tt, ss and ff. On transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains about a quarter of the kick in the first comparison; the model's line has no such memory of its input, which the larger error of the comparison after the step also shows. step_response.png plots both responses at the three corners (same run).
 
 Power
 -----
@@ -106,7 +111,7 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
    * - Figure (power bench, 600 MHz, tt)
      - code 32
      - code 0
-     - code 9, the last loop-2 code
+     - code 8, the last loop-2 code
      - Limit
    * - loop chosen
      - 1
@@ -114,17 +119,17 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 2
      - 
    * - largest phase error over the last 50 reference cycles, ps
-     - 6.7
-     - 0.5
-     - 1.5
+     - 5.2
+     - 3.1
+     - 2.2
      - 30
    * - supply power, mW
-     - 5.98
-     - 7.30
-     - 7.73
+     - 6.23
+     - 7.59
+     - 7.99
      - 8
 
-The largest of the three is printed as total_mw. The figures are from a run of this bench on 4e75797. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. The loop bench at tt holds 6.93 ps with DOUT at -9.7 ps and draws 5.52 mW at 533 MHz, against 6.73 ps, -8.5 ps and 5.82 mW before (runs of 4e75797 and b3de6f9). With the duty corrector's 0.2 mW the power bench would read about 7.93 mW against 8 mW.
+The largest of the three is printed as total_mw. The figures are from the clean-clone sign-off run of 28e10e3, with the edge-combining mux and the duty corrector, where code 8 reads 7.987 mW, 13 µW under the limit. Before them a run of this bench on 4e75797 found code 9 and read 5.98, 7.30 and 7.73 mW at codes 32, 0 and 9. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. The loop bench at tt holds 6.93 ps with DOUT at -9.7 ps and draws 5.52 mW at 533 MHz, against 6.73 ps, -8.5 ps and 5.82 mW before (runs of 4e75797 and b3de6f9).
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 
@@ -219,7 +224,7 @@ The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copi
      - 52.65
      - 
 
-The set path comes from runs of the ampmux bench on commit f056964, the reach and the rising edge's shift from the corrector bench (signoff sim, one run a corner) on d3c355a, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone run of 2af0e30, which was stopped for time during its power bench, after the ampmux bench had ended. At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
+The set path comes from runs of the ampmux bench on commit f056964, the reach and the rising edge's shift from the corrector bench (signoff sim, one run a corner) on d3c355a, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone sign-off run of 28e10e3 (the same figures as in the earlier clean-clone run of 2af0e30). At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
 
 The reach falls short of -60 and +150 ps at tt and ff. The one-stage reset gains on the two-stage set most where gates are slow, and neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the deselected clock's edge and FCLK's load limit it. The tt need for 20 samples at 50 % input duty was -54 to +79 ps (spacing of DCLK's and DCLKB's rising edges against half the period, ampmux bench on b3de6f9), which the tt range covers, but an input duty of 53 % adds about -50 ps that it does not.
 
@@ -232,25 +237,25 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (select bench)
+   * - Figure (select bench, clean-clone sign-off run of 28e10e3)
      - tt
      - ss
      - ff
      - Limit
    * - minimum total delay at code 32 (dmin), ns
-     - 0.965
-     - 1.290
-     - 0.733
+     - 0.974
+     - 1.317
+     - 0.758
      - at most 1.667
    * - total delay at the window's ceiling (dmax), ns
-     - 3.22
-     - 3.88
-     - 2.66
+     - 3.24
+     - 3.90
+     - 2.65
      - at least 1.67
    * - span dmax/dmin
-     - 3.34
-     - 3.01
-     - 3.63
+     - 3.32
+     - 2.96
+     - 3.50
      - at least 2
    * - curve rises monotonically from VBP0
      - yes
@@ -268,14 +273,14 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.323 and 0.808
      - 
    * - boundary frequency at code 32 and 50 %, MHz
-     - 491
-     - 358
-     - 660
+     - 489
+     - 356
+     - 659
      - 
    * - codes on both sides of the loop boundary
-     - 8 and 9 at 600 MHz
+     - 6 and 7 at 600 MHz
      - 60 and 61 at 300 MHz
-     - 45 and 46 at 600 MHz
+     - 46 and 47 at 600 MHz
      - 
    * - correct loop at 300 MHz, 600 MHz and the boundary
      - yes
@@ -284,11 +289,11 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - yes
    * - guard δs and arbiter offset, ps
      - 129 and 0.9
-     - 178 and 4.8
+     - 178 and 8.4
      - 84 and 1.3
      - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of f3a4e8a. delay_curve.png plots the three curves with each window marked.
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 28e10e3, with the edge-combining mux, the duty corrector and the replica's set-path copies. At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
 
 Behavioural model
 -----------------
@@ -494,7 +499,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 19.9
      - 30.7
      - 20.2
-   * - swing_amplifier, output_mux, duty_corrector (ampmux, clean-clone run of 2af0e30)
+   * - swing_amplifier, output_mux, duty_corrector (ampmux, clean-clone run of 28e10e3)
      - FCLK duty at 600 MHz after the corrector settles, loop 1 and loop 2, %
      - 50.72 and 50.75
      - 51.14 and 51.17
