@@ -41,13 +41,14 @@ cdout dout 0 300f
 * reset, the clock starts, and the reset controller releases IRESET after its count, about
 * 41 ns at tt. From 48 ns the bench holds VBP at vtarget for 10 ns through 50 mS and then
 * lets go: 1 V lies above the window, where the line stalls and its feedback stops, and
-* 0.15 V below the window's floor (about 0.29 V at tt). The pump, which moved VBP back at
-* about 20 mV/ns on 10 pF (0.2 mA) at tt, shifts the held level by about 4 mV.
+* 0.15 V below the window's floor (about 0.29 V at tt). The pump moved VBP back at about
+* 16 mV/ns on 10 pF (0.16 mA) at tt after a short pulse, which against 50 mS would shift the
+* held level by about 3 mV (estimate, not measured).
 * Forcing the released state into the reset controller's flops by initial conditions instead
 * left an operating point that gmin and source stepping ended differently from corner to
 * corner and solver to solver, with IRESET high against its initial condition or no solution
-* at all; a 1 ns current pulse of -0.35 V left VBP below the floor for under 2 ns at tt, where
-* the pump pulled it back before the floor comparator tripped.
+* at all; a 1 ns current pulse of -0.35 V left VBP below the floor for under 2 ns at tt, the
+* pump pulled it back, and the floor comparator did not trip.
 vhold hold 0 pwl(0 0 {tkick} 0 {tkick+50p} 1 {tkick+thold} 1 {tkick+thold+50p} 0)
 bhold 0 xdut.vbp i = 0.05 * v(hold) * ({vtarget} - v(xdut.vbp))
 

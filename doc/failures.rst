@@ -57,7 +57,7 @@ Reset and divider
 - IRESET fell 373 ps after CKFREE through a flip-flop output and an inverter, leaving little of the low phase at ss. It is now driven straight from a dfrbp_2 QN (347 ps at tt, 482 ps at ss).
 - The detection time was first measured at the counter's full flag and read 0.5 ns high at ss. It is now measured at the internal clear.
 - The first recovery run started in reset, because the operating point sees a stopped clock in the missing-clock detector. The recovery bench then set the controller's running state by .ic, so the run showed the window's own detection (replaced later, see the next note).
-- With the edge-combining mux and the duty corrector in the core, the recovery run below the window failed at tt in the project's CI run of c79e075: its operating point under those initial conditions went through gmin and source stepping and ended in a singular matrix at the reset controller's flops. With the sparse solver it ran at tt and failed at ss and ff; with a 1 TΩ shunt at every node, or with the corrector's nodes also set, it converged with IRESET high against its initial condition; more initial conditions on the counter flops made every corner fail. The bench no longer forces the released state: the core starts in reset as in use, and from 48 ns, after the release, the bench holds VBP at 1 V or 0.15 V for 10 ns through 50 mS and lets go. A first version with a 1 ns current pulse of -0.35 V left VBP below the floor (0.29 V at tt) for under 2 ns, and the pump pulled it back before the floor comparator tripped. The held runs restart at every corner (recovery bench, one run a corner).
+- With the edge-combining mux and the duty corrector in the core, the recovery run below the window failed at tt in the project's CI run of c79e075: its operating point under those initial conditions went through gmin and source stepping and ended in a singular matrix at the reset controller's flops. With the sparse solver it ran at tt and failed at ss and ff; with a 1 TΩ shunt at every node, or with the corrector's nodes also set, it converged with IRESET high against its initial condition; more initial conditions on the counter flops made every corner fail. The bench no longer forces the released state: the core starts in reset as in use, and from 48 ns, after the release, the bench holds VBP at 1 V or 0.15 V for 10 ns through 50 mS and lets go. A first version with a 1 ns current pulse of -0.35 V left VBP below the floor (0.29 V at tt) for under 2 ns; the pump pulled it back and the floor comparator did not trip. The held runs restart at every corner (recovery bench, one run a corner).
 - The first window sizing took the kit's w as a finger width, which gave a sixth of the intended ceiling sink. w is the total width.
 - The first restart check wanted IRESET low at the end of the run, so a correct restart followed by a second window reset at ff read as a failure. Edges are now counted up to any later reset.
 
