@@ -16,6 +16,7 @@ vforce vbp_src 0 0
 rforce vbp_src vbp 1
 xwindow rstn ckfree vbp window_ireset vdd 0 reset_controller
 cw_ireset window_ireset 0 60f
+.csparam cvdd={vdd}
 
 .control
 set wr_singlescale
@@ -25,5 +26,25 @@ let vbp0 = v(vbp0)
 print vbp0
 dc vforce 0 1.1 0.005
 wrdata window.wave v(vbp) v(xwindow.vbp_ok)
+
+* fine sweeps across each edge from the coarse one, because the ceiling snaps and has
+* hysteresis; every fine sweep starts where only one state of the detector exists
+let vmid = 0.5 * cvdd
+meas dc coarse_floor when v(xwindow.vbp_ok)=$&vmid rise=1
+meas dc coarse_ceiling when v(xwindow.vbp_ok)=$&vmid fall=1
+let bound = coarse_floor - 0.015
+set floor_low = "$&bound"
+let bound = coarse_floor + 0.015
+set floor_high = "$&bound"
+let bound = coarse_ceiling - 0.025
+set ceiling_low = "$&bound"
+let bound = coarse_ceiling + 0.025
+set ceiling_high = "$&bound"
+dc vforce $floor_low $floor_high 0.2m
+wrdata window_floor.wave v(vbp) v(xwindow.vbp_ok)
+dc vforce $ceiling_low $ceiling_high 0.2m
+wrdata window_up.wave v(vbp) v(xwindow.vbp_ok)
+dc vforce $ceiling_high $ceiling_low -0.2m
+wrdata window_down.wave v(vbp) v(xwindow.vbp_ok)
 .endc
 .end

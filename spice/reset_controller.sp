@@ -23,16 +23,28 @@ x_window vbp_ok under_ceiling over_floor VDD VSS sg13g2_and2_1 $ one gate input
 * window bias
 * the string hangs from a pmos diode, so the floor is a fraction of vdd less one source-gate drop
 xm_bias pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ carries the 3 uA string current
-xr_top pbias floor_ref VSS rppd w=0.5u l=246u $ 128 kohm, with xr_bottom puts the floor 0.06 V below the preset at tt
+xr_top pbias floor_ref VSS rppd w=0.5u l=246u $ 128 kohm, with xr_bottom puts the floor at 0.288 V at tt, 0.21 V below VBP0
 xr_bottom floor_ref VSS VSS rppd w=0.5u l=187u $ 97 kohm, matched strip of xr_top
-xm_nbias_load nbias pbias VDD VDD sg13_lv_pmos w=1u l=1u ng=1 $ half the string current
-xm_nbias nbias nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ reference for the ceiling sink
+xm_nbias_load nbias pbias VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ half the string current, long for matching to xm_bias
+xm_nbias nbias nbias VSS VSS sg13_lv_nmos w=2u l=8u ng=1 $ reference for the ceiling sink, long for matching
 
 * ceiling
-* the line stalls at a fixed current density in its loads (about 2 uA/um at every corner), so one
-* load finger with VBP on its gate against a fixed sink trips at a set distance below the stall
-xm_replica under_ceiling VBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ one finger of the cell load, same length
-xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=4u l=1u ng=4 $ 6 uA puts the ceiling 40 mV below the stall at tt
+* the sink is set by the string's resistors through pbias, not by the loads, and it moves
+* with vdd and the diode's drop (2.2, 2.8 and 3.5 uA at ss, tt and ff). Four load copies
+* in series keep the cell's length with eight times the gate area of one finger, which
+* brings the ceiling's sigma under mismatch from about 5 mV to under 2 mV.
+xm_replica1 under_ceiling VBP stack1 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ two fingers of the cell load, same length
+xm_replica2 stack1 VBP stack2 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
+xm_replica3 stack2 VBP stack3 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
+xm_replica4 stack3 VBP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
+xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=2.9u l=8u ng=1 $ 2.8 uA at tt puts the ceiling 51 mV below the line stall
+
+* ceiling hysteresis
+* above the ceiling a switched leg adds about 9 % to the sink, so the window opens again
+* about 4.5 mV below the trip, while the trip on rising VBP stays where it is
+x_ceiling_inverter over_ceiling under_ceiling VDD VSS sg13g2_inv_1 $ one gate input
+xm_hysteresis under_ceiling nbias hysteresis_tail VSS sg13_lv_nmos w=0.5u l=15u ng=1 $ about 9 % of xm_sink
+xm_hysteresis_switch hysteresis_tail over_ceiling VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum, in the source of xm_hysteresis
 
 * floor comparator
 xm_tail floor_tail pbias VDD VDD sg13_lv_pmos w=1u l=1u ng=1 $ half the string current
@@ -58,5 +70,5 @@ x_full full full_b count3_b one clear_n VDD VSS sg13g2_dfrbp_1 $ sets on the six
 * the release flops are cleared by full, not by clear_n, so a clear too short to reach every
 * flop can only lengthen the reset and never leaves a two-cycle pulse on IRESET
 x_release1 release1 release1_b ckfree_b one full VDD VSS sg13g2_dfrbp_1 $ full is asynchronous to ckfree_b
-x_release2 release2 IRESET ckfree_b release1 full VDD VSS sg13g2_dfrbp_2 $ q_n drives the 60 fF IRESET net in one stage
+x_release2 release2 IRESET ckfree_b release1 full VDD VSS sg13g2_dfrbp_2 $ q_n drives the IRESET net of about 200 fF in one stage
 .ends reset_controller
