@@ -27,8 +27,8 @@ print vbp0
 dc vforce 0 1.1 0.005
 wrdata window.wave v(vbp) v(xwindow.vbp_ok)
 
-* fine sweeps across each edge from the coarse one, because the ceiling snaps and has
-* hysteresis; every fine sweep starts where only one state of the detector exists
+* fine sweeps across each edge, placed from the coarse one
+* each starts where the detector has a single state, because the ceiling has hysteresis
 let vmid = 0.5 * cvdd
 meas dc coarse_floor when v(xwindow.vbp_ok)=$&vmid rise=1
 meas dc coarse_ceiling when v(xwindow.vbp_ok)=$&vmid fall=1
