@@ -62,7 +62,7 @@ Reset and divider
 - The first restart check wanted IRESET low at the end of the run, so a correct restart followed by a second window reset at ff read as a failure. Edges are now counted up to any later reset.
 - The window's ceiling from one load finger (3u/0.13u) against a 6 µA sink spread with a σ of 4.9, 5.3 and 5.6 mV at ss, tt and ff (20 mismatch samples each, hand runs of the window sweep on 284e7cc). Four parallel fingers with a fourfold sink and long mirrors gave 3.4 mV at ff, and they would have added about 25 µA to a core whose power lies 13 µW under its limit, so they were not kept.
 - A single longer replica at the same current, 6u/0.26u or 3u/0.52u, no longer tracked the line's stall (nominal hand runs of the window sweep): against the single finger its ceiling moved by +25, +44 and +17 mV (6u/0.26u) and by +46, +65 and +41 mV (3u/0.52u) at tt, ss and ff, a spread of 24 to 27 mV between corners.
-- Four single fingers in series tracked within 7 mV across the corners but spread with a σ of 3.1 mV at ff, 1.8 mV of it with the replica's own mismatch turned off, so the 1u/1u mirrors were the rest. The stack now has two fingers a stage, and the mirrors are 2u/2u and 2u/8u, which gives 1.87, 1.90 and 1.98 mV at ss, tt and ff (window bench, 20 samples a corner).
+- Four single fingers in series tracked within 7 mV across the corners but spread with a σ of 3.1 mV at ff (hand runs, 20 samples), and with the replica's own mismatch turned off (mm_ok=0) the 1u/1u and 1u/4u mirrors alone still gave 1.8 mV. The stack now has two fingers a stage, and the mirrors are 2u/2u and 2u/8u, which gives 1.87, 1.90 and 1.98 mV at ss, tt and ff (window bench, 20 samples a corner).
 - The pending figure of 14 mV between the ceiling and the line's stall at ss and -40 °C predates the half-scale replica bias. The window_margin bench read 25.4 mV there with the single finger and reads 37.1 mV with the stack, whose ceiling sits 12 mV lower at that corner while it stays within 4.6 mV of the old one at tt, ss and ff.
 
 Selector
