@@ -17,7 +17,7 @@ XM5 HOLD HOLDON STEER VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ steering switch, 50 m
 * line driver tail and bias
 XM6 STEER BIAS VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=5 $ 37.5x mirror, 375 uA tail
 XM7 BIAS BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ diode for the 10 uA reference
-XR3 VDD BIAS VSS rppd w=0.5u l=120u $ 68 kohm, swing tracks the load resistors
+XR3 VDD BIAS VSS rppd w=0.5u l=120u $ 62.5 kohm, 10.4 uA at tt, swing tracks the load resistors
 x1 RESETB IRESET VDD VSS sg13g2_inv_2 $ one steering switch and the hold inverter
 
 * the hold switch opens from RESETB, after the pair switch has closed, to keep the tail current flowing.

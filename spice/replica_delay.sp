@@ -10,8 +10,9 @@ xtrimb MUXEDB TRIMMEDB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS replica_trim 
 
 * driver copies
 * a quarter first stage drives an eighth output stage into an eighth of the pad load, and an
-* idle eighth restores the first stage's fanout. The fixed trims in the REFCLK path and the
-* sampler drive the same quarter first stage, so every trim sees one load.
+* idle eighth restores the first stage's fanout. The fixed trim in the REFCLK path drives the
+* same quarter first stage. The sampler's fixed trim drives a half-size one (0.63 and 1.13 um),
+* so it sees a lighter load, and the sampler's balance carries that difference.
 XM1 DRIVE TRIMMED VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
 XM2 DRIVE TRIMMED VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=1 $ quarter of the driver first stage, same fanout
 XM3 PAD DRIVE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ eighth of the 16 um output device
