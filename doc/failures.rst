@@ -24,6 +24,7 @@ Line and filter
 - The replica half-cell in the bias copied a whole cell and drew as much as a seventh cell. At a quarter scale the replica node's resistance grew fourfold against the amplifiers' fixed input capacitance, and the line's low level rang for 10.7 ns at tt and 17.7 ns at ss after a 50 mV step of VBP. At half scale, with the same finger widths as the cell, it settles in 6.9 and 10.7 ns and saves 305 µA at VBP 0.41 V (tt).
 - A larger ratio of the old VBP0 divider could not raise the preset delay at tt enough, because its VBP0 follows only VDD and the slow corner would have crossed its 1.30 ns target first (about 0.89 ns at tt). VBP0 now comes from an NMOS follower that is also the reset switch, so it falls at the slow corner and rises at the fast one (0.494, 0.448 and 0.550 V at tt, ss and ff).
 - The vcdl bench stopped with an undefined variable at ff and VBP 0.875 V, where the sixth cell's falling edge did not arrive within the run. Such a level now counts as stalled.
+- Output mirrors of 2.5 in place of 2 in the PMOS-pair bias amplifier (30 and 15 µm) raised VBN's least slew at ss and -40 °C from 19.4 to 21.1 mV/ns and moved VBN by under 0.5 mV at tt, ss and ff (replica_bias deck, hand runs on a copy of 002ccca). The line and bias then drew 30 µA more at tt with VBP at 0.45 V, about 36 µW, which the power row's 13 µW of margin at 600 MHz cannot take, so the change was not kept.
 
 Input path and samplers
 -----------------------
