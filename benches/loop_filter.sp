@@ -1,16 +1,15 @@
 loop filter preset settling and hold droop
 
-.include header.spice
-.include stdcells.spice
-.include cells.spice
 
 .param resetlevel={vdd} vbpstart=0.85
 .options method=trap
 
 vdd vdd 0 {vdd}
 
-* ireset through 50 ohm, released at 40 ns
-vreset resetsource 0 pulse(0 {resetlevel} 0 60p 60p 40n 200n)
+* ireset through 50 ohm, released at 200 ns
+* the reset lasts far beyond the 16 input cycles of the reset controller, so a preset that is
+* too slow still prints its settling time and fails its row rather than printing none
+vreset resetsource 0 pulse(0 {resetlevel} 0 60p 60p 200n 400n)
 rreset resetsource ireset 50
 cwreset ireset 0 40f $ estimated wire to buffer, selector and filter
 
@@ -30,11 +29,11 @@ cwn linen 0 20f $ stand-in for the amplifier inputs and wire
 .ic v(vbp)={vbpstart}
 
 .control
-tran 20p 80n 0 20p
-meas tran vbp0 find v(vbp) at=39n
+tran 20p 240n 0 20p
+meas tran vbp0 find v(vbp) at=199n
 let level = vbp0 + 0.01
 meas tran tsettle when v(vbp)=$&level fall=1
-meas tran vbprelease find v(vbp) at=80n
+meas tran vbprelease find v(vbp) at=240n
 let settle_ns = tsettle*1e9
 let vbp0_v = vbp0
 let release_mv = 1000*(vbprelease - vbp0)
