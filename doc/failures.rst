@@ -171,7 +171,7 @@ Benches and tools
 - The whole skew_sampler on DOUT in place of its input copy took 13.5 s against 5.7 s a search run of the ampmux bench (tt, scratch corrector). The bench keeps the sampler's attenuator, mid reference, converter, CKFREE buffer and gate as copies, with the sampler's present values.
 - With a scratch latch in place of the edge-combining mux, the third DOUT rise of a search run came a period later with one solver than with the other at the same VBP, because the operating point left the latch set in one and reset in the other. The search now counts the selected clock's rises from the start and takes the DOUT rise that follows the third.
 - After a stop condition ngspice printed "doAnalyses: Too many iterations without convergence" in place of "pause requested" when the run's operating point had needed source stepping (ampmux bench with the scratch corrector), so that line does not by itself mark a failed transient. A run that resumes and stops again reports "simulation interrupted" without the analysis name, which the bench runner now accepts after a met condition.
-- Aimed at row range_low, the planted filter fault ran the model bench again at three corners in every CI run, about 13 minutes of wall time. It now fails row preset_settle of the filter bench (benches/loop_filter.sp), where the preset from 0.85 V takes 90.9, 132.9 and 59.8 ns at tt, ss and ff under the fault against 9.3, 13.7 and 6.2 ns without it and a limit of 26.6 ns (signoff sim of the filter bench with and without the patch, about 17 s of CPU a corner). The deck's reset was 40 ns long, so a faulted preset would have printed no settling time; it now lasts 200 ns.
+- Aimed at row range_low, the planted filter fault ran the model bench again at three corners in every CI run, about 13 minutes of wall time. It now fails row preset_settle of the filter bench (benches/loop_filter.sp), where the preset from 0.85 V takes 90.9, 132.9 and 59.8 ns at tt, ss and ff under the fault against 9.3, 13.7 and 6.2 ns without it and a limit of 26.6 ns (signoff sim of the filter bench with and without the patch, about 17 s of CPU a corner). The deck's reset now lasts 200 ns in place of 40 ns, because a faulted preset would otherwise print no settling time.
 
 Controller and model
 --------------------
