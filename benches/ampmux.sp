@@ -83,9 +83,10 @@ cw_ireset ireset 0 40f $ estimated wire to buffer, selector, filter
 XR1 vdd mid 0 rppd w=0.5u l=80u $ the sampler's mid reference
 XR2 mid 0 0 rppd w=0.5u l=80u $ the sampler's mid reference
 XC1 mid 0 cap_cmim w=20u l=20u $ the sampler's reference capacitor
-XR3 dout attenuated 0 rppd w=0.5u l=7.5u $ the sampler's series arm
-XR4 vdd attenuated 0 rppd w=0.5u l=10.6u $ the sampler's upper leg
-XR5 attenuated 0 0 rppd w=0.5u l=10.6u $ the sampler's lower leg
+XR3 dout attenuated 0 rppd w=0.5u l=30u $ the sampler's series arm
+XR4 vdd attenuated 0 rppd w=0.5u l=42.4u $ the sampler's upper leg
+XR5 attenuated 0 0 rppd w=0.5u l=42.4u $ the sampler's lower leg
+XC2 dout attenuated cap_cmim w=1.94u l=1.94u $ the sampler's capacitor across its series arm
 xconverter attenuated mid converted vdd 0 cmos_converter
 xfree free converted vdd 0 sg13g2_buf_2 $ the sampler's CKFREE buffer copy
 xgate converted 0 0 gated vdd 0 clock_gate $ the sampler's reference gate copy, held open
@@ -97,7 +98,9 @@ set window = @WINDOW@
 set tolerance = @TOLERANCE@
 set check = @CHECK@
 set longest = @LONGEST@
-let searchend = 9.5e-9
+* a search run stops at 6.5 ns, so a delay beyond about 2.9 ns in loop 1 or 2.1 ns in loop 2
+* reads as a dead line above the target
+let searchend = 6.5e-9
 let tend = searchend + $longest + 8*$period
 set searchend = $&searchend
 set tend = $&tend
@@ -107,8 +110,11 @@ save v(xcorrector.vc) i(vdd) i(vdda) i(vddm) i(vddc)
 * search state, kept in the constant plot across runs
 let vlow = 0
 let dlow = 0
+let flow = 0
 let vhigh = 0
 let dhigh = 0
+let fhigh = 0
+let side = 0
 let vnow = 0
 let dnow = 0
 let alive = 0
@@ -116,6 +122,14 @@ let steps = 0
 let chosen = 0
 let done = 0
 let seen = 0
+
+* delays seen at each VBP, this loop's and loop 1's
+let pv = vector(12)
+let pd = vector(12)
+let np = 0
+let qv = vector(12)
+let qd = vector(12)
+let nq = 0
 
 * VBP0 from the filter preset
 alterparam preset = 1
@@ -145,10 +159,14 @@ foreach sel @LOOP@
   let vhigh[0] = 0
   let dlow[0] = 0
   let dhigh[0] = 0
+  let flow[0] = 0
+  let fhigh[0] = 0
+  let side[0] = 0
   let steps[0] = 0
   let chosen[0] = 1
   let done[0] = 0
   let seen[0] = 0
+  let np[0] = 0
   while done = 0
     let vrun = vnow
     alterparam vbpval = $&vrun
@@ -181,6 +199,11 @@ foreach sel @LOOP@
     if (tin > 0) & (tout > tin)
       let alive[0] = 1
       let dnow[0] = tout - tin
+      if np < 12
+        let pv[np] = vnow
+        let pd[np] = dnow
+        let np[0] = np + 1
+      end
     end
     let steps[0] = steps + 1
 
@@ -201,14 +224,26 @@ foreach sel @LOOP@
       let done[0] = 1
     end
 
+    * an end kept twice in a row has its error halved (Illinois), because the delay curve
+    * bends up towards the ceiling and a plain secant creeps from its low side
     if done = 0
       if alive = 1
         if dnow < $target
           let vlow[0] = vnow
           let dlow[0] = dnow
+          let flow[0] = dnow - $target
+          if side = 1
+            let fhigh[0] = fhigh/2
+          end
+          let side[0] = 1
         else
           let vhigh[0] = vnow
           let dhigh[0] = dnow
+          let fhigh[0] = dnow - $target
+          if side = 2
+            let flow[0] = flow/2
+          end
+          let side[0] = 2
         end
       else
         if seen = 0
@@ -218,13 +253,98 @@ foreach sel @LOOP@
           let dhigh[0] = 0
         end
       end
+
+      * below the target only: extend the last two delays, at most 0.1 V a step
       if vhigh = 0
-        let vnow[0] = vlow + 0.05 + 0.05*seen
+        let vnext = vlow + 0.05 + 0.05*seen
+        if np >= 2
+          let slope = (pd[np-1] - pd[np-2])/(pv[np-1] - pv[np-2])
+          if slope > 0
+            let vnext = pv[np-1] + ($target - pd[np-1])/slope
+          end
+          if vnext > vlow + 0.1
+            let vnext = vlow + 0.1
+          end
+          if vnext < vlow + 0.01
+            let vnext = vlow + 0.01
+          end
+        end
+
+        * loop 2 moves first to where loop 1's delays, shifted by the difference at the first
+        * VBP, cross its target, because both loops run on the same line
+        if ($sel = 2) & (np = 1) & (nq >= 2)
+          let shifted = $target + qd[0] - pd[0]
+          let below = -1
+          let above = -1
+          let k = 0
+          while k < nq
+            if qd[k] < shifted
+              if below < 0
+                let below = k
+              else
+                if qv[k] > qv[below]
+                  let below = k
+                end
+              end
+            else
+              if above < 0
+                let above = k
+              else
+                if qv[k] < qv[above]
+                  let above = k
+                end
+              end
+            end
+            let k = k + 1
+          end
+          if (below >= 0) & (above >= 0)
+            let vseed = qv[below] + (qv[above] - qv[below])*(shifted - qd[below])/(qd[above] - qd[below])
+            if vseed > vlow + 0.002
+              let vnext = vseed
+            end
+          end
+        end
+        let vnow[0] = vnext
       else
         if (dhigh > 0) & (dlow > 0)
-          let vnow[0] = vlow + (vhigh - vlow)*($target - dlow)/(dhigh - dlow)
-          let floor = vlow + 0.1*(vhigh - vlow)
-          let ceiling = vhigh - 0.1*(vhigh - vlow)
+          let vnow[0] = vlow - flow*(vhigh - vlow)/(fhigh - flow)
+
+          * a parabola through both ends and the third delay nearest the target, where it
+          * crosses the target between the ends
+          let third = -1
+          let k = 0
+          while k < np
+            if (pv[k] < vlow) | (pv[k] > vhigh)
+              if third < 0
+                let third = k
+              else
+                if abs(pd[k] - $target) < abs(pd[third] - $target)
+                  let third = k
+                end
+              end
+            end
+            let k = k + 1
+          end
+          if third >= 0
+            let width = vhigh - vlow
+            let first = (dhigh - dlow)/width
+            let second = (pd[third] - dhigh)/(pv[third] - vhigh)
+            let curve = (second - first)/(pv[third] - vlow)
+            let b = first - curve*width
+            let c = dlow - $target
+            let disc = b*b - 4*curve*c
+            if (abs(curve*width) > 1e-3*abs(first)) & (disc >= 0)
+              let u = (-b + sqrt(disc))/(2*curve)
+              if (u <= 0) | (u >= width)
+                let u = (-b - sqrt(disc))/(2*curve)
+              end
+              if (u > 0) & (u < width)
+                let vnow[0] = vlow + u
+              end
+            end
+          end
+          let floor = vlow + 0.02*(vhigh - vlow)
+          let ceiling = vhigh - 0.02*(vhigh - vlow)
           if vnow < floor
             let vnow[0] = floor
           end
@@ -236,6 +356,15 @@ foreach sel @LOOP@
         end
       end
     end
+  end
+  if $sel = 1
+    let k = 0
+    while k < np
+      let qv[k] = pv[k]
+      let qd[k] = pd[k]
+      let k = k + 1
+    end
+    let nq[0] = np
   end
 
   if alive = 0
@@ -254,7 +383,7 @@ foreach sel @LOOP@
   echo "target_loop{$sel}_ns = $&targetns"
 
   * release
-  let tnext = $searchend + 3*$period
+  let tnext = $searchend + 4*$period
   set tnext = $&tnext
   delete all
   stop when time > $tnext
@@ -303,7 +432,7 @@ foreach sel @LOOP@
   echo "stopped_loop{$sel} = $&settled"
   set wr_singlescale
   set wr_vecnames
-  wrdata release.txt v(fclk) v(dout) v(xcorrector.vc) v(ireset)
+  wrdata release{$sel}.txt v(fclk) v(dout) v(xcorrector.vc) v(ireset)
 
   * line swing and delays on both edges over the last window
   if $sel = 1

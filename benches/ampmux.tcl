@@ -1,5 +1,5 @@
 # receiver to pad through the line, both amplifiers, mux, duty corrector and driver
-#   tclsh benches/ampmux.tcl      (SPICE_JOBS sets the ngspice processes run at once, 4 by default)
+#   tclsh benches/ampmux.tcl
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
@@ -26,24 +26,21 @@ set longest 300e-9
 # periods averaged for the duty, all inside the last window
 set averaged 15
 
-# each loop's search and release run as a process of its own
+# both loops run in one process, so that loop 2's search starts from loop 1's delays
 set loops {1 2}
 set dir [spicerun::prepare ampmux]
 set deck [spicerun::slurp [file join $here ampmux.sp]]
-set jobs {}
-foreach loop $loops {
-    lappend jobs [list [spicerun::subfolder $dir loop$loop] ampmux $deck \
-        [list LOOP $loop WINDOW $window TOLERANCE $tolerance CHECK $check LONGEST $longest]]
-}
-if {[catch {spicerun::parallel $jobs} logs]} {
+set job [list $dir ampmux $deck \
+    [list LOOP $loops WINDOW $window TOLERANCE $tolerance CHECK $check LONGEST $longest]]
+if {[catch {spicerun::parallel [list $job]} logs]} {
     puts stderr $logs
     exit 1
 }
+set values [spicerun::values [lindex $logs 0]]
 
 set level [expr {[spicerun::vdd] / 2.0}]
 set figures {}
-foreach loop $loops log $logs {
-    set values [spicerun::values $log]
+foreach loop $loops {
     foreach name [list vbp0_v loop${loop}_chosen vbp_loop${loop}_v lock_delay_loop${loop}_ns \
             target_loop${loop}_ns line_swing_loop${loop}_v amp_delay_loop${loop}_ps \
             amp_skew_loop${loop}_ps mux_delay_loop${loop}_ps reset_delay_loop${loop}_ps \
@@ -57,7 +54,7 @@ foreach loop $loops log $logs {
     }
 
     # release, settling and duty from the run's waveforms
-    if {[catch {measure::corrector_run [file join $dir loop$loop release.txt] $level $period \
+    if {[catch {measure::corrector_run [file join $dir release$loop.txt] $level $period \
             $window $tolerance $averaged} run]} {
         puts stderr "loop $loop: $run"
         exit 1
