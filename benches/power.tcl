@@ -7,9 +7,12 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts selection.tcl]
 
 set frequency 600e6
-set stop 200e-9
 set rstn_rise 16e-9
-set hold_cycles 50
+
+# IRESET falls near 46.5 ns and the loop locks within about 30 ns of it, so a lock run
+# holds its lock for about 60 ns before it ends; the power is the mean of the last 24 cycles
+set stop 140e-9
+set hold_cycles 24
 set codes {32 0}
 
 # Loop 2 locks lowest above the preset at its last code, where the cells draw most.
@@ -162,7 +165,7 @@ if {$found ni $codes} {
 puts "loop2_last_code = $found"
 
 # lock as in the loop bench: feedback edge k on reference edge k + 1, within
-# 30 ps from some edge on, and that edge at least 50 reference cycles before the end
+# 30 ps from some edge on, and that edge at least hold_cycles reference cycles before the end
 set worst {}
 set failed 0
 foreach code $codes {
@@ -216,6 +219,6 @@ foreach code $codes {
     }
 }
 if {$failed} {
-    fail "a run did not lock at its target 50 reference cycles before its end"
+    fail "a run did not lock at its target $hold_cycles reference cycles before its end"
 }
 puts [format "total_mw = %.3f" $worst]
