@@ -171,7 +171,10 @@ Benches and tools
 - The whole skew_sampler on DOUT in place of its input copy took 13.5 s against 5.7 s a search run of the ampmux bench (tt, scratch corrector). The bench keeps the sampler's attenuator, mid reference, converter, CKFREE buffer and gate as copies, with the sampler's present values.
 - With a scratch latch in place of the edge-combining mux, the third DOUT rise of a search run came a period later with one solver than with the other at the same VBP, because the operating point left the latch set in one and reset in the other. The search now counts the selected clock's rises from the start and takes the DOUT rise that follows the third.
 - After a stop condition ngspice printed "doAnalyses: Too many iterations without convergence" in place of "pause requested" when the run's operating point had needed source stepping (ampmux bench with the scratch corrector), so that line does not by itself mark a failed transient. A run that resumes and stops again reports "simulation interrupted" without the analysis name, which the bench runner now accepts after a met condition.
-- Aimed at row range_low, the planted filter fault ran the model bench again at three corners in every CI run, about 13 minutes of wall time. It now fails row preset_settle of the filter bench (benches/loop_filter.sp), where the preset from 0.85 V takes 90.9, 132.9 and 59.8 ns at tt, ss and ff under the fault against 9.3, 13.7 and 6.2 ns without it and a limit of 26.6 ns (signoff sim of the filter bench with and without the patch, about 17 s of CPU a corner). The deck's reset now lasts 200 ns in place of 40 ns, because a faulted preset would otherwise print no settling time.
+- Aimed at row range_low, the planted filter fault ran the model bench again at three corners in every CI run, about 13 minutes of wall time. It now fails row preset_settle of the filter bench (benches/loop_filter.sp), where the preset from 0.85 V takes 90.9, 132.9 and 59.8 ns at tt, ss and ff under the fault against 9.3, 13.7 and 6.2 ns without it and a limit of 26.6 ns (signoff sim of the filter bench on 5b79eaf with and without the patch, about 17 s of CPU a corner). The deck's reset now lasts 200 ns in place of 40 ns, because a faulted preset would otherwise print no settling time.
+- At ff the loop-1 search of the ampmux bench ended after its 10 runs at VBP 0.773 V with 1.697 ns against the 1.817 ns target, because the step to 0.80 V gave 3.7 ns and the secant, clamped to the inner 80 % of its bracket, crept up from the low end. The search now extends the last two delays while it is below the target, takes a parabola through both ends of the bracket and the third point nearest the target, and falls back to an Illinois step. Loop 1 reaches 1.815 ns at ff in five runs, and at tt the two loops take 5 and 4 runs in place of 7 and 6 (ampmux bench, --samples 0, commit c6d548f).
+- The ampmux bench's copy of the sampler's input still had 7.5 and 10.6 µm attenuator arms and no capacitor, from before the quarter-current attenuator. It now has the sampler's 30 and 42.4 µm arms and 6 fF capacitor, and DOUT's duty at tt moved from 54.42 to 54.43 %.
+- A maximum step of 33 ps (T/50) in place of 20 ps in the ampmux deck moved FCLK's duty at tt by 0.01 %, but the period averages of the corrector's control scattered more, so the control settled in 70 ns in place of 60 ns and the bench took 186 s of CPU against 176 s. The deck keeps 20 ps.
 
 Controller and model
 --------------------
