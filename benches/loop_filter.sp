@@ -1,6 +1,5 @@
 loop filter preset settling and hold droop
 
-
 .param resetlevel={vdd} vbpstart=0.85
 .options method=trap
 
