@@ -4,7 +4,7 @@ ampmux duty cycle from CLKP/CLKN to DOUT at the slowest 600 MHz lock point of ea
 .include stdcells.spice
 .include cells.spice
 
-.param period=1.6667n vbpval=0.5 lsel=0 preset=0 release={200p + 6.5*period + 450p}
+.param period=1.6667n vbpval=0.5 lsel=0 preset=0 release={200p + 3.5*period + 450p}
 .options method=trap
 
 * supplies, split so that amplifiers, mux and corrector report their own power
@@ -98,9 +98,9 @@ set window = @WINDOW@
 set tolerance = @TOLERANCE@
 set check = @CHECK@
 set longest = @LONGEST@
-* a search run stops at 6.5 ns, so a delay beyond about 2.9 ns in loop 1 or 2.1 ns in loop 2
+* a search run stops at 6.4 ns, so a delay beyond about 2.8 ns in loop 1 or 2.0 ns in loop 2
 * reads as a dead line above the target
-let searchend = 6.5e-9
+let searchend = 6.4e-9
 let tend = searchend + $longest + 8*$period
 set searchend = $&searchend
 set tend = $&tend
@@ -383,7 +383,7 @@ foreach sel @LOOP@
   echo "target_loop{$sel}_ns = $&targetns"
 
   * release
-  let tnext = $searchend + 4*$period
+  let tnext = $searchend + 3*$period
   set tnext = $&tnext
   delete all
   stop when time > $tnext
