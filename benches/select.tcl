@@ -1,4 +1,4 @@
-# loop selection and the open-loop delay curve
+# loop selection, the open-loop delay curve and the highest lock points
 #   tclsh benches/select.tcl      (SPICE_JOBS sets the ngspice processes run at once, 4 by default)
 
 set here [file dirname [file normalize [info script]]]
@@ -24,6 +24,13 @@ set settle_time 2.4e-9
 set enable_time 0.8e-9
 set quiet_time 0.4e-9
 set edge_time [expr {60e-12 / 0.6}]
+# drift searches end within half a millivolt, or after drift_runs runs, and read delays
+# up to drift_reach beyond their goal
+set drift_tolerance 0.5e-3
+set drift_runs 6
+set drift_reach 0.2
+# REFCLK trails the input by up to this, the most at ss
+set refclk_lag 1.3e-9
 
 set vdd [spicerun::vdd]
 set half [expr {$vdd / 2.0}]
@@ -117,9 +124,35 @@ proc curve_done {} {
     }
     set curve_rerun $slow
     if {[llength $slow] == 0} {
+        read_curve
         return {}
     }
     list [curve_job curve_full $slow $::curve_limit]
+}
+
+# delay curve at code 32 and 50 %, each level from its first LCLK rise
+proc read_curve {} {
+    global curve stall
+    set curve {}
+    set stall {}
+    set period [expr {1.0 / $::curve_frequency}]
+    foreach level $::levels {
+        set name [curve_name $level]
+        if {[catch {
+            selection::curve_point [curve_wave $level] $::half [release_time $period 0.5] $period $::curve_limit
+        } point]} {
+            error "$name: $point"
+        }
+        if {[dict get $point delay] eq {}} {
+            set stall $level
+            break
+        }
+        lappend curve $level [dict get $point delay]
+        dict set ::curve_bias $level [list [dict get $point vbp] [dict get $point vbn]]
+    }
+    if {[llength $curve] == 0} {
+        error "the line passed no edge at VBP0"
+    }
 }
 
 # VBP0 from the preset and the detector swept on its own, because nothing else
@@ -264,13 +297,261 @@ proc bisection_next {result} {
     bisection_step
 }
 
+# The highest lock point of loop 1 is at 53 % duty and the lowest code that picks loop 1
+# at 300 MHz, or where even code 63 picks loop 2 there, at code 63 and the lowest frequency
+# that picks loop 1. Loop 2's is at 300 MHz, 47 % and code 0.
+proc lock_cases_at {frequency duty} {
+    set found {}
+    foreach source [list $::results $::lock_cases] {
+        dict for {name result} $source {
+            if {abs([dict get $result frequency] - $frequency) < 1e3 && [dict get $result duty] == $duty} {
+                lappend found $result
+            }
+        }
+    }
+    return $found
+}
+
+proc lock_case {frequency duty code} {
+    foreach result [lock_cases_at $frequency $duty] {
+        if {[dict get $result code] == $code} {
+            return $result
+        }
+    }
+    return {}
+}
+
+proc lock_probe {loop frequency duty code} {
+    dict set ::lock_busy $loop 1
+    set name lock${loop}_[label $frequency $duty $code]
+    list [concat [selection_job $name [list [list $name $frequency $duty $code]]] first]
+}
+
+proc lock_point {loop frequency duty code} {
+    set result [lock_case $frequency $duty $code]
+    dict set ::lock_points $loop [list $frequency $duty $code $result]
+    return {}
+}
+
+proc loop1_point {} {
+    set low [lindex $::frequencies 0]
+    set high [lindex $::frequencies end]
+    set duty [lindex $::duties end]
+    set top [lindex $::codes end]
+    foreach code $::codes {
+        if {![known $low $duty $code]} {
+            return {}
+        }
+    }
+
+    # lowest code that picks loop 1 at the lowest frequency
+    if {[dict get [find_case $low $duty $top] loop] == 1} {
+        set seen {}
+        foreach result [lock_cases_at $low $duty] {
+            dict set seen [dict get $result code] [dict get $result loop]
+        }
+        set bottom [lindex $::codes 0]
+        if {[dict get $seen $bottom] == 1} {
+            return [lock_point 1 $low $duty $bottom]
+        }
+        lassign [selection::code_search $seen $bottom $top] state code
+        if {$state eq "probe"} {
+            return [lock_probe 1 $low $duty $code]
+        }
+        if {$state ne "found"} {
+            error "the loop-1 code search stopped at '$state'"
+        }
+        return [lock_point 1 $low $duty [expr {$code + 1}]]
+    }
+
+    # lowest frequency that picks loop 1 at the top code, in whole megahertz
+    if {![known $high $duty $top] || $::guard eq {}} {
+        return {}
+    }
+    if {[dict get [find_case $high $duty $top] loop] != 1} {
+        error "code $top picks loop 2 at [label $high $duty $top], so no frequency picks loop 1"
+    }
+    set seen {}
+    foreach frequency [list $low $high] {
+        foreach result [lock_cases_at $frequency $duty] {
+            if {[dict get $result code] == $top} {
+                dict set seen [expr {round($frequency / 1e6)}] [dict get $result loop]
+            }
+        }
+    }
+    foreach name [dict keys $::lock_cases lock1_*] {
+        set result [dict get $::lock_cases $name]
+        dict set seen [expr {round([dict get $result frequency] / 1e6)}] [dict get $result loop]
+    }
+    set bracket_low [expr {round($low / 1e6)}]
+    set bracket_high [expr {round($high / 1e6)}]
+    dict for {megahertz loop} $seen {
+        if {$loop == 2 && $megahertz > $bracket_low} {
+            set bracket_low $megahertz
+        }
+        if {$loop == 1 && $megahertz < $bracket_high} {
+            set bracket_high $megahertz
+        }
+    }
+
+    # The first two runs bracket the frequency at which the loop-2 edge pair meets the
+    # selector bench's guard. The guard in place reads up to 22 ps shorter, which moves
+    # that frequency up by about 7 MHz, so the bracket reaches further above.
+    set leads {}
+    foreach frequency [list $low $high] {
+        set d0 [dict get [find_case $frequency $duty $top] d0_loop2]
+        if {$d0 eq {}} {
+            error "the line passed no loop-2 edge at [label $frequency $duty $top]"
+        }
+        set guard [expr {[dict get $::guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12}]
+        lappend leads [list [expr {1.0 / $frequency}] [expr {$d0 + $guard}]]
+    }
+    set predicted [expr {round(1e-6 / [selection::boundary_period {*}$leads [expr {1.0 - $duty}]])}]
+    foreach megahertz [list [expr {$predicted - 2}] [expr {$predicted + 6}]] {
+        if {$megahertz > $bracket_low && $megahertz < $bracket_high && ![dict exists $seen $megahertz]} {
+            return [lock_probe 1 [expr {$megahertz * 1e6}] $duty $top]
+        }
+    }
+    lassign [selection::code_search $seen $bracket_low $bracket_high] state megahertz
+    if {$state eq "probe"} {
+        return [lock_probe 1 [expr {$megahertz * 1e6}] $duty $top]
+    }
+    if {$state ne "found"} {
+        error "the loop-1 frequency search stopped at '$state'"
+    }
+    return [lock_point 1 [expr {($megahertz + 1) * 1e6}] $duty $top]
+}
+
+proc loop2_point {} {
+    set frequency [lindex $::frequencies 0]
+    set duty [lindex $::duties 0]
+    set code [lindex $::codes 0]
+    if {![known $frequency $duty $code]} {
+        return {}
+    }
+    if {[dict get [find_case $frequency $duty $code] loop] != 2} {
+        error "[label $frequency $duty $code] picks loop 1, so loop 2 has no lock point there"
+    }
+    lock_point 2 $frequency $duty $code
+}
+
+# target of each loop's edge pair, the period or the input's low time, stretched by the
+# drift share kept free above the lock point
+proc drift_goal {loop} {
+    lassign [dict get $::lock_points $loop] frequency duty
+    set target [expr {$loop == 1 ? 1.0 / $frequency : (1.0 - $duty) / $frequency}]
+    expr {(1.0 + $::selection::high_margin) * $target}
+}
+
+# first level from the code-32 curve, moved by the difference of the two preset delays
+proc drift_guess {loop} {
+    lassign [dict get $::lock_points $loop] frequency duty code result
+    set d0 [dict get $result [expr {$loop == 2 ? "d0_loop2" : "d0"}]]
+    if {$d0 eq {}} {
+        error "the line passed no edge at the loop-$loop lock point's preset"
+    }
+    set wanted [expr {[drift_goal $loop] - $d0 + [lindex $::curve 1]}]
+    set previous {}
+    foreach {level delay} $::curve {
+        if {$delay >= $wanted} {
+            if {$previous eq {}} {
+                return $level
+            }
+            lassign $previous last_level last_delay
+            return [expr {$last_level + ($wanted - $last_delay) * ($level - $last_level) / ($delay - $last_delay)}]
+        }
+        set previous [list $level $delay]
+    }
+    return $::ceiling
+}
+
+proc drift_job {loop level} {
+    lassign [dict get $::lock_points $loop] frequency duty code
+    set period [expr {1.0 / $frequency}]
+    set offset [expr {$loop == 2 ? $duty * $period : 0.0}]
+    set stop [expr {2.0 * $period + $::refclk_lag + $offset + (1.0 + $::drift_reach) * [drift_goal $loop] + 0.3e-9}]
+    set name lock${loop}_drift_[expr {[llength [dict get $::drift $loop points]] / 2}]
+    dict set ::drift $loop level $level
+    dict set ::lock_busy $loop 1
+    set control [list "save $::probes" {*}[run_lines $name $frequency $duty $code $level $stop]]
+    list [concat [deck_job $name $period $duty $code 100 $level preset_off [join $control \n]] first]
+}
+
+proc drift_read {name} {
+    set loop [string index $name 4]
+    lassign [dict get $::lock_points $loop] frequency duty code
+    set period [expr {1.0 / $frequency}]
+    set wave [measure::read_wave [file join $::dir $name $name.wave]]
+    set delay [selection::held_delay $wave $::half [release_time $period $duty] [expr {$duty * $period}] \
+        $loop [expr {(1.0 + $::drift_reach) * [drift_goal $loop]}]]
+    dict set ::drift $loop points [concat [dict get $::drift $loop points] [list [dict get $::drift $loop level] $delay]]
+    dict unset ::lock_busy $loop
+}
+
+proc drift_step {loop} {
+    if {![dict exists $::drift $loop]} {
+        dict set ::drift $loop points {}
+    }
+    set points [dict get $::drift $loop points]
+    set goal [drift_goal $loop]
+    lassign [selection::level_search $points $goal [drift_guess $loop] $::drift_tolerance 0.01 $::vbp0] state level
+    if {$state eq "found"} {
+        dict set ::drift $loop found $level
+        return {}
+    }
+
+    # a search that has not closed within its runs keeps the lowest level above the goal,
+    # which gives the smaller margin
+    if {[llength $points] / 2 >= $::drift_runs} {
+        set above {}
+        foreach {run_level delay} $points {
+            if {($delay eq {} || $delay >= $goal) && ($above eq {} || $run_level < $above)} {
+                set above $run_level
+            }
+        }
+        if {$above eq {}} {
+            error "the loop-$loop drift search found no level above its goal in $::drift_runs runs"
+        }
+        dict set ::drift $loop found $above
+        return {}
+    }
+    drift_job $loop $level
+}
+
+proc lock_jobs {} {
+    set jobs {}
+    foreach loop {1 2} {
+        if {[dict exists $::lock_busy $loop]} {
+            continue
+        }
+        if {![dict exists $::lock_points $loop]} {
+            lappend jobs {*}[loop${loop}_point]
+        }
+        if {![dict exists $::lock_points $loop] || [dict exists $::lock_busy $loop] || $::curve eq {}} {
+            continue
+        }
+        if {![dict exists $::drift $loop found]} {
+            lappend jobs {*}[drift_step $loop]
+        }
+    }
+    return $jobs
+}
+
 proc follow {deckname log} {
     global guard bisection
     if {$deckname eq "window"} {
         return [window_done $log]
     }
     if {$deckname eq "curve"} {
-        return [curve_done]
+        return [concat [curve_done] [lock_jobs]]
+    }
+    if {$deckname eq "curve_full"} {
+        read_curve
+        return [lock_jobs]
+    }
+    if {[string match lock?_drift_* $deckname]} {
+        drift_read $deckname
+        return [lock_jobs]
     }
     if {$deckname eq "loop_selector"} {
         set guard [spicerun::values $log]
@@ -285,6 +566,11 @@ proc follow {deckname log} {
         foreach case [dict get $::pending $deckname] {
             set name [lindex $case 0]
             set result [measure_case $deckname {*}$case]
+            if {[string match lock* $name]} {
+                dict set ::lock_cases $name $result
+                dict unset ::lock_busy [string index $name 4]
+                continue
+            }
             dict set ::results $name $result
             if {[string match code_* $name]} {
                 set jobs [bisection_next $result]
@@ -298,12 +584,20 @@ proc follow {deckname log} {
     if {$bisection eq {}} {
         lappend jobs {*}[bisection_start]
     }
+    lappend jobs {*}[lock_jobs]
     return $jobs
 }
 
 # window and guard first, then the cases at 50 % that later runs depend on,
 # one session for each frequency and duty
 set results {}
+set lock_cases {}
+set lock_points {}
+set lock_busy {}
+set drift {}
+set curve {}
+set curve_bias {}
+set stall {}
 set pending {}
 set guard {}
 set boundary_frequency {}
@@ -337,30 +631,18 @@ if {[catch {spicerun::parallel $jobs {} follow} out]} {
 if {$code_pair eq {}} {
     fail "the code boundary was not found"
 }
-
-# delay curve at code 32 and 50 %, each level from its first LCLK rise
-set curve {}
-set stall {}
-set curve_period [expr {1.0 / $curve_frequency}]
-foreach level $levels {
-    set name [curve_name $level]
-    set wave [curve_wave $level]
-    if {[catch {
-        selection::curve_point $wave $half [release_time $curve_period 0.5] $curve_period $curve_limit
-    } point]} {
-        fail "$name: $point"
+foreach loop {1 2} {
+    if {![dict exists $drift $loop found]} {
+        fail "the loop-$loop drift search did not end"
     }
-    if {[dict get $point delay] eq {}} {
-        set stall $level
-        break
-    }
-    lappend curve $level [dict get $point delay]
-    puts [format "%s_ns = %.4f" $name [expr {[dict get $point delay] * 1e9}]]
-    puts [format "%s_vbp_v = %.4f" $name [dict get $point vbp]]
-    puts [format "%s_vbn_v = %.4f" $name [dict get $point vbn]]
 }
-if {[llength $curve] == 0} {
-    fail "the line passed no edge at VBP0"
+
+foreach {level delay} $curve {
+    set name [curve_name $level]
+    lassign [dict get $curve_bias $level] vbp vbn
+    puts [format "%s_ns = %.4f" $name [expr {$delay * 1e9}]]
+    puts [format "%s_vbp_v = %.4f" $name $vbp]
+    puts [format "%s_vbn_v = %.4f" $name $vbn]
 }
 if {$stall ne {}} {
     set monotonic 0
@@ -445,3 +727,19 @@ puts [format "span = %.3f" [expr {$dmax / $dmin}]]
 puts "delta_s_ps = [dict get $guard delta_s_ps]"
 puts "offset_ps = [dict get $guard offset_ps]"
 puts "selector_en_ok = [dict get $guard en_ok]"
+
+# margin of each loop's highest lock point under the ceiling, after the drift share
+set margins {}
+foreach loop {1 2} {
+    lassign [dict get $lock_points $loop] frequency duty code
+    set level [dict get $drift $loop found]
+    set margin [expr {($ceiling - $level) * 1e3}]
+    lappend margins loop$loop $margin
+    puts [format "lock_loop%d_mhz = %.1f" $loop [expr {$frequency / 1e6}]]
+    puts [format "lock_loop%d_duty_pct = %.0f" $loop [expr {$duty * 100}]]
+    puts "lock_loop${loop}_code = $code"
+    puts [format "lock_loop%d_drift_vbp_v = %.4f" $loop $level]
+    puts [format "lock_loop%d_drift_runs = %d" $loop [expr {[llength [dict get $drift $loop points]] / 2}]]
+    puts [format "lock_margin_loop%d_mv = %.1f" $loop $margin]
+}
+puts [format "lock_margin_mv = %.1f" [lindex [selection::least $margins] 1]]

@@ -171,6 +171,8 @@ Benches and tools
 - The whole skew_sampler on DOUT in place of its input copy took 13.5 s against 5.7 s a search run of the ampmux bench (tt, scratch corrector). The bench keeps the sampler's attenuator, mid reference, converter, CKFREE buffer and gate as copies, with the sampler's present values.
 - With a scratch latch in place of the edge-combining mux, the third DOUT rise of a search run came a period later with one solver than with the other at the same VBP, because the operating point left the latch set in one and reset in the other. The search now counts the selected clock's rises from the start and takes the DOUT rise that follows the third.
 - After a stop condition ngspice printed "doAnalyses: Too many iterations without convergence" in place of "pause requested" when the run's operating point had needed source stepping (ampmux bench with the scratch corrector), so that line does not by itself mark a failed transient. A run that resumes and stops again reports "simulation interrupted" without the analysis name, which the bench runner now accepts after a met condition.
+- The select bench's first search for the VBP of each loop's highest lock point read the first LCLK or LCLKB rise after the release, as the delay curve does. Near the top of the window at ff the held line left LCLK and LCLKB both high through the reset at some levels (0.781 and 0.786 V for loop 1 at 510 MHz and code 63, 0.790 V for loop 2 at 300 MHz and code 0) but not at others in between, so the first input rise passed no LCLK rise and those levels read as stalled. The first edge after the reset also ran slower than the next (2.032 against 1.952 ns at 0.776 V in loop 1, 9 ps in loop 2), so it overstates the delay that a running loop sees. The search now reads the input's second cycle and counts LCLK's rises from one later when LCLK is high at the release (select bench at ff on the schematic, first version of the search).
+- A copy of the output mux's input devices on DCLK and DCLKB in place of the mux, the duty corrector and the driver did not make the select deck faster (16.8 against 15.9 s of CPU for one 300 MHz case at code 32, hand runs of the deck at tt), so the time of a run is spread over the whole chain and the deck keeps those blocks. The first such copy left FCLK's wire load on a floating node, and its operating point failed.
 
 Controller and model
 --------------------

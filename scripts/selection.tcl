@@ -183,9 +183,10 @@ proc selection::monotonic {pairs} {
     return 1
 }
 
-# period at which the loop-2 edge pair meets its guard at 50 % duty, T/2 = d0 + guard,
-# with d0 + guard taken as a line through two periods, each given as {period lead}
-proc selection::boundary_period {first second} {
+# period at which the loop-2 edge pair meets its guard, low * T = d0 + guard with low the
+# input's low share (T/2 at 50 % duty), and d0 + guard taken as a line through two
+# periods, each given as {period lead}
+proc selection::boundary_period {first second {low 0.5}} {
     lassign $first period1 lead1
     lassign $second period2 lead2
     foreach value [list $period1 $lead1 $period2 $lead2] {
@@ -193,14 +194,17 @@ proc selection::boundary_period {first second} {
             error "'$value' is not a period or delay"
         }
     }
+    if {![string is double -strict $low] || $low <= 0 || $low >= 1} {
+        error "'$low' is not a share of the period"
+    }
     if {$period1 == $period2} {
         error "the boundary needs two different periods"
     }
     set slope [expr {($lead2 - $lead1) / ($period2 - $period1)}]
-    if {$slope >= 0.5} {
+    if {$slope >= $low} {
         error "the preset delay grows too fast with the period for a boundary"
     }
-    expr {2.0 * ($lead1 - $slope * $period1) / (1.0 - 2.0 * $slope)}
+    expr {($lead1 - $slope * $period1) / ($low - $slope)}
 }
 
 # the two neighbouring codes between which the preset delay passes a limit,
@@ -351,4 +355,153 @@ proc selection::code_search {seen low high} {
         error "code $high picks loop 2, so the range holds no loop-1 code above the last loop-2 code"
     }
     list found $low
+}
+
+# delay of a loop's own edge pair in a run with VBP held, taken on the input's second
+# cycle after the release, because the first edge after the reset runs slower than the
+# edges that follow it. Loop 1 pairs REFCLK's second rise with the LCLK rise from the
+# same input rise, loop 2 with the LCLKB rise from the input's next fall, less the high
+# time. Near the top of the window the line can leave LCLK high through the reset, and
+# then the first input rise passes no LCLK rise, so the count starts one rise later.
+# Empty when the edge is missing or later than limit, as on a stalled line.
+proc selection::held_delay {wave half release high loop limit} {
+    foreach value [list $release $high $limit] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a time"
+        }
+    }
+    if {$loop ni {1 2}} {
+        error "no loop $loop"
+    }
+    set reference [edges_after $wave v(refclk) $half $release]
+    if {[llength $reference] < 2} {
+        error "fewer than two REFCLK edges after the release"
+    }
+    if {$loop == 1} {
+        set name v(lclk)
+        set offset 0.0
+        set time [measure::column $wave time]
+        set index [expr {[measure::value_at $time [measure::column $wave $name] $release] > $half ? 0 : 1}]
+    } else {
+        set name v(lclkb)
+        set offset $high
+        set index 1
+    }
+    set edges [edges_after $wave $name $half $release]
+    if {[llength $edges] <= $index} {
+        return {}
+    }
+    set delay [expr {[lindex $edges $index] - [lindex $reference 1] - $offset}]
+    if {$delay > $limit} {
+        return {}
+    }
+    return $delay
+}
+
+# Search for the VBP at which a held line's delay reaches goal. points holds the level and
+# delay of each run so far, with an empty delay for a stalled line, which counts as longer
+# than any goal. guess is the first level to run. Returns {probe LEVEL} for the next run or
+# {found LEVEL} once the goal is bracketed within tolerance volts or met within 0.2 %,
+# interpolated between the bracketing levels, or the stalled level that closes the bracket.
+# Levels are interpolated on the reciprocal of the delay, which runs nearly straight to
+# zero at the stall where the delay itself climbs steeply.
+proc selection::level_search {points goal guess tolerance {step 0.01} {floor 0.0}} {
+    foreach value [list $goal $guess $tolerance $step $floor] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$goal <= 0} {
+        error "the goal must be a positive delay"
+    }
+    if {[llength $points] % 2} {
+        error "the search points are not level and delay pairs"
+    }
+    set below {}
+    set above {}
+    set known {}
+    foreach {level delay} $points {
+        if {![string is double -strict $level] || ($delay ne {} && ![string is double -strict $delay])
+                || ($delay ne {} && $delay <= 0)} {
+            error "'$level $delay' is not a search point"
+        }
+        if {$delay ne {}} {
+            lappend known [list $level [expr {1.0 / $delay}]]
+        }
+        if {$delay ne {} && $delay < $goal} {
+            if {$below eq {} || $level > [lindex $below 0]} {
+                set below [list $level $delay]
+            }
+        } elseif {$above eq {} || $level < [lindex $above 0]} {
+            set above [list $level $delay]
+        }
+    }
+    if {$below ne {} && $above ne {} && [lindex $below 0] >= [lindex $above 0]} {
+        error "the delay falls with VBP at [lindex $above 0] V"
+    }
+    if {$below eq {} && $above eq {}} {
+        return [list probe $guess]
+    }
+    set inverse [expr {1.0 / $goal}]
+    set known [lsort -real -index 0 $known]
+
+    # one side only: step on from the nearest level along the slope of the two nearest,
+    # stretched a tenth so that the next run closes the bracket
+    if {$above eq {} || $below eq {}} {
+        set move $step
+        set ends [expr {$above eq {} ? [lrange $known end-1 end] : [lrange $known 0 1]}]
+        if {[llength $ends] == 2} {
+            lassign $ends first second
+            lassign $first level1 inverse1
+            lassign $second level2 inverse2
+            if {$inverse2 < $inverse1} {
+                set nearest [expr {$above eq {} ? $inverse2 : $inverse1}]
+                set move [expr {1.1 * abs($nearest - $inverse) * ($level2 - $level1) / ($inverse1 - $inverse2)}]
+                set move [expr {min(max($move, $tolerance), 4 * $step)}]
+            }
+        }
+        if {$above eq {}} {
+            return [list probe [expr {[lindex $below 0] + $move}]]
+        }
+        set level [expr {[lindex $above 0] - $move}]
+        if {$level < $floor} {
+            error "the goal lies under the delay at the lowest level"
+        }
+        return [list probe $level]
+    }
+
+    lassign $below low low_delay
+    lassign $above high high_delay
+    if {$high_delay eq {}} {
+        if {$high - $low <= $tolerance} {
+            return [list found $high]
+        }
+        return [list probe [expr {($low + $high) / 2.0}]]
+    }
+    set low_inverse [expr {1.0 / $low_delay}]
+    set high_inverse [expr {1.0 / $high_delay}]
+    set level [expr {$low + ($low_inverse - $inverse) * ($high - $low) / ($low_inverse - $high_inverse)}]
+    if {$high - $low <= $tolerance || $goal - $low_delay <= 0.002 * $goal
+            || $high_delay - $goal <= 0.002 * $goal} {
+        return [list found $level]
+    }
+    set margin [expr {0.02 * ($high - $low)}]
+    list probe [expr {min(max($level, $low + $margin), $high - $margin)}]
+}
+
+# the smallest of named figures, given as a flat list of names and values
+proc selection::least {pairs} {
+    if {[llength $pairs] < 2 || [llength $pairs] % 2} {
+        error "no named figures to compare"
+    }
+    set result {}
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "$name reads '$value', not a number"
+        }
+        if {$result eq {} || $value < [lindex $result 1]} {
+            set result [list $name $value]
+        }
+    }
+    return $result
 }

@@ -365,4 +365,130 @@ test code-search-range {a range that is empty or not of codes fails} -body {
     list [catch {selection::code_search {} 32 32} a] $a [catch {selection::code_search {} x 32} b] $b
 } -result {1 {the search needs a low code under its high code, not 32 and 32} 1 {'x' is not a code}}
 
+test boundary-duty {at 53 % duty the loop-2 edge pair meets its guard at 0.47 of the period} -body {
+    set first [list 3.333e-9 [expr {0.9e-9 + 0.05 * 3.333e-9}]]
+    set second [list 1.667e-9 [expr {0.9e-9 + 0.05 * 1.667e-9}]]
+    list [near [selection::boundary_period $first $second 0.47] [expr {0.9e-9 / 0.42}] 1e-15] \
+        [near [selection::boundary_period $second $first 0.47] [expr {0.9e-9 / 0.42}] 1e-15]
+} -result {1 1}
+
+test boundary-bad-share {a low share outside 0 to 1 fails} -body {
+    selection::boundary_period {3.333e-9 1e-9} {1.667e-9 1e-9} 1.2
+} -returnCodes error -match glob -result {*not a share of the period}
+
+test held-loop1 {loop 1 reads the LCLK rise from the input's second rise against REFCLK's second} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9 11e-9 12.5e-9}
+        v(lclk) {7.5e-9 9e-9 10.5e-9 12e-9 13.5e-9 15e-9}
+        v(lclkb) {4.5e-9 7.5e-9 9e-9 10.5e-9}
+    }]
+    near [selection::held_delay $wave 0.6 4e-9 1.5e-9 1 8e-9] 2.5e-9 2e-11
+} -result 1
+
+test held-loop1-high {LCLK held high through the reset shifts the count by one rise} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9 11e-9 12.5e-9}
+        v(lclk) {0 9e-9 10.5e-9 12e-9 13.5e-9 15e-9}
+        v(lclkb) {}
+    }]
+    near [selection::held_delay $wave 0.6 4e-9 1.5e-9 1 8e-9] 2.5e-9 2e-11
+} -result 1
+
+test held-loop2 {loop 2 reads the second LCLKB rise, less the high time} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9 11e-9 12.5e-9}
+        v(lclk) {7.5e-9 9e-9 10.5e-9 12e-9}
+        v(lclkb) {0 6.0e-9 7.7e-9 9.5e-9 10.7e-9 13e-9}
+    }]
+    near [selection::held_delay $wave 0.6 4e-9 1.0e-9 2 8e-9] 1.7e-9 2e-11
+} -result 1
+
+test held-stalled {a missing edge, or one past the limit, is a stall} -body {
+    set wave [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9}
+        v(lclk) {7.5e-9 9e-9}
+        v(lclkb) {}
+    }]
+    set running [wave_from 20e-9 10e-12 {
+        v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9}
+        v(lclk) {7.5e-9 9e-9 10.5e-9 12e-9}
+    }]
+    list [selection::held_delay $wave 0.6 4e-9 1.5e-9 1 8e-9] \
+        [selection::held_delay $running 0.6 4e-9 1.5e-9 1 2e-9] \
+        [selection::held_delay $wave 0.6 4e-9 1.5e-9 2 8e-9]
+} -result {{} {} {}}
+
+test held-missing {a run without LCLKB, with one REFCLK rise, or an unknown loop fails} -body {
+    set wave [wave_from 20e-9 10e-12 {v(refclk) {5e-9 6.5e-9 8e-9 9.5e-9} v(lclk) {7.5e-9 9e-9 10.5e-9 12e-9}}]
+    set short [wave_from 20e-9 10e-12 {v(refclk) {5e-9 6.5e-9} v(lclk) {7.5e-9 9e-9}}]
+    list [catch {selection::held_delay $wave 0.6 4e-9 1.5e-9 2 8e-9} a] $a \
+        [catch {selection::held_delay $short 0.6 4e-9 1.5e-9 1 8e-9} b] $b \
+        [catch {selection::held_delay $wave 0.6 4e-9 1.5e-9 3 8e-9} c] $c
+} -result {1 {no waveform named v(lclkb)} 1 {fewer than two REFCLK edges after the release} 1 {no loop 3}}
+
+# runs the level search against a made-up delay curve and returns the level found
+# and the number of runs
+proc level_with {curve goal guess} {
+    set points {}
+    for {set run 0} {$run < 20} {incr run} {
+        lassign [selection::level_search $points $goal $guess 0.5e-3] state level
+        if {$state eq "found"} {
+            return [list $level $run]
+        }
+        lappend points $level [{*}$curve $level]
+    }
+    error "no level found"
+}
+
+proc straight {level} {
+    expr {1e-9 + 10e-9 * ($level - 0.5)}
+}
+
+# steep near a stall at 0.75 V, where no edge comes
+proc steep {level} {
+    if {$level >= 0.75} {
+        return {}
+    }
+    expr {1e-9 + 0.1e-9 / (0.76 - $level)}
+}
+
+test level-straight {a straight curve gives its level from either side of the guess} -body {
+    lassign [level_with straight 2.5e-9 0.62] low runs_low
+    lassign [level_with straight 2.5e-9 0.68] high runs_high
+    list [near $low 0.65 1e-4] [near $high 0.65 1e-4] [expr {$runs_low <= 4 && $runs_high <= 4}]
+} -result {1 1 1}
+
+test level-steep {a curve that steepens towards a stall is met within 0.2 % of the goal} -body {
+    lassign [level_with steep 4e-9 0.70] level runs
+    list [expr {abs([steep $level] - 4e-9) <= 0.01e-9}] [expr {$runs <= 6}]
+} -result {1 1}
+
+test level-stall {a goal beyond the stall ends at the stalled level} -body {
+    lassign [level_with steep 20e-9 0.70] level runs
+    expr {$level >= 0.75 && $level <= 0.7505}
+} -result 1
+
+test level-falling {a delay that falls with VBP fails} -body {
+    selection::level_search {0.60 2e-9 0.65 1e-9} 1.5e-9 0.6 1e-3
+} -returnCodes error -match glob -result {the delay falls with VBP*}
+
+test level-garbled {a search point that is not a number, or an odd list, fails} -body {
+    list [catch {selection::level_search {0.60 abc} 1.5e-9 0.6 1e-3} a] $a \
+        [catch {selection::level_search {0.60} 1.5e-9 0.6 1e-3} b] $b \
+        [catch {selection::level_search {} x 0.6 1e-3} c] $c
+} -result {1 {'0.60 abc' is not a search point} 1 {the search points are not level and delay pairs} 1 {'x' is not a number}}
+
+test level-floor {a goal under the lowest level's delay fails} -body {
+    selection::level_search {0.40 2e-9} 1.5e-9 0.4 1e-3 0.05 0.38
+} -returnCodes error -match glob -result {the goal lies under*}
+
+test least-both-orders {the smaller margin is picked in either order} -body {
+    list [selection::least {loop1 12.5 loop2 30.0}] [selection::least {loop2 30.0 loop1 12.5}] \
+        [selection::least {loop1 -4.0 loop2 3.0}]
+} -result {{loop1 12.5} {loop1 12.5} {loop1 -4.0}}
+
+test least-garbled {a missing or garbled figure fails} -body {
+    list [catch {selection::least {}} a] $a [catch {selection::least {loop1 {} loop2 3.0}} b] $b
+} -result {1 {no named figures to compare} 1 {loop1 reads '', not a number}}
+
 cleanupTests
