@@ -394,20 +394,36 @@ proc loop1_point {} {
         }
     }
 
-    # The first two runs bracket the frequency at which the loop-2 edge pair meets the
-    # selector bench's guard. The guard in place reads up to 22 ps shorter, which moves
-    # that frequency up by about 7 MHz, so the bracket reaches further above.
+    # Runs start around the frequency at which the loop-2 edge pair meets the guard and
+    # widen until they bracket it. The guard in place reads up to 22 ps shorter than the
+    # selector bench's, which moves that frequency up by about 7 MHz, so the runs reach
+    # further above unless the code boundary at 300 or 600 MHz has already given the
+    # guard in place.
+    set shift 0.0
+    set guesses {-2 6 -6 14 -14 30}
+    if {$::code_pair ne {}} {
+        lassign $::code_pair code_frequency code_low code_high
+        set key guard_ps_[expr {round($code_frequency / 1e6)}]
+        set d0_low [dict get [find_case $code_frequency 0.50 $code_low] d0_loop2]
+        set d0_high [dict get [find_case $code_frequency 0.50 $code_high] d0_loop2]
+        if {[dict exists $::guard $key] && $d0_low ne {} && $d0_high ne {}} {
+            set in_place [expr {0.5 / $code_frequency - ($d0_low + $d0_high) / 2.0}]
+            set shift [expr {$in_place - [dict get $::guard $key] * 1e-12}]
+            set guesses {-1 1 -3 3 -7 7 -15 15}
+        }
+    }
     set leads {}
     foreach frequency [list $low $high] {
         set d0 [dict get [find_case $frequency $duty $top] d0_loop2]
         if {$d0 eq {}} {
             error "the line passed no loop-2 edge at [label $frequency $duty $top]"
         }
-        set guard [expr {[dict get $::guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12}]
+        set guard [expr {[dict get $::guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12 + $shift}]
         lappend leads [list [expr {1.0 / $frequency}] [expr {$d0 + $guard}]]
     }
     set predicted [expr {round(1e-6 / [selection::boundary_period {*}$leads [expr {1.0 - $duty}]])}]
-    foreach megahertz [list [expr {$predicted - 2}] [expr {$predicted + 6}]] {
+    foreach offset $guesses {
+        set megahertz [expr {$predicted + $offset}]
         if {$megahertz > $bracket_low && $megahertz < $bracket_high && ![dict exists $seen $megahertz]} {
             return [lock_probe 1 [expr {$megahertz * 1e6}] $duty $top]
         }
