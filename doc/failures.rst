@@ -182,6 +182,8 @@ Benches and tools
 - At ff the loop-1 search of the ampmux bench ended after its 10 runs at VBP 0.773 V with 1.697 ns against the 1.817 ns target, because the step to 0.80 V gave 3.7 ns and the secant, clamped to the inner 80 % of its bracket, crept up from the low end. The search now extends the last two delays while it is below the target, takes a parabola through both ends of the bracket and the third point nearest the target, and falls back to an Illinois step. Loop 1 reaches 1.815 ns at ff in five runs, and at tt the two loops take 5 and 4 runs in place of 7 and 6 (ampmux bench, --samples 0, commit c6d548f).
 - The ampmux bench's copy of the sampler's input still had 7.5 and 10.6 µm attenuator arms and no capacitor, from before the quarter-current attenuator. It now has the sampler's 30 and 42.4 µm arms and 6 fF capacitor, and DOUT's duty at tt moved from 54.42 to 54.43 %.
 - A maximum step of 33 ps (T/50) in place of 20 ps in the ampmux deck moved FCLK's duty at tt by 0.01 %, but the period averages of the corrector's control scattered more, so the control settled in 70 ns in place of 60 ns and the bench took 186 s of CPU against 176 s. The deck keeps 20 ps.
+- The select bench's first search for the VBP of each loop's highest lock point read the first LCLK or LCLKB rise after the release, as the delay curve does. Near the top of the window at ff the held line left LCLK and LCLKB both high through the reset at some levels (0.781 and 0.786 V for loop 1 at 510 MHz and code 63, 0.790 V for loop 2 at 300 MHz and code 0) but not at others in between, so the first input rise passed no LCLK rise and those levels read as stalled. The first edge after the reset also ran slower than the next (2.032 against 1.952 ns at 0.776 V in loop 1, 9 ps in loop 2), so it overstates the delay that a running loop sees. The search now reads the input's second cycle and counts LCLK's rises from one later when LCLK is high at the release (select bench at ff on the schematic, first version of the search).
+- A copy of the output mux's input devices on DCLK and DCLKB in place of the mux, the duty corrector and the driver did not make the select deck faster (16.8 against 15.9 s of CPU for one 300 MHz case at code 32, hand runs of the deck at tt), so the time of a run is spread over the whole chain and the deck keeps those blocks. The first such copy left FCLK's wire load on a floating node, and its operating point failed.
 
 Controller and model
 --------------------
