@@ -32,6 +32,15 @@ set restart_frequency 533e6
 set restart_stop 0.5e-6
 set restart_pause 20e-9
 set restart_cycles 700
+# VBP is pushed past the window's ceiling at 533 MHz 0.5 us after the start, and the
+# loop must lock again through IRESET and a new selection (row model_window). The kick
+# carries the filter's charge for the window's span and 50 mV more, so VBP passes the
+# ceiling from any lock point.
+set window_frequency 533e6
+set window_kick 0.5e-6
+set window_width 1e-9
+set window_overshoot 0.05
+set window_cycles 700
 # phase error held in lock, the specification's limit
 set tolerance 30e-12
 
@@ -142,6 +151,11 @@ foreach skew $calibration_skews {
 set restart_pulses [expr {round($restart_stop * $restart_frequency)}]
 lappend jobs [case_job restart_533 $restart_frequency 0.5 {} $restart_cycles $line_step \
     [list restart 1 step_cycles $restart_pulses phase_step [format %.4gn [expr {$restart_pause * 1e9}]]]]
+set window_pulses [expr {round($window_kick * $window_frequency)}]
+set window_charge [expr {[model::number [dict get $fit cf]] * ($ceiling - $vbp0 + $window_overshoot)}]
+lappend jobs [case_job window_533 $window_frequency 0.5 {} $window_cycles $line_step \
+    [list restart 1 step_cycles $window_pulses kick_charge [format %.4gp [expr {$window_charge * 1e12}]] \
+        kick_width [format %.4gn [expr {$window_width * 1e9}]]]]
 lappend jobs [case_job lock_300 300e6 0.5 {} $lock_cycles $line_step]
 foreach frequency [concat $sweep_frequencies $boundary] {
     foreach duty $sweep_duties {
@@ -226,9 +240,34 @@ foreach log $logs {name case} $cases {
             puts "${name}_lol = [dict get $figures lol_end]"
         }
         puts "${name}_relocked = $relocked"
+    } elseif {$name eq "window_533"} {
+        # A case that does not show a lock, VBP past the ceiling, IRESET from the kick
+        # and a lock again prints 0, and row model_window fails; it does not fail the bench.
+        set kick_start [expr {0.25 / $frequency + $window_pulses / $frequency}]
+        set peak [dict get $figures vbp_kick_peak]
+        set window_reset [dict get $figures ireset_pause_at]
+        set back [dict get $figures ireset_back_at]
+        set relocked_at [dict get $figures relocked_at]
+        set relocked 0
+        if {[dict get $figures locked_at] eq {} || [dict get $figures locked_at] > $kick_start} {
+            puts stderr "model: $name did not lock before the kick"
+        } elseif {$peak eq {} || $peak <= $ceiling} {
+            puts stderr "model: $name: VBP did not pass the ceiling"
+        } elseif {$window_reset eq {} || $window_reset < $kick_start} {
+            puts stderr "model: $name saw no IRESET from the kick"
+        } elseif {$back eq {} || $relocked_at eq {} || !$locked || ![dict get $figures locked_end]} {
+            puts stderr "model: $name did not lock again at its target after the kick"
+        } else {
+            set relocked 1
+            puts [format "%s_vbp_peak_v = %.4f" $name $peak]
+            puts [format "%s_detect_ps = %.1f" $name [expr {($window_reset - $kick_start) * 1e12}]]
+            puts [format "%s_reset_ns = %.2f" $name [expr {($back - $window_reset) * 1e9}]]
+            puts [format "%s_relock_us = %.4f" $name [expr {($relocked_at - $kick_start) * 1e6}]]
+        }
+        puts "${name}_relocked = $relocked"
     } elseif {$name eq "lock_300"} {
         # A run that ends without LOCKED gives its own length from RST_N, a lower bound
-        # above the limit. A run that ends 24 cycles after LOCKED with the loop still off
+        # above the limit. A run that ends 8 cycles after LOCKED with the loop still off
         # its target prints no lock time, so row lock_time has no figure there and
         # fails; its length would be a bound below the limit.
         if {[dict get $figures locked_at] eq {}} {

@@ -8,11 +8,17 @@ namespace eval model::fit {
     # made for. The settled delay falls by about 4 % from 300 to 600 MHz at ss, and near
     # the ceiling at 533 MHz the line crowds its edges. The first edge after the release
     # runs up to 180 ps longer than the settled one, and only the selector sees it.
-    variable curve_points 10
+    # Seven levels give the monotone cubic within 7 ps and its slope within 11 % of ten
+    # levels' below 2.2 ns at tt, and a target period adds two levels at its lock point.
+    variable curve_points 7
     variable curve_reach 5e-9
     variable pump_points 8
     variable trim_codes {0 16 32 48 63}
     variable gain_offsets {-100p -30p 0 30p 100p}
+    # The pump's excess, as a share of its steady current, falls smoothly over the window
+    # (1.74 to 1.30 at tt), so four of the eight levels get a gain run and the rest are
+    # interpolated, within about 1 % of the excess at tt.
+    variable gain_points 4
     # two more levels this far either side of the lock point, where the slope sets the
     # loop's gain; eight levels over the window put it a fifth off at ss
     variable lock_spread 0.004
@@ -21,9 +27,9 @@ namespace eval model::fit {
     variable compliance_step 0.01
     variable compliance_points 20
     # The block benches' sweeps cut short: the lock monitor's runs from -160 to +150 ps
-    # in 4 ps steps, since its window reaches -95 ps at ss, and the sampler's from -40
+    # in 8 ps steps, since its window reaches -95 ps at ss, and the sampler's from -40
     # to +30 ps.
-    variable monitor_sweep {start -160p step 4p stop 152n}
+    variable monitor_sweep {start -160p step 8p stop 77n}
     variable sampler_sweep {start -40p stop 44n}
 
     # settings and state of one fit while its runs are under way
@@ -156,6 +162,20 @@ proc model::fit::bench_job {folder deckname values} {
     list [spicerun::subfolder $dir $folder] $deckname $text {}
 }
 
+# the pump levels that get a gain run, the ends among them
+proc model::fit::gain_levels {levels} {
+    variable gain_points
+    set count [llength $levels]
+    set chosen {}
+    for {set k 0} {$k < $gain_points} {incr k} {
+        set level [lindex $levels [expr {round(double($k) * ($count - 1) / ($gain_points - 1))}]]
+        if {$level ni $chosen} {
+            lappend chosen $level
+        }
+    }
+    return $chosen
+}
+
 proc model::fit::trim_job {} {
     variable dir
     variable benches
@@ -232,7 +252,7 @@ proc model::fit::follow {deckname log} {
             for {set k 1} {$k <= $compliance_points} {incr k} {
                 lappend above [format %.4f [expr {$ceiling + $compliance_step * $k}]]
             }
-            return [list [curve_job curve $levels] [pump_job $pump_levels $above] [gain_job $pump_levels]]
+            return [list [curve_job curve $levels] [pump_job $pump_levels $above] [gain_job [gain_levels $pump_levels]]]
         }
         loop_selector {
             set guard_log $log
@@ -424,7 +444,8 @@ proc model::fit::run {folder limit {trim 1} {extra {}} {curve_frequency 300e6} {
         }
         incr index
     }
-    set excess [model::pump_transient [spicerun::values $gain_log] $pump_levels $gain_offsets $steady]
+    set excess [model::pump_transient [spicerun::values $gain_log] [gain_levels $pump_levels] $gain_offsets $steady]
+    set excess [model::excess_at $excess $steady $pump_levels]
     set index 1
     foreach level $pump_levels {
         dict set fit pv$index $level

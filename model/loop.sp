@@ -107,7 +107,11 @@ behavioural dual-loop dll
 .param step_cycles=1e9
 .param phase_step=0
 
-* with early=1 a run ends 24 reference cycles after LOCKED, or after CAL_DONE in a
+* charge pushed onto VBP over kick_width as the input's second source starts
+.param kick_charge=0
+.param kick_width=1n
+
+* with early=1 a run ends 8 reference cycles after LOCKED, or 24 after CAL_DONE in a
 * calibration, instead of after cycles; with restart=1 too, only after a LOCKED that
 * follows an IRESET, which came once the loop had locked
 .param early=0
@@ -212,6 +216,7 @@ behavioural dual-loop dll
 .csparam tstop={cycles/freq}
 .csparam last_pulse={period/4+(step_cycles-1)*period}
 .csparam second_source={period/4+step_cycles*period+phase_step}
+.csparam kick_end={period/4+step_cycles*period+phase_step+kick_width+1n}
 .csparam tmax={1/freq/100}
 .csparam half={vdd/2}
 .csparam early={early}
@@ -468,6 +473,10 @@ vdd vdd 0 {vdd}
 vclk clkrun 0 pulse(0 {vdd} {period/4} 2p 2p {duty*period-2p} {period} {step_cycles})
 vclk_step clkin clkrun pulse(0 {vdd} {period/4+step_cycles*period+phase_step} 2p 2p {duty*period-2p} {period})
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+60p} {vdd})
+ikick 0 vbp pwl(0 0 {period/4+step_cycles*period+phase_step} 0
++ {period/4+step_cycles*period+phase_step+50p} {kick_charge/kick_width}
++ {period/4+step_cycles*period+phase_step+kick_width} {kick_charge/kick_width}
++ {period/4+step_cycles*period+phase_step+kick_width+50p} 0)
 vcal cal_start 0 pwl(0 0 {tcal} 0 {tcal+60p} {calibrate*vdd})
 vfuse fuse_valid 0 {fuse*vdd}
 vfuse5 fuse5 0 {floor(code/32)*vdd}
@@ -505,7 +514,9 @@ aoutput [dout] [d_dout] todigital
 xmonitor d_ref d_lclk d_lclkb d_lsel d_inwin lock_monitor
 xsampler d_dout d_ref d_early skew_sampler
 
-* end of the run: LOCKED, or CAL_DONE in a calibration, six controller clocks later
+* End of the run, two controller clocks after LOCKED or six after CAL_DONE. The lock
+* verdict reads the last 20 reference edges, which LOCKED's 16 clocks in the window
+* already cover, and the residual skew reads 20 edges after CAL_DONE.
 vcalmode calmode 0 {calibrate*vdd}
 vrestartmode restartmode 0 {restart*vdd}
 acalmode [calmode restartmode] [d_calmode d_restartmode] todigital
@@ -523,7 +534,10 @@ afinish3 finish2 d_clk null null finish3 null dff
 afinish4 finish3 d_clk null null finish4 null dff
 afinish5 finish4 d_clk null null finish5 null dff
 afinish6 finish5 d_clk null null finish6 null dff
-afinish [finish6] [finish] toanalog
+afinishshort [finish2 calb] finish_short and
+afinishlong [finish6 d_calmode] finish_long and
+afinishany [finish_short finish_long] finish_any or
+afinish [finish_any] [finish] toanalog
 
 * pump and filter
 apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] topump
@@ -569,6 +583,11 @@ echo "ireset_back_at = $&ireset_back_at"
 let relocked_at = -1
 meas tran relocked_at when v(locked)=$&half rise=1 td=$&second_source
 echo "relocked_at = $&relocked_at"
+let vbp_kick_peak = -1
+if kick_end < stop
+  meas tran vbp_kick_peak max v(vbp) from=$&second_source to=$&kick_end
+end
+echo "vbp_kick_peak = $&vbp_kick_peak"
 meas tran lol_end find v(lol) at=$&stop
 echo "lol_end = $&lol_end"
 meas tran lsel_end find v(lsel) at=$&stop

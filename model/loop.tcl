@@ -180,12 +180,21 @@ proc model::figures {path log deck tolerance} {
     set settled [measure::settle_time $references $feedbacks $tolerance]
     dict set result settled [expr {$settled < 0 ? {} : $settled}]
 
-    # loop 2's total delay runs from REFCLK's fall to LCLKB's rise
+    # Loop 2's total delay runs from REFCLK's fall to LCLKB's rise. The delay pairs
+    # edges by count from the last IRESET's release, because a line edge that IRESET
+    # cut short in flight is lost while REFCLK keeps its own.
+    set from [status $values ireset_back_at]
+    if {$from eq {}} {
+        set from $release
+    }
+    set rises [lmap edge $rises {expr {$edge > $from ? $edge : [continue]}}]
+    set falls [lmap edge $falls {expr {$edge > $from ? $edge : [continue]}}]
+    set paired [lmap edge $feedbacks {expr {$edge > $from ? $edge : [continue]}}]
     if {$loop == 1} {
-        dict set result delay [final_delay $rises $feedbacks]
+        dict set result delay [final_delay $rises $paired]
         dict set result target [expr {[lindex $rises end] - [lindex $rises end-1]}]
     } else {
-        dict set result delay [final_delay $falls $feedbacks]
+        dict set result delay [final_delay $falls $paired]
         dict set result target [low_time $rises $falls]
     }
     dict set result vbp [status $values vbp_end]
@@ -199,10 +208,12 @@ proc model::figures {path log deck tolerance} {
     dict set result oor_end [expr {[status $values oor_end] > $level}]
     dict set result lol_end [expr {[status $values lol_end] > $level}]
 
-    # IRESET in a pause of the input clock, its release and the next LOCKED
+    # IRESET after the input's first source has stopped, its release and the next
+    # LOCKED, and VBP's peak under a kick
     foreach name {ireset_pause ireset_back relocked} {
         dict set result ${name}_at [status $values ${name}_at]
     }
+    dict set result vbp_kick_peak [status $values vbp_kick_peak]
     set code 0
     foreach bit {5 4 3 2 1 0} {
         if {[status $values t${bit}_end] > $level} {

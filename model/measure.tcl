@@ -262,58 +262,90 @@ proc model::read_edges {path names level} {
         }
         lappend columns $index
     }
-    set previous {}
+    # The file is read in large blocks and each row scanned, which takes less than half
+    # the time of slicing rows read one by one. A block holding anything but numbers is
+    # searched row by row for the message.
+    set wanted [lsort -integer -unique [concat 0 $columns]]
+    set format {}
+    for {set index 0} {$index < [llength $header]} {incr index} {
+        append format [expr {$index in $wanted ? "%g " : "%*g "}]
+    }
+    append format %s
+    set expected [expr {[llength $wanted] + 1}]
+    set positions [lmap index $columns {lsearch -exact $wanted $index}]
+    set count [llength $names]
+    set sequence {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend sequence $k
+    }
+    set ordered [expr {$positions eq $sequence}]
+    set rises [lrepeat $count {}]
+    set falls [lrepeat $count {}]
+    set old {}
     set row 1
-    set line $first
-    while 1 {
-        incr row
-        set time [string trim [string range $line 0 [expr {$width - 1}]]]
-        set values {}
-        foreach index $columns {
-            lappend values [string trim [string range $line [expr {$index * $width}] [expr {($index + 1) * $width - 1}]]]
+    set last $first
+    set block $first\n
+    set ended 0
+    while {!$ended} {
+        if {![eof $f]} {
+            append block [read $f 4000000]
+            if {![eof $f]} {
+                append block [gets $f]
+            }
         }
-        if {![regexp {^[-+0-9.eE ]+$} $line]} {
-            close $f
-            error "waveform file $path, line $row: '[string trim $line]' holds more than numbers"
+        if {[eof $f]} {
+            set ended 1
         }
-        foreach value [list $time {*}$values] {
-            if {![string is double -strict $value]} {
+        set checked [regexp {^[-+0-9.eE \n]*$} $block]
+        foreach line [split $block \n] {
+            incr row
+            set fields [scan $line $format]
+            if {!$checked && ![regexp {^[-+0-9.eE ]+$} $line]
+                    || [llength $fields] != $expected || [lindex $fields end] ne {}
+                    || {} in [lrange $fields 0 end-1]} {
+                if {[string trim $line] eq ""} {
+                    set ended 1
+                    break
+                }
                 close $f
-                error "waveform file $path, line $row: '$value' is not a number"
+                error "waveform file $path, line $row: '[string trim $line]' holds more than numbers"
             }
-        }
-        if {$previous eq {}} {
-            foreach name $names value $values {
-                dict set result $name [dict create rise {} fall {} first $value last $value]
+            set time [lindex $fields 0]
+            if {$ordered} {
+                set values [lrange $fields 1 end-1]
+            } else {
+                set values [lmap position $positions {lindex $fields $position}]
             }
-        } else {
-            lassign $previous t0 old
-            foreach name $names v0 $old v1 $values {
-                if {$v0 < $level && $v1 >= $level} {
-                    dict with result $name {
-                        lappend rise [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
+            if {$old ne {}} {
+                set k 0
+                foreach v0 $old v1 $values {
+                    if {$v0 < $level} {
+                        if {$v1 >= $level} {
+                            lset rises $k end+1 [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
+                        }
+                    } elseif {$v0 > $level && $v1 <= $level} {
+                        lset falls $k end+1 [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
                     }
-                } elseif {$v0 > $level && $v1 <= $level} {
-                    dict with result $name {
-                        lappend fall [expr {$t0 + ($level - $v0) * ($time - $t0) / ($v1 - $v0)}]
-                    }
+                    incr k
                 }
             }
+            set t0 $time
+            set old $values
+            set last $line
         }
-        set previous [list $time $values]
-        if {[gets $f line] < 0} {
-            break
-        }
-        if {[string trim $line] eq ""} {
-            break
-        }
+        set block {}
     }
     close $f
     if {$row < 3} {
         error "waveform file $path holds no data"
     }
-    foreach name $names value [lindex $previous 1] {
-        dict set result $name last $value
+    # first and last values as the file writes them
+    set head [regexp -all -inline {\S+} $first]
+    set tail [regexp -all -inline {\S+} $last]
+    set result {}
+    foreach name $names index $columns rise $rises fall $falls {
+        dict set result $name [dict create rise $rise fall $fall \
+            first [lindex $head $index] last [lindex $tail $index]]
     }
     return $result
 }
@@ -474,6 +506,60 @@ proc model::pump_transient {values levels offsets steady} {
             dict lappend result $side $level [list [expr {$saturated / $tau}] $tau]
         }
         incr index
+    }
+    return $result
+}
+
+# The excess at every level from the levels with a gain run, as pump_transient gives it:
+# its share of the steady current and its time constant, each linear in VBP between
+# those levels and held at the ends.
+proc model::excess_at {excess steady levels} {
+    set result [dict create up {} down {}]
+    foreach side {up down} {
+        if {![dict exists $excess $side] || [llength [dict get $excess $side]] == 0} {
+            error "no $side excess to interpolate"
+        }
+        set points {}
+        foreach {level fitted} [dict get $excess $side] {
+            lassign $fitted current tau
+            if {![dict exists $steady $side $level]} {
+                error "no steady $side current at $level V"
+            }
+            set base [dict get $steady $side $level]
+            numbers "$side excess at $level V" [list $current $tau $base]
+            if {$base <= 0} {
+                error "steady $side current of $base A at $level V"
+            }
+            lappend points [list [expr {double($level)}] [expr {$current / $base}] $tau]
+        }
+        set points [lsort -real -index 0 $points]
+        foreach level $levels {
+            if {![dict exists $steady $side $level]} {
+                error "no steady $side current at $level V"
+            }
+            numbers level [list $level]
+            lassign [lindex $points 0] x0 share0 tau0
+            lassign [lindex $points end] x1 share1 tau1
+            if {$level <= $x0} {
+                set share $share0
+                set tau $tau0
+            } elseif {$level >= $x1} {
+                set share $share1
+                set tau $tau1
+            } else {
+                foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+                    lassign $left x0 share0 tau0
+                    lassign $right x1 share1 tau1
+                    if {$level <= $x1} {
+                        break
+                    }
+                }
+                set u [expr {($level - $x0) / ($x1 - $x0)}]
+                set share [expr {$share0 + ($share1 - $share0) * $u}]
+                set tau [expr {$tau0 + ($tau1 - $tau0) * $u}]
+            }
+            dict lappend result $side $level [list [expr {$share * [dict get $steady $side $level]}] $tau]
+        }
     }
     return $result
 }

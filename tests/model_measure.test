@@ -287,6 +287,14 @@ test edges-known {a 1 ns clock read against its own crossings, both directions} 
         [dict get $edges v(b) last]
 } -result {4 1 1 {} 3.00000000e-01}
 
+test edges-columns {columns asked in another order than the file's keep their own edges} -body {
+    set path [makeFile {} edges.txt]
+    wrdata $path {time v(a) v(b) v(c)} {{0 0 1.2 0} {1e-9 1.2 1.2 0} {2e-9 1.2 0 0.3} {3e-9 1.2 0 1.2}}
+    set edges [model::read_edges $path {v(c) v(a)} 0.6]
+    list [near [lindex [dict get $edges v(c) rise] 0] [expr {2e-9 + 1e-9 / 3}] 1e-15] [near [lindex [dict get $edges v(a) rise] 0] 0.5e-9 1e-15] \
+        [dict get $edges v(c) fall] [llength [dict get $edges v(a) rise]]
+} -result {1 1 {} 1}
+
 test edges-missing {a column that is not there fails} -body {
     set path [makeFile {} edges.txt]
     wrdata $path {time v(a)} {{0 0} {1e-9 1}}
@@ -484,6 +492,42 @@ test excess-garbled {a garbled offset fails} -body {
     dict set values gain_offset_ps_1 nan
     model::pump_transient $values {0.6} {-100p -30p 0 30p 100p} {up {0.6 100e-6} down {0.6 80e-6}}
 } -returnCodes error -result {gain point at 0.6 V: 'nan' is not a number}
+
+# excess spread from the levels with a gain run to every level
+test excess-between {shares and time constants are linear between gain levels and held beyond} -body {
+    set excess {up {0.5 {200e-6 60e-12} 0.7 {60e-6 80e-12}} down {0.5 {100e-6 40e-12} 0.7 {40e-6 40e-12}}}
+    set steady {up {0.4 100e-6 0.5 100e-6 0.6 80e-6 0.7 40e-6 0.8 20e-6}
+        down {0.4 100e-6 0.5 100e-6 0.6 80e-6 0.7 40e-6 0.8 20e-6}}
+    set r [model::excess_at $excess $steady {0.4 0.5 0.6 0.7 0.8}]
+    lassign [dict get $r up 0.6] current tau
+    lassign [dict get $r up 0.4] low_current low_tau
+    lassign [dict get $r up 0.8] high_current high_tau
+    lassign [dict get $r down 0.6] down_current
+    list [near $current 140e-6 1e-12] [near $tau 70e-12 1e-18] [near $low_current 200e-6 1e-12] \
+        [near $low_tau 60e-12 1e-18] [near $high_current 30e-6 1e-12] [near $high_tau 80e-12 1e-18] \
+        [near $down_current 80e-6 1e-12]
+} -result {1 1 1 1 1 1 1}
+
+test excess-between-order {gain levels given high first give the same} -body {
+    set excess {up {0.7 {60e-6 80e-12} 0.5 {200e-6 60e-12}} down {0.7 {40e-6 40e-12} 0.5 {100e-6 40e-12}}}
+    set steady {up {0.5 100e-6 0.6 80e-6 0.7 40e-6} down {0.5 100e-6 0.6 80e-6 0.7 40e-6}}
+    set r [model::excess_at $excess $steady {0.5 0.6 0.7}]
+    list [near [lindex [dict get $r up 0.6] 0] 140e-6 1e-12] [near [lindex [dict get $r up 0.6] 1] 70e-12 1e-18]
+} -result {1 1}
+
+test excess-between-missing {a level without its steady current fails} -body {
+    set excess {up {0.5 {200e-6 60e-12}} down {0.5 {100e-6 40e-12}}}
+    model::excess_at $excess {up {0.5 100e-6} down {0.5 100e-6}} {0.5 0.6}
+} -returnCodes error -result {no steady up current at 0.6 V}
+
+test excess-between-garbled {a garbled excess fails} -body {
+    set excess {up {0.5 {2x0e-6 60e-12}} down {0.5 {100e-6 40e-12}}}
+    model::excess_at $excess {up {0.5 100e-6} down {0.5 100e-6}} {0.5}
+} -returnCodes error -match glob -result {up excess at 0.5 V: *not a number}
+
+test excess-between-empty {no gain level fails} -body {
+    model::excess_at {up {} down {}} {up {0.5 100e-6} down {0.5 100e-6}} {0.5}
+} -returnCodes error -result {no up excess to interpolate}
 
 # a column sampled at given times
 test sample-known {a ramp read between rows} -body {
