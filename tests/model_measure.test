@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [info script]]
 source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts spicerun.tcl]
 source [file join $here .. model measure.tcl]
 source [file join $here .. model loop.tcl]
 
@@ -528,6 +529,61 @@ test excess-between-garbled {a garbled excess fails} -body {
 test excess-between-empty {no gain level fails} -body {
     model::excess_at {up {} down {}} {up {0.5 100e-6} down {0.5 100e-6}} {0.5}
 } -returnCodes error -result {no up excess to interpolate}
+
+# a model run's wave and log: REFCLK rising every 1 ns with LCLK 990 ps later, both
+# stopped from 15 to 20 ns by an IRESET released at back (-1 for none); lost drops the
+# last LCLK edge before the stop, as a line edge cut short in flight
+proc restart_run {back lost} {
+    set references {}
+    foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44} {
+        lappend references [expr {$k * 1e-9 + 0.305e-9}]
+    }
+    set feedbacks [lmap edge $references {expr {$edge + 0.99e-9}}]
+    if {$lost} {
+        set feedbacks [lreplace $feedbacks 14 14]
+    }
+    set rows {}
+    for {set n 0} {$n <= 4600} {incr n} {
+        set time [expr {$n * 10e-12}]
+        set row [list $time]
+        foreach edges [list $references $feedbacks] {
+            set high 0
+            foreach edge $edges {
+                if {$time >= $edge && $time < $edge + 0.5e-9} {
+                    set high 1
+                    break
+                }
+            }
+            lappend row [expr {1.2 * $high}]
+        }
+        lappend rows [list {*}$row 0.0 [lindex $row 2] 0.6]
+    }
+    set path [makeFile {} restart.txt]
+    wrdata $path {time v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)} $rows
+    set log {}
+    foreach {name value} [list rst_n_at 0.05e-9 rstn_at 0.1e-9 ireset_at 0.2e-9 locked_at 10e-9 done_at -1 \
+            ireset_pause_at [expr {$back < 0 ? -1 : 15e-9}] ireset_back_at $back relocked_at -1 \
+            vbp_kick_peak -1 lol_end 0 lsel_end 0 vbp_end 0.6 locked_end 1.2 done_end 0 oor_end 0 \
+            t5_end 1.2 t4_end 0 t3_end 0 t2_end 0 t1_end 0 t0_end 0] {
+        append log "$name = $value\n"
+    }
+    list $path $log ".param vdd=1.2\n"
+}
+
+test figures-restart {the delay pairs edges by count from the last IRESET release} -body {
+    lassign [restart_run 19.9e-9 1] path log deck
+    set after [model::figures $path $log $deck 30e-12]
+    lassign [restart_run -1 1] path log deck
+    set whole [model::figures $path $log $deck 30e-12]
+    list [near [dict get $after delay] 0.99e-9 1e-14] [near [dict get $after target] 1e-9 1e-14] \
+        [model::locked $after 30e-12] [near [dict get $whole delay] 1.99e-9 1e-14] [model::locked $whole 30e-12] \
+        [dict get $after code]
+} -result {1 1 1 1 0 32}
+
+test figures-no-log {a log without a status value fails} -body {
+    lassign [restart_run 19.9e-9 0] path log deck
+    model::figures $path [regsub {ireset_back_at = \S+\n} $log {}] $deck 30e-12
+} -returnCodes error -result {the run printed no ireset_back_at}
 
 # a column sampled at given times
 test sample-known {a ramp read between rows} -body {
