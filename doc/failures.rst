@@ -200,4 +200,5 @@ Controller and model
 - With the filter ten times too large, model runs stalled for good at one time point, in two ways. At tt a run repeated a step at 141.286 ns without end (in the project's CI run of 2b4ba67 the faulted model bench at tt ran past its 40 minutes); the same deck with the bound through the line's output edges at 1 or 3 ps instead of 2 ps, trap instead of Gear, or without the node shunts each ran through in under a minute. At ss a calibration run printed d_cosim's "XSPICE time is behind vtime" without end, at 1.97 µs with the edge bound at 1 ps and at 1.91 to 2.34 µs with the controller's output delay at 0.9, 1 or 1.1 ns, and ran through in 19 s with that delay at 20 ps (or 10 ps, or 5 ns; 100 ps stalled). Each model run now stops at a CPU limit (120 s in the model bench, more than four times the longest run seen, 300 s for the loop bench's step case) and runs again, first with half the edge bound, then with the controller's outputs 20 ps after their cause instead of 1 ns; a run that stalls on all three fails the bench. The cause inside d_cosim was not found.
 - In the project's CI run of c79e075 the same fault's calibration run at ss stopped on a time step too small at 4.41 µs ("trouble with node vdd#branch"), which the runner took for a fault, so the faulted model bench printed no range. With half the edge bound it stopped so at 2.47 µs, and with the controller's outputs 20 ps after their cause it ran past 400 s; with reltol 1e-4 it ran through in 46 s (with trap integration in 41 s, without the node shunts in 226 s, each to the same trim code). A run that stops on a time step too small now runs again like a stalled one, and the third attempt is the first deck with reltol 1e-4; the faulted model bench at ss then printed a lock range of 600 to 300 MHz, which fails row range_low as the fault should.
 - Under the same fault no swept frequency locked in every case, so the bench printed no range at all, and the sign-off read that as a row without a figure rather than a failed one. A case that did not relock after the clock stop also ended the bench with an error, so every other figure of that corner was lost. An empty range now prints its ends as bounds that fail both rows (the low end no lower than the highest frequency swept, the high end no higher than the lowest), and the restart case prints restart_533_relocked, judged by row model_restart, without failing the bench.
+- On one core with SPICE_JOBS=1 the model bench took 15.9 minutes of CPU at tt (284e7cc), against the plan's 5. Seven curve levels in place of ten, gain runs at four of the eight pump levels with the excess interpolated between them, the lock monitor's sweep in 8 ps steps, lock cases that end 8 reference cycles after LOCKED in place of 24, and waveforms read in blocks brought it to 13.1 minutes (fc98174, same setting), so the budget is still not met. The curve runs take about 4 minutes and the 53 cases about 5, and every sweep case is judged by the range rows.
 - The first case that pushes the model's VBP past the window's ceiling (533 MHz, model bench at tt on the schematic, in the run that added the case) read its relock one period off its target (1875 ps), because the line lost the edge that IRESET cut short in flight while REFCLK kept its own, and the total delay pairs edges by count. The delay and target are now taken from the edges after the last IRESET release.
