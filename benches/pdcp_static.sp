@@ -104,15 +104,17 @@ end
 alterparam vstatic = 0.6
 
 * pump settling after a 20 mV VBP step, and DN pulling VBP from 1.0 V
+* Nothing switches in this run, so it takes 0.5 ns steps and lasts long
+* enough for the references' 26 ns filter to settle well inside 1 %.
 alterparam vstep = 0.02
 reset
-tran 20p 60n 0 20p
+tran 0.1n 250n 0 0.5n
 let iup = -i(vqup)
 let idn = i(vqdn)
 let icell = @n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]
-meas tran up_final avg iup from=56n to=60n
-meas tran dn_final avg idn from=56n to=60n
-meas tran cell_final avg icell from=56n to=60n
+meas tran up_final avg iup from=240n to=250n
+meas tran dn_final avg idn from=240n to=250n
+meas tran cell_final avg icell from=240n to=250n
 let up_error = abs(iup - up_final) - 0.01*abs(up_final)
 let dn_error = abs(idn - dn_final) - 0.01*abs(dn_final)
 let cell_error = abs(icell - cell_final) - 0.01*abs(cell_final)
