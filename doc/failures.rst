@@ -105,11 +105,11 @@ Detector and pump
 - Runs with mismatch in one group of devices at a time (5 seeds, VBP0 and the ceiling, tt, kit-inverter bench) put about 3.3 ps of σ in the detector's own transistors, mostly its evaluation stacks and restore devices, 1.8 ps in the detector's kit gates, 2.2 ps in the pump's kit gates, 0.9 ps in the bench's clock drivers, and 1.2 ps at VBP0 but 4.6 ps at the ceiling in the pump's reference and cascode-bias legs.
 - Doubling the widths of the detector's evaluation and restore devices (XM4 to XM6, XM10 to XM12) moved the nominal error by -4 to -7 ps and left the spread at VBP0 at 3.55 ps rms on the same 8 seeds, while the spread at the ceiling grew from 5.9 to 7.5 ps. It was not kept.
 - Weaker cascode-bias diodes (XM14 at 2 µm, XM6 at 1.2 µm long) left UP/DN at the ceiling at -9.2 % and moved the error to +13 ps at the top of the window (tt). They were not kept.
-- The 20 samples at tt (sign-off bench of 284e7cc) spread by 4.1 ps σ at VBP0 and 9.3 ps at the ceiling. Runs with mismatch on one device group at a time (the kit's mm_ok cleared on every other device, 8 seeds a group, charge runs at VBP 0.7325 V, tt) gave these σ at the ceiling: pump down reference (XM7 to XM12) 5.7 ps, cascode biases (XM5, XM6, XM13, XM14) 4.2 ps, up reference (XM1 to XM4) 3.9 ps, detector transistors 2.8 ps, detector gates 1.9 ps, pump switch drive 1.7 ps, floor 1.4 ps, output and dump legs 1.4 ps and the rest of the bench 0.7 ps, 9.2 ps in all. Gate shifts of 5 and 15 mV on single devices, times the kit's threshold sigma, put 2.6 to 3.7 ps each in XM1, XM5, XM6 and XM10. At 0.6 V the same split gave 4.4 ps in all, led by the detector's transistors (3.1 ps).
-- The cause was headroom. At the ceiling the weak diodes left 46 mV across the up mirror and switch and 82 mV across the down ones (tt), so both mirrors ran in triode and a few mV of mismatch in the references, the cascode biases or a cascode copy became a current mismatch.
+- The 20 samples at tt (pdcp bench on 284e7cc) spread by 4.1 ps σ at VBP0 and 9.3 ps at the ceiling. Runs with mismatch on one device group at a time (the kit's mm_ok cleared on every other device, 8 seeds a group, charge runs at VBP 0.7325 V, tt) gave these σ at the ceiling: pump down reference (XM7 to XM12) 5.7 ps, cascode biases (XM5, XM6, XM13, XM14) 4.2 ps, up reference (XM1 to XM4) 3.9 ps, detector transistors 2.8 ps, detector gates 1.9 ps, pump switch drive 1.7 ps, floor 1.4 ps, output and dump legs 1.4 ps and the rest of the bench 0.7 ps, 9.2 ps in all. Gate shifts of 5 and 15 mV on single devices, times the kit's threshold sigma, put 2.6 to 3.7 ps each in XM1, XM5, XM6 and XM10. At 0.6 V the same split gave 4.4 ps in all, led by the detector's transistors (3.1 ps).
+- The cause was headroom. At the ceiling the weak diodes left 49 mV across the up mirror and switch and 82 mV across the down ones (tt), so both mirrors ran in triode and a few mV of mismatch in the references, the cascode biases or a cascode copy became a current mismatch.
 - XM1 and XM5 at twice their width and length cut the ceiling's spread from 7.7 to 4.6 ps rms on the same 8 seeds, but raised the pump current by 55 % in the middle of the window and by 95 % at the ceiling, because a 0.8 µm copy no longer tracks the 0.4 µm cell tail in weak inversion. It was not kept.
 - Four times the area in XM6, XM14 and the floor mirrors at the same W/L left the ceiling's spread at 7.4 ps rms (8 seeds, tt). On its own it was not enough.
-- XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. With XM21 narrowed from 1.26 to 1.14 µm to recentre, the spread at every level falls to about 3.5 ps σ (8 seeds, tt), and the 20 samples are now bounded by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window.
+- XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. XM21 was narrowed from 1.26 to 1.14 µm to recentre. The 20 samples at tt then read -26.8 to +20.7 ps at 3σ (mean -3.1 ps, σ 7.9 ps) against -28.7 to +30.0 ps, with 4.1 to 4.4 ps σ at every level of the window. The band is now set by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window, because a sample's worst level changes sign across the window. A uniform shift of +1 ps (XM21 near 1.18 µm) would give about -25 to +25 ps on the same samples, an estimate that was not simulated.
 
 Output path and replica
 -----------------------

@@ -5,7 +5,7 @@
 * VBN is stale or VBP sits above the line's stall. It gives 17 to 18 uA out of
 * each leg at tt with VBN at 0.2 V and carries most of the pump current at the top
 * of the window.
-XR1 VDD FLOOR VSS rppd w=0.5u l=100u $ about 51 kohm, about 14 uA in the floor diode
+XR1 VDD FLOOR VSS rppd w=0.5u l=100u $ about 51 kohm, about 17 uA in the floor diode
 XM30 FLOOR FLOOR VSS VSS sg13_lv_nmos w=16u l=2u ng=8 $ floor diode, long for matching with XM31 and XM32
 XM31 PGATE FLOOR VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ an eighth of the floor diode into the up reference
 XM32 PCAS FLOOR VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ half of XM31, as XM5 is half of XM1, wide enough for matching
