@@ -109,7 +109,7 @@ Detector and pump
 - The cause was headroom. At the ceiling the weak diodes left 49 mV across the up mirror and switch and 82 mV across the down ones (tt), so both mirrors ran in triode and a few mV of mismatch in the references, the cascode biases or a cascode copy became a current mismatch.
 - XM1 and XM5 at twice their width and length cut the ceiling's spread from 7.7 to 4.6 ps rms on the same 8 seeds, but raised the pump current by 55 % in the middle of the window and by 95 % at the ceiling, because a 0.8 µm copy no longer tracks the 0.4 µm cell tail in weak inversion. It was not kept.
 - Four times the area in XM6, XM14 and the floor mirrors at the same W/L left the ceiling's spread at 7.4 ps rms (8 seeds, tt). On its own it was not enough.
-- XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. XM21 was narrowed from 1.26 to 1.14 µm to recentre. The 20 samples at tt then read -26.8 to +20.7 ps at 3σ (mean -3.1 ps, σ 7.9 ps) against -28.7 to +30.0 ps, with 4.1 to 4.4 ps σ at every level of the window. The band is now set by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window, because a sample's worst level changes sign across the window. A uniform shift of +1 ps (XM21 near 1.18 µm) would give about -25 to +25 ps on the same samples, an estimate that was not simulated.
+- XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. With XM21 narrowed from 1.26 to 1.14 µm to recentre, the 20 samples at tt read -26.8 to +20.7 ps at 3σ (mean -3.1 ps, σ 7.9 ps) against -28.7 to +30.0 ps, with 4.1 to 4.4 ps σ at every level of the window. The band is then set by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window, because a sample's worst level changes sign across the window. XM21 at 1.18 µm moves the profile up by about 1.2 ps and gives -24.2 to +25.3 ps (nominal worst +5.8, +10.9 and +6.4 ps at tt, ss and ff).
 
 Output path and replica
 -----------------------

@@ -51,7 +51,7 @@ XM14 NCAS NCAS VSS VSS sg13_lv_nmos w=0.5u l=3u ng=1 $ weak and long, leaves 0.1
 * refilled from VBP. UP gets this order from x3, DN from x4.
 x1 UP_N UP1 UP2 VDD VSS sg13g2_nor2_1 $ drives the 8 um up switch
 x2 DN_N DN1 DN2 VDD VSS sg13g2_nor2_2 $ fast rise ends the down pulse early, trims the up/down balance
-XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=1.14u l=0.13u ng=1 $ sets when the down pulse starts, centres the static error with the core's clock edges
+XM21 DN_ON DN_N VDD VDD sg13_lv_pmos w=1.18u l=0.13u ng=1 $ sets when the down pulse starts, centres the static error with the core's clock edges
 XM22 DN_ON DN_N VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 $ as in inv_1
 x3 UP_OFF UP_N VDD VSS sg13g2_inv_1 $ up dump opens one gate after the up switch closes
 x4 DN_OFF DN_ON VDD VSS sg13g2_inv_1 $ down dump opens one gate after the down switch closes
