@@ -182,6 +182,7 @@ Benches and tools
 - At ff the loop-1 search of the ampmux bench ended after its 10 runs at VBP 0.773 V with 1.697 ns against the 1.817 ns target, because the step to 0.80 V gave 3.7 ns and the secant, clamped to the inner 80 % of its bracket, crept up from the low end. The search now extends the last two delays while it is below the target, takes a parabola through both ends of the bracket and the third point nearest the target, and falls back to an Illinois step. Loop 1 reaches 1.815 ns at ff in five runs, and at tt the two loops take 5 and 4 runs in place of 7 and 6 (ampmux bench, --samples 0, commit c6d548f).
 - The ampmux bench's copy of the sampler's input still had 7.5 and 10.6 µm attenuator arms and no capacitor, from before the quarter-current attenuator. It now has the sampler's 30 and 42.4 µm arms and 6 fF capacitor, and DOUT's duty at tt moved from 54.42 to 54.43 %.
 - A maximum step of 33 ps (T/50) in place of 20 ps in the ampmux deck moved FCLK's duty at tt by 0.01 %, but the period averages of the corrector's control scattered more, so the control settled in 70 ns in place of 60 ns and the bench took 186 s of CPU against 176 s. The deck keeps 20 ps.
+- A maximum step of T/25 in place of T/50 in the recovery deck, with the hold from 45 ns and the stop at 122 ns, took 446 s of CPU at ss for the two cases, 1.83 s per simulated ns against 1.93 s at T/50 in the one-process deck (signoff sim of the recovery bench and a hand run of the one-process deck at ss, both from 86e986a), because the clock edges and not the maximum step set most time points. The deck keeps T/50. Each case spent about 37 % of its time points before its hold (tt, ss and ff), in the start from reset, so both cases now run in one process and the second hold starts once the first restart has shown its edges.
 
 Controller and model
 --------------------
