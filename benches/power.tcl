@@ -25,6 +25,9 @@ set search_high 32
 # fails if it ends less than 0.8 ns after REFCLK's third rise or LSEL or an enable moves
 # in its last 0.4 ns.
 set search_time 38e-9
+# A search run raises DLL_RSTN at 4 ns in place of 16 ns for 14 to 17 % less CPU. At codes
+# 8 and 9 both gave the same LSEL and the same edges after the release to 0.1 ps.
+set search_rstn_rise 4e-9
 set enable_time 0.8e-9
 set quiet_time 0.4e-9
 
@@ -57,8 +60,11 @@ proc fail {message} {
 set dir [spicerun::prepare power]
 set deck [spicerun::slurp [file join $here power.sp]]
 
-proc job {name code stop from} {
-    set fields [list PERIOD $::period RSTN_RISE $::rstn_rise BITS [bits $code] \
+proc job {name code stop from {rise {}}} {
+    if {$rise eq {}} {
+        set rise $::rstn_rise
+    }
+    set fields [list PERIOD $::period RSTN_RISE $rise BITS [bits $code] \
         STEP [expr {$::period / 50.0}] STOP $stop FROM $from]
     list [spicerun::subfolder $::dir $name] $name $::deck $fields
 }
@@ -70,8 +76,8 @@ proc lock_job {code} {
 # search runs go ahead of the queue because each one waits for the last, and their
 # supply average is not used
 proc search_job {code} {
-    set stop [expr {$::rstn_rise + $::search_time}]
-    concat [job search_$code $code $stop [expr {$stop - $::period}]] first
+    set stop [expr {$::search_rstn_rise + $::search_time}]
+    concat [job search_$code $code $stop [expr {$stop - $::period}] $::search_rstn_rise] first
 }
 
 # the core's nets under the names the selection figures read
@@ -83,10 +89,10 @@ proc core_wave {name} {
     return $result
 }
 
-proc release_time {wave} {
+proc release_time {wave rise} {
     set time [measure::column $wave time]
     foreach t [measure::crossings $time [measure::column $wave v(ireset)] $::half fall] {
-        if {$t > $::rstn_rise} {
+        if {$t > $rise} {
             return $t
         }
     }
@@ -96,7 +102,7 @@ proc release_time {wave} {
 # loop chosen in a search run, once LSEL and the enables have settled
 proc search_loop {name} {
     set wave [core_wave $name]
-    set release [release_time $wave]
+    set release [release_time $wave $::search_rstn_rise]
     selection::settled $wave $::half $release $::enable_time $::quiet_time
     set result [selection::case $wave $::half $release [expr {$::period / 2.0}]]
     if {![dict get $result enable_ok]} {
@@ -176,7 +182,7 @@ foreach code $codes {
     }
     set wave [core_wave code_$code]
     set time [measure::column $wave time]
-    if {[catch {release_time $wave} release]} {
+    if {[catch {release_time $wave $rstn_rise} release]} {
         fail "code $code: $release"
     }
     set loop [end_loop $wave]
