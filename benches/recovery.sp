@@ -46,7 +46,7 @@ cdout dout 0 300f
 * feedback stops, and 0.15 V below the window's floor (about 0.29 V at tt). The pump moved VBP
 * back at about 16 mV/ns on 10 pF (0.16 mA) at tt after a short pulse, which against 50 mS
 * would shift the held level by about 3 mV (estimate, not measured).
-* Both cases run in one process because the start from reset is most of a case's cost. The
+* Both cases run in one process because the start from reset is over a third of a case's cost. The
 * first case's tenth feedback edge after its release comes near 117 ns at ss, and the second
 * case's near 196 ns.
 * Forcing the released state into the reset controller's flops by initial conditions instead
