@@ -190,6 +190,7 @@ Benches and tools
 - A maximum step of 33 ps (T/50) in place of 20 ps in the ampmux deck moved FCLK's duty at tt by 0.01 %, but the period averages of the corrector's control scattered more, so the control settled in 70 ns in place of 60 ns and the bench took 186 s of CPU against 176 s. The deck keeps 20 ps.
 - The select bench's first search for the VBP of each loop's highest lock point read the first LCLK or LCLKB rise after the release, as the delay curve does. Near the top of the window at ff the held line left LCLK and LCLKB both high through the reset at some levels (0.781 and 0.786 V for loop 1 at 510 MHz and code 63, 0.790 V for loop 2 at 300 MHz and code 0) but not at others in between, so the first input rise passed no LCLK rise and those levels read as stalled. The first edge after the reset also ran slower than the next (2.032 against 1.952 ns at 0.776 V in loop 1, 9 ps in loop 2), so it overstates the delay that a running loop sees. The search now reads the input's second cycle and counts LCLK's rises from one later when LCLK is high at the release (select bench at ff on the schematic, first version of the search).
 - A copy of the output mux's input devices on DCLK and DCLKB in place of the mux, the duty corrector and the driver did not make the select deck faster (16.8 against 15.9 s of CPU for one 300 MHz case at code 32, hand runs of the deck at tt), so the time of a run is spread over the whole chain and the deck keeps those blocks. The first such copy left FCLK's wire load on a floating node, and its operating point failed.
+- A maximum step of T/25 in place of T/50 in the recovery deck, with the hold from 45 ns and the stop at 122 ns, took 446 s of CPU at ss for the two cases, 1.83 s per simulated ns against 1.93 s at T/50 in the one-process deck (signoff sim of the recovery bench and a hand run of the one-process deck at ss, both from 86e986a), because the clock edges and not the maximum step set most time points. The deck keeps T/50. Each case spent about 37 % of its time points before its hold (tt, ss and ff), in the start from reset, so both cases now run in one process and the second hold starts once the first restart has shown its edges.
 
 Controller and model
 --------------------
