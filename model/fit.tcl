@@ -10,7 +10,7 @@ namespace eval model::fit {
     # runs up to 180 ps longer than the settled one, and only the selector sees it.
     # Seven levels give the monotone cubic within 7 ps and its slope within 11 % of ten
     # levels' below 2.2 ns at tt, and a target period adds two levels at its lock point.
-    variable curve_points 7
+    variable curve_points 10
     variable curve_reach 5e-9
     variable pump_points 8
     variable trim_codes {0 16 32 48 63}
