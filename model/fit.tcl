@@ -8,8 +8,8 @@ namespace eval model::fit {
     # made for. The settled delay falls by about 4 % from 300 to 600 MHz at ss, and near
     # the ceiling at 533 MHz the line crowds its edges. The first edge after the release
     # runs up to 180 ps longer than the settled one, and only the selector sees it.
-    # Seven levels give the monotone cubic within 7 ps and its slope within 11 % of ten
-    # levels' below 2.2 ns at tt, and a target period adds two levels at its lock point.
+    # With seven levels the highest one that settled at ss lay 40 mV under the ceiling at
+    # 2.76 ns, short of loop 1's 3.33 ns at 300 MHz, so the curve keeps ten.
     variable curve_points 10
     variable curve_reach 5e-9
     variable pump_points 8
