@@ -64,6 +64,7 @@ Reset and divider
 - A single longer replica at the same current, 6u/0.26u or 3u/0.52u, no longer tracked the line's stall (nominal hand runs of the window sweep): against the single finger its ceiling moved by +25, +44 and +17 mV (6u/0.26u) and by +46, +65 and +41 mV (3u/0.52u) at tt, ss and ff, a spread of 24 to 27 mV between corners.
 - Four single fingers in series tracked within 7 mV across the corners but spread with a σ of 3.1 mV at ff (hand runs, 20 samples), and with the replica's own mismatch turned off (mm_ok=0) the 1u/1u and 1u/4u mirrors alone still gave 1.8 mV. The stack now has two fingers a stage, and the mirrors are 2u/2u and 2u/8u, which gives 1.87, 1.90 and 1.98 mV at ss, tt and ff (window bench, 20 samples a corner).
 - The pending figure of 14 mV between the ceiling and the line's stall at ss and -40 °C predates the half-scale replica bias. The window_margin bench read 25.4 mV there with the single finger and reads 37.1 mV with the stack, whose ceiling sits 12 mV lower at that corner while it stays within 4.6 mV of the old one at tt, ss and ff.
+- With the 2.9 µm sink the ceiling sat 1.4 mV below the VBP at which loop 1's highest lock point at ss (code 50, 300 MHz) had drifted 10 % longer, against the 9 mV that row lock_margin needs (select bench, ss, schematic). A 2.4 µm sink raised the ceiling by 13 mV at ss, to 0.704 V, and left it only 20.7 mV under the line's stall there (reset bench, ss, schematic). The sink is now 2.43 µm, which puts the ceiling at 0.7035, 0.7425 and 0.8115 V at ss, tt and ff and leaves 23.0, 39.5 and 53.5 mV under the stall, 27.7 mV at ss and -40 °C. At ss the stall lies only 37.5 mV above the drift point, so the two rows leave about 4 mV of room each at that corner.
 
 Selector
 --------
@@ -177,6 +178,7 @@ Benches and tools
 - After a stop condition ngspice printed "doAnalyses: Too many iterations without convergence" in place of "pause requested" when the run's operating point had needed source stepping (ampmux bench with the scratch corrector), so that line does not by itself mark a failed transient. A run that resumes and stops again reports "simulation interrupted" without the analysis name, which the bench runner now accepts after a met condition.
 - The select bench's first search for the VBP of each loop's highest lock point read the first LCLK or LCLKB rise after the release, as the delay curve does. Near the top of the window at ff the held line left LCLK and LCLKB both high through the reset at some levels (0.781 and 0.786 V for loop 1 at 510 MHz and code 63, 0.790 V for loop 2 at 300 MHz and code 0) but not at others in between, so the first input rise passed no LCLK rise and those levels read as stalled. The first edge after the reset also ran slower than the next (2.032 against 1.952 ns at 0.776 V in loop 1, 9 ps in loop 2), so it overstates the delay that a running loop sees. The search now reads the input's second cycle and counts LCLK's rises from one later when LCLK is high at the release (select bench at ff on the schematic, first version of the search).
 - A copy of the output mux's input devices on DCLK and DCLKB in place of the mux, the duty corrector and the driver did not make the select deck faster (16.8 against 15.9 s of CPU for one 300 MHz case at code 32, hand runs of the deck at tt), so the time of a run is spread over the whole chain and the deck keeps those blocks. The first such copy left FCLK's wire load on a floating node, and its operating point failed.
+- The select deck's load copy of the window's ceiling, as four separate 6u/0.13u gates on VBP, made the code-32 run of case_300_50 at tt fail at 7.9 ns with a time step too small at IRESET, and the same deck with one device of the same gate area (24u/0.13u, eight fingers) or with the four gates in series ran through (hand runs of the deck at tt). The deck keeps the single device.
 
 Controller and model
 --------------------

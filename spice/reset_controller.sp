@@ -30,20 +30,20 @@ xm_nbias nbias nbias VSS VSS sg13_lv_nmos w=2u l=8u ng=1 $ reference for the cei
 
 * ceiling
 * the sink is set by the string's resistors through pbias, not by the loads, and it moves
-* with vdd and the diode's drop (2.2, 2.8 and 3.5 uA at ss, tt and ff). Four load copies
+* with vdd and the diode's drop (1.8, 2.3 and 2.9 uA at ss, tt and ff). Four load copies
 * in series keep the cell's length with eight times the gate area of one finger, which
 * brings the ceiling's sigma under mismatch from about 5 mV to under 2 mV.
 xm_replica1 under_ceiling VBP stack1 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ two fingers of the cell load, same length
 xm_replica2 stack1 VBP stack2 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
 xm_replica3 stack2 VBP stack3 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
 xm_replica4 stack3 VBP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
-xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=2.9u l=8u ng=1 $ 2.8 uA at tt puts the ceiling 51 mV below the line stall
+xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=2.43u l=8u ng=1 $ 2.3 uA at tt, ceiling 39 mV under the line stall at tt and 23 mV at ss, room for the highest lock point's drift
 
 * ceiling hysteresis
-* above the ceiling a switched leg adds about 9 % to the sink, so the window opens again
-* about 4.5 mV below the trip, while the trip on rising VBP stays where it is
+* above the ceiling a switched leg adds about 11 % to the sink, so the window opens again
+* 5 to 6 mV below the trip, while the trip on rising VBP stays where it is
 x_ceiling_inverter over_ceiling under_ceiling VDD VSS sg13g2_inv_1 $ one gate input
-xm_hysteresis under_ceiling nbias hysteresis_tail VSS sg13_lv_nmos w=0.5u l=15u ng=1 $ about 9 % of xm_sink
+xm_hysteresis under_ceiling nbias hysteresis_tail VSS sg13_lv_nmos w=0.5u l=15u ng=1 $ about 11 % of xm_sink
 xm_hysteresis_switch hysteresis_tail over_ceiling VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum, in the source of xm_hysteresis
 
 * floor comparator
