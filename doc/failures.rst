@@ -64,7 +64,7 @@ Reset and divider
 - A single longer replica at the same current, 6u/0.26u or 3u/0.52u, no longer tracked the line's stall (nominal hand runs of the window sweep): against the single finger its ceiling moved by +25, +44 and +17 mV (6u/0.26u) and by +46, +65 and +41 mV (3u/0.52u) at tt, ss and ff, a spread of 24 to 27 mV between corners.
 - Four single fingers in series tracked within 7 mV across the corners but spread with a σ of 3.1 mV at ff (hand runs, 20 samples), and with the replica's own mismatch turned off (mm_ok=0) the 1u/1u and 1u/4u mirrors alone still gave 1.8 mV. The stack now has two fingers a stage, and the mirrors are 2u/2u and 2u/8u, which gives 1.87, 1.90 and 1.98 mV at ss, tt and ff (window bench, 20 samples a corner).
 - The pending figure of 14 mV between the ceiling and the line's stall at ss and -40 °C predates the half-scale replica bias. The window_margin bench read 25.4 mV there with the single finger and reads 37.1 mV with the stack, whose ceiling sits 12 mV lower at that corner while it stays within 4.6 mV of the old one at tt, ss and ff.
-- With the 2.9 µm sink the ceiling sat 1.4 mV below the VBP at which loop 1's highest lock point at ss (code 50, 300 MHz) had drifted 10 % longer, against the 9 mV that row lock_margin needs (select bench, ss, schematic). A 2.4 µm sink raised the ceiling by 13 mV at ss, to 0.704 V, and left it only 20.7 mV under the line's stall there (reset bench, ss, schematic). The sink is now 2.43 µm, which puts the ceiling at 0.7035, 0.7425 and 0.8115 V at ss, tt and ff and leaves 23.0, 39.5 and 53.5 mV under the stall, 27.7 mV at ss and -40 °C. At ss the stall lies only 37.5 mV above the drift point, so the two rows leave about 4 mV of room each at that corner.
+- With the 2.9 µm sink the ceiling sat 1.4 mV below the VBP at which loop 1's highest lock point at ss (code 50, 300 MHz) had drifted 10 % longer, against the 9 mV that row lock_margin needs (select bench, ss, schematic). A 2.4 µm sink raised the ceiling by 13 mV at ss, to 0.704 V, and left it only 20.7 mV under the line's stall there (reset bench, ss, schematic). The sink is now 2.43 µm, which puts the ceiling at 0.7035, 0.7425 and 0.8115 V at ss, tt and ff and leaves 23.0, 39.5 and 53.5 mV under the stall, 27.7 mV at ss and -40 °C. At ss the stall lies only 37.4 mV above that drift point (0.689 V), so lock_margin (13.4 mV) and ceiling_margin leave 4.4 and 3.0 mV of room there.
 
 Selector
 --------
