@@ -52,6 +52,7 @@ Input path and samplers
 - The skew sampler's attenuator at four times its resistance moved its balance by +3.8 ps at tt with a 6.3 fF capacitor across its series arm (2 µm side) and by -8.4 ps with 5.1 fF (1.8 µm side) (skew_sampler deck, tt, hand runs on copies of b3de6f9). With 1.94 µm it reads -0.83 ps against -0.54 ps before at tt, but +12.2 ps against +4.4 ps at ss and -5.5 ps against +2.2 ps at ff, because the capacitor, not the resistors, now sets the edge and the kit's capacitor and resistor corners move apart. The calibration centres DOUT on that balance, so the residual skew after calibration at ss and ff can grow by about 8 ps.
 - At ss and -40 °C the skew sampler's EARLY stayed high whatever the skew (skew_sampler deck at ss and -40 °C on the schematic of 284e7cc). Its converter copy compared the attenuated DOUT (0.35 to 0.85 V) with a mid-supply reference, so in the low phase the pair's common node sat too low for the tail, the copy's output fell late and slowly, and the trim copy lost the narrow low pulse, its output held at VDD. Full overdrive, with the attenuator at 0.1 to 1.1 V about mid-supply (2.3 kΩ series arm), left the trim copy stuck as before, because the reference, not the overdrive, sets the tail's headroom. The reference now sits at 0.71 of VDD with the attenuator centred on it, and the series capacitor went from 6.0 to 8.1 fF, since 7.6 fF left the balance 3 ps low at tt. The balance reads -0.77, +4.14 and -5.68 ps at tt, ss and ff (skew_sampler deck, 4 ps a cycle) against -0.83, +12.16 and -5.51 ps before, and -4.08, -2.39 and -9.69 ps with 0.5 ps a cycle against -4.09, +6.11 and -8.19 ps. So the balance at ss fell by 8 ps while tt and ff moved by under 0.2 ps. At ss and -40 °C the sampler now decides, but its balance there is +32.4 ps. With DOUT toggling the attenuator draws about 30 µA at tt instead of 38 µA (operating points with DOUT low and high).
 - A reference at 0.64 of VDD moved the balance at ss and -40 °C to +52.7 ps, and one at 0.76 of VDD left EARLY low from DOUT 40 ps ahead on (skew_sampler deck from -40 ps, 8.1 fF, ss at -40 °C). The copy crosses its reference at a higher common mode than the real converter, whose tail is short of headroom at its crossing there, so the copy runs ahead, and the 0.71 of VDD reference was kept.
+- With the 0.71 of VDD reference merged with the other repairs of the window and the pump, the power bench at tt read 8.068 mW at code 8 against the 8 mW limit, and 7.948 mW with the mid-supply reference restored (power bench on 85d0379 with and without the change, schematic). The copy's tail no longer starves in the low phase, so it draws its full current. The mid-supply reference was restored, and the ss and -40 °C decision stays open.
 
 Reset and divider
 -----------------

@@ -1,22 +1,21 @@
 .subckt skew_sampler DOUT REFCLK EARLY VDD VSS
 
-* reference for the converter copy
-* The copy is driven single-ended, so its reference sits at 0.71 of VDD rather than mid-supply.
-* Against mid-supply the pair's common node fell so low in the low phase that the tail starved
-* at ss and -40 C, the copy's output fell too late for the trim copy to pass the low pulse, and
-* EARLY stuck high. The real converter keeps that headroom because its other input is high.
-XR1 VDD MID VSS rppd w=0.5u l=46.5u $ 24.3 kohm, 14.4 uA through the divider
-XR2 MID VSS VSS rppd w=0.5u l=113.8u $ 59.3 kohm, 14.4 uA through the divider
+* mid-supply reference for the converter
+XR1 VDD MID VSS rppd w=0.5u l=80u $ 41.7 kohm, 14.4 uA through the divider
+XR2 MID VSS VSS rppd w=0.5u l=80u $ matched to XR1
 XC1 MID VSS cap_cmim w=20u l=20u $ 600 fF, the converter pair kicks the reference on every edge
 
-* attenuator about the reference
-* DOUT is brought down to 0.50 to 0.92 of VDD, a 0.42 gain centred on the reference, so the
-* copy sees the pins' swing on one input only and half their overdrive. The capacitor across
-* the series arm carries the edge past the long resistors' own capacitance and sets the balance.
+* attenuator to the CLKP levels
+* DOUT is brought down to the 0.35 to 0.85 V of CLKP, which the converter copy compares with
+* the mid-supply reference, so the copy sees half the pins' overdrive. At ss and -40 C its tail
+* then starves in the low phase and EARLY sticks high. A reference at 0.71 of VDD cured that,
+* but the power bench at tt then read 0.12 mW more at code 8, over the limit, so it was not kept.
+* The capacitor across the series arm carries the edge past the long resistors' own capacitance,
+* and is sized so that the balance at tt stays where the earlier 1.7 kohm source put it.
 XR3 DOUT ATTENUATED VSS rppd w=0.5u l=30u $ 15.7 kohm series, 0.42 gain with the pair below
-XR4 VDD ATTENUATED VSS rppd w=0.5u l=24.8u $ 13.0 kohm, lifts the low level to 0.50 of VDD
-XR5 ATTENUATED VSS VSS rppd w=0.5u l=152u $ 79.2 kohm, sets the high level to 0.92 of VDD
-XC2 DOUT ATTENUATED cap_cmim w=2.27u l=2.27u $ 8.1 fF, balance -0.8 ps at tt, +4.1 ps at ss, -5.7 ps at ff and +32.4 ps at ss and -40 C
+XR4 VDD ATTENUATED VSS rppd w=0.5u l=42.4u $ 22.1 kohm, lifts the low level to 0.35 V
+XR5 ATTENUATED VSS VSS rppd w=0.5u l=42.4u $ 22.1 kohm, sets the high level to 0.85 V
+XC2 DOUT ATTENUATED cap_cmim w=1.94u l=1.94u $ 6 fF, balance -0.8 ps at tt but +12.2 ps at ss and -5.5 ps at ff
 
 * copy of the reference path
 * no receiver copy loads the attenuator, because its gate behind the attenuator slowed this path by 50 ps
