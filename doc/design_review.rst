@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector. Cases U3, U6 and U7 come from the same review of the loop at the corners, and cases X1 to X4 were found while they were repaired, X1 and X2 at the range crossings that the specification asks to be run once.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,38 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - Under the filter fault a model calibration run at ss stopped on a time step too small, and the faulted model bench printed no lock range, so the fault was not shown caught (project's CI run of c79e075).
      - A model run stopped on a time step too small runs again like a stalled one; the third attempt tightens reltol to 1e-4.
      - fault filter_long of the sign-off (row range_low at ss), tests timestep-retry, timestep-no-retry, timestep-retry-exhausted and retry-reltol
+   * - U3
+     - serious
+     - The window's ceiling spread with σ 5.6 mV under mismatch (40 samples at ss), while loop 1's highest lock point lay 12 to 13 mV under it after the 10 % drift margin, so a part whose ceiling sat 2σ low would reset for ever. Measured on the second cycle after the release, the margin at ss was -1.4 mV, because the first edge after the reset runs 5 to 12 % slower than the steady delay.
+     - The ceiling is a stack of four load copies (6u/0.13u each) against a 2.43u/8u sink on long mirrors, with a 0.5u/15u leg that lowers the release by 5 to 6 mV while VBP is above it. The sigma of the 20 samples is 1.82 to 1.96 mV. The margin to the stall at ss and -40 °C read 37.1 mV on the stacked ceiling, not the 14 mV once quoted, so the ceiling was raised by about 11 mV (0.7425, 0.7035 and 0.8115 V at tt, ss and ff), leaving 39.5, 23.0 and 53.5 mV to the stall and 27.7 mV at ss and -40 °C. The highest loop-1 lock point then keeps 16.6 mV at tt and 13.4 mV at ss after its drift margin.
+     - window bench rows window_spread (20 samples at every corner) and window_hysteresis; window_margin bench row ceiling_margin_ss_cold; reset bench row ceiling_margin; select bench row lock_margin; model bench row model_window
+   * - U6
+     - moderate
+     - Row static_err met by nothing (+30.0 ps at 3σ of 20 samples). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt) put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch there and both mirrors ran in triode.
+     - The cascode-bias diodes are longer (XM6 0.5/1.2 µm, XM14 0.5/3 µm), the floor mirrors twice as wide and the down driver's pull-up 1.18 µm, so both sides keep 0.12 V or more over the window. The 20 samples read -24.2 to +25.3 ps at 3σ, short of the 24 ps aim by 1.3 ps (pending row static_err_margin). The pdcp bench's settling run now lasts 250 ns, long enough for the pump's 26 ns reference filter. The loop's own offset against the bench is narrowed but not explained (pending row loop_offset).
+     - pdcp bench rows static_err (20 samples) and static_err_corners; pump bench rows detector_stopped_dn and detector_arming
+   * - U7
+     - moderate
+     - The whole CI took about 460 CPU-minutes on 8 cores, which a two-core CI machine could not finish in its two hours.
+     - The planted filter fault fails row preset_settle of a short filter bench (17 s a corner) in place of rerunning the model bench at three corners. The model's fit runs the lock monitor in 8 ps steps and the pump's gain at four levels, and its lock cases end 8 cycles after LOCKED. The ampmux bench runs both loops in one process with a bracketed search, the power bench's lock runs last 140 ns, the trim bench's reference runs run only on request and the recovery bench runs both cases in one process. The select bench grew with the searches for the highest lock points. The CI time stays over 240 CPU-minutes (pending row ci_time).
+     - the CI's own time, printed at its end with the CPU time
+   * - X1
+     - moderate
+     - At ss and -40 °C the skew sampler's converter copy, driven single-ended against a mid-supply reference with half the pins' overdrive, starves its tail in the low phase, so EARLY sticks high and the calibration cannot work there.
+     - None taken. A reference at 0.71 of VDD made the sampler decide, but it raised the power at tt by 0.12 mW, over the limit. Three attempts are in the failures log, and the row is pending.
+     - sampler bench row sampler_decision_ss_cold (ss at -40 °C)
+   * - X2
+     - moderate
+     - With seven curve levels in the model's fit, the highest level that settled at ss lay 40 mV under the ceiling at 2.76 ns, so the model could not reach loop 1's 3.33 ns at 300 MHz and row range_low read 400 MHz.
+     - The fit keeps ten curve levels.
+     - model bench row range_low at ss
+   * - X3
+     - moderate
+     - Rows delay_reach and curve_monotonic and the selection verdicts' top margin read the first LCLK edge after the reset, which runs 5 to 12 % slower than the steady delay at ss, so they read the reach of a running loop optimistically.
+     - None yet (pending row curve_first_edge). The lock margin of U3 is read on the second cycle.
+     - select bench
+   * - X4
+     - minor
+     - Device comments whose reasons no longer held: the reset controller's floor, IRESET load and ceiling, the resistor values in the skew sampler, charge pump, cmos converter and clock buffer, the sampler's overdrive and the replica's trim loads.
+     - Each comment states the measured or computed value.
+     - no test covers a comment
