@@ -15,10 +15,10 @@ namespace eval model::fit {
     variable pump_points 8
     variable trim_codes {0 16 32 48 63}
     variable gain_offsets {-100p -30p 0 30p 100p}
-    # The pump's excess, as a share of its steady current, falls smoothly over the window
-    # (1.74 to 1.30 at tt), so four of the eight levels get a gain run and the rest are
-    # interpolated, within about 1 % of the excess at tt.
-    variable gain_points 4
+    # Every pump level gets a gain run. With four of the eight run and the rest interpolated,
+    # the loop bench at tt read 8.3 cycles to a tenth of the step's kick on the model against
+    # 5.5 on transistors, after the pump's cascode biases were lengthened.
+    variable gain_points 8
     # two more levels this far either side of the lock point, where the slope sets the
     # loop's gain; eight levels over the window put it a fifth off at ss
     variable lock_spread 0.004
