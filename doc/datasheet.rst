@@ -102,7 +102,7 @@ With the edge-combining mux and the duty corrector the transistors' decay at tt 
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 50 reference cycles of each 200 ns run. Two of the codes are 32 and 0. The third is the last code that picks loop 2, because there loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, each of which ends 38 ns after DLL_RSTN rises, about 2.6 ns after the enables are set, and reads LSEL. The lock runs at codes 0 and 32 give the ends. The bench fails unless the code found picks loop 2 and the code above it loop 1, no code read picks loop 2 above a code that picks loop 1, and the lock run at the code found picks loop 2 as well. At tt the search takes five runs of 95 to 125 s of CPU and a lock run about 520 s, so the bench takes about 36 minutes of CPU, against about 17.5 for codes 32 and 0 alone.
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 24 reference cycles of each 140 ns run. Two of the codes are 32 and 0. The third is the last code that picks loop 2, because there loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, in which DLL_RSTN rises at 4 ns and which end 38 ns later, about 2.6 ns after the enables are set, and reads LSEL. The lock runs at codes 0 and 32 give the ends. The bench fails unless the code found picks loop 2 and the code above it loop 1, no code read picks loop 2 above a code that picks loop 1, and the lock run at the code found picks loop 2 as well. The power still falls slowly after lock, so the last 24 cycles of a 140 ns run read a few microwatts above the last 50 of a 200 ns run (7.994 against 7.987 mW at code 8 before the window and pump changes below).
 
 .. list-table::
    :header-rows: 1

@@ -30,14 +30,14 @@ xm_nbias nbias nbias VSS VSS sg13_lv_nmos w=2u l=8u ng=1 $ reference for the cei
 
 * ceiling
 * the sink is set by the string's resistors through pbias, not by the loads, and it moves
-* with vdd and the diode's drop (1.8, 2.3 and 2.9 uA at ss, tt and ff). Four load copies
+* with vdd and the diode's drop (about 1.8, 2.3 and 2.9 uA at ss, tt and ff). Four load copies
 * in series keep the cell's length with eight times the gate area of one finger, which
 * brings the ceiling's sigma under mismatch from about 5 mV to under 2 mV.
 xm_replica1 under_ceiling VBP stack1 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ two fingers of the cell load, same length
 xm_replica2 stack1 VBP stack2 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
 xm_replica3 stack2 VBP stack3 VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
 xm_replica4 stack3 VBP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ matched to xm_replica1
-xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=2.43u l=8u ng=1 $ 2.3 uA at tt, ceiling 39 mV under the line stall at tt and 23 mV at ss, room for the highest lock point's drift
+xm_sink under_ceiling nbias VSS VSS sg13_lv_nmos w=2.43u l=8u ng=1 $ about 2.3 uA at tt, ceiling 39 mV under the line stall at tt and 23 mV at ss, room for the highest lock point's drift
 
 * ceiling hysteresis
 * above the ceiling a switched leg adds about 11 % to the sink, so the window opens again
