@@ -237,7 +237,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (select bench, clean-clone sign-off run of 28e10e3)
+   * - Figure (select bench, clean-clone sign-off run of 346047d)
      - tt
      - ss
      - ff
@@ -248,14 +248,14 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.758
      - at most 1.667
    * - total delay at the window's ceiling (dmax), ns
-     - 3.24
-     - 3.90
-     - 2.65
+     - 3.64
+     - 7.48
+     - 6.05
      - at least 1.67
    * - span dmax/dmin
-     - 3.32
-     - 2.96
-     - 3.50
+     - 3.73
+     - 5.68
+     - 7.98
      - at least 2
    * - curve rises monotonically from VBP0
      - yes
@@ -268,9 +268,9 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 0.550
      - 
    * - window floor and ceiling, V
-     - 0.288 and 0.733
-     - 0.268 and 0.688
-     - 0.323 and 0.808
+     - 0.288 and 0.743
+     - 0.268 and 0.703
+     - 0.323 and 0.813
      - 
    * - boundary frequency at code 32 and 50 %, MHz
      - 489
@@ -292,8 +292,25 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 178 and 8.4
      - 84 and 1.3
      - 
+   * - highest loop-1 lock point: code and frequency
+     - 63, 377 MHz
+     - 50, 300 MHz
+     - 63, 510 MHz
+     - 
+   * - its margin under the ceiling after 10 % drift, mV
+     - 16.6
+     - 13.4
+     - 19.4
+     - at least 9 (project row)
+   * - margin of loop 2's highest lock point (300 MHz, 47 %, code 0), mV
+     - 46.3
+     - 81.3
+     - 22.2
+     - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 28e10e3, with the edge-combining mux, the duty corrector and the replica's set-path copies. At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling. The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (clean-clone sign-off run of 28e10e3, before the ceiling was raised, drawn by scripts/plots.py).
+
+The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
 
 Behavioural model
 -----------------

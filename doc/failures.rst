@@ -226,4 +226,4 @@ Controller and model
 - On one core with SPICE_JOBS=1 the model bench took 15.9 minutes of CPU at tt (284e7cc), against the plan's 5. Seven curve levels in place of ten, gain runs at four of the eight pump levels with the excess interpolated between them, the lock monitor's sweep in 8 ps steps, lock cases that end 8 reference cycles after LOCKED in place of 24, and waveforms read in blocks brought it to 13.1 minutes (fc98174, same setting), so the budget is still not met. The curve runs take about 4 minutes and the 53 cases about 5, and every sweep case is judged by the range rows.
 - The first case that pushes the model's VBP past the window's ceiling (533 MHz, model bench at tt on the schematic, in the run that added the case) read its relock one period off its target (1875 ps), because the line lost the edge that IRESET cut short in flight while REFCLK kept its own, and the total delay pairs edges by count. The delay and target are now taken from the edges after the last IRESET release.
 - With seven curve levels the model bench at ss missed row range_low (400 MHz): at 300 MHz, 53 % duty and code 63 loop 1 was picked and never locked, 317 ps off its target. The levels run from VBP0 to the ceiling, the top one did not settle within the run, and the next one down, 40 mV under the ceiling, gave a settled total of only 2.76 ns, so the fitted curve stopped short of loop 1's 3.33 ns (model bench at ss on the schematic, run of f503fe7 outside CI). The curve keeps ten levels.
-- With the pump's gain runs at four of its eight levels and the rest interpolated, and the pump's cascode-bias diodes lengthened, the loop bench at tt read 8.32 cycles to a tenth of the step's kick on the model against 5.46 on transistors (row model_agree 52.5 %, loop bench on c8c27ec, schematic, outside CI), where the run of 86e986a with the older pump had read 8.6 %. Every level gets its gain run again.
+- After the pump's cascode-bias diodes were lengthened, the loop bench at tt read 8.32 cycles to a tenth of the step's kick on the model against 5.46 on transistors (row model_agree 52.5 %, loop bench on c8c27ec, schematic, outside CI), where the run of 86e986a with the older pump had read 8.6 %. The fit then ran the pump's gain at four of its eight levels, but with every level run again the clean-clone sign-off run of 346047d still read 8.18 against 5.46 cycles (50.0 %), so the interpolation is not the cause, and the model's pump transient no longer follows the transistors' at tt. ss read 12.8 % and ff 2.8 % in the same run. Open.

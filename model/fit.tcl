@@ -15,9 +15,8 @@ namespace eval model::fit {
     variable pump_points 8
     variable trim_codes {0 16 32 48 63}
     variable gain_offsets {-100p -30p 0 30p 100p}
-    # Every pump level gets a gain run. With four of the eight run and the rest interpolated,
-    # the loop bench at tt read 8.3 cycles to a tenth of the step's kick on the model against
-    # 5.5 on transistors, after the pump's cascode biases were lengthened.
+    # Every pump level gets a gain run. Four of the eight with the rest interpolated were
+    # run through the loop bench's step at tt only, so the cut was not kept.
     variable gain_points 8
     # two more levels this far either side of the lock point, where the slope sets the
     # loop's gain; eight levels over the window put it a fifth off at ss
