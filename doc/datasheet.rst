@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the output mux and duty corrector and the power bench name the clean-clone run of 28e10e3 (75 minutes and 462 CPU-minutes on 8 cores, SIGNOFF OPEN, 45 of 50 spec items with every failing row on the pending list, both planted faults caught). Rows that name another run say so.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
 
 Closed loop
 -----------
@@ -12,7 +12,7 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
    :header-rows: 1
    :widths: 46 12 12 12 18
 
-   * - Figure (loop bench, 533 MHz, clean-clone sign-off run of 28e10e3)
+   * - Figure (loop bench, 533 MHz, clean-clone sign-off run of 346047d)
      - tt
      - ss
      - ff
@@ -23,14 +23,14 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 2
      - 
    * - lock time from the IRESET release to within 30 ps, ns
-     - 31.2
-     - 51.9
-     - 25.6
+     - 29.4
+     - 46.3
+     - 23.7
      - 
    * - largest phase error at the detector inputs, 50 reference cycles before the step, ps
-     - 6.21
-     - 7.80
-     - 2.53
+     - 5.16
+     - 11.16
+     - 1.75
      - 30
    * - mean phase error over the 50 comparisons before 209.5 ns, ps (run of 2941beb, before the duty corrector)
      - +5.1
@@ -39,18 +39,18 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 
    * - VBP in lock, V
      - 0.681
-     - 0.591
-     - 0.671
+     - 0.590
+     - 0.670
      - 
    * - DOUT against the CLKP/CLKN crossing, code 32, ps
-     - -7.1
-     - -28.4
-     - +0.3
+     - -13.5
+     - -35.8
+     - -4.2
      - ±50 (project row)
    * - FCLK duty in lock, %
      - 50.64
-     - 51.05
-     - 50.20
+     - 51.04
+     - 50.21
      - 
    * - INWIN high over the same 50 cycles, %
      - 100
@@ -58,14 +58,14 @@ The whole transistor deck (spice/dll_core.sp, every block of the plan) runs from
      - 100
      - 
    * - supply power in lock, mW
-     - 5.74
+     - 5.72
      - 4.90
-     - 8.62
+     - 8.66
      - 
 
-The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 28 ps at code 32, which the skew calibration takes out. The paragraph's earlier figures are from the sign-off run of f3a4e8a, where the loop ran at T/50 without the step, and the mean error row from the loop bench's error file of the sign-off run of 2941beb; the rest of the table is from the sign-off run of 28e10e3, with the edge-combining mux and the duty corrector.
+The error is held against the reference edge that the chosen loop aims at, with edges counted from the release, so a lock at twice the period reads as a full period of error. The detector's error follows the difference between the edge rates of REFCLK and LCLK, about 0.45 ps for each picosecond by which LCLK is slower, and sits near -12.5 ps with equal edges at tt (hand runs of copies of the pdcp deck with other drivers and loads, pump balance at 0.9 µm, not part of the sign-off). Before LCLK and LCLKB carried the 30 fF load that matches REFCLK's, LCLK rose 14 ps faster at tt and the loop held a steady 20 to 24 ps. With the load match and the pump's balance re-sized on a pdcp bench driven like the core, the loop holds 3 to 12 ps. Its mean error in lock still differs from the pdcp bench's figure at the same VBP by +8.3, -6.2 and +3.0 ps at tt, ss and ff, and a switching line on VBN in a copy of the pdcp bench moved that bench by less than 0.6 ps, so the cause is open (pending row loop_offset). DOUT now leads the pins by up to 28 ps at code 32, which the skew calibration takes out. The paragraph's earlier figures are from the sign-off run of f3a4e8a, where the loop ran at T/50 without the step, and the mean error row from the loop bench's error file of the sign-off run of 2941beb; the rest of the table is from the sign-off run of 346047d, with the lengthened pump biases and the raised window ceiling. Against the run of 28e10e3 the hold error moved from 6.21, 7.80 and 2.53 ps and DOUT from -7.1, -28.4 and +0.3 ps.
 
-lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners (loop bench, clean-clone sign-off run of 28e10e3, drawn by scripts/plots.py).
+lock_transient.png plots VBP and the phase error at the detector inputs against time at the three corners (loop bench, clean-clone sign-off run of 346047d, drawn by scripts/plots.py).
 
 Phase step, model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -76,28 +76,28 @@ Once the transistor loop has held lock for at least 50 reference cycles, the inp
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (loop bench, clean-clone sign-off run of 28e10e3), transistors / model
+   * - Figure (loop bench, clean-clone sign-off run of 346047d), transistors / model
      - tt
      - ss
      - ff
    * - VBP kick of the stepped comparison, mV
-     - 1.285 / 1.207
-     - 1.563 / 1.469
-     - 3.430 / 3.349
+     - 1.196 / 1.226
+     - 1.621 / 1.576
+     - 3.616 / 3.665
    * - comparisons for VBP's excess to fall to a tenth
-     - 10.38 / 9.98
-     - 12.78 / 13.61
-     - 11.05 / 13.39
+     - 5.46 / 8.18
+     - 10.41 / 11.74
+     - 9.97 / 10.25
    * - error of the comparison after the stepped one, ps
-     - +25.1 / +6.3
-     - +13.0 / +1.5
-     - +10.9 / +12.5
+     - +25.3 / +6.4
+     - +12.9 / +1.5
+     - +11.3 / +14.2
    * - step_err_pct, % (limit 20)
-     - 6.1
-     - 6.6
-     - 21.2
+     - 50.0
+     - 12.8
+     - 2.8
 
-With the edge-combining mux and the duty corrector the transistors' decay at tt slowed from 8.02 to 10.38 comparisons and agrees with the model within 6.1 %, while at ff it quickened from 12.17 to 11.05 against the model's 13.39, and the row is unmet there (pending); the sign-off run of 2941beb, before them, read 26.1, 6.2 and 5.9 % at tt, ss and ff. On transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains about a quarter of the kick in the first comparison; the model's line has no such memory of its input, which the larger error of the comparison after the step also shows. step_response.png plots both responses at the three corners (same run).
+With the pump's cascode-bias diodes lengthened the transistors' decay at tt quickened from 10.38 to 5.46 comparisons (clean-clone runs of 28e10e3 and 346047d) while the model's went from 9.98 to 8.18, so the row is unmet at tt (pending), and at ff it now agrees within 2.8 % where it read 21.2 %. A run with the model's pump gain interpolated over four of its eight levels read 52.5 % at tt, so the cause is not the fit's level count. On transistors a low phase 100 ps longer delays the next LCLK edge by 23 ps at tt with VBP held, which drains part of the kick in the first comparison; the model's line has no such memory of its input, which the larger error of the comparison after the step also shows. step_response.png plots both responses at the three corners (same run).
 
 Power
 -----
@@ -108,7 +108,7 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (power bench, 600 MHz, tt)
+   * - Figure (power bench, 600 MHz, tt, clean-clone sign-off run of 346047d)
      - code 32
      - code 0
      - code 8, the last loop-2 code
@@ -118,18 +118,18 @@ The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from p
      - 2
      - 2
      - 
-   * - largest phase error over the last 50 reference cycles, ps
-     - 5.2
-     - 3.1
-     - 2.2
+   * - largest phase error over the last 24 reference cycles, ps
+     - 4.0
+     - 7.4
+     - 7.5
      - 30
    * - supply power, mW
-     - 6.23
-     - 7.59
-     - 7.99
+     - 6.30
+     - 7.58
+     - 7.95
      - 8
 
-The largest of the three is printed as total_mw. The figures are from the clean-clone sign-off run of 28e10e3, with the edge-combining mux and the duty corrector, where code 8 reads 7.987 mW, 13 µW under the limit. Before them a run of this bench on 4e75797 found code 9 and read 5.98, 7.30 and 7.73 mW at codes 32, 0 and 9. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. The loop bench at tt holds 6.93 ps with DOUT at -9.7 ps and draws 5.52 mW at 533 MHz, against 6.73 ps, -8.5 ps and 5.82 mW before (runs of 4e75797 and b3de6f9).
+The largest of the three is printed as total_mw. Code 8 reads 7.947 mW, 53 µW under the limit, in the clean-clone sign-off run of 346047d, against 7.987 mW in that of 28e10e3. A skew sampler reference at 0.71 of VDD, tried for its decision at ss and -40 °C, had raised code 8 to 8.068 mW (power bench on 85d0379, outside CI), so it was not kept. Before them a run of this bench on 4e75797 found code 9 and read 5.98, 7.30 and 7.73 mW at codes 32, 0 and 9. On b3de6f9, before the replica's pad dividers and the skew sampler's attenuator were raised to four times their resistance, the same bench found code 8 and read 6.27, 7.59 and 7.956 mW at codes 32, 0 and 8. The dividers save about 0.29 mW at codes 32 and 0, but the largest of the three fell by only 0.23 mW, because the last loop-2 code moved from 8 to 9, whose lock point lies closer to the preset. A capacitor across each series arm keeps the replica's delay in a running clock within 3 ps at 600 MHz (trim bench, tt) and the sampler's balance within 0.3 ps at tt, though it moves by +7.7 ps at ss and -7.7 ps at ff (skew_sampler deck), but the larger dividers settle more slowly after an edge, so the first LCLK edge after the release comes 10 to 15 ps later at tt and ss (dmin from 0.9645 to 0.9801 ns at tt and from 1.2898 to 1.3051 ns at ss, select bench with --samples 0; +11.9 ps on the first edge of a copy of the replica_path deck at ss) and the replica at 300 MHz is 6.4 ps slower at tt (trim bench). Every select and trim row still holds. The loop bench at tt holds 6.93 ps with DOUT at -9.7 ps and draws 5.52 mW at 533 MHz, against 6.73 ps, -8.5 ps and 5.82 mW before (runs of 4e75797 and b3de6f9).
 
 The supply current by block was read once in a hand run of the same deck with a 1 Ω resistor in each block's supply, on the design before the bias, input path and preset changes described in the failures log (commit 7a75eb4). With the resistors in place code 32 picked loop 1 there, where without them it picked loop 2. It is kept as a guide to where the power goes.
 
@@ -211,20 +211,20 @@ The corrector bench (benches/duty_corrector.tcl) drives DCLK and DCLKB from copi
    * - FCLK duty after settling, loop 1 and loop 2, %
      - 50.72 and 50.75
      - 51.14 and 51.17
-     - 50.23 and 50.30
+     - 50.20 and 50.29
      - 47 to 53
    * - release to settled, loop 1 and loop 2, ns
      - 60.0 and 60.0
      - 88.3 and 86.7
-     - 43.3 and 50.0
+     - 51.7 and 50.0
      - at most 150 (project rows)
    * - DOUT duty after settling, loop 1, %
-     - 54.42
-     - 56.54
-     - 52.65
+     - 54.43
+     - 56.56
+     - 52.55
      - 
 
-The set path comes from runs of the ampmux bench on commit f056964, the reach and the rising edge's shift from the corrector bench (signoff sim, one run a corner) on d3c355a, and the duty, settling and DOUT figures from the ampmux bench in the clean-clone sign-off run of 28e10e3 (the same figures as in the earlier clean-clone run of 2af0e30). At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search stops 120 ps short of its target (pending row ampmux_search_ff). Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.91 % in loop 1 (mean 50.79 %, 3σ 49.07 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.56 to 52.28 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 80 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
+The set path comes from runs of the ampmux bench on commit f056964, the reach and the rising edge's shift from the corrector bench (signoff sim, one run a corner) on d3c355a, and the duty and settling figures from the ampmux bench in the clean-clone sign-off run of 346047d, where both loops run in one process and each loop's search for its slowest 600 MHz lock point brackets the target and steps by a parabola through three points. At ss loop 2 cannot be chosen at 600 MHz, so it runs at VBP0, and at ff the loop-1 search now reaches 1.8153 ns against its 1.8167 ns target in five runs, where it had stopped 120 ps short. Over the 20 mismatch samples at tt of the same run FCLK's duty lies between 49.88 and 51.89 % in loop 1 (mean 50.79 %, 3σ 49.08 to 52.50 %) and between 49.90 and 51.79 % in loop 2 (mean 50.92 %, 3σ 49.57 to 52.27 %), which meets rows duty_loop1 and duty_loop2 and misses the stretch rows' 49 to 51 %, and the release to settled time is at most 79 ns. The mean sits 0.8 to 0.9 % high, and the corrector's hand deck from the release read 50.16 % at tt, so the share of the sharpening inverter's threshold and of the bench's release is not yet known. DOUT's duty sits 3.7 to 5.4 % above FCLK's, because the driver's first stage turns FCLK's slow starved fall into a late DOUT fall (pending row dout_duty). The corrector draws 0.046 mW at tt in loop 1 (ampmux bench on 2af0e30), and the mux and driver 0.546 mW against 0.470 mW with the plain mux.
 
 The reach falls short of -60 and +150 ps at tt and ff. The one-stage reset gains on the two-stage set most where gates are slow, and neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the deselected clock's edge and FCLK's load limit it. The tt need for 20 samples at 50 % input duty was -54 to +79 ps (spacing of DCLK's and DCLKB's rising edges against half the period, ampmux bench on b3de6f9), which the tt range covers, but an input duty of 53 % adds about -50 ps that it does not.
 
@@ -308,20 +308,20 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 22.2
      - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling. The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (clean-clone sign-off run of 28e10e3, before the ceiling was raised, drawn by scripts/plots.py).
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling. The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
 
 The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
 
 Behavioural model
 -----------------
 
-The model bench (benches/model.tcl, sign-off bench model) fits the behavioural loop at the corner it runs under from block runs of its own on the schematic, so nothing is carried over from another bench (model/fit.tcl). It finds VBP0, the window's floor and ceiling, the guard δs and the arbiter's offset (loop_selector deck); the settled total delay of each loop at ten VBP levels from VBP0 to the ceiling at the case frequency, with the line's own share and REFCLK's lag behind the line's input from the same runs (the select deck's path and loads); the trim's offset at codes 0, 16, 32, 48 and 63 on both replica paths from the second edge of a running clock; the pump's UP and DN currents at eight levels, the filter capacitance from an AC run of loop_filter and the detector's reset pulse (pdcp and loop_filter decks); the pump's net charge at detector offsets of -100, -30, 0, +30 and +100 ps at the same eight levels, from which the excess current that each source carries while it runs alone, and its time constant, are fitted; the pump's compliance, where UP falls to half its ceiling value; the lock monitor's window edges for each loop (lock_monitor deck, -160 to +150 ps in 4 ps steps); the skew sampler's balance point (skew_sampler deck); and the missing-clock detection times, clock stopped high and low (a short reset_controller deck). The model's line (model/line.va) is a chain of continuous-time stages, six for the cells and twelve for the fixed part of the path, whose delay follows a monotone cubic through twelve points of the fitted curve and the trim code; the pump and filter (model/pump_filter.va) take UP, DN and the excess from tables against VBP; the selector, detectors, divider, lock monitor, skew sampler and reset controller (missing-clock and VBP-window resets and the 16-rise hold) are XSPICE gates with their delays set; and dll_ctrl is co-simulated through d_cosim from its Verilator build.
+The model bench (benches/model.tcl, sign-off bench model) fits the behavioural loop at the corner it runs under from block runs of its own on the schematic, so nothing is carried over from another bench (model/fit.tcl). It finds VBP0, the window's floor and ceiling, the guard δs and the arbiter's offset (loop_selector deck); the settled total delay of each loop at ten VBP levels from VBP0 to the ceiling at the case frequency, with the line's own share and REFCLK's lag behind the line's input from the same runs (the select deck's path and loads); the trim's offset at codes 0, 16, 32, 48 and 63 on both replica paths from the second edge of a running clock; the pump's UP and DN currents at eight levels, the filter capacitance from an AC run of loop_filter and the detector's reset pulse (pdcp and loop_filter decks); the pump's net charge at detector offsets of -100, -30, 0, +30 and +100 ps at the same eight levels, from which the excess current that each source carries while it runs alone, and its time constant, are fitted; the pump's compliance, where UP falls to half its ceiling value; the lock monitor's window edges for each loop (lock_monitor deck, -160 to +150 ps in 8 ps steps); the skew sampler's balance point (skew_sampler deck); and the missing-clock detection times, clock stopped high and low (a short reset_controller deck); and the window's floor and ceiling from the window deck. The model's line (model/line.va) is a chain of continuous-time stages, six for the cells and twelve for the fixed part of the path, whose delay follows a monotone cubic through twelve points of the fitted curve and the trim code; the pump and filter (model/pump_filter.va) take UP, DN and the excess from tables against VBP; the selector, detectors, divider, lock monitor, skew sampler and reset controller (missing-clock and VBP-window resets and the 16-rise hold) are XSPICE gates with their delays set; and dll_ctrl is co-simulated through d_cosim from its Verilator build.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Figure (model bench, clean-clone sign-off run of 2941beb; CPU time from hand runs of the same decks with SPICE_JOBS=2)
+   * - Figure (model bench, clean-clone sign-off run of 346047d; CPU time from runs of signoff sim on one core with SPICE_JOBS=1, outside CI)
      - tt
      - ss
      - ff
@@ -334,43 +334,47 @@ The model bench (benches/model.tcl, sign-off bench model) fits the behavioural l
      - 300 to 600
      - 300 to 642.8
    * - residual skew after calibration from ±120 ps, worst, ps (stretch limit 8)
-     - 4.96
-     - 10.30
-     - 2.51
+     - 3.02
+     - 17.42
+     - 6.75
    * - clock stopped 20 ns at 533 MHz after lock: IRESET after the last edge, ns; lock again after the first edge back, µs (project row model_restart)
-     - 5.79; 0.217
+     - 5.79; 0.209
      - 7.05; 0.209
      - 4.69; 0.202
    * - fitted total delay of loop 1 from VBP0 to the ceiling at 300 MHz, ns
-     - 0.904 to 3.067
-     - 1.218 to 3.566
-     - 0.692 to 2.595
+     - 0.921 to 3.357
+     - 1.236 to 3.264
+     - 0.697 to 2.743
    * - fitted UP and DN at VBP0, µA
-     - 240 and 231
-     - 165 and 152
-     - 354 and 354
+     - 252 and 241
+     - 173 and 159
+     - 370 and 367
    * - filter capacitance, pF
      - 10.14
      - 11.15
      - 9.13
    * - lock monitor window, loop 1 and loop 2, ps
-     - -62.8 to +73.4; -66.9 to +69.5
-     - -86.6 to +99.0; -94.2 to +94.3
-     - -43.4 to +56.9; -47.4 to +53.0
+     - -61.6 to +74.8; -62.4 to +74.3
+     - -85.2 to +102.0; -92.4 to +99.6
+     - -38.8 to +57.8; -46.7 to +57.6
    * - skew sampler balance, ps
-     - -0.6
-     - +4.4
-     - +2.2
+     - -0.8
+     - +12.2
+     - -5.5
    * - boundary frequency, MHz
-     - 484
-     - 357
-     - 643
-   * - CPU time of the bench, minutes
-     - 8.3
-     - 7.5
-     - 9.2
+     - 479
+     - 352
+     - 642
+   * - VBP pushed past the ceiling after lock at 533 MHz: peak, V; IRESET, ns; lock again, µs (project row model_window)
+     - 0.779; 32.6; 0.209
+     - 0.749; 32.4; 0.209
+     - 0.835; 32.3; 0.202
+   * - CPU time of the bench, minutes (c8c27ec, gain runs at four levels, on a loaded machine)
+     - 16.2
+     - 15.7
+     - 17.1
 
-The sweep runs 300 to 600 MHz in 50 MHz steps and the corner's boundary frequency, at fuse codes 0, 32 and 63 and at 47 and 53 % duty. A case counts only if the loop's total delay sits at the chosen loop's target (T for loop 1, the low time for loop 2), and a case whose final TRIM differs from its fuse code fails the bench. With no swept frequency locked in every case, the range's ends are printed as bounds that fail both rows. Each run ends 24 reference cycles after LOCKED, or after CAL_DONE in a calibration. The calibration at ss ends 10.3 ps from the reference against a trim step of about 9.3 ps there and a sampler balance of +4.4 ps, over the stretch row's 8 ps, which is printed and gates nothing. The bench takes 7.5 to 9.2 minutes of CPU a corner against the plan's budget of 5 (pending row model_budget). A model run that stalls at one time point stops at 120 s of CPU and runs again with other time points (model::retry in model/loop.tcl), which the bench reports. With the loop filter's plates drawn ten times too long (planted fault filter_long, 101 pF) the lock time rises to 1.16 µs at tt and 1.19 µs at ff, still under the limit, and at ss LOCKED comes with the loop still 28 ps off its target 24 cycles later, so no lock time is printed there; no sweep case at 300 MHz locks in its run time and no swept frequency locks in every case at any corner, so the fault fails row range_low (hand runs on a patched copy of this tree; at ss one calibration run stalled on its first two attempts and ran through on its third, and the faulted bench took 12.5 minutes of CPU there).
+The sweep runs 300 to 600 MHz in 50 MHz steps and the corner's boundary frequency, at fuse codes 0, 32 and 63 and at 47 and 53 % duty. A case counts only if the loop's total delay sits at the chosen loop's target (T for loop 1, the low time for loop 2), and a case whose final TRIM differs from its fuse code fails the bench. With no swept frequency locked in every case, the range's ends are printed as bounds that fail both rows. A lock case ends 8 reference cycles after LOCKED, since LOCKED already needs 64 cycles in the lock window, and a calibration 24 cycles after CAL_DONE, since the residual is taken over 20 edges. The case window_533 pushes VBP past the window's ceiling after lock with a 1 ns current pulse and must see IRESET, a new selection and lock at the target again (project row model_window). The calibration at ss ends 17.4 ps from the reference against a trim step of about 9.3 ps there and a sampler balance of +12.2 ps, over the stretch row's 8 ps, which is printed and gates nothing (pending row skew_residual_ss). The bench takes 15 to 17 minutes of CPU a corner on one core against the plan's budget of 5 (pending row model_budget). A model run that stalls at one time point stops at 120 s of CPU and runs again with other time points (model::retry in model/loop.tcl), which the bench reports. The planted fault filter_long (filter plates ten times too long) is judged by the filter bench's row preset_settle (see Blocks), and no longer reruns this bench. In hand runs of this bench on a patched copy of an earlier tree it had failed row range_low at every corner.
 
 Blocks
 ------
@@ -421,21 +425,31 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 0.494
      - 0.448
      - 0.550
-   * - 
-     - preset settling from 0.85 V, ns
+   * - loop_filter (filter bench, clean-clone sign-off run of 346047d)
+     - preset settling from 0.85 V, ns (project row preset_settle, at most 26.6 ns, the reset's 16 input cycles at 600 MHz; 90.9, 132.9 and 59.8 ns under the planted fault filter_long)
      - 9.3
      - 13.7
      - 6.2
-   * - reset_controller (reset_controller.sp, sign-off)
+   * - reset_controller (window deck in the select bench, clean-clone sign-off run of 346047d)
      - window floor and ceiling, V
-     - 0.288 and 0.734
-     - 0.267 and 0.687
-     - 0.322 and 0.806
+     - 0.288 and 0.743
+     - 0.268 and 0.703
+     - 0.323 and 0.813
+   * - reset_controller (reset and window_margin benches, clean-clone sign-off run of 346047d)
+     - ceiling below the line's stall, mV (at ss and -40 °C: 27.7)
+     - 39.5
+     - 23.0
+     - 53.5
+   * - reset_controller (window bench, clean-clone sign-off run of 346047d, 20 samples a corner)
+     - ceiling's sigma under mismatch, mV (5.3, 4.9 and 5.6 with one load finger)
+     - 1.88
+     - 1.82
+     - 1.96
    * - 
-     - ceiling below the line's stall, mV
-     - 49
-     - 39
-     - 58
+     - hysteresis of the ceiling, trip less release, mV (20 samples: 5.2 to 6.0)
+     - 5.4
+     - 5.8
+     - 5.2
    * - 
      - shortest hold after the clock returns or VBP re-enters the window, input cycles
      - 18.2 and 18.7
@@ -446,11 +460,11 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 5.80 and 5.71
      - 7.11 and 6.97
      - 4.67 and 4.60
-   * - recovery (recovery.sp, sign-off; signoff sim on 8f7aa62, one run a corner)
-     - IRESET after VBP is held at 1 V (above) and 0.15 V (below) from a running loop, ns
-     - 1.87 and 4.50
-     - 2.41 and 6.26
-     - 1.47 and 3.27
+   * - recovery (recovery.sp, clean-clone sign-off run of 346047d, both cases in one run a corner)
+     - IRESET after VBP is held at 1 V (above) and 0.15 V (below) from a running loop, ns (1.87 and 4.50 at tt with one finger in the ceiling)
+     - 7.41 and 4.53
+     - 9.41 and 6.31
+     - 5.78 and 3.28
    * - 
      - restart with preset VBP and a new selection, above and below
      - yes and yes
@@ -486,48 +500,48 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 1.12 and 0.51
      - 0.96 and 0.44
      - 1.31 and 0.60
-   * - replica_delay (trim.sp, sign-off)
+   * - replica_delay (trim.sp, clean-clone sign-off run of 346047d)
      - largest and smallest trim step, ps
-     - 9.6 and 4.5
-     - 13.2 and 5.0
-     - 7.0 and 3.5
+     - 9.1 and 3.7
+     - 12.1 and 4.8
+     - 6.5 and 2.4
    * - 
      - trim range above and below code 32, ps
-     - 207 and 232
-     - 252 and 305
-     - 160 and 173
+     - 200 and 228
+     - 243 and 298
+     - 155 and 169
    * - skew_sampler (skew_sampler.sp)
      - balance point, ps
      - -0.5
      - +4.4
      - +2.2
-   * - phase_detector and charge_pump (pdcp and pump, sign-off)
+   * - phase_detector and charge_pump (pdcp, clean-clone sign-off run of 346047d)
      - static error, worst over the window from VBP0 to the ceiling, ps
-     - -2.5
-     - +8.7
-     - +1.8
-   * - 
+     - +5.7
+     - +10.6
+     - +6.6
+   * - phase_detector and charge_pump (pump bench, signoff sim on 4ea3a40)
      - UP/DN at VBP0 and at the ceiling, %
-     - +4 and -9
-     - +8 and -9
-     - 0 and -11
+     - +4.4 and -1.0
+     - +8.6 and -1.1
+     - +0.8 and -3.2
    * - 
      - DN current pulling VBP from 1.0 V with VBN at 0.2 V, µA
      - 19.9
      - 30.7
      - 20.2
-   * - swing_amplifier, output_mux, duty_corrector (ampmux, clean-clone run of 28e10e3)
+   * - swing_amplifier, output_mux, duty_corrector (ampmux, clean-clone run of 346047d)
      - FCLK duty at 600 MHz after the corrector settles, loop 1 and loop 2, %
      - 50.72 and 50.75
      - 51.14 and 51.17
-     - 50.23 and 50.30
+     - 50.20 and 50.29
    * - 
      - VBP of the slowest 600 MHz lock point, loop 1 and loop 2, V (sign-off run of f3a4e8a)
      - 0.679 and 0.539
      - 0.589 and 0.448 (loop 2 not chosen, preset)
      - 0.773 and 0.684
 
-The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (sign-off) the pdcp bench's static error has a mean of +0.6 ps and a 3σ band of -28.7 to +30.0 ps (limit ±30 ps), met with almost no margin. Each sample's worst over the window lies between -20.9 and +13.7 ps, and the spread grows toward the top of the window, where the pump current is smallest. With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.07 to 52.50 % (loop 1) and 49.56 to 52.28 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
+The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (clean-clone sign-off run of 346047d) the static error has a mean of +0.6 ps and a 3σ band of -24.2 to +25.5 ps (limit ±30 ps), against -28.7 to +30.0 ps before the pump's cascode-bias diodes were lengthened (run of 28e10e3). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt, outside CI) had put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch and both mirrors ran in triode there. Each level of the window now spreads by about 4 ps σ, and the band's width comes mostly from the nominal profile, -3.3 ps at VBP0 to +5.7 ps in the middle of the window, so it misses the 24 ps aim (pending row static_err_margin). The pump's settling run lasts 250 ns, long enough for its 26 ns reference filter. With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.08 to 52.50 % (loop 1) and 49.57 to 52.27 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
 
 Range crossings
 ---------------
@@ -584,7 +598,9 @@ Each block's shortest bench was run once by hand at the crossings of the specifi
      - 50.9
      - 48.8
 
-At ss_cold the skew sampler's converter copy, driven single-ended against its mid-supply reference, falls only to 0.39 V, so EARLY sticks high. VBN slews at 14.5 mV/ns there against 20 mV/ns at the sign-off corners, and the window's ceiling lies 14 mV below the stall. At ff_hot the replica bias's offset grows past 25 mV above VBP 0.75 V. These are listed in signoff/pending.
+At ss_cold the skew sampler's converter copy, driven single-ended against its mid-supply reference with half the pins' overdrive, starves its tail in the low phase, so EARLY sticks high. VBN slews at 14.5 mV/ns there in the table's run against 20 mV/ns at the sign-off corners, and 19.4 mV/ns on the present bias (replica_bias deck at ss and -40 °C, outside CI). At ff_hot the replica bias's offset grows past 25 mV above VBP 0.75 V. These are listed in signoff/pending.
+
+Two ss_cold cases are now rows of short sign-off benches run at ss and -40 °C. The window_margin bench runs the window sweep and the line's stall search, and row ceiling_margin_ss_cold holds the ceiling at least 20 mV under the stall (27.7 mV in the clean-clone sign-off run of 346047d). The table's 14 mV came from the single-finger ceiling before the replica bias was halved, and the stacked ceiling read 37.1 mV there before it was raised. The sampler bench holds DOUT 50 ps ahead of and 50 ps behind the CLKP/CLKN crossing at 533 MHz and reads EARLY after five decisions (row sampler_decision_ss_cold), which fails with the mid-supply reference. A reference at 0.71 of VDD made the sampler decide there, with a balance of +32.4 ps, but it raised the power at tt by 0.12 mW, over the limit, so it was not kept (failures log).
 
 
 Controller

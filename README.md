@@ -20,37 +20,39 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row in the clean-clone sign-off run of commit 28e10e3 (`signoff run signoff/dll.toml` from .ci/run: SIGNOFF OPEN, 45 of 50 spec items with every failing row on the pending list, both planted faults caught, 317 tests passed), or of the clean-clone run of 2941beb or a hand run where the row says so, and hand runs of a bench give the same figures for the same deck and corner. The loop and ampmux figures of the run of 28e10e3 are those of the earlier clean-clone run of 2af0e30, which was stopped for time during its power bench. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row in the clean-clone sign-off run of commit 346047d (`signoff run signoff/dll.toml` from .ci/run: SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), or of a run named in the row, and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Loop chosen at 533 MHz (run of 28e10e3) | 1 | 1 | 2 | | loop |
-| Largest phase error over 50 reference cycles before the step, ps (run of 28e10e3) | 6.21 | 7.80 | 2.53 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps (run of 28e10e3) | -7.1 | -28.4 | +0.3 | ±50 (project row) | loop |
-| Supply power in lock at 533 MHz, mW (run of 28e10e3) | 5.74 | 4.90 | 8.62 | | loop |
-| Model against transistors on a 100 ps reference step, worse of kick and decay, % (run of 28e10e3) | 6.1 | 6.6 | 21.2 | 20 | loop |
-| Minimum total delay at code 32 (dmin), ns (run of 28e10e3) | 0.97 | 1.32 | 0.76 | at most 1.667 | select |
-| Total delay at the window's ceiling (dmax), ns (run of 28e10e3) | 3.24 | 3.90 | 2.65 | at least 1.67 | select |
-| Span dmax/dmin (run of 28e10e3) | 3.32 | 2.96 | 3.50 | at least 2 | select |
-| Curve rises monotonically from VBP0 to the ceiling (run of 28e10e3) | yes | yes | yes | yes (project row) | select |
-| Correct loop at 300 MHz, 600 MHz and the boundary frequency (run of 28e10e3) | yes | yes | yes | yes | select |
-| VBP window, floor to ceiling, V (VBP0) (run of 28e10e3) | 0.288 to 0.733 (0.494) | 0.268 to 0.688 (0.448) | 0.323 to 0.808 (0.550) | | select |
-| Static phase error, worst over the window, ps (run of 28e10e3) | -2.5 | +8.7 | +1.8 | ±30 | pdcp |
-| Static phase error, 3σ of 20 mismatch samples, ps (run of 28e10e3) | -28.7 to +30.0 | | | ±30 | pdcp |
-| FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % (run of 28e10e3) | 50.72, 50.75 | 51.14, 51.17 | 50.23, 50.30 | 47 to 53 | ampmux |
-| Duty corrector, release to settled, loop 1 and loop 2, ns (run of 28e10e3) | 60.0, 60.0 | 88.3, 86.7 | 43.3, 50.0 | 150 (project rows) | ampmux |
-| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % (run of 28e10e3) | 49.07 to 52.50, 49.56 to 52.28 | | | 47 to 53 | ampmux |
-| FCLK duty in lock at 533 MHz, % (run of 28e10e3) | 50.64 | 51.05 | 50.20 | | loop |
-| Reach of the reset about the set, fast and slow end of the control, ps (corrector bench on d3c355a) | -54.1, +140.0 | -82.1, +177.5 | -35.8, +125.1 | -60, +150 (project rows) | corrector |
-| Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code (8), mW (run of 28e10e3) | 7.99 | | | 8 | power |
-| Lock time from RST_N at 300 MHz, µs (model, run of 2941beb) | 0.52 | 0.51 | 0.52 | 1.5 | model |
-| Lock range, MHz (model, run of 2941beb) | 300 to 600 | 300 to 600 | 300 to 643 | 300 to 600 | model |
-| Residual skew after calibration from ±120 ps, ps (model, run of 2941beb) | 5.0 | 10.3 | 2.5 | 8 (stretch) | model |
-| Lock again after a 20 ns clock stop at 533 MHz (model, run of 2941beb) | yes | yes | yes | yes (project row) | model |
-| Controller benches, failures in cases (run of 28e10e3) | 0 in 26 | | | 0, at least 6 cases | logic |
-| Controller flow: route violations, worst setup and hold slack, ns (run of 28e10e3) | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
+| Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
+| Largest phase error over 50 reference cycles before the step, ps | 5.16 | 11.16 | 1.75 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -13.5 | -35.8 | -4.2 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW | 5.72 | 4.90 | 8.66 | | loop |
+| Model against transistors on a 100 ps reference step, worse of kick and decay, % | 50.0 | 12.8 | 2.8 | 20 | loop |
+| Minimum total delay at code 32 (dmin), ns | 0.97 | 1.32 | 0.76 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), first edge after the release, ns | 3.64 | 7.48 | 6.05 | at least 1.67 | select |
+| Span dmax/dmin | 3.73 | 5.68 | 7.98 | at least 2 | select |
+| Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
+| Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
+| VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.743 (0.494) | 0.268 to 0.703 (0.448) | 0.323 to 0.813 (0.550) | | select |
+| Highest lock point's margin under the ceiling after 10 % drift, mV | 16.6 | 13.4 | 19.4 | at least 9 (project row) | select |
+| Window ceiling's sigma over 20 mismatch samples, mV | 1.88 | 1.82 | 1.96 | at most 3 (project row) | window |
+| Static phase error, worst over the window, ps | +5.7 | +10.6 | +6.6 | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps | -24.2 to +25.5 | | | ±30 | pdcp |
+| FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % | 50.72, 50.75 | 51.14, 51.17 | 50.20, 50.29 | 47 to 53 | ampmux |
+| Duty corrector, release to settled, loop 1 and loop 2, ns | 60.0, 60.0 | 88.3, 86.7 | 51.7, 50.0 | 150 (project rows) | ampmux |
+| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 49.08 to 52.50, 49.57 to 52.27 | | | 47 to 53 | ampmux |
+| FCLK duty in lock at 533 MHz, % | 50.64 | 51.04 | 50.21 | | loop |
+| Reach of the reset about the set, fast and slow end of the control, ps | -54.1, +140.0 | -82.1, +177.5 | -35.8, +125.1 | -60, +150 (project rows) | corrector |
+| Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code (8), mW | 7.95 | | | 8 | power |
+| Lock time from RST_N at 300 MHz, µs (model) | 0.52 | 0.51 | 0.52 | 1.5 | model |
+| Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 642 | 300 to 600 | model |
+| Residual skew after calibration from ±120 ps, ps (model) | 3.0 | 17.4 | 6.8 | 8 (stretch) | model |
+| Lock again after a 20 ns clock stop, and after VBP is pushed past the ceiling, at 533 MHz (model) | yes | yes | yes | yes (project rows) | model |
+| Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
+| Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
-The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. VBP0 now comes from a follower that tracks the corners, so at tt and 600 MHz codes 11 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, since the detector's error follows the difference between the REFCLK and LCLK edge rates, and LCLK carries a load that matches REFCLK's. The static error under mismatch is met, with its upper 3σ end at 30.0 ps against 30 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach and DOUT's duty behind FCLK's slow fall stay open. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Its ceiling is a stack of four load copies with a few millivolts of hysteresis, whose sigma under mismatch is under 2 mV at every corner, and it sits high enough that the highest lock point of either loop keeps at least 13 mV after a 10 % drift. VBP0 comes from a follower that tracks the corners, so at tt and 600 MHz codes 9 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, and the pump's mirrors keep their headroom at the top of the window, so the static error's 3σ band under mismatch is -24.2 to +25.5 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach, DOUT's duty behind FCLK's slow fall, the model's step agreement at tt and the skew sampler at ss and -40 °C stay open. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
@@ -62,8 +64,8 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 
 | command | what it does |
 |---|---|
-| `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 12 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
-| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, 75 minutes and 462 CPU-minutes on 8 cores in the clean-clone run of 28e10e3, against 32 minutes and 210 CPU-minutes before the duty corrector and the power bench's third code (pending row ci_time) |
+| `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 27 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
+| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, 62 minutes and 427 CPU-minutes on 8 cores in the clean-clone run of 346047d, against the plan's 240 CPU-minutes (pending row ci_time) |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
