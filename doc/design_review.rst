@@ -190,12 +190,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - U6
      - moderate
      - Row static_err met by nothing (+30.0 ps at 3σ of 20 samples). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt) put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch there and both mirrors ran in triode.
-     - The cascode-bias diodes are longer (XM6 0.5/1.2 µm, XM14 0.5/3 µm), the floor mirrors twice as wide and the down driver's pull-up 1.18 µm, so both sides keep 0.12 V or more over the window. The 20 samples read -24.2 to +25.3 ps at 3σ, short of the 24 ps aim by 1.3 ps (pending row static_err_margin). The pdcp bench's settling run now lasts 250 ns, long enough for the pump's 26 ns reference filter. The loop's own offset against the bench is narrowed but not explained (pending row loop_offset).
+     - The cascode-bias diodes are longer (XM6 0.5/1.2 µm, XM14 0.5/3 µm), the floor mirrors twice as wide and the down driver's pull-up 1.18 µm, so both sides keep 0.12 V or more over the window. The 20 samples read -24.2 to +25.5 ps at 3σ in the clean-clone sign-off run of 346047d, short of the 24 ps aim by 1.5 ps (pending row static_err_margin). The pdcp bench's settling run now lasts 250 ns, long enough for the pump's 26 ns reference filter. The loop's own offset against the bench is narrowed but not explained (pending row loop_offset).
      - pdcp bench rows static_err (20 samples) and static_err_corners; pump bench rows detector_stopped_dn and detector_arming
    * - U7
      - moderate
      - The whole CI took about 460 CPU-minutes on 8 cores, which a two-core CI machine could not finish in its two hours.
-     - The planted filter fault fails row preset_settle of a short filter bench (17 s a corner) in place of rerunning the model bench at three corners. The model's fit runs the lock monitor in 8 ps steps and the pump's gain at four levels, and its lock cases end 8 cycles after LOCKED. The ampmux bench runs both loops in one process with a bracketed search, the power bench's lock runs last 140 ns, the trim bench's reference runs run only on request and the recovery bench runs both cases in one process. The select bench grew with the searches for the highest lock points. The CI time stays over 240 CPU-minutes (pending row ci_time).
+     - The planted filter fault fails row preset_settle of a short filter bench (17 s a corner) in place of rerunning the model bench at three corners. The model's fit runs the lock monitor in 8 ps steps and the pump's gain at four levels, and its lock cases end 8 cycles after LOCKED. The ampmux bench runs both loops in one process with a bracketed search, the power bench's lock runs last 140 ns, the trim bench's reference runs run only on request and the recovery bench runs both cases in one process. The select bench grew with the searches for the highest lock points. The clean-clone run of 346047d took 427 CPU-minutes and 62 minutes on 8 cores, against about 460 before, so the CI time stays over 240 CPU-minutes (pending row ci_time).
      - the CI's own time, printed at its end with the CPU time
    * - X1
      - moderate
