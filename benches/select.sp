@@ -64,7 +64,7 @@ xckfree_gate count_clock ckfree 0 vdd 0 sg13g2_lgcp_1 $ hold counter clock gate
 xckfree_low 0 ckfree 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 $ missing-clock detector gate, drain near ground while the clock runs
 * one device with the whole gate area of the ceiling's four stages, because four separate
 * copies made case_300_50 at tt fail on a time step too small
-xvbp_ceiling vdd vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ four stages of 6u/0.13u, drains high inside the window
+xvbp_ceiling vdd vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ gate area of the ceiling stack (four 6u/0.13u copies) in one device, drain high inside the window
 xvbp_floor vdd vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ window floor comparator gate
 
 * estimated wire loads as in dll_core
