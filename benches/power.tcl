@@ -7,27 +7,30 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts selection.tcl]
 
 set frequency 600e6
-set rstn_rise 16e-9
 
-# IRESET falls near 46.5 ns and the loop locks within about 30 ns of it, so a lock run
-# holds its lock for about 60 ns before it ends; the power is the mean of the last 24 cycles
-set stop 140e-9
+# Every run raises DLL_RSTN at 4 ns. IRESET falls about 30.5 ns later at 600 MHz and the
+# loop locks within about 30 ns of it. A lock run still ends 124 ns after DLL_RSTN, because
+# the power falls slowly after lock: a stop at 116 ns read code 32 0.078 mW higher. Against
+# runs from 16 to 140 ns, codes 32, 0 and 8 moved by +3.5, +0.8 and +0.3 uW.
+set rstn_rise 4e-9
+set stop 128e-9
 set hold_cycles 24
 set codes {32 0}
 
 # Loop 2 locks lowest above the preset at its last code, where the cells draw most.
-# That code is bisected between codes 0 and 32 by short runs of the same deck, and the
-# lock runs at both ends give their loops to the search.
+# The lock runs at codes 32 and 0 give the ends of the search and their preset delays,
+# and the search starts where the loop-2 preset delay plus the guard meets the input's
+# low time, with the delay taken as linear in the code. The guard in place reads 111 to
+# 121 ps at tt (select bench), and a start one code off costs one more run.
 set search_low 0
 set search_high 32
+set guard 116e-12
+set guess_probes 3
 # IRESET falls about 30.5 ns after DLL_RSTN at 600 MHz, REFCLK's third rise comes 4.5 ns
 # later and the enables 0.4 ns after it, so a search run ends 38 ns after DLL_RSTN. It
 # fails if it ends less than 0.8 ns after REFCLK's third rise or LSEL or an enable moves
 # in its last 0.4 ns.
 set search_time 38e-9
-# A search run raises DLL_RSTN at 4 ns in place of 16 ns for 14 to 17 % less CPU. At codes
-# 8 and 9 both gave the same LSEL and the same edges after the release to 0.1 ps.
-set search_rstn_rise 4e-9
 set enable_time 0.8e-9
 set quiet_time 0.4e-9
 
@@ -60,11 +63,8 @@ proc fail {message} {
 set dir [spicerun::prepare power]
 set deck [spicerun::slurp [file join $here power.sp]]
 
-proc job {name code stop from {rise {}}} {
-    if {$rise eq {}} {
-        set rise $::rstn_rise
-    }
-    set fields [list PERIOD $::period RSTN_RISE $rise BITS [bits $code] \
+proc job {name code stop from} {
+    set fields [list PERIOD $::period RSTN_RISE $::rstn_rise BITS [bits $code] \
         STEP [expr {$::period / 50.0}] STOP $stop FROM $from]
     list [spicerun::subfolder $::dir $name] $name $::deck $fields
 }
@@ -76,8 +76,8 @@ proc lock_job {code} {
 # search runs go ahead of the queue because each one waits for the last, and their
 # supply average is not used
 proc search_job {code} {
-    set stop [expr {$::search_rstn_rise + $::search_time}]
-    concat [job search_$code $code $stop [expr {$stop - $::period}] $::search_rstn_rise] first
+    set stop [expr {$::rstn_rise + $::search_time}]
+    concat [job search_$code $code $stop [expr {$stop - $::period}]] first
 }
 
 # the core's nets under the names the selection figures read
@@ -102,7 +102,7 @@ proc release_time {wave rise} {
 # loop chosen in a search run, once LSEL and the enables have settled
 proc search_loop {name} {
     set wave [core_wave $name]
-    set release [release_time $wave $::search_rstn_rise]
+    set release [release_time $wave $::rstn_rise]
     selection::settled $wave $::half $release $::enable_time $::quiet_time
     set result [selection::case $wave $::half $release [expr {$::period / 2.0}]]
     if {![dict get $result enable_ok]} {
@@ -116,9 +116,70 @@ proc end_loop {wave} {
     expr {[measure::value_at $time [measure::column $wave v(lsel)] [lindex $time end]] > $::half ? 2 : 1}
 }
 
+# loop-2 preset delay of a lock run, read at its release as in a search run
+proc preset_delay {wave} {
+    set release [release_time $wave $::rstn_rise]
+    set delay [dict get [selection::case $wave $::half $release [expr {$::period / 2.0}]] d0_loop2]
+    if {$delay eq {}} {
+        error "no LCLKB edge after the first LCLK rise"
+    }
+    return $delay
+}
+
+# first code to run: the last one whose loop-2 preset delay plus the guard comes
+# before the input's low time, or the middle when the ends do not bracket that limit
+proc search_guess {} {
+    set pairs [list $::search_low [dict get $::presets $::search_low] \
+        $::search_high [dict get $::presets $::search_high]]
+    if {[catch {selection::boundary_codes $pairs [expr {$::period / 2.0 - $::guard}]} pair]} {
+        return [expr {($::search_low + $::search_high) / 2}]
+    }
+    lindex $pair 0
+}
+
+# Codes are run outward from the guess, nearest first, for the first guess_probes runs and
+# by bisection of the codes still open after that, until a loop-2 code lies next to a
+# loop-1 code. The ends are read from their lock runs before the search starts.
 proc search_next {} {
-    global seen started found
-    lassign [selection::code_search $seen $::search_low $::search_high] state code
+    global seen started found guess
+    if {$found ne {}} {
+        return {}
+    }
+    foreach code [list $::search_low $::search_high] {
+        if {![dict exists $seen $code]} {
+            return {}
+        }
+    }
+    if {$guess eq {}} {
+        set guess [search_guess]
+    }
+    set low {}
+    set high {}
+    dict for {code loop} $seen {
+        if {$loop == 2 && ($low eq {} || $code > $low)} {
+            set low $code
+        }
+        if {$loop == 1 && ($high eq {} || $code < $high)} {
+            set high $code
+        }
+    }
+    if {$low eq {} || $high eq {} || $low > $high} {
+        error "the codes read do not bracket a last loop-2 code: $seen"
+    }
+    set code {}
+    if {$high - $low > 1 && [dict size $started] < $::guess_probes} {
+        set nearest {}
+        for {set candidate [expr {$low + 1}]} {$candidate < $high} {incr candidate} {
+            set distance [expr {abs($candidate - $guess - 0.5)}]
+            if {![dict exists $started $candidate] && ($nearest eq {} || $distance < $nearest)} {
+                set nearest $distance
+                set code $candidate
+            }
+        }
+        set state probe
+    } else {
+        lassign [selection::code_search $seen $low $high] state code
+    }
     switch -- $state {
         probe {
             if {![dict exists $started $code]} {
@@ -127,32 +188,37 @@ proc search_next {} {
             }
         }
         found {
-            if {$found eq {}} {
-                set found $code
-                if {$code ni $::codes} {
-                    return [list [lock_job $code]]
-                }
+            set found $code
+            if {$code ni $::codes} {
+                return [list [lock_job $code]]
             }
         }
     }
     return {}
 }
 
-# each run's loop goes to the search: a search run's once it has settled, a lock run's at its end
+# each run's loop goes to the search: a search run's once it has settled, a lock run's at
+# its end, with the ends' preset delays
 proc follow {deckname log} {
-    global seen
+    global seen presets
     if {[regexp {^search_(\d+)$} $deckname -> code]} {
         dict set seen $code [search_loop $deckname]
     } elseif {[regexp {^code_(\d+)$} $deckname -> code]} {
-        dict set seen $code [end_loop [core_wave $deckname]]
+        set wave [core_wave $deckname]
+        dict set seen $code [end_loop $wave]
+        if {$code in [list $::search_low $::search_high]} {
+            dict set presets $code [preset_delay $wave]
+        }
     }
     search_next
 }
 
 set seen {}
+set presets {}
 set started {}
 set found {}
-set jobs [search_next]
+set guess {}
+set jobs {}
 foreach code $codes {
     lappend jobs [lock_job $code]
 }
@@ -162,12 +228,14 @@ if {[catch {spicerun::parallel $jobs {} follow} logs]} {
 if {$found eq {}} {
     fail "the search for the last loop-2 code did not end"
 }
-if {[selection::code_search $seen $search_low $search_high] ne [list found $found]} {
+if {[selection::code_search $seen $found [expr {$found + 1}]] ne [list found $found]} {
     fail "the search's runs no longer give code $found"
 }
 if {$found ni $codes} {
     lappend codes $found
 }
+puts "loop2_search_start = $guess"
+puts "loop2_search_runs = [dict size $started]"
 puts "loop2_last_code = $found"
 
 # lock as in the loop bench: feedback edge k on reference edge k + 1, within
