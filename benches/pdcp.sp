@@ -109,30 +109,37 @@ end
 
 * net charge against offset over the window, 533 MHz, in the charge runs
 if @CHARGE@
-* Two runs 40 ps apart give the slope, a third at the estimated zero gives
-* the crossing. Offsets are read at the detector inputs, after the drivers.
+* At the first level two runs 40 ps apart give the slope and a third at the estimated
+* zero gives the crossing. Each later level starts at the last level's crossing and
+* steps by the last slope, at least 4 ps, and its crossing is the secant of its own
+* two runs, with a third run if the crossing lies over 2 ps from both. The levels'
+* crossings are 1 to 4 ps apart, so a later level needs two runs in place of three.
+* Offsets are read at the detector inputs, after the drivers.
 * These runs step at 10 ps. At 20 ps the net charge was off by up to 0.8 fC
 * against a 2 ps step, tens of picoseconds at the top of the ff window, where
 * the pump current is smallest.
 setplot const
 let worst_err = 0
 let errors_found = 0
-let probes = vector(3)
-let offsets = vector(3)
-let charges = vector(3)
+let probes = vector(4)
+let offsets = vector(4)
+let charges = vector(4)
+let guess = 0
+let last_slope = 0
 let point = 0
 while point < points
   set index = "$&point"
   let volts = levels[point]
   alterparam vbphold = $&volts
-  let probes[0] = -20e-12
-  let probes[1] = 20e-12
+  let probes[0] = guess
+  if point = 0
+    let probes[0] = -20e-12
+  end
   let slope = 0
+  let level_err = 0
+  let searching = 1
   let run = 0
-  while run < 3
-    if run = 2
-      let probes[2] = probes[0] - charges[0]/slope*1e-12
-    end
+  while searching
     set slot = "$&run"
     let shift = probes[run]
     alterparam offset = $&shift
@@ -146,19 +153,62 @@ while point < points
     let const.offsets[$slot] = (tref - tfb)*1e12
     let const.charges[$slot] = qsum*1e15
     setplot const
-    if run = 1
-      let slope = (charges[1] - charges[0])/(offsets[1] - offsets[0])
+    let next = run + 1
+    let this_offset = offsets[run]
+    let this_charge = charges[run]
+    if point = 0
+      if run = 0
+        let probes[1] = 20e-12
+      end
+      if run = 1
+        let slope = (charges[1] - charges[0])/(offsets[1] - offsets[0])
+        let probes[2] = probes[0] - charges[0]/slope*1e-12
+      end
+      if run = 2
+        let level_err = offsets[2] - charges[2]/slope
+        let searching = 0
+      end
+    else
+      if run = 0
+        let step = -this_charge/last_slope
+        if abs(step) < 4
+          let step = 4
+          if this_charge > 0
+            let step = -4
+          end
+        end
+        if abs(step) > 20
+          let step = 20*step/abs(step)
+        end
+        let probes[1] = probes[0] + step*1e-12
+      else
+        let before = run - 1
+        let last_offset = offsets[before]
+        let last_charge = charges[before]
+        let slope = (this_charge - last_charge)/(this_offset - last_offset)
+        let searching = 0
+        if slope > 0
+          let level_err = this_offset - this_charge/slope
+          if abs(level_err - this_offset) > 2 & abs(level_err - last_offset) > 2 & run < 3
+            let probes[next] = probes[run] + (level_err - this_offset)*1e-12
+            let searching = 1
+          end
+        end
+      end
     end
-    let run = run + 1
+    let run = next
   end
   if slope > 0
-    let level_err = offsets[2] - charges[2]/slope
     echo "static_err_ps_$index = $&level_err"
     echo "gain_fc_per_ps_$index = $&slope"
+    echo "charge_runs_$index = $&run"
     if abs(level_err) > abs(worst_err)
       let worst_err = level_err
     end
     let errors_found = errors_found + 1
+    let last = run - 1
+    let guess = probes[last] + (level_err - offsets[last])*1e-12
+    let last_slope = slope
   else
     echo "net charge does not rise with offset at vbp $&volts V"
   end
