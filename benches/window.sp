@@ -28,17 +28,21 @@ dc vforce 0 1.1 0.005
 wrdata window.wave v(vbp) v(xwindow.vbp_ok)
 
 * fine sweeps across each edge, placed from the coarse one
-* each starts where the detector has a single state, because the ceiling has hysteresis
+* Each starts where the detector has a single state, because the ceiling has hysteresis.
+* The coarse edges lie within 5 mV of the fine ones and the release at most 10 mV below
+* the ceiling where the hysteresis row holds, so the ceiling's sweeps reach 20 mV below
+* its coarse edge. They keep the 0.2 mV grid of the wider sweeps, whose ends they shared
+* at tt to within 0.01 mV.
 let vmid = 0.5 * cvdd
 meas dc coarse_floor when v(xwindow.vbp_ok)=$&vmid rise=1
 meas dc coarse_ceiling when v(xwindow.vbp_ok)=$&vmid fall=1
-let bound = coarse_floor - 0.015
+let bound = coarse_floor - 0.010
 set floor_low = "$&bound"
-let bound = coarse_floor + 0.015
+let bound = coarse_floor + 0.010
 set floor_high = "$&bound"
-let bound = coarse_ceiling - 0.025
+let bound = coarse_ceiling - 0.020
 set ceiling_low = "$&bound"
-let bound = coarse_ceiling + 0.025
+let bound = coarse_ceiling + 0.010
 set ceiling_high = "$&bound"
 dc vforce $floor_low $floor_high 0.2m
 wrdata window_floor.wave v(vbp) v(xwindow.vbp_ok)
