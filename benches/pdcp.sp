@@ -114,7 +114,7 @@ if @CHARGE@
 * steps by the last slope, at least 4 ps, and its crossing is the secant of its own
 * two runs, with a third run if the crossing lies over 2 ps from both. The levels'
 * crossings lie up to about 4 ps apart, so a later level needs two runs in place of
-* three. Against the ±20 ps slope at every level the crossings moved by at most 0.55 ps
+* three. Against the 40 ps wide slope at every level the crossings moved by at most 0.55 ps
 * (ff, top of the window, where the charge bends most) and the worst by 0.24 ps.
 * Offsets are read at the detector inputs, after the drivers.
 * These runs step at 10 ps. At 20 ps the net charge was off by up to 0.8 fC
