@@ -122,6 +122,8 @@ let steps = 0
 let chosen = 0
 let done = 0
 let seen = 0
+let tpause = 0
+let found = 0
 
 * delays seen at each VBP, this loop's and loop 1's
 let pv = vector(12)
@@ -152,6 +154,11 @@ foreach sel @LOOP@
   end
   set target = $&target
 
+  * first look for the DOUT edge half a target after the third input edge, about where it
+  * comes at VBP0 in loop 1
+  let firstpause = 200e-12 + 2*$period + $target/2
+  set firstpause = $&firstpause
+
   * bracket the target, stepping VBP up from VBP0
   * each run pauses where the search has its edges, and the last one goes on from there
   let vnow[0] = $vbp0
@@ -171,26 +178,48 @@ foreach sel @LOOP@
     let vrun = vnow
     alterparam vbpval = $&vrun
     reset
-    delete all
-    stop when time > $searchend
-    tran 5p $tend 0 20p
-    let din = v(clkp) - v(clkn)
 
-    * pair the third input edge with the third rise of the selected clock, counted from the
-    * start, and the DOUT rise that it sets; the mux's latch may start either way
-    let tin = 0
-    let tout = 0
-    let tclock = 0
-    let dnow[0] = 0
-    if $sel = 1
-      meas tran tin when din=0 rise=3
-      meas tran tclock when v(dclk)=0.6 rise=3
-    else
-      meas tran tin when din=0 fall=3
-      meas tran tclock when v(dclkb)=0.6 rise=3
-    end
-    if tclock > 0
-      meas tran tout when v(dout)=0.6 rise=1 td=tclock
+    * pause at the first chance of the DOUT edge and then every 0.2 ns, so that a run the
+    * search leaves ends there and the run it keeps goes on from its pause
+    * A pause moves the later edges by up to 0.3 ps (tt, 4.4588 against 4.4585 ns), well
+    * inside the search's 5 ps, so the search can end on a neighbouring VBP.
+    let tpause[0] = $firstpause
+    set tpause = $&tpause
+    delete all
+    stop when time > $tpause
+    tran 5p $tend 0 20p
+    let found[0] = 0
+    while found = 0
+      let din = v(clkp) - v(clkn)
+
+      * pair the third input edge with the third rise of the selected clock, counted from
+      * the start, and the DOUT rise that it sets; the mux's latch may start either way
+      let tin = 0
+      let tout = 0
+      let tclock = 0
+      let dnow[0] = 0
+      if $sel = 1
+        meas tran tin when din=0 rise=3
+        meas tran tclock when v(dclk)=0.6 rise=3
+      else
+        meas tran tin when din=0 fall=3
+        meas tran tclock when v(dclkb)=0.6 rise=3
+      end
+      if tclock > 0
+        meas tran tout when v(dout)=0.6 rise=1 td=tclock
+      end
+      if ((tin > 0) & (tout > 0)) | (tpause >= $searchend)
+        let found[0] = 1
+      else
+        let tpause[0] = tpause + 0.2e-9
+        if tpause > $searchend
+          let tpause[0] = $searchend
+        end
+        set tpause = $&tpause
+        delete all
+        stop when time > $tpause
+        resume
+      end
     end
     if tout - tclock > $period
       let tout = 0
