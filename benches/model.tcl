@@ -127,6 +127,7 @@ proc case_job {name frequency duty code cycles step {extra {}}} {
     set values [dict merge $::fit $extra]
     dict set values linestep $step
     dict set values early 1
+    dict set values compact 1
     dict set values freq [format %.6g $frequency]
     dict set values duty $duty
     dict set values cycles $cycles

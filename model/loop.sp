@@ -140,6 +140,10 @@ behavioural dual-loop dll
 .param vbp_floor=0.3
 .param vbp_ceiling=0.79
 
+* with compact=1 the waveform file holds REFCLK, the chosen loop's feedback and, in a
+* calibration, DOUT
+.param compact=0
+
 * line's time step as a fraction of one stage's delay, and through its output edges
 .param linestep=0.07
 .param edgestep=2p
@@ -220,6 +224,8 @@ behavioural dual-loop dll
 .csparam tmax={1/freq/100}
 .csparam half={vdd/2}
 .csparam early={early}
+.csparam compact={compact}
+.csparam calibrate={calibrate}
 
 * 1 Tohm shunts on every node, after a model run with the filter ten times too large
 * stopped on a time step too small at vdd. Gear integration, because with trap a run at
@@ -543,14 +549,15 @@ afinish [finish_any] [finish] toanalog
 apump [d_up1 d_dn1 d_up2 d_dn2 d_lsel] [up1 dn1 up2 dn2 lsel] topump
 npump up1 dn1 up2 dn2 ireset vbp vdd 0 pump
 
+* only what the control block reads is kept
+.save v(refclk) v(lclk) v(lclkb) v(dout) v(vbp) v(finish) v(rst_n) v(rstn) v(ireset)
++ v(locked) v(lol) v(done) v(oor) v(lsel) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+
 .control
 if early > 0
   stop when v(finish) > $&half
 end
 tran $&tmax $&tstop 0 $&tmax
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)
 
 * status as single values, each -1 where its edge never came, at the run's last
 * time point but one, where a measure still finds the waveform
@@ -612,6 +619,27 @@ meas tran t1_end find v(t1) at=$&stop
 echo "t1_end = $&t1_end"
 meas tran t0_end find v(t0) at=$&stop
 echo "t0_end = $&t0_end"
+
+* waveforms
+set wr_singlescale
+set wr_vecnames
+if compact > 0
+  if lsel_end > half
+    if calibrate > 0
+      wrdata loop.txt v(refclk) v(lclkb) v(dout)
+    else
+      wrdata loop.txt v(refclk) v(lclkb)
+    end
+  else
+    if calibrate > 0
+      wrdata loop.txt v(refclk) v(lclk) v(dout)
+    else
+      wrdata loop.txt v(refclk) v(lclk)
+    end
+  end
+else
+  wrdata loop.txt v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)
+end
 .endc
 
 .end

@@ -167,7 +167,13 @@ proc model::figures {path log deck tolerance} {
     set feedback [expr {$loop == 1 ? "v(lclk)" : "v(lclkb)"}]
     # The total delay counts from REFCLK, which leaves the model's clock buffer as far
     # behind the line's input as it does on transistors.
-    set edges [read_edges $path [list v(refclk) $feedback v(dout)] $level]
+    # a compact waveform file holds DOUT only in a calibration
+    set names [list v(refclk) $feedback]
+    set with_dout [expr {[parameter $deck compact] == 0 || [parameter $deck calibrate] != 0}]
+    if {$with_dout} {
+        lappend names v(dout)
+    }
+    set edges [read_edges $path $names $level]
     set references [dict get $edges v(refclk) rise]
     set feedbacks [dict get $edges $feedback rise]
     set rises $references
@@ -222,6 +228,6 @@ proc model::figures {path log deck tolerance} {
     }
     dict set result code $code
     dict set result references $references
-    dict set result douts [dict get $edges v(dout) rise]
+    dict set result douts [expr {$with_dout ? [dict get $edges v(dout) rise] : {}}]
     return $result
 }

@@ -533,7 +533,7 @@ test excess-between-empty {no gain level fails} -body {
 # a model run's wave and log: REFCLK rising every 1 ns with LCLK 990 ps later, both
 # stopped from 15 to 20 ns by an IRESET released at back (-1 for none); lost drops the
 # last LCLK edge before the stop, as a line edge cut short in flight
-proc restart_run {back lost} {
+proc restart_run {back lost {compact 0} {calibrate 0} {columns {}}} {
     set references {}
     foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44} {
         lappend references [expr {$k * 1e-9 + 0.305e-9}]
@@ -559,7 +559,13 @@ proc restart_run {back lost} {
         lappend rows [list {*}$row 0.0 [lindex $row 2] 0.6]
     }
     set path [makeFile {} restart.txt]
-    wrdata $path {time v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)} $rows
+    set names {time v(refclk) v(lclk) v(lclkb) v(dout) v(vbp)}
+    if {$columns ne {}} {
+        set indices [lmap name $columns {lsearch -exact $names $name}]
+        set rows [lmap row $rows {lmap index $indices {lindex $row $index}}]
+        set names $columns
+    }
+    wrdata $path $names $rows
     set log {}
     foreach {name value} [list rst_n_at 0.05e-9 rstn_at 0.1e-9 ireset_at 0.2e-9 locked_at 10e-9 done_at -1 \
             ireset_pause_at [expr {$back < 0 ? -1 : 15e-9}] ireset_back_at $back relocked_at -1 \
@@ -567,7 +573,7 @@ proc restart_run {back lost} {
             t5_end 1.2 t4_end 0 t3_end 0 t2_end 0 t1_end 0 t0_end 0] {
         append log "$name = $value\n"
     }
-    list $path $log ".param vdd=1.2\n"
+    list $path $log ".param vdd=1.2\n.param compact=$compact\n.param calibrate=$calibrate\n"
 }
 
 test figures-restart {the delay pairs edges by count from the last IRESET release} -body {
@@ -579,6 +585,23 @@ test figures-restart {the delay pairs edges by count from the last IRESET releas
         [model::locked $after 30e-12] [near [dict get $whole delay] 1.99e-9 1e-14] [model::locked $whole 30e-12] \
         [dict get $after code]
 } -result {1 1 1 1 0 32}
+
+test figures-compact {a compact file with REFCLK and LCLK alone gives the same figures and no DOUT} -body {
+    lassign [restart_run 19.9e-9 1 1 0 {time v(refclk) v(lclk)}] path log deck
+    set compact [model::figures $path $log $deck 30e-12]
+    lassign [restart_run 19.9e-9 1] path log deck
+    set full [model::figures $path $log $deck 30e-12]
+    list [expr {[dict get $compact delay] == [dict get $full delay]}] \
+        [expr {[dict get $compact references] eq [dict get $full references]}] \
+        [model::locked $compact 30e-12] [dict get $compact douts] [llength [dict get $full douts]]
+} -result {1 1 1 {} 39}
+
+test figures-compact-calibration {a compact calibration file reads DOUT, and fails without it} -body {
+    lassign [restart_run 19.9e-9 1 1 1 {time v(refclk) v(lclk) v(dout)}] path log deck
+    set with [llength [dict get [model::figures $path $log $deck 30e-12] douts]]
+    lassign [restart_run 19.9e-9 1 1 1 {time v(refclk) v(lclk)}] path log deck
+    list $with [catch {model::figures $path $log $deck 30e-12} message] [string match {*has no column v(dout)} $message]
+} -result {39 1 1}
 
 test figures-no-log {a log without a status value fails} -body {
     lassign [restart_run 19.9e-9 0] path log deck
