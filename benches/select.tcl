@@ -130,16 +130,20 @@ proc curve_done {} {
     list [curve_job curve_full $slow $::curve_limit]
 }
 
-# delay curve at code 32 and 50 %, each level from its first LCLK rise
+# delay curve at code 32 and 50 %, each level from its first LCLK rise, and the same
+# runs read on the input's second cycle for the drift searches
 proc read_curve {} {
-    global curve stall
+    global curve held_curve stall
     set curve {}
+    set held_curve {}
     set stall {}
     set period [expr {1.0 / $::curve_frequency}]
+    set release [release_time $period 0.5]
     foreach level $::levels {
         set name [curve_name $level]
+        set wave [curve_wave $level]
         if {[catch {
-            selection::curve_point [curve_wave $level] $::half [release_time $period 0.5] $period $::curve_limit
+            selection::curve_point $wave $::half $release $period $::curve_limit
         } point]} {
             error "$name: $point"
         }
@@ -148,6 +152,10 @@ proc read_curve {} {
             break
         }
         lappend curve $level [dict get $point delay]
+        set held [selection::held_delay $wave $::half $release [expr {0.5 * $period}] 1 $::curve_limit]
+        if {$held ne {}} {
+            lappend held_curve $level $held
+        }
         dict set ::curve_bias $level [list [dict get $point vbp] [dict get $point vbn]]
     }
     if {[llength $curve] == 0} {
@@ -459,16 +467,10 @@ proc drift_goal {loop} {
     expr {(1.0 + $::selection::high_margin) * $target}
 }
 
-# first level from the code-32 curve, moved by the difference of the two preset delays
-proc drift_guess {loop} {
-    lassign [dict get $::lock_points $loop] frequency duty code result
-    set d0 [dict get $result [expr {$loop == 2 ? "d0_loop2" : "d0"}]]
-    if {$d0 eq {}} {
-        error "the line passed no edge at the loop-$loop lock point's preset"
-    }
-    set wanted [expr {[drift_goal $loop] - $d0 + [lindex $::curve 1]}]
+# level at which a rising curve of level and delay pairs reaches a delay
+proc curve_level {pairs wanted} {
     set previous {}
-    foreach {level delay} $::curve {
+    foreach {level delay} $pairs {
         if {$delay >= $wanted} {
             if {$previous eq {}} {
                 return $level
@@ -479,6 +481,39 @@ proc drift_guess {loop} {
         set previous [list $level $delay]
     }
     return $::ceiling
+}
+
+# The drift runs read the second cycle, which near the top runs faster than the first
+# edge (3.390 against 3.639 ns at the ceiling at tt), so the searches start on the curve
+# read on the second cycle wherever it has at least two levels.
+proc drift_curve {} {
+    expr {[llength $::held_curve] >= 4 ? $::held_curve : $::curve}
+}
+
+# first level from the code-32 curve, moved by the difference of the two preset delays
+proc drift_guess {loop} {
+    lassign [dict get $::lock_points $loop] frequency duty code result
+    set d0 [dict get $result [expr {$loop == 2 ? "d0_loop2" : "d0"}]]
+    if {$d0 eq {}} {
+        error "the line passed no edge at the loop-$loop lock point's preset"
+    }
+    curve_level [drift_curve] [expr {[drift_goal $loop] - $d0 + [lindex $::curve 1]}]
+}
+
+# second level from the curve shifted through the first run's delay, at least the
+# search's tolerance away from the first level and on the goal's side of it
+proc drift_second {loop level delay} {
+    set pairs [drift_curve]
+    set goal [drift_goal $loop]
+    if {$level < [lindex $pairs 0] || $level > [lindex $pairs end-1]} {
+        return {}
+    }
+    set wanted [expr {$goal - $delay + [selection::interpolate $pairs $level]}]
+    set next [curve_level $pairs $wanted]
+    if {$delay < $goal} {
+        return [expr {max($next, $level + $::drift_tolerance)}]
+    }
+    expr {max(min($next, $level - $::drift_tolerance), $::vbp0)}
 }
 
 proc drift_job {loop level} {
@@ -530,6 +565,12 @@ proc drift_step {loop} {
         }
         dict set ::drift $loop found $above
         return {}
+    }
+    if {[llength $points] == 2 && [lindex $points 1] ne {}} {
+        set second [drift_second $loop {*}$points]
+        if {$second ne {}} {
+            set level $second
+        }
     }
     drift_job $loop $level
 }
@@ -612,6 +653,7 @@ set lock_points {}
 set lock_busy {}
 set drift {}
 set curve {}
+set held_curve {}
 set curve_bias {}
 set stall {}
 set pending {}
