@@ -102,7 +102,7 @@ With the pump's cascode-bias diodes lengthened the transistors' decay at tt quic
 Power
 -----
 
-The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 24 reference cycles of each 140 ns run. Two of the codes are 32 and 0. The third is the last code that picks loop 2, because there loop 2's lock point lies lowest above the preset and the cells draw most. The bench finds it by bisection between codes 0 and 32 with short runs of the same deck, in which DLL_RSTN rises at 4 ns and which end 38 ns later, about 2.6 ns after the enables are set, and reads LSEL. The lock runs at codes 0 and 32 give the ends. The bench fails unless the code found picks loop 2 and the code above it loop 1, no code read picks loop 2 above a code that picks loop 1, and the lock run at the code found picks loop 2 as well. The power still falls slowly after lock, so the last 24 cycles of a 140 ns run read a few microwatts above the last 50 of a 200 ns run (7.994 against 7.987 mW at code 8 before the window and pump changes below).
+The power bench (benches/power.tcl) locks the whole core at 600 MHz at tt from preset at three codes, and averages the supply power over the last 24 reference cycles of each lock run, in which DLL_RSTN rises at 4 ns and which ends at 128 ns. Two of the codes are 32 and 0. The third is the last code that picks loop 2, because there loop 2's lock point lies lowest above the preset and the cells draw most. The lock runs at codes 0 and 32 run first, and their loop-2 preset delays, taken as linear in the code, give a first guess: the last code whose preset delay plus a guard of 116 ps comes before the input's low time. Short runs of the same deck, in which DLL_RSTN rises at 4 ns and which end 38 ns later, about 2.6 ns after the enables are set, read LSEL at up to three codes nearest that guess and bisect whatever is left. At tt the guess is code 8, and two runs (codes 8 and 9) settle it, where the bisection from the ends took five. The bench fails unless the code found picks loop 2 and the code above it loop 1, no code read picks loop 2 above a code that picks loop 1, and the lock run at the code found picks loop 2 as well. The power still falls slowly after lock: a run ending at 116 ns read 6.377 mW at code 32 against 6.299 mW at 128 ns, and the last 24 cycles of a 140 ns run read a few microwatts above the last 50 of a 200 ns run (7.994 against 7.987 mW at code 8 before the window and pump changes below). Hand runs of the bench at tt on 8cda795 and on 1dbf628 read 6.295 and 6.299 mW at code 32, 7.583 and 7.584 mW at code 0 and 7.947 and 7.948 mW at code 8, for 1220 and 979 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
 
 A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling. The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
 
-The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
+The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Each search takes its first level from the curve's delays on the same second cycle and its second level from the first run's error, and stops within 0.5 mV or after six runs, when it keeps the lowest level found above the goal. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
 
 Behavioural model
 -----------------
@@ -541,7 +541,7 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 0.589 and 0.448 (loop 2 not chosen, preset)
      - 0.773 and 0.684
 
-The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (clean-clone sign-off run of 346047d) the static error has a mean of +0.6 ps and a 3σ band of -24.2 to +25.5 ps (limit ±30 ps), against -28.7 to +30.0 ps before the pump's cascode-bias diodes were lengthened (run of 28e10e3). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt, outside CI) had put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch and both mirrors ran in triode there. Each level of the window now spreads by about 4 ps σ, and the band's width comes mostly from the nominal profile, -3.3 ps at VBP0 to +5.7 ps in the middle of the window, so it misses the 24 ps aim (pending row static_err_margin). The pump's settling run lasts 250 ns, long enough for its 26 ns reference filter. With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.08 to 52.50 % (loop 1) and 49.57 to 52.27 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
+The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (clean-clone sign-off run of 346047d) the static error has a mean of +0.6 ps and a 3σ band of -24.2 to +25.5 ps (limit ±30 ps), against -28.7 to +30.0 ps before the pump's cascode-bias diodes were lengthened (run of 28e10e3). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt, outside CI) had put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch and both mirrors ran in triode there. Each level of the window now spreads by about 4 ps σ, and the band's width comes mostly from the nominal profile, -3.3 ps at VBP0 to +5.7 ps in the middle of the window, so it misses the 24 ps aim (pending row static_err_margin). The pump's settling run lasts 250 ns, long enough for its 26 ns reference filter. At each level the bench finds the input offset where the net charge crosses zero. The first level takes three runs, and each later level starts from the crossing of the level below and takes two, which moved the crossings by at most 0.55 ps against three runs a level (hand runs at tt, ss and ff on 8cda795 and 756f02a, largest at the top of the ff window). With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.08 to 52.50 % (loop 1) and 49.57 to 52.27 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
 
 Range crossings
 ---------------

@@ -194,6 +194,11 @@ Benches and tools
 - A copy of the output mux's input devices on DCLK and DCLKB in place of the mux, the duty corrector and the driver did not make the select deck faster (16.8 against 15.9 s of CPU for one 300 MHz case at code 32, hand runs of the deck at tt), so the time of a run is spread over the whole chain and the deck keeps those blocks. The first such copy left FCLK's wire load on a floating node, and its operating point failed.
 - A maximum step of T/25 in place of T/50 in the recovery deck, with the hold from 45 ns and the stop at 122 ns, took 446 s of CPU at ss for the two cases, 1.83 s per simulated ns against 1.93 s at T/50 in the one-process deck (signoff sim of the recovery bench and a hand run of the one-process deck at ss, both from 86e986a), because the clock edges and not the maximum step set most time points. The deck keeps T/50. Each case spent about 37 % of its time points before its hold (tt, ss and ff), in the start from reset, so both cases now run in one process and the second hold starts once the first restart has shown its edges.
 - The select deck's load copy of the window's ceiling, as four separate 6u/0.13u gates on VBP, made the code-32 run of case_300_50 at tt fail at 7.9 ns with a time step too small at IRESET, and the same deck with one device of the same gate area (24u/0.13u, eight fingers) or with the four gates in series ran through (hand runs of the deck at tt). The deck keeps the single device.
+- A maximum step of T/25 in the power deck read 6.307 against 6.299 mW at code 32 at tt, over the bench's 0.005 mW tolerance, for 15 % fewer time points. A lock run that ended at 116 ns in place of 128 ns read 6.377 mW, because the power still falls after lock. Both were taken back (hand runs of the power bench on 1dbf628).
+- A curve step of T/50 in the model's fit moved the loop bench's tt curve by up to 1.3 % (cd1 from 904.35 to 915.97 ps), and at 300 MHz it left 8 ps of scatter from edge to edge, so only one level settled over 7 edges. Seven edges a level in the loop bench's curve moved the tt lock point by up to 1.5 ps. The fit keeps T/100, and the loop bench's curve takes 8 edges, which keep every settled delay near the lock point within 0.5 ps of 11 edges at tt, ss and ff (hand fit runs on 8cda795).
+- Maximum steps of 33 and 50 ps in the ampmux deck moved the corrector's settling from 60 to 70 ns at tt, and at 50 ps loop 2's control still moved 0.26 mV over its last 16 periods against the 0.25 mV allowed. A 15 ps step read within one period of the 20 ps one, which the deck keeps (hand runs at tt on 8cda795).
+- A step of T/25 in the select deck took 5 to 15 % fewer time points but no less CPU (31.1 against 31.8 s for case_300_50 at tt), because each point then takes more Newton iterations.
+- The pdcp deck's second reference cycle is not settled yet (250 to 310 fC of net charge whatever the offset), so the charge runs stay three cycles long. A crossing interpolated between two runs at ±20 ps lay 1.2 to 2.2 ps off the three-run answer, because the charge curve bends there. Each level after the first now starts at the crossing of the level below and takes two runs.
 
 Controller and model
 --------------------
