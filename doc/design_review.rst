@@ -195,7 +195,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - U7
      - moderate
      - The whole CI took about 460 CPU-minutes on 8 cores, which a two-core CI machine could not finish in its two hours.
-     - The planted filter fault fails row preset_settle of a short filter bench (17 s a corner) in place of rerunning the model bench at three corners. The model's fit runs the lock monitor in 8 ps steps and the pump's gain at four levels, and its lock cases end 8 cycles after LOCKED. The ampmux bench runs both loops in one process with a bracketed search, the power bench's lock runs last 140 ns, the trim bench's reference runs run only on request and the recovery bench runs both cases in one process. The select bench grew with the searches for the highest lock points. The clean-clone run of 346047d took 427 CPU-minutes and 62 minutes on 8 cores, against about 460 before, so the CI time stays over 240 CPU-minutes (pending row ci_time).
+     - The planted filter fault fails row preset_settle of a short filter bench (17 s a corner) in place of rerunning the model bench at three corners. The model's fit runs the lock monitor in 8 ps steps and the pump's gain at four levels, and its lock cases end 8 cycles after LOCKED. The ampmux bench runs both loops in one process with a bracketed search, the power bench's lock runs last 140 ns, the trim bench's reference runs run only on request and the recovery bench runs both cases in one process. The select bench grew with the searches for the highest lock points. The clean-clone run of 346047d took 427 CPU-minutes and 62 minutes on 8 cores, against about 460 before, so the CI time stays over 240 CPU-minutes (pending row ci_time). The power bench then started its search for the last loop-2 code from the lock runs' preset delays and its lock runs at 4 ns, the pdcp bench started each level's search at the crossing of the level below, the loop bench read its model curve over 8 edges a level, the select bench started its drift searches from the second-cycle curve, the ampmux search runs ended at their DOUT edge and the model cases wrote only the vectors they read. The clean-clone run of c367b85 took 316 CPU-minutes and 46 minutes on 8 cores against 330 for 8cda795, still over 240.
      - the CI's own time, printed at its end with the CPU time
    * - X1
      - moderate

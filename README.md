@@ -20,7 +20,7 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row in the clean-clone sign-off run of commit 346047d (`signoff run signoff/dll.toml` from .ci/run: SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), or of a run named in the row, and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row in the clean-clone sign-off run of commit 346047d (`signoff run signoff/dll.toml` from .ci/run: SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), or of a run named in the row (the clean-clone run of c367b85, SIGNOFF OPEN with the same 51 of 57 items and 357 tests passed, after this round's cuts to the benches' runs, which moved only the rows so marked), and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -28,17 +28,17 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Largest phase error over 50 reference cycles before the step, ps | 5.16 | 11.16 | 1.75 | 30 | loop |
 | DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -13.5 | -35.8 | -4.2 | ±50 (project row) | loop |
 | Supply power in lock at 533 MHz, mW | 5.72 | 4.90 | 8.66 | | loop |
-| Model against transistors on a 100 ps reference step, worse of kick and decay, % | 50.0 | 12.8 | 2.8 | 20 | loop |
+| Model against transistors on a 100 ps reference step, worse of kick and decay, % (run of c367b85) | 50.8 | 11.5 | 3.3 | 20 | loop |
 | Minimum total delay at code 32 (dmin), ns | 0.97 | 1.32 | 0.76 | at most 1.667 | select |
 | Total delay at the window's ceiling (dmax), first edge after the release, ns | 3.64 | 7.48 | 6.05 | at least 1.67 | select |
 | Span dmax/dmin | 3.73 | 5.68 | 7.98 | at least 2 | select |
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
 | VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.743 (0.494) | 0.268 to 0.703 (0.448) | 0.323 to 0.813 (0.550) | | select |
-| Highest lock point's margin under the ceiling after 10 % drift, mV | 16.6 | 13.4 | 19.4 | at least 9 (project row) | select |
+| Highest lock point's margin under the ceiling after 10 % drift, mV (run of c367b85) | 16.7 | 13.2 | 18.2 | at least 9 (project row) | select |
 | Window ceiling's sigma over 20 mismatch samples, mV | 1.88 | 1.82 | 1.96 | at most 3 (project row) | window |
-| Static phase error, worst over the window, ps | +5.7 | +10.6 | +6.6 | ±30 | pdcp |
-| Static phase error, 3σ of 20 mismatch samples, ps | -24.2 to +25.5 | | | ±30 | pdcp |
+| Static phase error, worst over the window, ps (run of c367b85) | +5.6 | +10.6 | +6.3 | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps (run of c367b85) | -24.1 to +25.1 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % | 50.72, 50.75 | 51.14, 51.17 | 50.20, 50.29 | 47 to 53 | ampmux |
 | Duty corrector, release to settled, loop 1 and loop 2, ns | 60.0, 60.0 | 88.3, 86.7 | 51.7, 50.0 | 150 (project rows) | ampmux |
 | FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 49.08 to 52.50, 49.57 to 52.27 | | | 47 to 53 | ampmux |
@@ -65,7 +65,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 27 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
-| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, 62 minutes and 427 CPU-minutes on 8 cores in the clean-clone run of 346047d, against the plan's 240 CPU-minutes (pending row ci_time) |
+| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, 46 minutes and 316 CPU-minutes on 8 cores in the clean-clone run of c367b85, against the plan's 240 CPU-minutes (pending row ci_time) |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
