@@ -297,10 +297,10 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 50, 300 MHz
      - 63, 510 MHz
      - 
-   * - its margin under the ceiling after 10 % drift, mV
-     - 16.6
-     - 13.4
-     - 19.4
+   * - its margin under the ceiling after 10 % drift, mV (run of c367b85)
+     - 16.7
+     - 13.2
+     - 18.2
      - at least 9 (project row)
    * - margin of loop 2's highest lock point (300 MHz, 47 %, code 0), mV
      - 46.3
@@ -308,7 +308,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
      - 22.2
      - 
 
-A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling. The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
+A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling, except the lock margins, which come from the clean-clone run of c367b85 with the drift searches started from the second-cycle curve (at ff the loop-1 search reads delays that are not monotonic near the top and keeps the lowest level above its goal, pending row select_drift_ff). The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
 
 The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Each search takes its first level from the curve's delays on the same second cycle and its second level from the first run's error, and stops within 0.5 mV or after six runs, when it keeps the lowest level found above the goal. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
 
