@@ -31,7 +31,7 @@ wrdata window.wave v(vbp) v(xwindow.vbp_ok)
 * Each starts where the detector has a single state, because the ceiling has hysteresis.
 * The coarse edges lie within 5 mV of the fine ones and the release at most 10 mV below
 * the ceiling where the hysteresis row holds, so the ceiling's sweeps reach 20 mV below
-* its coarse edge. They keep the 0.2 mV grid of the wider sweeps, whose ends they shared
+* its coarse edge and 10 mV above it. They keep the 0.2 mV grid of the wider sweeps, whose ends they shared
 * at tt to within 0.01 mV.
 let vmid = 0.5 * cvdd
 meas dc coarse_floor when v(xwindow.vbp_ok)=$&vmid rise=1
