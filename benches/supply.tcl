@@ -98,7 +98,10 @@ proc supply::next_level {points goal guess tolerance} {
     }
     set best {}
     foreach {level delay} $points {
-        if {$delay eq {} || ![string is double -strict $delay]} {
+        if {$delay ne {} && ![string is double -strict $delay]} {
+            error "'$level $delay' is not a search point"
+        }
+        if {$delay eq {}} {
             continue
         }
         set error [expr {abs($delay - $goal)}]
@@ -151,6 +154,35 @@ proc supply::figures {wave period stepat stop count} {
     }
     dict set result worst $worst
     return $result
+}
+
+# printed figures of a step run; the sensitivity is the settled delay change over the
+# settled supply change at the line, as a magnitude, since either sign counts against the limit
+proc supply::report {figures step} {
+    dict with figures {}
+
+    # a window that moves by more than a tenth of the limit's 6 ps at 20 mV has not settled
+    foreach {name spread} [list before $before_spread after $after_spread] {
+        if {$spread > 0.6e-12} {
+            error [format "the delay %s the step spreads by %.3f ps over its window" $name [expr {$spread * 1e12}]]
+        }
+    }
+    if {$supply <= 0.5 * $step} {
+        error [format "the line's supply moved by %.3f mV for a %.0f mV step" [expr {$supply * 1e3}] [expr {$step * 1e3}]]
+    }
+    set change [expr {($after - $before) * 1e12}]
+    set stepmv [expr {$supply * 1e3}]
+    dict create \
+        delay_before_ns [format %.5f [expr {$before * 1e9}]] \
+        delay_after_ns [format %.5f [expr {$after * 1e9}]] \
+        delay_change_ps [format %.3f $change] \
+        step_mv [format %.3f $stepmv] \
+        vbp_change_mv [format %.3f [expr {$control * 1e3}]] \
+        vbn_change_mv [format %.3f [expr {$tail * 1e3}]] \
+        spread_before_ps [format %.3f [expr {$before_spread * 1e12}]] \
+        spread_after_ps [format %.3f [expr {$after_spread * 1e12}]] \
+        worst_edge_ps_per_mv [format %.4f [expr {abs($worst) * 1e12 / $stepmv}]] \
+        sens_ps_per_mv [format %.4f [expr {abs($change) / $stepmv}]]
 }
 
 if {[info script] ne $::argv0} {
@@ -235,32 +267,11 @@ if {[catch {
         POINTS [expr {int(3 * $stop / $maxstep)}]]]
     set figures [supply::figures [measure::read_wave [file join $folder supply.wave]] \
         $period $stepat $stop $count]
-    dict with figures {}
-
-    # a window that moves by more than a tenth of the limit's change has not settled
-    foreach {name spread} [list before $before_spread after $after_spread] {
-        if {$spread > 0.1 * 0.3e-12 * 20} {
-            error [format "the delay %s the step spreads by %.3f ps over its window" $name [expr {$spread * 1e12}]]
-        }
+    set lines {}
+    lappend lines [format "lock_goal_ns = %.4f" [expr {$goal * 1e9}]] [format "lock_vbp_v = %.5f" $level]
+    dict for {name value} [supply::report $figures $step] {
+        lappend lines "$name = $value"
     }
-    if {$supply <= 0.5 * $step} {
-        error [format "the line's supply moved by %.3f mV for a %.0f mV step" [expr {$supply * 1e3}] [expr {$step * 1e3}]]
-    }
-    set change [expr {($after - $before) * 1e12}]
-    set stepmv [expr {$supply * 1e3}]
-    set lines [list \
-        [format "lock_goal_ns = %.4f" [expr {$goal * 1e9}]] \
-        [format "lock_vbp_v = %.5f" $level] \
-        [format "delay_before_ns = %.5f" [expr {$before * 1e9}]] \
-        [format "delay_after_ns = %.5f" [expr {$after * 1e9}]] \
-        [format "delay_change_ps = %.3f" $change] \
-        [format "step_mv = %.3f" $stepmv] \
-        [format "vbp_change_mv = %.3f" [expr {$control * 1e3}]] \
-        [format "vbn_change_mv = %.3f" [expr {$tail * 1e3}]] \
-        [format "spread_before_ps = %.3f" [expr {$before_spread * 1e12}]] \
-        [format "spread_after_ps = %.3f" [expr {$after_spread * 1e12}]] \
-        [format "worst_edge_ps_per_mv = %.4f" [expr {abs($worst) * 1e12 / $stepmv}]] \
-        [format "sens_ps_per_mv = %.4f" [expr {abs($change) / $stepmv}]]]
 } message]} {
     puts stderr $message
     exit 1
