@@ -14,11 +14,13 @@ line delay against a step on its own supply, VBP held by the loop filter
 .options method=trap
 
 * line supply through package, bond and grid, with the decoupling next to the line
-* The source steps, so the line sees the step through the same network as its own current.
+* The source steps in 1 ns, so the line sees the step through the same network as its own
+* current. With 40 pF the network rings at 0.8 GHz and decays in 1.7 ns, well inside the
+* twelve periods that the line is given to settle.
 vsupply supply 0 pwl(0 {vdd} {stepat} {vdd} {stepat+edge} {vdd+step})
-rpackage supply package 0.2
-lbond package pad 1n
-rgrid pad vdd 1
+rpackage supply package 0.2 $ package plane and pin
+lbond package pad 1n $ bond wire
+rgrid pad vdd 1 $ on-chip grid from the pad to the line
 xdecap1 vdd 0 cap_cmim w=58u l=58u $ eight 5 pF plates make 40 pF
 xdecap2 vdd 0 cap_cmim w=58u l=58u $ eight 5 pF plates make 40 pF
 xdecap3 vdd 0 cap_cmim w=58u l=58u $ eight 5 pF plates make 40 pF

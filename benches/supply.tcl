@@ -199,6 +199,10 @@ set goals {
 }
 
 # 533 MHz, a 20 mV step after twelve periods, twelve more to settle, three-period windows
+# From the operating point the delay rings by up to 10 ps for about ten periods while VBN
+# settles on the switching line, so the step waits twelve. A trial with the step after four
+# periods read five times the settled change. T/200 keeps the delay within 0.3 ps of T/400, which the
+# search's 0.1 % needs; T/50 gives the same change but a delay 2.5 ps off.
 set period 1.876e-9
 set step 0.02
 set edge 1e-9
