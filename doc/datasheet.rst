@@ -543,6 +543,56 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
 
 The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (clean-clone sign-off run of 346047d) the static error has a mean of +0.6 ps and a 3σ band of -24.2 to +25.5 ps (limit ±30 ps), against -28.7 to +30.0 ps before the pump's cascode-bias diodes were lengthened (run of 28e10e3). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt, outside CI) had put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch and both mirrors ran in triode there. Each level of the window now spreads by about 4 ps σ, and the band's width comes mostly from the nominal profile, -3.3 ps at VBP0 to +5.7 ps in the middle of the window, so it misses the 24 ps aim (pending row static_err_margin). The pump's settling run lasts 250 ns, long enough for its 26 ns reference filter. At each level the bench finds the input offset where the net charge crosses zero. The first level takes three runs, and each later level starts from the crossing of the level below and takes two, which moved the crossings by at most 0.55 ps against three runs a level (hand runs at tt, ss and ff on 8cda795 and 756f02a, largest at the top of the ff window). With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.08 to 52.50 % (loop 1) and 49.57 to 52.27 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
 
+Line supply sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply bench (benches/supply.tcl with benches/supply.sp) holds the vcdl at its 533 MHz lock point with the loop filter and steps the line's own supply by 20 mV. The line is driven at the clock buffer's levels (0.45 V below the line's supply) through 50 Ω with 60 ps edges and is loaded by both swing amplifiers, which run from a supply of their own. The input levels are referred to the line's supply node, because the buffer's load resistors return to the same VDD. The supply source reaches the line through 0.2 Ω of package, 1 nH of bond wire and 1 Ω of on-chip grid, with 40 pF of cap_cmim decoupling at the line, and rises by 20 mV in 1 ns. The filter carries no pump and its preset is off, so VBP is held by the filter's 10 pF alone, charged to the lock point by an initial condition. The step comes after twelve periods, once the line has settled, and the run ends twelve periods after it, at a maximum step of T/200.
+
+The lock point is a delay, not a VBP, since the loop holds the line's delay and a slower drawn line locks lower in VBP. The goal at each corner is the delay that this bench reads at the loop bench's VBP in lock (0.681, 0.590 and 0.670 V at tt, ss and ff, loops 1, 1 and 2, see Closed loop), and held runs search VBP until the delay lies within 0.1 % of it. The line's delay runs from the input's differential zero crossing to the line output's, averaged over the rising and falling edges of three periods. The figure is the settled change, the mean over the last three whole periods less the mean over the three before the step, divided by the settled change of the line's supply, as a magnitude. The worst single edge during the transient is printed as well and gates nothing. A window whose period means spread by more than 0.6 ps, a tenth of the limit's change, fails the bench as unsettled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12
+
+   * - Figure (supply bench, schematic, signoff sim on 6f4b1a1)
+     - tt
+     - ss
+     - ff
+   * - line delay at the lock point, ns
+     - 1.3725
+     - 1.1894
+     - 0.5602
+   * - VBP at the lock point, V
+     - 0.681
+     - 0.590
+     - 0.670
+   * - settled supply change at the line, mV
+     - 19.99
+     - 19.99
+     - 19.98
+   * - VBP change and VBN change, mV
+     - 19.85 and -0.49
+     - 19.84 and -0.68
+     - 19.83 and -0.47
+   * - settled delay change, ps
+     - -4.43
+     - -3.46
+     - -1.38
+   * - sensitivity, ps/mV (row supply_sens, at most 0.3)
+     - 0.222
+     - 0.173
+     - 0.069
+   * - worst single edge during the transient, ps/mV
+     - 0.94
+     - 0.65
+     - 0.15
+   * - CPU time, s
+     - 12
+     - 11
+     - 10
+
+The delay falls as the supply rises. VBP follows the step by 99.3 %, because the 10 pF filter shares VBP with about 70 fF to VSS, the estimated 40 fF wire and about 30 fF inside the filter and the line. Hand runs of copies of the bench at tt, not part of the sign-off, give the shares. With VBP tied to follow the line's supply exactly the figure reads 0.135 ps/mV, and with the VBP wire returned to VDD 0.175 ps/mV, while 200 fF of VBP wire to VSS raise it to 0.406 ps/mV. Each 10 fF from VBP to VSS therefore adds about 0.012 ps/mV at tt, so the drawn line's VBP shield should return to VDD. With the input levels held on an unstepped supply the change reads +0.044 ps/mV, and with the amplifiers on the line's supply 0.216 ps/mV. The planted fault filter_to_vss returns the filter capacitor to VSS, so VBP stays within 0.23 mV of its level and VBN rises 10.7 to 14.2 mV. It reads 11.22, 7.83 and 3.43 ps/mV at tt, ss and ff (hand runs on a patched copy of 745f808).
+
 Range crossings
 ---------------
 
