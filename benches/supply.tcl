@@ -1,6 +1,6 @@
 # line delay sensitivity to a step on its own supply, with VBP held by the loop filter at
 # the corner's 533 MHz lock point
-#   tclsh benches/supply.tcl      (SPICE_JOBS sets the ngspice processes run at once, 4 by default)
+#   tclsh benches/supply.tcl
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts spicerun.tcl]
