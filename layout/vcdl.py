@@ -1,0 +1,193 @@
+import os
+
+import pya
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("vcdl")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "nwell": (31, 0),
+}
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+WIRE = 0.3
+
+
+# drawing primitives
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(name, x1, y1, x2, y2, width=WIRE):
+    half = width / 2
+    rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(x, y, low, high):
+    # cuts from metal low to metal high; landing pads on the metals in between
+    for level in range(low, high):
+        rect(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if low == 1:
+        rect("m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    for level in range(max(low + 1, 2), high):
+        rect(f"m{level}", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def label(name, text, x, y):
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
+
+
+def pcell(name, x, y, rotation=0, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+    return cell
+
+
+class Row:
+    """One PCell of ng fingers; strips and gates in drawing order."""
+
+    def __init__(self, kind, x, y, finger, length, ng):
+        pcell(kind, x, y, w=f"{finger * ng:g}u", l=f"{length:g}u", ng=ng)
+        pitch = length + 0.38
+        self.strips = [x + 0.15 + pitch * i for i in range(ng + 1)]
+        self.gates = [x + 0.15 + pitch * (i + 0.5) for i in range(ng)]
+        self.length, self.bottom, self.top = length, y, y + finger
+        self.left, self.right = x, x + 0.3 + pitch * ng
+
+    def bar(self, indices, y, extra=()):
+        # a Metal2 bar across strips, with a via on each one named
+        xs = [self.strips[i] for i in indices]
+        for x in xs:
+            via(x, y, 1, 2)
+        wire("m2", min(xs + list(extra)), y, max(xs + list(extra)), y)
+
+    def gate(self, indices, x, side=1):
+        # poly bar over the gates' ends and one contact at x; returns the contact's height
+        edge = self.top if side > 0 else self.bottom
+        y = edge + side * 0.36
+        half = self.length / 2
+        xs = [self.gates[i] for i in indices]
+        pad = max(0.15, half)
+        rect("poly", min(min(xs) - half, x - pad), edge + side * 0.18, max(max(xs) + half, x + pad), edge + side * 0.51)
+        rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        rect("m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        return y
+
+
+# heights of the rows, channels and rails
+Y_TAIL = 1.8
+Y_VBN = 9.5
+Y_PAIR = 11.0
+TRACKS = [17.2, 17.8, 18.4, 19.0]
+Y_LOAD = 20.0
+Y_VBP = 24.8
+Y_NTAP = 26.2
+PITCH = 10.0
+CELLS = 6
+LEFT, RIGHT = -1.0, PITCH * CELLS + 1.0
+
+
+def delay_cell(x0, inputs, outputs):
+    """inputs and outputs: (negative, positive) track heights."""
+    center = x0 + PITCH / 2
+
+    # tail, dummies at both ends tied to VSS
+    tail = Row("nmos", center - 4.05, Y_TAIL, 6, 0.4, 10)
+    for index in (0, 1, 3, 5, 7, 9, 10):
+        rect("m1", tail.strips[index] - 0.08, 0.4, tail.strips[index] + 0.08, Y_TAIL)
+    for gate, first in ((0, 0), (9, 9)):
+        tail.gate([gate], tail.gates[gate], side=-1)
+        rect("m1", tail.strips[first] - 0.08, 0.4, tail.strips[first + 1] + 0.08, Y_TAIL)
+    tail.bar([2, 4, 6, 8], Y_TAIL + 5.5)
+    y = tail.gate(range(1, 9), center)
+    via(center, y, 1, 3)
+    wire("m3", center, y, center, Y_VBN)
+    via(center, Y_VBN, 3, 4)
+
+    # input pair AABB, dummies at both ends tied to TAIL
+    pair = Row("nmos", center - 2.19, Y_PAIR, 5, 0.3, 6)
+    pair.bar([0, 1, 3, 5, 6], Y_PAIR + 0.5, extra=(center - 2.34, center + 2.34))
+    for gate, first in ((0, 0), (5, 5)):
+        pair.gate([gate], pair.gates[gate], side=-1)
+        rect("m1", pair.strips[first] - 0.08, Y_PAIR - 0.515, pair.strips[first + 1] + 0.08, Y_PAIR)
+    for x in (center - 2.34, center + 2.34):
+        via(x, Y_TAIL + 5.5, 2, 3)
+        wire("m3", x, Y_TAIL + 5.5, x, Y_PAIR + 0.5)
+        via(x, Y_PAIR + 0.5, 2, 3)
+    for indices, x, track in (([1, 2], center - 1.2, inputs[1]), ([3, 4], center + 1.2, inputs[0])):
+        y = pair.gate(indices, x)
+        via(x, y, 1, 3)
+        wire("m3", x, y, x, track)
+        via(x, track, 2, 3)
+
+    # symmetric loads, dummies at both ends tied to VDD
+    load = Row("pmos", center - 2.7, Y_LOAD, 3, 0.13, 10)
+    load.bar([0, 1, 3, 5, 7, 9, 10], Y_LOAD + 1.7, extra=(x0, x0 + PITCH + 0.65))
+    for indices, diode, x, track in (([2, 4], [2, 3], center - 0.68, outputs[0]),
+                                     ([6, 8], [6, 7], center + 0.68, outputs[1])):
+        load.bar(indices, Y_LOAD + 0.5)
+        via(x, Y_PAIR + 4.5, 1, 3)
+        y = load.gate(diode, x)
+        via(x, y, 1, 3)
+        wire("m3", x, Y_PAIR + 4.5, x, y)
+        via(x, Y_LOAD + 0.5, 2, 3)
+        via(x, track, 2, 3)
+    for indices, x in (([1], load.gates[1]), ([4, 5], center), ([8], load.gates[8])):
+        y = load.gate(indices, x)
+        via(x, y, 1, 3)
+        wire("m3", x, y, x, Y_VBP)
+        via(x, Y_VBP, 3, 4)
+    for gate, strip in ((0, 0), (9, 10)):
+        y = load.gate([gate], load.gates[gate])
+        x = load.strips[strip]
+        rect("m1", x - 0.08, Y_LOAD + 2.9, x + 0.08, y + 0.155)
+        rect("m1", x, y - 0.155, load.gates[gate], y + 0.155)
+
+
+# the line: each cell's outputs run to the next on their own pair of tracks
+levels = [(TRACKS[0], TRACKS[1]), (TRACKS[2], TRACKS[3])]
+for index in range(CELLS):
+    x0 = index * PITCH
+    own, previous = levels[index % 2], levels[(index + 1) % 2]
+    delay_cell(x0, previous, own)
+    start = x0 + PITCH / 2 - 0.68
+    end = x0 + 1.5 * PITCH + 1.2 if index < CELLS - 1 else RIGHT
+    for track in own:
+        wire("m2", start, track, end, track)
+for track in levels[1]:
+    wire("m2", LEFT, track, PITCH / 2 + 1.2, track)
+for name, x, y in (("INN", LEFT, levels[1][0]), ("INP", LEFT, levels[1][1]),
+                   ("OUTN", RIGHT, levels[(CELLS - 1) % 2][0]), ("OUTP", RIGHT, levels[(CELLS - 1) % 2][1])):
+    label("m2", name, x, y)
+
+# supplies and shields
+pcell("ptap1", LEFT, 0, w=f"{RIGHT - LEFT:g}u", l="0.78u")
+pcell("ntap1", LEFT, Y_NTAP, w=f"{RIGHT - LEFT:g}u", l="1u")
+rect("nwell", LEFT - 0.3, Y_LOAD - 0.31, RIGHT + 0.3, Y_NTAP + 1.0)
+label("m1", "VSS", LEFT + 0.5, 0.39)
+label("m1", "VDD", LEFT + 0.5, Y_NTAP + 0.5)
+for bus, name in ((Y_VBN, "VBN"), (Y_VBP, "VBP")):
+    wire("m4", LEFT, bus, RIGHT, bus)
+    label("m4", name, LEFT, bus)
+    for shield in (bus - 0.6, bus + 0.6):
+        wire("m4", LEFT, shield, RIGHT, shield)
+    rect("m5", LEFT - 0.15, bus - 0.75, RIGHT + 0.15, bus + 0.75)
+for index in range(CELLS + 1):
+    x = index * PITCH
+    via(x, 0.39, 1, 3)
+    wire("m3", x, 0.39, x, Y_VBP + 0.6)
+    for bus in (Y_VBN, Y_VBP):
+        for shield in (bus - 0.6, bus + 0.6):
+            via(x, shield, 3, 4)
+            via(x + 0.6, shield, 4, 5)
+    x += 0.65
+    via(x, Y_LOAD + 1.7, 2, 3)
+    wire("m3", x, Y_LOAD + 1.7, x, Y_NTAP + 0.5)
+    via(x, Y_NTAP + 0.5, 1, 3)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/vcdl.gds")
