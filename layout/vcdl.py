@@ -164,18 +164,130 @@ for name, x, y in (("INN", LEFT, levels[1][0]), ("INP", LEFT, levels[1][1]),
                    ("OUTN", RIGHT, levels[(CELLS - 1) % 2][0]), ("OUTP", RIGHT, levels[(CELLS - 1) % 2][1])):
     label("m2", name, x, y)
 
+
+# replica bias beside the line: nmos below a shared channel, pmos above it facing down
+Y_BIAS_TOP = 25.0
+BIAS_NETS = ["VBN", "SOURCE", "NTAIL", "NREF", "PREF", "PLEFT", "PRIGHT", "NFOLD", "NLEFT",
+             "NRIGHT", "PFOLD", "PTAIL", "REPLICA", "VDD", "VBP"]
+track = {net: 9.0 + 0.6 * index for index, net in enumerate(BIAS_NETS)}
+NMOS = [  # name, source, drain, gate, finger, length, fingers
+    ("M23", "NTAIL", "NLEFT", "VBP", 4, 0.25, 2), ("M24", "NTAIL", "NRIGHT", "REPLICA", 4, 0.25, 2),
+    ("M22", "VSS", "NTAIL", "NREF", 2, 1, 6), ("M10", "VSS", "NREF", "NREF", 2, 1, 1),
+    ("M11", "VSS", "PREF", "NREF", 2, 1, 1), ("M16", "VSS", "PLEFT", "PLEFT", 3, 0.5, 2),
+    ("M17", "VSS", "PFOLD", "PLEFT", 3, 0.5, 2), ("M20", "VSS", "PRIGHT", "PRIGHT", 3, 0.5, 2),
+    ("M21", "VSS", "VBN", "PRIGHT", 3, 0.5, 4), ("M27", "VSS", "NFOLD", "NFOLD", 3, 0.5, 2),
+    ("M28", "VSS", "VBN", "NFOLD", 3, 0.5, 4), ("M3", "SOURCE", "REPLICA", "VDD", 5, 0.3, 1),
+    ("M4", "VSS", "SOURCE", "VBN", 6, 0.4, 4),
+]
+PMOS = [
+    ("M14", "PTAIL", "PLEFT", "VBP", 4, 0.25, 2), ("M15", "PTAIL", "PRIGHT", "REPLICA", 4, 0.25, 2),
+    ("M13", "VDD", "PTAIL", "PREF", 4, 1, 6), ("M12", "VDD", "PREF", "PREF", 4, 1, 1),
+    ("M18", "VDD", "PFOLD", "PFOLD", 6, 0.5, 2), ("M19", "VDD", "VBN", "PFOLD", 6, 0.5, 4),
+    ("M25", "VDD", "NLEFT", "NLEFT", 6, 0.5, 2), ("M26", "VDD", "NFOLD", "NLEFT", 6, 0.5, 2),
+    ("M29", "VDD", "NRIGHT", "NRIGHT", 6, 0.5, 2), ("M30", "VDD", "VBN", "NRIGHT", 6, 0.5, 4),
+    ("M1", "VDD", "REPLICA", "REPLICA", 3, 0.13, 1), ("M2", "VDD", "REPLICA", "VBP", 3, 0.13, 1),
+]
+reach = {net: [] for net in BIAS_NETS}
+
+
+def terminals(x, finger, length, ng, side):
+    """x positions of the gate contact, the first source and the first drain strip."""
+    left = x + 0.85
+    pitch = length + 0.38
+    return left - 0.55, left + 0.15, left + 0.15 + pitch
+
+
+def bias_device(kind, x, source, drain, gate, finger, length, ng, side):
+    y = Y_TAIL if side > 0 else Y_BIAS_TOP - finger
+    row = Row(kind, x + 0.85, y, finger, length, ng)
+    near = row.top - 0.5 if side > 0 else row.bottom + 0.5
+    far = row.bottom + 0.5 if side > 0 else row.top - 0.5
+    sources, drains = list(range(0, ng + 1, 2)), list(range(1, ng + 1, 2))
+    rail = "VSS" if side > 0 else "VDD"
+    if source == rail:
+        end = 0.4 if side > 0 else Y_NTAP + 0.5
+        for index in sources:
+            rect("m1", row.strips[index] - 0.08, end, row.strips[index] + 0.08, row.bottom if side > 0 else row.top)
+    else:
+        row.bar(sources, far, extra=(row.strips[0] + 0.2,))
+        vertical(row.strips[0], far, source)
+    row.bar(drains, near, extra=(row.strips[1] + 0.2,))
+    vertical(row.strips[1], near, drain)
+    xg = row.left - 0.55
+    yg = row.gate(range(ng), xg, side)
+    via(xg, yg, 1, 3)
+    vertical(xg, yg, gate)
+    return row.right
+
+
+def vertical(x, y, net):
+    wire("m3", x, y, x, track[net])
+    via(x, y, 2, 3)
+    via(x, track[net], 2, 3)
+    reach[net].append(x)
+
+
+BIAS_LEFT = RIGHT + 2.5
+x = BIAS_LEFT
+taken = []
+for name, *device in NMOS:
+    gate_x, source_x, drain_x = terminals(x, *device[3:], 1)
+    for net, at in ((device[2], gate_x), (device[0], source_x), (device[1], drain_x)):
+        if net != "VSS":
+            taken.append((at, track[net]))
+    x = bias_device("nmos", x, *device, 1) + 0.6
+nmos_end = x
+
+# each pmos moves right until none of its drops meets an nmos riser in the channel
+x = BIAS_LEFT
+for name, *device in PMOS:
+    while True:
+        drops = [(at, track[net]) for net, at in zip((device[2], device[0], device[1]), terminals(x, *device[3:], -1))
+                 if net != "VDD"]
+        if all(abs(at - other) >= 0.6 or height < low - 0.5 for at, low in drops for other, height in taken):
+            break
+        x += 0.05
+    x = bias_device("pmos", x, *device, -1) + 0.6
+bias_end = max(x, nmos_end)
+
+# control buses dropped onto the bias channel, reference resistor above the well tie
+drops = {"VBN": BIAS_LEFT - 1.8, "VBP": BIAS_LEFT - 1.2}
+for net, x in drops.items():
+    bus = Y_VBN if net == "VBN" else Y_VBP
+    wire("m4", RIGHT, bus, x, bus)
+    via(x, bus, 3, 4)
+    wire("m3", x, bus, x, track[net])
+    via(x, track[net], 2, 3)
+    reach[net].append(x)
+END = bias_end + 1.0
+Y_RESISTOR = Y_NTAP + 2.2
+pcell("rppd", END, Y_RESISTOR, rotation=1, w="0.5u", l="110u", b="0")
+rect("m1", END - 110.43, Y_NTAP + 0.5, END - 110.13, Y_RESISTOR + 0.48)
+via(END + 0.28, Y_RESISTOR + 0.25, 1, 3)
+wire("m3", END + 0.28, Y_RESISTOR + 0.25, END + 0.28, track["NREF"])
+via(END + 0.28, track["NREF"], 2, 3)
+reach["NREF"].append(END + 0.28)
+wire("m3", END - 0.4, track["VDD"], END - 0.4, Y_NTAP + 0.5)
+via(END - 0.4, track["VDD"], 2, 3)
+via(END - 0.4, Y_NTAP + 0.5, 1, 3)
+reach["VDD"].append(END - 0.4)
+for net, xs in reach.items():
+    wire("m2", min(xs), track[net], max(xs), track[net])
+
 # supplies and shields
-pcell("ptap1", LEFT, 0, w=f"{RIGHT - LEFT:g}u", l="0.78u")
-pcell("ntap1", LEFT, Y_NTAP, w=f"{RIGHT - LEFT:g}u", l="1u")
+EDGE = END + 1.0
+pcell("ptap1", LEFT, 0, w=f"{EDGE - LEFT:g}u", l="0.78u")
+pcell("ntap1", LEFT, Y_NTAP, w=f"{EDGE - LEFT:g}u", l="1u")
 rect("nwell", LEFT - 0.3, Y_LOAD - 0.31, RIGHT + 0.3, Y_NTAP + 1.0)
+rect("nwell", RIGHT + 0.3, Y_BIAS_TOP - 6.31, EDGE + 0.3, Y_NTAP + 1.0)
 label("m1", "VSS", LEFT + 0.5, 0.39)
 label("m1", "VDD", LEFT + 0.5, Y_NTAP + 0.5)
 for bus, name in ((Y_VBN, "VBN"), (Y_VBP, "VBP")):
     wire("m4", LEFT, bus, RIGHT, bus)
     label("m4", name, LEFT, bus)
     for shield in (bus - 0.6, bus + 0.6):
-        wire("m4", LEFT, shield, RIGHT, shield)
-    rect("m5", LEFT - 0.15, bus - 0.75, RIGHT + 0.15, bus + 0.75)
+        wire("m4", LEFT, shield, BIAS_LEFT - 0.6, shield)
+    rect("m5", LEFT - 0.15, bus - 0.75, BIAS_LEFT - 0.45, bus + 0.75)
 for index in range(CELLS + 1):
     x = index * PITCH
     via(x, 0.39, 1, 3)
