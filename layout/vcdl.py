@@ -92,7 +92,7 @@ LEFT, RIGHT = -1.0, PITCH * CELLS + 1.0
 
 
 def delay_cell(x0, inputs, outputs):
-    """inputs and outputs: (negative, positive) track heights."""
+    """inputs and outputs: the track heights met on the left and on the right."""
     center = x0 + PITCH / 2
 
     # tail, dummies at both ends tied to VSS
@@ -118,7 +118,7 @@ def delay_cell(x0, inputs, outputs):
         via(x, Y_TAIL + 5.5, 2, 3)
         wire("m3", x, Y_TAIL + 5.5, x, Y_PAIR + 0.5)
         via(x, Y_PAIR + 0.5, 2, 3)
-    for indices, x, track in (([1, 2], center - 1.2, inputs[1]), ([3, 4], center + 1.2, inputs[0])):
+    for indices, x, track in (([1, 2], center - 1.2, inputs[0]), ([3, 4], center + 1.2, inputs[1])):
         y = pair.gate(indices, x)
         via(x, y, 1, 3)
         wire("m3", x, y, x, track)
@@ -148,21 +148,36 @@ def delay_cell(x0, inputs, outputs):
         rect("m1", x, y - 0.155, load.gates[gate], y + 0.155)
 
 
-# the line: each cell's outputs run to the next on their own pair of tracks
-levels = [(TRACKS[0], TRACKS[1]), (TRACKS[2], TRACKS[3])]
+# the line: every other cell is mirrored, so each output runs about one pitch to the next input;
+# the shorter track of each pair is lengthened to match, and a pair's tracks are one level apart
+levels = [(TRACKS[0], TRACKS[2]), (TRACKS[1], TRACKS[3])]
+height, reach_x = {}, {}
 for index in range(CELLS):
     x0 = index * PITCH
-    own, previous = levels[index % 2], levels[(index + 1) % 2]
-    delay_cell(x0, previous, own)
-    start = x0 + PITCH / 2 - 0.68
-    end = x0 + 1.5 * PITCH + 1.2 if index < CELLS - 1 else RIGHT
-    for track in own:
-        wire("m2", start, track, end, track)
-for track in levels[1]:
-    wire("m2", LEFT, track, PITCH / 2 + 1.2, track)
-for name, x, y in (("INN", LEFT, levels[1][0]), ("INP", LEFT, levels[1][1]),
-                   ("OUTN", RIGHT, levels[(CELLS - 1) % 2][0]), ("OUTP", RIGHT, levels[(CELLS - 1) % 2][1])):
-    label("m2", name, x, y)
+    center = x0 + PITCH / 2
+    inputs = (f"N{index}", f"P{index}")
+    outputs = (f"N{index + 1}", f"P{index + 1}")
+    height.update(zip(outputs, levels[index % 2]))
+    sides = [(inputs[1], inputs[0]), outputs] if index % 2 == 0 else [inputs, (outputs[1], outputs[0])]
+    for (left, right), offset in zip(sides, (1.2, 0.68)):
+        reach_x.setdefault(left, []).append(center - offset)
+        reach_x.setdefault(right, []).append(center + offset)
+    height.update(zip(inputs, levels[(index + 1) % 2]) if index == 0 else ())
+    delay_cell(x0, *[(height[left], height[right]) for left, right in sides])
+for name in ("N0", "P0"):
+    reach_x[name].append(LEFT)
+for name in (f"N{CELLS}", f"P{CELLS}"):
+    reach_x[name].append(RIGHT)
+for stage in range(CELLS + 1):
+    pair = (f"N{stage}", f"P{stage}")
+    length = max(max(reach_x[name]) - min(reach_x[name]) for name in pair)
+    for name in pair:
+        start = min(reach_x[name])
+        if stage == CELLS:
+            start = RIGHT - length
+        wire("m2", start, height[name], start + length, height[name])
+for name, port in (("N0", "INN"), ("P0", "INP"), (f"N{CELLS}", "OUTN"), (f"P{CELLS}", "OUTP")):
+    label("m2", port, LEFT if name.endswith("0") else RIGHT, height[name])
 
 
 # replica bias beside the line: nmos below a shared channel, pmos above it facing down
