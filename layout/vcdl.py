@@ -80,13 +80,14 @@ class Row:
 
 # heights of the rows, channels and rails
 Y_TAIL = 1.8
-Y_VBN = 9.5
-Y_PAIR = 11.0
-TRACKS = [17.2, 17.8, 18.4, 19.0]
-Y_LOAD = 20.0
-Y_VBP = 24.8
-Y_NTAP = 26.2
-PITCH = 10.0
+Y_TAIL_UPPER = Y_TAIL + 6.72
+Y_VBN = Y_TAIL_UPPER + 7.3
+Y_PAIR = Y_VBN + 1.5
+TRACKS = [Y_PAIR + 6.0 + 0.6 * level for level in range(4)]
+Y_LOAD = Y_PAIR + 8.0
+Y_VBP = Y_LOAD + 4.8
+Y_NTAP = Y_LOAD + 6.2
+PITCH = 7.0
 CELLS = 6
 LEFT, RIGHT = -1.0, PITCH * CELLS + 1.0
 
@@ -95,29 +96,35 @@ def delay_cell(x0, inputs, outputs):
     """inputs and outputs: the track heights met on the left and on the right."""
     center = x0 + PITCH / 2
 
-    # tail, dummies at both ends tied to VSS
-    tail = Row("nmos", center - 4.05, Y_TAIL, 6, 0.4, 10)
-    for index in (0, 1, 3, 5, 7, 9, 10):
-        rect("m1", tail.strips[index] - 0.08, 0.4, tail.strips[index] + 0.08, Y_TAIL)
-    for gate, first in ((0, 0), (9, 9)):
-        tail.gate([gate], tail.gates[gate], side=-1)
-        rect("m1", tail.strips[first] - 0.08, 0.4, tail.strips[first + 1] + 0.08, Y_TAIL)
-    tail.bar([2, 4, 6, 8], Y_TAIL + 5.5)
-    y = tail.gate(range(1, 9), center)
+    # tail in two rows of four fingers facing one gate bar, dummies at the ends tied to VSS
+    lower = Row("nmos", center - 2.49, Y_TAIL, 6, 0.4, 6)
+    upper = Row("nmos", center - 2.49, Y_TAIL_UPPER, 6, 0.4, 6)
+    for index in (0, 1, 3, 5, 6):
+        rect("m1", lower.strips[index] - 0.08, 0.4, lower.strips[index] + 0.08, Y_TAIL)
+    for gate, first in ((0, 0), (5, 5)):
+        lower.gate([gate], lower.gates[gate], side=-1)
+        rect("m1", lower.strips[first] - 0.08, 0.4, lower.strips[first + 1] + 0.08, Y_TAIL)
+        y = upper.gate([gate], upper.gates[gate])
+        rect("m1", upper.strips[first] - 0.08, upper.top, upper.strips[first + 1] + 0.08, y + 0.155)
+    upper.bar([0, 1, 3, 5, 6], upper.top - 0.5, extra=(x0, x0 + PITCH))
+    y = lower.gate(range(1, 5), center)
+    rect("poly", lower.gates[1] - 0.2, lower.top + 0.5, lower.gates[4] + 0.2, upper.bottom - 0.17)
+    lower.bar([2, 4], lower.top - 0.5)
+    upper.bar([2, 4], upper.bottom + 0.5)
     via(center, y, 1, 3)
     wire("m3", center, y, center, Y_VBN)
     via(center, Y_VBN, 3, 4)
 
     # input pair AABB, dummies at both ends tied to TAIL
     pair = Row("nmos", center - 2.19, Y_PAIR, 5, 0.3, 6)
-    pair.bar([0, 1, 3, 5, 6], Y_PAIR + 0.5, extra=(center - 2.34, center + 2.34))
+    pair.bar([0, 1, 3, 5, 6], Y_PAIR + 0.5)
     for gate, first in ((0, 0), (5, 5)):
         pair.gate([gate], pair.gates[gate], side=-1)
         rect("m1", pair.strips[first] - 0.08, Y_PAIR - 0.515, pair.strips[first + 1] + 0.08, Y_PAIR)
-    for x in (center - 2.34, center + 2.34):
-        via(x, Y_TAIL + 5.5, 2, 3)
-        wire("m3", x, Y_TAIL + 5.5, x, Y_PAIR + 0.5)
-        via(x, Y_PAIR + 0.5, 2, 3)
+    for x in (center - 0.78, center + 0.78):
+        for y in (lower.top - 0.5, upper.bottom + 0.5, Y_PAIR + 0.5):
+            via(x, y, 2, 3)
+        wire("m3", x, lower.top - 0.5, x, Y_PAIR + 0.5)
     for indices, x, track in (([1, 2], center - 1.2, inputs[0]), ([3, 4], center + 1.2, inputs[1])):
         y = pair.gate(indices, x)
         via(x, y, 1, 3)
@@ -181,7 +188,7 @@ for name, port in (("N0", "INN"), ("P0", "INP"), (f"N{CELLS}", "OUTN"), (f"P{CEL
 
 
 # replica bias beside the line: nmos below a shared channel, pmos above it facing down
-Y_BIAS_TOP = 25.0
+Y_BIAS_TOP = Y_NTAP - 1.2
 BIAS_NETS = ["VBN", "SOURCE", "NTAIL", "NREF", "PREF", "PLEFT", "PRIGHT", "NFOLD", "NLEFT",
              "NRIGHT", "PFOLD", "PTAIL", "REPLICA", "VDD", "VBP"]
 track = {net: 9.0 + 0.6 * index for index, net in enumerate(BIAS_NETS)}
@@ -275,17 +282,25 @@ for net, x in drops.items():
     via(x, track[net], 2, 3)
     reach[net].append(x)
 END = bias_end + 1.0
+
+# the 110 um resistor as two straight halves in series, so each simulates at its drawn length
 Y_RESISTOR = Y_NTAP + 2.2
-pcell("rppd", END, Y_RESISTOR, rotation=1, w="0.5u", l="110u", b="0")
-rect("m1", END - 110.43, Y_NTAP + 0.5, END - 110.13, Y_RESISTOR + 0.48)
-via(END + 0.28, Y_RESISTOR + 0.25, 1, 3)
-wire("m3", END + 0.28, Y_RESISTOR + 0.25, END + 0.28, track["NREF"])
-via(END + 0.28, track["NREF"], 2, 3)
-reach["NREF"].append(END + 0.28)
-wire("m3", END - 0.4, track["VDD"], END - 0.4, Y_NTAP + 0.5)
-via(END - 0.4, track["VDD"], 2, 3)
-via(END - 0.4, Y_NTAP + 0.5, 1, 3)
-reach["VDD"].append(END - 0.4)
+Y_UPPER_HALF = Y_RESISTOR + 1.6
+pcell("rppd", END, Y_RESISTOR, rotation=1, w="0.5u", l="55u", b="0")
+pcell("rppd", END - 1.0, Y_UPPER_HALF, rotation=1, w="0.5u", l="55u", b="0")
+rect("m1", END + 0.13, Y_NTAP + 0.5, END + 0.43, Y_RESISTOR + 0.48)
+middle = Y_RESISTOR + 1.05
+rect("m1", END - 55.43, Y_RESISTOR + 0.02, END - 55.13, middle + 0.15)
+rect("m1", END - 56.43, middle - 0.15, END - 55.13, middle + 0.15)
+rect("m1", END - 56.43, middle - 0.15, END - 56.13, Y_UPPER_HALF + 0.48)
+via(END - 0.72, Y_UPPER_HALF + 0.25, 1, 3)
+wire("m3", END - 0.72, Y_UPPER_HALF + 0.25, END - 0.72, track["NREF"])
+via(END - 0.72, track["NREF"], 2, 3)
+reach["NREF"].append(END - 0.72)
+wire("m3", END + 0.3, track["VDD"], END + 0.3, Y_NTAP + 0.5)
+via(END + 0.3, track["VDD"], 2, 3)
+via(END + 0.3, Y_NTAP + 0.5, 1, 3)
+reach["VDD"].append(END + 0.3)
 for net, xs in reach.items():
     wire("m2", min(xs), track[net], max(xs), track[net])
 
@@ -306,6 +321,7 @@ for bus, name in ((Y_VBN, "VBN"), (Y_VBP, "VBP")):
 for index in range(CELLS + 1):
     x = index * PITCH
     via(x, 0.39, 1, 3)
+    via(x, Y_TAIL_UPPER + 5.5, 2, 3)
     wire("m3", x, 0.39, x, Y_VBP + 0.6)
     for bus in (Y_VBN, Y_VBP):
         for shield in (bus - 0.6, bus + 0.6):
