@@ -14,6 +14,7 @@ LAYERS = {
 }
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 WIRE = 0.3
+SIGNAL = 0.2
 
 
 # drawing primitives
@@ -22,8 +23,12 @@ def rect(name, x1, y1, x2, y2):
 
 
 def wire(name, x1, y1, x2, y2, width=WIRE):
-    half = width / 2
-    rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    # ends reach 0.15 past the last point, enough for a via's end enclosure at any width
+    side, end = width / 2, 0.15
+    if y1 == y2:
+        rect(name, min(x1, x2) - end, y1 - side, max(x1, x2) + end, y1 + side)
+    else:
+        rect(name, x1 - side, min(y1, y2) - end, x1 + side, max(y1, y2) + end)
 
 
 def via(x, y, low, high):
@@ -88,6 +93,7 @@ Y_LOAD = Y_PAIR + 8.0
 Y_VBP = Y_LOAD + 4.8
 Y_NTAP = Y_LOAD + 6.2
 PITCH = 7.0
+INPUT_RISER = 1.9
 CELLS = 6
 LEFT, RIGHT = -1.0, PITCH * CELLS + 1.0
 
@@ -125,11 +131,15 @@ def delay_cell(x0, inputs, outputs):
         for y in (lower.top - 0.5, upper.bottom + 0.5, Y_PAIR + 0.5):
             via(x, y, 2, 3)
         wire("m3", x, lower.top - 0.5, x, Y_PAIR + 0.5)
-    for indices, x, track in (([1, 2], center - 1.2, inputs[0]), ([3, 4], center + 1.2, inputs[1])):
+    # inputs rise outside the output risers, so the two phases are not side by side
+    for indices, x, track, sign in (([1, 2], center - 1.2, inputs[0], -1), ([3, 4], center + 1.2, inputs[1], 1)):
         y = pair.gate(indices, x)
-        via(x, y, 1, 3)
-        wire("m3", x, y, x, track)
-        via(x, track, 2, 3)
+        via(x, y, 1, 2)
+        riser = center + sign * INPUT_RISER
+        wire("m2", x, y, riser, y)
+        via(riser, y, 2, 3)
+        wire("m3", riser, y, riser, track, SIGNAL)
+        via(riser, track, 2, 3)
 
     # symmetric loads, dummies at both ends tied to VDD
     load = Row("pmos", center - 2.7, Y_LOAD, 3, 0.13, 10)
@@ -140,7 +150,7 @@ def delay_cell(x0, inputs, outputs):
         via(x, Y_PAIR + 4.5, 1, 3)
         y = load.gate(diode, x)
         via(x, y, 1, 3)
-        wire("m3", x, Y_PAIR + 4.5, x, y)
+        wire("m3", x, Y_PAIR + 4.5, x, y, SIGNAL)
         via(x, Y_LOAD + 0.5, 2, 3)
         via(x, track, 2, 3)
     for indices, x in (([1], load.gates[1]), ([4, 5], center), ([8], load.gates[8])):
@@ -166,7 +176,7 @@ for index in range(CELLS):
     outputs = (f"N{index + 1}", f"P{index + 1}")
     height.update(zip(outputs, levels[index % 2]))
     sides = [(inputs[1], inputs[0]), outputs] if index % 2 == 0 else [inputs, (outputs[1], outputs[0])]
-    for (left, right), offset in zip(sides, (1.2, 0.68)):
+    for (left, right), offset in zip(sides, (INPUT_RISER, 0.68)):
         reach_x.setdefault(left, []).append(center - offset)
         reach_x.setdefault(right, []).append(center + offset)
     height.update(zip(inputs, levels[(index + 1) % 2]) if index == 0 else ())
@@ -182,7 +192,7 @@ for stage in range(CELLS + 1):
         start = min(reach_x[name])
         if stage == CELLS:
             start = RIGHT - length
-        wire("m2", start, height[name], start + length, height[name])
+        wire("m2", start, height[name], start + length, height[name], SIGNAL)
 for name, port in (("N0", "INN"), ("P0", "INP"), (f"N{CELLS}", "OUTN"), (f"P{CELLS}", "OUTP")):
     label("m2", port, LEFT if name.endswith("0") else RIGHT, height[name])
 
