@@ -282,15 +282,20 @@ for name, *device in PMOS:
     x = bias_device("pmos", x, *device, -1) + 0.6
 bias_end = max(x, nmos_end)
 
-# control buses dropped onto the bias channel, reference resistor above the well tie
-drops = {"VBN": BIAS_LEFT - 1.8, "VBP": BIAS_LEFT - 1.2}
-for net, x in drops.items():
-    bus = Y_VBN if net == "VBN" else Y_VBP
-    wire("m4", RIGHT, bus, x, bus)
-    via(x, bus, 3, 4)
-    wire("m3", x, bus, x, track[net])
-    via(x, track[net], 2, 3)
-    reach[net].append(x)
+# control buses dropped onto the bias channel in one column, with VSS beside them on Metal3 and above on Metal4
+DROP = BIAS_LEFT - 1.5
+for net, bus in (("VBN", Y_VBN), ("VBP", Y_VBP)):
+    wire("m4", RIGHT, bus, DROP, bus)
+    via(DROP, bus, 3, 4)
+    wire("m3", DROP, bus, DROP, track[net])
+    via(DROP, track[net], 2, 3)
+    reach[net].append(DROP)
+    low, high = sorted((bus, track[net]))
+    wire("m4", DROP, low, DROP, bus - 0.6 if bus > track[net] else high - 0.6)
+for x in (DROP - 0.6, DROP + 0.6):
+    wire("m3", x, track["VBN"], x, Y_VBP + 0.6)
+    for shield in (Y_VBN - 0.6, Y_VBN + 0.6, Y_VBP - 0.6, Y_VBP + 0.6):
+        via(x, shield, 3, 4)
 END = bias_end + 1.0
 
 # the 110 um resistor as two straight halves in series, so each simulates at its drawn length
