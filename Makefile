@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock select power behavioural logic logic-synth flow unit test signoff plots clean
+.PHONY: all lock select power behavioural logic logic-synth flow layout unit test signoff plots clean
 
 all: test
 
@@ -35,16 +35,21 @@ logic-synth:
 flow:
 	$(TCLSH) benches/flow.tcl
 
+# the drawn vcdl from the kit's PCells, into build/gds/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vcdl.py
+
 unit:
 	$(TCLSH) tests/all.tcl
 
 signoff:
 	signoff run signoff/dll.toml
 
-# behavioural loop from source, the sign-off, then the measurement tests;
+# behavioural loop from source, the layout, the sign-off, then the measurement tests;
 # any of them failing fails the target
 test:
 	@status=0; $(TCLSH) model/run.tcl --freq 533e6 || status=1; \
+	$(MAKE) layout || status=1; \
 	signoff run signoff/dll.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; exit $$status
 
