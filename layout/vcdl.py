@@ -202,8 +202,8 @@ Y_BIAS_TOP = Y_NTAP - 1.2
 BIAS_NETS = ["VBN", "SOURCE", "NTAIL", "NREF", "PREF", "PLEFT", "PRIGHT", "NFOLD", "NLEFT",
              "NRIGHT", "PFOLD", "PTAIL", "REPLICA", "VDD", "VBP"]
 track = {net: 9.0 + 0.6 * index for index, net in enumerate(BIAS_NETS)}
-NMOS = [  # name, source, drain, gate, finger, length, fingers
-    ("M23", "NTAIL", "NLEFT", "VBP", 4, 0.25, 2), ("M24", "NTAIL", "NRIGHT", "REPLICA", 4, 0.25, 2),
+NMOS = [  # name, source, drain, gate, finger, length, fingers; a pair: source, (drain, gate) twice
+    ("M23 M24", "NTAIL", ("NLEFT", "VBP"), ("NRIGHT", "REPLICA"), 4, 0.25),
     ("M22", "VSS", "NTAIL", "NREF", 2, 1, 6), ("M10", "VSS", "NREF", "NREF", 2, 1, 1),
     ("M11", "VSS", "PREF", "NREF", 2, 1, 1), ("M16", "VSS", "PLEFT", "PLEFT", 3, 0.5, 2),
     ("M17", "VSS", "PFOLD", "PLEFT", 3, 0.5, 2), ("M20", "VSS", "PRIGHT", "PRIGHT", 3, 0.5, 2),
@@ -212,7 +212,7 @@ NMOS = [  # name, source, drain, gate, finger, length, fingers
     ("M4", "VSS", "SOURCE", "VBN", 6, 0.4, 4),
 ]
 PMOS = [
-    ("M14", "PTAIL", "PLEFT", "VBP", 4, 0.25, 2), ("M15", "PTAIL", "PRIGHT", "REPLICA", 4, 0.25, 2),
+    ("M14 M15", "PTAIL", ("PLEFT", "VBP"), ("PRIGHT", "REPLICA"), 4, 0.25),
     ("M13", "VDD", "PTAIL", "PREF", 4, 1, 6), ("M12", "VDD", "PREF", "PREF", 4, 1, 1),
     ("M18", "VDD", "PFOLD", "PFOLD", 6, 0.5, 2), ("M19", "VDD", "VBN", "PFOLD", 6, 0.5, 4),
     ("M25", "VDD", "NLEFT", "NLEFT", 6, 0.5, 2), ("M26", "VDD", "NFOLD", "NLEFT", 6, 0.5, 2),
@@ -222,36 +222,6 @@ PMOS = [
 reach = {net: [] for net in BIAS_NETS}
 
 
-def terminals(x, finger, length, ng, side):
-    """x positions of the gate contact, the first source and the first drain strip."""
-    left = x + 0.85
-    pitch = length + 0.38
-    return left - 0.55, left + 0.15, left + 0.15 + pitch
-
-
-def bias_device(kind, x, source, drain, gate, finger, length, ng, side):
-    y = Y_TAIL if side > 0 else Y_BIAS_TOP - finger
-    row = Row(kind, x + 0.85, y, finger, length, ng)
-    near = row.top - 0.5 if side > 0 else row.bottom + 0.5
-    far = row.bottom + 0.5 if side > 0 else row.top - 0.5
-    sources, drains = list(range(0, ng + 1, 2)), list(range(1, ng + 1, 2))
-    rail = "VSS" if side > 0 else "VDD"
-    if source == rail:
-        end = 0.4 if side > 0 else Y_NTAP + 0.5
-        for index in sources:
-            rect("m1", row.strips[index] - 0.08, end, row.strips[index] + 0.08, row.bottom if side > 0 else row.top)
-    else:
-        row.bar(sources, far, extra=(row.strips[0] + 0.2,))
-        vertical(row.strips[0], far, source)
-    row.bar(drains, near, extra=(row.strips[1] + 0.2,))
-    vertical(row.strips[1], near, drain)
-    xg = row.left - 0.55
-    yg = row.gate(range(ng), xg, side)
-    via(xg, yg, 1, 3)
-    vertical(xg, yg, gate)
-    return row.right
-
-
 def vertical(x, y, net):
     wire("m3", x, y, x, track[net])
     via(x, y, 2, 3)
@@ -259,27 +229,86 @@ def vertical(x, y, net):
     reach[net].append(x)
 
 
+def bias_device(x, side, source, drain, gate, finger, length, ng, draw):
+    """One device, its gate contact on the left; returns its risers into the channel and its right edge."""
+    left, pitch = x + 0.85, length + 0.38
+    first, second = left + 0.15, left + 0.15 + pitch
+    rail = "VSS" if side > 0 else "VDD"
+    risers = [(left - 0.55, gate), (second, drain)] + ([(first, source)] if source != rail else [])
+    right = left + 0.3 + pitch * ng
+    if draw:
+        row = Row("nmos" if side > 0 else "pmos", left, Y_TAIL if side > 0 else Y_BIAS_TOP - finger, finger, length, ng)
+        near = row.top - 0.5 if side > 0 else row.bottom + 0.5
+        far = row.bottom + 0.5 if side > 0 else row.top - 0.5
+        sources, drains = list(range(0, ng + 1, 2)), list(range(1, ng + 1, 2))
+        if source == rail:
+            end = 0.4 if side > 0 else Y_NTAP + 0.5
+            for index in sources:
+                rect("m1", row.strips[index] - 0.08, end, row.strips[index] + 0.08, row.bottom if side > 0 else row.top)
+        else:
+            row.bar(sources, far, extra=(first + 0.2,))
+            vertical(first, far, source)
+        row.bar(drains, near, extra=(second + 0.2,))
+        vertical(second, near, drain)
+        y = row.gate(range(ng), left - 0.55, side)
+        via(left - 0.55, y, 1, 3)
+        vertical(left - 0.55, y, gate)
+    return risers, right
+
+
+def bias_pair(x, side, source, first, second, finger, length, draw):
+    """A matched pair AABB with dummies at both ends tied to the source; gates rise outside the source risers."""
+    left, pitch = x + 1.45, length + 0.38
+    strips = [left + 0.15 + pitch * index for index in range(7)]
+    right = left + 0.3 + 6 * pitch
+    risers = [(left - 1.15, first[1]), (left - 0.55, source), (strips[2], first[0]),
+              (strips[4], second[0]), (right + 0.55, source), (right + 1.15, second[1])]
+    if draw:
+        row = Row("nmos" if side > 0 else "pmos", left, Y_TAIL if side > 0 else Y_BIAS_TOP - finger, finger, length, 6)
+        near = row.top - 0.5 if side > 0 else row.bottom + 0.5
+        far = row.bottom + 0.5 if side > 0 else row.top - 0.5
+        edge = row.bottom if side > 0 else row.top
+        for gate, strip in ((0, 0), (5, 5)):
+            row.gate([gate], row.gates[gate], -side)
+            rect("m1", strips[strip] - 0.08, edge, strips[strip + 1] + 0.08, edge - side * 0.515)
+        row.bar([0, 1, 3, 5, 6], far, extra=(left - 0.55, right + 0.55))
+        for at in (left - 0.55, right + 0.55):
+            vertical(at, far, source)
+        for strip, (drain, gate), contact, riser in (
+                (2, first, row.gates[0] + length / 2 + 0.33, left - 1.15),
+                (4, second, row.gates[5] - length / 2 - 0.33, right + 1.15)):
+            via(strips[strip], near, 1, 3)
+            vertical(strips[strip], near, drain)
+            y = row.gate([1, 2] if strip == 2 else [3, 4], contact, side)
+            via(contact, y, 1, 2)
+            wire("m2", contact, y, riser, y)
+            vertical(riser, y, gate)
+    return risers, right + 1.3
+
+
+def place(x, side, entry, draw=False):
+    name, *values = entry
+    return (bias_pair if " " in name else bias_device)(x, side, *values, draw)
+
+
 BIAS_LEFT = RIGHT + 2.5
 x = BIAS_LEFT
 taken = []
-for name, *device in NMOS:
-    gate_x, source_x, drain_x = terminals(x, *device[3:], 1)
-    for net, at in ((device[2], gate_x), (device[0], source_x), (device[1], drain_x)):
-        if net != "VSS":
-            taken.append((at, track[net]))
-    x = bias_device("nmos", x, *device, 1) + 0.6
+for entry in NMOS:
+    risers, right = place(x, 1, entry, draw=True)
+    taken += [(at, track[net]) for at, net in risers]
+    x = right + 0.6
 nmos_end = x
 
 # each pmos moves right until none of its drops meets an nmos riser in the channel
 x = BIAS_LEFT
-for name, *device in PMOS:
+for entry in PMOS:
     while True:
-        drops = [(at, track[net]) for net, at in zip((device[2], device[0], device[1]), terminals(x, *device[3:], -1))
-                 if net != "VDD"]
+        drops = [(at, track[net]) for at, net in place(x, -1, entry)[0]]
         if all(abs(at - other) >= 0.6 or height < low - 0.5 for at, low in drops for other, height in taken):
             break
         x += 0.05
-    x = bias_device("pmos", x, *device, -1) + 0.6
+    x = place(x, -1, entry, draw=True)[1] + 0.6
 bias_end = max(x, nmos_end)
 
 # control buses dropped onto the bias channel in one column, with VSS beside them on Metal3 and above on Metal4
