@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. Only the vcdl is drawn so far, and only the figures under its layout (Layout of the vcdl) come from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
 
 Closed loop
 -----------
@@ -542,6 +542,64 @@ Figures from each block's own bench in benches/, at the corner named, on the sch
      - 0.773 and 0.684
 
 The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers with the core's loads, and holds a static line, a guard cell and the VBN wire on VBN. Over 20 mismatch samples at tt (clean-clone sign-off run of 346047d) the static error has a mean of +0.6 ps and a 3σ band of -24.2 to +25.5 ps (limit ±30 ps), against -28.7 to +30.0 ps before the pump's cascode-bias diodes were lengthened (run of 28e10e3). Runs with the kit's mismatch on one device group at a time at the ceiling (8 seeds a group, tt, outside CI) had put 5.7 ps σ in the pump's down reference, 4.2 ps in the cascode biases, 3.9 ps in the up reference and 2.8 ps in the detector, because only 49 mV was left across the up mirror and switch and both mirrors ran in triode there. Each level of the window now spreads by about 4 ps σ, and the band's width comes mostly from the nominal profile, -3.3 ps at VBP0 to +5.7 ps in the middle of the window, so it misses the 24 ps aim (pending row static_err_margin). The pump's settling run lasts 250 ns, long enough for its 26 ns reference filter. At each level the bench finds the input offset where the net charge crosses zero. The first level takes three runs, and each later level starts from the crossing of the level below and takes two, which moved the crossings by at most 0.55 ps against three runs a level (hand runs at tt, ss and ff on 8cda795 and 756f02a, largest at the top of the ff window). With the edge-combining mux and the duty corrector the ampmux bench's FCLK duty spreads to 49.08 to 52.50 % (loop 1) and 49.57 to 52.27 % (loop 2) at 3σ (limit 47 to 53 %), where the plain mux gave 44.0 to 58.4 % and 47.2 to 52.9 %.
+
+Layout of the vcdl
+~~~~~~~~~~~~~~~~~~
+
+The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3774 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length, one level apart. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS).
+
+The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 0.7 fF lies to the cell's TAIL and about 2.2 fF to VDD. The two outputs of a cell, whose tracks lie on different levels, differ by up to 0.48 fF, and the sign of the difference alternates along the line. The pex check reads vcdl.wiring_fF as 326.6 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Net (extracted)
+     - Capacitance, fF
+   * - INP, INN
+     - 2.30, 2.31
+   * - P1 to P5
+     - 6.48, 6.31, 6.24, 6.31, 6.33
+   * - N1 to N5
+     - 6.00, 6.44, 6.00, 6.44, 6.09
+   * - OUTP, OUTN
+     - 4.58, 4.73
+   * - VBP, VBN
+     - 45.7, 74.1
+
+The line delay was compared in hand runs of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place; everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 28 s (extracted) of CPU on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 16
+
+   * - Corner
+     - VBP, V
+     - Schematic, ns
+     - Extracted, ns
+     - Slower by
+   * - tt
+     - 0.494 (VBP0)
+     - 0.395
+     - 0.413
+     - 4.5 %
+   * - tt
+     - 0.72
+     - 2.176
+     - 2.380
+     - 9.4 %
+   * - ss
+     - 0.448 (VBP0)
+     - 0.527
+     - 0.555
+     - 5.5 %
+   * - ss
+     - 0.65
+     - 2.018
+     - 2.208
+     - 9.4 %
+
+With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 29 ps at VBP0, which would move dmin from 1.317 ns to about 1.35 ns against its 1.667 ns limit (an estimate; the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL; with that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on the layout with 10 µm pitch), so the extraction is used as written.
 
 Range crossings
 ---------------
