@@ -53,7 +53,7 @@ def pcell(name, x, y, rotation=0, **params):
 
 
 class Row:
-    """One PCell of ng fingers; strips and gates in drawing order."""
+    """One PCell of ng fingers, with the x of its strips and gates from the left."""
 
     def __init__(self, kind, x, y, finger, length, ng):
         pcell(kind, x, y, w=f"{finger * ng:g}u", l=f"{length:g}u", ng=ng)
@@ -168,7 +168,7 @@ def delay_cell(x0, inputs, outputs):
 # the line: every other cell is mirrored, so each output runs about one pitch to the next input;
 # the shorter track of each pair is lengthened to match, and a pair's tracks are one level apart
 levels = [(TRACKS[0], TRACKS[2]), (TRACKS[1], TRACKS[3])]
-height, reach_x = {}, {}
+height, reach_x = {"N0": levels[1][0], "P0": levels[1][1]}, {}
 for index in range(CELLS):
     x0 = index * PITCH
     center = x0 + PITCH / 2
@@ -179,7 +179,6 @@ for index in range(CELLS):
     for (left, right), offset in zip(sides, (INPUT_RISER, 0.68)):
         reach_x.setdefault(left, []).append(center - offset)
         reach_x.setdefault(right, []).append(center + offset)
-    height.update(zip(inputs, levels[(index + 1) % 2]) if index == 0 else ())
     delay_cell(x0, *[(height[left], height[right]) for left, right in sides])
 for name in ("N0", "P0"):
     reach_x[name].append(LEFT)
@@ -319,8 +318,7 @@ for net, bus in (("VBN", Y_VBN), ("VBP", Y_VBP)):
     wire("m3", DROP, bus, DROP, track[net])
     via(DROP, track[net], 2, 3)
     reach[net].append(DROP)
-    low, high = sorted((bus, track[net]))
-    wire("m4", DROP, low, DROP, bus - 0.6 if bus > track[net] else high - 0.6)
+    wire("m4", DROP, track[net], DROP, bus - 0.6)
 for x in (DROP - 0.6, DROP + 0.6):
     wire("m3", x, track["VBN"], x, Y_VBP + 0.6)
     for shield in (Y_VBN - 0.6, Y_VBN + 0.6, Y_VBP - 0.6, Y_VBP + 0.6):
