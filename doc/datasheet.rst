@@ -548,7 +548,7 @@ Layout of the vcdl
 
 The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3774 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length, one level apart. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS).
 
-The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 0.7 fF lies to the cell's TAIL and about 2.2 fF to VDD. The two outputs of a cell, whose tracks lie on different levels, differ by up to 0.48 fF, and the sign of the difference alternates along the line. The pex check reads vcdl.wiring_fF as 326.6 fF.
+The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` on d013f7a (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 0.7 fF lies to the cell's TAIL and about 2.2 fF to VDD. The two outputs of a cell, whose tracks lie on different levels, differ by up to 0.48 fF, and the sign of the difference alternates along the line. The pex check reads vcdl.wiring_fF as 326.6 fF.
 
 .. list-table::
    :header-rows: 1
@@ -567,7 +567,7 @@ The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` (Magic,
    * - VBP, VBN
      - 45.7, 74.1
 
-The line delay was compared in hand runs of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place; everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 28 s (extracted) of CPU on one core.
+The line delay was compared in hand runs on d013f7a of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place; everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 28 s (extracted) of CPU on one core.
 
 .. list-table::
    :header-rows: 1
