@@ -599,7 +599,7 @@ The line delay was compared in hand runs on d013f7a of a copy of the vcdl deck (
      - 2.208
      - 9.4 %
 
-With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 29 ps at VBP0, which would move dmin from 1.317 ns to about 1.35 ns against its 1.667 ns limit (an estimate; the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL; with that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on the layout with 10 µm pitch), so the extraction is used as written.
+With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 29 ps at VBP0, which would move dmin from 1.317 ns to about 1.35 ns against its 1.667 ns limit (an estimate; the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL; with that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
 
 Range crossings
 ---------------
