@@ -188,9 +188,7 @@ for stage in range(CELLS + 1):
     pair = (f"N{stage}", f"P{stage}")
     length = max(max(reach_x[name]) - min(reach_x[name]) for name in pair)
     for name in pair:
-        start = min(reach_x[name])
-        if stage == CELLS:
-            start = RIGHT - length
+        start = min(reach_x[name]) if stage == 0 else max(reach_x[name]) - length
         wire("m2", start, height[name], start + length, height[name], SIGNAL)
 for name, port in (("N0", "INN"), ("P0", "INP"), (f"N{CELLS}", "OUTN"), (f"P{CELLS}", "OUTP")):
     label("m2", port, LEFT if name.endswith("0") else RIGHT, height[name])
