@@ -546,7 +546,7 @@ The pdcp bench drives REF and FB through copies of the REFCLK and LCLK drivers w
 Layout of the vcdl
 ~~~~~~~~~~~~~~~~~~
 
-The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3837 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length in the two halves of a channel, where no tracks of opposite phase lie side by side. The shorter track of each pair is lengthened behind its driver. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS).
+The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3837 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length in the two halves of a channel, so that no tracks of opposite phase lie on neighbouring levels. The shorter track of each pair is lengthened behind its driver. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS).
 
 The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` on b7093b2 (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 1.0 fF lies to the TAIL nodes of the two cells that a net joins and 1.9 to 2.2 fF to VDD. The two outputs of a cell differ by at most 0.18 fF. The pex check reads vcdl.wiring_fF as 327.9 fF.
 
@@ -567,7 +567,7 @@ The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` on b709
    * - VBP, VBN
      - 46.1, 74.1
 
-The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place; everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 26 to 28 s (extracted) of CPU on one core.
+The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place. Everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 26 to 28 s (extracted) of CPU on one core.
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +599,7 @@ The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (
      - 2.194
      - 8.7 %
 
-With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 26 ps at VBP0, which would move dmin from 1.317 ns to about 1.34 ns against its 1.667 ns limit (an estimate; the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL; with that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
+With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 26 ps at VBP0, which would move dmin from 1.317 ns to about 1.34 ns against its 1.667 ns limit (an estimate, since the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL. With that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
 
 Range crossings
 ---------------
