@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. No block is drawn yet, so no figure comes from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
+Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. Only the vcdl is drawn so far, and only the figures under its layout (Layout of the vcdl) come from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
 
 Closed loop
 -----------
@@ -592,6 +592,64 @@ The lock point is a delay, not a VBP, since the loop holds the line's delay and 
      - 10
 
 The delay falls as the supply rises. VBP follows the step by 99.3 %, because the 10 pF filter shares VBP with about 70 fF to VSS, the estimated 40 fF wire and about 30 fF inside the filter and the line. Hand runs of copies of the bench at tt, not part of the sign-off, give the shares. With VBP tied to follow the line's supply exactly the figure reads 0.135 ps/mV, and with the VBP wire returned to VDD 0.175 ps/mV, while 200 fF of VBP wire to VSS raise it to 0.406 ps/mV. Each 10 fF from VBP to VSS therefore adds about 0.012 ps/mV at tt, so the drawn line's VBP shield should return to VDD. With the input levels held on an unstepped supply the change reads +0.044 ps/mV, and with the amplifiers on the line's supply 0.216 ps/mV. The planted fault filter_to_vss returns the filter capacitor to VSS, so VBP stays within 0.23 mV of its level and VBN rises 10.7 to 14.2 mV. It reads 11.22, 7.83 and 3.43 ps/mV at tt, ss and ff (hand runs on a patched copy of 745f808).
+
+Layout of the vcdl
+~~~~~~~~~~~~~~~~~~
+
+The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3837 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length in the two halves of a channel, so that no tracks of opposite phase lie on neighbouring levels. The shorter track of each pair is lengthened behind its driver. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS).
+
+The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` on b7093b2 (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 1.0 fF lies to the TAIL nodes of the two cells that a net joins and 1.9 to 2.2 fF to VDD. The two outputs of a cell differ by at most 0.18 fF. The pex check reads vcdl.wiring_fF as 327.9 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Net (extracted)
+     - Capacitance, fF
+   * - INP, INN
+     - 2.38, 2.33
+   * - P1 to P5
+     - 6.47, 6.36, 6.16, 6.36, 6.03
+   * - N1 to N5
+     - 6.29, 6.36, 6.17, 6.36, 6.18
+   * - OUTP, OUTN
+     - 4.58, 4.43
+   * - VBP, VBN
+     - 46.1, 74.1
+
+The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (benches/vcdl.sp) cut to two VBP levels, the preset and a level near the top of the window, once with the schematic of vcdl, delay_cell and replica_bias and once with the extracted netlist in their place. Everything else in the deck, its estimated wire loads included, was the same. Each figure averages two rising and two falling edges from ICLK to the line's outputs. Each run took 10 s (schematic) or 26 to 28 s (extracted) of CPU on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 16
+
+   * - Corner
+     - VBP, V
+     - Schematic, ns
+     - Extracted, ns
+     - Slower by
+   * - tt
+     - 0.494 (VBP0)
+     - 0.395
+     - 0.410
+     - 3.9 %
+   * - tt
+     - 0.72
+     - 2.176
+     - 2.365
+     - 8.7 %
+   * - ss
+     - 0.448 (VBP0)
+     - 0.527
+     - 0.552
+     - 4.8 %
+   * - ss
+     - 0.65
+     - 2.018
+     - 2.194
+     - 8.7 %
+
+With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 26 ps at VBP0, which would move dmin from 1.317 ns to about 1.34 ns against its 1.667 ns limit (an estimate, since the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL. With that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
 
 Range crossings
 ---------------
