@@ -42,14 +42,16 @@ layout:
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout
+	signoff run signoff/vcdl.toml
 	signoff run signoff/dll.toml
 
-# behavioural loop from source, the layout, the sign-off, then the measurement tests;
+# behavioural loop from source, the layout, the sign-off of each configuration, then the measurement tests;
 # any of them failing fails the target
 test:
 	@status=0; $(TCLSH) model/run.tcl --freq 533e6 || status=1; \
 	$(MAKE) layout || status=1; \
+	signoff run signoff/vcdl.toml || status=1; \
 	signoff run signoff/dll.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; exit $$status
 
