@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock select power behavioural logic logic-synth flow layout unit test signoff plots clean
+.PHONY: all lock select power behavioural logic logic-synth flow gds layout unit test signoff plots clean
 
 all: test
 
@@ -36,8 +36,14 @@ flow:
 	$(TCLSH) benches/flow.tcl
 
 # the drawn vcdl from the kit's PCells, into build/gds/
-layout:
+gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vcdl.py
+
+# the drawn vcdl, Magic's extraction of it and the reduced netlist that the benches simulate;
+# with the extracted key emptied, signoff extract writes Magic's netlist instead of copying the reduced one
+layout: gds
+	signoff extract -D reduced= signoff/vcdl.toml vcdl
+	$(TCLSH) scripts/extraction.tcl build/extracted/vcdl.spice build/vcdl/vcdl.spice
 
 unit:
 	$(TCLSH) tests/all.tcl
