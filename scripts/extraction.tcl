@@ -63,7 +63,7 @@ proc extraction::parameters {words where} {
     return $result
 }
 
-# the netlist as a dict: name, ports, mos, resistors, caps, floats
+# the netlist as a dict: name, ports, mos, resistors, capacitors (MIM), caps (wiring), floats
 proc extraction::parse {path} {
     variable mos_models
     variable resistor_models
@@ -205,6 +205,12 @@ proc extraction::merge {devices} {
                 }
             }
         }
+        # the kit's model computes all four junctions from w when as is zero, even with ad given,
+        # so a device whose junctions are all counted on its drain is written the other way round
+        if {$sum(as) == 0.0 && $sum(ad) > 0.0} {
+            lassign [list $source $drain] drain source
+            lassign [list $sum(ad) $sum(as) $sum(pd) $sum(ps)] sum(as) sum(ad) sum(ps) sum(pd)
+        }
         set values [list w [shown $width u] l [dict get $first values l] ng $count]
         foreach {name unit} {ad p pd u as p ps u} {
             lappend values $name [shown $sum($name) $unit]
@@ -269,6 +275,9 @@ proc extraction::bodies {netlist} {
         if {$net ni [dict get $netlist floats]} {
             error "floating net $net has no Rfloat"
         }
+        if {![dict exists $coupled $net]} {
+            error "floating net $net has no capacitance"
+        }
         # a resistor body lies on the field oxide, so its largest capacitance is to the substrate net of a resistor
         set largest [lindex [lsort -real -decreasing -stride 2 -index 1 [dict get $coupled $net]] 0]
         set substrates [lmap device $resistors {lindex [dict get $device nets] 2}]
@@ -281,6 +290,13 @@ proc extraction::bodies {netlist} {
     }
 
     # bodies and resistors are paired one to one by the bodies' capacitance to the resistor terminals
+    set count 1
+    for {set index 0} {$index < [llength $floating]} {incr index} {
+        set count [expr {$count * ([llength $resistors] - $index)}]
+    }
+    if {$count > 40320} {
+        error "[llength $floating] bodies on [llength $resistors] resistors are too many pairings to weigh"
+    }
     set scores {}
     foreach pairing [pairings [llength $floating] [llength $resistors]] {
         set score 0.0

@@ -69,9 +69,19 @@ test extraction-inert-dummy {a device with every terminal on one net is dropped}
 
 test extraction-tail-dummy {dummies on TAIL with their bulk on VSS are kept and merged} -body {
     set device [dict get $cell devices X4]
-    list [dict get $device nets] [near [value $device w] 2e-6] [value $device ng] [near [value $device ad] 1.2e-12] \
-        [value $device as] [dict exists $cell devices X5]
-} -result {{TAIL TAIL TAIL VSS} 1 2 1 0.0 0}
+    list [dict get $device nets] [near [value $device w] 2e-6] [value $device ng] [near [value $device as] 1.2e-12] \
+        [near [value $device ps] 6.4e-6] [value $device ad] [value $device pd] [dict exists $cell devices X5]
+} -result {{TAIL TAIL TAIL VSS} 1 2 1 1 0.0 0.0 0}
+
+test extraction-zero-source {a device with its junctions all on the drain side is turned round} -body {
+    set path [variant [file join $cases extraction_cell.spice] {{X6 TAIL BIAS VSS VSS sg13_lv_nmos ad=0.6p pd=3.2u as=0.6p ps=3.2u} {X6 TAIL BIAS VSS VSS sg13_lv_nmos ad=0.6p pd=3.2u as=0 ps=0}}]
+    try {
+        set device [dict get [reduced $path] devices X6]
+    } finally {
+        file delete $path
+    }
+    list [dict get $device nets] [near [value $device as] 0.6e-12] [near [value $device ps] 3.2e-6] [value $device ad] [value $device pd]
+} -result {{VSS BIAS TAIL VSS} 1 1 0.0 0.0}
 
 test extraction-lengths {fingers of unequal length stay apart} -body {
     list [near [value [dict get $cell devices X7] l] 0.13e-6] [near [value [dict get $cell devices X8] l] 0.26e-6] \
