@@ -1,4 +1,4 @@
-# reduces Magic's flat extraction of a cell to one device for each set of parallel fingers
+# reduces Magic's flat extraction of a cell to one instance for each set of parallel fingers
 #
 # usage: tclsh scripts/extraction.tcl MAGIC.spice OUT.spice
 
@@ -147,7 +147,9 @@ proc extraction::parse {path} {
     return $netlist
 }
 
-# parallel fingers merged, inert dummies dropped
+# parallel fingers merged, inert dummies dropped. Fingers of one size become one instance with m
+# set to their count. Summing them into w and ng instead would lose gate capacitance, because the
+# kit's model gives a device of ng fingers 1/ng of the outer fringe capacitance of ng single devices.
 proc extraction::merge {devices} {
     variable junctions
     set groups {}
@@ -158,15 +160,14 @@ proc extraction::merge {devices} {
         if {$drain eq $gate && $gate eq $source && $source eq $bulk} {
             continue
         }
-        if {[dict exists $values m] && [number [dict get $values m]] != 1} {
-            error "[dict get $device where]: m is not 1"
-        }
         foreach name {w l} {
             if {![dict exists $values $name]} {
                 error "[dict get $device where]: no $name"
             }
         }
-        set key [list [dict get $device model] [number [dict get $values l]] $gate $bulk [lsort [list $drain $source]]]
+        set fingers [expr {[dict exists $values ng] ? [number [dict get $values ng]] : 1}]
+        set key [list [dict get $device model] [number [dict get $values w]] [number [dict get $values l]] $fingers \
+            $gate $bulk [lsort [list $drain $source]]]
         if {![dict exists $groups $key]} {
             lappend order $key
         }
@@ -175,49 +176,52 @@ proc extraction::merge {devices} {
 
     set merged {}
     foreach key $order {
-        set fingers [dict get $groups $key]
-        set first [lindex $fingers 0]
+        set parallel [dict get $groups $key]
+        set first [lindex $parallel 0]
         lassign [dict get $first nets] drain gate source bulk
-        set width 0.0
         set count 0
         foreach name $junctions {
             set sum($name) 0.0
         }
         set others {}
-        foreach finger $fingers {
-            set values [dict get $finger values]
-            set width [expr {$width + [number [dict get $values w]]}]
-            incr count [expr {[dict exists $values ng] ? int([number [dict get $values ng]]) : 1}]
-            set swapped [expr {[lindex [dict get $finger nets] 0] ne $drain}]
+        foreach device $parallel {
+            set values [dict get $device values]
+            set multiple [expr {[dict exists $values m] ? int([number [dict get $values m]]) : 1}]
+            incr count $multiple
+            set swapped [expr {[lindex [dict get $device nets] 0] ne $drain}]
             foreach {name other} {as ad ad as ps pd pd ps} {
                 if {[dict exists $values $name]} {
                     set into [expr {$swapped ? $other : $name}]
-                    set sum($into) [expr {$sum($into) + [number [dict get $values $name]]}]
+                    set sum($into) [expr {$sum($into) + $multiple * [number [dict get $values $name]]}]
                 }
             }
-            set rest [dict remove $values w l ng {*}$junctions]
-            if {$finger eq $first} {
+            set rest [dict remove $values w l ng m {*}$junctions]
+            if {$device eq $first} {
                 set others $rest
             }
             foreach name [lsort -unique [concat [dict keys $rest] [dict keys $others]]] {
                 if {![dict exists $rest $name] || ![dict exists $others $name] || [dict get $rest $name] ne [dict get $others $name]} {
-                    error "[dict get $finger where]: $name differs between [dict get $first name] and [dict get $finger name], which are parallel"
+                    error "[dict get $device where]: $name differs between [dict get $first name] and [dict get $device name], which are parallel"
                 }
             }
         }
+
         # the kit's model computes all four junctions from w when as is zero, even with ad given,
         # so a device whose junctions are all counted on its drain is written the other way round
         if {$sum(as) == 0.0 && $sum(ad) > 0.0} {
             lassign [list $source $drain] drain source
             lassign [list $sum(ad) $sum(as) $sum(pd) $sum(ps)] sum(as) sum(ad) sum(ps) sum(pd)
         }
-        set values [list w [shown $width u] l [dict get $first values l] ng $count]
+        set values [dict filter [dict get $first values] key w l ng]
         foreach {name unit} {ad p pd u as p ps u} {
-            lappend values $name [shown $sum($name) $unit]
+            lappend values $name [shown [expr {$sum($name) / $count}] $unit]
         }
         set values [dict merge $values $others]
+        if {$count > 1} {
+            lappend values m $count
+        }
         lappend merged [list name [dict get $first name] model [dict get $first model] \
-            nets [list $drain $gate $source $bulk] values $values fingers [llength $fingers]]
+            nets [list $drain $gate $source $bulk] values $values fingers [llength $parallel]]
     }
     return $merged
 }

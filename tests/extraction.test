@@ -55,13 +55,20 @@ proc variant {source map} {
 set cell {}
 catch {set cell [reduced [file join $cases extraction_cell.spice]]}
 
-test extraction-fingers {swapped fingers merge with their areas summed by net} -body {
+test extraction-fingers {swapped fingers merge into one instance with their areas summed by net} -body {
     set device [dict get $cell devices X0]
-    list [dict get $device nets] [near [value $device w] 8e-6] [value $device ng] \
-        [near [value $device ad] 1.4e-12] [near [value $device as] 1.3e-12] \
-        [near [value $device pd] 9e-6] [near [value $device ps] 8.5e-6] \
-        [dict get $device values pre_layout] [dict exists $cell devices X1] [dict exists $cell devices X2]
-} -result {{OUT A TAIL VSS} 1 4 1 1 1 1 0 0 0}
+    list [dict get $device nets] [near [value $device w] 2e-6] [dict get $device values m] \
+        [near [value $device ad] 0.3e-12] [near [value $device as] 0.35e-12] \
+        [near [value $device pd] 2e-6] [near [value $device ps] 2.25e-6] \
+        [dict get $device values pre_layout] [dict exists $cell devices X1]
+} -result {{OUT A TAIL VSS} 1 2 1 1 1 1 0 0}
+
+test extraction-fingers-ng {devices that already have fingers merge with their ng kept} -body {
+    set device [dict get $cell devices X2]
+    list [dict get $device nets] [near [value $device w] 4e-6] [dict get $device values ng] [dict get $device values m] \
+        [near [value $device ad] 0.5e-12] [near [value $device as] 0.8e-12] \
+        [near [value $device pd] 3.25e-6] [near [value $device ps] 5e-6] [dict exists $cell devices X11]
+} -result {{OUT A TAIL VSS} 1 2 2 1 1 1 1 0}
 
 test extraction-inert-dummy {a device with every terminal on one net is dropped} -body {
     dict exists $cell devices X3
@@ -69,8 +76,8 @@ test extraction-inert-dummy {a device with every terminal on one net is dropped}
 
 test extraction-tail-dummy {dummies on TAIL with their bulk on VSS are kept and merged} -body {
     set device [dict get $cell devices X4]
-    list [dict get $device nets] [near [value $device w] 2e-6] [value $device ng] [near [value $device as] 1.2e-12] \
-        [near [value $device ps] 6.4e-6] [value $device ad] [value $device pd] [dict exists $cell devices X5]
+    list [dict get $device nets] [near [value $device w] 1e-6] [dict get $device values m] [near [value $device as] 0.6e-12] \
+        [near [value $device ps] 3.2e-6] [value $device ad] [value $device pd] [dict exists $cell devices X5]
 } -result {{TAIL TAIL TAIL VSS} 1 2 1 1 0.0 0.0 0}
 
 test extraction-zero-source {a device with its junctions all on the drain side is turned round} -body {
@@ -80,13 +87,24 @@ test extraction-zero-source {a device with its junctions all on the drain side i
     } finally {
         file delete $path
     }
-    list [dict get $device nets] [near [value $device as] 0.6e-12] [near [value $device ps] 3.2e-6] [value $device ad] [value $device pd]
-} -result {{VSS BIAS TAIL VSS} 1 1 0.0 0.0}
+    list [dict get $device nets] [near [value $device as] 0.6e-12] [near [value $device ps] 3.2e-6] \
+        [value $device ad] [value $device pd] [dict exists $device values m]
+} -result {{VSS BIAS TAIL VSS} 1 1 0.0 0.0 0}
 
-test extraction-lengths {fingers of unequal length stay apart} -body {
+test extraction-multiple {a device that already has m counts as that many} -body {
+    set path [variant [file join $cases extraction_cell.spice] {{w=1u l=0.13u pre_layout=0} {w=1u l=0.13u pre_layout=0 m=3}}]
+    try {
+        set device [dict get [reduced $path] devices X7]
+    } finally {
+        file delete $path
+    }
+    list [dict get $device values m] [near [value $device as] 0.3e-12] [near [value $device pd] 2e-6]
+} -result {3 1 1}
+
+test extraction-sizes {fingers of unequal width, length or ng stay apart} -body {
     list [near [value [dict get $cell devices X7] l] 0.13e-6] [near [value [dict get $cell devices X8] l] 0.26e-6] \
         [lsort -dictionary [dict keys [dict get $cell devices]]]
-} -result {1 1 {X0 X4 X6 X7 X8 X9 X10}}
+} -result {1 1 {X0 X2 X4 X6 X7 X8 X9 X10 X12}}
 
 test extraction-passives {the resistor and the MIM capacitor pass unchanged} -body {
     list [dict get $cell devices X9 nets] [dict get $cell devices X9 values] [dict get $cell devices X10 nets]
@@ -157,7 +175,7 @@ test extraction-disagree {parallel fingers with different parameters fail} -body
     } finally {
         file delete $path
     }
-} -returnCodes error -match glob -result {*: nf differs between X0 and X2, which are parallel}
+} -returnCodes error -match glob -result {*: nf differs between X2 and X11, which are parallel}
 
 test extraction-garbled {an unparsed line fails} -body {
     reduced [file join $cases extraction_garbled.spice]
@@ -180,7 +198,7 @@ test extraction-command-figures {the command prints the capacitance in and out} 
     set out [exec tclsh $script [file join $cases extraction_cell.spice] $target]
     file delete $target
     list [regexp -line {^cap_in_fF = 4\.0300$} $out] [regexp -line {^cap_out_fF = 4\.0300$} $out] \
-        [regexp -line {^body net_5_0_2_0 lies on X9$} $out] [regexp -line {^devices = 11 in, 7 out, 1 dummies dropped$} $out]
+        [regexp -line {^body net_5_0_2_0 lies on X9$} $out] [regexp -line {^devices = 13 in, 9 out, 1 dummies dropped$} $out]
 } -result {1 1 1 1}
 
 cleanupTests

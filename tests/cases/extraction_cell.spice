@@ -4,6 +4,8 @@ X0 OUT A TAIL VSS sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=2u l=0.2u pre_layou
 X1 TAIL A OUT VSS sg13_lv_nmos ad=0.4p pd=2.5u as=0.1p ps=1u w=2u l=0.2u pre_layout=0
 X2 OUT A TAIL VSS sg13_lv_nmos ad=0.8p pd=5u as=0.6p ps=4u w=4u l=0.2u ng=2
 + pre_layout=0
+X11 TAIL A OUT VSS sg13_lv_nmos ad=1p pd=6u as=0.2p ps=1.5u l=0.2u w=4u ng=2 pre_layout=0
+X12 OUT A TAIL VSS sg13_lv_nmos ad=0.8p pd=5u as=0.6p ps=4u w=4u l=0.2u pre_layout=0
 X3 VSS VSS VSS VSS sg13_lv_nmos ad=2p pd=9u as=0 ps=0 w=2u l=0.2u pre_layout=0
 X4 TAIL TAIL TAIL VSS sg13_lv_nmos ad=1p pd=5u as=0 ps=0 w=1u l=0.2u pre_layout=0
 X5 TAIL TAIL TAIL VSS sg13_lv_nmos ad=0.2p pd=1.4u as=0 ps=0 w=1u l=0.2u pre_layout=0
