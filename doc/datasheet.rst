@@ -651,6 +651,69 @@ The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (
 
 With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 26 ps at VBP0, which would move dmin from 1.317 ns to about 1.34 ns against its 1.667 ns limit (an estimate, since the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL. With that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
 
+The benches do not simulate Magic's netlist as written but a reduced copy, build/vcdl/vcdl.spice, which scripts/extraction.tcl writes from it in make layout and which both configurations name as the vcdl's extracted netlist. Magic lists every finger as a device of its own, 236 in all. The script merges the fingers of one model, size, gate, bulk and pair of drain and source nets into one instance of the finger with m set to their count, with the junction areas and perimeters summed by net. It drops the 36 dummies whose four terminals share one net and keeps the 16 whose drain, gate and source lie on a TAIL node, merged like the rest, so 75 transistors and the two resistor halves remain. Fingers are not summed into one device of total width and ng fingers, because the kit's model then gives them less fringe capacitance and the line runs about 9 % fast (Design failures, Line and filter). Magic leaves the body of each resistor half floating, tied to ground only through 1 PΩ, and with KLU a select curve at ss stopped there on a time step too small. The script moves each body's capacitance (7.3 and 7.6 fF) half to each end of its resistor, and takes each body to the resistor whose terminals it couples to most, one body to a resistor. Every capacitor is kept, 327.9 fF in all. The sign-off accepts the netlist (signoff run signoff/vcdl.toml --only drc,lvs,pex: 68 devices and 8 ports match, 327.9 fF of wiring).
+
+The runs below compare the three netlists of the line, each in the same deck with the rest of the design on its schematic, on one core except the select bench, which ran four ngspice processes on four cores. The reduced netlist is the output of 307b11a. The vcdl deck is a copy cut to two VBP levels like the one above, measured from ICLK to the line's outputs, and the standalone curve is one select curve run at ss with VBP held at 0.648 V, trap with KLU, to 12.33 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run and figure
+     - Schematic
+     - Magic's netlist
+     - Reduced netlist
+   * - vcdl deck, tt, delay at VBP0 and at 0.72 V, ns
+     - 0.395, 2.176
+     - 0.411, 2.365
+     - 0.411, 2.361
+   * - vcdl deck, ss, delay at VBP0 and at 0.65 V, ns
+     - 0.526, 2.018
+     - 0.551, 2.194
+     - 0.552, 2.192
+   * - vcdl deck, CPU time at tt and ss, s
+     - 10.9, 11.2
+     - 26.4, 27.4
+     - 10.6, 10.7
+   * - standalone curve at ss, CPU time, s
+     - 14.7
+     - stopped at 8.23 ns after 21.4 (32.6 to the end without KLU)
+     - 15.7
+   * - supply bench, tt (signoff sim signoff/vcdl.toml supply), lock VBP, V
+     - 0.681
+     - 0.673
+     - 0.673
+   * - same, supply sensitivity, ps/mV
+     - 0.222
+     - 0.217
+     - 0.219
+   * - same, CPU time, s
+     - 10.1
+     - 48.6
+     - 20.1
+   * - supply bench, tt (signoff sim signoff/dll.toml supply), CPU time, s
+     - 12.3
+     - 52.7
+     - 20.7
+   * - select bench, ss, dmin, ns
+     - 1.317
+     - not run
+     - 1.353
+   * - same, span dmax/dmin
+     - 5.68
+     - not run
+     - 5.79
+   * - same, lock margin after 10 % drift, mV
+     - 13.2
+     - not run
+     - 20.9
+   * - same, CPU time, s
+     - 735
+     - not run
+     - 647
+
+The reduced netlist reads the line's delay within 0.2 % of Magic's netlist, and the select bench's figures at ss all stay within their limits on it. The supply bench still takes about twice its CPU time on the schematic.
+
 Range crossings
 ---------------
 
