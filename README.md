@@ -72,6 +72,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus 
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
 | `make flow` | the controller through the OpenROAD flow on sg13g2_stdcell, slow and fast Liberty corners with a 5 % derate; prints route violations, setup and hold slack, area and power, about 7 minutes on two threads |
+| `make layout` | the drawn vcdl into build/gds/vcdl.gds (`make gds` alone), Magic's extraction of it and the reduced netlist build/vcdl/vcdl.spice that every bench listing the vcdl simulates, a few seconds |
 | `make plots` | doc/lock_transient.png, doc/step_response.png and doc/delay_curve.png from the run folders of `make lock` and `make select` at tt, ss and ff |
 
 ## Layout of the tree
