@@ -26,7 +26,8 @@ xfilter VBP IRESET VDD VSS loop_filter
 xmonitor REFCLK LCLK LCLKB LSEL INWIN VDD VSS lock_monitor
 xsampler DOUT REFCLK EARLY VDD VSS skew_sampler
 
-* estimated wire loads, 0.2 fF/um of minimum-width metal 2
+* estimated routes between blocks, 0.2 fF/um of minimum-width metal 2
+* The drawn line brings its own wiring in its extraction, so these stop at its ports.
 cw_iclk ICLK VSS 20f $ 100 um to the first cell
 cw_iclkb ICLKB VSS 20f $ 100 um to the first cell
 cw_refclk REFCLK VSS 60f $ 300 um, fans out to detectors, selector, monitor, sampler
