@@ -250,10 +250,15 @@ proc boundary_jobs {} {
     return $jobs
 }
 
-# the code boundary is bisected at 50 % duty between two measured codes that pick
-# different loops, at 600 or 300 MHz, or else at the boundary frequency
+# The code boundary is searched at 50 % duty between two measured codes that pick
+# different loops, at 600 or 300 MHz, or else at the boundary frequency. At 600 or 300 MHz
+# the search starts at the last code whose loop-2 preset delay, taken as linear between
+# the two codes, meets the guard before the input's low time, and it waits for the guard.
 proc bisection_start {} {
     global bisection
+    if {$::guard eq {}} {
+        return {}
+    }
     set candidates [lreverse $::frequencies]
     if {$::boundary_frequency ne {}} {
         lappend candidates $::boundary_frequency
@@ -269,7 +274,7 @@ proc bisection_start {} {
         }
         foreach {low low_loop} [lrange $picks 0 end-2] {high high_loop} [lrange $picks 2 end] {
             if {$low_loop != $high_loop} {
-                set bisection [list $frequency $low $low_loop $high]
+                set bisection [list $frequency $low $low_loop $high [code_guess $frequency $low $low_loop $high]]
                 return [bisection_step]
             }
         }
@@ -280,28 +285,81 @@ proc bisection_start {} {
     return {}
 }
 
-# bisection runs go ahead of the queue because each one waits for the last
+# Last code whose loop-2 preset delay, taken as linear between the measured codes, meets
+# the guard before the input's low time, or empty where there is no guard at the
+# frequency. The guard in place reads up to 22 ps shorter than the selector bench's, so
+# once the code boundary is known its two codes give the guard in place instead.
+proc preset_guess {frequency duty} {
+    set key guard_ps_[expr {round($frequency / 1e6)}]
+    if {![dict exists $::guard $key]} {
+        return {}
+    }
+    set pairs {}
+    foreach code $::codes {
+        set d0 [dict get [find_case $frequency $duty $code] d0_loop2]
+        if {$d0 eq {}} {
+            return {}
+        }
+        lappend pairs $code $d0
+    }
+    set limit [expr {(1.0 - $duty) / $frequency - [dict get $::guard $key] * 1e-12 - [guard_shift]}]
+    if {[catch {selection::boundary_codes $pairs $limit} pair]} {
+        return {}
+    }
+    lindex $pair 0
+}
+
+# the guard in place less the selector bench's, from the two codes of the code boundary
+proc guard_shift {} {
+    if {$::code_pair eq {}} {
+        return 0.0
+    }
+    lassign $::code_pair code_frequency code_low code_high
+    set key guard_ps_[expr {round($code_frequency / 1e6)}]
+    set d0_low [dict get [find_case $code_frequency 0.50 $code_low] d0_loop2]
+    set d0_high [dict get [find_case $code_frequency 0.50 $code_high] d0_loop2]
+    if {![dict exists $::guard $key] || $d0_low eq {} || $d0_high eq {}} {
+        return 0.0
+    }
+    set in_place [expr {0.5 / $code_frequency - ($d0_low + $d0_high) / 2.0}]
+    expr {$in_place - [dict get $::guard $key] * 1e-12}
+}
+
+# the start of the code search, where the selection falls to loop 1 as the code rises
+proc code_guess {frequency low low_loop high} {
+    if {$low_loop != 2} {
+        return {}
+    }
+    preset_guess $frequency 0.50
+}
+
+# search runs go ahead of the queue because each one waits for the last
 proc bisection_step {} {
-    global bisection code_pair
-    lassign $bisection frequency low low_loop high
+    global bisection code_pair code_runs
+    lassign $bisection frequency low low_loop high guess
     if {$high - $low <= 1} {
         set code_pair [list $frequency $low $high]
         return {}
     }
-    set middle [expr {($low + $high) / 2}]
-    set name code_[label $frequency 0.50 $middle]
-    list [concat [selection_job $name [list [list $name $frequency 0.50 $middle]]] first]
+    if {$guess eq {}} {
+        set code [expr {($low + $high) / 2}]
+    } else {
+        set code [selection::guided_probe $low $high $guess]
+    }
+    incr code_runs
+    set name code_[label $frequency 0.50 $code]
+    list [concat [selection_job $name [list [list $name $frequency 0.50 $code]]] first]
 }
 
 proc bisection_next {result} {
     global bisection
-    lassign $bisection frequency low low_loop high
+    lassign $bisection frequency low low_loop high guess
     if {[dict get $result loop] == $low_loop} {
         set low [dict get $result code]
     } else {
         set high [dict get $result code]
     }
-    set bisection [list $frequency $low $low_loop $high]
+    set bisection [list $frequency $low $low_loop $high $guess]
     bisection_step
 }
 
@@ -341,6 +399,8 @@ proc lock_point {loop frequency duty code} {
     return {}
 }
 
+# Both searches wait for the code boundary, whose two codes give the guard in place, and
+# start from the preset delays.
 proc loop1_point {} {
     set low [lindex $::frequencies 0]
     set high [lindex $::frequencies end]
@@ -350,6 +410,9 @@ proc loop1_point {} {
         if {![known $low $duty $code]} {
             return {}
         }
+    }
+    if {$::code_pair eq {} || $::guard eq {}} {
+        return {}
     }
 
     # lowest code that picks loop 1 at the lowest frequency
@@ -362,10 +425,16 @@ proc loop1_point {} {
         if {[dict get $seen $bottom] == 1} {
             return [lock_point 1 $low $duty $bottom]
         }
-        lassign [selection::code_search $seen $bottom $top] state code
-        if {$state eq "probe"} {
+        lassign [bracket $seen $bottom $top] last first
+        set guess [preset_guess $low $duty]
+        if {$guess eq {}} {
+            set guess [expr {($last + $first) / 2}]
+        }
+        set code [selection::guided_probe $last $first $guess]
+        if {$code ne {}} {
             return [lock_probe 1 $low $duty $code]
         }
+        lassign [selection::code_search $seen $last $first] state code
         if {$state ne "found"} {
             error "the loop-1 code search stopped at '$state'"
         }
@@ -373,7 +442,7 @@ proc loop1_point {} {
     }
 
     # lowest frequency that picks loop 1 at the top code, in whole megahertz
-    if {![known $high $duty $top] || $::guard eq {}} {
+    if {![known $high $duty $top]} {
         return {}
     }
     if {[dict get [find_case $high $duty $top] loop] != 1} {
@@ -393,57 +462,47 @@ proc loop1_point {} {
     }
     set bracket_low [expr {round($low / 1e6)}]
     set bracket_high [expr {round($high / 1e6)}]
-    dict for {megahertz loop} $seen {
-        if {$loop == 2 && $megahertz > $bracket_low} {
-            set bracket_low $megahertz
-        }
-        if {$loop == 1 && $megahertz < $bracket_high} {
-            set bracket_high $megahertz
-        }
-    }
+    lassign [bracket $seen $bracket_low $bracket_high] last first
 
-    # Runs start around the frequency at which the loop-2 edge pair meets the guard and
-    # widen until they bracket it. The guard in place reads up to 22 ps shorter than the
-    # selector bench's, which moves that frequency up by about 7 MHz, so the runs reach
-    # further above unless the code boundary at 300 or 600 MHz has already given the
-    # guard in place.
-    set shift 0.0
-    set guesses {-2 6 -6 14 -14 30}
-    if {$::code_pair ne {}} {
-        lassign $::code_pair code_frequency code_low code_high
-        set key guard_ps_[expr {round($code_frequency / 1e6)}]
-        set d0_low [dict get [find_case $code_frequency 0.50 $code_low] d0_loop2]
-        set d0_high [dict get [find_case $code_frequency 0.50 $code_high] d0_loop2]
-        if {[dict exists $::guard $key] && $d0_low ne {} && $d0_high ne {}} {
-            set in_place [expr {0.5 / $code_frequency - ($d0_low + $d0_high) / 2.0}]
-            set shift [expr {$in_place - [dict get $::guard $key] * 1e-12}]
-            set guesses {-1 1 -3 3 -7 7 -15 15}
-        }
-    }
+    # the runs start at the last whole megahertz under the frequency at which the loop-2
+    # edge pair meets the guard in place
     set leads {}
     foreach frequency [list $low $high] {
         set d0 [dict get [find_case $frequency $duty $top] d0_loop2]
         if {$d0 eq {}} {
             error "the line passed no loop-2 edge at [label $frequency $duty $top]"
         }
-        set guard [expr {[dict get $::guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12 + $shift}]
+        set guard [expr {[dict get $::guard guard_ps_[expr {round($frequency / 1e6)}]] * 1e-12 + [guard_shift]}]
         lappend leads [list [expr {1.0 / $frequency}] [expr {$d0 + $guard}]]
     }
-    set predicted [expr {round(1e-6 / [selection::boundary_period {*}$leads [expr {1.0 - $duty}]])}]
-    foreach offset $guesses {
-        set megahertz [expr {$predicted + $offset}]
-        if {$megahertz > $bracket_low && $megahertz < $bracket_high && ![dict exists $seen $megahertz]} {
-            return [lock_probe 1 [expr {$megahertz * 1e6}] $duty $top]
-        }
-    }
-    lassign [selection::code_search $seen $bracket_low $bracket_high] state megahertz
-    if {$state eq "probe"} {
+    set guess [expr {int(floor(1e-6 / [selection::boundary_period {*}$leads [expr {1.0 - $duty}]]))}]
+    set megahertz [selection::guided_probe $last $first $guess]
+    if {$megahertz ne {}} {
         return [lock_probe 1 [expr {$megahertz * 1e6}] $duty $top]
     }
+    lassign [selection::code_search $seen $last $first] state megahertz
     if {$state ne "found"} {
         error "the loop-1 frequency search stopped at '$state'"
     }
     return [lock_point 1 [expr {($megahertz + 1) * 1e6}] $duty $top]
+}
+
+# closest values read on each side of the step to loop 1, within the range given
+proc bracket {seen low high} {
+    dict for {value loop} $seen {
+        if {$loop == 2 && $value > $low && $value < $high} {
+            set low $value
+        }
+        if {$loop == 1 && $value < $high && $value > $low} {
+            set high $value
+        }
+    }
+    dict for {value loop} $seen {
+        if {($loop == 2 && $value > $high) || ($loop == 1 && $value < $low)} {
+            error "the selection is not monotonic: $value picks loop $loop outside $low to $high"
+        }
+    }
+    list $low $high
 }
 
 proc loop2_point {} {
@@ -661,6 +720,7 @@ set guard {}
 set boundary_frequency {}
 set bisection {}
 set code_pair {}
+set code_runs 0
 set curve_rerun {}
 set jobs [list [window_job]]
 lappend jobs [list [spicerun::subfolder $dir guard] loop_selector [spicerun::slurp [file join $here loop_selector.sp]] {}]
@@ -767,6 +827,7 @@ puts [format "boundary_mhz = %.1f" [expr {$boundary_frequency / 1e6}]]
 puts [format "code_boundary_mhz = %.1f" [expr {$code_frequency / 1e6}]]
 puts "code_boundary_low = $code_low"
 puts "code_boundary_high = $code_high"
+puts "code_boundary_runs = $code_runs"
 
 # the guard in place lies between the low-time margins of the two boundary codes
 foreach side {low high} code [list $code_low $code_high] {

@@ -310,7 +310,7 @@ The select bench (benches/select.tcl) runs clock_buffer, vcdl, both swing amplif
 
 A case counts as correct when the chosen loop's target (T, or the input's low time for loop 2) lies at least 50 ps above that case's own preset delay and at least 10 % below the reach at its code. Loop 2 is judged on its own edge pair (the LCLKB edge from the ICLK fall). All figures are from the clean-clone sign-off run of 346047d, with the stacked and raised window ceiling, except the lock margins, which come from the clean-clone run of c367b85 with the drift searches started from the second-cycle curve (at ff the loop-1 search reads delays that are not monotonic near the top and keeps the lowest level above its goal, pending row select_drift_ff). The window's ceiling rose by about 10 mV, where the curve is steep, so dmax and the span grew (3.24, 3.90 and 2.65 ns in the run of 28e10e3); these figures, like the verdicts' top margin, read the first LCLK edge after the release, which runs 5 to 12 % slower than the steady delay at ss (pending row curve_first_edge). At tt and 600 MHz the select bench's cases put the loop boundary between codes 6 and 7, each picked with at least 120 ps of margin, while the whole-core power bench at the same corner finds code 8 the last that picks loop 2. The select bench judges its loop-1 choice at code 8 correct, and the power bench locks loop 2 at code 8 with 2.2 ps of error, so both choices work there; the two benches differ in what surrounds the selector (the select bench runs the path open loop with VBP at its preset, the power bench the whole core). delay_curve.png plots the three curves with each window marked (same run, drawn by scripts/plots.py).
 
-The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Each search takes its first level from the curve's delays on the same second cycle and its second level from the first run's error, and stops within 0.5 mV or after six runs, when it keeps the lowest level found above the goal. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
+The highest lock point of either loop is found by selection runs: for loop 1 the lowest code that picks loop 1 at 300 MHz and 53 % duty, or where code 63 picks loop 1 there, the lowest frequency at which code 63 does; for loop 2 the case at 300 MHz, 47 % duty and code 0. The searches for that loop-1 point and for the code boundary at 50 % duty start from the preset delays: the first run is at the last code, or whole megahertz, whose loop-2 preset delay, taken as linear between the measured codes or frequencies, meets the guard before the input's low time, and the next is just past it. Further runs lie 3, 7 and 15 steps from the first until the boundary is bracketed, and the bracket is then halved. The code boundary took 2, 4 and 2 runs at tt, ss and ff where the bisection took 5, and the loop-1 point 2, 2 and 4 runs where the earlier searches took 3, 6 and 4, with every other figure unchanged (select bench with --samples 0, one core a run). Runs with VBP held at that point's code, duty and frequency then find the VBP at which its delay is 10 % longer than its target, read on the input's second cycle after the release, and the margin is the ceiling less that VBP. Each search takes its first level from the curve's delays on the same second cycle and its second level from the first run's error, and stops within 0.5 mV or after six runs, when it keeps the lowest level found above the goal. Three times the ceiling's allowed sigma of 3 mV is the row's floor.
 
 Behavioural model
 -----------------

@@ -357,6 +357,33 @@ proc selection::code_search {seen low high} {
     list found $low
 }
 
+# Next value to run in an integer search that starts from a guess. low and high are the
+# closest values read so far on each side of a step, and guess is the last value expected
+# to read as low does. The guess runs first, then the value past it, and further runs lie
+# 3, 7, 15 ... away from the guess until the step is bracketed, or halve the bracket once
+# that is nearer. Empty once low and high are neighbours.
+proc selection::guided_probe {low high guess} {
+    foreach value [list $low $high $guess] {
+        if {![string is integer -strict $value]} {
+            error "'$value' is not a whole number"
+        }
+    }
+    if {$low >= $high} {
+        error "the search needs a low end under its high end, not $low and $high"
+    }
+    if {$high - $low <= 1} {
+        return {}
+    }
+    set middle [expr {($low + $high) / 2}]
+    if {$guess > $low && $guess < $high} {
+        return $guess
+    }
+    if {$guess <= $low} {
+        return [expr {min(2 * $low - $guess + 1, $middle)}]
+    }
+    expr {max(2 * $high - $guess - 1, $middle)}
+}
+
 # delay of a loop's own edge pair in a run with VBP held, taken on the input's second
 # cycle after the release, because the first edge after the reset runs slower than the
 # edges that follow it. Loop 1 pairs REFCLK's second rise with the LCLK rise from the

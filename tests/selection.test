@@ -365,6 +365,59 @@ test code-search-range {a range that is empty or not of codes fails} -body {
     list [catch {selection::code_search {} 32 32} a] $a [catch {selection::code_search {} x 32} b] $b
 } -result {1 {the search needs a low code under its high code, not 32 and 32} 1 {'x' is not a code}}
 
+# runs the guided search against a step after last, with both ends read before,
+# and returns the last value on the low side and the values run
+proc guided_with {last low high guess} {
+    set runs {}
+    while {[set value [selection::guided_probe $low $high $guess]] ne {}} {
+        lappend runs $value
+        if {$value <= $last} {
+            set low $value
+        } else {
+            set high $value
+        }
+    }
+    list $low $runs
+}
+
+test guided-exact {a right guess closes in two runs, the guess and the value past it} -body {
+    guided_with 21 0 32 21
+} -result {21 {21 22}}
+
+test guided-above {a step above the guess is bracketed at distances 1, 3 and 7, then halved} -body {
+    list [guided_with 24 0 32 21] [guided_with 22 0 32 21]
+} -result {{24 {21 22 24 28 26 25}} {22 {21 22 24 23}}}
+
+test guided-below {a step below the guess is searched downwards the same way} -body {
+    list [guided_with 17 0 32 21] [guided_with 20 0 32 21]
+} -result {{17 {21 20 18 14 16 17}} {20 {21 20}}}
+
+test guided-ends {a guess beyond either end still finds a step at that end or away from it} -body {
+    list [guided_with 0 0 32 40] [guided_with 31 0 32 -5] [guided_with 5 0 32 40] [guided_with 29 0 32 -5]
+} -result {{0 {23 11 5 2 1}} {31 {6 18 25 28 30 31}} {5 {23 11 5 8 6}} {29 {6 18 25 28 30 29}}}
+
+test guided-bisects {a far guess costs no more than about twice a bisection} -body {
+    set worst 0
+    foreach last {0 7 13 31} {
+        foreach guess {0 10 20 31} {
+            lassign [guided_with $last 0 32 $guess] found runs
+            if {$found != $last} {
+                error "step after $last found after $found from guess $guess"
+            }
+            set worst [expr {max($worst, [llength $runs])}]
+        }
+    }
+    expr {$worst <= 10}
+} -result 1
+
+test guided-closed {neighbouring ends need no run} -body {
+    selection::guided_probe 20 21 5
+} -result {}
+
+test guided-garbled {ends out of order, or a guess that is not a whole number, fail} -body {
+    list [catch {selection::guided_probe 32 0 5} a] $a [catch {selection::guided_probe 0 32 20.5} b] $b
+} -result {1 {the search needs a low end under its high end, not 32 and 0} 1 {'20.5' is not a whole number}}
+
 test boundary-duty {at 53 % duty the loop-2 edge pair meets its guard at 0.47 of the period} -body {
     set first [list 3.333e-9 [expr {0.9e-9 + 0.05 * 3.333e-9}]]
     set second [list 1.667e-9 [expr {0.9e-9 + 0.05 * 1.667e-9}]]
