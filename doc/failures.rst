@@ -200,6 +200,7 @@ Benches and tools
 - A step of T/25 in the select deck took 5 to 15 % fewer time points but no less CPU (31.1 against 31.8 s for case_300_50 at tt), because each point then takes more Newton iterations.
 - The pdcp deck's second reference cycle is not settled yet (250 to 310 fC of net charge whatever the offset), so the charge runs stay three cycles long. A crossing interpolated between two runs at ±20 ps lay 1.2 to 2.2 ps off the three-run answer, because the charge curve bends there. Each level after the first now starts at the crossing of the level below and takes two runs.
 - The trim bench's 600 MHz run with one period a code in place of two, the code changing 0.6 of a period before the measured edge as at 300 MHz, took 74 s of CPU in place of 129 s at tt but read step_min 0.41 ps against 3.84 ps and step_max 9.85 against 8.77 ps, because one period leaves too little time around the measured edge: the code changed 1.0 ns before that DCLK edge and again 0.67 ns after it, while the replica alone takes 1.16 ns at tt. It was taken back (hand run of the bench's 600 MHz deck at tt).
+- A maximum step of 25 points a period in place of 50 in the reset controller deck, whose small circuit takes about one time point a maximum step, cut the bench from 139 to 110 s of CPU at tt and kept held_min_cycles within 0.006 cycle and the detection times within 0.03 ns at tt, ss and ff. It was taken back because clock decisions moved by a whole cycle: at ss the release after RSTN at 300 MHz came 3.35 ns later, and at ff three of the pauses' hold counts grew from 17.65 or 17.15 to 18.65 or 18.16 cycles (signoff sim of the reset bench, one core a run).
 
 Controller and model
 --------------------
