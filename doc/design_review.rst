@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector. Cases U3, U6 and U7 come from the same review of the loop at the corners, and cases X1 to X4 were found while they were repaired, X1 and X2 at the range crossings that the specification asks to be run once.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector. Cases U3, U6 and U7 come from the same review of the loop at the corners, and cases X1 to X4 were found while they were repaired, X1 and X2 at the range crossings that the specification asks to be run once. Cases P1 to P4 were found when the vcdl was drawn and its extraction returned to the loop.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,23 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - Device comments whose reasons no longer held: the reset controller's floor, IRESET load and ceiling, the resistor values in the skew sampler, charge pump, cmos converter and clock buffer, the sampler's overdrive and the replica's trim loads.
      - Each comment states the measured or computed value.
      - no test covers a comment
+   * - P1
+     - serious
+     - Magic's netlist of the drawn line holds 236 devices where the schematic holds 64 (each finger, and 52 dummies) and leaves the reference resistor's bodies as nets tied to ground through 1 TΩ. Benches that hold the line ran 2.6 to 4 times slower (supply bench 52.7 against 12.3 s at tt), and with KLU a select curve run at ss stopped on a time step too small.
+     - The project's own netlist (scripts/extraction.tcl, built by make layout) merges parallel fingers into one instance with m, drops dummies whose terminals all lie on one net, and splits each resistor body's capacitance between its ends, keeping all 327.9 fF. The sign-off matches it to the schematic and compares its capacitance with Magic's.
+     - tests/extraction.test; lvs and pex of signoff/vcdl.toml; select bench at ss on the extracted line
+   * - P2
+     - serious
+     - With the drawn line the select bench's curve at tt read 4.59 ns at VBP 0.594 V, between 1.11 and 1.65 ns, and a curve run of the loop bench's fit at ff failed its operating point. The replica mux's output rests on its keeper while the clocks are held, so it can start high, and the first DCLK rise then gives no LCLK edge.
+     - A weak pull-down in series on the reset clock and the delayed inverse of the set clock holds the replica mux's output low in the half cycle where the reset clock is high, through IRESET too. It moved the set edge by under 2 ps.
+     - select bench row curve_monotonic at tt; loop bench at ff
+   * - P3
+     - moderate
+     - The first drawn line ran 14 to 19 % slower than its schematic at tt (8.2 to 8.8 fF a signal net), against a layout budget of 14 % at VBP0 that keeps dmin at ss under its 1.667 ns limit.
+     - Cells at a 7 µm pitch, every other one mirrored, narrow signal wires and input risers outside the output risers bring each net to about 6 fF. The extracted line is 3.9 % slower at VBP0 and 8.7 % at 0.72 V at tt, and dmin at ss reads 1.353 ns.
+     - select bench row delay_preset at ss on the extracted line
+   * - P4
+     - minor
+     - With the filter returned to VDD, each 10 fF from VBP to VSS adds about 0.012 ps/mV of supply sensitivity at tt, and the drawn line's VBP bus runs between grounded shields (46 fF on VBP).
+     - None taken. The extracted line reads 0.217, 0.160 and 0.069 ps/mV at tt, ss and ff against 0.3. A VBP shield returned to VDD is the remedy if the route from the filter grows.
+     - supply bench of signoff/vcdl.toml at every corner

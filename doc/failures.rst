@@ -124,6 +124,8 @@ Detector and pump
 - XM1 and XM5 at twice their width and length cut the ceiling's spread from 7.7 to 4.6 ps rms on the same 8 seeds, but raised the pump current by 55 % in the middle of the window and by 95 % at the ceiling, because a 0.8 µm copy no longer tracks the 0.4 µm cell tail in weak inversion. It was not kept.
 - Four times the area in XM6, XM14 and the floor mirrors at the same W/L left the ceiling's spread at 7.4 ps rms (8 seeds, tt). On its own it was not enough.
 - XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. With XM21 narrowed from 1.26 to 1.14 µm to recentre, the 20 samples at tt read -26.8 to +20.7 ps at 3σ (mean -3.1 ps, σ 7.9 ps) against -28.7 to +30.0 ps, with 4.1 to 4.4 ps σ at every level of the window. The band is then set by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window, because a sample's worst level changes sign across the window. XM21 at 1.18 µm moves the profile up by about 1.2 ps and gives -24.2 to +25.3 ps (nominal worst +5.8, +10.9 and +6.4 ps at tt, ss and ff).
+- Magic's netlist of the drawn line left the two rppd bodies as nets tied to ground only through 1 TΩ, and with KLU a select curve run at ss stopped on a time step too small at VBP 0.648 V (without KLU, or on the schematic, it ran). The reduced netlist splits each body's capacitance between the resistor's ends.
+- With the drawn line at ff a curve run of the model's fit in the loop bench failed its operating point at VBP 0.579 V under KLU. The replica mux's output sat on its keeper, a latch whose operating point is a tie; the start-state pull-down below removed the failure, and so did 1 TΩ shunts, which were not taken.
 
 Output path and replica
 -----------------------
@@ -150,6 +152,7 @@ Output path and replica
 - A deadline that takes FCLK down at the end of the reset pulse, so that the slow end no longer depends on a floor current, was tried three ways (hand runs of the corrector bench, tt). Devices of their own on FCLK, gated by the delayed deselected clock and opened by the selected clock, gave +394 ps at the slow end and -60.1 ps at the fast end, but their drains slowed the set from 104.4 to 110.4 ps, beyond the plain mux's. With 1 µm devices FCLK was not fully low at the next set and its rising edge moved by 3.0 ps. Below the clock's own reset device, for a window from the delayed copy to a slow inverter after it, they loaded the delayed copy so much that it rose over 600 ps and the reset pulse ran into the next set. The floor device stayed.
 - At ss the control's slow end left FCLK at 0.04 to 0.1 V when the next set came, because the hold-low stack's sense inverter flipped late, and the rising edge moved by 4.6 ps (corrector bench, d361651). A 3 µm hold-low stack with a 1.5 µm sense PMOS finishes the reset (1.2 ps, hand run of the bench's loop-1 cases at ss), and 6 µm set devices win back the 3.8 ps that the stronger hold took from the set at tt.
 - The one-stage reset gains on the two-stage set most where gates are slow: the reach at the control's fast end is -84.5 ps at ss, -55.5 ps at tt and -36.6 ps at ff (corrector bench, d361651). Neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the reset is limited by the deselected clock's edge and FCLK's load. Splitting the set path into a slow first stage and a fast second stage, with the reset acting on the node between them, is the next trial.
+- With the drawn line at tt the select bench's curve read 4.59 ns at VBP 0.594 V between 1.11 and 1.65 ns, so row curve_monotonic failed. The replica mux's Y started high at the operating point, and the first DCLK rise, which sets it, gave no LCLK edge, so the bench read the next one. Its set and reset pulse leave Y on its keeper while the clocks are held, so a part could start either way. A weak pull-down in series on B and the delayed inverse of A now holds Y low in the half cycle where B is high, IRESET included, and moved the set edge by under 2 ps (hand runs of the curve deck at tt, 0.544 and 0.594 V).
 
 Closed loop at the corners
 --------------------------

@@ -45,4 +45,11 @@ XM28 Y KEEP VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ the mux's keeper
 XM29 HOLDEN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
 XM30 HOLDEN A HOLDSUPPLY VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
 XM31 HOLDSUPPLY VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold enable, select low
+
+* start state
+* The set and the reset pulse leave Y on its keeper while the clocks are held, so Y could
+* start high and swallow the first set edge. This weak pull-down holds Y low while B is high
+* and A low, as it is in that half of every cycle, and so through IRESET.
+XM32 Y B LEVEL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak, moved the set edge by under 2 ps at tt
+XM33 LEVEL DELAYB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ off one gate after A rises, so it meets the set only at the crossing
 .ends replica_mux
