@@ -72,7 +72,7 @@ cw_vbn vbn 0 40f
 vhold vbp_src 0 0.5
 rhold vbp_src vbp 100
 
-.options method=trap klu
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames

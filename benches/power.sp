@@ -41,7 +41,7 @@ xdut clkp clkn rst_n rstn trim5 trim4 trim3 trim2 trim1 trim0
 * pad load
 cdout dout 0 300f
 
-.options method=trap klu
+.options method=trap
 .tran @STEP@ @STOP@
 
 .control

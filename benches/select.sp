@@ -86,7 +86,7 @@ cw_vbn vbn 0 40f
 vhold vbp_src 0 {vbp_level}
 rhold vbp_src vbp {hold}
 
-.options method=trap klu
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
