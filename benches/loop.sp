@@ -43,7 +43,7 @@ cdout dout 0 300f
 
 * At ff the run once stopped in lock at 248 ns with a time step too small on IRESET.
 * rshunt puts 1 Tohm from every node to ground (1 pA at 1 V) and lets it through.
-.options method=trap rshunt=1e12
+.options method=trap klu rshunt=1e12
 .tran @STEP@ @STOP@
 
 .control

@@ -72,7 +72,8 @@ cw_vbn vbn 0 40f
 vhold vbp_src 0 0.5
 rhold vbp_src vbp 100
 
-.options method=trap
+* 1 Tohm from every node to ground, because operating points on the extracted line failed without it
+.options method=trap klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -41,7 +41,8 @@ xdut clkp clkn rst_n rstn trim5 trim4 trim3 trim2 trim1 trim0
 * pad load
 cdout dout 0 300f
 
-.options method=trap
+* 1 Tohm from every node to ground, because operating points on the extracted line failed without it
+.options method=trap klu rshunt=1e12
 .tran @STEP@ @STOP@
 
 .control

@@ -58,7 +58,8 @@ vabove above 0 pwl(0 0 {tabove} 0 {tabove+50p} 1 {tabove+thold} 1 {tabove+thold+
 vbelow below 0 pwl(0 0 {tbelow} 0 {tbelow+50p} 1 {tbelow+thold} 1 {tbelow+thold+50p} 0)
 bhold 0 xdut.vbp i = 0.05 * (v(above) * (1.0 - v(xdut.vbp)) + v(below) * (0.15 - v(xdut.vbp)))
 
-.options method=trap
+* 1 Tohm from every node to ground, because operating points on the extracted line failed without it
+.options method=trap klu rshunt=1e12
 
 .control
 set wr_singlescale
