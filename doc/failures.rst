@@ -125,7 +125,7 @@ Detector and pump
 - Four times the area in XM6, XM14 and the floor mirrors at the same W/L left the ceiling's spread at 7.4 ps rms (8 seeds, tt). On its own it was not enough.
 - XM6 at half its W/L (0.5/1.2 µm) gave the up mirror 0.13 V at the ceiling but left the down mirror 7 mV, because XM13 had been over-copying the up reference while XM2 was in triode. UP/DN reached 1.52 at the ceiling and the nominal error +18 ps in the middle of the window (tt). XM14 at 0.5/3 µm restores the down side, which gives 0.12 V or more across both mirrors over the window and UP/DN within 1 % at the ceiling. With XM21 narrowed from 1.26 to 1.14 µm to recentre, the 20 samples at tt read -26.8 to +20.7 ps at 3σ (mean -3.1 ps, σ 7.9 ps) against -28.7 to +30.0 ps, with 4.1 to 4.4 ps σ at every level of the window. The band is then set by the nominal profile, -4.6 ps at VBP0 to +4.1 ps in the middle of the window, because a sample's worst level changes sign across the window. XM21 at 1.18 µm moves the profile up by about 1.2 ps and gives -24.2 to +25.3 ps (nominal worst +5.8, +10.9 and +6.4 ps at tt, ss and ff).
 - Magic's netlist of the drawn line left the two rppd bodies as nets tied to ground only through 1 TΩ, and with KLU a select curve run at ss stopped on a time step too small at VBP 0.648 V (without KLU, or on the schematic, it ran). The reduced netlist splits each body's capacitance between the resistor's ends.
-- With the drawn line at ff a curve run of the model's fit in the loop bench failed its operating point at VBP 0.579 V under KLU. The replica mux's output sat on its keeper, a latch whose operating point is a tie; the start-state pull-down below removed the failure, and so did 1 TΩ shunts, which were not taken.
+- With the drawn line at ff a curve run of the model's fit in the loop bench failed its operating point at VBP 0.579 V under KLU, and with the replica mux's start-state pull-down (below) a select curve run at tt failed its operating point at VBP 0.694 V with or without KLU, ngspice naming IRESET each time. 1 TΩ from every node to ground (rshunt, as the loop deck already had) let both through, so the decks that hold the whole core now carry it. Dropping KLU alone did not.
 
 Output path and replica
 -----------------------
