@@ -152,7 +152,7 @@ Output path and replica
 - A deadline that takes FCLK down at the end of the reset pulse, so that the slow end no longer depends on a floor current, was tried three ways (hand runs of the corrector bench, tt). Devices of their own on FCLK, gated by the delayed deselected clock and opened by the selected clock, gave +394 ps at the slow end and -60.1 ps at the fast end, but their drains slowed the set from 104.4 to 110.4 ps, beyond the plain mux's. With 1 µm devices FCLK was not fully low at the next set and its rising edge moved by 3.0 ps. Below the clock's own reset device, for a window from the delayed copy to a slow inverter after it, they loaded the delayed copy so much that it rose over 600 ps and the reset pulse ran into the next set. The floor device stayed.
 - At ss the control's slow end left FCLK at 0.04 to 0.1 V when the next set came, because the hold-low stack's sense inverter flipped late, and the rising edge moved by 4.6 ps (corrector bench, d361651). A 3 µm hold-low stack with a 1.5 µm sense PMOS finishes the reset (1.2 ps, hand run of the bench's loop-1 cases at ss), and 6 µm set devices win back the 3.8 ps that the stronger hold took from the set at tt.
 - The one-stage reset gains on the two-stage set most where gates are slow: the reach at the control's fast end is -84.5 ps at ss, -55.5 ps at tt and -36.6 ps at ff (corrector bench, d361651). Neither wider reset devices nor a wider tail moved the tt figure by more than 3 ps, because the reset is limited by the deselected clock's edge and FCLK's load. Splitting the set path into a slow first stage and a fast second stage, with the reset acting on the node between them, is the next trial.
-- With the drawn line at tt the select bench's curve read 4.59 ns at VBP 0.594 V between 1.11 and 1.65 ns, so row curve_monotonic failed. The replica mux's Y started high at the operating point, and the first DCLK rise, which sets it, gave no LCLK edge, so the bench read the next one. Its set and reset pulse leave Y on its keeper while the clocks are held, so a part could start either way. A weak pull-down in series on B and the delayed inverse of A now holds Y low in the half cycle where B is high, IRESET included, and moved the set edge by under 2 ps (hand runs of the curve deck at tt, 0.544 and 0.594 V).
+- With the drawn line at tt the select bench's curve read 4.59 ns at VBP 0.594 V between 1.11 and 1.65 ns, so row curve_monotonic failed. The replica mux's Y started high at the operating point, and the first DCLK rise, which sets it, gave no LCLK edge, so the bench read the next one. Its set and reset pulse leave Y on its keeper while the clocks are held, so a part could start either way. A weak pull-down on B now holds Y low in the half cycle where B is high, IRESET included, and moved the steady set edge by under 3 ps (hand runs of the curve deck at tt, 0.544 and 0.594 V). It was first a stack on B and the delayed inverse of A, whose middle node floats in the copy where both are low, and operating points then failed at tt and ff.
 
 Closed loop at the corners
 --------------------------

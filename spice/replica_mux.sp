@@ -48,8 +48,8 @@ XM31 HOLDSUPPLY VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ the mux's hold en
 
 * start state
 * The set and the reset pulse leave Y on its keeper while the clocks are held, so Y could
-* start high and swallow the first set edge. This weak pull-down holds Y low while B is high
-* and A low, as it is in that half of every cycle, and so through IRESET.
-XM32 Y B LEVEL VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak, moved the set edge by under 2 ps at tt
-XM33 LEVEL DELAYB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ off one gate after A rises, so it meets the set only at the crossing
+* start high and swallow the first set edge. This weak pull-down holds Y low while B is high,
+* as Y is in that half of every cycle, and so through IRESET. It is one device because a
+* stack's middle node floats with both clocks' levels against it, and operating points failed.
+XM32 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak, moved the steady set edge by under 3 ps at tt
 .ends replica_mux
