@@ -9,6 +9,7 @@
 * supplies
 vaux vdd_aux 0 {vdd}
 vpump vdd_pump 0 {vdd}
+vguard vdd_guard 0 {vdd} $ the guard cell's own supply, whose current is one cell's tail
 
 * static pump currents and their settling
 * vforce is the line's VBP here. It steps by vstep at 2 ns, and the line's
@@ -23,7 +24,7 @@ vlinen linen_src 0 {vdd-0.45}
 rlinep linep_src line_inp 50
 rlinen linen_src line_inn 50
 xline_aux line_inp line_inn line_outp line_outn force vbn_aux vdd_aux 0 vcdl
-xguard 0 vdd_aux guardp guardn force vbn_aux vdd_aux 0 delay_cell $ stand-in for the selector guard cell
+xguard 0 vdd_guard guardp guardn force vbn_aux vdd_guard 0 delay_cell $ stand-in for the selector guard cell
 cw_vbn vbn_aux 0 40f
 cw_linep line_outp 0 20f $ stand-in for the amplifier inputs and wire
 cw_linen line_outn 0 20f $ stand-in for the amplifier inputs and wire
@@ -51,7 +52,7 @@ xfilter_pull PULL PRESET_OFF_AUX vdd_aux 0 loop_filter
 .ic v(PULL)=1.0
 
 .save v(pull) i(vqup) i(vqdn) i(vqup_floor) i(vqdn_floor) i(vpump) i(vqpull)
-.save @n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]
+.save i(vguard)
 
 .control
 set noaskquit
@@ -82,8 +83,8 @@ while point < points
   let dn_ua = i(vqdn)*1e6
   let up_floor_ua = -i(vqup_floor)*1e6
   let dn_floor_ua = i(vqdn_floor)*1e6
-  * the replica's tail is half a cell's
-  let icell_ua = 2*@n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]*1e6
+  * the guard cell, held static, passes its whole tail current
+  let icell_ua = -i(vguard)*1e6
   let mismatch_pct = 200*(up_ua - dn_ua)/(up_ua + dn_ua)
   let icp_ratio = (up_ua + dn_ua)/2/icell_ua
   let pump_ua = -i(vpump)*1e6
@@ -111,7 +112,7 @@ reset
 tran 0.1n 250n 0 0.5n
 let iup = -i(vqup)
 let idn = i(vqdn)
-let icell = @n.xline_aux.xbias.xm4.nsg13_lv_nmos[ids]
+let icell = -i(vguard)
 meas tran up_final avg iup from=240n to=250n
 meas tran dn_final avg idn from=240n to=250n
 meas tran cell_final avg icell from=240n to=250n

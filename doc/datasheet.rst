@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-Every figure below comes from the transistor schematic with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. Only the vcdl is drawn so far, and only the figures under its layout (Layout of the vcdl) come from an extracted layout. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
+Every figure below comes from transistors with the kit's models, junction areas from the device widths and estimated wire loads, with no mismatch unless a sample count is given. Each names the bench that made it. The vcdl is drawn, and from commit 45b4716 on the sign-off simulates its extraction (capacitance only, the reduced netlist that make layout writes) in every bench that holds it, while hand runs of the Tcl benches still simulate its schematic. Figures that name the clean-clone run of 45b4716 therefore come from the extracted line with every other block as schematic, and figures that name earlier runs come from the schematic line. The lock time, the lock range and the residual skew after calibration come from the behavioural model, fitted at each corner to the schematic's block runs, and say so. Corners: tt is 1.2 V and 25 °C, ss is 1.14 V and 125 °C, ff is 1.26 V and -40 °C. Hand runs of a bench (`CORNER=ss tclsh benches/loop.tcl`, for example) and the sign-off run use the same decks and give the same figures. The sign-off run named here is a clean-clone run of .ci/run on commit f3a4e8a (54 minutes on 8 cores, 11 of them for the planted faults), which ended SIGNOFF OPEN with every failing row on the pending list. The behavioural model names the later clean-clone run of 2941beb (32 minutes and 209 CPU-minutes on 8 cores, SIGNOFF OPEN, both planted faults caught), and the closed loop, the model, the select, pdcp, ampmux, window and reset benches and the power bench name the clean-clone run of 346047d (62 minutes and 427 CPU-minutes on 8 cores, SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), with the stacked and raised window ceiling and the lengthened pump biases. Rows that name another run say so.
 
 Closed loop
 -----------
