@@ -20,39 +20,42 @@ CLKP/N ─► clock_buffer ─┬─ ICLK/ICLKB ─► vcdl (6 × delay_cell, re
 
 ## Results
 
-The figures are those of the benches named in each row in the clean-clone sign-off run of commit 346047d (`signoff run signoff/dll.toml` from .ci/run: SIGNOFF OPEN, 51 of 57 spec items with every failing row on the pending list, both planted faults caught, 355 tests passed), or of a run named in the row (the clean-clone run of c367b85, SIGNOFF OPEN with the same 51 of 57 items and 357 tests passed, after this round's cuts to the benches' runs, which moved only the rows so marked), and hand runs of a bench give the same figures for the same deck and corner. All come from the transistor schematic (no block is drawn yet) with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the schematic's block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
+The figures are those of the benches named in each row in the clean-clone sign-off run of commit 45b4716 (.ci/run: `signoff run` of signoff/vcdl.toml, SIGNOFF PASS, and of signoff/dll.toml, 48 of 57 spec items, both configurations' planted faults caught, 409 tests passed), the first run with the drawn line, or of the run named in the row. The vcdl is drawn, and every bench that holds it simulates its extraction (capacitance only, the reduced netlist that `make layout` writes), while every other block is the transistor schematic with the kit's models, junction areas and estimated wire loads between blocks. Rows marked "schematic line" name an earlier run of the whole schematic. Hand runs of the Tcl benches (`make select`, `make power`) simulate the schematic line, so they differ from the sign-off by the line's wiring. The line's supply sensitivity comes from signoff/vcdl.toml, on the extracted line alone. The lock time, lock range, residual skew and clock-stop restart come from the behavioural model, fitted at each corner to the block runs, and the model's agreement row compares it with the transistors on a reference step. doc/datasheet.rst has the block figures.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Loop chosen at 533 MHz | 1 | 1 | 2 | | loop |
-| Largest phase error over 50 reference cycles before the step, ps | 5.16 | 11.16 | 1.75 | 30 | loop |
-| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -13.5 | -35.8 | -4.2 | ±50 (project row) | loop |
-| Supply power in lock at 533 MHz, mW | 5.72 | 4.90 | 8.66 | | loop |
-| Model against transistors on a 100 ps reference step, worse of kick and decay, % (run of c367b85) | 50.8 | 11.5 | 3.3 | 20 | loop |
-| Minimum total delay at code 32 (dmin), ns | 0.97 | 1.32 | 0.76 | at most 1.667 | select |
-| Total delay at the window's ceiling (dmax), first edge after the release, ns | 3.64 | 7.48 | 6.05 | at least 1.67 | select |
-| Span dmax/dmin | 3.73 | 5.68 | 7.98 | at least 2 | select |
+| Loop chosen at 533 MHz (schematic line, run of 346047d) | 1 | 1 | 2 | | loop |
+| Largest phase error over 50 reference cycles before the step, ps | 5.22 | 10.5 | 1.24 | 30 | loop |
+| DOUT against the CLKP/CLKN crossing in lock, code 32, ps | -11.3 | -31.9 | -1.6 | ±50 (project row) | loop |
+| Supply power in lock at 533 MHz, mW (schematic line, run of 346047d) | 5.72 | 4.90 | 8.66 | | loop |
+| Model against transistors on a 100 ps reference step, worse of kick and decay, % | 43.0 | 5.7 | 34.3 | 20 | loop |
+| Minimum total delay at code 32 (dmin), ns | 0.99 | 1.35 | 0.76 | at most 1.667 | select |
+| Total delay at the window's ceiling (dmax), first edge after the release, ns | 3.90 | 7.83 | 3.05 | at least 1.67 | select |
+| Span dmax/dmin | 3.92 | 5.80 | 4.02 | at least 2 | select |
 | Curve rises monotonically from VBP0 to the ceiling | yes | yes | yes | yes (project row) | select |
 | Correct loop at 300 MHz, 600 MHz and the boundary frequency | yes | yes | yes | yes | select |
-| VBP window, floor to ceiling, V (VBP0) | 0.288 to 0.743 (0.494) | 0.268 to 0.703 (0.448) | 0.323 to 0.813 (0.550) | | select |
-| Highest lock point's margin under the ceiling after 10 % drift, mV (run of c367b85) | 16.7 | 13.2 | 18.2 | at least 9 (project row) | select |
+| VBP window, floor to ceiling, V (VBP0) (schematic line, run of 346047d) | 0.288 to 0.743 (0.494) | 0.268 to 0.703 (0.448) | 0.323 to 0.813 (0.550) | | select |
+| Highest lock point's margin under the ceiling after 10 % drift, mV | 23.8 | 21.5 | 26.8 | at least 9 (project row) | select |
 | Window ceiling's sigma over 20 mismatch samples, mV | 1.88 | 1.82 | 1.96 | at most 3 (project row) | window |
-| Static phase error, worst over the window, ps (run of c367b85) | +5.6 | +10.6 | +6.3 | ±30 | pdcp |
-| Static phase error, 3σ of 20 mismatch samples, ps (run of c367b85) | -24.1 to +25.1 | | | ±30 | pdcp |
-| FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % | 50.72, 50.75 | 51.14, 51.17 | 50.20, 50.29 | 47 to 53 | ampmux |
-| Duty corrector, release to settled, loop 1 and loop 2, ns | 60.0, 60.0 | 88.3, 86.7 | 51.7, 50.0 | 150 (project rows) | ampmux |
-| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 49.08 to 52.50, 49.57 to 52.27 | | | 47 to 53 | ampmux |
-| FCLK duty in lock at 533 MHz, % | 50.64 | 51.04 | 50.21 | | loop |
+| Window ceiling under the line's stall at ss and -40 °C, mV | | 13.7 (unmet, pending) | | at least 20 (project row) | window_margin |
+| Line delay change per mV of a 20 mV supply step, extracted line alone, ps/mV | 0.217 | 0.160 | 0.069 | at most 0.3 | supply (signoff/vcdl.toml) |
+| Drawn vcdl: DRC violations, LVS, area | 0, match, 3837 µm² | | | 0, match | vcdl configuration |
+| Static phase error, worst over the window, ps | +5.6 | +10.6 | +6.3 | ±30 | pdcp |
+| Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +25.3 | | | ±30 | pdcp |
+| FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % | 50.77, 50.76 | 51.18, 51.15 | 50.24, 50.30 | 47 to 53 | ampmux |
+| Duty corrector, release to settled, loop 1 and loop 2, ns | 56.7, 58.3 | 88.3, 86.7 | 53.3, 50.0 | 150 (project rows) | ampmux |
+| FCLK duty, 3σ of 20 mismatch samples, loop 1 and loop 2, % | 48.72 to 53.34 (unmet, pending), 49.76 to 51.84 | | | 47 to 53 | ampmux |
+| FCLK duty in lock at 533 MHz, % (schematic line, run of 346047d) | 50.64 | 51.04 | 50.21 | | loop |
 | Reach of the reset about the set, fast and slow end of the control, ps | -54.1, +140.0 | -82.1, +177.5 | -35.8, +125.1 | -60, +150 (project rows) | corrector |
 | Power at 600 MHz in lock, largest of codes 32, 0 and the last loop-2 code (8), mW | 7.95 | | | 8 | power |
-| Lock time from RST_N at 300 MHz, µs (model) | 0.52 | 0.51 | 0.52 | 1.5 | model |
-| Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 642 | 300 to 600 | model |
-| Residual skew after calibration from ±120 ps, ps (model) | 3.0 | 17.4 | 6.8 | 8 (stretch) | model |
+| Lock time from RST_N at 300 MHz, µs (model) | 0.51 | 0.49 | 0.51 | 1.5 | model |
+| Lock range, MHz (model) | 300 to 600 | 300 to 600 | 300 to 633 | 300 to 600 | model |
+| Residual skew after calibration from ±120 ps, ps (model) | 2.4 | 17.7 | 6.5 | 8 (stretch) | model |
 | Lock again after a 20 ns clock stop, and after VBP is pushed past the ceiling, at 533 MHz (model) | yes | yes | yes | yes (project rows) | model |
 | Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
 | Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
-The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Its ceiling is a stack of four load copies with a few millivolts of hysteresis, whose sigma under mismatch is under 2 mV at every corner, and it sits high enough that the highest lock point of either loop keeps at least 13 mV after a 10 % drift. VBP0 comes from a follower that tracks the corners, so at tt and 600 MHz codes 9 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, and the pump's mirrors keep their headroom at the top of the window, so the static error's 3σ band under mismatch is -24.2 to +25.5 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach, DOUT's duty behind FCLK's slow fall, the model's step agreement at tt and the skew sampler at ss and -40 °C stay open. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Its ceiling is a stack of four load copies with a few millivolts of hysteresis, whose sigma under mismatch is under 2 mV at every corner, and it sits high enough that the highest lock point of either loop keeps at least 13 mV after a 10 % drift. VBP0 comes from a follower that tracks the corners, so at tt and 600 MHz codes 9 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, and the pump's mirrors keep their headroom at the top of the window, so the static error's 3σ band under mismatch is -24.2 to +25.5 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach, DOUT's duty behind FCLK's slow fall, the model's step agreement at tt and the skew sampler at ss and -40 °C stay open. The vcdl is drawn from the kit's PCells with VBP and VBN between grounded shields, passes DRC and LVS, and its extraction runs in every bench that holds the line. The extracted line is 4 to 9 % slower than its schematic, which moved dmin at ss to 1.35 ns and raised the lock margins, but it stalls at a lower VBP, so the window's ceiling at ss and -40 °C now sits only 13.7 mV under the stall, and FCLK's duty spread in loop 1 widened past its limit. A start-state pull-down in the replica mux keeps the extracted line's operating point from swallowing the first LCLK edge. dmax at ff now reads 3.05 ns where the schematic line read 6.05 ns, about one period at 300 MHz more, which a swallowed first edge would explain, although the schematic run was not repeated to show it. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
@@ -60,12 +63,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The commands do all their own set-up on a machine with ngspice, OpenVAF, Icarus Verilog, Verilator, yosys with read_slang, OpenROAD and its flow scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
+The commands do all their own set-up on a machine with ngspice, OpenVAF, KLayout, Magic, Netgen, Icarus Verilog, Verilator, yosys with read_slang, OpenROAD and its flow scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
 
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 27 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
-| `make test` | the behavioural loop, the whole sign-off, `signoff run signoff/dll.toml`, then the measurement tests, 46 minutes and 316 CPU-minutes on 8 cores in the clean-clone run of c367b85, against the plan's 240 CPU-minutes (pending row ci_time) |
+| `make test` | the behavioural loop, the layout, the whole sign-off of both configurations (`signoff run signoff/vcdl.toml`, then `signoff/dll.toml`), then the measurement tests, 52 minutes and 343 CPU-minutes on 8 cores in the clean-clone run of 45b4716, against the plan's 240 CPU-minutes (pending row ci_time) |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
