@@ -714,6 +714,11 @@ The runs below compare the three netlists of the line, each in the same deck wit
 
 The reduced netlist reads the line's delay within 0.2 % of Magic's netlist, and the select bench's figures at ss all stay within their limits on it. The supply bench still takes about twice its CPU time on the schematic.
 
+The extracted line returned to the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of 45b4716 every bench that holds the vcdl simulated the reduced extraction, with every other block as schematic. The loop locked from preset at every corner with a largest error of 5.22, 10.5 and 1.24 ps over 50 cycles at tt, ss and ff, and DOUT sat at -11.3, -31.9 and -1.6 ps from the pins at code 32. The select bench read dmin of 0.99, 1.35 and 0.76 ns, a span of 3.92, 5.80 and 4.02, the right loop at 300 MHz, 600 MHz and the boundary, and lock margins of 23.8, 21.5 and 26.8 mV. The static error stayed at +5.6, +10.6 and +6.3 ps worst over the window, and -24.1 to +25.3 ps at 3σ of 20 samples at tt. The supply sensitivity read 0.219, 0.163 and 0.069 ps/mV in the models configuration and 0.217, 0.160 and 0.069 ps/mV in the vcdl's own. Two rows that held on the schematic line missed: FCLK's duty in loop 1 spread to 48.72 to 53.34 % at 3σ (limit 47 to 53 %), and the window's ceiling at ss and -40 °C lay 13.67 mV under the line's stall (limit 20 mV), because the extracted line stalls at a lower VBP. Both are on the pending list. The model's agreement with the transistors read 43.0, 5.7 and 34.3 %.
+
 Range crossings
 ---------------
 
