@@ -191,7 +191,8 @@ if {[info script] ne $::argv0} {
 
 # The loop holds the line's delay, not VBP, so a slower drawn line locks lower in VBP and
 # the search goal is a delay. Each goal is this bench's delay at the loop bench's VBP in lock
-# at 533 MHz (loop 1 at tt and ss, loop 2 at ff), which also serves as the first guess.
+# at 533 MHz on the schematic line (loop 1 at tt and ss, loop 2 at ff, clean-clone run of
+# 346047d), which also serves as the first guess.
 set goals {
     tt {delay 1.3725e-9 guess 0.681}
     ss {delay 1.1895e-9 guess 0.590}

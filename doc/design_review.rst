@@ -225,7 +225,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - P2
      - serious
      - With the drawn line the select bench's curve at tt read 4.59 ns at VBP 0.594 V, between 1.11 and 1.65 ns, and a curve run of the loop bench's fit at ff failed its operating point. The replica mux's output rests on its keeper while the clocks are held, so it can start high, and the first DCLK rise then gives no LCLK edge.
-     - A weak pull-down on the reset clock holds the replica mux's output low in the half cycle where the reset clock is high, through IRESET too. It moved the steady set edge by under 3 ps. The decks that hold the whole core carry 1 TΩ shunts, without which operating points on the extracted line failed.
+     - A weak pull-down on the reset clock holds the replica mux's output low in the half cycle where the reset clock is high, through IRESET too. It moved the steady set edge by under 3 ps at tt (hand runs of the select curve deck at 0.544 and 0.594 V). The decks that hold the whole core carry 1 TΩ shunts, without which operating points on the extracted line failed.
      - select bench row curve_monotonic at tt; loop bench at ff
    * - P3
      - moderate

@@ -160,6 +160,7 @@ Closed loop at the corners
 - In the sign-off run the loop bench at ss ended with VBP at 0.20 V and its feedback three periods away from the target (5.7 ns of error). The minimum total delay at ss (2.40 ns at code 32) already exceeds the 533 MHz period, so no lock at T existed there until the replica path was shorter. With the trim's counterpart in the REFCLK path the ss loop locks in loop 1.
 - In the same run at ff VBP ended at 1.22 V, above the line's stall near 0.85 V, with no feedback edges and no recovery (592 ps of error at the end). The cause was the replica bias, whose amplifier took its tail from VBP and left VBN stale above the stall, so the pump mirrored from VBN went dead. The detector answers a stopped feedback clock with DN at every corner (pdcp bench). The bias now has its own current, the pump a floor current, and the window detector resets a VBP above the ceiling.
 - With the line, replica and pump repaired, the power bench read 10.6 mW at 600 MHz and tt at code 32 and 8.5 mW at code 0, against 8 mW. Both codes picked loop 2, and code 32 sat on the loop boundary, so its lock point lay a guard above the line's preset, where the cells and everything mirrored from them draw most. A hand run of the same deck with a 1 Ω resistor in each block's supply gave, at code 0, 1.28 mA in the clock buffer, 1.55 mA in the replica path, 0.65 mA in the skew sampler, 1.20 mA in the cells, 0.54 mA in the bias and 0.60 mA in the pump, of 7.05 mA. Three changes were made together: a half-scale replica in the bias, 0.89 mA less in the converters, receiver, replica and sampler copies, and a higher VBP0, which moves the first loop-1 code at 600 MHz and tt from 33 down to 11. The power bench now reads 6.1 mW at code 32 (loop 1) and 7.3 mW at code 0 (loop 2). A pump at half the current was tried as well and reverted (see Detector and pump).
+- With the extracted line FCLK's duty in loop 1 spread to 48.72 to 53.34 % at 3σ of 20 samples at tt (run of 45b4716, 49.08 to 52.50 % on the schematic line), and the window's ceiling at ss and -40 °C came to 13.67 mV under the line's stall, against 20 mV, because the extracted line stalls at a lower VBP. Neither is fixed yet. The duty waits for the output path's repair, and the ceiling can come down by about 7 mV against lock margins of 21.5 mV or more. Both rows are pending.
 
 Benches and tools
 -----------------
@@ -209,6 +210,7 @@ Benches and tools
 - The pdcp deck's second reference cycle is not settled yet (250 to 310 fC of net charge whatever the offset), so the charge runs stay three cycles long. A crossing interpolated between two runs at ±20 ps lay 1.2 to 2.2 ps off the three-run answer, because the charge curve bends there. Each level after the first now starts at the crossing of the level below and takes two runs.
 - The trim bench's 600 MHz run with one period a code in place of two, the code changing 0.6 of a period before the measured edge as at 300 MHz, took 74 s of CPU in place of 129 s at tt but read step_min 0.41 ps against 3.84 ps and step_max 9.85 against 8.77 ps, because one period leaves too little time around the measured edge: the code changed 1.0 ns before that DCLK edge and again 0.67 ns after it, while the replica alone takes 1.16 ns at tt. It was taken back (hand run of the bench's 600 MHz deck at tt).
 - A maximum step of 25 points a period in place of 50 in the reset controller deck, whose small circuit takes about one time point a maximum step, cut the bench from 139 to 110 s of CPU at tt and kept held_min_cycles within 0.006 cycle and the detection times within 0.03 ns at tt, ss and ff. It was taken back because clock decisions moved by a whole cycle: at ss the release after RSTN at 300 MHz came 3.35 ns later, and at ff three of the pauses' hold counts grew from 17.65 or 17.15 to 18.65 or 18.16 cycles (signoff sim of the reset bench, one core a run).
+- In the first clean-clone run with the drawn line (45b4716) the pump bench failed at every corner, because its pdcp_static deck read a cell's tail current from a device inside the schematic replica bias, which the flat extraction does not have. The guard cell now sits on a supply of its own and that supply's current is the cell's tail current.
 
 Controller and model
 --------------------
