@@ -40,10 +40,12 @@ gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vcdl.py
 
 # the drawn vcdl, Magic's extraction of it and the reduced netlist that the benches simulate;
-# with the extracted key emptied, signoff extract writes Magic's netlist instead of copying the reduced one
+# with the extracted key emptied, signoff extract writes Magic's netlist instead of copying the reduced one;
+# then every part of its N+ active against the kit's latch-up rule LU.b, which the kit's deck judges by device
 layout: gds
 	signoff extract -D reduced= signoff/vcdl.toml vcdl
 	$(TCLSH) scripts/extraction.tcl build/extracted/vcdl.spice build/vcdl/vcdl.spice
+	python3 scripts/latchup.py build/gds/vcdl.gds
 
 unit:
 	$(TCLSH) tests/all.tcl
