@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector. Cases U3, U6 and U7 come from the same review of the loop at the corners, and cases X1 to X4 were found while they were repaired, X1 and X2 at the range crossings that the specification asks to be run once. Cases P1 to P4 were found when the vcdl was drawn and its extraction returned to the loop.
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan, and again by a second reading of the plan. The first closed loop on transistors was reviewed once more after it locked at the typical corner only. Each finding below names the failing case, its severity, the fix taken into the design and the test or run that covers it. Cases S1 to S4 come from the second reading and were checked against the circuits as built. Cases T1 to T10 come from the review of the first transistor loop. Cases L1 and L2 were found while the power at 600 MHz was brought under its limit, and L3 while the static error under mismatch was brought under its own. The loop was reviewed again once it locked at every corner with the controller and the model in the sign-off, and cases U1, U2, U5 and U8 come from that review. Cases C1 and C2 are bench failures of the project's CI run on the first commit with the duty corrector. Cases U3, U6 and U7 come from the same review of the loop at the corners, and cases X1 to X4 were found while they were repaired, X1 and X2 at the range crossings that the specification asks to be run once. Cases P1 to P4 were found when the vcdl was drawn and its extraction returned to the loop, and P5 by a DRC run that judges every part of the N+ active against the kit's latch-up rule.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - P1
      - serious
      - Magic's netlist of the drawn line holds 236 devices where the schematic holds 64 (each finger, and 52 dummies) and leaves the reference resistor's bodies as nets tied to ground through 1 TΩ. Benches that hold the line ran 2.6 to 4 times slower (supply bench 52.7 against 12.3 s at tt), and with KLU a select curve run at ss stopped on a time step too small.
-     - The project's own netlist (scripts/extraction.tcl, built by make layout) merges parallel fingers into one instance with m, drops dummies whose terminals all lie on one net, and splits each resistor body's capacitance between its ends, keeping all 327.9 fF. The sign-off matches it to the schematic and compares its capacitance with Magic's.
+     - The project's own netlist (scripts/extraction.tcl, built by make layout) merges parallel fingers into one instance with m, drops dummies whose terminals all lie on one net, and splits each resistor body's capacitance between its ends, keeping every capacitor (328.6 fF of wiring on 949e7d5). The sign-off matches it to the schematic and compares its capacitance with Magic's.
      - tests/extraction.test; lvs and pex of signoff/vcdl.toml; select bench at ss on the extracted line
    * - P2
      - serious
@@ -237,3 +237,8 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - With the filter returned to VDD, each 10 fF from VBP to VSS adds about 0.012 ps/mV of supply sensitivity at tt, and the drawn line's VBP bus runs between grounded shields (46 fF on VBP).
      - None taken. The extracted line reads 0.217, 0.160 and 0.069 ps/mV at tt, ss and ff against 0.3. A VBP shield returned to VDD is the remedy if the route from the filter grows.
      - supply bench of signoff/vcdl.toml at every corner
+   * - P5
+     - serious
+     - The line's only substrate tie was the VSS rail below the tails, so the top 1.54 µm of each input pair lay up to 21.54 µm from a tie, past the kit's latch-up rule LU.b (20 µm). The kit's KLayout deck flags a device only when no part of it lies within reach of a tie, so the sign-off's DRC passed the layout.
+     - A substrate tie runs up each gap between cells from the rail to the top of the pairs; the worst distance is 7.02 µm (make layout on 949e7d5).
+     - scripts/latchup.py at the end of make layout; tests/latchup.test

@@ -28,6 +28,7 @@ Line and filter
 
 - The first drawn line placed the six cells at a 10 µm pitch, all facing one way, with the tail in one row. Each output then ran 11.9 µm on its track to the next cell's far input, its partner was lengthened to match, and the input risers stood 0.22 µm from the output risers. The internal nets took 8.2 to 8.8 fF, and the extracted line ran 14.1 % slower than the schematic at VBP0 and 19.1 % slower at VBP 0.72 V (tt, hand runs of a copy of the vcdl deck on ffd3856). Mirroring every other cell and keeping a cell's two tracks a level apart gave 7.0 to 7.3 fF and 7.6 and 12.4 % (6b6016d). A tail in two rows, which allows a 7 µm pitch, gave 6.7 to 7.1 fF and 6.7 and 11.6 % (5c17edc). Input risers moved out to 1.9 µm from the cell's centre and 0.2 µm signal wires in the output channel gave 6.0 to 6.5 fF and 4.5 and 9.4 % (3c55636). The shorter track of each pair still ran on past its input over the next cell's output risers, and one level pair held tracks of opposite phase side by side, so a cell's two outputs differed by up to 0.48 fF. A free level between the two halves of the channel, with the shorter track lengthened behind its driver instead, gave 3.9 and 8.7 % and outputs within 0.18 fF of each other (b7093b2), which was kept.
 - The reference resistor was first one straight 110 µm rppd above the well tie, which no longer fitted once the pitch fell to 7 µm. The kit's rppd PCell with one bend draws its l on each leg, not in total, so the resistor is now two straight 55 µm halves in series, which LVS merges and which simulate at their drawn length.
+- The first drawn line had its only substrate tie in the VSS rail below the tails, so the top 1.54 µm of each input pair lay up to 21.54 µm from a tie, past the kit's latch-up rule LU.b (20 µm), which the kit's deck does not flag when another part of the device lies within reach. A tie up each gap between cells brings the worst distance to 7.02 µm (scripts/latchup.py).
 - Raising the upper tail row until its strips cleared the shared VBN contact (M1.b, 0.175 against 0.18 µm) left a 20 nm gap between its gate ends and the gate bar. A poly strip across the four gates closes it.
 - The first reduction of the extracted line summed each set of parallel fingers into one device with w the total and ng the count. That line ran 8.7 to 10.1 % faster than Magic's netlist and faster than the schematic (0.375 against 0.411 ns at VBP0 at tt, 0.503 against 0.551 ns at ss, in copies of the vcdl deck cut to two VBP levels, hand runs on 9273959). The kit's model divides the outer fringe capacitance (cfrw) by ng, so one 10u/0.3u device of two fingers has 2.0 fF less gate capacitance at 0.6 V than two 5 µm devices (24.3 against 26.3 fF, tt). Each set is now one instance of the finger with m, which reads within 0.2 % of Magic's netlist.
 

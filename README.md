@@ -40,6 +40,7 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Window ceiling under the line's stall at ss and -40 °C, mV | | 13.7 (unmet, pending) | | at least 20 (project row) | window_margin |
 | Line delay change per mV of a 20 mV supply step, extracted line alone, ps/mV | 0.217 | 0.160 | 0.069 | at most 0.3 | supply (signoff/vcdl.toml) |
 | Drawn vcdl: DRC violations, LVS, area | 0, match, 3837 µm² | | | 0, match | vcdl configuration |
+| Drawn vcdl: largest distance from any part of the N+ active to a substrate tie, µm (make layout on 949e7d5) | 7.02 | | | at most 20 (the kit's latch-up rule LU.b) | make layout (scripts/latchup.py) |
 | Static phase error, worst over the window, ps | +5.6 | +10.6 | +6.3 | ±30 | pdcp |
 | Static phase error, 3σ of 20 mismatch samples, ps | -24.1 to +25.3 | | | ±30 | pdcp |
 | FCLK duty at 600 MHz after the duty corrector settles, loop 1 and loop 2, % | 50.77, 50.76 | 51.18, 51.15 | 50.24, 50.30 | 47 to 53 | ampmux |
@@ -55,7 +56,7 @@ The figures are those of the benches named in each row in the clean-clone sign-o
 | Controller benches, failures in cases | 0 in 26 | | | 0, at least 6 cases | logic |
 | Controller flow: route violations, worst setup and hold slack, ns | 0, 0.40, 0.05 | | | 0, ≥ 0, ≥ 0 | flow |
 
-The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Its ceiling is a stack of four load copies with a few millivolts of hysteresis, whose sigma under mismatch is under 2 mV at every corner, and it sits high enough that the highest lock point of either loop keeps at least 13 mV after a 10 % drift. VBP0 comes from a follower that tracks the corners, so at tt and 600 MHz codes 9 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, and the pump's mirrors keep their headroom at the top of the window, so the static error's 3σ band under mismatch is -24.2 to +25.5 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach, DOUT's duty behind FCLK's slow fall, the model's step agreement at tt and the skew sampler at ss and -40 °C stay open. The vcdl is drawn from the kit's PCells with VBP and VBN between grounded shields, passes DRC and LVS, and its extraction runs in every bench that holds the line. The extracted line is 4 to 9 % slower than its schematic, which moved dmin at ss to 1.35 ns and raised the lock margins, but it stalls at a lower VBP, so the window's ceiling at ss and -40 °C now sits only 13.7 mV under the stall, and FCLK's duty spread in loop 1 widened past its limit. A start-state pull-down in the replica mux keeps the extracted line's operating point from swallowing the first LCLK edge. dmax at ff now reads 3.05 ns where the schematic line read 6.05 ns, about one period at 300 MHz more, which a swallowed first edge would explain, although the schematic run was not repeated to show it. Every unmet row is listed with its reason in signoff/pending.
+The loop locks from preset at every corner. With the trim's code-32 counterpart in the REFCLK path the minimum delay at ss fell from 2.40 to about 1.27 ns, the replica bias regulates over the whole window, and a window detector in the reset controller restarts the loop whenever VBP leaves the window. Its ceiling is a stack of four load copies with a few millivolts of hysteresis, whose sigma under mismatch is under 2 mV at every corner, and it sits high enough that the highest lock point of either loop keeps at least 13 mV after a 10 % drift. VBP0 comes from a follower that tracks the corners, so at tt and 600 MHz codes 9 and above lock in loop 1 and the supply power stays under 8 mW. The pdcp bench drives the detector through copies of the core's clock drivers and loads, and the pump's mirrors keep their headroom at the top of the window, so the static error's 3σ band under mismatch is -24.2 to +25.5 ps. With the edge-combining mux and the duty corrector FCLK's duty under mismatch is met in both loops, while the corrector's reach, DOUT's duty behind FCLK's slow fall, the model's step agreement at tt and the skew sampler at ss and -40 °C stay open. The vcdl is drawn from the kit's PCells with VBP and VBN between grounded shields and a substrate tie in each gap between cells, passes DRC and LVS, and its extraction runs in every bench that holds the line. The extracted line is 4 to 9 % slower than its schematic, which moved dmin at ss to 1.35 ns and raised the lock margins, but it stalls at a lower VBP, so the window's ceiling at ss and -40 °C now sits only 13.7 mV under the stall, and FCLK's duty spread in loop 1 widened past its limit. A start-state pull-down in the replica mux keeps the extracted line's operating point from swallowing the first LCLK edge. dmax at ff now reads 3.05 ns where the schematic line read 6.05 ns, about one period at 300 MHz more, which a swallowed first edge would explain, although the schematic run was not repeated to show it. Every unmet row is listed with its reason in signoff/pending.
 
 ## Sign-off
 
@@ -63,7 +64,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The commands do all their own set-up on a machine with ngspice, OpenVAF, KLayout, Magic, Netgen, Icarus Verilog, Verilator, yosys with read_slang, OpenROAD and its flow scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
+The commands do all their own set-up on a machine with ngspice, a python3 with the klayout module, OpenVAF, KLayout, Magic, Netgen, Icarus Verilog, Verilator, yosys with read_slang, OpenROAD and its flow scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and `signoff`:
 
 | command | what it does |
 |---|---|
@@ -75,7 +76,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, KLayout
 | `make logic` | the controller's benches: yosys synthesis check, Icarus reset and port benches, Verilator bench around a model of the loop; prints failures and cases, about 15 seconds |
 | `make logic-synth` | the controller read and synthesised by yosys, latches refused |
 | `make flow` | the controller through the OpenROAD flow on sg13g2_stdcell, slow and fast Liberty corners with a 5 % derate; prints route violations, setup and hold slack, area and power, about 7 minutes on two threads |
-| `make layout` | the drawn vcdl into build/gds/vcdl.gds (`make gds` alone), Magic's extraction of it and the reduced netlist build/vcdl/vcdl.spice that every bench listing the vcdl simulates, a few seconds |
+| `make layout` | the drawn vcdl into build/gds/vcdl.gds (`make gds` alone), Magic's extraction of it and the reduced netlist build/vcdl/vcdl.spice that every bench listing the vcdl simulates, then every part of its N+ active against the kit's latch-up rule LU.b (scripts/latchup.py, which fails the target), a few seconds |
 | `make plots` | doc/lock_transient.png, doc/step_response.png and doc/delay_curve.png from the run folders of `make lock` and `make select` at tt, ss and ff |
 
 ## Layout of the tree
@@ -84,7 +85,7 @@ The commands do all their own set-up on a machine with ngspice, OpenVAF, KLayout
 |---|---|
 | spice/ | one block a file, named as its subcircuit; spice/dll_core.sp is the structural level that decks include |
 | benches/ | ngspice benches and their Tcl drivers |
-| scripts/ | run folders, waveform measurements, plots |
+| scripts/ | run folders, waveform measurements, the extraction reduction, the latch-up measurement, plots |
 | rtl/ | the controller dll_ctrl, one module a file |
 | flow/ | the controller's OpenROAD flow configuration and constraints |
 | model/ | the behavioural loop |
