@@ -69,7 +69,7 @@ The commands do all their own set-up on a machine with ngspice, a python3 with t
 | command | what it does |
 |---|---|
 | `make lock` | closed loop on transistors at 533 MHz, typical corner, from preset and through a 100 ps reference step once locked, with the model fitted at the corner through the same step, about 27 minutes of CPU on two threads; prints hold_err_ps, lock_ns, the loop chosen, CLK edges while DLL_RSTN is low, INWIN in lock and the step's kick and decay on both |
-| `make test` | the behavioural loop, the layout, the whole sign-off of both configurations (`signoff run signoff/vcdl.toml`, then `signoff/dll.toml`), then the measurement tests, 52 to 53 minutes and 343 to 359 CPU-minutes on 8 cores in the clean-clone runs of 45b4716 and 7dfdde1, against the plan's 240 CPU-minutes (pending row ci_time) |
+| `make test` | the behavioural loop, the layout, the whole sign-off of both configurations (`signoff run signoff/vcdl.toml`, then `signoff/dll.toml`), then the measurement tests, 52 to 61 minutes and 343 to 398 CPU-minutes on 8 cores in the clean-clone runs of 45b4716, 7dfdde1 and 95195a5, against the plan's 240 CPU-minutes (pending row ci_time) |
 | `make select CORNER=ss` | open-loop delay curve and loop selection at one corner (SPICE_JOBS ngspice processes at once, 4 by default) |
 | `make power` | the whole core locked at 600 MHz, typical corner, at codes 32 and 0 and the last code that picks loop 2 |
 | `make behavioural` | the behavioural loop (Verilog-A line and pump, XSPICE detectors, dll_ctrl co-simulated through Verilator) |
