@@ -596,7 +596,7 @@ The delay falls as the supply rises. VBP follows the step by 99.3 %, because the
 Layout of the vcdl
 ~~~~~~~~~~~~~~~~~~
 
-The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3837 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length in the two halves of a channel, so that no tracks of opposite phase lie on neighbouring levels. The shorter track of each pair is lengthened behind its driver. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. A 0.6 µm substrate tie runs from the VSS rail to the top of the input pairs in each of the seven gaps between cells and joins the rail's Metal1, so no part of the N+ active lies more than 7.02 µm from a tie, against the kit's latch-up rule LU.b of 20 µm (scripts/latchup.py in make layout on 949e7d5). The kit's KLayout deck judges that rule by device, passing a device of which any part comes within reach of a tie, so the project's script measures every part, with a round reach. The ties add 0.17 fF from each TAIL node to VSS and 0.67 fF to the wiring in all (reduced netlists of make layout on 949e7d5 and its parent, compared). vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS of 949e7d5).
+The line and its replica bias are drawn by layout/vcdl.py (make layout) from the kit's PCells as one flat cell, vcdl, in build/gds/vcdl.gds. The cell measures 3837 µm², is clean in the kit's KLayout deck and matches the three schematic files in LVS (signoff run signoff/vcdl.toml --only drc,lvs). The six delay cells stand in a row at a 7 µm pitch, every other one mirrored, and the replica bias stands to their right. In each cell the input pair is one row of fingers in AABB order with a dummy at each end tied to TAIL, the loads are one row with the diode and control fingers of each side in common centroid and dummies at the ends tied to VDD, and the tail is two rows of four fingers that face one gate bar, with dummies tied to VSS. A cell's outputs rise on Metal3 from the pair's drains through the loads to the diode gates and meet the next cell's inputs on two Metal2 tracks of equal length in the two halves of a channel, so that no tracks of opposite phase lie on neighbouring levels. The shorter track of each pair is lengthened behind its driver. VBP and VBN run along the line on Metal4 between VSS Metal4 lines, under a VSS Metal5 plate, and drop into the bias in one column between VSS Metal3 lines under a VSS Metal4 strip. The bias amplifier pairs (M14 and M15, M23 and M24) are drawn AABB with dummies as well, and the 110 µm reference resistor as two straight 55 µm halves in series above the well tie. A 0.6 µm substrate tie runs from the VSS rail to the top of the input pairs in each of the seven gaps between cells and joins the rail's Metal1, so no part of the N+ active lies more than 7.02 µm from a tie, against the kit's latch-up rule LU.b of 20 µm (scripts/latchup.py in make layout on 949e7d5). The kit's KLayout deck judges that rule by device, passing a device of which any part comes within reach of a tie, so the project's script measures every part, with a round reach. The ties add 0.09 to 0.17 fF from each TAIL node to VSS, take 0.06 fF from each coupling between neighbouring TAIL nodes and add 0.67 fF to the wiring in all (reduced netlists of make layout on 949e7d5 and on its parent, compared). vcdl_layout.png shows the layout (drawn by doc/vcdl_layout.py from the built GDS of 949e7d5).
 
 The capacitances below are from `signoff extract signoff/vcdl.toml vcdl` on b7093b2 (Magic, capacitance only), each the sum of a net's capacitances to ground and to every other net. The line's internal nets take 6.0 to 6.5 fF each, of which about 1.0 fF lies to the TAIL nodes of the two cells that a net joins and 1.9 to 2.2 fF to VDD. The two outputs of a cell differ by at most 0.18 fF. The pex check reads vcdl.wiring_fF as 327.9 fF.
 
@@ -651,7 +651,7 @@ The line delay was compared in hand runs on b7093b2 of a copy of the vcdl deck (
 
 With every capacitance of the line's signal nets taken out of the extracted netlist, the line reads 0.357 and 2.042 ns at tt, faster than the schematic, so the whole difference comes from the wires and the couplings of the devices' own strips. At ss the extracted line adds about 26 ps at VBP0, which would move dmin from 1.317 ns to about 1.34 ns against its 1.667 ns limit (an estimate, since the select bench has not run on the extraction). Magic lists the whole of a TAIL node's diffusion a second time on the dummy whose terminals all lie on TAIL. With that dummy's junctions set to zero the line moved by less than 0.3 % (0.426 against 0.425 ns at tt, on 6b6016d), so the extraction is used as written.
 
-The benches do not simulate Magic's netlist as written but a reduced copy, build/vcdl/vcdl.spice, which scripts/extraction.tcl writes from it in make layout and which both configurations name as the vcdl's extracted netlist. Magic lists every finger as a device of its own, 236 in all. The script merges the fingers of one model, size, gate, bulk and pair of drain and source nets into one instance of the finger with m set to their count, with the junction areas and perimeters summed by net. It drops the 36 dummies whose four terminals share one net and keeps the 16 whose drain, gate and source lie on a TAIL node, merged like the rest, so 75 transistors and the two resistor halves remain. Fingers are not summed into one device of total width and ng fingers, because the kit's model then gives them less fringe capacitance and the line runs about 9 % fast (Design failures, Line and filter). Magic leaves the body of each resistor half floating, tied to ground only through 1 PΩ, and with KLU a select curve at ss stopped there on a time step too small. The script moves each body's capacitance (7.3 and 7.6 fF) half to each end of its resistor, and takes each body to the resistor whose terminals it couples to most, one body to a resistor. Every capacitor is kept, 328.6 fF in all. The sign-off accepts the netlist (signoff run signoff/vcdl.toml --only drc,lvs,pex on 949e7d5: 68 devices and 8 ports match, 328.6 fF of wiring).
+The benches do not simulate Magic's netlist as written but a reduced copy, build/vcdl/vcdl.spice, which scripts/extraction.tcl writes from it in make layout and which both configurations name as the vcdl's extracted netlist. Magic lists every finger as a device of its own, 236 in all. The script merges the fingers of one model, size, gate, bulk and pair of drain and source nets into one instance of the finger with m set to their count, with the junction areas and perimeters summed by net. It drops the 36 dummies whose four terminals share one net and keeps the 16 whose drain, gate and source lie on a TAIL node, merged like the rest, so 75 transistors and the two resistor halves remain. Fingers are not summed into one device of total width and ng fingers, because the kit's model then gives them less fringe capacitance and the line runs about 9 % fast (Design failures, Line and filter). Magic leaves the body of each resistor half floating, tied to ground only through 1 PΩ, and with KLU a select curve at ss stopped there on a time step too small. The script moves each body's capacitance (7.3 and 7.6 fF) half to each end of its resistor, and takes each body to the resistor whose terminals it couples to most, one body to a resistor. Every capacitor is kept, 328.6 fF in all. The sign-off accepts the netlist (signoff run signoff/vcdl.toml in the clean-clone run of 95195a5: 68 devices and 8 ports match, 328.6 fF of wiring).
 
 The runs below compare the three netlists of the line, each in the same deck with the rest of the design on its schematic, on one core except the select bench, which ran four ngspice processes on four cores. The reduced netlist is the output of 307b11a. The vcdl deck is a copy cut to two VBP levels like the one above, measured from ICLK to the line's outputs, and the standalone curve is one select curve run at ss with VBP held at 0.648 V, trap with KLU, to 12.33 ns.
 

@@ -220,7 +220,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
    * - P1
      - serious
      - Magic's netlist of the drawn line holds 236 devices where the schematic holds 64 (each finger, and 52 dummies) and leaves the reference resistor's bodies as nets tied to ground through 1 TΩ. Benches that hold the line ran 2.6 to 4 times slower (supply bench 52.7 against 12.3 s at tt), and with KLU a select curve run at ss stopped on a time step too small.
-     - The project's own netlist (scripts/extraction.tcl, built by make layout) merges parallel fingers into one instance with m, drops dummies whose terminals all lie on one net, and splits each resistor body's capacitance between its ends, keeping every capacitor (328.6 fF of wiring on 949e7d5). The sign-off matches it to the schematic and compares its capacitance with Magic's.
+     - The project's own netlist (scripts/extraction.tcl, built by make layout) merges parallel fingers into one instance with m, drops dummies whose terminals all lie on one net, and splits each resistor body's capacitance between its ends, keeping every capacitor (328.6 fF of wiring in the clean-clone run of 95195a5). The sign-off matches it to the schematic and compares its capacitance with Magic's.
      - tests/extraction.test; lvs and pex of signoff/vcdl.toml; select bench at ss on the extracted line
    * - P2
      - serious

@@ -349,11 +349,13 @@ EDGE = END + 1.0
 pcell("ptap1", LEFT, 0, w=f"{EDGE - LEFT:g}u", l="0.78u")
 pcell("ntap1", LEFT, Y_NTAP, w=f"{EDGE - LEFT:g}u", l="1u")
 # a substrate tie up each gap between cells, so no part of the line's N+ active lies more than 20 um
-# from a tie (the kit's latch-up rule LU.b); the rail alone leaves the pairs' tops 21.5 um away
-Y_TIE_TOP = Y_PAIR + 5.5
+# from a tie (the kit's latch-up rule LU.b); the rail alone would leave the pairs' tops 21.5 um away
+Y_TIE_TOP = Y_PAIR + 5.5  # 0.5 um past the pairs' tops
 for index in range(CELLS + 1):
     x = index * PITCH
+    # 0.6 um wide: one contact column, 0.7 um from the tails' active on either side of the 2 um gap
     pcell("ptap1", x - 0.3, 0.78, w="0.6u", l=f"{Y_TIE_TOP - 0.78:g}u")
+    # the tie's own Metal1 (0.16 um, as the PCell draws it) joined to the rail's
     rect("m1", x - 0.08, 0.39, x + 0.08, 1.2)
 rect("nwell", LEFT - 0.3, Y_LOAD - 0.31, RIGHT + 0.3, Y_NTAP + 1.0)
 rect("nwell", RIGHT + 0.3, Y_BIAS_TOP - 6.31, EDGE + 0.3, Y_NTAP + 1.0)

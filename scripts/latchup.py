@@ -6,10 +6,12 @@ comes within reach of a tie, so a long device with one end near a tie passes the
 
     python3 scripts/latchup.py LAYOUT [LIMIT_UM]
 
-with a Python that has the klayout module. Without a limit, the rule's value is read from the kit's DRC rule table under PDK_ROOT. Prints the N+ area,
-the number of ties, worst_um (to 0.01 um, never under the true distance), each part beyond the limit and a
-verdict. Exit 0: every part within the limit; 1: a part beyond it, or N+ active and no tie; 2: no verdict
-(a missing or unreadable file, no N+ active, no limit).
+with a Python that has the klayout module. Without a limit, the rule's value is read from the kit's DRC rule
+table under PDK_ROOT. Prints the N+ area, the number of ties, worst_um (rounded up to 0.01 um), each part
+beyond the limit and a verdict. The reach is a polygon inside the true circle, so a distance reads up to
+0.12 % long (a part up to 24 nm inside a 20 um limit on a diagonal can be flagged) and short by no more than
+the 1 nm of its vertices' rounding to the layout's grid. Exit 0: every part within the limit; 1: a part
+beyond it, or N+ active and no tie; 2: no verdict (a missing or unreadable file, no N+ active, no limit).
 """
 import json
 import math
@@ -20,7 +22,7 @@ import klayout.db as db
 
 ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-SIDES = 64  # the reach is an inscribed 64-gon, so a distance reads at most 0.12 % long, never short
+SIDES = 64  # the reach is an inscribed 64-gon: a distance reads at most 0.12 % long
 STEP_UM = 0.01
 
 

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts latchup.py]
 
 # the case layouts are written by their generator into a folder of this run
-set folder [file join [pwd] build tests latchup]
+set folder [file normalize [file join $here .. build tests latchup]]
 file delete -force $folder
 file mkdir $folder
 exec python3 [file join $here cases latchup_cases.py] $folder 2>@1
